@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan (Erdal architecture) was reviewed before any cell was drawn. Three engineers from outside the plan read it against the requirements. The first looked at ordinary operation, the second at limits, errors and changes of mode, and the third at the CI budget. Each case was worked with a small ngspice deck at schematic level on the kit's models, without extraction, and those decks were scratch work that we do not keep. The review also confirmed a number of points, among them the tail-source budgets, the U and L levels through the divide-by-4, the Darlington pins and functions, the clock-swap fault and the flow's pin and bias names. Its full record is Design review of the plan.
+
+We are at step 1 of the plan (section Order of work), in which erdal_bias_1 and erdal_buf_1 get their layout, LEF and a whole signoff run. The figures quoted for these two cells come from ngspice at schematic level with the kit's models, with erdal_bias_1 driving erdal_buf_1. No cell has been extracted yet. Characterisation, benches, faults, the routed block and the other cells follow in later steps. A spec row, cell or fault whose run does not exist yet is listed on signoff/pending until the step named for it.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 33 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - R1
+     - high
+     - Q_S in erdal_dbuf_1 is overstressed while A is low. Node C then sits at VCC and node A one Vbe under VBB, so Q_S carries (VCC − VBB) + Vbe + V_RS1. The reviewers got 1.68 V at 3.3 V and 27 °C, and 1.78 V at 3.465 V and −40 °C. Our first headroom budget had dropped the 0.15 V from VCC to VBB.
+     - A cascode Q_C is inserted between node C and the collector of Q_S, with its base tied to VBB, and it takes roughly half of the voltage. The reviewers' trial kept Q_S and Q_C at 0.80 to 0.96 V over four corner points.
+     - dbuf_vce_max and dbuf_vce_min, from the headroom bench at 12 points. Not built yet. Step 5 (erdal_dbuf_1 and the study) draws the cell and adds it to the headroom bench of step 4.
+   * - R2
+     - high
+     - Q_S barely switches, because node B tracks node A within some 2 ps. Its current peaked at only 3 to 8 µA (typ) and 27 to 37 µA (slow), where the locked floor is 0.2 mA.
+     - Node B gets a capacitor C_B of roughly 100 fF to VEE, V_RS1 is set near 0.75 V, and the R1 cascode stays. In the trial the peak became 0.47 mA (typ), 0.53 mA (slow) and 0.39 mA (3.465 V, −40 °C).
+     - dbuf_qs_peak at typ and slow. Not built yet, step 5.
+   * - R3
+     - high
+     - Cutting the base of Q_S leaves it open-based at about 1.65 V, where it breaks down. The cut device drew 46 µA at typ, where the intact one drew 2.7 µA, so the fault increased the current it should have removed.
+     - Behind the cascode a cut Q_S sees only 1.2 to 1.3 V, and the trial found no current from it. The fault gets two entries, one that lvs must catch and one that spec:dbuf_qs_peak must catch. Under a layout fault signoff allows a bench to probe only nets labelled in the top level of the cell, so the peak is computed from node A, node B and node C.
+     - [[fault]] qs_base_cut_lvs and qs_base_cut_spec. Not built yet, step 5 (together with the Q_S fault).
+   * - R4
+     - medium
+     - With R_D alone the current of Q_D moves by just ΔV_A / R_D, some 10 %. Into 0.3 pF the Y_N fall went from 97.6 ps to 87.2 ps, while Y on its plain follower gained nothing, and the slower edge was only 4.6 % faster. The study's planned middle circuit (Q_S added to the conventional gate) cannot be built, since the transistor tail would confine the Q_S current to the same 1 mA.
+     - A speed-up capacitor C_D is placed across R_D. The study now compares only two circuits and gives rise and fall for each output separately. Its headline gain is measured on Y_N.
+     - The stretch rows darlington.delay_gain_pct and drive_gain_pct of the study bench, and the per-edge figures published with the study. Not built yet, step 5.
+   * - R5
+     - medium
+     - No capacitor of the kit fits the tile. cmim is made between Metal5 and TopMetal1, well above Metal1 and Metal2, and an ideal capacitor would not pass LVS.
+     - C_B and C_D are built from sg13_hv_nmos devices connected as thick-oxide MOS capacitors, wired on Metal1 and Metal2.
+     - drc and lvs of erdal_dbuf_1 in signoff. Not built yet, step 5.
+   * - R6
+     - high
+     - A 300 Ω output driving the standard load (three like inputs plus 20 fF) has a time constant of about 11 ps. At 30 GHz it makes 63 % of the swing at typ and 56 % at slow, and no toggle row could pass. L outputs on 0.3 mA followers made 51 % and needed 18 ps to fall, before extraction.
+     - Toggle rates are measured into a light load, one like input with no added wire. Followers are biased at about 0.6 mA, which gave a 9.3 ps fall and 89 % of swing at 30 GHz. Each datasheet figure states its load.
+     - All \*_toggle and \*_delay spec rows. Not built yet. The characteriser arrives in step 3, the benches and datasheet in step 4, and the standard loads use the cells of step 2. The rows of erdal_buf_1 are pending until step 4.
+   * - R7
+     - medium
+     - Two bias structures break the headroom rule. A replica of half a load directly over a tail source gives that source 2.4 to 2.7 V, and a VCS follower with its collector on VCC sees 1.6 to 2.1 V. Start-up from a supply ramp was not tested by any bench in the plan.
+     - The fix is in the schematic of erdal_bias_1, which is being drawn in this step. A collector resistor R_C2 sits above the VCS follower. VBB is taken from a whole replica stage made of the half load R_HALF, the pair transistor Q3 with its base on VCC, R_SPLIT, and the tail Q4 over R_E. At schematic level, every transistor in both cells kept its Vce within 0.46 to 1.30 V at 3.135 V and 3.465 V, at −40, 27 and 125 °C, with the input in either state. When VCC was ramped in 1 ns at −40 °C, the tail current came to within 0.12 % of its DC value by 20 ns.
+     - bias_vce_max, bias_vce_min and bias_startup. Not built yet. The bias and headroom benches are part of step 4, and these rows are pending until then.
+   * - R8
+     - medium
+     - With an rsil reference the tail cannot track the loads. rsil rises by roughly 1.49 times at slow, the rppd loads by 1.12 times, and the tail falls to 0.64 to 0.67 mA with 217 to 226 mV of swing, below both floors. An rppd reference with a single Vbe term still gives just 0.83 mA at slow, a 3.5 % margin.
+     - The reference is a string of rppd resistors. Its current tracks VCC − 2 Vbe, where the plan (section Bias) says VCC − Vbe, because the VCS follower puts a second Vbe in the path. This helps at slow, where it keeps the tail higher. At schematic level we got 1.000 mA and 290.8 mV of swing at typ, and 0.889 mA and 281.2 mV at slow. The plan, section Bias, states why rsil is not used.
+     - The \*_tail and \*_swing rows at slow. Not built yet, step 4 (bias and headroom benches).
+   * - R9
+     - low
+     - The resistor tail of the Darlington buffer depends on its input. At typ it is 1.000 mA for A low and 1.063 mA for A high, so a gate sized on either state fails study_tail_ratio (0.95 to 1.05) in the other.
+     - Both the ratio and the centring of R_S1 + R_S2 use the average of the two states. The two gates' tails at slow are compared before layout starts.
+     - study_tail_ratio. Not built yet, step 5.
+   * - R10
+     - medium
+     - The fault can escape in three ways. If "a tail resistor" of erdal_buf_1 is read as R_split, halving it brings the tail only to 0.98 mA. A bench computing the tail as V(R_E) over the drawn R_E still shows 1.06 mA with R_E halved. And an R_E at the 0.5 µm minimum width has no legal half.
+     - The fault patch names R_E, the emitter resistor under the tail transistor. erdal_buf_1 draws R_E 2 µm wide, twice the 1.0 µm minimum we require. At schematic level an R_E of 1 µm cut the tail to 0.53 mA and the swing to 154 mV. Benches derive the tail from the load drop or the supply current. Current and swing get one fault entry each.
+     - [[fault]] tail_half_width_current and tail_half_width_swing. Not built yet. Step 4 brings the tail-resistor fault and the rows that must catch it, and both entries are pending until then.
+   * - R11
+     - medium
+     - Abutment is the only connection of VCS and VBB between cells. Any gap in a placed row splits the rails, and the cells beyond it have no tail current.
+     - The fillers erdal_fill_1, _2, _4 and _8 carry VCC, VEE, VCS and VBB, and the block treats VCS and VBB as a single net each. erdal_bias_1 and erdal_buf_1 run both rails across their full width on Metal1. One erdal_bias_1 is rated for 16 VBB reference bases and 40 VCS tail bases. At slow and at that load, schematic simulation showed a 10.6 mV shift of VBB and a 1.42 % shift of the tail, inside the 15 mV and 5 % limits. The block places one bias cell per group of cells within that rating.
+     - The routed check of erdal_demo in signoff, whose LVS fails on a split net. Not built yet, step 6 (fillers and the block flow). The bias bench of step 4 must show the rating at typ and slow.
+   * - R12
+     - medium
+     - Sizing the rails for drop alone overloads them. The tech LEF limits Metal1 to 1 mA/µm DC. For a 10 mV drop, a 2 µm rail between two rows of 4 mA cells can be strapped 140 µm apart, but then the rail carries 4.2 mA into each strap, about twice the 2 mA it may carry.
+     - Rail width, strap pitch and Via1 count are set by current and by drop, with closer straps under drivers. erdal/tile.py holds the values and the block script uses them.
+     - Our rail-current check on the routed block and its test. Not built yet, step 6.
+   * - R13
+     - medium
+     - The routed block has to contain every row cell, yet the first stage of CI built it at a point when the sequential and remaining cells had not been built.
+     - CI now generates netlist, layout and LEF for all cells before anything else, and characterisation and checks follow stage by stage. Cells join the routed block as they are added.
+     - .ci/run from a clean clone, which is being written in this step for the two cells. Characterisation is added in step 3 and the routed block in step 6.
+   * - R14
+     - medium
+     - The estimate had no time for the roughly 2,000 setup and hold runs, and with them it comes to 62 minutes. It also assumed the abutment check would run the deck for up to 484 junctions separately, at about 15 s each.
+     - Constraint tables have a single point, searches stop after six steps at 1 ps, and transients are limited to a 0.5 ps time step. The abutment half of the finding does not hold, because a later trial found that the check builds one array of all junctions and runs the deck on it once (12 s for a trial cell). S3 and S4 below change the setup and hold tables and the toggle search, and the runs they add are not yet in the estimate.
+     - CI times as measured, in each step's closing note. Step 1 reports the abutment check with the two real cells, and step 3 reports the searches.
+
+Second review
+-------------
+
+A second reading of the plan, without any simulation, found four more cases. Each rule below belongs to the step named in its status, which must carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 38 25
+
+   * - ID
+     - Case
+     - Rule for the later step
+     - Status
+   * - S1
+     - No spec row links the tail current of a cell to the bias cell. A bench on ideal VCS and VBB sources would pass even if erdal_bias_1 set every tail wrong.
+     - Benches and characterisation take VCS and VBB from the extracted erdal_bias_1, or from its simulated values at the same corner, supply, temperature and rated load. An ideal source is not used for either rail.
+     - Not built yet. Steps 3 and 4 (characteriser and benches) must carry it.
+   * - S2
+     - About 6 mA DC flows in each of P and N of erdal_term50 (0.30 V over 50 Ω). At 1 mA/µm and 0.4 mA per cut, one Metal2 track and one Via1 cut carry a small fraction of that.
+     - The P and N pins are drawn wide with several Via1 cuts (at those limits, at least 6 µm of Metal2 and 15 cuts per pin), and their nets are routed with a wide rule sized for 6 mA. The rail-current check includes P and N besides the supply rails.
+     - Not built yet. Step 10 (erdal_term50) draws the pins. The rail-current check of step 6 must take in P and N, at the latest when erdal_term50 is added.
+   * - S3
+     - Setup and hold from a single characterisation point can be about 9 ps optimistic for slower data edges.
+     - Setup and hold are characterised as tables over data transition and clock transition, covering at least both ends of the delay index. This replaces the single-point tables of the plan, section Budgets.
+     - Not built yet, step 3 (characteriser, with setup and hold for the latch).
+   * - S4
+     - When the toggle limit is found by bisection, a band of wrong division below the limit can be missed. The divider sweep in the plan (section Supply and signal levels) already had a dip in swing near 80 to 90 GHz.
+     - The clock frequency is stepped up on a fixed grid until the first failure, and bisection then runs between that point and the last pass. Passing requires a minimum swing in addition to correct division.
+     - Not built yet. Steps 3 and 4 (characteriser and benches) and step 8 (erdal_dff_1 and erdal_div2_1) must carry it.

@@ -1,0 +1,1 @@
+"""Erdal, SiGe ECL/CML row cells for IHP SG13G2."""

@@ -1,0 +1,61 @@
+"""Access to the IHP SG13G2 kit: PCell library and layer numbers."""
+
+import os
+import sys
+
+KIT = "ihp-sg13g2"
+
+# (layer, datatype) of the kit's GDS map
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal1.obs": (8, 4),
+    "Metal2": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "Metal2.obs": (10, 4),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "EXTBlock": (111, 0),
+    "prBoundary": (189, 4),
+}
+
+_library = None
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = os.path.join(root, KIT)
+    if not os.path.isdir(path):
+        raise KitError(f"no {KIT} kit under PDK_ROOT ({root})")
+    return path
+
+
+def pcell_library():
+    """The kit's SG13_dev PCell library, registered once per process."""
+    global _library
+    if _library is not None:
+        return _library
+    klayout_dir = os.path.join(kit_root(), "libs.tech", "klayout")
+    for sub in ("python", "python/pycell4klayout-api/source/python"):
+        path = os.path.join(klayout_dir, sub)
+        if path not in sys.path:
+            sys.path.append(path)
+    import klayout.db as db
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    _library = db.Library.library_by_name("SG13_dev")
+    if _library is None:
+        raise KitError("the kit's PCell library SG13_dev did not register")
+    return _library

@@ -1,0 +1,33 @@
+"""Write a cell's layout: python -m erdal.layout CELL --netlist cells/CELL.spice -o build/gds/CELL.gds"""
+
+import argparse
+import importlib
+import os
+import sys
+
+from erdal import kit, netlist
+from erdal.layout.draw import LayoutError
+
+CELLS = ("erdal_bias_1", "erdal_buf_1")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Generate a cell layout from its generator and netlist sizes.")
+    parser.add_argument("cell", choices=CELLS)
+    parser.add_argument("--netlist", required=True, help="the cell's xschem netlist, for device sizes")
+    parser.add_argument("-o", "--output", required=True)
+    args = parser.parse_args(argv)
+    try:
+        circuit = netlist.read(args.netlist, args.cell)
+        generator = importlib.import_module(f"erdal.layout.{args.cell}")
+        cell = generator.build(circuit)
+        os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
+        cell.write(args.output)
+    except (netlist.NetlistError, LayoutError, kit.KitError) as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,243 @@
+"""Drawing on the Erdal tile with the kit's PCells and klayout.db."""
+
+import klayout.db as db
+
+from erdal import kit, tile
+
+DBU = 0.001
+
+# VIA1 STACK (kit rules V1.a, V1.b, V1.c1, V2.c1 with margin)
+VIA1_SIZE = 0.19
+VIA1_SPACE = 0.22
+VIA1_M1_ENCLOSURE = 0.05
+VIA1_M2_ENCLOSURE = 0.05
+METAL1_WIDTH = 0.20
+METAL2_WIDTH = 0.26
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+GRID = 5  # dbu, the kit's drawing grid
+
+
+def _um(value):
+    return int(round(value / DBU / GRID)) * GRID
+
+
+class Box:
+    """A rectangle in um."""
+
+    def __init__(self, x0, y0, x1, y1):
+        self.x0, self.y0 = min(x0, x1), min(y0, y1)
+        self.x1, self.y1 = max(x0, x1), max(y0, y1)
+
+    @property
+    def cx(self):
+        return (self.x0 + self.x1) / 2
+
+    @property
+    def cy(self):
+        return (self.y0 + self.y1) / 2
+
+    def __repr__(self):
+        return f"Box({self.x0:.3f}, {self.y0:.3f}, {self.x1:.3f}, {self.y1:.3f})"
+
+
+class Device:
+    """A placed PCell: its bounding box and terminal shapes in cell um."""
+
+    def __init__(self, name, bbox, pins):
+        self.name = name
+        self.bbox = bbox
+        self.pins = pins  # terminal -> list of (layer, Box)
+
+    def pin(self, terminal, layer=None):
+        shapes = self.pins.get(terminal, [])
+        for shape_layer, box in shapes:
+            if layer is None or shape_layer == layer:
+                return box
+        raise LayoutError(f"{self.name} has no terminal {terminal} on {layer or 'any layer'}")
+
+
+class Cell:
+    """One row cell on the Erdal tile."""
+
+    def __init__(self, name, sites):
+        self.name = name
+        self.width = round(sites * tile.SITE_WIDTH, 3)
+        self.height = tile.HEIGHT
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell(name)
+        self.library = kit.pcell_library()
+        self.devices = {}
+        self.ports = []
+
+    # SHAPES
+
+    def layer(self, name):
+        number, datatype = kit.LAYERS[name]
+        for index in self.layout.layer_indexes():
+            info = self.layout.get_info(index)
+            if (info.layer, info.datatype) == (number, datatype):
+                return index
+        return self.layout.layer(number, datatype)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        box = Box(x0, y0, x1, y1)
+        if box.x1 - box.x0 <= 0 or box.y1 - box.y0 <= 0:
+            raise LayoutError(f"{self.name}: empty {layer} rectangle {box}")
+        self.top.shapes(self.layer(layer)).insert(
+            db.Box(_um(box.x0), _um(box.y0), _um(box.x1), _um(box.y1)))
+        return box
+
+    def wire(self, layer, points, width=None):
+        """A Manhattan wire through points, each segment extended by half its width."""
+        if width is None:
+            width = METAL1_WIDTH if layer == "Metal1" else METAL2_WIDTH
+        half = width / 2
+        if len(points) < 2:
+            raise LayoutError(f"{self.name}: a wire needs two points")
+        for (xa, ya), (xb, yb) in zip(points, points[1:]):
+            if abs(xa - xb) > 1e-9 and abs(ya - yb) > 1e-9:
+                raise LayoutError(f"{self.name}: wire segment {xa},{ya} to {xb},{yb} is not Manhattan")
+            self.rect(layer, min(xa, xb) - half, min(ya, yb) - half,
+                      max(xa, xb) + half, max(ya, yb) + half)
+
+    def via1(self, x, y, columns=1, rows=1, metal2_x=VIA1_M2_ENCLOSURE, metal1_y=VIA1_M1_ENCLOSURE):
+        """Via1 cuts centred on x, y with Metal1 and Metal2 pads.
+
+        metal2_x narrows the Metal2 pad sideways, so that a pad on a pin track keeps the
+        Metal2 space to the next track; metal1_y narrows the Metal1 pad to fit a thin rail.
+        Each pad keeps the full enclosure on its other two sides."""
+        pitch = VIA1_SIZE + VIA1_SPACE
+        span_x = columns * VIA1_SIZE + (columns - 1) * VIA1_SPACE
+        span_y = rows * VIA1_SIZE + (rows - 1) * VIA1_SPACE
+        x0, y0 = x - span_x / 2, y - span_y / 2
+        for column in range(columns):
+            for row in range(rows):
+                cx0 = x0 + column * pitch
+                cy0 = y0 + row * pitch
+                self.rect("Via1", cx0, cy0, cx0 + VIA1_SIZE, cy0 + VIA1_SIZE)
+        self.rect("Metal1", x0 - VIA1_M1_ENCLOSURE, y0 - metal1_y,
+                  x0 + span_x + VIA1_M1_ENCLOSURE, y0 + span_y + metal1_y)
+        self.rect("Metal2", x0 - metal2_x, y0 - VIA1_M2_ENCLOSURE,
+                  x0 + span_x + metal2_x, y0 + span_y + VIA1_M2_ENCLOSURE)
+
+    def label(self, net, layer, box):
+        """A port: pin shape and text on metal, drawn in the top cell when written."""
+        if layer not in ("Metal1", "Metal2"):
+            raise LayoutError(f"{self.name}: port {net} on {layer}")
+        self.ports.append((net, layer, box))
+
+    # DEVICES
+
+    def device(self, name, pcell, params, x, y, rotation=0):
+        """Place a kit PCell with its origin at x, y, turned by a multiple of 90 degrees."""
+        if name in self.devices:
+            raise LayoutError(f"{self.name}: device {name} placed twice")
+        variant = self.layout.create_cell(pcell, "SG13_dev", params)
+        if variant is None:
+            raise LayoutError(f"{self.name}: the kit has no PCell {pcell}")
+        trans = db.Trans(rotation // 90, False, _um(x), _um(y))
+        self.top.insert(db.CellInstArray(variant.cell_index(), trans))
+        bbox = variant.bbox().transformed(trans)
+        pins = _terminals(self.layout, variant, pcell, trans)
+        device = Device(name, Box(bbox.left * DBU, bbox.bottom * DBU, bbox.right * DBU, bbox.top * DBU), pins)
+        self.devices[name] = device
+        return device
+
+    def npn(self, name, x, nx=1):
+        """npn13G2 centred at x on the transistor line."""
+        return self.device(name, "npn13G2", {"Nx": int(nx)}, x, tile.TRANSISTOR_Y)
+
+    def resistor(self, name, width, length, row_y, head, x):
+        """rppd lying along x in a row: the head named L or R is centred on x.
+
+        Returns the device with its heads as terminals L and R."""
+        if width > tile.RESISTOR_MAX_WIDTH:
+            raise LayoutError(f"{self.name}: {name} is {width} um wide, over the rows' {tile.RESISTOR_MAX_WIDTH} um")
+        head_offset = 0.28  # head centre beyond the body end
+        if head == "R":
+            origin = x - head_offset
+        elif head == "L":
+            origin = x + head_offset + length
+        else:
+            raise LayoutError(f"{self.name}: head {head} is not L or R")
+        device = self.device(name, "rppd", {"w": f"{width}u", "l": f"{length}u"}, origin, row_y, 90)
+        heads = sorted((box for shapes in device.pins.values() for _layer, box in shapes), key=lambda box: box.cx)
+        if len(heads) != 2:
+            raise LayoutError(f"{self.name}: {name} has {len(heads)} heads")
+        device.pins = {"L": [("Metal1", heads[0])], "R": [("Metal1", heads[1])]}
+        if abs(device.pin(head).cx - x) > 0.002:
+            raise LayoutError(f"{self.name}: {name} head {head} lands at {device.pin(head).cx:.3f}, not {x}")
+        return device
+
+    # TILE
+
+    def rails(self):
+        for net, _track, width in tile.RAILS:
+            centre, _ = tile.rail(net)
+            box = self.rect("Metal1", 0, centre - width / 2, self.width, centre + width / 2)
+            self.label(net, "Metal1", box)
+
+    def ties(self):
+        """ptap1 substrate ties under VEE, across the whole width."""
+        length = round(self.width - 2 * tile.TIE_INSET, 3)
+        self.device("TIE", "ptap1", {"w": f"{length}u", "l": f"{tile.TIE_HEIGHT}u"}, tile.TIE_INSET, 0)
+
+    def boundary(self):
+        self.rect("prBoundary", 0, 0, self.width, self.height)
+
+    def write(self, path):
+        # The PCells' own pin shapes and TEXT labels stay: the kit's DRC deck finds an
+        # npn13G2 by its label and its emitter's Metal2 pin.
+        self.top.flatten(True)
+        self.layout.cleanup()
+        for net, layer, box in self.ports:
+            self.rect(f"{layer}.pin", box.x0, box.y0, box.x1, box.y1)
+            text = db.Text(net, db.Trans(_um(box.cx), _um(box.cy)))
+            self.top.shapes(self.layer(f"{layer}.text")).insert(text)
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        self.layout.write(path, options)
+
+
+def _terminals(layout, variant, pcell, trans):
+    """Terminal shapes of a PCell variant, from its pin layers and labels."""
+    shapes = []
+    labels = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) in ((8, 2), (10, 2)):
+            name = "Metal1" if info.layer == 8 else "Metal2"
+            for shape in variant.shapes(index).each():
+                shapes.append((name, shape.bbox().transformed(trans)))
+        elif (info.layer, info.datatype) == (63, 0):
+            labels += [(shape.text.string, shape.text.trans.disp)
+                       for shape in variant.shapes(index).each() if shape.is_text()]
+    pins = {}
+    if pcell.startswith("npn"):
+        for terminal in ("C", "B", "E"):
+            points = [trans * db.Point(disp.x, disp.y) for text, disp in labels if text == terminal]
+            if not points:
+                raise LayoutError(f"{pcell} has no label {terminal}")
+            for layer, box in shapes:
+                if box.contains(points[0]):
+                    pins.setdefault(terminal, []).append((layer, _box(box)))
+            if terminal not in pins:
+                raise LayoutError(f"{pcell} terminal {terminal} has no pin shape")
+    else:
+        # two-terminal devices: terminal 1 is the head at the lower PCell y
+        heads = sorted((box for layer, box in shapes if layer == "Metal1"),
+                       key=lambda box: (trans.inverted() * box).center().y)
+        for number, box in enumerate(heads, start=1):
+            pins[str(number)] = [("Metal1", _box(box))]
+    return pins
+
+
+def _box(box):
+    return Box(box.left * DBU, box.bottom * DBU, box.right * DBU, box.top * DBU)

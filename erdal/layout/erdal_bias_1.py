@@ -1,0 +1,108 @@
+"""erdal_bias_1: VCS from a buffered reference, VBB from a replica stage."""
+
+from erdal import tile
+from erdal.layout.draw import Cell
+
+SITES = 57
+RAIL_VIA = 0.025  # Metal1 pad overhang that fits a bias rail
+COLLECTOR_Y = 9.66  # Q2 collector to R_C2 on Metal2
+
+
+def build(netlist):
+    cell = Cell("erdal_bias_1", SITES)
+    size = netlist.size_um
+    cell.rails()
+    cell.ties()
+    cell.boundary()
+    top = cell.height
+    vbb, _ = tile.rail("VBB")
+    vcs, _ = tile.rail("VCS")
+
+    # TRANSISTORS
+    pitch = tile.NPN_PITCH
+    q2 = cell.npn("Q2", pitch / 2, size("Q2", "Nx"))
+    q1 = cell.npn("Q1", pitch * 1.5, size("Q1", "Nx"))
+    q3 = cell.npn("Q3", cell.width - pitch / 2, size("Q3", "Nx"))
+    q4 = cell.npn("Q4", cell.width - pitch * 1.5, size("Q4", "Nx"))
+
+    # RESISTORS
+    def resistor(name, row, head, x):
+        return cell.resistor(name, size(name, "w"), size(name, "l"), row, head, x)
+
+    r_bleed = resistor("R_BLEED", tile.LOWER_ROW_Y, "L", 0.64)
+    r_e1 = resistor("R_E1", tile.LOWER_ROW_Y, "L", q1.bbox.cx + 0.15)
+    r_e = resistor("R_E", tile.LOWER_ROW_Y, "L", q4.bbox.cx)
+    r_c1 = resistor("R_C1", tile.MIDDLE_ROW_Y, "R", q1.pin("C").x1 - 0.375)
+    r_split = resistor("R_SPLIT", tile.MIDDLE_ROW_Y, "L", q4.pin("C").x1 - 0.435)
+    drive_x = r_c1.pin("L").cx
+    r_ref = resistor("R_REF", tile.UPPER_ROW_Y, "L", drive_x)
+    r_c2 = resistor("R_C2", tile.UPPER_ROW_Y, "L", r_ref.bbox.x1 + 0.33 + 0.33)
+    r_half = resistor("R_HALF", tile.UPPER_ROW_Y, "L", q3.pin("C").x0 + 0.955)
+
+    # SUPPLY CONNECTIONS
+    for head in (r_bleed.pin("R"), r_e1.pin("R"), r_e.pin("R")):
+        cell.wire("Metal1", [(head.cx, head.cy), (head.cx, 0.0)], 0.3)
+    for head in (r_ref.pin("R"), r_c2.pin("R"), r_half.pin("R")):
+        cell.wire("Metal1", [(head.cx, head.cy), (head.cx, top)], 0.3)
+
+    # CURRENT SOURCE BASES ON VCS
+    for transistor in (q1, q4):
+        base = transistor.pin("B")
+        cell.rect("Metal1", base.cx - 0.15, vcs, base.cx + 0.15, base.cy)
+
+    # EMITTER RESISTORS
+    for transistor, resistor_device in ((q1, r_e1), (q4, r_e)):
+        emitter = transistor.pin("E")
+        head = resistor_device.pin("L")
+        cell.wire("Metal2", [(head.cx, emitter.cy), (head.cx, head.cy)])
+        cell.via1(head.cx, head.cy)
+
+    # VCS DRIVER AND ITS BLEED RESISTOR
+    emitter = q2.pin("E")
+    cell.wire("Metal2", [(emitter.cx, emitter.cy), (emitter.cx, vcs)])
+    cell.via1(emitter.cx, vcs, metal1_y=RAIL_VIA)
+    head = r_bleed.pin("L")
+    cell.via1(head.cx, vcs, metal1_y=RAIL_VIA)
+    cell.wire("Metal2", [(head.cx, vcs), (head.cx, head.cy)])
+    cell.via1(head.cx, head.cy)
+
+    # DRIVE: R_REF, R_C1 AND THE DRIVER BASE
+    upper, lower = r_ref.pin("L"), r_c1.pin("L")
+    base = q2.pin("B")
+    cell.wire("Metal1", [(upper.cx, upper.cy), (lower.cx, lower.cy), (lower.cx, base.cy), (base.x1 - 0.1, base.cy)])
+
+    # REFERENCE: Q1 COLLECTOR TO R_C1
+    head = r_c1.pin("R")
+    collector = q1.pin("C")
+    cell.wire("Metal1", [(head.cx, collector.cy), (head.cx, head.cy)])
+
+    # DRIVER COLLECTOR TO R_C2
+    head = r_c2.pin("L")
+    collector = q2.pin("C")
+    x = collector.x1 - 0.375
+    cell.via1(head.cx, head.cy)
+    cell.via1(x, collector.cy)
+    cell.wire("Metal2", [(head.cx, head.cy), (head.cx, COLLECTOR_Y), (x, COLLECTOR_Y), (x, collector.cy)])
+
+    # REPLICA: Q3 ON VCC, R_SPLIT, Q4
+    head = r_split.pin("R")
+    emitter = q3.pin("E")
+    cell.wire("Metal2", [(head.cx, emitter.cy), (head.cx, head.cy)])
+    cell.via1(head.cx, head.cy)
+    head = r_split.pin("L")
+    collector = q4.pin("C")
+    cell.wire("Metal1", [(head.cx, collector.cy), (head.cx, head.cy)])
+    base = q3.pin("B")
+    x = q3.bbox.x1 - 1.1
+    cell.wire("Metal1", [(base.x1 - 0.1, base.cy), (x, base.cy), (x, top)], base.y1 - base.y0)
+
+    # VBB: REPLICA COLLECTOR, HALF LOAD AND THE RAIL
+    collector = q3.pin("C")
+    head = r_half.pin("L")
+    cell.wire("Metal1", [(head.cx, collector.cy), (head.cx, head.cy)])
+    x = (q4.bbox.x1 + q3.pin("C").x0) / 2 + 0.6
+    cell.wire("Metal1", [(collector.x0 + 0.1, collector.cy), (x, collector.cy)], collector.y1 - collector.y0)
+    cell.via1(x, collector.cy)
+    cell.wire("Metal2", [(x, collector.cy), (x, vbb)])
+    cell.via1(x, vbb, metal1_y=RAIL_VIA)
+    return cell

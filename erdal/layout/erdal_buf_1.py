@@ -1,0 +1,125 @@
+"""erdal_buf_1: differential pair with followers, Y = A."""
+
+from erdal import tile
+from erdal.layout.draw import Box, Cell
+
+SITES = 76
+PIN_TRACKS = {"A_N": 29, "A": 30, "Y": 31, "Y_N": 32}
+
+# CHANNEL OVER THE CORES
+OUTPUT_Y = 8.82  # Y and Y_N on Metal2
+TAIL_Y = 9.66  # R_SPLIT to the tail collector on Metal1
+SINK_Y = 4.20  # Y_N_SINK under the rails on Metal1
+
+
+def build(netlist):
+    cell = Cell("erdal_buf_1", SITES)
+    size = netlist.size_um
+    cell.rails()
+    cell.ties()
+    cell.boundary()
+    top = cell.height
+    vcc, vcc_width = tile.rail("VCC")
+    vcs, _ = tile.rail("VCS")
+
+    # TRANSISTORS
+    pitch = tile.NPN_PITCH
+    gap = SITES * tile.SITE_WIDTH - 5 * pitch
+    q4 = cell.npn("Q4", pitch / 2, size("Q4", "Nx"))
+    q2 = cell.npn("Q2", pitch * 1.5, size("Q2", "Nx"))
+    q1 = cell.npn("Q1", pitch * 2.5 + gap, size("Q1", "Nx"))
+    q5 = cell.npn("Q5", pitch * 3.5 + gap, size("Q5", "Nx"))
+    q3 = cell.npn("Q3", pitch * 4.5 + gap, size("Q3", "Nx"))
+    pin_x = {net: tile.pin_track_x(track) for net, track in PIN_TRACKS.items()}
+
+    # RESISTORS
+    def resistor(name, row, head, x):
+        return cell.resistor(name, size(name, "w"), size(name, "l"), row, head, x)
+
+    r_f1 = resistor("R_F1", tile.MIDDLE_ROW_Y, "L", 0.64)
+    r_f2 = resistor("R_F2", tile.LOWER_ROW_Y, "L", 0.64)
+    r_split = resistor("R_SPLIT", tile.MIDDLE_ROW_Y, "L", pin_x["A_N"] - 0.26)
+    r_f3 = resistor("R_F3", tile.MIDDLE_ROW_Y, "R", q3.bbox.x0 + 1.2)
+    r_f4 = resistor("R_F4", tile.LOWER_ROW_Y, "R", q1.pin("B").x0 - 0.3)
+    r_e = resistor("R_E", tile.LOWER_ROW_Y, "R", q3.bbox.cx)
+    r_l2 = resistor("R_L2", tile.UPPER_ROW_Y, "L", q2.pin("C").x0 + 0.45)
+    r_l1 = resistor("R_L1", tile.UPPER_ROW_Y, "R", q1.pin("C").x1 - 0.45)
+
+    # SUPPLY CONNECTIONS
+    for head in (r_f2.pin("R"), r_f4.pin("L"), r_e.pin("L")):
+        cell.wire("Metal1", [(head.cx, head.cy), (head.cx, 0.0)], 0.3)
+    for head in (r_l2.pin("R"), r_l1.pin("L")):
+        cell.wire("Metal1", [(head.cx, head.cy), (head.cx, top)], 0.3)
+    for follower in (q4, q5):
+        collector = follower.pin("C")
+        x = collector.x0 + 0.3 if follower is q4 else collector.x1 - 0.3
+        cell.via1(x, collector.cy)
+        cell.wire("Metal2", [(x, collector.cy), (x, vcc - vcc_width / 2 + 0.4)])
+        cell.via1(x, vcc - vcc_width / 2 + 0.4)
+
+    # TAIL SOURCE
+    base = q3.pin("B")
+    cell.rect("Metal1", base.cx - 0.15, vcs, base.cx + 0.15, base.cy)
+    emitter = q3.pin("E")
+    head = r_e.pin("R")
+    cell.wire("Metal2", [(emitter.cx, emitter.cy), (emitter.cx, head.cy)])
+    cell.via1(head.cx, head.cy)
+    split = r_split.pin("R")
+    collector = q3.pin("C")
+    cell.wire("Metal1", [(split.cx, split.cy), (split.cx, TAIL_Y), (collector.x0 + 0.4, TAIL_Y),
+                         (collector.x0 + 0.4, collector.cy)])
+
+    # EMITTERS OF THE PAIR TO R_SPLIT
+    left, right = q2.pin("E"), q1.pin("E")
+    cell.wire("Metal1", [(left.cx, left.cy), (right.cx, right.cy)], 0.3)
+    split = r_split.pin("L")
+    cell.wire("Metal1", [(split.cx, left.cy), (split.cx, split.cy)])
+
+    # LOADS AND FOLLOWER BASES
+    for pair, follower, load, side in ((q2, q4, r_l2, "L"), (q1, q5, r_l1, "R")):
+        collector = pair.pin("C")
+        base = follower.pin("B")
+        head = load.pin(side)
+        cell.wire("Metal1", [(head.cx, collector.cy), (head.cx, head.cy)])
+        if side == "L":
+            turn = (follower.bbox.x1 + pair.pin("C").x0) / 2 + 0.3
+            end = base.x1 - 0.1
+        else:
+            turn = (pair.bbox.x1 + follower.pin("C").x0) / 2 - 0.3
+            end = base.x0 + 0.1
+        start = collector.x0 + 0.1 if side == "L" else collector.x1 - 0.1
+        cell.wire("Metal1", [(start, collector.cy), (turn, collector.cy), (turn, base.cy), (end, base.cy)],
+                  collector.y1 - collector.y0)
+
+    # INPUTS
+    for net, transistor in (("A_N", q2), ("A", q1)):
+        base = transistor.pin("B")
+        x = pin_x[net]
+        start = base.x1 - 0.1 if net == "A_N" else base.x0 + 0.1
+        cell.wire("Metal1", [(start, base.cy), (x, base.cy)], base.y1 - base.y0)
+        cell.via1(x, base.cy, metal2_x=0.035)
+        pin = cell.rect("Metal2", x - tile.PIN_WIDTH / 2, base.cy - 0.4, x + tile.PIN_WIDTH / 2, base.cy + 0.4)
+        cell.label(net, "Metal2", pin)
+
+    # OUTPUTS, THEIR SINKS AND PINS
+    for net, follower, branch, side in (("Y", q4, r_f1.pin("R"), "R"), ("Y_N", q5, r_f3.pin("L"), "L")):
+        emitter = follower.pin("E")
+        x = emitter.x1 - 0.33 if side == "R" else emitter.x0 + 0.33
+        cell.wire("Metal2", [(x, emitter.cy), (x, OUTPUT_Y), (pin_x[net], OUTPUT_Y)])
+        cell.wire("Metal2", [(branch.cx, OUTPUT_Y), (branch.cx, branch.cy)])
+        cell.via1(branch.cx, branch.cy)
+        low = tile.TRANSISTOR_Y + 0.45
+        pin = cell.rect("Metal2", pin_x[net] - tile.PIN_WIDTH / 2, low, pin_x[net] + tile.PIN_WIDTH / 2, OUTPUT_Y)
+        cell.label(net, "Metal2", pin)
+
+    upper, lower = r_f1.pin("L"), r_f2.pin("L")
+    cell.via1(upper.cx, upper.cy)
+    cell.via1(lower.cx, lower.cy)
+    cell.wire("Metal2", [(upper.cx, upper.cy), (lower.cx, lower.cy)])
+
+    upper, lower = r_f3.pin("R"), r_f4.pin("R")
+    cell.via1(upper.cx, upper.cy)
+    cell.wire("Metal2", [(upper.cx, upper.cy), (upper.cx, SINK_Y)])
+    cell.via1(upper.cx, SINK_Y)
+    cell.wire("Metal1", [(upper.cx, SINK_Y), (lower.cx, SINK_Y), (lower.cx, lower.cy)])
+    return cell
