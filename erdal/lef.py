@@ -5,7 +5,7 @@ import sys
 
 import klayout.db as db
 
-from erdal import kit, tile
+from erdal import cells, kit, tile
 
 ROUTING = ("Metal1", "Metal2")
 RAIL_USE = {"VCC": "POWER", "VEE": "GROUND", "VCS": "ANALOG", "VBB": "ANALOG"}
@@ -161,32 +161,21 @@ def site_lef():
     )
 
 
-def _directions(text):
-    directions = {}
-    for item in filter(None, text.split(",")):
-        net, _, direction = item.partition("=")
-        direction = direction.upper()
-        if direction not in ("INPUT", "OUTPUT") or not net:
-            raise LefError(f"pin direction '{item}' is not NET=INPUT or NET=OUTPUT")
-        directions[net] = direction
-    return directions
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write a LEF abstract from a generated layout.")
     parser.add_argument("--site", action="store_true", help="write the site LEF")
+    parser.add_argument("--cell", help="library cell, for its pin directions")
     parser.add_argument("--gds")
-    parser.add_argument("--pins", default="", help="NET=INPUT|OUTPUT, comma separated")
     parser.add_argument("-o", "--output", required=True)
     args = parser.parse_args(argv)
     try:
         if args.site:
             text = site_lef()
         else:
-            if not args.gds:
-                raise LefError("--gds is needed for a cell LEF")
-            text = cell_lef(args.gds, _directions(args.pins))
-    except (LefError, ValueError, OSError) as error:
+            if not args.gds or not args.cell:
+                raise LefError("--cell and --gds are needed for a cell LEF")
+            text = cell_lef(args.gds, cells.directions(args.cell), args.cell)
+    except (LefError, KeyError, ValueError, OSError) as error:
         print(f"lef: {error}", file=sys.stderr)
         return 1
     with open(args.output, "w") as handle:

@@ -1,5 +1,7 @@
 """Tile of the Erdal row cells: site, rails, pin tracks and block power grid."""
 
+import math
+
 # SITE
 SITE_NAME = "erdal_site"
 SITE_WIDTH = 0.48  # Metal2 pitch
@@ -40,11 +42,14 @@ PIN_LAYER = "Metal2"
 TIE_HEIGHT = 0.78  # ptap1 Activ, from the bottom edge
 TIE_INSET = 0.0  # ties run to both sides and merge with the neighbour's
 
-# BLOCK POWER GRID (kit tech LEF DC limits)
-METAL1_MA_PER_UM = 1.0
-VIA1_MA_PER_CUT = 0.4
-ROW_MA_PER_UM = 0.07  # row cells' mean supply current per um of row
-STRAP_PITCH = 48.0  # um between VCC/VEE straps along a row
+# BLOCK POWER GRID
+# Two rows share each VCC and VEE rail. Between two straps the rail current grows towards the
+# nearer strap, so one side of a strap carries CELL_MA_PER_UM times STRAP_PITCH.
+METAL1_MA_PER_UM = 1.0  # kit tech LEF, DC
+METAL1_OHM_PER_SQUARE = 0.135  # kit tech LEF
+VIA1_MA_PER_CUT = 0.4  # kit tech LEF, DC
+CELL_MA_PER_UM = 0.10  # densest cell: erdal_bias_1, 2.74 mA in 27.36 um at 3.465 V and 125 C
+STRAP_PITCH = 16.32  # 34 sites
 DROP_LIMIT_MV = 10.0
 
 
@@ -76,16 +81,22 @@ def width_in_sites(width):
 
 
 def rail_current_limit_ma():
-    """DC limit of one shared supply rail, both rows' halves together."""
+    """DC limit of one shared supply rail."""
     return METAL1_MA_PER_UM * SUPPLY_WIDTH
 
 
-def strap_current_ma(row_ma_per_um=ROW_MA_PER_UM, pitch=STRAP_PITCH):
-    """Current a shared rail carries into a strap from each side (two rows share it)."""
-    return 2 * row_ma_per_um * pitch / 2
+def strap_side_current_ma(cell_ma_per_um=CELL_MA_PER_UM, pitch=STRAP_PITCH):
+    """Rail current arriving at a strap from one side: two rows, half a pitch each."""
+    return 2 * cell_ma_per_um * pitch / 2
 
 
-def strap_via_cuts(row_ma_per_um=ROW_MA_PER_UM, pitch=STRAP_PITCH):
-    """Via1 cuts at each strap on a shared rail, both sides feeding it."""
-    import math
-    return math.ceil(2 * strap_current_ma(row_ma_per_um, pitch) / VIA1_MA_PER_CUT)
+def strap_via_cuts(cell_ma_per_um=CELL_MA_PER_UM, pitch=STRAP_PITCH):
+    """Via1 cuts from a strap down to a shared rail, fed from both sides."""
+    return math.ceil(round(2 * strap_side_current_ma(cell_ma_per_um, pitch) / VIA1_MA_PER_CUT, 9))
+
+
+def rail_drop_mv(cell_ma_per_um=CELL_MA_PER_UM, pitch=STRAP_PITCH):
+    """Largest drop along a shared rail between two straps, midway, under an even load."""
+    ma_per_um = 2 * cell_ma_per_um
+    half = pitch / 2
+    return ma_per_um * METAL1_OHM_PER_SQUARE / SUPPLY_WIDTH * half * half / 2

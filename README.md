@@ -1,0 +1,48 @@
+# Erdal
+
+Erdal is a library of SiGe ECL/CML row cells for IHP SG13G2. The cells run from one supply, VCC = 3.3 V ± 5 % against VEE = 0 V, and switch differential pairs of npn13G2 transistors with a 300 mV single-ended swing. Each cell has an xschem schematic, a layout generated with klayout.db on the kit's PCells, and a LEF abstract. Liberty, Verilog models and the datasheet follow in later steps.
+
+| cell | function | pins |
+|---|---|---|
+| erdal_bias_1 | drives the VCS and VBB rails | VCC VEE VCS VBB |
+| erdal_buf_1 | ECL buffer, Y = A | A A_N (U level in), Y Y_N (L level out) |
+
+The tile, rails and levels are described in [doc/library.md](doc/library.md), and the review of the design in [doc/design_review.rst](doc/design_review.rst).
+
+## Commands
+
+Build the library (netlists, layouts, LEF and extracted netlists under `build/`):
+
+    make
+
+Run every test and the sign-off:
+
+    make test
+
+`make test` runs the unit tests, builds the library from source, checks the DC operating point of erdal_buf_1 fed by erdal_bias_1 against the headroom rule, runs `signoff run signoff/erdal.toml` whole and prints `signoff/pending`. It fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. After a change to a schematic or a layout generator, `make update` copies the rebuilt netlists and LEF over the committed ones.
+
+## Sign-off
+
+`signoff` is the project's sign-off tool, and the project needs it on PATH. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of figures, cells and checks not met or not built yet. No release is cut while that list holds a row. Stretch rows of the specification gate nothing, and signoff prints them as not measured until their bench exists.
+
+The specification is locked: `signoff/erdal.limits.toml` and `signoff/pending` come from the shared lock, and `signoff lock` compares them.
+
+## What the machine needs
+
+- the IHP SG13G2 kit under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`)
+- xschem, KLayout, ngspice, Magic and netgen on PATH
+- signoff on PATH
+- Python 3.11 with venv; `.ci/run` makes `.venv` and installs `requirements.txt` (klayout, psutil, pytest) from PyPI
+
+`.ci/run` is the CI entry. It installs what the build uses and then runs `make test`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | xschem schematics and symbols, and the netlists xschem writes from them |
+| erdal/ | the Python package: tile, kit access, layout generators, LEF writer, operating-point check |
+| lef/ | LEF abstracts written from the generated layouts |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | library notes and the design review |
+| tests/ | unit tests; inputs we wrote in tests/cases, planted-bug patches in tests/faults |
