@@ -15,7 +15,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef) build/lef/erdal_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all netlists layout lef extract update signoff test unit operating-point check-tools clean
+.PHONY: all venv netlists layout lef extract update signoff test unit operating-point check-tools clean
 .DELETE_ON_ERROR:
 
 all: netlists layout lef extract
@@ -25,11 +25,18 @@ layout: $(LAYOUTS)
 lef: $(LEFS)
 extract: $(EXTRACTED)
 
-check-tools:
+# PYTHON PACKAGES FROM PYPI
+venv: .venv/bin/python
+.venv/bin/python: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+check-tools: $(if $(filter .venv/bin/python,$(PYTHON)),.venv/bin/python)
 	@for tool in xschem ngspice magic netgen klayout $(SIGNOFF); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "no ihp-sg13g2 kit under PDK_ROOT ($(PDK_ROOT))" >&2; exit 1; }
-	@test -x "$(PYTHON)" || { echo "no Python at $(PYTHON); run .ci/run or make a venv (see README)" >&2; exit 1; }
+	@test -x "$(PYTHON)" || { echo "no Python at $(PYTHON); make venv makes one" >&2; exit 1; }
 
 # NETLISTS FROM THE SCHEMATICS
 # xschem writes the absolute schematic path on its first line; it is replaced, so that a rebuilt

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan (Erdal architecture) was reviewed before any cell was drawn. Three engineers from outside the plan read it against the requirements. The first looked at ordinary operation, the second at limits, errors and changes of mode, and the third at the CI budget. Each case was worked with a small ngspice deck at schematic level on the kit's models, without extraction, and those decks were scratch work that we do not keep. The review also confirmed a number of points, among them the tail-source budgets, the U and L levels through the divide-by-4, the Darlington pins and functions, the clock-swap fault and the flow's pin and bias names. Its full record is Design review of the plan.
+The plan (Erdal architecture) was reviewed before any cell was drawn, against the requirements, from three sides: ordinary operation, limits, errors and changes of mode, and the CI budget. Each case was worked with a small ngspice deck at schematic level on the kit's models, without extraction, and those decks were scratch work that is not kept. The review also found sound the tail-source budgets, the U and L levels through the divide-by-4, the Darlington pins and functions, the clock-swap fault and the flow's pin and bias names. Its full record is Design review of the plan.
 
-We are at step 1 of the plan (section Order of work), in which erdal_bias_1 and erdal_buf_1 get their layout, LEF and a whole signoff run. The figures quoted for these two cells come from ngspice at schematic level with the kit's models, with erdal_bias_1 driving erdal_buf_1. No cell has been extracted yet. Characterisation, benches, faults, the routed block and the other cells follow in later steps. A spec row, cell or fault whose run does not exist yet is listed on signoff/pending until the step named for it.
+We are at step 1 of the plan (section Order of work), in which erdal_bias_1 and erdal_buf_1 get their layout, LEF and a whole signoff run. The schematic-level figures quoted for these two cells come from the sizing runs of this step: ngspice on the xschem netlists with the kit's models, erdal_bias_1 driving erdal_buf_1. Those decks were scratch work and are not kept. The one figure from extracted netlists is the operating point at typ that ``make operating-point`` writes (see the library notes, section Operating point). Characterisation, benches, faults, the routed block and the other cells follow in later steps. A spec row, cell or fault whose run does not exist yet is listed on signoff/pending until the step named for it.
 
 Findings
 --------
@@ -51,7 +51,7 @@ Findings
      - medium
      - Two bias structures break the headroom rule. A replica of half a load directly over a tail source gives that source 2.4 to 2.7 V, and a VCS follower with its collector on VCC sees 1.6 to 2.1 V. Start-up from a supply ramp was not tested by any bench in the plan.
      - The fix is in the schematic of erdal_bias_1, which is being drawn in this step. A collector resistor R_C2 sits above the VCS follower. VBB is taken from a whole replica stage made of the half load R_HALF, the pair transistor Q3 with its base on VCC, R_SPLIT, and the tail Q4 over R_E. At schematic level, every transistor in both cells kept its Vce within 0.46 to 1.30 V at 3.135 V and 3.465 V, at −40, 27 and 125 °C, with the input in either state. When VCC was ramped in 1 ns at −40 °C, the tail current came to within 0.12 % of its DC value by 20 ns.
-     - bias_vce_max, bias_vce_min and bias_startup. Not built yet. The bias and headroom benches are part of step 4, and these rows are pending until then.
+     - bias_vce_max, bias_vce_min and bias_startup. Not built yet. The bias and headroom benches are part of step 4, and these rows are pending until then. In this step ``make operating-point`` holds the extracted pair of cells to the headroom rule at typ (3.3 V, 27 °C) in both input states.
    * - R8
      - medium
      - With an rsil reference the tail cannot track the loads. rsil rises by roughly 1.49 times at slow, the rppd loads by 1.12 times, and the tail falls to 0.64 to 0.67 mA with 217 to 226 mV of swing, below both floors. An rppd reference with a single Vbe term still gives just 0.83 mA at slow, a 3.5 % margin.
@@ -75,7 +75,7 @@ Findings
    * - R12
      - medium
      - Sizing the rails for drop alone overloads them. The tech LEF limits Metal1 to 1 mA/µm DC. For a 10 mV drop, a 2 µm rail between two rows of 4 mA cells can be strapped 140 µm apart, but then the rail carries 4.2 mA into each strap, about twice the 2 mA it may carry.
-     - Rail width, strap pitch and Via1 count are set by current and by drop, with closer straps under drivers. erdal/tile.py holds the values and the block script uses them.
+     - Rail width, strap pitch and Via1 count are set by current and by drop, with closer straps under drivers. erdal/tile.py holds the values and the block script will use them. For the densest cell so far (erdal_bias_1, 0.10 mA per µm of row at 3.465 V and 125 °C) the 1.68 µm rails need straps every 16.32 µm, each fed through 9 Via1 cuts, and the drop midway between straps is 0.54 mV, from the functions in erdal/tile.py.
      - Our rail-current check on the routed block and its test. Not built yet, step 6.
    * - R13
      - medium
@@ -86,7 +86,7 @@ Findings
      - medium
      - The estimate had no time for the roughly 2,000 setup and hold runs, and with them it comes to 62 minutes. It also assumed the abutment check would run the deck for up to 484 junctions separately, at about 15 s each.
      - Constraint tables have a single point, searches stop after six steps at 1 ps, and transients are limited to a 0.5 ps time step. The abutment half of the finding does not hold, because a later trial found that the check builds one array of all junctions and runs the deck on it once (12 s for a trial cell). S3 and S4 below change the setup and hold tables and the toggle search, and the runs they add are not yet in the estimate.
-     - CI times as measured, in each step's closing note. Step 1 reports the abutment check with the two real cells, and step 3 reports the searches.
+     - CI times as measured, in each step's closing note and in the library notes. With the two cells of step 1 the abutment check took 5 s of the whole signoff run; step 3 reports the searches.
 
 Second review
 -------------
@@ -107,7 +107,7 @@ A second reading of the plan, without any simulation, found four more cases. Eac
      - Not built yet. Steps 3 and 4 (characteriser and benches) must carry it.
    * - S2
      - About 6 mA DC flows in each of P and N of erdal_term50 (0.30 V over 50 Ω). At 1 mA/µm and 0.4 mA per cut, one Metal2 track and one Via1 cut carry a small fraction of that.
-     - The P and N pins are drawn wide with several Via1 cuts (at those limits, at least 6 µm of Metal2 and 15 cuts per pin), and their nets are routed with a wide rule sized for 6 mA. The rail-current check includes P and N besides the supply rails.
+     - The P and N pins are drawn wide with several Via1 cuts (at the tech LEF's DC limits, at least 6 µm of Metal1, or 3 µm of Metal2 at 2 mA/µm, and 15 cuts per pin), and their nets are routed with a wide rule sized for 6 mA. The rail-current check includes P and N besides the supply rails.
      - Not built yet. Step 10 (erdal_term50) draws the pins. The rail-current check of step 6 must take in P and N, at the latest when erdal_term50 is added.
    * - S3
      - Setup and hold from a single characterisation point can be about 9 ps optimistic for slower data edges.

@@ -70,7 +70,7 @@ def pin_track_x(index):
 
 def on_pin_track(x, tolerance=0.0005):
     offset = (x - PIN_OFFSET) / SITE_WIDTH
-    return offset > -tolerance and abs(offset - round(offset)) * SITE_WIDTH <= tolerance
+    return offset * SITE_WIDTH > -tolerance and abs(offset - round(offset)) * SITE_WIDTH <= tolerance
 
 
 def width_in_sites(width):

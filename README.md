@@ -32,7 +32,7 @@ The specification is locked: `signoff/erdal.limits.toml` and `signoff/pending` c
 - the IHP SG13G2 kit under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`)
 - xschem, KLayout, ngspice, Magic and netgen on PATH
 - signoff on PATH
-- Python 3.11 with venv; `.ci/run` makes `.venv` and installs `requirements.txt` (klayout, psutil, pytest) from PyPI
+- Python 3.11 with venv; the first `make` makes `.venv` and installs `requirements.txt` (klayout, psutil, pytest) from PyPI
 
 `.ci/run` is the CI entry. It installs what the build uses and then runs `make test`.
 
