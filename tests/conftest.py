@@ -10,10 +10,11 @@ ROOT = Path(__file__).resolve().parents[1]
 
 @pytest.fixture(scope="session")
 def pcells():
+    # no kit is a failure, never a skip
     try:
         return kit.pcell_library()
     except kit.KitError as error:
-        pytest.skip(f"drawing needs the kit: {error}")
+        pytest.fail(f"drawing needs the kit: {error}")
 
 
 @pytest.fixture(scope="session")
