@@ -1,5 +1,3 @@
-# Erdal: build the library with `make`, run every test and the sign-off with `make test`.
-
 CELLS := erdal_bias_1 erdal_buf_1
 PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff

@@ -1,5 +1,3 @@
-"""The library's cells: ports, pin directions and signal levels."""
-
 # level U: VCC to VCC - 0.3 V; level L: one Vbe lower
 CELLS = {
     "erdal_bias_1": {

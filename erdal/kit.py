@@ -1,5 +1,3 @@
-"""Access to the IHP SG13G2 kit: PCell library and layer numbers."""
-
 import os
 import sys
 

@@ -1,5 +1,3 @@
-"""LEF abstracts written from the generated layouts."""
-
 import argparse
 import sys
 

@@ -1,5 +1,3 @@
-"""Reading the cells' xschem netlists: ports and device sizes for the layout generators."""
-
 import re
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}

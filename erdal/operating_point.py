@@ -1,8 +1,3 @@
-"""DC operating point of erdal_buf_1 fed by erdal_bias_1, on the extracted netlists.
-
-Both input states are solved; every npn13G2 gets its Vce and Vbe, and the headroom rule
-(Vce at most 1.6 V, and at least 0.3 V where the transistor conducts) is applied."""
-
 import argparse
 import os
 import re

@@ -1,5 +1,3 @@
-"""Tile of the Erdal row cells: site, rails, pin tracks and block power grid."""
-
 import math
 
 # SITE

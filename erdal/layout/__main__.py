@@ -1,5 +1,3 @@
-"""Write a cell's layout: python -m erdal.layout CELL --netlist cells/CELL.spice -o build/gds/CELL.gds"""
-
 import argparse
 import importlib
 import os

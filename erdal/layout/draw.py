@@ -1,5 +1,3 @@
-"""Drawing on the Erdal tile with the kit's PCells and klayout.db."""
-
 import klayout.db as db
 
 from erdal import kit, tile
@@ -62,9 +60,9 @@ class Device:
 
 
 class Cell:
-    """One row cell on the Erdal tile."""
+    """One row cell on the Erdal tile; device sizes come from its netlist where one is given."""
 
-    def __init__(self, name, sites):
+    def __init__(self, name, sites, netlist=None):
         self.name = name
         self.width = round(sites * tile.SITE_WIDTH, 3)
         self.height = tile.HEIGHT
@@ -75,6 +73,7 @@ class Cell:
         self.library = kit.pcell_library()
         self.devices = {}
         self.ports = []
+        self.netlist = netlist
 
     # SHAPES
 
@@ -150,14 +149,20 @@ class Cell:
         self.devices[name] = device
         return device
 
-    def npn(self, name, x, nx=1):
-        """npn13G2 centred at x on the transistor line."""
-        return self.device(name, "npn13G2", {"Nx": int(nx)}, x, tile.TRANSISTOR_Y)
+    def _size(self, name, param):
+        if self.netlist is None:
+            raise LayoutError(f"{self.name}: no netlist gives the size of {name}")
+        return self.netlist.size_um(name, param)
 
-    def resistor(self, name, width, length, row_y, head, x):
-        """rppd lying along x in a row: the head named L or R is centred on x.
+    def npn(self, name, x):
+        """npn13G2 of the netlist's Nx, centred at x on the transistor line."""
+        return self.device(name, "npn13G2", {"Nx": int(self._size(name, "Nx"))}, x, tile.TRANSISTOR_Y)
+
+    def resistor(self, name, row_y, head, x):
+        """rppd of the netlist's size lying along x in a row, its head L or R centred on x.
 
         Returns the device with its heads as terminals L and R."""
+        width, length = self._size(name, "w"), self._size(name, "l")
         if width > tile.RESISTOR_MAX_WIDTH:
             raise LayoutError(f"{self.name}: {name} is {width} um wide, over the rows' {tile.RESISTOR_MAX_WIDTH} um")
         head_offset = 0.28  # head centre beyond the body end
@@ -191,6 +196,12 @@ class Cell:
 
     def boundary(self):
         self.rect("prBoundary", 0, 0, self.width, self.height)
+
+    def frame(self):
+        """Rails, substrate ties and boundary, common to every cell."""
+        self.rails()
+        self.ties()
+        self.boundary()
 
     def write(self, path):
         # The PCells' own pin shapes and TEXT labels stay: the kit's DRC deck finds an

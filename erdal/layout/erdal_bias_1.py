@@ -1,5 +1,3 @@
-"""erdal_bias_1: VCS from a buffered reference, VBB from a replica stage."""
-
 from erdal import tile
 from erdal.layout.draw import Cell
 
@@ -9,35 +7,29 @@ COLLECTOR_Y = 9.66  # Q2 collector to R_C2 on Metal2
 
 
 def build(netlist):
-    cell = Cell("erdal_bias_1", SITES)
-    size = netlist.size_um
-    cell.rails()
-    cell.ties()
-    cell.boundary()
+    cell = Cell("erdal_bias_1", SITES, netlist)
+    cell.frame()
     top = cell.height
     vbb, _ = tile.rail("VBB")
     vcs, _ = tile.rail("VCS")
 
     # TRANSISTORS
     pitch = tile.NPN_PITCH
-    q2 = cell.npn("Q2", pitch / 2, size("Q2", "Nx"))
-    q1 = cell.npn("Q1", pitch * 1.5, size("Q1", "Nx"))
-    q3 = cell.npn("Q3", cell.width - pitch / 2, size("Q3", "Nx"))
-    q4 = cell.npn("Q4", cell.width - pitch * 1.5, size("Q4", "Nx"))
+    q2 = cell.npn("Q2", pitch / 2)
+    q1 = cell.npn("Q1", pitch * 1.5)
+    q3 = cell.npn("Q3", cell.width - pitch / 2)
+    q4 = cell.npn("Q4", cell.width - pitch * 1.5)
 
     # RESISTORS
-    def resistor(name, row, head, x):
-        return cell.resistor(name, size(name, "w"), size(name, "l"), row, head, x)
-
-    r_bleed = resistor("R_BLEED", tile.LOWER_ROW_Y, "L", 0.64)
-    r_e1 = resistor("R_E1", tile.LOWER_ROW_Y, "L", q1.bbox.cx + 0.15)
-    r_e = resistor("R_E", tile.LOWER_ROW_Y, "L", q4.bbox.cx)
-    r_c1 = resistor("R_C1", tile.MIDDLE_ROW_Y, "R", q1.pin("C").x1 - 0.375)
-    r_split = resistor("R_SPLIT", tile.MIDDLE_ROW_Y, "L", q4.pin("C").x1 - 0.435)
+    r_bleed = cell.resistor("R_BLEED", tile.LOWER_ROW_Y, "L", 0.64)
+    r_e1 = cell.resistor("R_E1", tile.LOWER_ROW_Y, "L", q1.bbox.cx + 0.15)
+    r_e = cell.resistor("R_E", tile.LOWER_ROW_Y, "L", q4.bbox.cx)
+    r_c1 = cell.resistor("R_C1", tile.MIDDLE_ROW_Y, "R", q1.pin("C").x1 - 0.375)
+    r_split = cell.resistor("R_SPLIT", tile.MIDDLE_ROW_Y, "L", q4.pin("C").x1 - 0.435)
     drive_x = r_c1.pin("L").cx
-    r_ref = resistor("R_REF", tile.UPPER_ROW_Y, "L", drive_x)
-    r_c2 = resistor("R_C2", tile.UPPER_ROW_Y, "L", r_ref.bbox.x1 + 0.33 + 0.33)
-    r_half = resistor("R_HALF", tile.UPPER_ROW_Y, "L", q3.pin("C").x0 + 0.955)
+    r_ref = cell.resistor("R_REF", tile.UPPER_ROW_Y, "L", drive_x)
+    r_c2 = cell.resistor("R_C2", tile.UPPER_ROW_Y, "L", r_ref.bbox.x1 + 0.33 + 0.33)
+    r_half = cell.resistor("R_HALF", tile.UPPER_ROW_Y, "L", q3.pin("C").x0 + 0.955)
 
     # SUPPLY CONNECTIONS
     for head in (r_bleed.pin("R"), r_e1.pin("R"), r_e.pin("R")):

@@ -1,5 +1,3 @@
-"""erdal_buf_1: differential pair with followers, Y = A."""
-
 from erdal import tile
 from erdal.layout.draw import Box, Cell
 
@@ -13,11 +11,8 @@ SINK_Y = 4.20  # Y_N_SINK under the rails on Metal1
 
 
 def build(netlist):
-    cell = Cell("erdal_buf_1", SITES)
-    size = netlist.size_um
-    cell.rails()
-    cell.ties()
-    cell.boundary()
+    cell = Cell("erdal_buf_1", SITES, netlist)
+    cell.frame()
     top = cell.height
     vcc, vcc_width = tile.rail("VCC")
     vcs, _ = tile.rail("VCS")
@@ -25,25 +20,22 @@ def build(netlist):
     # TRANSISTORS
     pitch = tile.NPN_PITCH
     gap = SITES * tile.SITE_WIDTH - 5 * pitch
-    q4 = cell.npn("Q4", pitch / 2, size("Q4", "Nx"))
-    q2 = cell.npn("Q2", pitch * 1.5, size("Q2", "Nx"))
-    q1 = cell.npn("Q1", pitch * 2.5 + gap, size("Q1", "Nx"))
-    q5 = cell.npn("Q5", pitch * 3.5 + gap, size("Q5", "Nx"))
-    q3 = cell.npn("Q3", pitch * 4.5 + gap, size("Q3", "Nx"))
+    q4 = cell.npn("Q4", pitch / 2)
+    q2 = cell.npn("Q2", pitch * 1.5)
+    q1 = cell.npn("Q1", pitch * 2.5 + gap)
+    q5 = cell.npn("Q5", pitch * 3.5 + gap)
+    q3 = cell.npn("Q3", pitch * 4.5 + gap)
     pin_x = {net: tile.pin_track_x(track) for net, track in PIN_TRACKS.items()}
 
     # RESISTORS
-    def resistor(name, row, head, x):
-        return cell.resistor(name, size(name, "w"), size(name, "l"), row, head, x)
-
-    r_f1 = resistor("R_F1", tile.MIDDLE_ROW_Y, "L", 0.64)
-    r_f2 = resistor("R_F2", tile.LOWER_ROW_Y, "L", 0.64)
-    r_split = resistor("R_SPLIT", tile.MIDDLE_ROW_Y, "L", pin_x["A_N"] - 0.26)
-    r_f3 = resistor("R_F3", tile.MIDDLE_ROW_Y, "R", q3.bbox.x0 + 1.2)
-    r_f4 = resistor("R_F4", tile.LOWER_ROW_Y, "R", q1.pin("B").x0 - 0.3)
-    r_e = resistor("R_E", tile.LOWER_ROW_Y, "R", q3.bbox.cx)
-    r_l2 = resistor("R_L2", tile.UPPER_ROW_Y, "L", q2.pin("C").x0 + 0.45)
-    r_l1 = resistor("R_L1", tile.UPPER_ROW_Y, "R", q1.pin("C").x1 - 0.45)
+    r_f1 = cell.resistor("R_F1", tile.MIDDLE_ROW_Y, "L", 0.64)
+    r_f2 = cell.resistor("R_F2", tile.LOWER_ROW_Y, "L", 0.64)
+    r_split = cell.resistor("R_SPLIT", tile.MIDDLE_ROW_Y, "L", pin_x["A_N"] - 0.26)
+    r_f3 = cell.resistor("R_F3", tile.MIDDLE_ROW_Y, "R", q3.bbox.x0 + 1.2)
+    r_f4 = cell.resistor("R_F4", tile.LOWER_ROW_Y, "R", q1.pin("B").x0 - 0.3)
+    r_e = cell.resistor("R_E", tile.LOWER_ROW_Y, "R", q3.bbox.cx)
+    r_l2 = cell.resistor("R_L2", tile.UPPER_ROW_Y, "L", q2.pin("C").x0 + 0.45)
+    r_l1 = cell.resistor("R_L1", tile.UPPER_ROW_Y, "R", q1.pin("C").x1 - 0.45)
 
     # SUPPLY CONNECTIONS
     for head in (r_f2.pin("R"), r_f4.pin("L"), r_e.pin("L")):
