@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan (Erdal architecture) was reviewed before any cell was drawn, against the requirements, from three sides: ordinary operation, limits, errors and changes of mode, and the CI budget. Each case was worked with a small ngspice deck at schematic level on the kit's models, without extraction, and those decks were scratch work that is not kept. The review also found sound the tail-source budgets, the U and L levels through the divide-by-4, the Darlington pins and functions, the clock-swap fault and the flow's pin and bias names. Its full record is Design review of the plan.
+Design review of the plan read the plan (Erdal architecture) against the requirements before any cell was drawn, from three sides: ordinary operation, limits, errors and changes of mode, and the CI budget. Each case was worked with a small ngspice deck at schematic level on the kit's models, without extraction, and those decks were scratch work that is not kept. The review also found sound the tail-source budgets, the U and L levels through the divide-by-4, the Darlington pins and functions, the clock-swap fault and the flow's pin and bias names.
 
 We are at step 1 of the plan (section Order of work), in which erdal_bias_1 and erdal_buf_1 get their layout, LEF and a whole signoff run. The schematic-level figures quoted for these two cells come from the sizing runs of this step: ngspice on the xschem netlists with the kit's models, erdal_bias_1 driving erdal_buf_1. Those decks were scratch work and are not kept. The one figure from extracted netlists is the operating point at typ that ``make operating-point`` writes (see the library notes, section Operating point). Characterisation, benches, faults, the routed block and the other cells follow in later steps. A spec row, cell or fault whose run does not exist yet is listed on signoff/pending until the step named for it.
 

@@ -73,26 +73,17 @@ def test_cli_writes_buf(pcells, tmp_path, capsys):
     assert (tmp_path / "erdal_buf_1.gds").stat().st_size > 0
 
 
-def test_cli_rejects_port_order(pcells, tmp_path, capsys):
-    code, err = run(CASES / "erdal_buf_1_ports_swapped.spice", tmp_path / "out.gds", capsys)
+@pytest.mark.parametrize("case, message", [
+    ("erdal_buf_1_ports_swapped.spice", "ports A_N A Y Y_N VCC VEE VCS VBB are not the library's A A_N Y Y_N"),
+    ("erdal_buf_1_no_re.spice", "erdal_buf_1 has no device R_E"),
+    ("erdal_buf_1_garbled_width.spice", "'2x' is not a number"),
+])
+def test_cli_rejects_a_bad_netlist(pcells, tmp_path, capsys, case, message):
+    code, err = run(CASES / case, tmp_path / "out.gds", capsys)
     assert code == 1
     assert err.startswith("layout: ")
-    assert "ports A_N A Y Y_N VCC VEE VCS VBB are not the library's A A_N Y Y_N" in err
+    assert message in err
     assert not (tmp_path / "out.gds").exists()
-
-
-def test_cli_rejects_missing_device(pcells, tmp_path, capsys):
-    code, err = run(CASES / "erdal_buf_1_no_re.spice", tmp_path / "out.gds", capsys)
-    assert code == 1
-    assert err.startswith("layout: ")
-    assert "erdal_buf_1 has no device R_E" in err
-    assert not (tmp_path / "out.gds").exists()
-
-
-def test_cli_rejects_garbled_width(pcells, tmp_path, capsys):
-    code, err = run(CASES / "erdal_buf_1_garbled_width.spice", tmp_path / "out.gds", capsys)
-    assert code == 1
-    assert "'2x' is not a number" in err
 
 
 def test_cli_rejects_missing_netlist(tmp_path, capsys):
