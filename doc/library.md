@@ -100,9 +100,9 @@ Measured by `.ci/run` on a clean clone, on a machine with 8 cores.
 
 | part | time |
 |---|---|
-| installs (venv and PyPI packages) | 6 s |
+| installs (venv and PyPI packages) | 7 s |
 | unit tests | under 1 s |
 | netlists, layouts, LEF and `signoff extract`, two cells | 2 s |
 | operating point | 1 s |
-| `signoff run`, whole | 6 s, of which drc 5 s and abutment 5 s, run side by side |
-| whole `.ci/run` | 16 s |
+| `signoff run`, whole | about 6 s, of which drc 5 s and abutment 5 s, run side by side |
+| whole `.ci/run`, with an empty HOME | 18 s |
