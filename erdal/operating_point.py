@@ -5,7 +5,7 @@ import shutil
 import subprocess
 import sys
 
-from erdal import kit
+from erdal import cells, kit
 
 VCE_MAX = 1.6
 VCE_MIN = 0.3
@@ -15,6 +15,7 @@ CORNERS = {
     "slow": ("hbt_wcs", "res_wcs", "cap_wcs"),
 }
 CELLS = ("erdal_bias_1", "erdal_buf_1")
+INSTANCES = {"erdal_bias_1": "xbias", "erdal_buf_1": "xbuf"}
 DEVICE = re.compile(r"^(XQ\w*)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+npn13g2\b", re.IGNORECASE)
 RESULT = re.compile(r"^OP\s+(\S+)\s+(\S+)\s+([-+\d.eE]+)\s+([-+\d.eE]+)\s*$")
 TIMEOUT = 120  # seconds for one ngspice run
@@ -56,11 +57,9 @@ def _node(instance, ports, net):
 
 def deck(netlists, corner, vcc, temp):
     hbt, res, cap = CORNERS[corner]
-    instances = {
-        "erdal_bias_1": ("xbias", {"VCC": "vcc", "VEE": "0", "VCS": "vcs", "VBB": "vbb"}),
-        "erdal_buf_1": ("xbuf", {"A": "a", "A_N": "a_n", "Y": "y", "Y_N": "y_n",
-                                 "VCC": "vcc", "VEE": "0", "VCS": "vcs", "VBB": "vbb"}),
-    }
+    # top-level nets are the library's port names, lower case, with VEE as ground
+    ports = {cell: {port: "0" if port == "VEE" else port.lower() for port in cells.CELLS[cell]["ports"]}
+             for cell in CELLS}
     lines = [
         "* erdal_buf_1 fed by erdal_bias_1, DC operating point",
         f".lib cornerHBT.lib {hbt}",
@@ -71,8 +70,9 @@ def deck(netlists, corner, vcc, temp):
     lines += [
         f".temp {temp}",
         f"vcc vcc 0 {vcc}",
-        "xbias vcc 0 vcs vbb erdal_bias_1",
-        "xbuf a a_n y y_n vcc 0 vcs vbb erdal_buf_1",
+    ]
+    lines += [f"{INSTANCES[cell]} {' '.join(ports[cell].values())} {cell}" for cell in CELLS]
+    lines += [
         f"va a 0 {vcc}",
         f"van a_n 0 {vcc - 0.3:.4f}",
         ".control",
@@ -80,9 +80,9 @@ def deck(netlists, corner, vcc, temp):
     ]
     prints = []
     for cell in CELLS:
-        instance, ports = instances[cell]
+        instance = INSTANCES[cell]
         for device, collector, base, emitter in transistors(netlists[cell], cell):
-            c, b, e = (_node(instance, ports, net) for net in (collector, base, emitter))
+            c, b, e = (_node(instance, ports[cell], net) for net in (collector, base, emitter))
             name = f"{instance}.{device}"
             prints += [f"let vce = v({c}) - v({e})", f"let vbe = v({b}) - v({e})",
                        f"echo OP $state {name} $&vce $&vbe"]
