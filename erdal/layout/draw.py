@@ -18,9 +18,13 @@ class LayoutError(RuntimeError):
 
 
 GRID = 5  # dbu, the kit's drawing grid
+STRAP_WIDTH = 0.3  # Metal1 from a resistor head to a supply rail
+BIAS_BASE_WIDTH = 0.3  # Metal1 from a current source's base down to VCS
+PIN_HALF_LENGTH = 0.4  # an input pin's Metal2 beyond its via, up and down
 
 
-def _um(value):
+def _dbu(value):
+    """um to database units, on the drawing grid."""
     return int(round(value / DBU / GRID)) * GRID
 
 
@@ -90,7 +94,7 @@ class Cell:
         if box.x1 - box.x0 <= 0 or box.y1 - box.y0 <= 0:
             raise LayoutError(f"{self.name}: empty {layer} rectangle {box}")
         self.top.shapes(self.layer(layer)).insert(
-            db.Box(_um(box.x0), _um(box.y0), _um(box.x1), _um(box.y1)))
+            db.Box(_dbu(box.x0), _dbu(box.y0), _dbu(box.x1), _dbu(box.y1)))
         return box
 
     def wire(self, layer, points, width=None):
@@ -141,7 +145,7 @@ class Cell:
         variant = self.layout.create_cell(pcell, "SG13_dev", params)
         if variant is None:
             raise LayoutError(f"{self.name}: the kit has no PCell {pcell}")
-        trans = db.Trans(rotation // 90, False, _um(x), _um(y))
+        trans = db.Trans(rotation // 90, False, _dbu(x), _dbu(y))
         self.top.insert(db.CellInstArray(variant.cell_index(), trans))
         bbox = variant.bbox().transformed(trans)
         pins = _terminals(self.layout, variant, pcell, trans)
@@ -203,6 +207,65 @@ class Cell:
         self.ties()
         self.boundary()
 
+    # ROUTINES SHARED BY THE GENERATORS
+
+    def to_rail(self, head, net):
+        """Metal1 straight up or down from a resistor head to the VCC or VEE rail."""
+        if net not in ("VCC", "VEE"):
+            raise LayoutError(f"{self.name}: a resistor head is strapped to VCC or VEE, not {net}")
+        rail_y, _width = tile.rail(net)
+        self.wire("Metal1", [(head.cx, head.cy), (head.cx, rail_y)], STRAP_WIDTH)
+
+    def base_on_rail(self, transistor, net):
+        """Metal1 from a transistor's base contact down to a bias rail (VCS for a current source)."""
+        rail_y, _width = tile.rail(net)
+        base = transistor.pin("B")
+        half = BIAS_BASE_WIDTH / 2
+        self.rect("Metal1", base.cx - half, rail_y, base.cx + half, base.cy)
+
+    def emitter_to(self, transistor, head):
+        """Metal2 from a transistor's emitter straight down to a resistor head below it, with a via."""
+        emitter = transistor.pin("E", "Metal2")
+        if not emitter.x0 <= head.cx <= emitter.x1:
+            raise LayoutError(f"{self.name}: head at x {head.cx:.3f} is not under the emitter of {transistor.name}")
+        self.wire("Metal2", [(head.cx, emitter.cy), (head.cx, head.cy)])
+        self.via1(head.cx, head.cy)
+
+    def rail_via(self, x, net):
+        """Via1 onto a thin bias rail, its Metal1 pad no wider than the rail."""
+        rail_y, width = tile.rail(net)
+        self.via1(x, rail_y, metal1_y=(width - VIA1_SIZE) / 2)
+
+    def riser(self, head, y):
+        """Metal1 straight from a resistor head to y, where a collector or a base lies across it."""
+        self.wire("Metal1", [(head.cx, y), (head.cx, head.cy)])
+
+    def collector_to_vcc(self, transistor, x):
+        """Metal2 from a collector, at x, up to the inner part of the VCC rail, with a via at each end."""
+        collector = transistor.pin("C")
+        rail_y, width = tile.rail("VCC")
+        landing = rail_y - width / 2 + 0.4
+        self.via1(x, collector.cy)
+        self.wire("Metal2", [(x, collector.cy), (x, landing)])
+        self.via1(x, landing)
+
+    def pin(self, net, track, y0, y1):
+        """A signal pin: Metal2 on its track from y0 to y1, labelled."""
+        x = tile.pin_track_x(track)
+        half = tile.PIN_WIDTH / 2
+        box = self.rect(tile.PIN_LAYER, x - half, y0, x + half, y1)
+        self.label(net, tile.PIN_LAYER, box)
+        return box
+
+    def input_pin(self, net, transistor, track):
+        """A base on Metal1 run sideways to a pin track, where a via takes it up to the Metal2 pin."""
+        base = transistor.pin("B")
+        x = tile.pin_track_x(track)
+        start = base.x1 - 0.1 if x > base.x1 else base.x0 + 0.1
+        self.wire("Metal1", [(start, base.cy), (x, base.cy)], base.y1 - base.y0)
+        self.via1(x, base.cy, metal2_x=(tile.PIN_WIDTH - VIA1_SIZE) / 2)
+        return self.pin(net, track, base.cy - PIN_HALF_LENGTH, base.cy + PIN_HALF_LENGTH)
+
     def write(self, path):
         # The PCells' own pin shapes and TEXT labels stay: the kit's DRC deck finds an
         # npn13G2 by its label and its emitter's Metal2 pin.
@@ -210,7 +273,7 @@ class Cell:
         self.layout.cleanup()
         for net, layer, box in self.ports:
             self.rect(f"{layer}.pin", box.x0, box.y0, box.x1, box.y1)
-            text = db.Text(net, db.Trans(_um(box.cx), _um(box.cy)))
+            text = db.Text(net, db.Trans(_dbu(box.cx), _dbu(box.cy)))
             self.top.shapes(self.layer(f"{layer}.text")).insert(text)
         options = db.SaveLayoutOptions()
         options.format = "GDS2"

@@ -2,7 +2,6 @@ from erdal import tile
 from erdal.layout.draw import Cell
 
 SITES = 57
-RAIL_VIA = 0.025  # Metal1 pad overhang that fits a bias rail
 COLLECTOR_Y = 9.66  # Q2 collector to R_C2 on Metal2
 
 
@@ -33,28 +32,21 @@ def build(netlist):
 
     # SUPPLY CONNECTIONS
     for head in (r_bleed.pin("R"), r_e1.pin("R"), r_e.pin("R")):
-        cell.wire("Metal1", [(head.cx, head.cy), (head.cx, 0.0)], 0.3)
+        cell.to_rail(head, "VEE")
     for head in (r_ref.pin("R"), r_c2.pin("R"), r_half.pin("R")):
-        cell.wire("Metal1", [(head.cx, head.cy), (head.cx, top)], 0.3)
+        cell.to_rail(head, "VCC")
 
-    # CURRENT SOURCE BASES ON VCS
-    for transistor in (q1, q4):
-        base = transistor.pin("B")
-        cell.rect("Metal1", base.cx - 0.15, vcs, base.cx + 0.15, base.cy)
-
-    # EMITTER RESISTORS
-    for transistor, resistor_device in ((q1, r_e1), (q4, r_e)):
-        emitter = transistor.pin("E")
-        head = resistor_device.pin("L")
-        cell.wire("Metal2", [(head.cx, emitter.cy), (head.cx, head.cy)])
-        cell.via1(head.cx, head.cy)
+    # CURRENT SOURCES ON VCS
+    for transistor, emitter_resistor in ((q1, r_e1), (q4, r_e)):
+        cell.base_on_rail(transistor, "VCS")
+        cell.emitter_to(transistor, emitter_resistor.pin("L"))
 
     # VCS DRIVER AND ITS BLEED RESISTOR
     emitter = q2.pin("E")
     cell.wire("Metal2", [(emitter.cx, emitter.cy), (emitter.cx, vcs)])
-    cell.via1(emitter.cx, vcs, metal1_y=RAIL_VIA)
+    cell.rail_via(emitter.cx, "VCS")
     head = r_bleed.pin("L")
-    cell.via1(head.cx, vcs, metal1_y=RAIL_VIA)
+    cell.rail_via(head.cx, "VCS")
     cell.wire("Metal2", [(head.cx, vcs), (head.cx, head.cy)])
     cell.via1(head.cx, head.cy)
 
@@ -64,9 +56,7 @@ def build(netlist):
     cell.wire("Metal1", [(upper.cx, upper.cy), (lower.cx, lower.cy), (lower.cx, base.cy), (base.x1 - 0.1, base.cy)])
 
     # REFERENCE: Q1 COLLECTOR TO R_C1
-    head = r_c1.pin("R")
-    collector = q1.pin("C")
-    cell.wire("Metal1", [(head.cx, collector.cy), (head.cx, head.cy)])
+    cell.riser(r_c1.pin("R"), q1.pin("C").cy)
 
     # DRIVER COLLECTOR TO R_C2
     head = r_c2.pin("L")
@@ -81,20 +71,17 @@ def build(netlist):
     emitter = q3.pin("E")
     cell.wire("Metal2", [(head.cx, emitter.cy), (head.cx, head.cy)])
     cell.via1(head.cx, head.cy)
-    head = r_split.pin("L")
-    collector = q4.pin("C")
-    cell.wire("Metal1", [(head.cx, collector.cy), (head.cx, head.cy)])
+    cell.riser(r_split.pin("L"), q4.pin("C").cy)
     base = q3.pin("B")
     x = q3.bbox.x1 - 1.1
     cell.wire("Metal1", [(base.x1 - 0.1, base.cy), (x, base.cy), (x, top)], base.y1 - base.y0)
 
     # VBB: REPLICA COLLECTOR, HALF LOAD AND THE RAIL
     collector = q3.pin("C")
-    head = r_half.pin("L")
-    cell.wire("Metal1", [(head.cx, collector.cy), (head.cx, head.cy)])
+    cell.riser(r_half.pin("L"), collector.cy)
     x = (q4.bbox.x1 + q3.pin("C").x0) / 2 + 0.6
     cell.wire("Metal1", [(collector.x0 + 0.1, collector.cy), (x, collector.cy)], collector.y1 - collector.y0)
     cell.via1(x, collector.cy)
     cell.wire("Metal2", [(x, collector.cy), (x, vbb)])
-    cell.via1(x, vbb, metal1_y=RAIL_VIA)
+    cell.rail_via(x, "VBB")
     return cell

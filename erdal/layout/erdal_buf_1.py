@@ -1,5 +1,5 @@
 from erdal import tile
-from erdal.layout.draw import Box, Cell
+from erdal.layout.draw import Cell
 
 SITES = 76
 PIN_TRACKS = {"A_N": 29, "A": 30, "Y": 31, "Y_N": 32}
@@ -13,9 +13,6 @@ SINK_Y = 4.20  # Y_N_SINK under the rails on Metal1
 def build(netlist):
     cell = Cell("erdal_buf_1", SITES, netlist)
     cell.frame()
-    top = cell.height
-    vcc, vcc_width = tile.rail("VCC")
-    vcs, _ = tile.rail("VCS")
 
     # TRANSISTORS
     pitch = tile.NPN_PITCH
@@ -39,23 +36,15 @@ def build(netlist):
 
     # SUPPLY CONNECTIONS
     for head in (r_f2.pin("R"), r_f4.pin("L"), r_e.pin("L")):
-        cell.wire("Metal1", [(head.cx, head.cy), (head.cx, 0.0)], 0.3)
+        cell.to_rail(head, "VEE")
     for head in (r_l2.pin("R"), r_l1.pin("L")):
-        cell.wire("Metal1", [(head.cx, head.cy), (head.cx, top)], 0.3)
-    for follower in (q4, q5):
-        collector = follower.pin("C")
-        x = collector.x0 + 0.3 if follower is q4 else collector.x1 - 0.3
-        cell.via1(x, collector.cy)
-        cell.wire("Metal2", [(x, collector.cy), (x, vcc - vcc_width / 2 + 0.4)])
-        cell.via1(x, vcc - vcc_width / 2 + 0.4)
+        cell.to_rail(head, "VCC")
+    cell.collector_to_vcc(q4, q4.pin("C").x0 + 0.3)
+    cell.collector_to_vcc(q5, q5.pin("C").x1 - 0.3)
 
     # TAIL SOURCE
-    base = q3.pin("B")
-    cell.rect("Metal1", base.cx - 0.15, vcs, base.cx + 0.15, base.cy)
-    emitter = q3.pin("E")
-    head = r_e.pin("R")
-    cell.wire("Metal2", [(emitter.cx, emitter.cy), (emitter.cx, head.cy)])
-    cell.via1(head.cx, head.cy)
+    cell.base_on_rail(q3, "VCS")
+    cell.emitter_to(q3, r_e.pin("R"))
     split = r_split.pin("R")
     collector = q3.pin("C")
     cell.wire("Metal1", [(split.cx, split.cy), (split.cx, TAIL_Y), (collector.x0 + 0.4, TAIL_Y),
@@ -71,8 +60,7 @@ def build(netlist):
     for pair, follower, load, side in ((q2, q4, r_l2, "L"), (q1, q5, r_l1, "R")):
         collector = pair.pin("C")
         base = follower.pin("B")
-        head = load.pin(side)
-        cell.wire("Metal1", [(head.cx, collector.cy), (head.cx, head.cy)])
+        cell.riser(load.pin(side), collector.cy)
         if side == "L":
             turn = (follower.bbox.x1 + pair.pin("C").x0) / 2 + 0.3
             end = base.x1 - 0.1
@@ -84,14 +72,8 @@ def build(netlist):
                   collector.y1 - collector.y0)
 
     # INPUTS
-    for net, transistor in (("A_N", q2), ("A", q1)):
-        base = transistor.pin("B")
-        x = pin_x[net]
-        start = base.x1 - 0.1 if net == "A_N" else base.x0 + 0.1
-        cell.wire("Metal1", [(start, base.cy), (x, base.cy)], base.y1 - base.y0)
-        cell.via1(x, base.cy, metal2_x=0.035)
-        pin = cell.rect("Metal2", x - tile.PIN_WIDTH / 2, base.cy - 0.4, x + tile.PIN_WIDTH / 2, base.cy + 0.4)
-        cell.label(net, "Metal2", pin)
+    cell.input_pin("A_N", q2, PIN_TRACKS["A_N"])
+    cell.input_pin("A", q1, PIN_TRACKS["A"])
 
     # OUTPUTS, THEIR SINKS AND PINS
     for net, follower, branch, side in (("Y", q4, r_f1.pin("R"), "R"), ("Y_N", q5, r_f3.pin("L"), "L")):
@@ -100,9 +82,7 @@ def build(netlist):
         cell.wire("Metal2", [(x, emitter.cy), (x, OUTPUT_Y), (pin_x[net], OUTPUT_Y)])
         cell.wire("Metal2", [(branch.cx, OUTPUT_Y), (branch.cx, branch.cy)])
         cell.via1(branch.cx, branch.cy)
-        low = tile.TRANSISTOR_Y + 0.45
-        pin = cell.rect("Metal2", pin_x[net] - tile.PIN_WIDTH / 2, low, pin_x[net] + tile.PIN_WIDTH / 2, OUTPUT_Y)
-        cell.label(net, "Metal2", pin)
+        cell.pin(net, PIN_TRACKS[net], tile.TRANSISTOR_Y + 0.45, OUTPUT_Y)
 
     upper, lower = r_f1.pin("L"), r_f2.pin("L")
     cell.via1(upper.cx, upper.cy)
