@@ -1,11 +1,16 @@
+import importlib
 from pathlib import Path
 
 import pytest
 
 from erdal import kit, netlist
-from erdal.layout import erdal_buf_1
+from erdal.cells import CELLS
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+
+# every cell of the library that has a layout generator
+DRAWN = sorted(cell for cell in CELLS if (ROOT / "erdal" / "layout" / f"{cell}.py").exists())
 
 
 @pytest.fixture(scope="session")
@@ -18,8 +23,22 @@ def pcells():
 
 
 @pytest.fixture(scope="session")
-def buf_gds(pcells, tmp_path_factory):
-    circuit = netlist.read(ROOT / "cells" / "erdal_buf_1.spice", "erdal_buf_1")
-    path = tmp_path_factory.mktemp("buf") / "erdal_buf_1.gds"
-    erdal_buf_1.build(circuit).write(str(path))
-    return path
+def drawn_gds(pcells, tmp_path_factory):
+    """Builds a cell's layout from its committed netlist, once per session."""
+    built = {}
+
+    def build(cell):
+        if cell not in built:
+            circuit = netlist.read(ROOT / "cells" / f"{cell}.spice", cell)
+            generator = importlib.import_module(f"erdal.layout.{cell}")
+            path = tmp_path_factory.mktemp(cell) / f"{cell}.gds"
+            generator.build(circuit).write(str(path))
+            built[cell] = path
+        return built[cell]
+
+    return build
+
+
+@pytest.fixture(scope="session")
+def buf_gds(drawn_gds):
+    return drawn_gds("erdal_buf_1")

@@ -1,13 +1,10 @@
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
+from conftest import CASES, DRAWN, ROOT
 from erdal import tile
+from erdal.cells import CELLS
 from erdal.layout.__main__ import main
-
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases"
 
 
 def labelled_pins(path, layer):
@@ -29,36 +26,50 @@ def track(box):
     return round((box.center().x - tile.PIN_OFFSET) / tile.SITE_WIDTH)
 
 
-@pytest.fixture(scope="module")
-def buf_pins(buf_gds):
-    return labelled_pins(buf_gds, 10)
+@pytest.fixture(scope="module", params=DRAWN)
+def drawn(request, drawn_gds):
+    return request.param, drawn_gds(request.param)
 
 
-def test_buf_signal_pins_on_metal2(buf_gds, buf_pins):
-    assert set(buf_pins) == {"A", "A_N", "Y", "Y_N"}
-    assert set(labelled_pins(buf_gds, 8)) == {"VCC", "VEE", "VCS", "VBB"}
+def test_drawn_cells_include_the_first_two():
+    assert {"erdal_bias_1", "erdal_buf_1"} <= set(DRAWN)
 
 
-@pytest.mark.parametrize("net", ["A", "A_N", "Y", "Y_N"])
-def test_buf_pin_on_track(buf_pins, net):
-    box = buf_pins[net]
-    assert tile.on_pin_track(box.center().x)
-    assert box.width() == pytest.approx(tile.PIN_WIDTH)
+def test_signal_pins_on_metal2_and_rails_on_metal1(drawn):
+    cell, gds = drawn
+    assert set(labelled_pins(gds, 10)) == set(CELLS[cell]["pins"])
+    assert set(labelled_pins(gds, 8)) == {"VCC", "VEE", "VCS", "VBB"}
 
 
-@pytest.mark.parametrize("true, complement", [("A", "A_N"), ("Y", "Y_N")])
-def test_buf_complement_on_adjacent_track(buf_pins, true, complement):
-    assert abs(track(buf_pins[true]) - track(buf_pins[complement])) == 1
+def test_signal_pins_on_tracks(drawn):
+    _cell, gds = drawn
+    for net, box in labelled_pins(gds, 10).items():
+        assert tile.on_pin_track(box.center().x), f"{net} at x {box.center().x} is off its track"
+        assert box.width() == pytest.approx(tile.PIN_WIDTH), net
 
 
-def test_buf_width_whole_sites(buf_gds):
+def test_complements_on_adjacent_tracks(drawn):
+    cell, gds = drawn
+    pins = labelled_pins(gds, 10)
+    pairs = [(net, f"{net}_N") for net in CELLS[cell]["pins"] if f"{net}_N" in CELLS[cell]["pins"]]
+    for true, complement in pairs:
+        assert abs(track(pins[true]) - track(pins[complement])) == 1, (true, complement)
+
+
+def test_buf_pins_on_their_tracks(drawn_gds):
+    pins = labelled_pins(drawn_gds("erdal_buf_1"), 10)
+    assert {net: track(box) for net, box in pins.items()} == {"A_N": 29, "A": 30, "Y": 31, "Y_N": 32}
+
+
+@pytest.mark.parametrize("cell, sites", [("erdal_bias_1", 57), ("erdal_buf_1", 76)])
+def test_width_whole_sites(drawn_gds, cell, sites):
     layout = db.Layout()
-    layout.read(str(buf_gds))
+    layout.read(str(drawn_gds(cell)))
     top = layout.top_cell()
     boundary = db.Region(top.begin_shapes_rec(layout.layer(189, 4))).bbox().to_dtype(layout.dbu)
     assert (boundary.left, boundary.bottom) == (0, 0)
     assert boundary.height() == pytest.approx(tile.HEIGHT)
-    assert tile.width_in_sites(round(boundary.width(), 3)) == 76
+    assert tile.width_in_sites(round(boundary.width(), 3)) == sites
 
 
 # CLI

@@ -1,12 +1,9 @@
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
+from conftest import DRAWN, ROOT
 from erdal import cells, lef
 from erdal.layout.draw import Cell
-
-ROOT = Path(__file__).resolve().parents[1]
 
 
 def tiny(path, name="erdal_tiny", boundary=True, pin_layer="Metal2", stray_label=False):
@@ -69,9 +66,10 @@ def test_site_lef_matches_committed():
     assert lef.site_lef() == (ROOT / "lef" / "erdal_site.lef").read_text()
 
 
-def test_committed_buf_lef_matches_generated_layout(buf_gds):
-    text = lef.cell_lef(str(buf_gds), cells.directions("erdal_buf_1"), "erdal_buf_1")
-    assert text == (ROOT / "lef" / "erdal_buf_1.lef").read_text()
+@pytest.mark.parametrize("cell", DRAWN)
+def test_committed_lef_matches_generated_layout(drawn_gds, cell):
+    text = lef.cell_lef(str(drawn_gds(cell)), cells.directions(cell), cell)
+    assert text == (ROOT / "lef" / f"{cell}.lef").read_text()
 
 
 # CLI ERRORS
