@@ -2,9 +2,10 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, DRAWN, ROOT
-from erdal import tile
+from erdal import netlist, tile
 from erdal.cells import CELLS
 from erdal.layout.__main__ import main
+from erdal.layout.draw import Cell, LayoutError
 
 
 def labelled_pins(path, layer):
@@ -61,7 +62,12 @@ def test_buf_pins_on_their_tracks(drawn_gds):
     assert {net: track(box) for net, box in pins.items()} == {"A_N": 29, "A": 30, "Y": 31, "Y_N": 32}
 
 
-@pytest.mark.parametrize("cell, sites", [("erdal_bias_1", 57), ("erdal_buf_1", 76)])
+def test_or2_pins_on_their_tracks(drawn_gds):
+    pins = labelled_pins(drawn_gds("erdal_or2_1"), 10)
+    assert {net: track(box) for net, box in pins.items()} == {"Y": 13, "Y_N": 14, "A": 27, "B": 28}
+
+
+@pytest.mark.parametrize("cell, sites", [("erdal_bias_1", 57), ("erdal_buf_1", 76), ("erdal_or2_1", 57)])
 def test_width_whole_sites(drawn_gds, cell, sites):
     layout = db.Layout()
     layout.read(str(drawn_gds(cell)))
@@ -70,6 +76,38 @@ def test_width_whole_sites(drawn_gds, cell, sites):
     assert (boundary.left, boundary.bottom) == (0, 0)
     assert boundary.height() == pytest.approx(tile.HEIGHT)
     assert tile.width_in_sites(round(boundary.width(), 3)) == sites
+
+
+# REFERENCE BASE ON VBB
+@pytest.fixture
+def reference(pcells):
+    cell = Cell("probe", 28, netlist.read(ROOT / "cells" / "erdal_or2_1.spice", "erdal_or2_1"))
+    return cell, cell.npn("Q3", tile.NPN_PITCH * 1.5)
+
+
+def metal2_at(cell, x, y):
+    region = db.Region(cell.top.begin_shapes_rec(cell.layer("Metal2")))
+    return not region.interacting(db.Region(db.Box(round(x * 1000), round(y * 1000), round(x * 1000) + 1,
+                                                   round(y * 1000) + 1))).is_empty()
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_vbb_drop_clear_of_the_core_reaches_the_rail(reference, side):
+    cell, transistor = reference
+    base = transistor.pin("B")
+    x = base.x0 - 0.305 if side == "left" else base.x1 + 0.305
+    cell.base_on_vbb(transistor, x)
+    vbb, _width = tile.rail("VBB")
+    assert metal2_at(cell, x, vbb) and metal2_at(cell, x, base.cy)
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_vbb_drop_under_the_core_is_refused(reference, side):
+    cell, transistor = reference
+    base = transistor.pin("B")
+    x = base.x0 - 0.295 if side == "left" else base.x1 + 0.295
+    with pytest.raises(LayoutError, match="under its core"):
+        cell.base_on_vbb(transistor, x)
 
 
 # CLI

@@ -259,12 +259,33 @@ class Cell:
 
     def input_pin(self, net, transistor, track):
         """A base on Metal1 run sideways to a pin track, where a via takes it up to the Metal2 pin."""
-        base = transistor.pin("B")
+        return self._terminal_pin(net, transistor.pin("B"), track)
+
+    def _terminal_pin(self, net, terminal, track):
         x = tile.pin_track_x(track)
-        start = base.x1 - 0.1 if x > base.x1 else base.x0 + 0.1
-        self.wire("Metal1", [(start, base.cy), (x, base.cy)], base.y1 - base.y0)
-        self.via1(x, base.cy, metal2_x=(tile.PIN_WIDTH - VIA1_SIZE) / 2)
-        return self.pin(net, track, base.cy - PIN_HALF_LENGTH, base.cy + PIN_HALF_LENGTH)
+        self._sideways(terminal, x)
+        self.via1(x, terminal.cy, metal2_x=(tile.PIN_WIDTH - VIA1_SIZE) / 2)
+        return self.pin(net, track, terminal.cy - PIN_HALF_LENGTH, terminal.cy + PIN_HALF_LENGTH)
+
+    def _sideways(self, terminal, x):
+        """Metal1 from a base or collector strip, as tall as the strip, out to x."""
+        start = terminal.x1 - 0.1 if x > terminal.x1 else terminal.x0 + 0.1
+        self.wire("Metal1", [(start, terminal.cy), (x, terminal.cy)], terminal.y1 - terminal.y0)
+
+    def output_pin(self, net, transistor, track):
+        """A collector on Metal1 run sideways to a pin track, where a via takes it up to the Metal2 pin."""
+        return self._terminal_pin(net, transistor.pin("C"), track)
+
+    def base_on_vbb(self, transistor, x):
+        """A reference base on VBB: Metal1 sideways to x, then Metal2 down across VCS to a via on VBB."""
+        base = transistor.pin("B")
+        if base.x0 - 0.3 < x < base.x1 + 0.3:
+            raise LayoutError(f"{self.name}: the VBB drop of {transistor.name} at x {x:.3f} is under its core")
+        vbb, _width = tile.rail("VBB")
+        self._sideways(base, x)
+        self.via1(x, base.cy)
+        self.wire("Metal2", [(x, base.cy), (x, vbb)])
+        self.rail_via(x, "VBB")
 
     def write(self, path):
         # The PCells' own pin shapes and TEXT labels stay: the kit's DRC deck finds an
