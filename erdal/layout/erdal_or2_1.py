@@ -11,7 +11,8 @@ def build(netlist):
     cell.frame()
 
     # TRANSISTORS
-    # The spare half site goes between Q2 and Q4, where the R_SPLIT riser passes Q2's collector.
+    # The 0.56 um left over by the four rings goes between Q2 and Q4. With one head of R_SPLIT
+    # over Q4's collector, the riser from the other head then keeps the Metal1 space to Q2's collector.
     pitch = tile.NPN_PITCH
     q3 = cell.npn("Q3", pitch / 2)
     q1 = cell.npn("Q1", pitch * 1.5)
