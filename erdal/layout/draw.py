@@ -266,6 +266,28 @@ class Cell:
         self.via1(x, base.cy, metal2_x=(tile.PIN_WIDTH - VIA1_SIZE) / 2)
         return self.pin(net, track, base.cy - PIN_HALF_LENGTH, base.cy + PIN_HALF_LENGTH)
 
+    def emitter_bus(self, transistors, width, x0=None, x1=None):
+        """Metal2 along the emitter line through the emitter pads of transistors, optionally on to x0 or x1."""
+        pads = [transistor.pin("E", "Metal2") for transistor in transistors]
+        left = min(pad.cx for pad in pads) if x0 is None else x0
+        right = max(pad.cx for pad in pads) if x1 is None else x1
+        y = pads[0].cy
+        if any(abs(pad.cy - y) > 1e-6 for pad in pads):
+            raise LayoutError(f"{self.name}: emitters of {[t.name for t in transistors]} are not on one line")
+        return self.rect("Metal2", left, y - width / 2, right, y + width / 2)
+
+    def ring_to_side(self, transistor):
+        """pSD from a transistor's substrate ring out to the nearer cell side.
+
+        A ring that stops short of the side by less than half the pSD space would clash with the
+        mirrored neighbour's, so the gap is filled and the two meet at the side as usual."""
+        ring = transistor.bbox
+        if ring.x0 < self.width - ring.x1:
+            if ring.x0 > 0:
+                self.rect("pSD", 0, ring.y0, ring.x0, ring.y1)
+        elif ring.x1 < self.width:
+            self.rect("pSD", ring.x1, ring.y0, self.width, ring.y1)
+
     def write(self, path):
         # The PCells' own pin shapes and TEXT labels stay: the kit's DRC deck finds an
         # npn13G2 by its label and its emitter's Metal2 pin.
