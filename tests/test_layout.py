@@ -5,6 +5,7 @@ from conftest import CASES, DRAWN, ROOT
 from erdal import tile
 from erdal.cells import CELLS
 from erdal.layout.__main__ import main
+from erdal.layout.draw import Cell, LayoutError
 
 
 def labelled_pins(path, layer):
@@ -61,7 +62,13 @@ def test_buf_pins_on_their_tracks(drawn_gds):
     assert {net: track(box) for net, box in pins.items()} == {"A_N": 29, "A": 30, "Y": 31, "Y_N": 32}
 
 
-@pytest.mark.parametrize("cell, sites", [("erdal_bias_1", 57), ("erdal_buf_1", 76)])
+def test_latch_pins_on_their_tracks(drawn_gds):
+    pins = labelled_pins(drawn_gds("erdal_latch_1"), 10)
+    assert {net: track(box) for net, box in pins.items()} == {
+        "Q_N": 27, "Q": 28, "D": 41, "D_N": 42, "CLK": 69, "CLK_N": 70}
+
+
+@pytest.mark.parametrize("cell, sites", [("erdal_bias_1", 57), ("erdal_buf_1", 76), ("erdal_latch_1", 98)])
 def test_width_whole_sites(drawn_gds, cell, sites):
     layout = db.Layout()
     layout.read(str(drawn_gds(cell)))
@@ -101,3 +108,43 @@ def test_cli_rejects_missing_netlist(tmp_path, capsys):
     code, err = run(tmp_path / "absent.spice", tmp_path / "out.gds", capsys)
     assert code == 1
     assert "absent.spice: No such file" in err
+
+
+# SHARED ROUTINES
+def psd_box(cell):
+    return db.Region(cell.top.begin_shapes_rec(cell.layer("pSD"))).merged().bbox().to_dtype(cell.layout.dbu)
+
+
+@pytest.mark.parametrize("x, left, right", [(10.9, 7.55, 14.4), (3.5, 0.0, 6.85)])
+def test_ring_to_side_fills_the_gap_to_the_nearer_side(pcells, x, left, right):
+    cell = Cell("erdal_rings", 30)
+    transistor = cell.device("Q", "npn13G2", {"Nx": 1}, x, tile.TRANSISTOR_Y)
+    cell.ring_to_side(transistor)
+    box = psd_box(cell)
+    assert (box.left, box.right) == (pytest.approx(left), pytest.approx(right))
+    assert (box.bottom, box.top) == (pytest.approx(transistor.bbox.y0), pytest.approx(transistor.bbox.y1))
+
+
+def test_ring_to_side_leaves_a_ring_on_the_side_alone(pcells):
+    cell = Cell("erdal_rings", 14)
+    transistor = cell.device("Q", "npn13G2", {"Nx": 1}, 3.35, tile.TRANSISTOR_Y)
+    before = cell.top.shapes(cell.layer("pSD")).size()
+    cell.ring_to_side(transistor)
+    assert cell.top.shapes(cell.layer("pSD")).size() == before
+
+
+def test_emitter_bus_spans_the_pads_and_runs_on(pcells):
+    cell = Cell("erdal_bus", 30)
+    left = cell.device("Q1", "npn13G2", {"Nx": 1}, 3.35, tile.TRANSISTOR_Y)
+    right = cell.device("Q2", "npn13G2", {"Nx": 1}, 10.05, tile.TRANSISTOR_Y)
+    bus = cell.emitter_bus((right, left), 0.9, x1=12.0)
+    assert (bus.x0, bus.x1) == (pytest.approx(3.35), pytest.approx(12.0))
+    assert bus.cy == pytest.approx(left.pin("E", "Metal2").cy)
+
+
+def test_emitter_bus_refuses_emitters_off_one_line(pcells):
+    cell = Cell("erdal_bus", 30)
+    left = cell.device("Q1", "npn13G2", {"Nx": 1}, 3.35, tile.TRANSISTOR_Y)
+    right = cell.device("Q2", "npn13G2", {"Nx": 1}, 10.05, tile.TRANSISTOR_Y + 0.42)
+    with pytest.raises(LayoutError, match="not on one line"):
+        cell.emitter_bus((left, right), 0.9)
