@@ -2,6 +2,7 @@ CELLS := erdal_bias_1 erdal_buf_1
 PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/erdal.toml
+LIMITS := signoff/erdal.limits.toml
 KIT_XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 # xschem wants a ~/.xschem of its own; CI runs with an empty HOME
@@ -74,9 +75,9 @@ signoff: all
 	@cat signoff/pending
 	@tail -n 1 build/signoff.txt | grep -qE '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed: $$(tail -n 1 build/signoff.txt)" >&2; exit 1; }
 
-# DC operating point of erdal_buf_1 on erdal_bias_1, extracted, at typ, against the headroom rule
+# Static states of every logic cell on erdal_bias_1, extracted, at each corner of the limits
 operating-point: extract
-	$(PYTHON) -m erdal.operating_point --corner typ --vcc 3.3 --temp 27 --folder build/op/typ -o build/op/typ.md
+	$(PYTHON) -m erdal.operating_point --limits $(LIMITS) --folder build/op $(CELLS)
 
 unit: | check-tools
 	$(PYTHON) -m pytest -q tests

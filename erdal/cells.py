@@ -11,6 +11,10 @@ CELLS = {
             "Y": ("OUTPUT", "L"),
             "Y_N": ("OUTPUT", "L"),
         },
+        "states": (  # name, inputs, outputs
+            ("A=1", {"A": 1}, {"Y": 1}),
+            ("A=0", {"A": 0}, {"Y": 0}),
+        ),
     },
     "erdal_or2_1": {
         "ports": ("A", "B", "Y", "Y_N", "VCC", "VEE", "VCS", "VBB"),
@@ -20,6 +24,12 @@ CELLS = {
             "Y": ("OUTPUT", "U"),
             "Y_N": ("OUTPUT", "U"),
         },
+        "states": (
+            ("A=0 B=0", {"A": 0, "B": 0}, {"Y": 0}),
+            ("A=0 B=1", {"A": 0, "B": 1}, {"Y": 1}),
+            ("A=1 B=0", {"A": 1, "B": 0}, {"Y": 1}),
+            ("A=1 B=1", {"A": 1, "B": 1}, {"Y": 1}),
+        ),
     },
     "erdal_latch_1": {
         "ports": ("D", "D_N", "CLK", "CLK_N", "Q", "Q_N", "VCC", "VEE", "VCS", "VBB"),
@@ -31,6 +41,15 @@ CELLS = {
             "Q": ("OUTPUT", "U"),
             "Q_N": ("OUTPUT", "U"),
         },
+        # Run in this order: each hold state keeps the Q that the state before it left.
+        "states": (
+            ("transparent D=1", {"CLK": 1, "D": 1}, {"Q": 1}),
+            ("hold Q=1 D=1", {"CLK": 0, "D": 1}, {"Q": 1}),
+            ("hold Q=1 D=0", {"CLK": 0, "D": 0}, {"Q": 1}),
+            ("transparent D=0", {"CLK": 1, "D": 0}, {"Q": 0}),
+            ("hold Q=0 D=0", {"CLK": 0, "D": 0}, {"Q": 0}),
+            ("hold Q=0 D=1", {"CLK": 0, "D": 1}, {"Q": 0}),
+        ),
     },
 }
 

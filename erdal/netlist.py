@@ -38,7 +38,8 @@ class Subcircuit:
         return round(number * 1e6, 4) if param in ("w", "l") else number
 
 
-def _logical_lines(text):
+def logical_lines(text):
+    """Lines with comments dropped and continuations joined."""
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -62,7 +63,7 @@ def read(path, name):
         raise NetlistError(f"{path}: {error.strerror}") from None
     current = None
     found = None
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
