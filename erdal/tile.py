@@ -98,3 +98,15 @@ def rail_drop_mv(cell_ma_per_um=CELL_MA_PER_UM, pitch=STRAP_PITCH):
     ma_per_um = 2 * cell_ma_per_um
     half = pitch / 2
     return ma_per_um * METAL1_OHM_PER_SQUARE / SUPPLY_WIDTH * half * half / 2
+
+
+def grid_faults(cell_ma_per_um=CELL_MA_PER_UM, pitch=STRAP_PITCH):
+    """The limits of a shared rail that a strap pitch breaks, as messages."""
+    faults = []
+    current = strap_side_current_ma(cell_ma_per_um, pitch)
+    if round(current, 9) > rail_current_limit_ma():
+        faults.append(f"{current:.3f} mA into a strap from one side is over the rail's {rail_current_limit_ma():g} mA")
+    drop = rail_drop_mv(cell_ma_per_um, pitch)
+    if round(drop, 9) > DROP_LIMIT_MV:
+        faults.append(f"{drop:.3f} mV of drop between straps is over {DROP_LIMIT_MV:g} mV")
+    return faults
