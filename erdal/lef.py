@@ -54,6 +54,7 @@ def read_cell(path, name=None):
             raise LefError(f"{path}: no {layer} in the layout")
         metal = db.Region(top.begin_shapes_rec(metal_index))
         metal.merge()
+
         pin_index = _find_layer(layout, f"{layer}.pin")
         text_index = _find_layer(layout, f"{layer}.text")
         pin_region = db.Region(top.begin_shapes_rec(pin_index)) if pin_index is not None else db.Region()
@@ -62,6 +63,7 @@ def read_cell(path, name=None):
             for shape in top.shapes(text_index).each():
                 if shape.is_text():
                     texts.append((shape.text.string, db.Point(shape.text.trans.disp.x, shape.text.trans.disp.y)))
+
         # Pin shapes with no label are the PCells' own terminals and stay obstructions.
         merged_pins = list(pin_region.merged().each())
         for net, point in texts:
@@ -76,6 +78,7 @@ def read_cell(path, name=None):
             if not (db.Region(polygon) - metal).is_empty():
                 raise LefError(f"{path}: {layer} pin shape of {names.pop()} is not on metal")
             pins.setdefault(names.pop(), []).append((layer, polygon))
+
         labelled = db.Region()
         for shapes in pins.values():
             for shape_layer, polygon in shapes:
@@ -83,6 +86,7 @@ def read_cell(path, name=None):
                     labelled.insert(polygon)
         rest = metal - labelled
         obstructions[layer] = [poly for poly in rest.decompose_trapezoids_to_region(db.TrapezoidDecompositionMode.TD_htrapezoids.to_i()).each()]
+
     for net, shapes in pins.items():
         if net in RAIL_USE:
             continue
@@ -100,7 +104,10 @@ def _rect(box, dbu):
 def macro_text(cell, directions):
     """LEF MACRO text; directions maps each signal pin to INPUT or OUTPUT."""
     dbu = cell["dbu"]
-    tile.width_in_sites(round(cell["width"], 3))
+    try:
+        tile.width_in_sites(round(cell["width"], 3))
+    except ValueError as error:
+        raise LefError(f"{cell['name']}: {error}") from None
     if abs(cell["height"] - tile.HEIGHT) > 1e-6:
         raise LefError(f"{cell['name']}: height {cell['height']} is not the tile height {tile.HEIGHT}")
     lines = [

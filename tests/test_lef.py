@@ -6,7 +6,7 @@ from erdal import cells, lef
 from erdal.layout.draw import Cell
 
 
-def tiny(path, name="erdal_tiny", boundary=True, pin_layer="Metal2", stray_label=False):
+def tiny(path, name="erdal_tiny", boundary=True, pin_layer="Metal2", stray_label=False, bare_pin=False):
     cell = Cell(name, 6)
     cell.rails()
     if boundary:
@@ -17,6 +17,9 @@ def tiny(path, name="erdal_tiny", boundary=True, pin_layer="Metal2", stray_label
     cell.rect("Metal2", 0.11, 9.0, 0.37, 10.0)
     if stray_label:
         cell.top.shapes(cell.layer("Metal2.text")).insert(db.Text("B", db.Trans(2000, 12000)))
+    if bare_pin:
+        cell.top.shapes(cell.layer("Metal2.pin")).insert(db.Box(2000, 12000, 2260, 13000))
+        cell.top.shapes(cell.layer("Metal2.text")).insert(db.Text("C", db.Trans(2130, 12500)))
     cell.write(str(path))
     return path
 
@@ -92,6 +95,27 @@ def test_cli_label_on_no_pin_shape(pcells, tmp_path, capsys):
     code, err = run(["--cell", "erdal_buf_1", "--gds", gds, "-o", tmp_path / "out.lef"], capsys)
     assert code == 1
     assert "label B on Metal2 lies on no pin shape" in err
+
+
+def test_cli_pin_shape_off_metal(pcells, tmp_path, capsys):
+    gds = tiny(tmp_path / "tiny.gds", "erdal_buf_1", bare_pin=True)
+    code, err = run(["--cell", "erdal_buf_1", "--gds", gds, "-o", tmp_path / "out.lef"], capsys)
+    assert code == 1
+    assert "Metal2 pin shape of C is not on metal" in err
+
+
+def test_read_cell_rejects_a_file_that_is_not_gds(tmp_path):
+    path = tmp_path / "erdal_buf_1.gds"
+    path.write_text("* erdal_buf_1\n.subckt erdal_buf_1 A A_N Y Y_N VCC VEE VCS VBB\n.ends\n")
+    with pytest.raises(lef.LefError, match="not a readable layout"):
+        lef.read_cell(str(path))
+
+
+def test_macro_text_rejects_a_width_of_part_sites(pcells, tmp_path):
+    cell = lef.read_cell(str(tiny(tmp_path / "tiny.gds")))
+    cell["width"] += 0.24
+    with pytest.raises(lef.LefError, match="erdal_tiny: width 3.12 um is not a whole number of 0.48 um sites"):
+        lef.macro_text(cell, {"A": "INPUT"})
 
 
 def test_cli_signal_pin_on_metal1(pcells, tmp_path, capsys):
