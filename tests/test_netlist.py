@@ -1,11 +1,8 @@
-from pathlib import Path
-
 import pytest
 
+from conftest import CASES, ROOT
 from erdal import netlist
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases"
 BUF = ROOT / "cells" / "erdal_buf_1.spice"
 
 
