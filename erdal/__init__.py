@@ -1,1 +1,0 @@
-"""Erdal, SiGe ECL/CML row cells for IHP SG13G2."""
