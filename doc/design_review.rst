@@ -1,9 +1,9 @@
 Design review
 =============
 
-Design review of the plan read the plan (Erdal architecture) against the requirements before any cell was drawn, from three sides: ordinary operation, limits, errors and changes of mode, and the CI budget. Each case was worked with a small ngspice deck at schematic level on the kit's models, without extraction, and those decks were scratch work that is not kept. The review also found sound the tail-source budgets, the U and L levels through the divide-by-4, the Darlington pins and functions, the clock-swap fault and the flow's pin and bias names.
+The design is the plan (Erdal architecture) at step 1 (section Order of work), with erdal_bias_1 and erdal_buf_1 drawn. erdal_bias_1 drives the VCS and VBB rails for every cell, and erdal_buf_1 is the ECL buffer on which the other gates are modelled. The review found fourteen cases, R1 to R14 below, in which the plan as written would fail. Each is fixed in the design and names the check that must show the fix. The tail-source budgets, the U and L levels through the divide-by-4, the Darlington pins and functions, the clock-swap fault and the flow's pin and bias names were found sound. A second reading adds four rules for later steps (S1 to S4).
 
-We are at step 1 of the plan (section Order of work), in which erdal_bias_1 and erdal_buf_1 get their layout, LEF and a whole signoff run. The schematic-level figures quoted for these two cells come from the sizing runs of this step: ngspice on the xschem netlists with the kit's models, erdal_bias_1 driving erdal_buf_1. Those decks were scratch work and are not kept. The one figure from extracted netlists is the operating point at typ that ``make operating-point`` writes (see the library notes, section Operating point). Characterisation, benches, faults, the routed block and the other cells follow in later steps. A spec row, cell or fault whose run does not exist yet is listed on signoff/pending until the step named for it.
+The cases were worked with small ngspice decks at schematic level on the kit's models, without extraction. The figures quoted for erdal_bias_1 and erdal_buf_1 come from the sizing runs of step 1, with ngspice on the xschem netlists and erdal_bias_1 driving erdal_buf_1. None of these decks is kept. The only figures from extracted netlists are the operating points that ``make operating-point`` writes (library notes, section Operating point). Characterisation, benches, faults, the routed block and the other cells follow in later steps, and a spec row, cell or fault whose run does not exist yet is listed on signoff/pending until the step named for it.
 
 Findings
 --------
@@ -51,7 +51,7 @@ Findings
      - medium
      - Two bias structures break the headroom rule. A replica of half a load directly over a tail source gives that source 2.4 to 2.7 V, and a VCS follower with its collector on VCC sees 1.6 to 2.1 V. Start-up from a supply ramp was not tested by any bench in the plan.
      - The fix is in the schematic of erdal_bias_1, which is being drawn in this step. A collector resistor R_C2 sits above the VCS follower. VBB is taken from a whole replica stage made of the half load R_HALF, the pair transistor Q3 with its base on VCC, R_SPLIT, and the tail Q4 over R_E. At schematic level, every transistor in both cells kept its Vce within 0.46 to 1.30 V at 3.135 V and 3.465 V, at −40, 27 and 125 °C, with the input in either state. When VCC was ramped in 1 ns at −40 °C, the tail current came to within 0.12 % of its DC value by 20 ns.
-     - bias_vce_max, bias_vce_min and bias_startup. Not built yet. The bias and headroom benches are part of step 4, and these rows are pending until then. In this step ``make operating-point`` holds the extracted pair of cells to the headroom rule at typ (3.3 V, 27 °C) in both input states.
+     - bias_vce_max, bias_vce_min and bias_startup. Not built yet. The bias and headroom benches are part of step 4, and these rows are pending until then. In this step ``make operating-point`` holds the extracted erdal_bias_1 and every logic cell it feeds to the headroom rule, at each corner of the limits file and in each static state.
    * - R8
      - medium
      - With an rsil reference the tail cannot track the loads. rsil rises by roughly 1.49 times at slow, the rppd loads by 1.12 times, and the tail falls to 0.64 to 0.67 mA with 217 to 226 mV of swing, below both floors. An rppd reference with a single Vbe term still gives just 0.83 mA at slow, a 3.5 % margin.
@@ -65,17 +65,17 @@ Findings
    * - R10
      - medium
      - The fault can escape in three ways. If "a tail resistor" of erdal_buf_1 is read as R_split, halving it brings the tail only to 0.98 mA. A bench computing the tail as V(R_E) over the drawn R_E still shows 1.06 mA with R_E halved. And an R_E at the 0.5 µm minimum width has no legal half.
-     - The fault patch names R_E, the emitter resistor under the tail transistor. erdal_buf_1 draws R_E 2 µm wide, twice the 1.0 µm minimum we require. At schematic level an R_E of 1 µm cut the tail to 0.53 mA and the swing to 154 mV. Benches derive the tail from the load drop or the supply current. Current and swing get one fault entry each.
+     - The fault patch names R_E, the emitter resistor under the tail transistor. erdal_buf_1 draws R_E at twice the 1.0 µm minimum width we require (library notes, section erdal_buf_1). At schematic level an R_E of 1 µm cut the tail to 0.53 mA and the swing to 154 mV. Benches derive the tail from the load drop or the supply current. Current and swing get one fault entry each.
      - [[fault]] tail_half_width_current and tail_half_width_swing. Not built yet. Step 4 brings the tail-resistor fault and the rows that must catch it, and both entries are pending until then.
    * - R11
      - medium
      - Abutment is the only connection of VCS and VBB between cells. Any gap in a placed row splits the rails, and the cells beyond it have no tail current.
-     - The fillers erdal_fill_1, _2, _4 and _8 carry VCC, VEE, VCS and VBB, and the block treats VCS and VBB as a single net each. erdal_bias_1 and erdal_buf_1 run both rails across their full width on Metal1. One erdal_bias_1 is rated for 16 VBB reference bases and 40 VCS tail bases. At slow and at that load, schematic simulation showed a 10.6 mV shift of VBB and a 1.42 % shift of the tail, inside the 15 mV and 5 % limits. The block places one bias cell per group of cells within that rating.
+     - The fillers erdal_fill_1, _2, _4 and _8 carry VCC, VEE, VCS and VBB, and the block treats VCS and VBB as a single net each. erdal_bias_1 and erdal_buf_1 run both rails across their full width on Metal1. Each erdal_bias_1 is rated for a number of VBB reference bases and VCS tail bases (library notes, section erdal_bias_1). At slow and at the rated load, schematic simulation showed a 10.6 mV shift of VBB and a 1.42 % shift of the tail, inside the 15 mV and 5 % limits. The block places one bias cell per group of cells within that rating.
      - The routed check of erdal_demo in signoff, whose LVS fails on a split net. Not built yet, step 6 (fillers and the block flow). The bias bench of step 4 must show the rating at typ and slow.
    * - R12
      - medium
      - Sizing the rails for drop alone overloads them. The tech LEF limits Metal1 to 1 mA/µm DC. For a 10 mV drop, a 2 µm rail between two rows of 4 mA cells can be strapped 140 µm apart, but then the rail carries 4.2 mA into each strap, about twice the 2 mA it may carry.
-     - Rail width, strap pitch and Via1 count are set by current and by drop, with closer straps under drivers. erdal/tile.py holds the values and the block script will use them. For the densest cell so far (erdal_bias_1, 0.10 mA per µm of row at 3.465 V and 125 °C) the 1.68 µm rails need straps every 16.32 µm, each fed through 9 Via1 cuts, and the drop midway between straps is 0.54 mV, from the functions in erdal/tile.py.
+     - Rail width, strap pitch and Via1 count are set by current and by drop, with closer straps under drivers. erdal/tile.py holds the values and the block script will use them. The figures for the densest cell so far, erdal_bias_1, are in the library notes, section Power grid.
      - Our rail-current check on the routed block and its test. Not built yet, step 6.
    * - R13
      - medium
@@ -86,7 +86,7 @@ Findings
      - medium
      - The estimate had no time for the roughly 2,000 setup and hold runs, and with them it comes to 62 minutes. It also assumed the abutment check would run the deck for up to 484 junctions separately, at about 15 s each.
      - Constraint tables have a single point, searches stop after six steps at 1 ps, and transients are limited to a 0.5 ps time step. The abutment half of the finding does not hold, because a later trial found that the check builds one array of all junctions and runs the deck on it once (12 s for a trial cell). S3 and S4 below change the setup and hold tables and the toggle search, and the runs they add are not yet in the estimate.
-     - CI times as measured, in each step's closing note and in the library notes. With the two cells of step 1 the abutment check took 5 s of the whole signoff run; step 3 reports the searches.
+     - CI times as measured, in each step's closing note and in the library notes (section CI times). Step 3 reports the searches.
 
 Second review
 -------------

@@ -19,7 +19,7 @@ Run every test and the sign-off:
 
     make test
 
-`make test` runs the unit tests, builds the library from source, checks the DC operating point of erdal_buf_1 fed by erdal_bias_1 against the headroom rule, runs `signoff run signoff/erdal.toml` whole and prints `signoff/pending`. It fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. After a change to a schematic or a layout generator, `make update` copies the rebuilt netlists and LEF over the committed ones.
+`make test` runs the unit tests, builds the library from source, checks the static states of every logic cell fed by erdal_bias_1 at each corner against the headroom rule (library notes, section Operating point), runs `signoff run signoff/erdal.toml` whole and prints `signoff/pending`. It fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. After a change to a schematic or a layout generator, `make update` copies the rebuilt netlists and LEF over the committed ones.
 
 ## Sign-off
 
@@ -32,9 +32,9 @@ The specification is locked: `signoff/erdal.limits.toml` and `signoff/pending` c
 - the IHP SG13G2 kit under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`)
 - xschem, KLayout, ngspice, Magic and netgen on PATH
 - signoff on PATH
-- Python 3.11 with venv; the first `make` makes `.venv` and installs `requirements.txt` (klayout, psutil, pytest) from PyPI
+- Python 3.11 with venv; the first `make` makes `.venv` and installs `requirements.txt` (klayout, pytest) from PyPI
 
-`.ci/run` is the CI entry. It installs what the build uses and then runs `make test`.
+`.ci/run` is the CI entry. It checks the tools and the kit with `make check-tools`, installs the Python packages, and runs the stages of `make test` one after another, printing the time of each.
 
 ## Layout of the repository
 
@@ -45,4 +45,4 @@ The specification is locked: `signoff/erdal.limits.toml` and `signoff/pending` c
 | lef/ | LEF abstracts written from the generated layouts |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | library notes and the design review |
-| tests/ | unit tests; inputs we wrote in tests/cases, planted-bug patches in tests/faults |
+| tests/ | unit tests, with the inputs we wrote in tests/cases |

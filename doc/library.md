@@ -57,7 +57,7 @@ Two rows share every VCC and VEE rail. Between two straps the rail current grows
 | Via1 cuts at each strap, per rail | 9 | 3.26 mA from both sides |
 | drop midway between straps | 0.54 mV | under the 10 mV limit |
 
-The last three figures come from the functions in `erdal/tile.py`. The block script of a later step places the straps and their via stacks; a cell's Metal2 over its rails is listed as an obstruction in its LEF.
+The last three figures come from the functions in `erdal/tile.py`, and `tile.grid_faults` fails a pitch at which the rail current or the drop passes its limit. At 0.10 mA per µm of row the rail current reaches the rail limit at a pitch of 16.80 µm (35 sites). The block script of a later step places the straps and their via stacks; a cell's Metal2 over its rails is listed as an obstruction in its LEF.
 
 ## Cells
 
@@ -78,31 +78,70 @@ R_REF and R_C1 from VCC feed the reference transistor Q1, whose base is VCS and 
 
 ## Operating point
 
-`make operating-point` (run by `make test`) simulates erdal_buf_1 fed by erdal_bias_1 on the netlists that `signoff extract` writes, at typ (3.3 V, 27 °C), in both input states, and fails when a transistor breaks the headroom rule: Vce above 1.6 V, or below 0.3 V while its Vbe is 0.6 V or more. It also checks the follower Q4 against a hand calculation: with A high its Vce equals its own Vbe, and with A low it is higher by the swing. The table below is that run's output (`build/op/typ.md`).
+`make operating-point` (run by `make test`) checks every logic cell in the Makefile's `CELLS`, on the netlists that `signoff extract` writes, with VCS and VBB from the extracted erdal_bias_1. It runs once for each corner of the limits file, at the corner's supply, temperature and model sections. One transient steps the inputs of all cells through their static states, which `erdal/cells.py` lists with each cell's pins, and every npn13G2 is sampled 0.1 ns before the end of each 50 ns step. A latch's hold states follow from the order of its states. U inputs are driven at VCC and VCC − 0.3 V. An L input, such as the latch clock, is driven by an erdal_buf_1 used as a clock buffer, whose own input is driven at the U level.
 
-| transistor | lowest Vce while on (V) | highest Vce (V) |
-|---|---|---|
-| xbias.XQ1 | 1.107 | 1.107 |
-| xbias.XQ2 | 1.081 | 1.081 |
-| xbias.XQ3 | 0.729 | 0.729 |
-| xbias.XQ4 | 0.974 | 0.974 |
-| xbuf.XQ1 | 0.582 (A high) | 0.880 (A low) |
-| xbuf.XQ2 | 0.582 (A low) | 0.880 (A high) |
-| xbuf.XQ3 | 0.973 | 0.973 |
-| xbuf.XQ4 | 0.856 (A high) | 1.147 (A low) |
-| xbuf.XQ5 | 0.856 (A low) | 1.147 (A high) |
+The check fails when:
+
+- a transistor's Vce is above the cell's `headroom.*_vce_max_v` row, or below its `headroom.*_vce_min_v` row while its Vbe is 0.6 V or more;
+- in a state, an output is not on the side of its complement that the cell's function gives, by a difference inside the cell's `swing_mv` window;
+- the npn13G2 of an extracted netlist are not exactly those of the cell's schematic netlist, by name, or a line that names npn13G2 cannot be read;
+- a listed cell has no extracted netlist, or the limits file lacks a corner or a row, or cannot be read.
+
+It also checks erdal_buf_1's follower Q4 against a hand calculation: with A high its Vce equals its own Vbe within 20 mV, and with A low it is higher by a swing inside the window.
+
+The steps are long because the transistors' self-heating settles with a time constant near 10 ns, and 3 ns steps left up to 4 mV unsettled. The deck uses Gear integration and a charge tolerance of 1e-18. With ngspice's defaults the transient stopped with "timestep too small" when a latch switched.
+
+The tables below are `build/op/typ.md` and `build/op/slow.md` as written by the `.ci/run` of commit e38ddda on a clean clone. The bias cell has no inputs and is sampled at every step.
+
+Corner typ: VCC 3.3 V, 27 °C, models hbt_typ, res_typ, cap_typ, extracted netlists
+
+| cell | transistor | lowest Vce while on (V) | highest Vce (V) |
+|---|---|---|---|
+| erdal_bias_1 | Q1 | 1.107 (step 1) | 1.107 (step 1) |
+| erdal_bias_1 | Q2 | 1.081 (step 1) | 1.081 (step 1) |
+| erdal_bias_1 | Q3 | 0.729 (step 1) | 0.729 (step 1) |
+| erdal_bias_1 | Q4 | 0.974 (step 1) | 0.974 (step 1) |
+| erdal_buf_1 | Q1 | 0.582 (A=1) | 0.880 (A=0) |
+| erdal_buf_1 | Q2 | 0.582 (A=0) | 0.880 (A=1) |
+| erdal_buf_1 | Q3 | 0.973 (A=0) | 0.973 (A=1) |
+| erdal_buf_1 | Q4 | 0.856 (A=1) | 1.147 (A=0) |
+| erdal_buf_1 | Q5 | 0.856 (A=0) | 1.147 (A=1) |
+
+| step | erdal_buf_1 |
+|---|---|
+| 1 | A=1 |
+| 2 | A=0 |
+
+Corner slow: VCC 3.135 V, 125 °C, models hbt_wcs, res_wcs, cap_wcs, extracted netlists
+
+| cell | transistor | lowest Vce while on (V) | highest Vce (V) |
+|---|---|---|---|
+| erdal_bias_1 | Q1 | 0.965 (step 1) | 0.965 (step 1) |
+| erdal_bias_1 | Q2 | 1.011 (step 1) | 1.011 (step 1) |
+| erdal_bias_1 | Q3 | 0.667 (step 1) | 0.667 (step 1) |
+| erdal_bias_1 | Q4 | 0.893 (step 1) | 0.893 (step 1) |
+| erdal_buf_1 | Q1 | 0.520 (A=1) | 0.809 (A=0) |
+| erdal_buf_1 | Q2 | 0.520 (A=0) | 0.809 (A=1) |
+| erdal_buf_1 | Q3 | 0.891 (A=0) | 0.891 (A=1) |
+| erdal_buf_1 | Q4 | 0.780 (A=1) | 1.062 (A=0) |
+| erdal_buf_1 | Q5 | 0.780 (A=0) | 1.062 (A=1) |
+
+| step | erdal_buf_1 |
+|---|---|
+| 1 | A=1 |
+| 2 | A=0 |
 
 The full headroom table, over VCC 3.135 and 3.465 V and −40, 27 and 125 °C for every stack, comes with the headroom bench of step 4 and stays on signoff/pending until then.
 
 ## CI times
 
-Measured by `.ci/run` on a clean clone, on a machine with 8 cores.
+`.ci/run` times each stage of `make test` and prints the times at its end. These are from the run above, with an empty HOME, on a machine with 8 cores that other jobs shared.
 
-| part | time |
+| stage | time |
 |---|---|
-| installs (venv and PyPI packages) | 7 s |
-| unit tests | under 1 s |
-| netlists, layouts, LEF and `signoff extract`, two cells | 2 s |
-| operating point | 1 s |
-| `signoff run`, whole | about 6 s, of which drc 5 s and abutment 5 s, run side by side |
-| whole `.ci/run`, with an empty HOME | 18 s |
+| install (venv and PyPI packages) | 16 s |
+| unit tests | 2 s |
+| netlists, layouts, LEF and extraction, two cells | 8 s |
+| operating point, two corners | 1 s |
+| `signoff run`, whole | 21 s |
+| whole `.ci/run` | 48 s |
