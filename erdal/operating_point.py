@@ -68,6 +68,8 @@ def corner_names(limits):
     names = [table.get("name") for table in _tables(limits, "corner")]
     if not names:
         raise OperatingPointError("the limits name no corner")
+    if not all(isinstance(name, str) and re.fullmatch(r"\w+", name) for name in names):
+        raise OperatingPointError(f"the limits have a corner without a name: {names}")
     return names
 
 
@@ -242,6 +244,7 @@ def plan(listed, netlists, schematics, limits):
              "swing": {cell: swing_window(limits, cell) for cell in logic},
              "legend": {cell: [sequences[cell][step][0] if step < len(sequences[cell]) else None
                                for step in range(steps)] for cell in logic}}
+
     bias = _instance(BIAS, "xbias", {}, extracted)
     bench["instances"].append(bias)
     if BIAS in listed:
@@ -418,7 +421,7 @@ def check_outputs(outputs, windows):
         sign = 1 if output["expected"] else -1
         if not low <= sign * difference <= high:
             faults.append(f"{output['cell']} {output['state']}: V({output['pin']}) - V({output['complement']}) "
-                          f"is {difference * 1000:.0f} mV, where {output['pin']} = {output['expected']} needs "
+                          f"is {difference * 1000:.1f} mV, where {output['pin']} = {output['expected']} needs "
                           f"{sign * low * 1000:+.0f} to {sign * high * 1000:+.0f} mV")
     return faults
 
@@ -453,7 +456,8 @@ def table(worst, bench, settings):
              f"models {models}, extracted netlists", "",
              "| cell | transistor | lowest Vce while on (V) | highest Vce (V) |", "|---|---|---|---|"]
     order = list(bench["vce"])
-    for (cell, device), entry in sorted(worst.items(), key=lambda item: (order.index(item[0][0]), _natural(item[0][1]))):
+    for (cell, device), entry in sorted(worst.items(), key=lambda item: (order.index(item[0][0]),
+                                                                          _natural(item[0][1]))):
         low = f"{entry['min'][0]:.3f} ({entry['min'][1]})" if entry["min"] else "off in every state"
         lines.append(f"| {cell} | {device} | {low} | {entry['max'][0]:.3f} ({entry['max'][1]}) |")
     legend = bench["legend"]

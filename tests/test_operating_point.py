@@ -89,8 +89,16 @@ def test_two_rows_for_one_figure_fail():
     limits = op.load_limits(SHORT)
     limits["spec"].append({"name": "or2_vce_max_again", "figure": "headroom.or2_vce_max_v", "max": 1.5,
                            "cell": "erdal_or2_1"})
-    with pytest.raises(op.OperatingPointError, match=re.escape("2 rows of erdal_or2_1 with figure headroom.*_vce_max_v")):
+    message = "2 rows of erdal_or2_1 with figure headroom.*_vce_max_v"
+    with pytest.raises(op.OperatingPointError, match=re.escape(message)):
         op.vce_limits(limits, "erdal_or2_1")
+
+
+def test_a_corner_without_a_name_fails():
+    limits = op.load_limits(SHORT)
+    del limits["corner"][1]["name"]
+    with pytest.raises(op.OperatingPointError, match="a corner without a name"):
+        op.corner_names(limits)
 
 
 def test_a_garbled_limits_file_fails():
