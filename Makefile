@@ -85,7 +85,15 @@ operating-point: extract
 unit: | check-tools $(VENV)
 	$(PYTHON) -m pytest -q tests
 
-test: unit operating-point signoff
+# The stages run one after another, each timed, so that CI can report where its time goes.
+STAGES := unit all operating-point signoff
+test:
+	@mkdir -p build && : > build/stage-times.txt
+	@for stage in $(STAGES); do \
+	  start=$$(date +%s); $(MAKE) --no-print-directory $$stage || exit 1; \
+	  echo "make $$stage: $$(( $$(date +%s) - start )) s" >> build/stage-times.txt; done
+	@echo "--- time of each stage"
+	@cat build/stage-times.txt
 
 clean:
 	rm -rf build
