@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design is the plan (Erdal architecture) at step 1 (section Order of work), with erdal_bias_1 and erdal_buf_1 drawn. erdal_bias_1 drives the VCS and VBB rails for every cell, and erdal_buf_1 is the ECL buffer on which the other gates are modelled. The review found fourteen cases, R1 to R14 below, in which the plan as written would fail. Each is fixed in the design and names the check that must show the fix. The tail-source budgets, the U and L levels through the divide-by-4, the Darlington pins and functions, the clock-swap fault and the flow's pin and bias names were found sound. A second reading adds four rules for later steps (S1 to S4).
+The design is the plan (Erdal architecture) at step 2 (section Order of work), with erdal_bias_1, erdal_buf_1, erdal_or2_1 and erdal_latch_1 drawn. erdal_bias_1 drives the VCS and VBB rails for every cell, erdal_buf_1 is the ECL buffer on which the other gates are modelled, and erdal_or2_1 and erdal_latch_1 are also the cells of the standard loads. The review found fourteen cases, R1 to R14 below, in which the plan as written would fail. Each is fixed in the design and names the check that must show the fix. The tail-source budgets, the U and L levels through the divide-by-4, the Darlington pins and functions, the clock-swap fault and the flow's pin and bias names were found sound. A second reading adds four rules for later steps (S1 to S4).
 
 The cases were worked with small ngspice decks at schematic level on the kit's models, without extraction. The figures quoted for erdal_bias_1 and erdal_buf_1 come from the sizing runs of step 1, with ngspice on the xschem netlists and erdal_bias_1 driving erdal_buf_1. None of these decks is kept. The only figures from extracted netlists are the operating points that ``make operating-point`` writes (library notes, section Operating point). Characterisation, benches, faults, the routed block and the other cells follow in later steps, and a spec row, cell or fault whose run does not exist yet is listed on signoff/pending until the step named for it.
 

@@ -6,6 +6,8 @@ Erdal is a library of SiGe ECL/CML row cells for IHP SG13G2. The cells run from 
 |---|---|---|
 | erdal_bias_1 | drives the VCS and VBB rails | VCC VEE VCS VBB |
 | erdal_buf_1 | ECL buffer, Y = A | A A_N (U level in), Y Y_N (L level out) |
+| erdal_or2_1 | OR/NOR gate, Y = A \| B, Y_N = !(A \| B) | A B (U level in, each against VBB), Y Y_N (U level out) |
+| erdal_latch_1 | D-latch, transparent while CLK is high | D D_N (U level in), CLK CLK_N (L level in), Q Q_N (U level out) |
 
 The tile, rails and levels are described in [doc/library.md](doc/library.md), and the review of the design in [doc/design_review.rst](doc/design_review.rst).
 

@@ -65,12 +65,48 @@ The last three figures come from the functions in `erdal/tile.py`, and `tile.gri
 |---|---|---|---|---|---|---|
 | erdal_bias_1 | 57 | 27.36 | 17.64 | 482.6 | 4 | 8 |
 | erdal_buf_1 | 76 | 36.48 | 17.64 | 643.5 | 5 | 8 |
+| erdal_or2_1 | 57 | 27.36 | 17.64 | 482.6 | 4 | 4 |
+| erdal_latch_1 | 98 | 47.04 | 17.64 | 829.8 | 7 | 3 |
 
 Widths and heights are those of the LEF files; the areas are signoff's CELL.area_um2 figures.
 
 ### erdal_buf_1
 
 The pair Q1 (A) and Q2 (A_N) switch a 1.0 mA tail from Q3, whose base is on VCS and whose emitter resistor R_E is 2 µm wide. R_SPLIT between the pair's emitters and Q3's collector keeps Q3 inside the headroom rule. The loads R_L1 and R_L2 are 300 Ω. The followers Q4 (Y) and Q5 (Y_N) run at about 0.6 mA, each into two 1 µm wide rppd resistors in series to VEE. The pins A_N, A, Y and Y_N sit on tracks 29 to 32, between the pair, and are reached from the bottom edge.
+
+### erdal_or2_1
+
+| pin | direction | level | track |
+|---|---|---|---|
+| A | input | U | 27 |
+| B | input | U | 28 |
+| Y | output, A \| B | U | 13 |
+| Y_N | output, !(A \| B) | U | 14 |
+
+Q1 (A) and Q2 (B) share their collector, the load R_L1 and the output Y_N, and switch against Q3, whose base is on VBB and whose collector carries R_L2 and Y. The tail is that of erdal_buf_1: Q4 on VCS over a 2 µm wide R_E, with R_SPLIT between the switch's emitters and Q4's collector. The outputs come straight from the 300 Ω loads, so they are at the U level and the cell has no followers.
+
+Each input sees only the 150 mV between its own level and VBB. At slow, in the sizing runs, Q1 and Q2 still carried 25 µA each with both inputs low, and the swing was 261 to 270 mV against 288 to 291 mV at typ (schematic level, fed by erdal_bias_1, scratch decks not kept). The swing bench of a later step must show this margin after extraction and at the standard load.
+
+Q3 sits at the left side, then Q1, Q2 and Q4. Four rings need 26.8 µm, and the 0.56 µm left over in 57 sites lies between Q2 and Q4, so that the riser from R_SPLIT keeps its Metal1 space to Q2's collector. Q3's base reaches VBB on Metal2 left of its core, because VCS lies between the base and VBB. The pins are reached from the bottom edge.
+
+### erdal_latch_1
+
+| pin | direction | level | track |
+|---|---|---|---|
+| D | input | U | 41 |
+| D_N | input | U | 42 |
+| CLK | input, transparent while high | L | 69 |
+| CLK_N | input | L | 70 |
+| Q | output | U | 28 |
+| Q_N | output | U | 27 |
+
+The data pair Q1 (D) and Q2 (D_N) and the hold pair Q3 and Q4 load R_L1 (Q_N) and R_L2 (Q). The hold pair is cross-coupled: Q3's base is on Q and its collector on Q_N, and Q4 the other way round. The clock pair Q5 (CLK) and Q6 (CLK_N) steers the 1.0 mA tail of Q7 to the data pair or to the hold pair. Q7 sits on VCS over a 2 µm wide R_E. The stack has two levels, so there is no split resistor, and Q7's Vce is VCC − 2 Vbe − V_RE.
+
+The row is Q4, Q3, Q1, Q2, Q5, Q6, Q7, which puts the hold pair beside the data pair. A first placement with the two pairs at opposite ends passed every check but ran Q and Q_N side by side for about 35 µm, with 5.6 fF between them; this row brings it to 0.74 fF in the extracted netlist. Metal1 and Metal2 that carry the tail current are 0.4 to 0.9 µm wide, with three or four Via1 cuts at each change of layer (see Current in inner wires below). The 0.14 µm left over in 98 sites is on the right, where pSD fills Q7's ring out to the cell side. Q and Q_N are reached from the top edge, D, D_N, CLK and CLK_N from the bottom edge.
+
+### Current in inner wires
+
+The rails are sized for the tech LEF's DC limits (section Power grid), but the wires inside the cells are not yet. A 1.0 mA tail or load current needs 1 µm of Metal1 (1 mA/µm), 0.5 µm of Metal2 (2 mA/µm) and three Via1 cuts (0.4 mA each). Most inner Metal1 in the four cells is 0.2 to 0.5 µm wide, the straps from the load resistors to VCC are 0.3 µm, and the npn13G2 PCell's own collector and base bars are 0.24 µm high. Nothing checks the current density of inner wires today. The rail-current check of the routed block is the place to extend to them, with the currents of the DC operating point.
 
 ### erdal_bias_1
 
@@ -91,57 +127,89 @@ It also checks erdal_buf_1's follower Q4 against a hand calculation: with A high
 
 The steps are long because the transistors' self-heating settles with a time constant near 10 ns, and 3 ns steps left up to 4 mV unsettled. The deck uses Gear integration and a charge tolerance of 1e-18. With ngspice's defaults the transient stopped with "timestep too small" when a latch switched.
 
-The tables below are `build/op/typ.md` and `build/op/slow.md` as written by the `.ci/run` of commit e38ddda on a clean clone. The bias cell has no inputs and is sampled at every step.
+The tables below are `build/op/typ.md` and `build/op/slow.md` as written by the `.ci/run` of commit 503ff72 on a clean clone. Every transistor of the four cells stays between 0.48 and 1.15 V at both corners. The bias cell has no inputs and is sampled at every step.
 
 Corner typ: VCC 3.3 V, 27 °C, models hbt_typ, res_typ, cap_typ, extracted netlists
 
 | cell | transistor | lowest Vce while on (V) | highest Vce (V) |
 |---|---|---|---|
 | erdal_bias_1 | Q1 | 1.107 (step 1) | 1.107 (step 1) |
-| erdal_bias_1 | Q2 | 1.081 (step 1) | 1.081 (step 1) |
-| erdal_bias_1 | Q3 | 0.729 (step 1) | 0.729 (step 1) |
-| erdal_bias_1 | Q4 | 0.974 (step 1) | 0.974 (step 1) |
+| erdal_bias_1 | Q2 | 1.071 (step 4) | 1.071 (step 1) |
+| erdal_bias_1 | Q3 | 0.729 (step 1) | 0.729 (step 4) |
+| erdal_bias_1 | Q4 | 0.975 (step 1) | 0.975 (step 4) |
 | erdal_buf_1 | Q1 | 0.582 (A=1) | 0.880 (A=0) |
 | erdal_buf_1 | Q2 | 0.582 (A=0) | 0.880 (A=1) |
 | erdal_buf_1 | Q3 | 0.973 (A=0) | 0.973 (A=1) |
 | erdal_buf_1 | Q4 | 0.856 (A=1) | 1.147 (A=0) |
 | erdal_buf_1 | Q5 | 0.856 (A=0) | 1.147 (A=1) |
+| erdal_or2_1 | Q1 | 0.549 (A=1 B=1) | 1.021 (A=0 B=0) |
+| erdal_or2_1 | Q2 | 0.549 (A=1 B=1) | 1.021 (A=0 B=0) |
+| erdal_or2_1 | Q3 | 0.736 (A=0 B=0) | 0.876 (A=1 B=0) |
+| erdal_or2_1 | Q4 | 0.829 (A=0 B=0) | 1.007 (A=1 B=1) |
+| erdal_latch_1 | Q1 | 0.583 (transparent D=1) | 0.880 (transparent D=0) |
+| erdal_latch_1 | Q2 | 0.583 (transparent D=0) | 0.880 (transparent D=1) |
+| erdal_latch_1 | Q3 | 0.583 (hold Q=1 D=0) | 0.880 (hold Q=0 D=0) |
+| erdal_latch_1 | Q4 | 0.583 (hold Q=0 D=1) | 0.880 (hold Q=1 D=1) |
+| erdal_latch_1 | Q5 | 0.854 (transparent D=1) | 1.147 (hold Q=1 D=0) |
+| erdal_latch_1 | Q6 | 0.853 (hold Q=1 D=0) | 1.147 (transparent D=1) |
+| erdal_latch_1 | Q7 | 0.967 (hold Q=1 D=1) | 0.967 (transparent D=1) |
 
-| step | erdal_buf_1 |
-|---|---|
-| 1 | A=1 |
-| 2 | A=0 |
+| step | erdal_buf_1 | erdal_or2_1 | erdal_latch_1 |
+|---|---|---|---|
+| 1 | A=1 | A=0 B=0 | transparent D=1 |
+| 2 | A=0 | A=0 B=1 | hold Q=1 D=1 |
+| 3 | held | A=1 B=0 | hold Q=1 D=0 |
+| 4 | held | A=1 B=1 | transparent D=0 |
+| 5 | held | held | hold Q=0 D=0 |
+| 6 | held | held | hold Q=0 D=1 |
 
 Corner slow: VCC 3.135 V, 125 °C, models hbt_wcs, res_wcs, cap_wcs, extracted netlists
 
 | cell | transistor | lowest Vce while on (V) | highest Vce (V) |
 |---|---|---|---|
-| erdal_bias_1 | Q1 | 0.965 (step 1) | 0.965 (step 1) |
-| erdal_bias_1 | Q2 | 1.011 (step 1) | 1.011 (step 1) |
-| erdal_bias_1 | Q3 | 0.667 (step 1) | 0.667 (step 1) |
-| erdal_bias_1 | Q4 | 0.893 (step 1) | 0.893 (step 1) |
+| erdal_bias_1 | Q1 | 0.967 (step 1) | 0.967 (step 4) |
+| erdal_bias_1 | Q2 | 0.982 (step 6) | 0.982 (step 1) |
+| erdal_bias_1 | Q3 | 0.666 (step 1) | 0.667 (step 4) |
+| erdal_bias_1 | Q4 | 0.894 (step 1) | 0.894 (step 4) |
 | erdal_buf_1 | Q1 | 0.520 (A=1) | 0.809 (A=0) |
 | erdal_buf_1 | Q2 | 0.520 (A=0) | 0.809 (A=1) |
-| erdal_buf_1 | Q3 | 0.891 (A=0) | 0.891 (A=1) |
-| erdal_buf_1 | Q4 | 0.780 (A=1) | 1.062 (A=0) |
-| erdal_buf_1 | Q5 | 0.780 (A=0) | 1.062 (A=1) |
+| erdal_buf_1 | Q3 | 0.893 (A=0) | 0.893 (A=1) |
+| erdal_buf_1 | Q4 | 0.780 (A=1) | 1.061 (A=0) |
+| erdal_buf_1 | Q5 | 0.780 (A=0) | 1.061 (A=1) |
+| erdal_or2_1 | Q1 | 0.482 (A=1 B=1) | 0.932 (A=0 B=0) |
+| erdal_or2_1 | Q2 | 0.482 (A=1 B=1) | 0.932 (A=0 B=0) |
+| erdal_or2_1 | Q3 | 0.675 (A=0 B=0) | 0.794 (A=1 B=0) |
+| erdal_or2_1 | Q4 | 0.758 (A=0 B=0) | 0.935 (A=1 B=1) |
+| erdal_latch_1 | Q1 | 0.522 (transparent D=1) | 0.810 (transparent D=0) |
+| erdal_latch_1 | Q2 | 0.522 (transparent D=0) | 0.810 (transparent D=1) |
+| erdal_latch_1 | Q3 | 0.523 (hold Q=1 D=1) | 0.810 (hold Q=0 D=0) |
+| erdal_latch_1 | Q4 | 0.523 (hold Q=0 D=0) | 0.810 (hold Q=1 D=1) |
+| erdal_latch_1 | Q5 | 0.779 (transparent D=1) | 1.061 (hold Q=1 D=0) |
+| erdal_latch_1 | Q6 | 0.777 (hold Q=1 D=0) | 1.061 (transparent D=1) |
+| erdal_latch_1 | Q7 | 0.953 (hold Q=1 D=1) | 0.953 (transparent D=1) |
 
-| step | erdal_buf_1 |
-|---|---|
-| 1 | A=1 |
-| 2 | A=0 |
+| step | erdal_buf_1 | erdal_or2_1 | erdal_latch_1 |
+|---|---|---|---|
+| 1 | A=1 | A=0 B=0 | transparent D=1 |
+| 2 | A=0 | A=0 B=1 | hold Q=1 D=1 |
+| 3 | held | A=1 B=0 | hold Q=1 D=0 |
+| 4 | held | A=1 B=1 | transparent D=0 |
+| 5 | held | held | hold Q=0 D=0 |
+| 6 | held | held | hold Q=0 D=1 |
 
 The full headroom table, over VCC 3.135 and 3.465 V and −40, 27 and 125 °C for every stack, comes with the headroom bench of step 4 and stays on signoff/pending until then.
 
 ## CI times
 
-`.ci/run` times each stage of `make test` and prints the times at its end. These are from the run above, with an empty HOME, on a machine with 8 cores that other jobs shared.
+`make test` times each of its stages and `.ci/run` adds the install and the whole run. These are from the run above, with an empty HOME, on a machine with 8 cores.
 
 | stage | time |
 |---|---|
-| install (venv and PyPI packages) | 16 s |
-| unit tests | 2 s |
-| netlists, layouts, LEF and extraction, two cells | 8 s |
-| operating point, two corners | 1 s |
-| `signoff run`, whole | 21 s |
-| whole `.ci/run` | 48 s |
+| install (venv and PyPI packages) | 14 s |
+| `make unit` | 3 s |
+| `make all`: netlists, layouts, LEF and extraction, four cells | 13 s |
+| `make operating-point`, two corners | 14 s |
+| `make signoff`, the whole `signoff run` | 26 s |
+| whole `.ci/run` | 70 s |
+
+signoff's abutment check places every pair of row cells in every flip in one array and runs the kit's deck once (design review, R14). In the run above it took 25 s with the four cells, and the deck (drc) ran beside it in 15 s. To compare with the two cells of step 1, we ran `signoff run --only abutment` three times on each set, alternating, on the same machine with nothing else running: 14 to 15 s for two cells and 22 to 25 s for four. Held to two cores with `taskset -c 0,1`, two runs each gave 21 to 25 s and 26 to 27 s.
