@@ -38,7 +38,7 @@ class Subcircuit:
         return round(number * 1e6, 4) if param in ("w", "l") else number
 
 
-def logical_lines(text):
+def _logical_lines(text):
     """Lines with comments dropped and continuations joined."""
     lines = []
     for raw in text.splitlines():
@@ -54,16 +54,24 @@ def logical_lines(text):
     return lines
 
 
-def read(path, name):
-    """The subcircuit name from a SPICE file."""
+def read_lines(path):
+    """Logical lines of a SPICE file."""
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as error:
         raise NetlistError(f"{path}: {error.strerror}") from None
+    try:
+        return _logical_lines(text)
+    except NetlistError as error:
+        raise NetlistError(f"{path}: {error}") from None
+
+
+def read(path, name):
+    """The subcircuit name from a SPICE file."""
     current = None
     found = None
-    for line in logical_lines(text):
+    for line in read_lines(path):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":

@@ -116,14 +116,9 @@ def swing_window(limits, cell):
 def read_extracted(path, cell):
     """Port order of a cell's subcircuit and (name, collector, base, emitter) of each npn13G2 in it."""
     try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise OperatingPointError(f"{path}: {error.strerror}") from None
-    try:
-        lines = netlist.logical_lines(text)
+        lines = netlist.read_lines(path)
     except netlist.NetlistError as error:
-        raise OperatingPointError(f"{path}: {error}") from None
+        raise OperatingPointError(str(error)) from None
     ports, found, names, closed = None, [], set(), False
     for line in lines:
         words = line.split()

@@ -65,3 +65,8 @@ def test_garbled_width():
     circuit = netlist.read(CASES / "erdal_buf_1_garbled_width.spice", "erdal_buf_1")
     with pytest.raises(netlist.NetlistError, match="'2x' is not a number"):
         circuit.size_um("R_E", "w")
+
+
+def test_read_fails_on_a_continuation_before_any_line():
+    with pytest.raises(netlist.NetlistError, match="continuation_first.spice: a continuation line comes first"):
+        netlist.read(CASES / "continuation_first.spice", "erdal_buf_1")
