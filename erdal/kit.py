@@ -18,6 +18,7 @@ LAYERS = {
     "Metal2.text": (10, 25),
     "Metal2.obs": (10, 4),
     "pSD": (14, 0),
+    "TEXT": (63, 0),
     "Via1": (19, 0),
     "EXTBlock": (111, 0),
     "prBoundary": (189, 4),

@@ -329,11 +329,11 @@ def _terminals(layout, variant, pcell, trans):
     labels = []
     for index in layout.layer_indexes():
         info = layout.get_info(index)
-        if (info.layer, info.datatype) in ((8, 2), (10, 2)):
-            name = "Metal1" if info.layer == 8 else "Metal2"
-            for shape in variant.shapes(index).each():
-                shapes.append((name, shape.bbox().transformed(trans)))
-        elif (info.layer, info.datatype) == (63, 0):
+        layer = (info.layer, info.datatype)
+        for name in ("Metal1", "Metal2"):
+            if layer == kit.LAYERS[f"{name}.pin"]:
+                shapes += [(name, shape.bbox().transformed(trans)) for shape in variant.shapes(index).each()]
+        if layer == kit.LAYERS["TEXT"]:
             labels += [(shape.text.string, shape.text.trans.disp)
                        for shape in variant.shapes(index).each() if shape.is_text()]
     pins = {}
