@@ -67,10 +67,7 @@ def build(netlist):
     cell.wire("Metal2", [(head.cx, head.cy), (head.cx, COLLECTOR_Y), (x, COLLECTOR_Y), (x, collector.cy)])
 
     # REPLICA: Q3 ON VCC, R_SPLIT, Q4
-    head = r_split.pin("R")
-    emitter = q3.pin("E")
-    cell.wire("Metal2", [(head.cx, emitter.cy), (head.cx, head.cy)])
-    cell.via1(head.cx, head.cy)
+    cell.emitter_to(q3, r_split.pin("R"))
     cell.riser(r_split.pin("L"), q4.pin("C").cy)
     base = q3.pin("B")
     x = q3.bbox.x1 - 1.1
