@@ -11,6 +11,7 @@ CELLS = {
             "Y": ("OUTPUT", "L"),
             "Y_N": ("OUTPUT", "L"),
         },
+        "functions": {"Y": "A", "Y_N": "!A"},  # Liberty functions of the true inputs
         "states": (  # name, inputs, outputs
             ("A=1", {"A": 1}, {"Y": 1}),
             ("A=0", {"A": 0}, {"Y": 0}),
@@ -24,6 +25,7 @@ CELLS = {
             "Y": ("OUTPUT", "U"),
             "Y_N": ("OUTPUT", "U"),
         },
+        "functions": {"Y": "(A | B)", "Y_N": "!(A | B)"},
         "states": (
             ("A=0 B=0", {"A": 0, "B": 0}, {"Y": 0}),
             ("A=0 B=1", {"A": 0, "B": 1}, {"Y": 1}),
@@ -41,6 +43,8 @@ CELLS = {
             "Q": ("OUTPUT", "U"),
             "Q_N": ("OUTPUT", "U"),
         },
+        "latch": {"enable": "CLK", "data_in": "D"},  # transparent while CLK is high
+        "functions": {"Q": "IQ", "Q_N": "IQN"},
         # Run in this order: each hold state keeps the Q that the state before it left.
         "states": (
             ("transparent D=1", {"CLK": 1, "D": 1}, {"Q": 1}),

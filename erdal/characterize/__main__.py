@@ -1,0 +1,215 @@
+import argparse
+import concurrent.futures
+import json
+import os
+import sys
+import time
+
+from erdal import cells, netlist
+from erdal.characterize import collect, constraint, liberty, measure, setup, spice, waveform
+
+BIAS = spice.BIAS
+COMMAND = "python -m erdal.characterize"
+ERRORS = (setup.SetupError, spice.SpiceError, waveform.WaveformError, measure.MeasureError, collect.CollectError,
+          constraint.ConstraintError, liberty.LibertyError, netlist.NetlistError)
+
+
+# RAIL PINS
+def rail_capacitance(path, cell, rail):
+    """Extracted wiring capacitance on a bias rail of a cell, in F."""
+    total, inside = 0.0, False
+    for line in netlist.read_lines(path):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if inside and words[0].upper().startswith("C") and rail in words[1:3]:
+            total += netlist.value(words[3])
+    if total <= 0:
+        raise liberty.LibertyError(f"{path}: no wiring capacitance on {rail} of {cell}")
+    return total
+
+
+# ONE CORNER
+def _timed(task, *arguments):
+    started = time.monotonic()
+    result = task(*arguments)
+    return result, time.monotonic() - started
+
+
+def _start_job(cell, corner, netlists, root, config_levels, state):
+    folder = os.path.join(root, corner["name"], cell, "start")
+    vdd_levels = measure.volts(config_levels, corner["vdd"])
+    return spice.start(cell, corner, netlists, state, vdd_levels, folder)
+
+
+def _delay_job(job, corner, netlists, root, config_levels, starts):
+    folder = measure.folder_of(root, corner, job)
+    waves, vdd_levels = measure.run(job, corner, netlists, folder, config_levels, starts)
+    if job["name"] == "static":
+        wave = waves[0]
+        bias = -waveform.at(wave["time"], wave["i(vvcc_bias)"], wave["time"][-1]) * corner["vdd"]
+        states = [(name, driven, current * corner["vdd"]) for name, driven, current in
+                  measure.static_currents(job, wave)]
+        return {"static": states, "bias": bias}
+    result = {"edges": measure.edges(job, waves, vdd_levels)}
+    if job["slew"] == measure.TRANSITIONS[0]:
+        result["charges"] = measure.charges(job, waves[0], vdd_levels)
+        result["energy"] = measure.energy(job, waves[0], corner["vdd"])
+    return result
+
+
+def _constraint_job(cell, corner, netlists, root, config_levels, kind, data_rising, clock_slew, data_slew, load,
+                    swing, starts):
+    vdd_levels = measure.volts(config_levels, corner["vdd"])
+    name = f"{kind}_{'rise' if data_rising else 'fall'}_{clock_slew * 1e12:g}_{data_slew * 1e12:g}ps_" \
+           f"{load * 1e15:g}fF"
+    folder = os.path.join(root, corner["name"], cell, name)
+    return constraint.measure_one(cell, corner, netlists, folder, vdd_levels, kind, data_rising, clock_slew,
+                                  data_slew, load, swing, starts)
+
+
+def characterize(cell_list, corner, config, extracted, root, pool):
+    """Measured data of every cell at one corner, and the seconds of ngspice runs spent on each."""
+    netlists = {cell: [os.path.join(extracted, f"{cell}.spice"), os.path.join(extracted, f"{BIAS}.spice")]
+                for cell in cell_list}
+    logic = [cell for cell in cell_list if cell != BIAS]
+    levels = {cell: setup.levels(config, cell) for cell in logic}
+    seconds = {cell: 0.0 for cell in cell_list}
+    plans = {cell: measure.jobs(cell) for cell in logic}
+    starting = {}
+    for cell in logic:
+        for state in measure.start_states(cell):
+            future = pool.submit(_timed, _start_job, cell, corner, netlists[cell], root, levels[cell], state)
+            starting[future] = (cell, tuple(sorted(state.items())))
+    starts = {cell: {} for cell in logic}
+    for future in concurrent.futures.as_completed(starting):
+        cell, key = starting[future]
+        path, spent = future.result()
+        seconds[cell] += spent
+        starts[cell][key] = path
+
+    futures = {}
+    for cell in logic:
+        for job in plans[cell]:
+            future = pool.submit(_timed, _delay_job, job, corner, netlists[cell], root, levels[cell], starts[cell])
+            futures[future] = (cell, job)
+    done = {cell: [] for cell in logic}
+    for future in concurrent.futures.as_completed(futures):
+        cell, job = futures[future]
+        result, spent = future.result()
+        seconds[cell] += spent
+        done[cell].append((job, result))
+
+    data = {}
+    for cell in logic:
+        static = [result for job, result in done[cell] if job["name"] == "static"][0]
+        toggles = [(job, result) for job, result in done[cell] if job["name"] != "static"]
+        tables = collect.tables([(job, result["edges"]) for job, result in toggles])
+        charges, energy = {}, {}
+        for job, result in toggles:
+            for pin, values in result.get("charges", {}).items():
+                charges.setdefault(pin, []).extend(values)
+            if "energy" in result:
+                rise, fall = result["energy"]
+                energy[job["edges"][0]["pin"]] = (rise, fall)
+        arcs = {}
+        for pin, output, sense, kind, _side in measure.delay_arcs(cell):
+            if (pin, kind) not in [(related, arc_kind) for related, arc_kind, _sense in arcs.get(output, [])]:
+                arcs.setdefault(output, []).append((pin, kind, sense))
+        data[cell] = {"tables": tables, "arcs": arcs, "capacitance": collect.capacitances(charges),
+                      "energy": energy, "leakage": collect.leakage(static["static"]), "constraints": {},
+                      "rails": {rail: rail_capacitance(netlists[cell][0], cell, rail) for rail in liberty.RAILS},
+                      "bias_power": static["bias"]}
+
+    searches = {}
+    for cell in logic:
+        latch = cells.CELLS[cell].get("latch")
+        if not latch:
+            continue
+        output = [pin for pin, function in cells.CELLS[cell]["functions"].items() if function == "IQ"][0]
+        key = (latch["data_in"], output, "combinational", "rise")
+        swing = [measured["swing"] for job, result in done[cell] if job["name"] != "static"
+                 for found_key, entries in result["edges"].items() if found_key == key
+                 for _load, measured in entries]
+        for kind in ("setup", "hold"):
+            for data_rising in (True, False):
+                for clock_slew in constraint.TRANSITIONS:
+                    for data_slew in constraint.TRANSITIONS:
+                        for load in constraint.LOADS:
+                            future = pool.submit(_timed, _constraint_job, cell, corner, netlists[cell], root,
+                                                 levels[cell], kind, data_rising, clock_slew, data_slew, load,
+                                                 min(swing), starts[cell])
+                            searches[future] = (cell, kind, data_rising, clock_slew, data_slew, load)
+    found = {}
+    for future in concurrent.futures.as_completed(searches):
+        cell, kind, data_rising, clock_slew, data_slew, load = searches[future]
+        value, spent = future.result()
+        seconds[cell] += spent
+        found.setdefault((cell, kind, data_rising), {}).setdefault((clock_slew, data_slew), []).append(value)
+    for (cell, kind, data_rising), points in found.items():
+        latch = cells.CELLS[cell]["latch"]
+        # the worse load is kept: a heavy load slows the storage nodes, a light one lets a late edge through
+        table = [[max(points[(clock_slew, data_slew)]) for data_slew in constraint.TRANSITIONS]
+                 for clock_slew in constraint.TRANSITIONS]
+        entries = data[cell]["constraints"].setdefault(latch["data_in"], [])
+        timing = f"{kind}_falling"
+        existing = [entry for entry in entries if entry[0] == timing]
+        if not existing:
+            entries.append((timing, latch["enable"], {}))
+            existing = [entries[-1]]
+        existing[0][2]["rise" if data_rising else "fall"] = table
+    for cell in logic:
+        for _timing, _related, tables in data[cell]["constraints"].get(cells.CELLS[cell].get("latch", {})
+                                                                          .get("data_in"), []):
+            if set(tables) != {"rise", "fall"}:
+                raise constraint.ConstraintError(f"{cell}: a constraint lacks its rise or fall table")
+    if BIAS in cell_list:
+        data[BIAS] = {"power": sum(data[cell]["bias_power"] for cell in logic) / len(logic)}
+    return data, seconds
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterises Erdal cells in ngspice and writes Liberty.")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--config", default="signoff/erdal.toml", help="levels of every pin")
+    parser.add_argument("--limits", default="signoff/erdal.limits.toml", help="corners")
+    parser.add_argument("--corner", action="append", required=True, help="a corner of the limits, with its lib name")
+    parser.add_argument("--extracted", default="build/extracted")
+    parser.add_argument("--lef", default="lef")
+    parser.add_argument("--folder", default="build/char", help="one run folder for each ngspice run under here")
+    parser.add_argument("--out", default="build/lib", help="writes erdal_CORNER.lib here")
+    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    args = parser.parse_args(argv)
+    unknown = [cell for cell in args.cells if cell not in cells.CELLS]
+    if unknown:
+        print(f"characterize: no cell {' '.join(unknown)} in the library", file=sys.stderr)
+        return 1
+    os.makedirs(args.out, exist_ok=True)
+    try:
+        config = setup.read_toml(args.config)
+        areas = {cell: liberty.lef_area(os.path.join(args.lef, f"{cell}.lef"), cell) for cell in args.cells}
+        report = {}
+        with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:
+            for name in args.corner:
+                corner = setup.corner(args.limits, name)
+                started = time.monotonic()
+                data, seconds = characterize(args.cells, corner, config, args.extracted, args.folder, pool)
+                entries = [(cell, areas[cell], data[cell]) for cell in args.cells]
+                text = liberty.library(f"erdal_{name}", corner, COMMAND, entries)
+                with open(os.path.join(args.out, f"erdal_{name}.lib"), "w") as handle:
+                    handle.write(text)
+                report[name] = {"wall_s": round(time.monotonic() - started, 1), "workers": args.workers,
+                                "ngspice_s": {cell: round(value, 1) for cell, value in seconds.items()}}
+                print(f"characterize: {name}: {report[name]['wall_s']} s on {args.workers} workers; "
+                      + ", ".join(f"{cell} {value:.0f} s" for cell, value in seconds.items()))
+        with open(os.path.join(args.folder, "times.json"), "w") as handle:
+            json.dump(report, handle, indent=1)
+    except ERRORS as error:
+        print(f"characterize: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

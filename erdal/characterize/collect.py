@@ -1,0 +1,71 @@
+from erdal.characterize import measure, setup
+
+
+class CollectError(RuntimeError):
+    pass
+
+
+def slowest(candidates):
+    """The (delay, transition) of the side state with the greatest delay."""
+    if not candidates:
+        raise CollectError("no side state was measured")
+    return max(candidates, key=lambda pair: pair[0])
+
+
+def tables(results):
+    """Delay and transition tables of every arc from the measured edges of its jobs.
+
+    results is a list of (job, edges) with edges as measure.edges returns them. Each table is a list
+    over TRANSITIONS of lists over LOADS, in s; where side states differ, the slowest is kept."""
+    gathered = {}
+    for job, found in results:
+        slew = job["slew"]
+        for key, entries in found.items():
+            for load, measured in entries:
+                cell = gathered.setdefault(key, {}).setdefault((slew, load), [])
+                cell.append((measured["delay"], measured["transition"]))
+    built = {}
+    for key, points in gathered.items():
+        delay, transition = [], []
+        for slew in measure.TRANSITIONS:
+            row_delay, row_transition = [], []
+            for load in measure.LOADS:
+                if (slew, load) not in points:
+                    raise CollectError(f"{key[0]}->{key[1]} {key[3]} has no point at {slew * 1e12:g} ps, "
+                                       f"{load * 1e15:g} fF")
+                worst = slowest(points[(slew, load)])
+                row_delay.append(worst[0])
+                row_transition.append(worst[1])
+            delay.append(row_delay)
+            transition.append(row_transition)
+        built[key] = {"delay": delay, "transition": transition}
+    return built
+
+
+def capacitances(found):
+    """Mean charge over swing of each pin over its edges, in F."""
+    if not found:
+        raise CollectError("no pin capacitance was measured")
+    return {pin: sum(values) / len(values) for pin, values in found.items()}
+
+
+def leakage(states):
+    """Mean static power for each combination of input values, and over all states, in W."""
+    if not states:
+        raise CollectError("no static state was measured")
+    combinations = {}
+    for _name, driven, power in states:
+        combinations.setdefault(tuple(sorted(driven.items())), []).append(power)
+    per_state = [(dict(key), sum(values) / len(values)) for key, values in combinations.items()]
+    return per_state, sum(power for *_rest, power in states) / len(states)
+
+
+def when(cell, state):
+    """A Liberty when condition of true input values, complements included."""
+    terms = []
+    for pin, value in sorted(state.items()):
+        terms.append(pin if value else f"!{pin}")
+        other = setup.complement(cell, pin)
+        if other:
+            terms.append(f"!{other}" if value else other)
+    return " & ".join(terms)

@@ -1,0 +1,160 @@
+import re
+
+from erdal import cells
+from erdal.characterize import collect, constraint, measure
+
+PS, FF, UW, FJ = 1e-12, 1e-15, 1e-6, 1e-15
+RAILS = ("VCS", "VBB")
+
+
+class LibertyError(RuntimeError):
+    pass
+
+
+def lef_area(path, cell):
+    """Area of a cell from its LEF SIZE, in um2."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise LibertyError(f"{path}: {error.strerror}") from None
+    match = re.search(rf"MACRO {cell}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.DOTALL)
+    if not match:
+        raise LibertyError(f"{path}: no SIZE for {cell}")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def _numbers(values, unit):
+    return ", ".join(f"{value / unit:.3f}" for value in values)
+
+
+def _table(kind, template, rows, unit, indent):
+    lines = [f"{indent}{kind} ({template}) {{", f'{indent}  values ( \\']
+    lines += [f'{indent}    "{_numbers(row, unit)}"{"," if index < len(rows) - 1 else ""} \\'
+              for index, row in enumerate(rows)]
+    lines += [f"{indent}  );", f"{indent}}}"]
+    return lines
+
+
+def header(name, corner, command):
+    vdd, temp = corner["vdd"], corner["temp"]
+    transitions = _numbers(measure.TRANSITIONS, PS)
+    loads = _numbers(measure.LOADS, FF)
+    return [
+        f"/* Written by {command}; do not edit. */",
+        f"library ({name}) {{",
+        "  delay_model : table_lookup;",
+        "  time_unit : \"1ps\";",
+        "  voltage_unit : \"1V\";",
+        "  current_unit : \"1mA\";",
+        "  capacitive_load_unit (1, ff);",
+        "  pulling_resistance_unit : \"1kohm\";",
+        "  leakage_power_unit : \"1uW\";",
+        "  nom_process : 1;",
+        f"  nom_voltage : {vdd:g};",
+        f"  nom_temperature : {temp:g};",
+        f"  operating_conditions ({corner['name']}) {{ process : 1; voltage : {vdd:g}; temperature : {temp:g}; }}",
+        f"  default_operating_conditions : {corner['name']};",
+        f"  voltage_map (VCC, {vdd:g});",
+        "  voltage_map (VEE, 0);",
+        "  input_threshold_pct_rise : 50;",
+        "  input_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;",
+        "  output_threshold_pct_fall : 50;",
+        "  slew_lower_threshold_pct_rise : 20;",
+        "  slew_upper_threshold_pct_rise : 80;",
+        "  slew_lower_threshold_pct_fall : 20;",
+        "  slew_upper_threshold_pct_fall : 80;",
+        "  slew_derate_from_library : 1;",
+        "  default_max_transition : 150;",
+        "  lu_table_template (delay_template) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f"    index_1 (\"{transitions}\");",
+        f"    index_2 (\"{loads}\");",
+        "  }",
+        "  lu_table_template (constraint_template) {",
+        "    variable_1 : related_pin_transition;",
+        "    variable_2 : constrained_pin_transition;",
+        f"    index_1 (\"{_numbers(constraint.TRANSITIONS, PS)}\");",
+        f"    index_2 (\"{_numbers(constraint.TRANSITIONS, PS)}\");",
+        "  }",
+    ]
+
+
+def _power_pins():
+    return ["    pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }",
+            "    pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }"]
+
+
+def bias_cell(cell, area, power):
+    lines = [f"  cell ({cell}) {{", f"    area : {area:.4f};", "    dont_touch : true;",
+             f"    cell_leakage_power : {power / UW:.3f};", *_power_pins()]
+    lines += [f"    pin ({rail}) {{ direction : inout; }}" for rail in RAILS]
+    return lines + ["  }"]
+
+
+def logic_cell(cell, area, data):
+    """Liberty text of a characterised logic cell; data as characterize.cell returns it."""
+    entry = cells.CELLS[cell]
+    states, mean = data["leakage"]
+    lines = [f"  cell ({cell}) {{", f"    area : {area:.4f};", f"    cell_leakage_power : {mean / UW:.3f};",
+             *_power_pins()]
+    for state, power in states:
+        lines += ["    leakage_power () {", f"      when : \"{collect.when(cell, state)}\";",
+                  f"      value : {power / UW:.3f};", "    }"]
+    if "latch" in entry:
+        latch = entry["latch"]
+        lines.append(f"    latch (IQ, IQN) {{ enable : \"{latch['enable']}\"; data_in : \"{latch['data_in']}\"; }}")
+    for rail in RAILS:
+        lines.append(f"    pin ({rail}) {{ direction : inout; capacitance : {data['rails'][rail] / FF:.3f}; }}")
+    for pin, (direction, _level) in entry["pins"].items():
+        if direction == "INPUT":
+            lines += _input_pin(cell, pin, data)
+    for pin, (direction, _level) in entry["pins"].items():
+        if direction == "OUTPUT":
+            lines += _output_pin(cell, pin, data)
+    return lines + ["  }"]
+
+
+def _input_pin(cell, pin, data):
+    entry = cells.CELLS[cell]
+    lines = [f"    pin ({pin}) {{", "      direction : input;",
+             f"      capacitance : {data['capacitance'][pin] / FF:.3f};"]
+    if "latch" in entry and pin == entry["latch"]["enable"]:
+        lines.append("      clock : true;")
+    if pin in data["energy"]:
+        rise, fall = data["energy"][pin]
+        lines += ["      internal_power () {", f"        rise_power (scalar) {{ values (\"{rise / FJ:.3f}\"); }}",
+                  f"        fall_power (scalar) {{ values (\"{fall / FJ:.3f}\"); }}", "      }"]
+    for kind, related, tables in data["constraints"].get(pin, []):
+        lines += ["      timing () {", f"        related_pin : \"{related}\";", f"        timing_type : {kind};"]
+        lines += _table("rise_constraint", "constraint_template", tables["rise"], PS, "        ")
+        lines += _table("fall_constraint", "constraint_template", tables["fall"], PS, "        ")
+        lines.append("      }")
+    return lines + ["    }"]
+
+
+def _output_pin(cell, pin, data):
+    lines = [f"    pin ({pin}) {{", "      direction : output;",
+             f"      function : \"{cells.CELLS[cell]['functions'][pin]}\";"]
+    for related, kind, sense in data["arcs"][pin]:
+        rise = data["tables"][(related, pin, kind, "rise")]
+        fall = data["tables"][(related, pin, kind, "fall")]
+        lines += ["      timing () {", f"        related_pin : \"{related}\";", f"        timing_sense : {sense};",
+                  f"        timing_type : {kind};"]
+        lines += _table("cell_rise", "delay_template", rise["delay"], PS, "        ")
+        lines += _table("rise_transition", "delay_template", rise["transition"], PS, "        ")
+        lines += _table("cell_fall", "delay_template", fall["delay"], PS, "        ")
+        lines += _table("fall_transition", "delay_template", fall["transition"], PS, "        ")
+        lines.append("      }")
+    return lines + ["    }"]
+
+
+def library(name, corner, command, entries):
+    """A whole Liberty file; entries is a list of (cell, area, data or None for the bias cell)."""
+    lines = header(name, corner, command)
+    for cell, area, data in entries:
+        lines += logic_cell(cell, area, data) if data.get("arcs") else bias_cell(cell, area, data["power"])
+    return "\n".join(lines + ["}"]) + "\n"
+

@@ -1,0 +1,105 @@
+import ast
+import itertools
+import re
+import tomllib
+
+from erdal import cells, operating_point
+
+
+class SetupError(RuntimeError):
+    pass
+
+
+# CONFIGURATION
+def read_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        raise SetupError(f"{path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SetupError(f"{path}: not readable as TOML ({error})") from None
+
+
+def corner(limits_path, name):
+    """Supply, temperature and model sections of a corner of the limits file."""
+    try:
+        return operating_point.corner(operating_point.load_limits(limits_path), name)
+    except operating_point.OperatingPointError as error:
+        raise SetupError(str(error)) from None
+
+
+def level(text, vdd):
+    """A level of the configuration ('vdd - 0.3', 3.0) in V at a supply."""
+    if isinstance(text, (int, float)) and not isinstance(text, bool):
+        return float(text)
+    if not isinstance(text, str) or not re.fullmatch(r"\s*(vdd|[\d.]+)(\s*[-+]\s*[\d.]+)*\s*", text):
+        raise SetupError(f"cannot read the level {text!r}")
+    return float(eval(compile(ast.parse(text, mode="eval"), "level", "eval"), {"__builtins__": {}}, {"vdd": vdd}))
+
+
+def levels(config, cell):
+    """Stated levels of every pin of a cell, as (low, high) expressions, from its [[cell]] entry."""
+    entries = [entry for entry in config.get("cell", []) if entry.get("name") == cell]
+    if len(entries) != 1:
+        raise SetupError(f"the configuration has {len(entries)} [[cell]] entries for {cell}")
+    stated = entries[0].get("levels")
+    if not isinstance(stated, dict):
+        raise SetupError(f"{cell} has no levels in the configuration")
+    pins = cells.CELLS[cell]["pins"]
+    missing = sorted(set(pins) - set(stated))
+    if missing:
+        raise SetupError(f"{cell}: no level for {' '.join(missing)}")
+    for pin, pair in stated.items():
+        if pin not in pins or not isinstance(pair, list) or len(pair) != 2:
+            raise SetupError(f"{cell}: the level of {pin} is not a pair of a known pin")
+    return {pin: tuple(stated[pin]) for pin in pins}
+
+
+# LOGIC
+def evaluate(function, values):
+    """A Liberty function (! & | ^ and parentheses) at the given pin values."""
+    text = function.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
+    try:
+        tree = ast.parse(text.strip(), mode="eval")
+    except SyntaxError:
+        raise SetupError(f"cannot read the function {function!r}") from None
+    names = {node.id for node in ast.walk(tree) if isinstance(node, ast.Name)}
+    unknown = names - set(values)
+    if unknown:
+        raise SetupError(f"the function {function!r} names {' '.join(sorted(unknown))}, which has no value")
+    allowed = (ast.Expression, ast.BoolOp, ast.UnaryOp, ast.Compare, ast.Name, ast.Load, ast.And, ast.Or,
+               ast.Not, ast.NotEq)
+    if not all(isinstance(node, allowed) for node in ast.walk(tree)):
+        raise SetupError(f"the function {function!r} holds more than ! & | ^")
+    return int(bool(eval(compile(tree, "function", "eval"), {"__builtins__": {}}, dict(values))))
+
+
+def complement(cell, pin):
+    pins = cells.CELLS[cell]["pins"]
+    return f"{pin}_N" if f"{pin}_N" in pins else None
+
+
+def true_pins(cell, direction):
+    pins = cells.CELLS[cell]["pins"]
+    return [pin for pin, (pin_direction, _level) in pins.items()
+            if pin_direction == direction and not (pin.endswith("_N") and pin[:-2] in pins)]
+
+
+def combinational_arcs(cell):
+    """(related pin, output, sense, side state) for every output whose function the pin can change.
+
+    An arc is listed once for each side state of the other inputs that lets the pin through."""
+    entry = cells.CELLS[cell]
+    inputs = true_pins(cell, "INPUT")
+    arcs = []
+    for output, function in entry["functions"].items():
+        for pin in inputs:
+            others = [other for other in inputs if other != pin]
+            for side in itertools.product((0, 1), repeat=len(others)):
+                state = dict(zip(others, side))
+                low = evaluate(function, {**state, pin: 0})
+                high = evaluate(function, {**state, pin: 1})
+                if low != high:
+                    arcs.append((pin, output, "positive_unate" if high else "negative_unate", state))
+    return arcs

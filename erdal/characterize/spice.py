@@ -1,0 +1,201 @@
+import os
+import re
+import subprocess
+
+from erdal import cells, kit, operating_point
+from erdal.characterize import setup, waveform
+
+BIAS = "erdal_bias_1"
+SLEW_SHARE = 0.6  # a table transition is the 20-80 % time of a straight ramp
+MAX_STEP = 0.5e-12
+TIMEOUT = 600  # seconds for one ngspice run
+
+# START
+# ngspice found the operating point of an extracted cell beside erdal_bias_1 only through gmin
+# stepping, after a NaN from the transistor model's temperature limiting. Every run therefore starts
+# from node sets that a transient with a supply ramp leaves behind; with them, Newton converges
+# directly. The ramp's inputs hang from VCC, so that no junction is forward biased on the way up.
+RAMP = 1e-9
+RAMP_STOP = 30e-9  # the self-heating settles with a time constant near 10 ns
+RAMP_STEP = 100e-12
+
+# Close to the options of signoff's own model decks, so that both simulate the same circuit alike.
+OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9"
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+# STIMULUS
+class Drive:
+    """Logic values of an input pin over time; a ramp's slew is its 20-80 % time."""
+
+    def __init__(self, pin, initial):
+        self.pin = pin
+        self.initial = initial
+        self.edges = []  # (50 % time, value, slew)
+
+    def to(self, middle, value, slew):
+        if self.edges and middle <= self.edges[-1][0]:
+            raise SpiceError(f"{self.pin}: edges out of order")
+        self.edges.append((middle, value, slew))
+        return self
+
+    def points(self, low, high):
+        """PWL breakpoints (s, V) from the stated levels."""
+        levels = (low, high)
+        points = [(0.0, levels[self.initial])]
+        value = self.initial
+        for middle, new, slew in self.edges:
+            if new == value:
+                raise SpiceError(f"{self.pin}: an edge to {new} from {value}")
+            length = slew / SLEW_SHARE
+            start = middle - length / 2
+            if start <= points[-1][0]:
+                raise SpiceError(f"{self.pin}: a ramp starts before the one before it ends")
+            points += [(start, levels[value]), (middle + length / 2, levels[new])]
+            value = new
+        return points
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {volts:.6f}" for time, volts in points) + ")"
+
+
+# DECK
+def node(pin):
+    return "0" if pin == "VEE" else pin.lower()
+
+
+def _models(corner):
+    folder = os.path.join(kit.kit_root(), "libs.tech", "ngspice", "models")
+    return [f".lib {os.path.join(folder, library)} {corner[model]}" for model, library in operating_point.MODELS]
+
+
+def start_deck(cell, corner, netlists, values, vdd_levels, nodes):
+    """A deck that ramps VCC with the inputs held at the given logic values, and writes its node sets."""
+    entry = cells.CELLS[cell]
+    vdd = corner["vdd"]
+    ramp = f"pwl(0 0 {RAMP:g} {vdd:g})"
+    lines = [f"* {cell} at {corner['name']}: start from a supply ramp", *_models(corner),
+             *(f".include {os.path.abspath(path)}" for path in netlists),
+             f".temp {corner['temp']:g}", f".param vdd={vdd:g}",
+             f"vvcc vcc 0 {ramp}", f"vvcc_bias vcc_bias 0 {ramp}", f"xbias vcc_bias 0 vcs vbb {BIAS}",
+             f"xdut {' '.join(node(port) for port in entry['ports'])} {cell}"]
+    for pin in setup.true_pins(cell, "INPUT"):
+        if pin not in values:
+            raise SpiceError(f"{cell}: input {pin} has no value to start from")
+        pairs = [(pin, values[pin])]
+        if setup.complement(cell, pin):
+            pairs.append((setup.complement(cell, pin), 1 - values[pin]))
+        for name, value in pairs:
+            level = vdd_levels[name][value]
+            lines.append(f"v{node(name)} {node(name)} vcc dc {level - vdd:.6f}")
+    # uic: every source is at 0 V at time zero, so the zero state is the operating point
+    lines += [f".options {OPTIONS}", ".control", f"tran {RAMP_STEP / 10:g} {RAMP_STOP:g} 0 {RAMP_STEP:g} uic",
+              f"wrnodev {nodes}", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def start(cell, corner, netlists, values, vdd_levels, folder):
+    """Node sets of the cell at rest with the given input values; the file's path."""
+    # ngspice writes the file under a lower-case name
+    name = "start_" + "_".join(f"{pin}{value}" for pin, value in sorted(values.items())).lower()
+    raw = f"{name}.ic"
+    run(start_deck(cell, corner, netlists, values, vdd_levels, raw), folder, name)
+    try:
+        with open(os.path.join(folder, raw)) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise SpiceError(f"{folder}/{raw}: {error.strerror}") from None
+    sets = []
+    for line in lines:
+        if line.startswith("*") or not line.strip():
+            continue
+        match = re.fullmatch(r"\.ic (v\([\w.]+\)) = (\S+)", line.strip())
+        if not match:
+            raise SpiceError(f"{folder}/{raw}: cannot read '{line}'")
+        sets.append(f".nodeset {match.group(1)}={float(match.group(2)):.6g}")
+    if not sets:
+        raise SpiceError(f"{folder}/{raw}: no node voltages")
+    path = os.path.join(folder, f"{name}.nodeset")
+    with open(path, "w") as handle:
+        handle.write("\n".join(sets) + "\n")
+    return os.path.abspath(path)
+
+
+def deck(cell, corner, netlists, drives, loads, stop, vdd_levels, files, start_file):
+    """An ngspice deck: the cell fed by erdal_bias_1, its inputs driven, one transient for each load.
+
+    drives maps every logic input to a Drive; the complement of a pair follows its true pin. loads
+    is a list of farads on every output, files names the wrdata file of each transient, and
+    start_file holds the node sets of the inputs' first values."""
+    entry = cells.CELLS[cell]
+    pins = entry["pins"]
+    lines = [f"* {cell} at {corner['name']}: {len(loads)} transients", *_models(corner),
+             *(f".include {os.path.abspath(path)}" for path in netlists),
+             f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}",
+             f"vvcc vcc 0 {corner['vdd']:g}",
+             # the bias cell has its own source, so that vvcc carries the cell's current alone
+             f"vvcc_bias vcc_bias 0 {corner['vdd']:g}",
+             f"xbias vcc_bias 0 vcs vbb {BIAS}",
+             f"xdut {' '.join(node(port) for port in entry['ports'])} {cell}"]
+    driven = []
+    for pin in setup.true_pins(cell, "INPUT"):
+        if pin not in drives:
+            raise SpiceError(f"{cell}: input {pin} is not driven")
+        low, high = vdd_levels[pin]
+        lines.append(f"v{node(pin)} {node(pin)} 0 {pwl(drives[pin].points(low, high))}")
+        driven.append(pin)
+        other = setup.complement(cell, pin)
+        if other:
+            low, high = vdd_levels[other]
+            lines.append(f"v{node(other)} {node(other)} 0 {pwl(drives[pin].points(high, low))}")
+            driven.append(other)
+    outputs = [pin for pin, (direction, _level) in pins.items() if direction == "OUTPUT"]
+    lines += [f"cload_{node(pin)} {node(pin)} 0 1f" for pin in outputs]
+    lines += [f".include {start_file}", f".options {OPTIONS}", ".control", "set wr_singlescale", "set wr_vecnames"]
+    vectors = [f"v({node(pin)})" for pin in driven + outputs]
+    vectors += [f"i(v{node(pin)})" for pin in driven] + ["i(vvcc)", "i(vvcc_bias)"]
+    if len(loads) != len(files):
+        raise SpiceError("one file is needed for each load")
+    for load, name in zip(loads, files):
+        lines += [f"alter cload_{node(pin)} = {load:.6g}" for pin in outputs]
+        lines += [f"tran {MAX_STEP / 5:.4g} {stop:.6g} 0 {MAX_STEP:.4g}", f"wrdata {name} {' '.join(vectors)}",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", ["time", *vectors]
+
+
+# NGSPICE
+def run(text, folder, name="run"):
+    """Runs a deck in its own folder with one thread; the log is kept there."""
+    os.makedirs(folder, exist_ok=True)
+    # this ngspice is built with OpenMP and takes two threads whatever OMP_NUM_THREADS says
+    with open(os.path.join(kit.kit_root(), "libs.tech", "ngspice", ".spiceinit")) as handle:
+        init = handle.read()
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(init.rstrip("\n") + "\nset num_threads=1\n")
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(text)
+    environment = dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True,
+                                text=True, timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice did not finish within {TIMEOUT} s in {folder}") from None
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    failure = re.search(r"^.*(Error|error:|failed!|Timestep too small|\bnan\b|gmin stepping).*$", log, re.MULTILINE | re.IGNORECASE)
+    if result.returncode != 0 or failure:
+        where = failure.group(0).strip() if failure else f"exit {result.returncode}"
+        raise SpiceError(f"ngspice failed in {folder}: {where}")
+    return log
+
+
+def read(folder, files, names):
+    return [waveform.read(os.path.join(folder, name), names[1:]) for name in files]
