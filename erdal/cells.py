@@ -2,6 +2,7 @@ CELLS = {
     "erdal_bias_1": {
         "ports": ("VCC", "VEE", "VCS", "VBB"),
         "pins": {},
+        "rating": {"VBB": 16, "VCS": 40},  # reference bases, tail bases
     },
     "erdal_buf_1": {
         "ports": ("A", "A_N", "Y", "Y_N", "VCC", "VEE", "VCS", "VBB"),

@@ -1,0 +1,260 @@
+import argparse
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+from erdal import cells, kit, netlist
+from erdal.benches import runner
+
+BIAS = "erdal_bias_1"
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "erdal.limits.toml"
+STARTUP_FIGURE = "bias.startup_ratio"
+
+# LOAD STAGES
+# Each stage is a switching stage of a cell with its tail source, taken from the committed netlist.
+# The pair transistor of the tail stage has its base tied high, so that it carries the whole tail.
+# The reference stage leaves out erdal_or2_1's input pair: with both inputs low the reference
+# transistor carries the whole tail and its base draws the most from VBB.
+TAIL_STAGE = ("erdal_buf_1", ("R_L1", "Q1", "R_SPLIT", "Q3", "R_E"), {"A": "VCC"})
+REFERENCE_STAGE = ("erdal_or2_1", ("R_L2", "Q3", "R_SPLIT", "Q4", "R_E"), {})
+STAGE_PORTS = ("VCC", "VEE", "VCS", "VBB", "LOAD", "TAIL", "SOURCE")
+RAILS = ("VCC", "VEE", "VCS", "VBB")
+
+# SUPPLY RAMP (us)
+# Every run starts at 0 V with uic: at slow an operating point from full supply needed gmin
+# stepping and met a NaN in the transistor model's temperature limit.
+RAMP = 1.0
+CHECK = 1.5
+END = 2.0
+MAX_STEP = 0.005
+MAX_POINTS = 20000
+
+# A figure taken at END must have moved no more than this since CHECK.
+SETTLED_VOLTS = 5e-5
+SETTLED_SHARE = 5e-4
+
+OPTIONS = ".options gminsteps=0 srcsteps=0"
+
+QUANTITIES = {  # name: expression of the top-level circuit
+    "drop_free": "v(vcc_free)-v(vbb_free)",
+    "drop_rated": "v(vcc_rated)-v(vbb_rated)",
+    "tail_free": "i(vprobe_free)",
+    "tail_rated": "i(vprobe_rated)",
+    "icc_free": "-i(vcc_free)",
+    "load_free": "v(vcc)-v(load_free)",
+}
+VOLTAGES = ("drop_free", "drop_rated", "load_free")
+TAILS = ("tail_free", "tail_rated")
+
+
+class BiasBenchError(runner.BenchError):
+    pass
+
+
+# LIMITS
+def startup_temperatures(path=LIMITS):
+    """Temperatures at which the limits judge the start-up figure."""
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except OSError as error:
+        raise BiasBenchError(f"{path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BiasBenchError(f"{path}: not readable as TOML ({error})") from None
+    temperatures = set()
+    rows = [row for row in limits.get("spec", []) if isinstance(row, dict) and row.get("figure") == STARTUP_FIGURE]
+    if not rows:
+        raise BiasBenchError(f"{path}: no row with figure {STARTUP_FIGURE}")
+    for row in rows:
+        at = row.get("at")
+        listed = at.get("temp") if isinstance(at, dict) else None
+        listed = listed if isinstance(listed, list) else [listed]
+        if not listed or not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in listed):
+            raise BiasBenchError(f"{path}: row {row.get('name')} gives no temperatures in at")
+        temperatures.update(float(value) for value in listed)
+    return temperatures
+
+
+# NETLISTS
+def bias_ports(path):
+    """Port order of the bias cell's subcircuit in a netlist."""
+    try:
+        lines = netlist.read_lines(path)
+    except netlist.NetlistError as error:
+        raise BiasBenchError(str(error)) from None
+    found = [line.split()[2:] for line in lines
+             if line.split()[0].lower() == ".subckt" and len(line.split()) > 1 and line.split()[1] == BIAS]
+    if len(found) != 1:
+        raise BiasBenchError(f"{path}: {len(found)} subcircuits {BIAS}, not one")
+    ports = [word for word in found[0] if "=" not in word]
+    if sorted(ports) != sorted(RAILS):
+        raise BiasBenchError(f"{path}: {BIAS} has ports {' '.join(ports)}, not {' '.join(RAILS)}")
+    return ports
+
+
+def stage(name, circuit, devices, ties):
+    """A subcircuit of one switching stage, its ports STAGE_PORTS.
+
+    LOAD is the pair transistor's collector, TAIL the net that reaches the tail source, and SOURCE
+    the tail source's own collector, so that its current can be taken between TAIL and SOURCE."""
+    picked = {device: circuit.device(device) for device in devices}
+    transistors = [device for device, (model, _nets, _params) in picked.items() if model.lower() == "npn13g2"]
+    sources = [device for device in transistors if picked[device][1][1] == "VCS"]
+    pairs = [device for device in transistors if device not in sources]
+    if len(sources) != 1 or len(pairs) != 1:
+        raise BiasBenchError(f"{circuit.name}: a stage needs one tail source on VCS and one pair transistor, "
+                             f"found {' '.join(transistors) or 'none'}")
+    source, pair = sources[0], pairs[0]
+    renamed = dict(ties)
+    renamed[picked[pair][1][0]] = "LOAD"
+    renamed[picked[source][1][0]] = "TAIL"
+    pins = set(cells.CELLS[circuit.name]["pins"]) - set(ties)
+    lines = [f".subckt {name} {' '.join(STAGE_PORTS)}"]
+    for device, (model, nets, params) in picked.items():
+        nets = [renamed.get(net, net) for net in nets]
+        if device == source:
+            nets[0] = "SOURCE"
+        if pins.intersection(nets):
+            raise BiasBenchError(f"{circuit.name}: {device} of the stage reaches pin "
+                                 f"{' '.join(sorted(pins.intersection(nets)))}, which the stage does not drive")
+        words = [f"X{device}", *nets, model, *(f"{key}={value}" for key, value in params.items())]
+        lines.append(" ".join(words))
+    lines.append(".ends")
+    return lines
+
+
+def stages(schematics):
+    """Subcircuits erdal_bias_tail_stage and erdal_bias_reference_stage from the cells' netlists."""
+    lines = []
+    for name, (cell, devices, ties) in (("erdal_bias_tail_stage", TAIL_STAGE),
+                                       ("erdal_bias_reference_stage", REFERENCE_STAGE)):
+        try:
+            circuit = netlist.read(Path(schematics) / f"{cell}.spice", cell)
+            lines += stage(name, circuit, devices, ties)
+        except netlist.NetlistError as error:
+            raise BiasBenchError(str(error)) from None
+    return lines
+
+
+# CIRCUIT
+def load_counts(rating):
+    """Reference stages and tail stages of the rated load; every reference stage has a tail base too."""
+    references, tails = rating["VBB"], rating["VCS"]
+    if references > tails:
+        raise BiasBenchError(f"a rating of {references} VBB bases and {tails} VCS bases cannot be built "
+                             "from stages that each have a tail base")
+    return references, tails - references
+
+
+def circuit(ports, schematics, rating):
+    """Two bias cells on the run's supply, one with the probe stage only, one with the rated load too.
+
+    The probe stage measures the tail current between its TAIL and SOURCE nodes."""
+    supply = f"dc {{vdd}} pwl(0 0 {RAMP:g}u {{vdd}})"
+    lines = [OPTIONS, *stages(schematics), f"vcc vcc 0 {supply}"]
+    references, tails = load_counts(rating)
+    for copy in ("free", "rated"):
+        nets = {"VCC": f"vcc_{copy}", "VEE": "0", "VCS": f"vcs_{copy}", "VBB": f"vbb_{copy}"}
+        lines += [f"vcc_{copy} vcc_{copy} 0 {supply}",
+                  f"xbias_{copy} {' '.join(nets[port] for port in ports)} {BIAS}",
+                  f"xprobe_{copy} vcc 0 {nets['VCS']} {nets['VBB']} load_{copy} tail_{copy} source_{copy} "
+                  "erdal_bias_tail_stage",
+                  f"vprobe_{copy} tail_{copy} source_{copy} 0"]
+    for index in range(references):
+        lines.append(f"xreference_{index} vcc 0 vcs_rated vbb_rated reference_load_{index} "
+                     f"reference_tail_{index} reference_tail_{index} erdal_bias_reference_stage")
+    for index in range(tails):
+        lines.append(f"xtail_{index} vcc 0 vcs_rated vbb_rated tail_load_{index} "
+                     f"tail_tail_{index} tail_tail_{index} erdal_bias_tail_stage")
+    return lines
+
+
+def ramp_deck(run, body):
+    control = [f"tran 1n {END:g}u 0 {MAX_STEP:g}u uic", "let points = length(time)"]
+    names = ["points"]
+    for name, expression in QUANTITIES.items():
+        control += [f"let {name}_wave = {expression}", f"meas tran {name} find {name}_wave at={END:g}u",
+                    f"meas tran {name}_check find {name}_wave at={CHECK:g}u"]
+        names += [name, f"{name}_check"]
+    return runner.deck(f"{BIAS} from a supply ramp, unloaded and at the rated load", run, body,
+                       control + runner.report(names)), names
+
+
+def operating_point_deck(run, body):
+    control = ["op", *(f"let {name} = {QUANTITIES[name]}" for name in TAILS)]
+    return runner.deck(f"{BIAS} operating point at full supply", run, body,
+                       control + runner.report(TAILS)), list(TAILS)
+
+
+# FIGURES
+def check_ramp(values):
+    if values["points"] > MAX_POINTS:
+        raise BiasBenchError(f"the ramp took {values['points']:.0f} time points, over the limit of {MAX_POINTS}")
+    for name in QUANTITIES:
+        end, check = values[name], values[f"{name}_check"]
+        limit = SETTLED_VOLTS if name in VOLTAGES else SETTLED_SHARE * abs(end)
+        if abs(end - check) > limit:
+            raise BiasBenchError(f"{name} moved from {check:.6g} to {end:.6g} between {CHECK:g} and {END:g} us; "
+                                 "it has not settled")
+    for name in (*TAILS, "icc_free"):
+        if values[name] <= 0:
+            raise BiasBenchError(f"{name} is {values[name]:.6g} A; no current flows")
+
+
+def worst_ratio(ratios):
+    """The ratio farthest from 1."""
+    return max(ratios, key=lambda ratio: abs(ratio - 1))
+
+
+def figures(values, dc=None):
+    """Figures of the bias rows from the ramp's settled values and, for start-up, the operating point's tails."""
+    check_ramp(values)
+    result = {
+        "vbb_drop_mv": values["drop_free"] * 1e3,
+        "vbb_load_mv": abs(values["drop_rated"] - values["drop_free"]) * 1e3,
+        "tail_load_pct": abs(values["tail_rated"] - values["tail_free"]) / values["tail_free"] * 100,
+        "icc_ma": values["icc_free"] * 1e3,
+        "tail_ma": values["tail_free"] * 1e3,
+        "tail_rated_ma": values["tail_rated"] * 1e3,
+    }
+    if dc is not None:
+        for name in TAILS:
+            if dc[name] <= 0:
+                raise BiasBenchError(f"{name} is {dc[name]:.6g} A at the operating point; no current flows")
+        result["startup_ratio"] = worst_ratio([values[name] / dc[name] for name in TAILS])
+    return result
+
+
+def measure(run, schematics=ROOT / "cells", rating=None, startup=False):
+    """Settled values of the ramp and, with startup, the operating point's tail currents."""
+    rating = rating or cells.CELLS[BIAS]["rating"]
+    body = circuit(bias_ports(run.netlist), schematics, rating)
+    text, names = ramp_deck(run, body)
+    values = runner.results(runner.simulate(text, run.folder, "ramp"), names)
+    dc = None
+    if startup:
+        text, names = operating_point_deck(run, body)
+        dc = runner.results(runner.simulate(text, run.folder, "operating_point"), names)
+    return values, dc
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=f"Bias figures of {BIAS}, run by signoff as a command bench.")
+    parser.add_argument("--limits", default=str(LIMITS), help="limits file whose at points set the start-up runs")
+    args = parser.parse_args(argv)
+    try:
+        run = runner.from_environment()
+        startup = any(math.isclose(run.temp, temperature) for temperature in startup_temperatures(args.limits))
+        values, dc = measure(run, startup=startup)
+        lines = runner.figure_lines(figures(values, dc))
+    except (runner.BenchError, kit.KitError) as error:
+        print(f"bias bench: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,146 @@
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+
+from erdal import kit
+
+# A hung ngspice is the only thing this limit is for; every transient also has its own point limit.
+TIMEOUT = 600  # seconds
+
+RESULT = "RESULT"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+# Lines of ngspice output that void a run. The first two are the start-up rescues that the bias
+# cell needed at slow, where the transistor model's temperature limit printed a NaN on the way.
+FAILURES = (
+    (re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE), "needed a rescue to find its start"),
+    (re.compile(r"\bnan\b", re.IGNORECASE), "printed a NaN"),
+    (re.compile(r"timestep too small|singular matrix|aborted|failed", re.IGNORECASE), "did not converge"),
+    (re.compile(r"^\s*error|\berror:", re.IGNORECASE), "reported an error"),
+)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Run:
+    """One run of a command bench, as signoff sets it up."""
+    corner: str
+    temp: float
+    vdd: float
+    folder: str
+    header: str
+    netlist: str
+
+
+def _required(environment, name):
+    value = environment.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; a command bench runs under signoff")
+    return value
+
+
+def _float(environment, name):
+    text = _required(environment, name)
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{name} = '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name} = '{text}' is not a finite number")
+    return value
+
+
+def from_environment(environment=None):
+    environment = os.environ if environment is None else environment
+    run = Run(corner=_required(environment, "SIGNOFF_CORNER"), temp=_float(environment, "SIGNOFF_TEMP"),
+              vdd=_float(environment, "SIGNOFF_VDD"), folder=_required(environment, "SIGNOFF_DIR"),
+              header=_required(environment, "SIGNOFF_HEADER"), netlist=_required(environment, "SIGNOFF_NETLIST"))
+    for path in (run.header, run.netlist):
+        if not os.path.isfile(path):
+            raise BenchError(f"{path}: no such file")
+    return run
+
+
+# DECKS
+def deck(title, run, body, control):
+    """An ngspice deck on the run's header and netlist, with a control block."""
+    lines = [f"* {title}", f".include {run.header}", f".include {run.netlist}", *body,
+             ".control", "set noaskquit", *control, "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def report(names):
+    """Control lines that print each vector as one RESULT line."""
+    return [f"echo {RESULT} {name} $&{name}" for name in names]
+
+
+# NGSPICE
+def check_output(text, name):
+    for line in text.splitlines():
+        for pattern, meaning in FAILURES:
+            if pattern.search(line):
+                raise BenchError(f"ngspice {meaning} in {name}: '{line.strip()}'")
+
+
+def simulate(text, folder, name, timeout=TIMEOUT):
+    """Runs a deck as folder/name.sp with one thread; returns what ngspice printed."""
+    os.makedirs(folder, exist_ok=True)
+    # ngspice built with OpenMP loads devices on two threads whatever OMP_NUM_THREADS says, so the
+    # kit's start-up file is copied with num_threads set to one.
+    with open(os.path.join(kit.kit_root(), "libs.tech", "ngspice", ".spiceinit")) as handle:
+        start = handle.read()
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(start.rstrip("\n") + "\nset num_threads=1\n")
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(text)
+    environment = dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice did not finish {name} within {timeout} s") from None
+    output = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(output)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice stopped {name} with exit {result.returncode}; see {folder}/{name}.log")
+    check_output(output, name)
+    return output
+
+
+def results(text, names):
+    """The RESULT values of a run, each printed exactly once as a finite number."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != RESULT:
+            continue
+        if len(words) != 3 or not re.fullmatch(NUMBER, words[2]):
+            raise BenchError(f"unreadable result line: '{line.strip()}'")
+        if words[1] in found:
+            raise BenchError(f"{words[1]} was printed twice")
+        value = float(words[2])
+        if not math.isfinite(value):
+            raise BenchError(f"{words[1]} is not a finite number: '{line.strip()}'")
+        found[words[1]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"ngspice printed no {', '.join(missing)}")
+    return found
+
+
+def figure_lines(figures):
+    """Figures as signoff reads them, one 'name = number' line each."""
+    lines = []
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"figure {name} is {value}")
+        lines.append(f"{name} = {value:.6g}")
+    return lines
