@@ -115,6 +115,7 @@ def test_startup_runs_at_the_rows_temperatures():
 @pytest.mark.parametrize("path, message", [
     (CASES / "limits_short.toml", "no row with figure bias.startup_ratio"),
     (CASES / "limits_startup_no_temp.toml", "row bias_startup gives no temperatures in at"),
+    (CASES / "limits_startup_empty_temp.toml", "row bias_startup gives no temperatures in at"),
     (CASES / "limits_garbled.toml", "not readable as TOML"),
     (CASES / "no_such_limits.toml", "No such file"),
 ])
