@@ -51,7 +51,7 @@ Findings
      - medium
      - Two bias structures break the headroom rule. A replica of half a load directly over a tail source gives that source 2.4 to 2.7 V, and a VCS follower with its collector on VCC sees 1.6 to 2.1 V. Start-up from a supply ramp was not tested by any bench in the plan.
      - The fix is in the schematic of erdal_bias_1, which is being drawn in this step. A collector resistor R_C2 sits above the VCS follower. VBB is taken from a whole replica stage made of the half load R_HALF, the pair transistor Q3 with its base on VCC, R_SPLIT, and the tail Q4 over R_E. At schematic level, every transistor in both cells kept its Vce within 0.46 to 1.30 V at 3.135 V and 3.465 V, at −40, 27 and 125 °C, with the input in either state. When VCC was ramped in 1 ns at −40 °C, the tail current came to within 0.12 % of its DC value by 20 ns.
-     - bias_vce_max, bias_vce_min and bias_startup. Not built yet. The bias and headroom benches are part of step 4, and these rows are pending until then. In this step ``make operating-point`` holds the extracted erdal_bias_1 and every logic cell it feeds to the headroom rule, at each corner of the limits file and in each static state.
+     - bias_vce_max, bias_vce_min and bias_startup. The bias bench meets bias_startup at both corners (library notes, section Bias bench). The headroom bench is part of step 4, and bias_vce_max and bias_vce_min are pending until then. In this step ``make operating-point`` holds the extracted erdal_bias_1 and every logic cell it feeds to the headroom rule, at each corner of the limits file and in each static state.
    * - R8
      - medium
      - With an rsil reference the tail cannot track the loads. rsil rises by roughly 1.49 times at slow, the rppd loads by 1.12 times, and the tail falls to 0.64 to 0.67 mA with 217 to 226 mV of swing, below both floors. An rppd reference with a single Vbe term still gives just 0.83 mA at slow, a 3.5 % margin.
@@ -71,7 +71,7 @@ Findings
      - medium
      - Abutment is the only connection of VCS and VBB between cells. Any gap in a placed row splits the rails, and the cells beyond it have no tail current.
      - The fillers erdal_fill_1, _2, _4 and _8 carry VCC, VEE, VCS and VBB, and the block treats VCS and VBB as a single net each. erdal_bias_1 and erdal_buf_1 run both rails across their full width on Metal1. Each erdal_bias_1 is rated for a number of VBB reference bases and VCS tail bases (library notes, section erdal_bias_1). At slow and at the rated load, schematic simulation showed a 10.6 mV shift of VBB and a 1.42 % shift of the tail, inside the 15 mV and 5 % limits. The block places one bias cell per group of cells within that rating.
-     - The routed check of erdal_demo in signoff, whose LVS fails on a split net. Not built yet, step 6 (fillers and the block flow). The bias bench of step 4 must show the rating at typ and slow.
+     - The routed check of erdal_demo in signoff, whose LVS fails on a split net. Not built yet, step 6 (fillers and the block flow). The bias bench shows the rating at typ and slow, with a VBB shift of 8.5 mV and a tail change of 1.42 % at slow (library notes, section Bias bench).
    * - R12
      - medium
      - Sizing the rails for drop alone overloads them. The tech LEF limits Metal1 to 1 mA/µm DC. For a 10 mV drop, a 2 µm rail between two rows of 4 mA cells can be strapped 140 µm apart, but then the rail carries 4.2 mA into each strap, about twice the 2 mA it may carry.

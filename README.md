@@ -43,7 +43,7 @@ The specification is locked: `signoff/erdal.limits.toml` and `signoff/pending` c
 | folder | contents |
 |---|---|
 | cells/ | xschem schematics and symbols, and the netlists xschem writes from them |
-| erdal/ | the Python package: tile, kit access, layout generators, LEF writer, operating-point check |
+| erdal/ | the Python package: tile, kit access, layout generators, LEF writer, operating-point check, the bias bench |
 | lef/ | LEF abstracts written from the generated layouts |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | library notes and the design review |

@@ -110,7 +110,7 @@ The rails are sized for the tech LEF's DC limits (section Power grid), but the w
 
 ### erdal_bias_1
 
-R_REF and R_C1 from VCC feed the reference transistor Q1, whose base is VCS and whose emitter resistor R_E1 equals the cells' R_E. The follower Q2 drives VCS from the node between R_REF and R_C1, with R_C2 in its collector to keep its Vce under 1.6 V and R_BLEED as its standing load. The reference current follows VCC − 2 Vbe, one Vbe more than the plan states, because the follower adds its own. R_REF from VCC also starts the cell: with no current flowing, Q2's base is pulled up through R_REF and Q2 turns on. In the sizing runs a VCC ramp at −40 °C brought the tail to its DC value (design review, R7). VBB comes from a replica stage: R_HALF (half a load) over Q3, whose base is on VCC, R_SPLIT and the tail Q4 on VCS. The cell is rated for 16 VBB reference bases and 40 VCS tail bases (design review, R11).
+R_REF and R_C1 from VCC feed the reference transistor Q1, whose base is VCS and whose emitter resistor R_E1 equals the cells' R_E. The follower Q2 drives VCS from the node between R_REF and R_C1, with R_C2 in its collector to keep its Vce under 1.6 V and R_BLEED as its standing load. The reference current follows VCC − 2 Vbe, one Vbe more than the plan states, because the follower adds its own. R_REF from VCC also starts the cell: with no current flowing, Q2's base is pulled up through R_REF and Q2 turns on. In the sizing runs a VCC ramp at −40 °C brought the tail to its DC value (design review, R7), and the bias bench now shows the same on the extracted cell (section Bias bench). VBB comes from a replica stage: R_HALF (half a load) over Q3, whose base is on VCC, R_SPLIT and the tail Q4 on VCS. The cell is rated for 16 VBB reference bases and 40 VCS tail bases (design review, R11).
 
 ## Operating point
 
@@ -198,6 +198,35 @@ Corner slow: VCC 3.135 V, 125 °C, models hbt_wcs, res_wcs, cap_wcs, extracted n
 | 6 | held | held | hold Q=0 D=1 |
 
 The full headroom table, over VCC 3.135 and 3.465 V and −40, 27 and 125 °C for every stack, comes with the headroom bench of step 4 and stays on signoff/pending until then.
+
+## Bias bench
+
+erdal_bias_1 has no logic, so its five bias rows stand in for signoff's logic and arcs checks. signoff runs the bench `bias` of signoff/erdal.toml as a command (`python3 -m erdal.benches.bias`) once at each corner and once more at −40 °C for each corner, the temperature of the start-up row. Each run simulates the netlist that `signoff extract` writes, under the models, temperature and supply of that run, and prints its figures as `name = number` lines.
+
+A run simulates one circuit with two copies of erdal_bias_1, and each copy has a supply source of its own, so that the cell's own current can be read:
+
+- The unloaded copy feeds only a probe stage.
+- The loaded copy feeds a probe stage and the rated load.
+
+The probe stage is the switching stage of erdal_buf_1 (R_L1, Q1, R_SPLIT, Q3 and R_E) with Q1's base on VCC, so that Q1 carries the whole tail. A 0 V source between R_SPLIT and Q3's collector reads the tail current as a collector current.
+
+The rated load is 16 VBB reference bases and 40 VCS tail bases, and `erdal/cells.py` holds these numbers. It is built from 16 reference stages and 24 tail stages. A reference stage is erdal_or2_1's Q3, with its base on VBB, over R_SPLIT and the tail Q4 with R_E, and with R_L2 as its load. The input transistors are left out, so Q3 carries the whole tail and its base draws the most it can from VBB. Every reference stage also puts one base on VCS. A tail stage is the probe stage without the source. The device sizes are read from the committed netlists of erdal_buf_1 and erdal_or2_1, so a change of R_E or R_SPLIT there also changes the load. Both copies carry a probe stage, so the load figures are the change from adding exactly the rated load.
+
+Every run starts with all nodes at 0 V (uic) and ramps VCC from 0 V to the run's supply in 1 µs. The values are read at 2 µs, and none may have moved by more than 50 µV or 0.05 % since 1.5 µs. We use the ramp because an operating point from full supply at slow needed gmin stepping, and its first iterations passed a NaN through the transistor model's temperature limit. Gmin and source stepping are switched off. A run fails when ngspice prints a rescue, a NaN or an error, when a result is missing or unreadable, or when the transient takes more than 20,000 time points.
+
+At the temperature of the start-up row the bench also solves the operating point at full supply by Newton iterations alone, which converge at −40 °C at both corners. `startup_ratio` is the tail current at the end of the ramp over the tail current of that operating point. It is taken in both copies, and the ratio farther from 1 is printed.
+
+| figure | meaning | row | typ | slow | typ, −40 °C | slow, −40 °C |
+|---|---|---|---|---|---|---|
+| vbb_drop_mv | VCC − VBB, unloaded (mV) | bias_vbb_drop | 149.75 | 142.38 | 142.08 | 123.09 |
+| vbb_load_mv | VBB shift at the rated load (mV) | bias_vbb_load | 3.15 | 8.46 | 1.60 | 2.30 |
+| tail_load_pct | tail change at the rated load (%) | bias_tail_load | 0.41 | 1.42 | 0.19 | 0.33 |
+| startup_ratio | tail after the ramp over its DC value | bias_startup | | | 1.000 | 1.000 |
+| icc_ma | supply current of the cell, unloaded (mA) | bias_icc | 2.358 | 2.091 | 2.243 | 1.834 |
+| tail_ma | probe tail current, unloaded (mA) | none | 0.9998 | 0.8893 | 0.9408 | 0.7584 |
+| tail_rated_ma | probe tail current at the rated load (mA) | none | 0.9958 | 0.8767 | 0.9391 | 0.7559 |
+
+The figures were printed by `signoff sim signoff/erdal.toml bias` with the bench of commit 6407525. The rows judge the typ and slow columns, and bias_startup the two −40 °C columns. Note that at slow and −40 °C, a point that no tail row judges, the tail falls to 0.76 mA. One run of the bench took 2.0 to 2.1 s on one core, and 2.7 to 2.9 s with the start-up operating point.
 
 ## CI times
 
