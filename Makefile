@@ -16,16 +16,22 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef) build/lef/erdal_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+CORNERS := typ slow
+LIBS := $(CORNERS:%=build/lib/erdal_%.lib)
+LOGIC_CELLS := $(filter-out erdal_bias_1,$(CELLS))
+MODELS := $(LOGIC_CELLS:%=build/verilog/%.v)
 
-.PHONY: all venv netlists layout lef extract update signoff test unit operating-point check-tools clean
+.PHONY: all venv netlists layout lef extract liberty verilog update signoff test unit operating-point check-tools clean
 .DELETE_ON_ERROR:
 
-all: netlists layout lef extract
+all: netlists layout lef extract liberty verilog
 
 netlists: $(NETLISTS)
 layout: $(LAYOUTS)
 lef: $(LEFS)
 extract: $(EXTRACTED)
+liberty: $(LIBS)
+verilog: $(MODELS)
 
 # PYTHON PACKAGES FROM PYPI
 venv: .venv/bin/python
@@ -66,10 +72,22 @@ build/lef/%.lef: build/gds/%.gds erdal/lef.py erdal/cells.py
 build/extracted/%.spice: build/gds/%.gds cells/%.spice lef/%.lef
 	$(SIGNOFF) extract $(CONFIG) $*
 
-# Copies the built netlists and LEF over the committed ones, after a change to their sources.
-update: netlists lef
+# LIBERTY FROM OUR OWN NGSPICE RUNS, VERILOG FROM THE TYPICAL LIBERTY
+# One run writes both corners, spreading its ngspice runs over every core.
+CHARACTERISER := $(wildcard erdal/characterize/*.py)
+$(LIBS) &: $(EXTRACTED) $(LEFS) $(CHARACTERISER) erdal/cells.py $(CONFIG) $(LIMITS)
+	@rm -rf build/char
+	$(PYTHON) -m erdal.characterize $(CELLS) $(CORNERS:%=--corner %) --lef build/lef --folder build/char --out build/lib
+
+$(MODELS) &: build/lib/erdal_typ.lib erdal/verilog.py erdal/liberty.py erdal/cells.py
+	$(PYTHON) -m erdal.verilog --lib build/lib/erdal_typ.lib -o build/verilog
+
+# Copies the built netlists, LEF, Liberty and Verilog over the committed ones, after a change to their sources.
+update: netlists lef liberty verilog
 	cp $(NETLISTS) cells/
 	cp $(LEFS) lef/
+	cp $(LIBS) lib/
+	cp $(MODELS) verilog/
 
 signoff: all
 	@mkdir -p build
@@ -86,7 +104,7 @@ unit: | check-tools $(VENV)
 	$(PYTHON) -m pytest -q tests
 
 # The stages run one after another, each timed, so that CI can report where its time goes.
-STAGES := unit all operating-point signoff
+STAGES := all unit operating-point signoff
 test:
 	@mkdir -p build && : > build/stage-times.txt
 	@for stage in $(STAGES); do \

@@ -110,15 +110,14 @@ def characterize(cell_list, corner, config, extracted, root, pool):
         for job, result in toggles:
             for pin, values in result.get("charges", {}).items():
                 charges.setdefault(pin, []).extend(values)
-            if "energy" in result:
-                rise, fall = result["energy"]
-                energy[job["edges"][0]["pin"]] = (rise, fall)
+            for rising, value in result.get("energy", []):
+                energy.setdefault(job["pin"], {True: [], False: []})[rising].append(value)
         arcs = {}
         for pin, output, sense, kind, _side in measure.delay_arcs(cell):
             if (pin, kind) not in [(related, arc_kind) for related, arc_kind, _sense in arcs.get(output, [])]:
                 arcs.setdefault(output, []).append((pin, kind, sense))
         data[cell] = {"tables": tables, "arcs": arcs, "capacitance": collect.capacitances(charges),
-                      "energy": energy, "leakage": collect.leakage(static["static"]), "constraints": {},
+                      "energy": collect.energies(energy), "leakage": collect.leakage(static["static"]), "constraints": {},
                       "rails": {rail: rail_capacitance(netlists[cell][0], cell, rail) for rail in liberty.RAILS},
                       "bias_power": static["bias"]}
 
@@ -136,21 +135,19 @@ def characterize(cell_list, corner, config, extracted, root, pool):
             for data_rising in (True, False):
                 for clock_slew in constraint.TRANSITIONS:
                     for data_slew in constraint.TRANSITIONS:
-                        for load in constraint.LOADS:
-                            future = pool.submit(_timed, _constraint_job, cell, corner, netlists[cell], root,
-                                                 levels[cell], kind, data_rising, clock_slew, data_slew, load,
-                                                 min(swing), starts[cell])
-                            searches[future] = (cell, kind, data_rising, clock_slew, data_slew, load)
+                        future = pool.submit(_timed, _constraint_job, cell, corner, netlists[cell], root,
+                                             levels[cell], kind, data_rising, clock_slew, data_slew,
+                                             constraint.LOAD, min(swing), starts[cell])
+                        searches[future] = (cell, kind, data_rising, clock_slew, data_slew)
     found = {}
     for future in concurrent.futures.as_completed(searches):
-        cell, kind, data_rising, clock_slew, data_slew, load = searches[future]
+        cell, kind, data_rising, clock_slew, data_slew = searches[future]
         value, spent = future.result()
         seconds[cell] += spent
-        found.setdefault((cell, kind, data_rising), {}).setdefault((clock_slew, data_slew), []).append(value)
+        found.setdefault((cell, kind, data_rising), {})[(clock_slew, data_slew)] = value
     for (cell, kind, data_rising), points in found.items():
         latch = cells.CELLS[cell]["latch"]
-        # the worse load is kept: a heavy load slows the storage nodes, a light one lets a late edge through
-        table = [[max(points[(clock_slew, data_slew)]) for data_slew in constraint.TRANSITIONS]
+        table = [[points[(clock_slew, data_slew)] for data_slew in constraint.TRANSITIONS]
                  for clock_slew in constraint.TRANSITIONS]
         entries = data[cell]["constraints"].setdefault(latch["data_in"], [])
         timing = f"{kind}_falling"
@@ -165,7 +162,9 @@ def characterize(cell_list, corner, config, extracted, root, pool):
             if set(tables) != {"rise", "fall"}:
                 raise constraint.ConstraintError(f"{cell}: a constraint lacks its rise or fall table")
     if BIAS in cell_list:
-        data[BIAS] = {"power": sum(data[cell]["bias_power"] for cell in logic) / len(logic)}
+        path = os.path.join(extracted, f"{BIAS}.spice")
+        data[BIAS] = {"power": sum(data[cell]["bias_power"] for cell in logic) / len(logic),
+                      "rails": {rail: rail_capacitance(path, BIAS, rail) for rail in liberty.RAILS}}
     return data, seconds
 
 

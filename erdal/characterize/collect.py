@@ -49,6 +49,16 @@ def capacitances(found):
     return {pin: sum(values) / len(values) for pin, values in found.items()}
 
 
+def energies(found):
+    """Mean rise and fall energy of each pin over its edges, in J."""
+    means = {}
+    for pin, edges in found.items():
+        if not edges[True] or not edges[False]:
+            raise CollectError(f"{pin} lacks a rising or a falling edge to take its energy from")
+        means[pin] = (sum(edges[True]) / len(edges[True]), sum(edges[False]) / len(edges[False]))
+    return means
+
+
 def leakage(states):
     """Mean static power for each combination of input values, and over all states, in W."""
     if not states:

@@ -87,10 +87,11 @@ def _power_pins():
             "    pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }"]
 
 
-def bias_cell(cell, area, power):
+def bias_cell(cell, area, data):
     lines = [f"  cell ({cell}) {{", f"    area : {area:.4f};", "    dont_touch : true;",
-             f"    cell_leakage_power : {power / UW:.3f};", *_power_pins()]
-    lines += [f"    pin ({rail}) {{ direction : inout; }}" for rail in RAILS]
+             f"    cell_leakage_power : {data['power'] / UW:.3f};", *_power_pins()]
+    lines += [f"    pin ({rail}) {{ direction : inout; capacitance : {data['rails'][rail] / FF:.3f}; }}"
+              for rail in RAILS]
     return lines + ["  }"]
 
 
@@ -155,6 +156,6 @@ def library(name, corner, command, entries):
     """A whole Liberty file; entries is a list of (cell, area, data or None for the bias cell)."""
     lines = header(name, corner, command)
     for cell, area, data in entries:
-        lines += logic_cell(cell, area, data) if data.get("arcs") else bias_cell(cell, area, data["power"])
+        lines += logic_cell(cell, area, data) if data.get("arcs") else bias_cell(cell, area, data)
     return "\n".join(lines + ["}"]) + "\n"
 

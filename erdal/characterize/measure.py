@@ -43,7 +43,7 @@ def toggle_job(cell, pin, side, slew, arcs):
     edges = [{"pin": pin, "rising": True, "window": _window(first, slew, _window(second, slew, 0)[0])},
              {"pin": pin, "rising": False, "window": _window(second, slew, stop - GUARD)}]
     return {"cell": cell, "name": f"{pin}_{_state_name(side)}_{slew * 1e12:g}ps", "drives": drives,
-            "stop": stop, "edges": edges, "arcs": arcs, "slew": slew}
+            "stop": stop, "edges": edges, "arcs": arcs, "slew": slew, "pin": pin}
 
 
 def clock_job(cell, slew, arcs):
@@ -61,7 +61,7 @@ def clock_job(cell, slew, arcs):
     edges = [{"pin": enable, "rising": True, "window": _window(first, slew, first + SETTLE - FAST)},
              {"pin": enable, "rising": True, "window": _window(second, slew, stop - GUARD)}]
     return {"cell": cell, "name": f"{enable}_{slew * 1e12:g}ps", "drives": drives, "stop": stop,
-            "edges": edges, "arcs": arcs, "slew": slew}
+            "edges": edges, "arcs": arcs, "slew": slew, "pin": enable}
 
 
 def static_job(cell):
@@ -204,15 +204,26 @@ def charges(job, wave, vdd_levels):
 
 
 def energy(job, wave, vdd):
-    """Energy drawn from VCC on each edge of the job beyond the static current after it, in J."""
+    """Energy drawn from VCC on each edge of the job's own pin beyond the static power, in J, as
+    (rising, energy) pairs.
+
+    The static power is the one before the input's 50 % point and the one after it from there on,
+    so that a rise and a fall add up to what a whole cycle draws beyond its two states."""
     time = wave["time"]
     supply = [-value * vdd for value in wave["i(vvcc)"]]
+    starts = sorted(middle - _ramp(slew) / 2 for drive in job["drives"].values()
+                    for middle, _value, slew in drive.edges)
     found = []
-    for edge in job["edges"]:
-        start, _stop = edge["window"]
-        length = SETTLE / 2
-        after = waveform.at(time, supply, start + length)
-        found.append(waveform.integral(time, [value - after for value in supply], start, start + length))
+    for middle, value, slew in job["drives"][job["pin"]].edges:
+        start = middle - _ramp(slew) / 2 - GUARD
+        later = [moment for moment in starts if moment > middle]
+        stop = min([start + SETTLE / 2, job["stop"] - GUARD] + [moment - GUARD for moment in later])
+        if stop - start < 2 * _ramp(slew):
+            raise MeasureError(f"{job['cell']} {job['name']}: the next edge leaves no time to measure energy")
+        before, after = waveform.at(time, supply, start), waveform.at(time, supply, stop)
+        base = [before if moment < middle else after for moment in time]
+        drawn = [power - static for power, static in zip(supply, base)]
+        found.append((bool(value), waveform.integral(time, drawn, start, stop)))
     return found
 
 

@@ -11,10 +11,12 @@ MAX_STEP = 0.5e-12
 TIMEOUT = 600  # seconds for one ngspice run
 
 # START
-# ngspice found the operating point of an extracted cell beside erdal_bias_1 only through gmin
-# stepping, after a NaN from the transistor model's temperature limiting. Every run therefore starts
-# from node sets that a transient with a supply ramp leaves behind; with them, Newton converges
-# directly. The ramp's inputs hang from VCC, so that no junction is forward biased on the way up.
+# ngspice found the operating point of an extracted cell beside erdal_bias_1 at slow only through
+# gmin stepping, and printed a NaN from the transistor model's temperature limiting on the way. The
+# stepping ends at the nominal gmin, so its operating point stands, and every waveform is read back
+# and refused if any value is not finite. Each run starts from node sets that a transient with a
+# supply ramp leaves behind, which spared most runs the stepping. The ramp's inputs hang from VCC,
+# so that no junction is forward biased on the way up.
 RAMP = 1e-9
 RAMP_STOP = 30e-9  # the self-heating settles with a time constant near 10 ns
 RAMP_STEP = 100e-12
@@ -190,7 +192,8 @@ def run(text, folder, name="run"):
     log = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
-    failure = re.search(r"^.*(Error|error:|failed!|Timestep too small|\bnan\b|gmin stepping).*$", log, re.MULTILINE | re.IGNORECASE)
+    failure = re.search(r"^.*(\berror\b|simulation\(s\) aborted|timestep too small|could not).*$", log,
+                        re.MULTILINE | re.IGNORECASE)
     if result.returncode != 0 or failure:
         where = failure.group(0).strip() if failure else f"exit {result.returncode}"
         raise SpiceError(f"ngspice failed in {folder}: {where}")

@@ -1,0 +1,369 @@
+import math
+import os
+import re
+
+import pytest
+
+from conftest import CASES, ROOT
+from erdal import liberty as reader
+from erdal.characterize import collect, constraint, liberty, measure, setup, spice, waveform
+
+LIBS = {corner: ROOT / "lib" / f"erdal_{corner}.lib" for corner in ("typ", "slow")}
+
+
+def ramp(start, stop, low, high, points=2001, begin=0.0, end=100e-12):
+    """A waveform at low that moves linearly to high between start and stop."""
+    time = [begin + (end - begin) * index / (points - 1) for index in range(points)]
+    values = []
+    for moment in time:
+        share = min(max((moment - start) / (stop - start), 0.0), 1.0)
+        values.append(low + share * (high - low))
+    return time, values
+
+
+# WAVEFORMS
+def test_edge_of_a_known_ramp():
+    time, stimulus = ramp(10e-12, 20e-12, 3.0, 3.3)
+    _, output = ramp(20e-12, 40e-12, 2.45, 2.15)
+    found = waveform.edge(time, stimulus, output, 3.15, True, False, (5e-12, 95e-12))
+    # input at 50 % at 15 ps, output at 50 % at 30 ps, 20 % at 24 ps and 80 % at 36 ps
+    assert found["delay"] == pytest.approx(15e-12, abs=1e-15)
+    assert found["transition"] == pytest.approx(12e-12, abs=1e-15)
+    assert found["swing"] == pytest.approx(0.3)
+
+
+def test_edge_of_an_exponential_output():
+    time = [index * 0.05e-12 for index in range(4001)]
+    stimulus = [3.3 if moment >= 10e-12 else 3.0 for moment in time]
+    tau = 11e-12
+    output = [3.0 + 0.3 * (1 - math.exp(-(moment - 10e-12) / tau)) if moment > 10e-12 else 3.0 for moment in time]
+    found = waveform.edge(time, stimulus, output, 3.15, True, True, (5e-12, 199e-12))
+    assert found["delay"] == pytest.approx(tau * math.log(2), rel=2e-3)
+    assert found["transition"] == pytest.approx(tau * math.log(4), rel=2e-3)
+
+
+def test_a_swapped_output_sense_fails():
+    time, stimulus = ramp(10e-12, 20e-12, 3.0, 3.3)
+    _, output = ramp(20e-12, 40e-12, 2.45, 2.15)
+    with pytest.raises(waveform.WaveformError, match="should rise"):
+        waveform.edge(time, stimulus, output, 3.15, True, True, (5e-12, 95e-12))
+
+
+def test_a_swapped_input_edge_fails():
+    time, stimulus = ramp(10e-12, 20e-12, 3.0, 3.3)
+    _, output = ramp(20e-12, 40e-12, 2.45, 2.15)
+    with pytest.raises(waveform.WaveformError, match="no fall"):
+        waveform.edge(time, stimulus, output, 3.15, False, False, (5e-12, 95e-12))
+
+
+def test_an_output_that_does_not_move_fails():
+    time, stimulus = ramp(10e-12, 20e-12, 3.0, 3.3)
+    with pytest.raises(waveform.WaveformError, match="moves"):
+        waveform.edge(time, stimulus, [2.3] * len(time), 3.15, True, True, (5e-12, 95e-12))
+
+
+def test_integral_of_a_constant():
+    time = [0.0, 1e-12, 3e-12, 4e-12]
+    assert waveform.integral(time, [2.0] * 4, 0.5e-12, 3.5e-12) == pytest.approx(6e-12)
+    with pytest.raises(waveform.WaveformError):
+        waveform.integral(time, [2.0] * 4, 0.0, 5e-12)
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "good.txt"
+    path.write_text(" time v(a) v(y)\n 0 3.0 2.1\n 1e-12 3.1 2.2\n")
+    data = waveform.read(path, ["v(a)", "v(y)"])
+    assert data["v(y)"] == [2.1, 2.2]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    (" time v(a)\n 0 3.0\n 1e-12 3.1\n", "header"),
+    (" time v(a) v(y)\n 0 3.0 2.1\n 1e-12 3.1\n", "2 values"),
+    (" time v(a) v(y)\n 0 3.0 2.1\n 1e-12 3.1 x\n", "not a number"),
+    (" time v(a) v(y)\n 0 3.0 2.1\n 1e-12 3.1 nan\n", "not finite"),
+    (" time v(a) v(y)\n 0 3.0 2.1\n 0 3.1 2.2\n", "does not increase"),
+    (" time v(a) v(y)\n 0 3.0 2.1\n", "fewer than two"),
+])
+def test_garbled_wrdata_fails(tmp_path, text, message):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(waveform.WaveformError, match=message):
+        waveform.read(path, ["v(a)", "v(y)"])
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(waveform.WaveformError, match="No such file"):
+        waveform.read(tmp_path / "none.txt", ["v(a)"])
+
+
+# PICKING THE WORST
+def test_slowest_side_state_in_both_orders():
+    assert collect.slowest([(10e-12, 1e-12), (12e-12, 2e-12)]) == (12e-12, 2e-12)
+    assert collect.slowest([(12e-12, 2e-12), (10e-12, 1e-12)]) == (12e-12, 2e-12)
+    with pytest.raises(collect.CollectError):
+        collect.slowest([])
+
+
+def test_tables_keep_the_slowest_side_state():
+    key = ("A", "Y", "combinational", "rise")
+    results = []
+    for slew in measure.TRANSITIONS:
+        for delay in (10e-12, 14e-12):
+            job = {"slew": slew}
+            found = {key: [(load, {"delay": delay + load * 1e3, "transition": delay / 2}) for load in measure.LOADS]}
+            results.append((job, found))
+    table = collect.tables(results)[key]
+    assert table["delay"][0][0] == pytest.approx(14e-12 + measure.LOADS[0] * 1e3)
+    assert table["transition"][0][0] == pytest.approx(7e-12)
+
+
+def test_tables_with_a_missing_point_fail():
+    key = ("A", "Y", "combinational", "rise")
+    found = {key: [(load, {"delay": 1e-11, "transition": 1e-11}) for load in measure.LOADS[:-1]]}
+    with pytest.raises(collect.CollectError, match="no point"):
+        collect.tables([({"slew": slew}, found) for slew in measure.TRANSITIONS])
+
+
+def test_energies_need_both_edges():
+    assert collect.energies({"A": {True: [1e-15, 3e-15], False: [-1e-15]}}) == {"A": (2e-15, -1e-15)}
+    with pytest.raises(collect.CollectError, match="lacks"):
+        collect.energies({"A": {True: [1e-15], False: []}})
+
+
+def test_leakage_means_per_input_state():
+    states = [("hold Q=1 D=1", {"CLK": 0, "D": 1}, 3.0e-3), ("hold Q=0 D=1", {"CLK": 0, "D": 1}, 3.2e-3),
+              ("transparent D=1", {"CLK": 1, "D": 1}, 3.4e-3)]
+    per_state, mean = collect.leakage(states)
+    assert dict((tuple(sorted(state.items())), power) for state, power in per_state)[(("CLK", 0), ("D", 1))] == \
+        pytest.approx(3.1e-3)
+    assert mean == pytest.approx(3.2e-3)
+    with pytest.raises(collect.CollectError):
+        collect.leakage([])
+
+
+def test_when_names_the_complements():
+    assert collect.when("erdal_latch_1", {"CLK": 1, "D": 0}) == "CLK & !CLK_N & !D & D_N"
+    assert collect.when("erdal_or2_1", {"A": 0, "B": 1}) == "!A & B"
+
+
+# LEVELS AND FUNCTIONS
+def test_levels_of_the_configuration():
+    assert setup.level("vdd - 0.3", 3.3) == pytest.approx(3.0)
+    assert setup.level(2.5, 3.3) == 2.5
+    for garbled in ("vdd * 2", "__import__('os')", "vdd -", True):
+        with pytest.raises(setup.SetupError):
+            setup.level(garbled, 3.3)
+
+
+def test_levels_need_every_pin():
+    config = {"cell": [{"name": "erdal_buf_1", "levels": {"A": ["vdd - 0.3", "vdd"]}}]}
+    with pytest.raises(setup.SetupError, match="no level for A_N Y Y_N"):
+        setup.levels(config, "erdal_buf_1")
+    with pytest.raises(setup.SetupError, match="0 \\[\\[cell\\]\\] entries"):
+        setup.levels({"cell": []}, "erdal_buf_1")
+
+
+def test_functions_and_their_arcs():
+    assert setup.evaluate("!(A | B)", {"A": 0, "B": 0}) == 1
+    assert setup.evaluate("A ^ B", {"A": 1, "B": 1}) == 0
+    with pytest.raises(setup.SetupError):
+        setup.evaluate("A + B", {"A": 1, "B": 0})
+    with pytest.raises(setup.SetupError, match="no value"):
+        setup.evaluate("A | C", {"A": 1})
+    arcs = setup.combinational_arcs("erdal_or2_1")
+    assert ("A", "Y", "positive_unate", {"B": 0}) in arcs
+    assert ("B", "Y_N", "negative_unate", {"A": 0}) in arcs
+    assert not [arc for arc in arcs if arc[3] == {"B": 1} or arc[3] == {"A": 1}]
+
+
+def test_a_latch_run_must_start_open(tmp_path):
+    assert all(state["CLK"] == 1 for state in measure.start_states("erdal_latch_1"))
+    assert len(measure.start_states("erdal_or2_1")) == 4
+    job = measure.toggle_job("erdal_latch_1", "D", {"CLK": 0}, 5e-12, [])
+    corner = {"name": "typ", "vdd": 3.3, "temp": 27}
+    levels = {pin: ["vdd - 0.3", "vdd"] for pin in ("D", "D_N", "CLK", "CLK_N", "Q", "Q_N")}
+    with pytest.raises(measure.MeasureError, match="no start"):
+        measure.run(job, corner, [], str(tmp_path), levels, {})
+
+
+def test_a_ramp_takes_its_slew_over_sixty_percent():
+    points = spice.Drive("A", 0).to(100e-12, 1, 12e-12).points(3.0, 3.3)
+    assert points == [(0.0, 3.0), (pytest.approx(90e-12), 3.0), (pytest.approx(110e-12), 3.3)]
+    with pytest.raises(spice.SpiceError):
+        spice.Drive("A", 0).to(100e-12, 1, 12e-12).to(105e-12, 0, 12e-12).points(3.0, 3.3)
+
+
+# CONSTRAINT SEARCH
+def test_search_finds_the_working_end():
+    assert constraint.search(lambda offset: offset >= 4.3e-12, "setup") == pytest.approx(5e-12)
+    assert constraint.search(lambda offset: offset >= -2.6e-12, "hold") == pytest.approx(-2e-12)
+
+
+def test_search_that_is_not_bracketed_fails():
+    with pytest.raises(constraint.ConstraintError, match="fails even"):
+        constraint.search(lambda offset: False, "setup")
+    with pytest.raises(constraint.ConstraintError, match="still works"):
+        constraint.search(lambda offset: True, "hold")
+
+
+def test_hold_judgement_just_past_the_glitch_limit():
+    time = [index * 1e-12 for index in range(101)]
+    quiet = (time, [3.0] * 101)
+    swing = 0.3
+    under = [3.0 + (constraint.GLITCH * swing - 0.001 if index == 50 else 0.0) for index in range(101)]
+    over = [3.0 + (constraint.GLITCH * swing + 0.001 if index == 50 else 0.0) for index in range(101)]
+    assert constraint.judge(time, None, under, 3.15, "hold", True, swing, quiet=quiet)[0]
+    assert not constraint.judge(time, None, over, 3.15, "hold", True, swing, quiet=quiet)[0]
+    # the same dip away from the late data's value is no disturbance
+    away = [3.0 - (constraint.GLITCH * swing + 0.001 if index == 50 else 0.0) for index in range(101)]
+    assert constraint.judge(time, None, away, 3.15, "hold", True, swing, quiet=quiet)[0]
+    with pytest.raises(constraint.ConstraintError):
+        constraint.judge(time, None, under, 3.15, "hold", True, swing)
+
+
+def test_setup_judgement_of_capture_and_push_out():
+    time, data = ramp(10e-12, 20e-12, 3.0, 3.3)
+    _, caught = ramp(20e-12, 30e-12, 3.0, 3.3)
+    works, delay = constraint.judge(time, data, caught, 3.15, "setup", True, 0.3)
+    assert works and delay == pytest.approx(10e-12, abs=1e-15)
+    assert constraint.judge(time, data, caught, 3.15, "setup", True, 0.3, reference=delay / 1.009)[0]
+    assert not constraint.judge(time, data, caught, 3.15, "setup", True, 0.3, reference=delay / 1.011)[0]
+    _, missed = ramp(20e-12, 30e-12, 3.0, 3.1)
+    assert not constraint.judge(time, data, missed, 3.15, "setup", True, 0.3)[0]
+
+
+# NGSPICE
+def test_ngspice_error_fails(tmp_path):
+    deck = "* broken\nv1 a 0 1\nr1 a 0 nomodel_value\n.control\nop\nquit\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError, match="ngspice failed"):
+        spice.run(deck, str(tmp_path / "run"))
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(spice.SpiceError, match="not on PATH"):
+        spice.run("* nothing\n.end\n", str(tmp_path / "run"))
+
+
+# LIBERTY
+def test_lef_area(tmp_path):
+    assert liberty.lef_area(ROOT / "lef" / "erdal_buf_1.lef", "erdal_buf_1") == pytest.approx(36.48 * 17.64)
+    (tmp_path / "bad.lef").write_text("MACRO erdal_buf_1\n  CLASS CORE ;\nEND erdal_buf_1\n")
+    with pytest.raises(liberty.LibertyError, match="no SIZE"):
+        liberty.lef_area(tmp_path / "bad.lef", "erdal_buf_1")
+    with pytest.raises(liberty.LibertyError):
+        liberty.lef_area(tmp_path / "none.lef", "erdal_buf_1")
+
+
+def _timing(library, cell, pin, related, kind="combinational"):
+    found = [group for group in library.child("cell", cell).child("pin", pin).children("timing")
+             if group.simple("related_pin") == related and group.simple("timing_type", "combinational") == kind]
+    assert len(found) == 1
+    return found[0]
+
+
+def _values(group, table):
+    tables = group.children(table)
+    assert len(tables) == 1
+    return [reader.numbers(row, "test") for row in tables[0].complex("values")]
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_committed_liberty_says_where_it_comes_from(corner):
+    first = LIBS[corner].read_text().splitlines()[0]
+    assert "erdal.characterize" in first
+    library = reader.read(LIBS[corner])
+    assert library.simple("slew_lower_threshold_pct_rise") == "20"
+    assert library.simple("input_threshold_pct_fall") == "50"
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_setup_and_hold_are_tables_over_both_transitions(corner):
+    library = reader.read(LIBS[corner])
+    template = library.child("lu_table_template", "constraint_template")
+    ends = [float(value) for value in reader.numbers(template.complex("index_1")[0], "test")]
+    assert ends == [measure.TRANSITIONS[0] * 1e12, measure.TRANSITIONS[-1] * 1e12]
+    for kind in ("setup_falling", "hold_falling"):
+        group = _timing(library, "erdal_latch_1", "D", "CLK", kind)
+        for table in ("rise_constraint", "fall_constraint"):
+            rows = _values(group, table)
+            assert len(rows) == 2 and all(len(row) == 2 for row in rows)
+
+
+def _slopes(library, cell, pin, related):
+    """Growth of the rise and fall transition with load at the fastest input, in ps/fF."""
+    group = _timing(library, cell, pin, related)
+    loads = [float(value) for value in reader.numbers(
+        library.child("lu_table_template", "delay_template").complex("index_2")[0], "test")]
+    slopes = []
+    for table in ("rise_transition", "fall_transition"):
+        row = [float(value) for value in _values(group, table)[0]]
+        slopes.append((row[-1] - row[-2]) / (loads[-1] - loads[-2]))
+    return slopes
+
+
+def test_u_output_transition_against_a_hand_calculation():
+    """erdal_or2_1's Y is a load resistor node. Either way the switch steers a constant current, so
+    the node settles exponentially with tau = R C, and its 20-80 % time grows by ln(4) R per farad."""
+    rise, fall = _slopes(reader.read(LIBS["typ"]), "erdal_or2_1", "Y", "A")
+    hand = math.log(4) * 300 * 1e-3  # ps/fF for the 300 ohm load
+    assert rise == pytest.approx(hand, rel=0.1)
+    assert fall == pytest.approx(hand, rel=0.1)
+
+
+def test_l_output_transition_against_a_hand_calculation():
+    """erdal_buf_1's Y falls through its follower's pull-down alone, which carries the cell's supply
+    current less the 1 mA tail, shared by two followers. The 20-80 % time grows by 0.6 of the swing
+    over that current per farad, while the follower drives the rise far faster."""
+    library = reader.read(LIBS["typ"])
+    rise, fall = _slopes(library, "erdal_buf_1", "Y", "A")
+    cell = library.child("cell", "erdal_buf_1")
+    supply_ma = float(cell.simple("cell_leakage_power")) / 1000 / 3.3
+    follower_ma = (supply_ma - 1.0) / 2
+    swing = 0.29  # V, erdal_buf_1 at typ in the operating-point tables of the library notes
+    hand = 0.6 * swing / follower_ma  # ps/fF
+    assert fall == pytest.approx(hand, rel=0.1)
+    assert rise < 0.3 * fall
+
+
+def test_specify_delay_is_the_liberty_value_at_its_point():
+    library = reader.read(LIBS["typ"])
+    group = _timing(library, "erdal_buf_1", "Y", "A")
+    template = library.child("lu_table_template", "delay_template")
+    transitions = [float(value) for value in reader.numbers(template.complex("index_1")[0], "test")]
+    loads = [float(value) for value in reader.numbers(template.complex("index_2")[0], "test")]
+    row, column = transitions.index(12.0), loads.index(45.0)
+    rise = float(_values(group, "cell_rise")[row][column])
+    fall = float(_values(group, "cell_fall")[row][column])
+    text = (ROOT / "verilog" / "erdal_buf_1.v").read_text()
+    match = re.search(r"\(A => Y\) = \(([\d.]+), ([\d.]+)\)", text)
+    assert match, "no (A => Y) path in the model"
+    assert float(match.group(1)) * 1000 == pytest.approx(rise, abs=1e-9)
+    assert float(match.group(2)) * 1000 == pytest.approx(fall, abs=1e-9)
+
+
+def test_leakage_against_a_second_simulation(tmp_path):
+    """The Liberty's static power of erdal_buf_1 at typ against an ngspice operating point of the
+    extracted cell with its own supply source."""
+    extracted = ROOT / "build" / "extracted"
+    paths = [extracted / "erdal_buf_1.spice", extracted / "erdal_bias_1.spice"]
+    missing = [str(path) for path in paths if not path.exists()]
+    assert not missing, f"build the extracted netlists first (make all): {missing}"
+    corner = setup.corner(ROOT / "signoff" / "erdal.limits.toml", "typ")
+    models = "\n".join(spice._models(corner))
+    deck = "\n".join([
+        "* erdal_buf_1 supply current", models, *(f".include {path}" for path in paths),
+        f".temp {corner['temp']:g}", f"vcc vcc 0 {corner['vdd']:g}", f"vbias vccb 0 {corner['vdd']:g}",
+        "xbias vccb 0 vcs vbb erdal_bias_1", "xdut a a_n y y_n vcc 0 vcs vbb erdal_buf_1",
+        f"va a 0 {corner['vdd']:g}", f"van a_n 0 {corner['vdd'] - 0.3:g}",
+        ".control", "op", "print -i(vcc)", "quit", ".endc", ".end", ""])
+    log = spice.run(deck, str(tmp_path / "op"), "op")
+    match = re.search(r"-i\(vcc\) = ([-+\d.eE]+)", log)
+    assert match, "ngspice printed no supply current"
+    power_uw = float(match.group(1)) * corner["vdd"] * 1e6
+    library = reader.read(LIBS["typ"])
+    cell = library.child("cell", "erdal_buf_1")
+    listed = [float(group.simple("value")) for group in cell.children("leakage_power")
+              if group.simple("when").strip('"') == "A & !A_N"]
+    assert listed and listed[0] == pytest.approx(power_uw, rel=0.01)
