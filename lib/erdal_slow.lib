@@ -387,14 +387,14 @@ library (erdal_slow) {
         timing_type : setup_falling;
         rise_constraint (constraint_template) {
           values ( \
-            "6.000, 8.000", \
-            "29.000, 10.000" \
+            "6.109, 8.000", \
+            "16.479, 8.613" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "9.000, 15.000", \
-            "29.000, 33.000" \
+            "8.630, 14.937", \
+            "64.271, 70.555" \
           );
         }
       }
@@ -403,14 +403,14 @@ library (erdal_slow) {
         timing_type : hold_falling;
         rise_constraint (constraint_template) {
           values ( \
-            "-3.000, -7.000", \
-            "3.000, -2.000" \
+            "-3.151, -7.708", \
+            "2.312, -2.453" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "-1.000, -3.000", \
-            "3.000, -2.000" \
+            "-1.260, -3.083", \
+            "3.083, -1.840" \
           );
         }
       }

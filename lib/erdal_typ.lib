@@ -387,14 +387,14 @@ library (erdal_typ) {
         timing_type : setup_falling;
         rise_constraint (constraint_template) {
           values ( \
-            "5.000, 8.000", \
-            "25.000, 7.000" \
+            "4.849, 8.000", \
+            "14.167, 6.160" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "8.000, 13.000", \
-            "24.000, 29.000" \
+            "8.000, 13.396", \
+            "64.271, 69.328" \
           );
         }
       }
@@ -403,14 +403,14 @@ library (erdal_typ) {
         timing_type : hold_falling;
         rise_constraint (constraint_template) {
           values ( \
-            "-3.000, -7.000", \
-            "2.000, -3.000" \
+            "-3.151, -6.938", \
+            "1.542, -3.066" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "-1.000, -3.000", \
-            "2.000, -2.000" \
+            "-1.260, -3.083", \
+            "2.312, -2.453" \
           );
         }
       }

@@ -196,15 +196,27 @@ def test_a_ramp_takes_its_slew_over_sixty_percent():
 
 # CONSTRAINT SEARCH
 def test_search_finds_the_working_end():
-    assert constraint.search(lambda offset: offset >= 4.3e-12, "setup") == pytest.approx(5e-12)
-    assert constraint.search(lambda offset: offset >= -2.6e-12, "hold") == pytest.approx(-2e-12)
+    for slew in (5e-12, 75e-12):
+        low, high, steps = constraint.bracket("setup", slew, slew)
+        assert (high - low) / 2 ** steps <= constraint.RESOLUTION
+        found = constraint.search(lambda offset: offset >= 4.3e-12, "setup", slew, slew)
+        assert 4.3e-12 <= found <= 4.3e-12 + constraint.RESOLUTION
+    found = constraint.search(lambda offset: offset >= -2.6e-12, "hold", 5e-12, 5e-12)
+    assert -2.6e-12 <= found <= -1.6e-12
+
+
+def test_a_slow_edge_widens_the_bracket():
+    narrow = constraint.bracket("setup", 5e-12, 5e-12)
+    wide = constraint.bracket("setup", 75e-12, 75e-12)
+    assert wide[0] < narrow[0] and wide[1] > narrow[1] and wide[2] > narrow[2]
+    assert wide[1] - narrow[1] == pytest.approx(70e-12 / spice.SLEW_SHARE)
 
 
 def test_search_that_is_not_bracketed_fails():
     with pytest.raises(constraint.ConstraintError, match="fails even"):
-        constraint.search(lambda offset: False, "setup")
+        constraint.search(lambda offset: False, "setup", 5e-12, 5e-12)
     with pytest.raises(constraint.ConstraintError, match="still works"):
-        constraint.search(lambda offset: True, "hold")
+        constraint.search(lambda offset: True, "hold", 5e-12, 5e-12)
 
 
 def test_hold_judgement_just_past_the_glitch_limit():

@@ -1,3 +1,4 @@
+import math
 import os
 
 from erdal import cells
@@ -10,12 +11,13 @@ TRANSITIONS = (measure.TRANSITIONS[0], measure.TRANSITIONS[-1])  # clock and dat
 LOAD = measure.LOADS[0]
 
 # SEARCH
-# Each search first proves its bracket and then halves it six times, so a constraint is known to 1 ps.
+# Each search first proves its bracket and then halves it until a constraint is known to 1 ps. The
+# bracket widens by half of both ramps, because slow edges move the point at which the latch decides.
 RANGES = {"setup": (-24e-12, 40e-12), "hold": (-32e-12, 32e-12)}
-STEPS = 6
+RESOLUTION = 1e-12
 
 # JUDGEMENT
-CLOSE = 300e-12  # 50 % time of the closing clock edge
+CLOSE = 600e-12  # 50 % time of the closing clock edge, after the earliest data edge of any trial
 AFTER = 500e-12  # simulated after it
 GLITCH = 0.5  # share of the swing that an output may move towards the wrong value
 PUSH_OUT = 0.01  # share by which the data-to-output delay may grow over its value at the bracket's top
@@ -72,14 +74,22 @@ def judge(time, data, output, data_level, kind, data_rising, swing, reference=No
     return max(towards) < GLITCH * swing, None
 
 
-def search(trial, kind):
-    """The least offset at which trial(offset) works, by a bracketed bisection of STEPS steps."""
+def bracket(kind, clock_slew, data_slew):
+    """Search range and count of halvings for a pair of slews."""
+    widen = (clock_slew + data_slew) / spice.SLEW_SHARE / 2
     low, high = RANGES[kind]
+    low, high = low - widen, high + widen
+    return low, high, math.ceil(math.log2((high - low) / RESOLUTION))
+
+
+def search(trial, kind, clock_slew, data_slew):
+    """The least offset at which trial(offset) works, by a bracketed bisection."""
+    low, high, steps = bracket(kind, clock_slew, data_slew)
     if not trial(high):
         raise ConstraintError(f"{kind}: the latch fails even at {high * 1e12:g} ps")
     if trial(low):
         raise ConstraintError(f"{kind}: the latch still works at {low * 1e12:g} ps, below the search")
-    for _step in range(STEPS):
+    for _step in range(steps):
         middle = (low + high) / 2
         if trial(middle):
             high = middle
@@ -110,14 +120,19 @@ def measure_one(cell, corner, netlists, folder, vdd_levels, kind, data_rising, c
 
     def trial(offset):
         time, signal, out = simulate(offset)
-        works, delay = judge(time, signal, out, data_level, kind, data_rising, swing, reference.get("delay"),
-                             reference.get("quiet"))
-        if kind == "setup" and "delay" not in reference and works:
-            reference["delay"] = delay
-        return works
+        return judge(time, signal, out, data_level, kind, data_rising, swing, reference.get("delay"),
+                     reference.get("quiet"))[0]
 
     os.makedirs(folder, exist_ok=True)
     if kind == "hold":
         time, _signal, out = simulate(None)
         reference["quiet"] = (time, out)
-    return search(trial, kind)
+    else:
+        # the reference delay comes from data far ahead of both ramps
+        _low, high, _steps = bracket(kind, clock_slew, data_slew)
+        time, signal, out = simulate(high + (clock_slew + data_slew) / spice.SLEW_SHARE)
+        works, delay = judge(time, signal, out, data_level, kind, data_rising, swing)
+        if not works:
+            raise ConstraintError("setup: the latch does not take data far ahead of the clock")
+        reference["delay"] = delay
+    return search(trial, kind, clock_slew, data_slew)
