@@ -85,8 +85,8 @@ Findings
    * - R14
      - medium
      - The estimate had no time for the roughly 2,000 setup and hold runs, and with them it comes to 62 minutes. It also assumed the abutment check would run the deck for up to 484 junctions separately, at about 15 s each.
-     - Constraint tables have a single point, searches stop after six steps at 1 ps, and transients are limited to a 0.5 ps time step. The abutment half of the finding does not hold, because a later trial found that the check builds one array of all junctions and runs the deck on it once (12 s for a trial cell). S3 and S4 below change the setup and hold tables and the toggle search, and the runs they add are not yet in the estimate.
-     - CI times as measured, in each step's closing note and in the library notes (section CI times). Step 3 reports the searches.
+     - Searches halve a proven bracket until the constraint is known to 1 ps (seven to nine steps, because the bracket widens with slow edges), and transients are limited to a 0.5 ps time step. The abutment half of the finding does not hold, because a later trial found that the check builds one array of all junctions and runs the deck on it once (12 s for a trial cell). S3 and S4 below change the setup and hold tables and the toggle search, and the runs they add are not yet in the estimate.
+     - CI times as measured, in each step's closing note and in the library notes (sections Characterisation and CI times), which also give the characterisation time of the four cells on 2 cores and the estimate for eleven.
 
 Second review
 -------------
@@ -104,7 +104,7 @@ A second reading of the plan, without any simulation, found four more cases. Eac
    * - S1
      - No spec row links the tail current of a cell to the bias cell. A bench on ideal VCS and VBB sources would pass even if erdal_bias_1 set every tail wrong.
      - Benches and characterisation take VCS and VBB from the extracted erdal_bias_1, or from its simulated values at the same corner, supply, temperature and rated load. An ideal source is not used for either rail.
-     - Not built yet. Steps 3 and 4 (characteriser and benches) must carry it.
+     - The characteriser runs every cell beside the extracted erdal_bias_1 at the same corner, and so do signoff's logic and arcs checks (the fixture of signoff/erdal.toml) and the bias bench. The benches of step 4 must carry it too.
    * - S2
      - About 6 mA DC flows in each of P and N of erdal_term50 (0.30 V over 50 Ω). At 1 mA/µm and 0.4 mA per cut, one Metal2 track and one Via1 cut carry a small fraction of that.
      - The P and N pins are drawn wide with several Via1 cuts (at the tech LEF's DC limits, at least 6 µm of Metal1, or 3 µm of Metal2 at 2 mA/µm, and 15 cuts per pin), and their nets are routed with a wide rule sized for 6 mA. The rail-current check includes P and N besides the supply rails.
@@ -112,7 +112,7 @@ A second reading of the plan, without any simulation, found four more cases. Eac
    * - S3
      - Setup and hold from a single characterisation point can be about 9 ps optimistic for slower data edges.
      - Setup and hold are characterised as tables over data transition and clock transition, covering at least both ends of the delay index. This replaces the single-point tables of the plan, section Budgets.
-     - Not built yet, step 3 (characteriser, with setup and hold for the latch).
+     - Built in step 3: erdal_latch_1 has 2 × 2 setup and hold tables over CLK and D transition at both ends of the index (5 and 75 ps), at typ and slow. tests/test_characterize.py checks their shape.
    * - S4
      - When the toggle limit is found by bisection, a band of wrong division below the limit can be missed. The divider sweep in the plan (section Supply and signal levels) already had a dip in swing near 80 to 90 GHz.
      - The clock frequency is stepped up on a fixed grid until the first failure, and bisection then runs between that point and the last pass. Passing requires a minimum swing in addition to correct division.

@@ -41,6 +41,16 @@ def kit_root():
     return path
 
 
+def spiceinit(folder):
+    """The kit's ngspice start-up file in a run folder, held to one thread.
+
+    This ngspice is built with OpenMP and takes two threads whatever OMP_NUM_THREADS says."""
+    with open(os.path.join(kit_root(), "libs.tech", "ngspice", ".spiceinit")) as handle:
+        text = handle.read()
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(text.rstrip("\n") + "\nset num_threads=1\n")
+
+
 def pcell_library():
     """The kit's SG13_dev PCell library, registered once per process."""
     global _library

@@ -1,12 +1,10 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 
-from erdal import cells, kit, netlist
+from erdal import cells, kit, netlist, ngspice
 
 BIAS = "erdal_bias_1"
 CLOCK_BUFFER = ("erdal_buf_1", "A", "Y")  # cell, true input, true output
@@ -464,23 +462,13 @@ def table(worst, bench, settings):
 
 # NGSPICE
 def run(text, folder):
-    os.makedirs(folder, exist_ok=True)
-    shutil.copy(os.path.join(kit.kit_root(), "libs.tech", "ngspice", ".spiceinit"), folder)
-    with open(os.path.join(folder, "op.sp"), "w") as handle:
-        handle.write(text)
-    environment = dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, env=environment, capture_output=True,
-                                text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise OperatingPointError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise OperatingPointError(f"ngspice did not finish within {TIMEOUT} s") from None
-    with open(os.path.join(folder, "op.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^Error|error:|failed!", result.stdout + result.stderr, re.MULTILINE):
-        raise OperatingPointError(f"ngspice failed (exit {result.returncode}); see {folder}/op.log")
-    return result.stdout
+        code, output = ngspice.run(text, folder, "op", TIMEOUT)
+    except ngspice.NgspiceError as error:
+        raise OperatingPointError(str(error)) from None
+    if code != 0 or re.search(r"^Error|error:|failed!", output, re.MULTILINE):
+        raise OperatingPointError(f"ngspice failed (exit {code}); see {folder}/op.log")
+    return output
 
 
 def check_corner(bench, settings, folder):

@@ -105,6 +105,22 @@ def test_slowest_side_state_in_both_orders():
         collect.slowest([])
 
 
+def test_least_swing_in_both_orders():
+    assert collect.least([0.29, 0.31], "swing") == 0.29
+    assert collect.least([0.31, 0.29], "swing") == 0.29
+    with pytest.raises(collect.CollectError, match="no swing"):
+        collect.least([], "swing")
+
+
+def test_rail_capacitance_of_one_cell():
+    from erdal.characterize.__main__ import rail_capacitance
+    path = CASES / "extracted_rails.spice"
+    assert rail_capacitance(path, "erdal_buf_1", "VCS") == pytest.approx(6.4437e-16 + 8.06348e-15 + 1.01996e-15)
+    assert rail_capacitance(path, "erdal_buf_1", "VBB") == pytest.approx(8.06348e-15)
+    with pytest.raises(liberty.LibertyError, match="no wiring capacitance"):
+        rail_capacitance(path, "erdal_buf_1", "VCC")
+
+
 def test_tables_keep_the_slowest_side_state():
     key = ("A", "Y", "combinational", "rise")
     results = []
@@ -379,3 +395,68 @@ def test_leakage_against_a_second_simulation(tmp_path):
     listed = [float(group.simple("value")) for group in cell.children("leakage_power")
               if group.simple("when").strip('"') == "A & !A_N"]
     assert listed and listed[0] == pytest.approx(power_uw, rel=0.01)
+
+
+def test_liberty_writer_units(tmp_path):
+    rows = [[(row * 4 + column + 1) * 1e-12 for column in range(4)] for row in range(4)]
+    tables = {("A", output, "combinational", edge): {"delay": rows, "transition": rows}
+              for output in ("Y", "Y_N") for edge in ("rise", "fall")}
+    data = {"tables": tables, "arcs": {"Y": [("A", "combinational", "positive_unate")],
+                                       "Y_N": [("A", "combinational", "negative_unate")]},
+            "capacitance": {"A": 8.5e-15, "A_N": 8.25e-15}, "energy": {"A": (1e-15, -2e-15)},
+            "leakage": ([({"A": 1}, 7.25e-3), ({"A": 0}, 7.35e-3)], 7.3e-3), "constraints": {},
+            "rails": {"VCS": 11e-15, "VBB": 10e-15}}
+    corner = {"name": "typ", "vdd": 3.3, "temp": 27}
+    path = tmp_path / "out.lib"
+    path.write_text(liberty.library("erdal_typ", corner, "test", [("erdal_buf_1", 643.5072, data)]))
+    cell = reader.read(path).child("cell", "erdal_buf_1")
+    assert float(cell.simple("cell_leakage_power")) == pytest.approx(7300)
+    assert float(cell.child("pin", "A").simple("capacitance")) == pytest.approx(8.5)
+    assert float(cell.child("pin", "VCS").simple("capacitance")) == pytest.approx(11)
+    group = _timing(reader.read(path), "erdal_buf_1", "Y_N", "A")
+    assert group.simple("timing_sense") == "negative_unate"
+    assert [float(value) for value in _values(group, "cell_rise")[1]] == [5.0, 6.0, 7.0, 8.0]
+    whens = sorted(group.simple("when") for group in cell.children("leakage_power"))
+    assert whens == ["!A & A_N", "A & !A_N"]
+
+
+def _supply_wave(step_after, pulse):
+    """VCC current of 1 mA that changes by step_after at the input's 50 % point (100 ps) and carries a
+    10 ps pulse right after it, as ngspice signs it."""
+    time = [index * 0.1e-12 for index in range(10001)]
+    current = []
+    for moment in time:
+        value = 1e-3 + (step_after if moment >= 100e-12 else 0.0)
+        if 100e-12 <= moment < 110e-12:
+            value += pulse
+        current.append(-value)
+    return {"time": time, "i(vvcc)": current}
+
+
+def test_energy_beyond_the_static_power_of_each_state():
+    job = {"cell": "erdal_buf_1", "name": "test", "pin": "A", "stop": 1e-9,
+           "drives": {"A": spice.Drive("A", 0).to(100e-12, 1, 5e-12)}}
+    for step_after in (0.0, 0.1e-3, -0.1e-3):
+        found = measure.energy(job, _supply_wave(step_after, 0.2e-3), 3.3)
+        assert found == [(True, pytest.approx(3.3 * 0.2e-3 * 10e-12, rel=0.02))]
+
+
+def test_energy_with_no_room_before_the_next_edge_fails():
+    job = {"cell": "erdal_buf_1", "name": "test", "pin": "A", "stop": 1e-9,
+           "drives": {"A": spice.Drive("A", 0).to(100e-12, 1, 5e-12).to(110e-12, 0, 5e-12)}}
+    with pytest.raises(measure.MeasureError, match="no time"):
+        measure.energy(job, _supply_wave(0.0, 0.0), 3.3)
+
+
+def test_a_cell_that_draws_no_current_fails():
+    job = {"cell": "erdal_buf_1", "states": (("A=1", {"A": 1}, {"Y": 1}),)}
+    time = [index * 1e-11 for index in range(301)]
+    with pytest.raises(measure.MeasureError, match="draws"):
+        measure.static_currents(job, {"time": time, "i(vvcc)": [1e-6] * len(time)})
+
+
+@pytest.mark.parametrize("cell", ["erdal_buf_1", "erdal_or2_1", "erdal_latch_1"])
+def test_every_run_has_a_folder_of_its_own(cell):
+    names = [job["name"] for job in measure.jobs(cell)]
+    names += ["start_" + measure.state_name(state) for state in measure.start_states(cell)]
+    assert len(names) == len(set(names))

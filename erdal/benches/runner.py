@@ -1,10 +1,9 @@
 import math
 import os
 import re
-import subprocess
 from dataclasses import dataclass
 
-from erdal import kit
+from erdal import ngspice
 
 # A hung ngspice is the only thing this limit is for; every transient also has its own point limit.
 TIMEOUT = 600  # seconds
@@ -89,28 +88,12 @@ def check_output(text, name):
 
 def simulate(text, folder, name, timeout=TIMEOUT):
     """Runs a deck as folder/name.sp with one thread; returns what ngspice printed."""
-    os.makedirs(folder, exist_ok=True)
-    # ngspice built with OpenMP loads devices on two threads whatever OMP_NUM_THREADS says, so the
-    # kit's start-up file is copied with num_threads set to one.
-    with open(os.path.join(kit.kit_root(), "libs.tech", "ngspice", ".spiceinit")) as handle:
-        start = handle.read()
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(start.rstrip("\n") + "\nset num_threads=1\n")
-    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
-        handle.write(text)
-    environment = dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice did not finish {name} within {timeout} s") from None
-    output = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(output)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice stopped {name} with exit {result.returncode}; see {folder}/{name}.log")
+        code, output = ngspice.run(text, folder, name, timeout)
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
+    if code != 0:
+        raise BenchError(f"ngspice stopped {name} with exit {code}; see {folder}/{name}.log")
     check_output(output, name)
     return output
 

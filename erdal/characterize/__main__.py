@@ -38,7 +38,8 @@ def _timed(task, *arguments):
 
 
 def _start_job(cell, corner, netlists, root, config_levels, state):
-    folder = os.path.join(root, corner["name"], cell, "start")
+    # one folder for each run, because every run writes its own .spiceinit there
+    folder = os.path.join(root, corner["name"], cell, "start_" + measure.state_name(state))
     vdd_levels = measure.volts(config_levels, corner["vdd"])
     return spice.start(cell, corner, netlists, state, vdd_levels, folder)
 
@@ -70,12 +71,14 @@ def _constraint_job(cell, corner, netlists, root, config_levels, kind, data_risi
 
 
 def characterize(cell_list, corner, config, extracted, root, pool):
-    """Measured data of every cell at one corner, and the seconds of ngspice runs spent on each."""
+    """Measured data of every cell at one corner, and the seconds of ngspice runs spent on each, in all
+    and on constraint searches."""
     netlists = {cell: [os.path.join(extracted, f"{cell}.spice"), os.path.join(extracted, f"{BIAS}.spice")]
                 for cell in cell_list}
     logic = [cell for cell in cell_list if cell != BIAS]
     levels = {cell: setup.levels(config, cell) for cell in logic}
     seconds = {cell: 0.0 for cell in cell_list}
+    searching = {cell: 0.0 for cell in cell_list}
     plans = {cell: measure.jobs(cell) for cell in logic}
     starting = {}
     for cell in logic:
@@ -137,13 +140,15 @@ def characterize(cell_list, corner, config, extracted, root, pool):
                     for data_slew in constraint.TRANSITIONS:
                         future = pool.submit(_timed, _constraint_job, cell, corner, netlists[cell], root,
                                              levels[cell], kind, data_rising, clock_slew, data_slew,
-                                             constraint.LOAD, min(swing), starts[cell])
+                                             constraint.LOAD, collect.least(swing, "D-to-Q swing"),
+                                             starts[cell])
                         searches[future] = (cell, kind, data_rising, clock_slew, data_slew)
     found = {}
     for future in concurrent.futures.as_completed(searches):
         cell, kind, data_rising, clock_slew, data_slew = searches[future]
         value, spent = future.result()
         seconds[cell] += spent
+        searching[cell] += spent
         found.setdefault((cell, kind, data_rising), {})[(clock_slew, data_slew)] = value
     for (cell, kind, data_rising), points in found.items():
         latch = cells.CELLS[cell]["latch"]
@@ -165,7 +170,7 @@ def characterize(cell_list, corner, config, extracted, root, pool):
         path = os.path.join(extracted, f"{BIAS}.spice")
         data[BIAS] = {"power": sum(data[cell]["bias_power"] for cell in logic) / len(logic),
                       "rails": {rail: rail_capacitance(path, BIAS, rail) for rail in liberty.RAILS}}
-    return data, seconds
+    return data, seconds, searching
 
 
 def main(argv=None):
@@ -193,13 +198,15 @@ def main(argv=None):
             for name in args.corner:
                 corner = setup.corner(args.limits, name)
                 started = time.monotonic()
-                data, seconds = characterize(args.cells, corner, config, args.extracted, args.folder, pool)
+                data, seconds, searching = characterize(args.cells, corner, config, args.extracted, args.folder,
+                                                        pool)
                 entries = [(cell, areas[cell], data[cell]) for cell in args.cells]
                 text = liberty.library(f"erdal_{name}", corner, COMMAND, entries)
                 with open(os.path.join(args.out, f"erdal_{name}.lib"), "w") as handle:
                     handle.write(text)
                 report[name] = {"wall_s": round(time.monotonic() - started, 1), "workers": args.workers,
-                                "ngspice_s": {cell: round(value, 1) for cell, value in seconds.items()}}
+                                "ngspice_s": {cell: round(value, 1) for cell, value in seconds.items()},
+                                "constraint_s": {cell: round(value, 1) for cell, value in searching.items()}}
                 print(f"characterize: {name}: {report[name]['wall_s']} s on {args.workers} workers; "
                       + ", ".join(f"{cell} {value:.0f} s" for cell, value in seconds.items()))
         with open(os.path.join(args.folder, "times.json"), "w") as handle:

@@ -5,6 +5,13 @@ class CollectError(RuntimeError):
     pass
 
 
+def least(values, what):
+    """The least of measured values; a constraint is judged against the smallest swing the cell gave."""
+    if not values:
+        raise CollectError(f"no {what} was measured")
+    return min(values)
+
+
 def slowest(candidates):
     """The (delay, transition) of the side state with the greatest delay."""
     if not candidates:

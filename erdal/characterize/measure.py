@@ -28,7 +28,7 @@ def _window(middle, slew, stop):
     return (middle - _ramp(slew) / 2 - GUARD, stop)
 
 
-def _held(cell, state):
+def _held(state):
     """Drives for the inputs that a job holds at one value."""
     return {pin: spice.Drive(pin, value) for pin, value in state.items()}
 
@@ -38,11 +38,11 @@ def toggle_job(cell, pin, side, slew, arcs):
     first = SETTLE / 4 + _ramp(slew)
     second = first + SETTLE
     stop = second + SETTLE
-    drives = _held(cell, side)
+    drives = _held(side)
     drives[pin] = spice.Drive(pin, 0).to(first, 1, slew).to(second, 0, slew)
     edges = [{"pin": pin, "rising": True, "window": _window(first, slew, _window(second, slew, 0)[0])},
              {"pin": pin, "rising": False, "window": _window(second, slew, stop - GUARD)}]
-    return {"cell": cell, "name": f"{pin}_{_state_name(side)}_{slew * 1e12:g}ps", "drives": drives,
+    return {"cell": cell, "name": f"{pin}_{state_name(side)}_{slew * 1e12:g}ps", "drives": drives,
             "stop": stop, "edges": edges, "arcs": arcs, "slew": slew, "pin": pin}
 
 
@@ -58,8 +58,8 @@ def clock_job(cell, slew, arcs):
         .to(first + SETTLE, 0, FAST).to(second, 1, slew),
         data: spice.Drive(data, 0).to(SETTLE / 4, 1, FAST).to(first + 1.25 * SETTLE, 0, FAST),
     }
-    edges = [{"pin": enable, "rising": True, "window": _window(first, slew, first + SETTLE - FAST)},
-             {"pin": enable, "rising": True, "window": _window(second, slew, stop - GUARD)}]
+    edges = [{"pin": enable, "rising": True, "window": _window(first, slew, first + SETTLE - FAST), "data": 1},
+             {"pin": enable, "rising": True, "window": _window(second, slew, stop - GUARD), "data": 0}]
     return {"cell": cell, "name": f"{enable}_{slew * 1e12:g}ps", "drives": drives, "stop": stop,
             "edges": edges, "arcs": arcs, "slew": slew, "pin": enable}
 
@@ -79,7 +79,7 @@ def static_job(cell):
             "arcs": [], "states": sequence}
 
 
-def _state_name(state):
+def state_name(state):
     return "_".join(f"{pin}{value}" for pin, value in sorted(state.items())) or "alone"
 
 
@@ -107,7 +107,7 @@ def jobs(cell):
     groups = {}
     for arc in arcs:
         pin, _output, _sense, kind, side = arc
-        groups.setdefault((pin, kind, _state_name(side)), (side, []))[1].append(arc)
+        groups.setdefault((pin, kind, state_name(side)), (side, []))[1].append(arc)
     for (pin, kind, _name), (side, members) in groups.items():
         for slew in TRANSITIONS:
             if kind == "rising_edge":
@@ -168,9 +168,11 @@ def edges(job, waves, vdd_levels):
         time = wave["time"]
         for arc in job["arcs"]:
             pin, output, sense, kind, _side = arc
-            for index, edge in enumerate(job["edges"]):
+            for edge in job["edges"]:
                 if kind == "rising_edge":
-                    output_rising = index == 0 if output == setup.true_pins(job["cell"], "OUTPUT")[0] else index != 0
+                    # the latch opens onto D, so each output moves to its function of the stored D
+                    stored = {"IQ": edge["data"], "IQN": 1 - edge["data"]}
+                    output_rising = setup.evaluate(cells.CELLS[job["cell"]]["functions"][output], stored) == 1
                 else:
                     output_rising = edge["rising"] == (sense == "positive_unate")
                 try:

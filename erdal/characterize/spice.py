@@ -1,8 +1,7 @@
 import os
 import re
-import subprocess
 
-from erdal import cells, kit, operating_point
+from erdal import cells, kit, ngspice, operating_point
 from erdal.characterize import setup, waveform
 
 BIAS = "erdal_bias_1"
@@ -173,29 +172,14 @@ def deck(cell, corner, netlists, drives, loads, stop, vdd_levels, files, start_f
 # NGSPICE
 def run(text, folder, name="run"):
     """Runs a deck in its own folder with one thread; the log is kept there."""
-    os.makedirs(folder, exist_ok=True)
-    # this ngspice is built with OpenMP and takes two threads whatever OMP_NUM_THREADS says
-    with open(os.path.join(kit.kit_root(), "libs.tech", "ngspice", ".spiceinit")) as handle:
-        init = handle.read()
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(init.rstrip("\n") + "\nset num_threads=1\n")
-    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
-        handle.write(text)
-    environment = dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, capture_output=True,
-                                text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise SpiceError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice did not finish within {TIMEOUT} s in {folder}") from None
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
+        code, log = ngspice.run(text, folder, name, TIMEOUT)
+    except ngspice.NgspiceError as error:
+        raise SpiceError(str(error)) from None
     failure = re.search(r"^.*(\berror\b|simulation\(s\) aborted|timestep too small|could not).*$", log,
                         re.MULTILINE | re.IGNORECASE)
-    if result.returncode != 0 or failure:
-        where = failure.group(0).strip() if failure else f"exit {result.returncode}"
+    if code != 0 or failure:
+        where = failure.group(0).strip() if failure else f"exit {code}"
         raise SpiceError(f"ngspice failed in {folder}: {where}")
     return log
 

@@ -1,6 +1,6 @@
 # Erdal
 
-Erdal is a library of SiGe ECL/CML row cells for IHP SG13G2. The cells run from one supply, VCC = 3.3 V ± 5 % against VEE = 0 V, and switch differential pairs of npn13G2 transistors with a 300 mV single-ended swing. Each cell has an xschem schematic, a layout generated with klayout.db on the kit's PCells, and a LEF abstract. Liberty, Verilog models and the datasheet follow in later steps.
+Erdal is a library of SiGe ECL/CML row cells for IHP SG13G2. The cells run from one supply, VCC = 3.3 V ± 5 % against VEE = 0 V, and switch differential pairs of npn13G2 transistors with a 300 mV single-ended swing. Each cell has an xschem schematic, a layout generated with klayout.db on the kit's PCells, a LEF abstract, Liberty at the typ and slow corners from our own ngspice runs on the extracted cell, and a Verilog model whose delays come from the typical Liberty. The datasheet follows in a later step.
 
 | cell | function | pins |
 |---|---|---|
@@ -13,7 +13,7 @@ The tile, rails and levels are described in [doc/library.md](doc/library.md), an
 
 ## Commands
 
-Build the library (netlists, layouts, LEF and extracted netlists under `build/`):
+Build the library (netlists, layouts, LEF, extracted netlists, Liberty and Verilog under `build/`):
 
     make
 
@@ -21,7 +21,7 @@ Run every test and the sign-off:
 
     make test
 
-`make test` runs the unit tests, builds the library from source, checks the static states of every logic cell fed by erdal_bias_1 at each corner against the headroom rule (library notes, section Operating point), runs `signoff run signoff/erdal.toml` whole and prints `signoff/pending`. It fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. After a change to a schematic or a layout generator, `make update` copies the rebuilt netlists and LEF over the committed ones.
+`make test` builds the library from source, runs the unit tests, checks the static states of every logic cell fed by erdal_bias_1 at each corner against the headroom rule (library notes, section Operating point), runs `signoff run signoff/erdal.toml` whole and prints `signoff/pending`. It fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. After a change to a schematic, a layout generator or the characteriser, `make update` copies the rebuilt netlists, LEF, Liberty and Verilog over the committed ones. Characterisation spreads its ngspice runs over every core and took about 1.5 minutes on 8 cores (library notes, section Characterisation).
 
 ## Sign-off
 
@@ -32,7 +32,7 @@ The specification is locked: `signoff/erdal.limits.toml` and `signoff/pending` c
 ## What the machine needs
 
 - the IHP SG13G2 kit under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`)
-- xschem, KLayout, ngspice, Magic and netgen on PATH
+- xschem, KLayout, ngspice, Magic, netgen and Icarus Verilog (iverilog, vvp) on PATH
 - signoff on PATH
 - Python 3.11 with venv; the first `make` makes `.venv` and installs `requirements.txt` (klayout, pytest) from PyPI
 
@@ -43,8 +43,10 @@ The specification is locked: `signoff/erdal.limits.toml` and `signoff/pending` c
 | folder | contents |
 |---|---|
 | cells/ | xschem schematics and symbols, and the netlists xschem writes from them |
-| erdal/ | the Python package: tile, kit access, layout generators, LEF writer, operating-point check, the bias bench |
+| erdal/ | the Python package: tile, kit access, layout generators, LEF writer, characteriser (erdal/characterize), Liberty reader and Verilog writer, operating-point check, the bias bench |
 | lef/ | LEF abstracts written from the generated layouts |
+| lib/ | Liberty at typ and slow, written by the characteriser |
+| verilog/ | Verilog models, written from the typical Liberty |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | library notes and the design review |
 | tests/ | unit tests, with the inputs we wrote in tests/cases |

@@ -228,6 +228,48 @@ At the temperature of the start-up row the bench also solves the operating point
 
 The figures were printed by `signoff sim signoff/erdal.toml bias` with the bench of commit 6407525. The rows judge the typ and slow columns, and bias_startup the two −40 °C columns. Note that at slow and −40 °C, a point that no tail row judges, the tail falls to 0.76 mA. One run of the bench took 2.0 to 2.1 s on one core, and 2.7 to 2.9 s with the start-up operating point.
 
+## Characterisation
+
+`make liberty` runs `python -m erdal.characterize`, which simulates every logic cell in ngspice and writes lib/erdal_typ.lib and lib/erdal_slow.lib. `make verilog` then runs `python -m erdal.verilog`, which writes verilog/CELL.v from the typical Liberty. Both sets are committed, and signoff's rebuilt check compares them with the ones CI builds.
+
+Each run simulates the netlist that `signoff extract` writes (build/extracted/CELL.spice) beside an extracted erdal_bias_1 at the same corner, with the kit's model sections of that corner. The bias cell has a VCC source of its own, so the cell's source carries the cell's current alone. Inputs are driven at the levels that signoff/erdal.toml states for each pin, and the complement of a pair moves with its true pin. An input edge is a straight ramp whose 20-80 % time is the table's transition, and the load capacitance sits on both outputs at once. Delay is taken from the input's 50 % level to the output's 50 % point, and transition from 20 % to 80 %, both of the output's own swing between its settled values before and after the edge. These are the thresholds that the Liberty header states, and the ones signoff's arcs check uses.
+
+| table | index |
+|---|---|
+| delay and transition, input transition (ps) | 5, 12, 30, 75 |
+| delay and transition, load on each output (fF) | 5, 15, 45, 120 |
+| setup and hold, CLK and D transition (ps) | 5, 75 |
+
+Every ngspice run uses one thread (`set num_threads=1`, because this ngspice takes two threads whatever OMP_NUM_THREADS says) in a folder of its own under build/char, and a pool with one worker per core spreads the runs. A transient uses a 0.5 ps maximum step.
+
+ngspice reached the operating point of some extracted cells beside erdal_bias_1 only through gmin stepping, and printed a NaN from the transistor model's temperature limiting on the way. Each cell and input state therefore first runs a 30 ns transient from 0 V with a 1 ns supply ramp (uic, inputs held below VCC), and every later run starts from the node sets that it leaves. This spared most runs the stepping, but not all of them at slow. Stepping ends at the nominal gmin, so its operating point stands. Every waveform is read back and refused if any value is not finite, and an ngspice error, an aborted run or a timestep too small fails the characterisation.
+
+Besides the tables, the characteriser measures:
+
+- Pin capacitance as the charge that an input edge draws from its source over the swing, at the fastest edge and lightest load.
+- Rise and fall energy of each input pin as the energy from VCC beyond the static power, where the static power is that of the state before the input's 50 % point and that of the state after it from there on.
+- Leakage as the cell's own static power in every state of its operating-point sequence, averaged over states with the same inputs. It does not hold the power of erdal_bias_1, which a block needs once for each group of cells within its rating (section Bias bench). The fixture of signoff/erdal.toml therefore gives erdal_bias_1 a VCC source of its own, as the characteriser does, so that signoff's arcs check reads the cell's own power. Fed from the cell's source, it read about twice the figure. tests/test_characterize.py also compares the typical leakage of erdal_buf_1 with an ngspice operating point.
+- Setup and hold of erdal_latch_1 to the falling edge of CLK, by bisection. Each search first proves its bracket, which widens by half of both ramps, and then halves it until the constraint is known to 1 ps. Setup is the least lead of D over CLK at which Q takes the new value and its D-to-Q delay is at most 1 % longer than with D far ahead of both ramps. Hold is the least lag at which Q keeps its value and moves at most half a swing towards the late D beyond what the closing edge alone does to it. Both come as 2 × 2 tables over the CLK and D transitions at the ends of the index (design review, S3).
+
+Q and Q_N are the latch's storage nodes, so a heavy load on them lengthens the setup. In a scratch run of this step with the 1 % rule at 120 fF, setup at 5 ps edges came to 29 ps (D rising) and 32 ps (D falling) at typ, against 4.8 and 8.0 ps at 5 fF. Liberty's constraint tables have no load axis, and signoff's arcs check takes setup and hold at the lightest load, so the tables hold the 5 fF figures. A block that loads Q heavily must allow for this.
+
+The Verilog model of each logic cell has its function and one specify path for every arc of the typical Liberty. Each delay is the table's value at 12 ps input transition and 45 fF load, a grid point near the standard load of three inputs and 20 fF of wire. `$setup` and `$hold` carry the greatest entry of the rise and fall tables.
+
+These are the specify-point delays (ps) from the committed Liberty, rise and fall of the output:
+
+| cell | arc | typ rise | typ fall | slow rise | slow fall |
+|---|---|---|---|---|---|
+| erdal_buf_1 | A to Y | 5.99 | 11.41 | 7.79 | 13.65 |
+| erdal_buf_1 | A to Y_N | 5.68 | 11.72 | 7.57 | 13.90 |
+| erdal_or2_1 | A to Y | 12.95 | 12.28 | 15.01 | 13.90 |
+| erdal_or2_1 | A to Y_N | 12.16 | 12.12 | 13.73 | 14.06 |
+| erdal_latch_1 | D to Q | 14.52 | 13.06 | 16.68 | 15.18 |
+| erdal_latch_1 | CLK to Q | 15.22 | 16.79 | 18.07 | 20.64 |
+
+The L outputs of erdal_buf_1 fall through their follower's pull-down resistor alone, so the fall is the slower edge. tests/test_characterize.py checks one transition slope of each output level against a hand calculation: ln(4) R per farad for the 300 Ω load node of erdal_or2_1 on both edges, and 0.6 of the swing over the follower current for the falling L output of erdal_buf_1.
+
+CHARACTERISATION_TIMES
+
 ## CI times
 
 `make test` times each of its stages and `.ci/run` adds the install and the whole run. These are from the run above, with an empty HOME, on a machine with 8 cores.
