@@ -268,7 +268,21 @@ These are the specify-point delays (ps) from the committed Liberty, rise and fal
 
 The L outputs of erdal_buf_1 fall through their follower's pull-down resistor alone, so the fall is the slower edge. tests/test_characterize.py checks one transition slope of each output level against a hand calculation: ln(4) R per farad for the 300 Ω load node of erdal_or2_1 on both edges, and 0.6 of the swing over the follower current for the falling L output of erdal_buf_1.
 
-CHARACTERISATION_TIMES
+### Time
+
+The figures below come from `make liberty verilog` at commit 5d69a44, on this machine with 8 cores and one worker per core. The ngspice time of a cell is the sum over its runs, each on one thread.
+
+| cell | ngspice time at typ | of which constraint searches | ngspice time at slow | of which constraint searches |
+|---|---|---|---|---|
+| erdal_bias_1 | none | | none | |
+| erdal_buf_1 | 17 s | | 24 s | |
+| erdal_or2_1 | 28 s | | 45 s | |
+| erdal_latch_1 | 175 s | 132 s | 248 s | 185 s |
+| all four | 221 s | | 316 s | |
+
+Both corners took 77 s of wall time on 8 workers (32 s at typ, 45 s at slow), and the Verilog about a second. The same characterisation held to two cores with `taskset -c 0,1` and two workers, run with the code of commit 3605fa8, which gives the same Liberty, took 306 s (114 s at typ, 192 s at slow). That is 0.53 s of wall time for each second of ngspice time.
+
+For the eleven cells on two cores (design review, R14) we estimate about 17 minutes, against the 18 to 25 minutes that the plan's section Budgets allows for characterisation. This is a scaling of the figures above, not a run. It assumes erdal_dbuf_1 and erdal_efdrv_1 take what erdal_buf_1 takes (41 s over both corners), erdal_xor2_1 twice erdal_or2_1 (146 s) because each input has two side states, erdal_dff_1 the latch's constraint searches and clock arcs (380 s), erdal_nordff_1 two such sets of searches for A and B (700 s), and erdal_div2_1 its clock arcs alone (60 s). That is about 1,900 s of ngspice time, or 1,000 s on two cores.
 
 ## CI times
 
