@@ -10,12 +10,11 @@ MAX_STEP = 0.5e-12
 TIMEOUT = 600  # seconds for one ngspice run
 
 # START
-# ngspice found the operating point of an extracted cell beside erdal_bias_1 at slow only through
-# gmin stepping, and printed a NaN from the transistor model's temperature limiting on the way. The
-# stepping ends at the nominal gmin, so its operating point stands, and every waveform is read back
-# and refused if any value is not finite. Each run starts from node sets that a transient with a
-# supply ramp leaves behind, which spared most runs the stepping. The ramp's inputs hang from VCC,
-# so that no junction is forward biased on the way up.
+# Each run starts from node sets that a transient with a supply ramp leaves behind. The ramp's inputs
+# hang from VCC, so that no junction is forward biased on the way up. At slow, ngspice still finds
+# most operating points only through gmin stepping, even from these node sets, and prints a NaN from
+# the transistor model's temperature limiting on the way. The stepping ends at the nominal gmin, so
+# its operating point stands, and every waveform is read back and refused if any value is not finite.
 RAMP = 1e-9
 RAMP_STOP = 30e-9  # the self-heating settles with a time constant near 10 ns
 RAMP_STEP = 100e-12

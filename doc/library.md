@@ -242,7 +242,7 @@ Each run simulates the netlist that `signoff extract` writes (build/extracted/CE
 
 Every ngspice run uses one thread (`set num_threads=1`, because this ngspice takes two threads whatever OMP_NUM_THREADS says) in a folder of its own under build/char, and a pool with one worker per core spreads the runs. A transient uses a 0.5 ps maximum step.
 
-ngspice reached the operating point of some extracted cells beside erdal_bias_1 only through gmin stepping, and printed a NaN from the transistor model's temperature limiting on the way. Each cell and input state therefore first runs a 30 ns transient from 0 V with a 1 ns supply ramp (uic, inputs held below VCC), and every later run starts from the node sets that it leaves. This spared most runs the stepping, but not all of them at slow. Stepping ends at the nominal gmin, so its operating point stands. Every waveform is read back and refused if any value is not finite, and an ngspice error, an aborted run or a timestep too small fails the characterisation.
+ngspice reached the operating point of some extracted cells beside erdal_bias_1 only through gmin stepping, and printed a NaN from the transistor model's temperature limiting on the way. Each cell and input state therefore first runs a 30 ns transient from 0 V with a 1 ns supply ramp (uic, inputs held below VCC), and every later run starts from the node sets that it leaves. At typ this spared every run the stepping. At slow it did not: in the run of the table below, 199 of the 207 runs at slow went through gmin stepping, and more Newton iterations (itl1 = 1000) did not change that. Stepping ends at the nominal gmin, so its operating point stands, and signoff's own runs of the arcs check step the same way at slow. Every waveform is read back and refused if any value is not finite, and an ngspice error, an aborted run or a timestep too small fails the characterisation.
 
 Besides the tables, the characteriser measures:
 
