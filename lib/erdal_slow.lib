@@ -14,6 +14,30 @@ library (erdal_slow) {
   default_operating_conditions : slow;
   voltage_map (VCC, 3.135);
   voltage_map (VEE, 0);
+  input_voltage (level_L) {
+    vil : 1.985;
+    vih : 2.285;
+    vimin : 0;
+    vimax : 3.135;
+  }
+  input_voltage (level_U) {
+    vil : 2.835;
+    vih : 3.135;
+    vimin : 0;
+    vimax : 3.135;
+  }
+  output_voltage (level_L) {
+    vol : 2.095;
+    voh : 2.175;
+    vomin : 0;
+    vomax : 3.135;
+  }
+  output_voltage (level_U) {
+    vol : 2.935;
+    voh : 3.035;
+    vomin : 0;
+    vomax : 3.135;
+  }
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -62,6 +86,7 @@ library (erdal_slow) {
     pin (VBB) { direction : inout; capacitance : 10.240; }
     pin (A) {
       direction : input;
+      input_voltage : level_U;
       capacitance : 10.153;
       internal_power () {
         rise_power (scalar) { values ("0.050"); }
@@ -70,10 +95,12 @@ library (erdal_slow) {
     }
     pin (A_N) {
       direction : input;
+      input_voltage : level_U;
       capacitance : 9.950;
     }
     pin (Y) {
       direction : output;
+      output_voltage : level_L;
       function : "A";
       timing () {
         related_pin : "A";
@@ -115,6 +142,7 @@ library (erdal_slow) {
     }
     pin (Y_N) {
       direction : output;
+      output_voltage : level_L;
       function : "!A";
       timing () {
         related_pin : "A";
@@ -180,6 +208,7 @@ library (erdal_slow) {
     pin (VBB) { direction : inout; capacitance : 8.186; }
     pin (A) {
       direction : input;
+      input_voltage : level_U;
       capacitance : 7.625;
       internal_power () {
         rise_power (scalar) { values ("-0.077"); }
@@ -188,6 +217,7 @@ library (erdal_slow) {
     }
     pin (B) {
       direction : input;
+      input_voltage : level_U;
       capacitance : 7.613;
       internal_power () {
         rise_power (scalar) { values ("-0.075"); }
@@ -196,6 +226,7 @@ library (erdal_slow) {
     }
     pin (Y) {
       direction : output;
+      output_voltage : level_U;
       function : "(A | B)";
       timing () {
         related_pin : "A";
@@ -274,6 +305,7 @@ library (erdal_slow) {
     }
     pin (Y_N) {
       direction : output;
+      output_voltage : level_U;
       function : "!(A | B)";
       timing () {
         related_pin : "A";
@@ -377,6 +409,7 @@ library (erdal_slow) {
     pin (VBB) { direction : inout; capacitance : 12.783; }
     pin (D) {
       direction : input;
+      input_voltage : level_U;
       capacitance : 9.868;
       internal_power () {
         rise_power (scalar) { values ("0.503"); }
@@ -417,10 +450,12 @@ library (erdal_slow) {
     }
     pin (D_N) {
       direction : input;
+      input_voltage : level_U;
       capacitance : 9.798;
     }
     pin (CLK) {
       direction : input;
+      input_voltage : level_L;
       capacitance : 9.220;
       clock : true;
       internal_power () {
@@ -430,10 +465,12 @@ library (erdal_slow) {
     }
     pin (CLK_N) {
       direction : input;
+      input_voltage : level_L;
       capacitance : 9.049;
     }
     pin (Q) {
       direction : output;
+      output_voltage : level_U;
       function : "IQ";
       timing () {
         related_pin : "D";
@@ -512,6 +549,7 @@ library (erdal_slow) {
     }
     pin (Q_N) {
       direction : output;
+      output_voltage : level_U;
       function : "IQN";
       timing () {
         related_pin : "D";

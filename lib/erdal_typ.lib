@@ -14,6 +14,30 @@ library (erdal_typ) {
   default_operating_conditions : typ;
   voltage_map (VCC, 3.3);
   voltage_map (VEE, 0);
+  input_voltage (level_L) {
+    vil : 2.150;
+    vih : 2.450;
+    vimin : 0;
+    vimax : 3.3;
+  }
+  input_voltage (level_U) {
+    vil : 3.000;
+    vih : 3.300;
+    vimin : 0;
+    vimax : 3.3;
+  }
+  output_voltage (level_L) {
+    vol : 2.260;
+    voh : 2.340;
+    vomin : 0;
+    vomax : 3.3;
+  }
+  output_voltage (level_U) {
+    vol : 3.100;
+    voh : 3.200;
+    vomin : 0;
+    vomax : 3.3;
+  }
   input_threshold_pct_rise : 50;
   input_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
@@ -62,6 +86,7 @@ library (erdal_typ) {
     pin (VBB) { direction : inout; capacitance : 10.240; }
     pin (A) {
       direction : input;
+      input_voltage : level_U;
       capacitance : 9.006;
       internal_power () {
         rise_power (scalar) { values ("0.018"); }
@@ -70,10 +95,12 @@ library (erdal_typ) {
     }
     pin (A_N) {
       direction : input;
+      input_voltage : level_U;
       capacitance : 8.778;
     }
     pin (Y) {
       direction : output;
+      output_voltage : level_L;
       function : "A";
       timing () {
         related_pin : "A";
@@ -115,6 +142,7 @@ library (erdal_typ) {
     }
     pin (Y_N) {
       direction : output;
+      output_voltage : level_L;
       function : "!A";
       timing () {
         related_pin : "A";
@@ -180,6 +208,7 @@ library (erdal_typ) {
     pin (VBB) { direction : inout; capacitance : 8.186; }
     pin (A) {
       direction : input;
+      input_voltage : level_U;
       capacitance : 6.845;
       internal_power () {
         rise_power (scalar) { values ("0.152"); }
@@ -188,6 +217,7 @@ library (erdal_typ) {
     }
     pin (B) {
       direction : input;
+      input_voltage : level_U;
       capacitance : 6.833;
       internal_power () {
         rise_power (scalar) { values ("0.154"); }
@@ -196,6 +226,7 @@ library (erdal_typ) {
     }
     pin (Y) {
       direction : output;
+      output_voltage : level_U;
       function : "(A | B)";
       timing () {
         related_pin : "A";
@@ -274,6 +305,7 @@ library (erdal_typ) {
     }
     pin (Y_N) {
       direction : output;
+      output_voltage : level_U;
       function : "!(A | B)";
       timing () {
         related_pin : "A";
@@ -377,6 +409,7 @@ library (erdal_typ) {
     pin (VBB) { direction : inout; capacitance : 12.783; }
     pin (D) {
       direction : input;
+      input_voltage : level_U;
       capacitance : 8.731;
       internal_power () {
         rise_power (scalar) { values ("0.518"); }
@@ -417,10 +450,12 @@ library (erdal_typ) {
     }
     pin (D_N) {
       direction : input;
+      input_voltage : level_U;
       capacitance : 8.636;
     }
     pin (CLK) {
       direction : input;
+      input_voltage : level_L;
       capacitance : 8.059;
       clock : true;
       internal_power () {
@@ -430,10 +465,12 @@ library (erdal_typ) {
     }
     pin (CLK_N) {
       direction : input;
+      input_voltage : level_L;
       capacitance : 7.906;
     }
     pin (Q) {
       direction : output;
+      output_voltage : level_U;
       function : "IQ";
       timing () {
         related_pin : "D";
@@ -512,6 +549,7 @@ library (erdal_typ) {
     }
     pin (Q_N) {
       direction : output;
+      output_voltage : level_U;
       function : "IQN";
       timing () {
         related_pin : "D";

@@ -408,7 +408,9 @@ def test_liberty_writer_units(tmp_path):
             "rails": {"VCS": 11e-15, "VBB": 10e-15}}
     corner = {"name": "typ", "vdd": 3.3, "temp": 27}
     path = tmp_path / "out.lib"
-    path.write_text(liberty.library("erdal_typ", corner, "test", [("erdal_buf_1", 643.5072, data)]))
+    levels = {"erdal_buf_1": {"A": ("vdd - 0.3", "vdd"), "A_N": ("vdd - 0.3", "vdd"),
+                              "Y": ("vdd - 1.04", "vdd - 0.96"), "Y_N": ("vdd - 1.04", "vdd - 0.96")}}
+    path.write_text(liberty.library("erdal_typ", corner, "test", [("erdal_buf_1", 643.5072, data)], levels))
     cell = reader.read(path).child("cell", "erdal_buf_1")
     assert float(cell.simple("cell_leakage_power")) == pytest.approx(7300)
     assert float(cell.child("pin", "A").simple("capacitance")) == pytest.approx(8.5)
@@ -460,3 +462,25 @@ def test_every_run_has_a_folder_of_its_own(cell):
     names = [job["name"] for job in measure.jobs(cell)]
     names += ["start_" + measure.state_name(state) for state in measure.start_states(cell)]
     assert len(names) == len(set(names))
+
+
+def test_signal_levels_must_agree_between_pins():
+    good = {"A": ("vdd - 0.3", "vdd"), "A_N": ("vdd - 0.3", "vdd"), "Y": ("vdd - 1.04", "vdd - 0.96"),
+            "Y_N": ("vdd - 1.04", "vdd - 0.96")}
+    levels = liberty.signal_levels({"erdal_buf_1": good}, 3.3)
+    assert levels[("INPUT", "U")] == (3.0, 3.3)
+    assert levels[("OUTPUT", "L")] == (2.26, 2.34)
+    bad = dict(good, A_N=("vdd - 0.25", "vdd"))
+    with pytest.raises(liberty.LibertyError, match="A_N"):
+        liberty.signal_levels({"erdal_buf_1": bad}, 3.3)
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_every_pin_names_its_level(corner):
+    library = reader.read(LIBS[corner])
+    from erdal import cells
+    for cell, entry in cells.CELLS.items():
+        for pin, (direction, letter) in entry["pins"].items():
+            attribute = "input_voltage" if direction == "INPUT" else "output_voltage"
+            assert library.child("cell", cell).child("pin", pin).simple(attribute) == f"level_{letter}"
+            assert library.child(attribute, f"level_{letter}")

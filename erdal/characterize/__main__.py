@@ -201,7 +201,8 @@ def main(argv=None):
                 data, seconds, searching = characterize(args.cells, corner, config, args.extracted, args.folder,
                                                         pool)
                 entries = [(cell, areas[cell], data[cell]) for cell in args.cells]
-                text = liberty.library(f"erdal_{name}", corner, COMMAND, entries)
+                levels = {cell: setup.levels(config, cell) for cell in args.cells if cell != BIAS}
+                text = liberty.library(f"erdal_{name}", corner, COMMAND, entries, levels)
                 with open(os.path.join(args.out, f"erdal_{name}.lib"), "w") as handle:
                     handle.write(text)
                 report[name] = {"wall_s": round(time.monotonic() - started, 1), "workers": args.workers,

@@ -1,7 +1,7 @@
 import re
 
 from erdal import cells
-from erdal.characterize import collect, constraint, measure
+from erdal.characterize import collect, constraint, measure, setup
 
 PS, FF, UW, FJ = 1e-12, 1e-15, 1e-6, 1e-15
 RAILS = ("VCS", "VBB")
@@ -36,7 +36,36 @@ def _table(kind, template, rows, unit, indent):
     return lines
 
 
-def header(name, corner, command):
+def signal_levels(cell_levels, vdd):
+    """Input and output voltages of the U and L levels, in V, from the stated levels of every pin.
+
+    cell_levels maps each cell to its pins' (low, high) expressions. Every pin of one level and
+    direction must state the same pair."""
+    found = {}
+    for cell, stated in cell_levels.items():
+        for pin, (direction, letter) in cells.CELLS[cell]["pins"].items():
+            pair = tuple(round(setup.level(text, vdd), 6) for text in stated[pin])
+            key = (direction, letter)
+            if found.setdefault(key, (pair, f"{cell} {pin}"))[0] != pair:
+                raise LibertyError(f"{cell} {pin} states {pair} for the {letter} level, "
+                                   f"and {found[key][1]} states {found[key][0]}")
+    return {key: pair for key, (pair, _where) in found.items()}
+
+
+def _level_groups(levels, vdd):
+    lines = []
+    for (direction, letter), (low, high) in sorted(levels.items()):
+        if direction == "INPUT":
+            lines += [f"  input_voltage (level_{letter}) {{", f"    vil : {low:.3f};", f"    vih : {high:.3f};",
+                      "    vimin : 0;", f"    vimax : {vdd:g};", "  }"]
+        else:
+            # an output's stated pair is its highest 0 and its lowest 1
+            lines += [f"  output_voltage (level_{letter}) {{", f"    vol : {low:.3f};", f"    voh : {high:.3f};",
+                      "    vomin : 0;", f"    vomax : {vdd:g};", "  }"]
+    return lines
+
+
+def header(name, corner, command, levels):
     vdd, temp = corner["vdd"], corner["temp"]
     transitions = _numbers(measure.TRANSITIONS, PS)
     loads = _numbers(measure.LOADS, FF)
@@ -57,6 +86,7 @@ def header(name, corner, command):
         f"  default_operating_conditions : {corner['name']};",
         f"  voltage_map (VCC, {vdd:g});",
         "  voltage_map (VEE, 0);",
+        *_level_groups(levels, vdd),
         "  input_threshold_pct_rise : 50;",
         "  input_threshold_pct_fall : 50;",
         "  output_threshold_pct_rise : 50;",
@@ -121,6 +151,7 @@ def logic_cell(cell, area, data):
 def _input_pin(cell, pin, data):
     entry = cells.CELLS[cell]
     lines = [f"    pin ({pin}) {{", "      direction : input;",
+             f"      input_voltage : level_{entry['pins'][pin][1]};",
              f"      capacitance : {data['capacitance'][pin] / FF:.3f};"]
     if "latch" in entry and pin == entry["latch"]["enable"]:
         lines.append("      clock : true;")
@@ -138,6 +169,7 @@ def _input_pin(cell, pin, data):
 
 def _output_pin(cell, pin, data):
     lines = [f"    pin ({pin}) {{", "      direction : output;",
+             f"      output_voltage : level_{cells.CELLS[cell]['pins'][pin][1]};",
              f"      function : \"{cells.CELLS[cell]['functions'][pin]}\";"]
     for related, kind, sense in data["arcs"][pin]:
         rise = data["tables"][(related, pin, kind, "rise")]
@@ -152,9 +184,10 @@ def _output_pin(cell, pin, data):
     return lines + ["    }"]
 
 
-def library(name, corner, command, entries):
-    """A whole Liberty file; entries is a list of (cell, area, data or None for the bias cell)."""
-    lines = header(name, corner, command)
+def library(name, corner, command, entries, cell_levels):
+    """A whole Liberty file; entries is a list of (cell, area, data), and cell_levels maps every logic
+    cell to its pins' stated levels."""
+    lines = header(name, corner, command, signal_levels(cell_levels, corner["vdd"]))
     for cell, area, data in entries:
         lines += logic_cell(cell, area, data) if data.get("arcs") else bias_cell(cell, area, data)
     return "\n".join(lines + ["}"]) + "\n"

@@ -232,7 +232,7 @@ The figures were printed by `signoff sim signoff/erdal.toml bias` with the bench
 
 `make liberty` runs `python -m erdal.characterize`, which simulates every logic cell in ngspice and writes lib/erdal_typ.lib and lib/erdal_slow.lib. `make verilog` then runs `python -m erdal.verilog`, which writes verilog/CELL.v from the typical Liberty. Both sets are committed, and signoff's rebuilt check compares them with the ones CI builds.
 
-Each run simulates the netlist that `signoff extract` writes (build/extracted/CELL.spice) beside an extracted erdal_bias_1 at the same corner, with the kit's model sections of that corner. The bias cell has a VCC source of its own, so the cell's source carries the cell's current alone. Inputs are driven at the levels that signoff/erdal.toml states for each pin, and the complement of a pair moves with its true pin. An input edge is a straight ramp whose 20-80 % time is the table's transition, and the load capacitance sits on both outputs at once. Delay is taken from the input's 50 % level to the output's 50 % point, and transition from 20 % to 80 %, both of the output's own swing between its settled values before and after the edge. These are the thresholds that the Liberty header states, and the ones signoff's arcs check uses.
+Each run simulates the netlist that `signoff extract` writes (build/extracted/CELL.spice) beside an extracted erdal_bias_1 at the same corner, with the kit's model sections of that corner. The bias cell has a VCC source of its own, so the cell's source carries the cell's current alone. Inputs are driven at the levels that signoff/erdal.toml states for each pin, and the complement of a pair moves with its true pin. An input edge is a straight ramp whose 20-80 % time is the table's transition, and the load capacitance sits on both outputs at once. Delay is taken from the input's 50 % level to the output's 50 % point, and transition from 20 % to 80 %, both of the output's own swing between its settled values before and after the edge. These are the thresholds that the Liberty header states, and the ones signoff's arcs check uses. Each pin also names its level in the Liberty (`input_voltage` or `output_voltage` level_U or level_L), whose voltages are the configuration's levels at the corner's supply. For an output these are the highest 0 and the lowest 1 that signoff's logic check accepts. The characteriser fails when two pins of one level and direction state different levels.
 
 | table | index |
 |---|---|
