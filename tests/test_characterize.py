@@ -484,3 +484,11 @@ def test_every_pin_names_its_level(corner):
             attribute = "input_voltage" if direction == "INPUT" else "output_voltage"
             assert library.child("cell", cell).child("pin", pin).simple(attribute) == f"level_{letter}"
             assert library.child(attribute, f"level_{letter}")
+
+
+def test_a_missing_or_garbled_configuration_fails(tmp_path):
+    with pytest.raises(setup.SetupError, match="No such file"):
+        setup.read_toml(tmp_path / "none.toml")
+    (tmp_path / "bad.toml").write_text("[cell\nname = 1\n")
+    with pytest.raises(setup.SetupError, match="not readable as TOML"):
+        setup.read_toml(tmp_path / "bad.toml")

@@ -1,7 +1,6 @@
 import ast
 import itertools
 import re
-import tomllib
 
 from erdal import cells, operating_point
 
@@ -13,12 +12,9 @@ class SetupError(RuntimeError):
 # CONFIGURATION
 def read_toml(path):
     try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except OSError as error:
-        raise SetupError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SetupError(f"{path}: not readable as TOML ({error})") from None
+        return operating_point.load_limits(path)
+    except operating_point.OperatingPointError as error:
+        raise SetupError(str(error)) from None
 
 
 def corner(limits_path, name):
