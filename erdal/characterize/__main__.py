@@ -76,6 +76,8 @@ def characterize(cell_list, corner, config, extracted, root, pool):
     netlists = {cell: [os.path.join(extracted, f"{cell}.spice"), os.path.join(extracted, f"{BIAS}.spice")]
                 for cell in cell_list}
     logic = [cell for cell in cell_list if cell != BIAS]
+    if not logic:
+        raise setup.SetupError("no logic cell to characterise")
     levels = {cell: setup.levels(config, cell) for cell in logic}
     seconds = {cell: 0.0 for cell in cell_list}
     searching = {cell: 0.0 for cell in cell_list}
@@ -117,8 +119,8 @@ def characterize(cell_list, corner, config, extracted, root, pool):
                 energy.setdefault(job["pin"], {True: [], False: []})[rising].append(value)
         arcs = {}
         for pin, output, sense, kind, _side in measure.delay_arcs(cell):
-            if (pin, kind) not in [(related, arc_kind) for related, arc_kind, _sense in arcs.get(output, [])]:
-                arcs.setdefault(output, []).append((pin, kind, sense))
+            if (pin, kind, sense) not in arcs.setdefault(output, []):
+                arcs[output].append((pin, kind, sense))
         data[cell] = {"tables": tables, "arcs": arcs, "capacitance": collect.capacitances(charges),
                       "energy": collect.energies(energy), "leakage": collect.leakage(static["static"]), "constraints": {},
                       "rails": {rail: rail_capacitance(netlists[cell][0], cell, rail) for rail in liberty.RAILS},
@@ -150,22 +152,18 @@ def characterize(cell_list, corner, config, extracted, root, pool):
         seconds[cell] += spent
         searching[cell] += spent
         found.setdefault((cell, kind, data_rising), {})[(clock_slew, data_slew)] = value
-    for (cell, kind, data_rising), points in found.items():
+    for cell in {cell for cell, _kind, _rising in found}:
         latch = cells.CELLS[cell]["latch"]
-        table = [[points[(clock_slew, data_slew)] for data_slew in constraint.TRANSITIONS]
-                 for clock_slew in constraint.TRANSITIONS]
-        entries = data[cell]["constraints"].setdefault(latch["data_in"], [])
-        timing = f"{kind}_falling"
-        existing = [entry for entry in entries if entry[0] == timing]
-        if not existing:
-            entries.append((timing, latch["enable"], {}))
-            existing = [entries[-1]]
-        existing[0][2]["rise" if data_rising else "fall"] = table
-    for cell in logic:
-        for _timing, _related, tables in data[cell]["constraints"].get(cells.CELLS[cell].get("latch", {})
-                                                                          .get("data_in"), []):
-            if set(tables) != {"rise", "fall"}:
-                raise constraint.ConstraintError(f"{cell}: a constraint lacks its rise or fall table")
+
+        def table(kind, data_rising):
+            points = found[(cell, kind, data_rising)]
+            return [[points[(clock_slew, data_slew)] for data_slew in constraint.TRANSITIONS]
+                    for clock_slew in constraint.TRANSITIONS]
+
+        # the latch closes on the falling edge of its enable
+        data[cell]["constraints"] = {latch["data_in"]: [
+            (f"{kind}_falling", latch["enable"], {"rise": table(kind, True), "fall": table(kind, False)})
+            for kind in ("setup", "hold")]}
     if BIAS in cell_list:
         path = os.path.join(extracted, f"{BIAS}.spice")
         data[BIAS] = {"power": sum(data[cell]["bias_power"] for cell in logic) / len(logic),
