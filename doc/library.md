@@ -286,15 +286,15 @@ For the eleven cells on two cores (design review, R14) we estimate about 17 minu
 
 ## CI times
 
-`make test` times each of its stages and `.ci/run` adds the install and the whole run. These are from the run above, with an empty HOME, on a machine with 8 cores.
+`make test` times each of its stages and `.ci/run` adds the install and the whole run. These are from the `.ci/run` of commit b5a2bb7 on a clean clone, with an empty HOME, on a machine with 8 cores.
 
 | stage | time |
 |---|---|
 | install (venv and PyPI packages) | 14 s |
-| `make unit` | 3 s |
-| `make all`: netlists, layouts, LEF and extraction, four cells | 13 s |
-| `make operating-point`, two corners | 14 s |
-| `make signoff`, the whole `signoff run` | 26 s |
-| whole `.ci/run` | 70 s |
+| `make all`: netlists, layouts, LEF, extraction, Liberty at two corners and Verilog, four cells | 96 s |
+| `make unit` | 6 s |
+| `make operating-point`, two corners | 11 s |
+| `make signoff`, the whole `signoff run` | 25 s |
+| whole `.ci/run` | 152 s |
 
-signoff's abutment check places every pair of row cells in every flip in one array and runs the kit's deck once (design review, R14). In the run above it took 25 s with the four cells, and the deck (drc) ran beside it in 15 s. To compare with the two cells of step 1, we ran `signoff run --only abutment` three times on each set, alternating, on the same machine with nothing else running: 14 to 15 s for two cells and 22 to 25 s for four. Held to two cores with `taskset -c 0,1`, two runs each gave 21 to 25 s and 26 to 27 s.
+signoff's abutment check places every pair of row cells in every flip in one array and runs the kit's deck once (design review, R14). In that run it took 24 s with the four cells, and the deck (drc) ran beside it in 16 s. To compare with the two cells of step 1, we ran `signoff run --only abutment` three times on each set, alternating, on the same machine with nothing else running: 14 to 15 s for two cells and 22 to 25 s for four. Held to two cores with `taskset -c 0,1`, two runs each gave 21 to 25 s and 26 to 27 s.
