@@ -59,6 +59,19 @@ CELLS = {
 }
 
 
+def complement(cell, pin):
+    """The pin that carries the complement of a true pin, or None."""
+    pins = CELLS[cell]["pins"]
+    return f"{pin}_N" if f"{pin}_N" in pins else None
+
+
+def true_pins(cell, direction):
+    """A cell's pins of one direction, each pair named by its true pin."""
+    pins = CELLS[cell]["pins"]
+    return [pin for pin, (pin_direction, _level) in pins.items()
+            if pin_direction == direction and not (pin.endswith("_N") and pin[:-2] in pins)]
+
+
 def directions(cell):
     if cell not in CELLS:
         raise KeyError(f"no cell {cell} in the library")

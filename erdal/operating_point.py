@@ -170,22 +170,12 @@ def match_schematic(cell, transistors, schematic):
 
 
 # BENCH
-def _complement(pins, pin):
-    return f"{pin}_N" if f"{pin}_N" in pins else None
-
-
-def _true_pins(cell, direction):
-    pins = cells.CELLS[cell]["pins"]
-    return [pin for pin, (pin_direction, _level) in pins.items()
-            if pin_direction == direction and not (pin.endswith("_N") and pin[:-2] in pins)]
-
-
 def states(cell):
     """A logic cell's static states, checked against its pins."""
     entry = cells.CELLS[cell]
     if not entry.get("states"):
         raise OperatingPointError(f"{cell} has no static states to check")
-    inputs, outputs = _true_pins(cell, "INPUT"), _true_pins(cell, "OUTPUT")
+    inputs, outputs = cells.true_pins(cell, "INPUT"), cells.true_pins(cell, "OUTPUT")
     for name, driven, expected in entry["states"]:
         if sorted(driven) != sorted(inputs) or sorted(expected) != sorted(outputs):
             raise OperatingPointError(f"{cell} state '{name}' must set inputs {' '.join(inputs)} "
@@ -193,7 +183,7 @@ def states(cell):
         if any(value not in (0, 1) for value in (*driven.values(), *expected.values())):
             raise OperatingPointError(f"{cell} state '{name}' has a value other than 0 or 1")
         for pin in expected:
-            if _complement(entry["pins"], pin) is None:
+            if cells.complement(cell, pin) is None:
                 raise OperatingPointError(f"{cell}: output {pin} has no complement to be judged against")
     return entry["states"]
 
@@ -251,9 +241,9 @@ def plan(listed, netlists, schematics, limits):
         bench["instances"].append(instance)
         sequence = sequences[cell]
         held = [sequence[min(step, len(sequence) - 1)] for step in range(steps)]
-        for pin in _true_pins(cell, "INPUT"):
+        for pin in cells.true_pins(cell, "INPUT"):
             bits = [driven[pin] for _name, driven, _expected in held]
-            complement = _complement(pins, pin)
+            complement = cells.complement(cell, pin)
             if pins[pin][1] == "U":
                 _drive(bench, nets[pin], nets.get(complement), bits)
                 continue
@@ -263,20 +253,20 @@ def plan(listed, netlists, schematics, limits):
             buffer_pins = cells.CELLS[buffer]["pins"]
             buffer_name = f"{name}_{pin.lower()}_buffer"
             buffer_nets = {buffer_in: f"{buffer_name[1:]}_{buffer_in.lower()}",
-                           _complement(buffer_pins, buffer_in): f"{buffer_name[1:]}_{buffer_in.lower()}_n",
-                           buffer_out: nets[pin], _complement(buffer_pins, buffer_out): nets[complement]}
+                           cells.complement(buffer, buffer_in): f"{buffer_name[1:]}_{buffer_in.lower()}_n",
+                           buffer_out: nets[pin], cells.complement(buffer, buffer_out): nets[complement]}
             buffer_nets.update({other: f"{buffer_name[1:]}_{other.lower()}"
                                 for other in buffer_pins if other not in buffer_nets})
             bench["instances"].append(_instance(buffer, buffer_name, buffer_nets, extracted))
-            _drive(bench, buffer_nets[buffer_in], buffer_nets[_complement(buffer_pins, buffer_in)], bits)
+            _drive(bench, buffer_nets[buffer_in], buffer_nets[cells.complement(buffer, buffer_in)], bits)
 
         sampled = [(step, state[0]) for step, state in enumerate(sequence)]
         _probe_transistors(bench, instance, sampled)
-        for pin in _true_pins(cell, "OUTPUT"):
+        for pin in cells.true_pins(cell, "OUTPUT"):
             for step, (state, _driven, expected) in enumerate(sequence):
                 bench["outputs"].append({"step": step, "probe": f"{name}.{pin}", "cell": cell, "state": state,
-                                         "pin": pin, "complement": _complement(pins, pin), "expected": expected[pin],
-                                         "nodes": (nets[pin], nets[_complement(pins, pin)])})
+                                         "pin": pin, "complement": cells.complement(cell, pin), "expected": expected[pin],
+                                         "nodes": (nets[pin], nets[cells.complement(cell, pin)])})
     return bench
 
 

@@ -1,4 +1,5 @@
-from erdal.characterize import measure, setup
+from erdal import cells
+from erdal.characterize import measure
 
 
 class CollectError(RuntimeError):
@@ -82,7 +83,7 @@ def when(cell, state):
     terms = []
     for pin, value in sorted(state.items()):
         terms.append(pin if value else f"!{pin}")
-        other = setup.complement(cell, pin)
+        other = cells.complement(cell, pin)
         if other:
             terms.append(f"!{other}" if value else other)
     return " & ".join(terms)

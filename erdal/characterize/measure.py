@@ -68,7 +68,7 @@ def static_job(cell):
     """Every static state of the cell in turn, for the supply current of each."""
     sequence = cells.CELLS[cell]["states"]
     drives = {}
-    for pin in setup.true_pins(cell, "INPUT"):
+    for pin in cells.true_pins(cell, "INPUT"):
         values = [driven[pin] for _name, driven, _expected in sequence]
         drive = spice.Drive(pin, values[0])
         for step in range(1, len(values)):
@@ -88,12 +88,12 @@ def delay_arcs(cell):
     entry = cells.CELLS[cell]
     if "latch" in entry:
         enable, data = entry["latch"]["enable"], entry["latch"]["data_in"]
-        outputs = setup.true_pins(cell, "OUTPUT")
+        outputs = cells.true_pins(cell, "OUTPUT")
         arcs = []
         for output in outputs:
             arcs.append((data, output, "positive_unate", "combinational", {enable: 1}))
             arcs.append((enable, output, "non_unate", "rising_edge", {}))
-            other = setup.complement(cell, output)
+            other = cells.complement(cell, output)
             if other:
                 arcs.append((data, other, "negative_unate", "combinational", {enable: 1}))
                 arcs.append((enable, other, "non_unate", "rising_edge", {}))
@@ -120,7 +120,7 @@ def jobs(cell):
 # RUNS
 def start_states(cell):
     """Every set of input values a run may start from; a latch starts open."""
-    inputs = setup.true_pins(cell, "INPUT")
+    inputs = cells.true_pins(cell, "INPUT")
     latch = cells.CELLS[cell].get("latch")
     states = []
     for values in itertools.product((0, 1), repeat=len(inputs)):
@@ -194,8 +194,8 @@ def charges(job, wave, vdd_levels):
     for edge in job["edges"]:
         start, _stop = edge["window"]
         length = SETTLE / 2
-        pins = [edge["pin"]] + ([setup.complement(job["cell"], edge["pin"])]
-                                if setup.complement(job["cell"], edge["pin"]) else [])
+        pins = [edge["pin"]] + ([cells.complement(job["cell"], edge["pin"])]
+                                if cells.complement(job["cell"], edge["pin"]) else [])
         for pin in pins:
             current = wave[f"i(v{spice.node(pin)})"]
             after = waveform.at(time, current, start + length)

@@ -71,23 +71,12 @@ def evaluate(function, values):
     return int(bool(eval(compile(tree, "function", "eval"), {"__builtins__": {}}, dict(values))))
 
 
-def complement(cell, pin):
-    pins = cells.CELLS[cell]["pins"]
-    return f"{pin}_N" if f"{pin}_N" in pins else None
-
-
-def true_pins(cell, direction):
-    pins = cells.CELLS[cell]["pins"]
-    return [pin for pin, (pin_direction, _level) in pins.items()
-            if pin_direction == direction and not (pin.endswith("_N") and pin[:-2] in pins)]
-
-
 def combinational_arcs(cell):
     """(related pin, output, sense, side state) for every output whose function the pin can change.
 
     An arc is listed once for each side state of the other inputs that lets the pin through."""
     entry = cells.CELLS[cell]
-    inputs = true_pins(cell, "INPUT")
+    inputs = cells.true_pins(cell, "INPUT")
     arcs = []
     for output, function in entry["functions"].items():
         for pin in inputs:

@@ -2,7 +2,7 @@ import os
 import re
 
 from erdal import cells, kit, ngspice, operating_point
-from erdal.characterize import setup, waveform
+from erdal.characterize import waveform
 
 BIAS = "erdal_bias_1"
 SLEW_SHARE = 0.6  # a table transition is the 20-80 % time of a straight ramp
@@ -83,12 +83,12 @@ def start_deck(cell, corner, netlists, values, vdd_levels, nodes):
              f".temp {corner['temp']:g}", f".param vdd={vdd:g}",
              f"vvcc vcc 0 {ramp}", f"vvcc_bias vcc_bias 0 {ramp}", f"xbias vcc_bias 0 vcs vbb {BIAS}",
              f"xdut {' '.join(node(port) for port in entry['ports'])} {cell}"]
-    for pin in setup.true_pins(cell, "INPUT"):
+    for pin in cells.true_pins(cell, "INPUT"):
         if pin not in values:
             raise SpiceError(f"{cell}: input {pin} has no value to start from")
         pairs = [(pin, values[pin])]
-        if setup.complement(cell, pin):
-            pairs.append((setup.complement(cell, pin), 1 - values[pin]))
+        if cells.complement(cell, pin):
+            pairs.append((cells.complement(cell, pin), 1 - values[pin]))
         for name, value in pairs:
             level = vdd_levels[name][value]
             lines.append(f"v{node(name)} {node(name)} vcc dc {level - vdd:.6f}")
@@ -142,13 +142,13 @@ def deck(cell, corner, netlists, drives, loads, stop, vdd_levels, files, start_f
              f"xbias vcc_bias 0 vcs vbb {BIAS}",
              f"xdut {' '.join(node(port) for port in entry['ports'])} {cell}"]
     driven = []
-    for pin in setup.true_pins(cell, "INPUT"):
+    for pin in cells.true_pins(cell, "INPUT"):
         if pin not in drives:
             raise SpiceError(f"{cell}: input {pin} is not driven")
         low, high = vdd_levels[pin]
         lines.append(f"v{node(pin)} {node(pin)} 0 {pwl(drives[pin].points(low, high))}")
         driven.append(pin)
-        other = setup.complement(cell, pin)
+        other = cells.complement(cell, pin)
         if other:
             low, high = vdd_levels[other]
             lines.append(f"v{node(other)} {node(other)} 0 {pwl(drives[pin].points(high, low))}")
