@@ -13,6 +13,7 @@ CELLS = {
             "Y_N": ("OUTPUT", "L"),
         },
         "functions": {"Y": "A", "Y_N": "!A"},  # Liberty functions of the true inputs
+        "load_nets": ("Y_N_U", "Y_U"),  # collectors of the main switch, each under a load resistor
         "states": (  # name, inputs, outputs
             ("A=1", {"A": 1}, {"Y": 1}),
             ("A=0", {"A": 0}, {"Y": 0}),
@@ -27,6 +28,7 @@ CELLS = {
             "Y_N": ("OUTPUT", "U"),
         },
         "functions": {"Y": "(A | B)", "Y_N": "!(A | B)"},
+        "load_nets": ("Y_N", "Y"),
         "states": (
             ("A=0 B=0", {"A": 0, "B": 0}, {"Y": 0}),
             ("A=0 B=1", {"A": 0, "B": 1}, {"Y": 1}),
@@ -46,6 +48,7 @@ CELLS = {
         },
         "latch": {"enable": "CLK", "data_in": "D"},  # transparent while CLK is high
         "functions": {"Q": "IQ", "Q_N": "IQN"},
+        "load_nets": ("Q_N", "Q"),
         # Run in this order: each hold state keeps the Q that the state before it left.
         "states": (
             ("transparent D=1", {"CLK": 1, "D": 1}, {"Q": 1}),

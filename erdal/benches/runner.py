@@ -120,9 +120,10 @@ def results(text, names):
 
 
 def figure_lines(figures):
-    """Figures as signoff reads them, one 'name = number' line each."""
+    """Figures as signoff reads them, one 'name = number' line each, from a dict or from (name, value)
+    pairs, where a name may come more than once."""
     lines = []
-    for name, value in figures.items():
+    for name, value in figures.items() if isinstance(figures, dict) else figures:
         if not math.isfinite(value):
             raise BenchError(f"figure {name} is {value}")
         lines.append(f"{name} = {value:.6g}")

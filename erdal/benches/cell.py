@@ -1,0 +1,540 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from erdal import cells, kit, netlist
+from erdal.benches import measure, runner
+from erdal.characterize import setup, spice, waveform
+
+BIAS = "erdal_bias_1"
+ROOT = Path(__file__).resolve().parents[2]
+CONFIG = ROOT / "signoff" / "erdal.toml"
+EXTRACTED = ROOT / "build" / "extracted"
+LOADS = ROOT / "benches" / "loads.sp"
+DIVIDER = ROOT / "benches" / "divide_by_2.sp"
+BENCHES = {"erdal_buf_1": "buf", "erdal_or2_1": "or2", "erdal_latch_1": "latch"}
+LOAD_CELLS = {"U": "erdal_or2_1", "L": "erdal_latch_1"}  # the input that loads an output of each level
+HELD = "erdal_or2_1"  # its A levels hold the loads' unused inputs
+
+# START
+# Every run ramps VCC from 0 V with uic, so that no operating point is solved. At slow an operating
+# point needed gmin stepping and met a NaN in the transistor model's temperature limit, and an .ic
+# start fails because the model's inner nodes are not in the node list. Stepping is switched off,
+# so a rescue can't happen unseen.
+RAMP = 1e-9
+SETTLE = 5e-9  # before the first edge of a fast run
+STATIC_FIRST = 30e-9  # the self-heating settles with a time constant near 10 ns
+STATIC_HOLD = 20e-9
+STATIC_EDGE = 100e-12
+OPTIONS = ".options method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9 gminsteps=0 srcsteps=0"
+
+# TIMESTEPS
+# Crossing times of a buffer at slow agreed to 10 fs between maximum steps of 0.5 and 50 ps, and a
+# 70 GHz swing to 0.1 % between 0.2 and 2 ps.
+FAST_STEP = 10e-12
+STATIC_STEP = 0.2e-9
+MAX_POINTS = 200000
+
+# EDGES
+SLEW = 12e-12  # 20-80 %, a point of the Liberty index
+EDGE_GAP = 300e-12
+LEAD = 50e-12  # window start before an input's 50 % point
+
+# TOGGLING
+GRID = [5e9 * step for step in range(1, 31)]  # Hz, 5 to 150 GHz
+BISECTION_STEPS = 3
+HOLD = 1e-9
+WARM = 8  # periods before the window
+COUNTED = 8  # periods in the window
+SINE_POINTS = 32  # PWL points per period
+
+
+class CellBenchError(runner.BenchError):
+    pass
+
+
+# CONFIGURATION
+def stated_levels(cell, vdd, config_path=CONFIG):
+    """(low, high) in V of every pin of a cell, from the configuration's levels."""
+    try:
+        config = setup.read_toml(config_path)
+        return {pin: (setup.level(low, vdd), setup.level(high, vdd))
+                for pin, (low, high) in setup.levels(config, cell).items()}
+    except setup.SetupError as error:
+        raise CellBenchError(str(error)) from None
+
+
+def subcircuit_ports(path, cell):
+    try:
+        lines = netlist.read_lines(path)
+    except netlist.NetlistError as error:
+        raise CellBenchError(str(error)) from None
+    found = [line.split()[2:] for line in lines
+             if line.split()[0].lower() == ".subckt" and len(line.split()) > 1 and line.split()[1] == cell]
+    if len(found) != 1:
+        raise CellBenchError(f"{path}: {len(found)} subcircuits {cell}, not one")
+    ports = [word for word in found[0] if "=" not in word]
+    if sorted(ports) != sorted(cells.CELLS[cell]["ports"]):
+        raise CellBenchError(f"{path}: {cell} has ports {' '.join(ports)}, not {' '.join(cells.CELLS[cell]['ports'])}")
+    return ports
+
+
+def load_resistor(path, cell, net):
+    """Parameters of the rppd from VCC to a net of the cell, as written in its netlist."""
+    try:
+        lines = netlist.read_lines(path)
+    except netlist.NetlistError as error:
+        raise CellBenchError(str(error)) from None
+    inside, found = False, []
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        if inside and len(nodes) == 4 and nodes[3].lower() == "rppd" \
+                and sorted(node.lower() for node in nodes[:2]) == sorted(["vcc", net.lower()]):
+            found.append([word for word in words[1:] if "=" in word])
+    if len(found) != 1:
+        raise CellBenchError(f"{path}: {len(found)} rppd from VCC to {net} in {cell}, not one")
+    return found[0]
+
+
+# DECKS
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {volts:.6f}" for time, volts in points) + ")"
+
+
+class Deck:
+    """A run of the cell fed by erdal_bias_1, each part on a supply of its own, all ramped from 0 V."""
+
+    def __init__(self, bench, title):
+        self.bench = bench
+        self.title = title
+        vdd = bench.run.vdd
+        supply = pwl([(0, 0), (RAMP, vdd)])
+        high, low = bench.held
+        self.lines = [*(f".include {path}" for path in bench.netlists),
+                      f"vvcc vcc 0 {supply}", f"vvcc_bias vcc_bias 0 {supply}", f"vvcc_load vcc_load 0 {supply}",
+                      f"vhigh high vcc_load dc {high - vdd:.6f}", f"vlow low vcc_load dc {low - vdd:.6f}",
+                      f"xbias {' '.join(bench.rail_nets(port, 'vcc_bias') for port in bench.ports[BIAS])} {BIAS}"]
+
+    def add(self, *lines):
+        self.lines += lines
+
+    def drive(self, pin, points):
+        """A pin's source, its levels relative to VCC so that it follows the ramp."""
+        vdd = self.bench.run.vdd
+        self.add(f"v{pin.lower()} {pin.lower()} vcc {pwl([(time, volts - vdd) for time, volts in points])}")
+
+    def text(self, control):
+        return runner.deck(self.title, self.bench.run, [*self.lines, OPTIONS], control)
+
+
+class Bench:
+    def __init__(self, cell, run, extracted=EXTRACTED, config_path=CONFIG):
+        if cell not in BENCHES:
+            raise CellBenchError(f"no bench for {cell}; there are benches for {' '.join(BENCHES)}")
+        self.cell = cell
+        self.run = run
+        self.entry = cells.CELLS[cell]
+        self.levels = stated_levels(cell, run.vdd, config_path)
+        held = stated_levels(HELD, run.vdd, config_path)["A"]
+        self.held = (held[1], held[0])
+        self.outputs = [(pin, cells.complement(cell, pin)) for pin in cells.true_pins(cell, "OUTPUT")]
+        if any(other is None for _pin, other in self.outputs):
+            raise CellBenchError(f"{cell}: every output needs its complement")
+        self.output_level = {self.entry["pins"][pin][1] for pin, _other in self.outputs}
+        if len(self.output_level) != 1:
+            raise CellBenchError(f"{cell}: outputs of two levels")
+        self.output_level = self.output_level.pop()
+
+        helpers = [BIAS, LOAD_CELLS[self.output_level]]
+        if cell == "erdal_buf_1":
+            helpers.append(LOAD_CELLS["L"])
+        self.netlists = [Path(run.netlist)]
+        self.ports = {cell: subcircuit_ports(run.netlist, cell)}
+        for helper in dict.fromkeys(helpers):
+            if helper == cell:
+                continue
+            path = Path(extracted) / f"{helper}.spice"
+            if not path.is_file():
+                raise CellBenchError(f"{path}: no such file; `make extract` writes it")
+            self.netlists.append(path)
+            self.ports[helper] = subcircuit_ports(path, helper)
+        self.netlists.append(LOADS)
+        if "latch" in self.entry:
+            self.netlists.append(DIVIDER)
+        for path in self.netlists:
+            if not Path(path).is_file():
+                raise CellBenchError(f"{path}: no such file")
+
+        self.load_nets = self.entry.get("load_nets")
+        if not self.load_nets or len(self.load_nets) != 2:
+            raise CellBenchError(f"{cell}: erdal/cells.py names no pair of load nets")
+        self.replica = load_resistor(run.netlist, cell, self.load_nets[0])
+        if load_resistor(run.netlist, cell, self.load_nets[1]) != self.replica:
+            raise CellBenchError(f"{cell}: the two load resistors differ in size")
+
+    @staticmethod
+    def rail_nets(port, vcc):
+        return {"VCC": vcc, "VEE": "0", "VCS": "vcs", "VBB": "vbb"}.get(port, port.lower())
+
+    def node(self, net):
+        """Top-level name of a net of the cell under test."""
+        if net in self.ports[self.cell]:
+            return self.rail_nets(net, "vcc")
+        return f"xdut.{net.lower()}"
+
+    def dut(self, deck):
+        deck.add(f"xdut {' '.join(self.rail_nets(port, 'vcc') for port in self.ports[self.cell])} {self.cell}")
+
+    def loads(self, deck, kind):
+        for pin, other in self.outputs:
+            deck.add(f"xload_{pin.lower()} {pin.lower()} {other.lower()} vcc_load 0 vcs vbb high low "
+                     f"erdal_load_{self.output_level.lower()}_{kind}")
+
+    def pair(self, pin):
+        """A true input and its complement, if it has one."""
+        other = cells.complement(self.cell, pin)
+        return [pin] if other is None else [pin, other]
+
+    def drive(self, deck, drives):
+        """Sources of every input from spice.Drive objects of the true pins."""
+        for pin in cells.true_pins(self.cell, "INPUT"):
+            if pin not in drives:
+                raise CellBenchError(f"{self.cell}: input {pin} is not driven")
+            low, high = self.levels[pin]
+            deck.drive(pin, drives[pin].points(low, high))
+            other = cells.complement(self.cell, pin)
+            if other:
+                low, high = self.levels[other]
+                deck.drive(other, drives[pin].points(high, low))
+
+    def simulate(self, text, name):
+        return runner.simulate(text, self.run.folder, name)
+
+    def waves(self, text, name, vectors):
+        """Runs a deck that writes name.data with the vectors, and reads it back."""
+        output = self.simulate(text, name)
+        try:
+            data = waveform.read(os.path.join(self.run.folder, f"{name}.data"), vectors)
+        except waveform.WaveformError as error:
+            raise CellBenchError(str(error)) from None
+        if len(data["time"]) > MAX_POINTS:
+            raise CellBenchError(f"{name} took {len(data['time'])} time points, over the limit of {MAX_POINTS}")
+        return data, output
+
+
+def transient(stop, step, name, vectors):
+    """Control lines of a run to a little past stop, so that a window may end at stop."""
+    return [f"tran {step / 5:.4g} {stop + 10 * step:.6g} 0 {step:.4g} uic", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {name}.data {' '.join(vectors)}"]
+
+
+def held(states, ends):
+    """Drives that hold each state's inputs until the end of its step."""
+    drives, current = {}, {}
+    for index, (_name, driven, _expected) in enumerate(states):
+        for pin, value in driven.items():
+            if pin not in drives:
+                if index:
+                    raise CellBenchError(f"input {pin} is first set in state {index + 1}")
+                drives[pin], current[pin] = spice.Drive(pin, value), value
+            elif current[pin] != value:
+                drives[pin].to(ends[index - 1] + STATIC_EDGE, value, STATIC_EDGE * spice.SLEW_SHARE / 2)
+                current[pin] = value
+    return drives
+
+
+def sine(first, other, rate, start, periods):
+    """PWL points of a sine between two levels, from the first at the start."""
+    middle = (first + other) / 2
+    count = periods * SINE_POINTS
+    return [(start + step / (rate * SINE_POINTS),
+             middle + (first - middle) * math.cos(2 * math.pi * step / SINE_POINTS)) for step in range(count + 1)]
+
+
+class Toggled:
+    """A drive that ends held at a level, then a sine from that level."""
+
+    def __init__(self, held_drive, rate, start, periods):
+        self.held = held_drive
+        self.rate, self.start, self.periods = rate, start, periods
+
+    def points(self, low, high):
+        points = self.held.points(low, high)
+        first = points[-1][1]
+        other = high if first == low else low
+        return points + sine(first, other, self.rate, self.start, self.periods)
+
+
+# STATIC STATES AT THE STANDARD LOAD
+REPLICA_DROP = 0.3  # V over the replica load, near the drop it carries in the cell
+
+
+def static_run(bench):
+    """Levels, load drops and supply current in every static state, and the load resistance."""
+    states = bench.entry["states"]
+    vdd = bench.run.vdd
+    deck = Deck(bench, f"{bench.cell} static states at the standard load")
+    bench.dut(deck)
+    bench.loads(deck, "standard")
+    deck.add(f"xreplica replica_top replica_bottom 0 rppd {' '.join(bench.replica)}",
+             f"vreplica_top replica_top 0 {pwl([(0, 0), (RAMP, vdd)])}",
+             f"vreplica_bottom replica_bottom 0 {pwl([(0, 0), (RAMP, vdd - REPLICA_DROP)])}")
+    ends = [STATIC_FIRST + index * STATIC_HOLD for index in range(len(states))]
+    bench.drive(deck, held(states, ends))
+
+    quantities = {f"out_{pin.lower()}": f"v({pin.lower()})" for pair in bench.outputs for pin in pair}
+    quantities.update({f"drop_{side}": f"v(vcc)-v({bench.node(net)})" for side, net in enumerate(bench.load_nets)})
+    quantities["icc"] = "-i(vvcc)"
+    control = [f"tran {STATIC_STEP / 10:.4g} {ends[-1]:.6g} 0 {STATIC_STEP:.4g} uic"]
+    names = []
+    for name, expression in quantities.items():
+        control.append(f"let {name}_wave = {expression}")
+        for index, end in enumerate(ends):
+            control.append(f"meas tran s{index}_{name} find {name}_wave at={end:.6g}")
+            names.append(f"s{index}_{name}")
+    control.append(f"meas tran replica find i(vreplica_top) at={ends[-1]:.6g}")
+    names.append("replica")
+    values = runner.results(bench.simulate(deck.text(control + runner.report(names)), "static"), names)
+    return static_figures(bench, values)
+
+
+def static_figures(bench, values):
+    current = -values["replica"]
+    if current <= 0:
+        raise CellBenchError(f"the replica load carries {current:.4g} A at {REPLICA_DROP} V")
+    resistance = REPLICA_DROP / current
+    levels, expected, tails, supplies = {}, {}, [], []
+    for index, (name, _driven, outputs) in enumerate(bench.entry["states"]):
+        levels[name] = {pin: values[f"s{index}_out_{pin.lower()}"] for pair in bench.outputs for pin in pair}
+        expected[name] = {}
+        for pin, other in bench.outputs:
+            expected[name][pin] = outputs[pin]
+            expected[name][other] = 1 - outputs[pin]
+        tails.append(measure.tail_current([values[f"s{index}_drop_{side}"] for side in (0, 1)], resistance))
+        supplies.append(values[f"s{index}_icc"])
+    return {"levels": levels, "swings": measure.swings(levels, expected), "tails": tails, "supplies": supplies,
+            "resistance": resistance}
+
+
+# DELAYS AT THE STANDARD LOAD
+def _edge(bench, data, pin, rising, output, output_rising, window):
+    low, high = bench.levels[pin]
+    try:
+        found = waveform.edge(data["time"], data[f"v({pin.lower()})"], data[f"v({output.lower()})"], (low + high) / 2,
+                              rising, output_rising, window)
+    except waveform.WaveformError as error:
+        raise CellBenchError(f"{pin} {'rise' if rising else 'fall'} to {output}: {error}") from None
+    return (f"{pin} {'rise' if rising else 'fall'} to {output} {'rise' if output_rising else 'fall'}",
+            output_rising, found["delay"])
+
+
+def _outputs(bench):
+    return [pin for pair in bench.outputs for pin in pair]
+
+
+def gate_edges(bench):
+    """Every input edge to every output, each input with the side values that let it through."""
+    combinations = {}
+    for pin, _output, _sense, side in setup.combinational_arcs(bench.cell):
+        combinations.setdefault((pin, tuple(sorted(side.items()))), side)
+    edges = []
+    rise, fall, stop = SETTLE, SETTLE + EDGE_GAP, SETTLE + 2 * EDGE_GAP
+    for (pin, _key), side in combinations.items():
+        name = f"delay_{pin.lower()}"
+        deck = Deck(bench, f"{bench.cell} {pin} edges at the standard load")
+        bench.dut(deck)
+        bench.loads(deck, "standard")
+        drives = {other: spice.Drive(other, value) for other, value in side.items()}
+        drives[pin] = spice.Drive(pin, 0).to(rise, 1, SLEW).to(fall, 0, SLEW)
+        bench.drive(deck, drives)
+        vectors = [f"v({pin.lower()})", *(f"v({output.lower()})" for output in _outputs(bench))]
+        data, _output = bench.waves(deck.text(transient(stop, FAST_STEP, name, vectors)), name, vectors)
+        for output in _outputs(bench):
+            after = setup.evaluate(bench.entry["functions"][output], {**side, pin: 1})
+            edges.append(_edge(bench, data, pin, True, output, after == 1, (rise - LEAD, fall - LEAD)))
+            edges.append(_edge(bench, data, pin, False, output, after == 0, (fall - LEAD, stop)))
+    return {"delay": edges}
+
+
+def latch_edges(bench):
+    """D to Q while transparent, and CLK to Q for a D set while the latch holds."""
+    enable, data_pin = bench.entry["latch"]["enable"], bench.entry["latch"]["data_in"]
+    true_output = bench.outputs[0][0]
+    groups = {}
+
+    rise, fall, stop = SETTLE, SETTLE + EDGE_GAP, SETTLE + 2 * EDGE_GAP
+    drives = {enable: spice.Drive(enable, 1), data_pin: spice.Drive(data_pin, 0).to(rise, 1, SLEW).to(fall, 0, SLEW)}
+    windows = [(True, (rise - LEAD, fall - LEAD)), (False, (fall - LEAD, stop))]
+    groups["d_to_q"] = _latch_run(bench, "d_to_q", drives, data_pin, windows, stop, true_output)
+
+    first, second = SETTLE + EDGE_GAP, SETTLE + 3 * EDGE_GAP
+    stop = SETTLE + 4 * EDGE_GAP
+    drives = {enable: spice.Drive(enable, 1).to(SETTLE, 0, SLEW).to(first, 1, SLEW).to(first + EDGE_GAP, 0, SLEW)
+              .to(second, 1, SLEW),
+              data_pin: spice.Drive(data_pin, 0).to(SETTLE + EDGE_GAP / 2, 1, SLEW)
+              .to(first + 1.5 * EDGE_GAP, 0, SLEW)}
+    windows = [(True, (first - LEAD, first + EDGE_GAP - LEAD)), (True, (second - LEAD, stop))]
+    groups["clk_to_q"] = _latch_run(bench, "clk_to_q", drives, enable, windows, stop, true_output)
+    return groups
+
+
+def _latch_run(bench, name, drives, pin, windows, stop, true_output):
+    """Edges of a latch run; each window's new Q is 1 for the first window and 0 for the second."""
+    deck = Deck(bench, f"{bench.cell} {name.replace('_', ' ')} at the standard load")
+    bench.dut(deck)
+    bench.loads(deck, "standard")
+    bench.drive(deck, drives)
+    vectors = [f"v({pin.lower()})", *(f"v({output.lower()})" for output in _outputs(bench))]
+    data, _output = bench.waves(deck.text(transient(stop, FAST_STEP, name, vectors)), name, vectors)
+    edges = []
+    for index, (input_rising, window) in enumerate(windows):
+        new_q = 1 if index == 0 else 0
+        for output in _outputs(bench):
+            output_rising = new_q == 1 if output == true_output else new_q == 0
+            edges.append(_edge(bench, data, pin, input_rising, output, output_rising, window))
+    return edges
+
+
+# TOGGLE RATE AT THE LIGHT LOAD
+def gate_toggle(bench, pin, side, rate, name):
+    """Swing shares and the rhythm of the outputs with one input toggling at a rate."""
+    deck = Deck(bench, f"{bench.cell} {pin} toggling at {rate / 1e9:g} GHz, light load")
+    bench.dut(deck)
+    bench.loads(deck, "light")
+    start = SETTLE + HOLD
+    periods = WARM + COUNTED
+    drives = {other: spice.Drive(other, value) for other, value in side.items()}
+    drives[pin] = Toggled(spice.Drive(pin, 1).to(SETTLE, 0, SLEW), rate, start, periods)
+    bench.drive(deck, drives)
+    stop = start + periods / rate
+    vectors = [f"v({output.lower()})" for output in _outputs(bench)]
+    data, _output = bench.waves(deck.text(transient(stop, FAST_STEP, name, vectors)), name, vectors)
+    states = (SETTLE - LEAD, start)
+    return _judge(bench, data, states, (start + WARM / rate, stop), spacing=1 / (2 * rate), count=2 * COUNTED)
+
+
+def divider_toggle(bench, rate, name):
+    """The same for two latches wired as a divide-by-2, clocked at a rate."""
+    enable = bench.entry["latch"]["enable"]
+    other = cells.complement(bench.cell, enable)
+    deck = Deck(bench, f"{bench.cell} divide-by-2 clocked at {rate / 1e9:g} GHz")
+    deck.add("xdivider clk clk_n q q_n vcc 0 vcs vbb erdal_divide_by_2")
+    start = SETTLE + 4 * HOLD
+    periods = WARM + COUNTED
+    slow = spice.Drive(enable, 1)
+    for index in range(4):
+        slow.to(SETTLE + index * HOLD, index % 2, SLEW)
+    clock = Toggled(slow, rate, start, periods)
+    deck.drive("CLK", clock.points(*bench.levels[enable]))
+    deck.drive("CLK_N", clock.points(*reversed(bench.levels[other])))
+    stop = start + periods / rate
+    vectors = ["v(q)", "v(q_n)"]
+    data, _output = bench.waves(deck.text(transient(stop, FAST_STEP, name, vectors)), name, vectors)
+    # the output moves on each falling clock edge of the slow phase
+    states = (SETTLE + HOLD - LEAD, SETTLE + 3 * HOLD - LEAD)
+    return _judge(bench, data, states, (start + WARM / rate, stop), spacing=1 / rate, count=COUNTED,
+                  outputs=("Q", "Q_N"))
+
+
+def _judge(bench, data, states, window, spacing, count, outputs=None):
+    outputs = outputs or _outputs(bench)
+    time = data["time"]
+    shares = {}
+    try:
+        for output in outputs:
+            values = data[f"v({output.lower()})"]
+            static = abs(waveform.at(time, values, states[0]) - waveform.at(time, values, states[1]))
+            if static <= 0:
+                raise CellBenchError(f"{output} does not move between its static states")
+            shares[output] = measure.peak_to_peak(time, values, *window) / static
+        true, other = outputs[0], outputs[1]
+        difference = [a - b for a, b in zip(data[f"v({true.lower()})"], data[f"v({other.lower()})"])]
+        times = measure.crossings(time, difference, 0.0, *window)
+    except waveform.WaveformError as error:
+        raise CellBenchError(str(error)) from None
+    follows = measure.regular(times, spacing, count)
+    result = {"passed": measure.toggle_verdict(shares, follows), "shares": shares, "crossings": len(times)}
+    result["period"] = measure.period(times) if len(times) >= 3 else None
+    return result
+
+
+def toggle(bench):
+    """Toggle rate, the swing share and the output period at that rate, and the runs tried."""
+    trials = []
+    if "latch" in bench.entry:
+        tests = [("divider", lambda rate, name: divider_toggle(bench, rate, name))]
+    else:
+        tests = []
+        seen = set()
+        for pin, _output, _sense, side in setup.combinational_arcs(bench.cell):
+            key = (pin, tuple(sorted(side.items())))
+            if key not in seen:
+                seen.add(key)
+                tests.append((pin, lambda rate, name, pin=pin, side=side: gate_toggle(bench, pin, side, rate, name)))
+    found = []
+    for label, test in tests:
+        results = {}
+
+        def passes(rate, label=label, test=test, results=results):
+            name = f"toggle_{label.lower()}_{rate / 1e9:.4g}ghz".replace(".", "p")
+            results[rate] = test(rate, name)
+            return results[rate]["passed"]
+
+        rate, tried = measure.toggle_search(passes, GRID, BISECTION_STEPS)
+        trials += [(label, tried_rate, passed) for tried_rate, passed in tried]
+        found.append((rate, label, results[rate]))
+    rate, label, result = min(found, key=lambda item: item[0])
+    if result["period"] is None:
+        raise CellBenchError(f"{label}: too few output crossings at {rate / 1e9:g} GHz for a period")
+    return {"rate": rate, "label": label, "share": min(result["shares"].values()), "period": result["period"],
+            "trials": trials}
+
+
+# FIGURES
+def figures(bench):
+    """(name, value) pairs in the units of the specification."""
+    static = static_run(bench)
+    lines = [("load_ohm", static["resistance"])]
+    for least, most in static["swings"].values():
+        lines += [("swing_mv", least * 1e3), ("swing_mv", most * 1e3)]
+    lines += [("tail_ma", tail * 1e3) for tail in static["tails"]]
+    lines += [("icc_ma", current * 1e3) for current in static["supplies"]]
+
+    groups = latch_edges(bench) if "latch" in bench.entry else gate_edges(bench)
+    for group, edges in groups.items():
+        picked = measure.worst_edges(edges)
+        lines += [(f"{group}_ps", picked["worst"][1] * 1e12), (f"{group}_rise_ps", picked["rise"][1] * 1e12),
+                  (f"{group}_fall_ps", picked["fall"][1] * 1e12)]
+
+    found = toggle(bench)
+    lines += [("toggle_ghz", found["rate"] / 1e9), ("toggle_swing_pct", found["share"] * 100),
+              ("toggle_period_ps", found["period"] * 1e12)]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Swing, currents, delay and toggle rate of a logic cell, "
+                                                 "run by signoff as a command bench.")
+    parser.add_argument("cell", help=f"one of {' '.join(BENCHES)}")
+    args = parser.parse_args(argv)
+    try:
+        bench = Bench(args.cell, runner.from_environment())
+        lines = runner.figure_lines(figures(bench))
+    except (runner.BenchError, measure.MeasureError, spice.SpiceError, kit.KitError) as error:
+        print(f"{BENCHES.get(args.cell, args.cell)} bench: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

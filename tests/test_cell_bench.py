@@ -1,0 +1,355 @@
+import math
+import re
+
+import pytest
+
+from conftest import ROOT
+from erdal import liberty as reader
+from erdal.benches import cell, measure, runner
+from erdal.characterize import setup, spice
+
+EXTRACTED = ROOT / "build" / "extracted"
+LIMITS = ROOT / "signoff" / "erdal.limits.toml"
+TYP_LIB = ROOT / "lib" / "erdal_typ.lib"
+
+
+# TOGGLE SEARCH
+def grid(top=100, step=5):
+    return [float(rate) for rate in range(step, top + 1, step)]
+
+
+def test_a_failing_band_below_the_top_stops_the_search():
+    # passes up to 40, fails from 40 to 55, passes again above
+    rate, tried = measure.toggle_search(lambda rate: rate < 40 or 55 < rate < 90, grid(), 3)
+    assert 35 <= rate < 40
+    assert [point for point, _passed in tried[:8]] == [5, 10, 15, 20, 25, 30, 35, 40]
+    assert all(point <= 40 for point, _passed in tried)
+
+
+def test_bisection_takes_a_fixed_count_of_steps():
+    rate, tried = measure.toggle_search(lambda rate: rate <= 37.3, grid(), 3)
+    assert rate == 36.875
+    assert [point for point, _passed in tried[-3:]] == [37.5, 36.25, 36.875]
+    assert len(tried) == 8 + 3
+
+
+def test_a_pass_at_every_rate_of_the_grid_fails():
+    with pytest.raises(measure.MeasureError, match="every rate of the grid passed"):
+        measure.toggle_search(lambda rate: True, grid(), 3)
+
+
+def test_a_failure_at_the_lowest_rate_fails():
+    with pytest.raises(measure.MeasureError, match="lowest rate of the grid, 5, already fails"):
+        measure.toggle_search(lambda rate: False, grid(), 3)
+
+
+@pytest.mark.parametrize("rates", [[], [10.0, 5.0], [0.0, 5.0]])
+def test_a_grid_that_does_not_rise_fails(rates):
+    with pytest.raises(measure.MeasureError, match="does not rise"):
+        measure.toggle_search(lambda rate: True, rates, 3)
+
+
+def test_an_undecided_test_fails():
+    with pytest.raises(measure.MeasureError, match="not a pass or a fail"):
+        measure.toggle_search(lambda rate: None, grid(), 3)
+
+
+# TOGGLE VERDICT
+def test_a_swing_just_under_the_share_fails():
+    assert not measure.toggle_verdict({"Y": 0.7999, "Y_N": 0.95}, follows=True)
+    assert not measure.toggle_verdict({"Y": 0.95, "Y_N": 0.7999}, follows=True)
+    assert measure.toggle_verdict({"Y": 0.8, "Y_N": 0.95}, follows=True)
+
+
+def test_an_output_that_loses_its_rhythm_fails():
+    assert not measure.toggle_verdict({"Y": 0.95, "Y_N": 0.95}, follows=False)
+
+
+@pytest.mark.parametrize("shares", [{}, {"Y": math.nan}])
+def test_a_missing_or_nan_share_fails(shares):
+    with pytest.raises(measure.MeasureError):
+        measure.toggle_verdict(shares, follows=True)
+
+
+# EDGES
+def test_rising_worse_than_falling_gives_the_rise():
+    picked = measure.worst_edges([("A to Y", True, 12e-12), ("A to Y", False, 9e-12)])
+    assert picked["worst"] == ("A to Y", 12e-12)
+    assert picked["rise"][1] == 12e-12 and picked["fall"][1] == 9e-12
+
+
+def test_falling_worse_than_rising_gives_the_fall():
+    picked = measure.worst_edges([("A to Y", True, 6e-12), ("A to Y_N", False, 11e-12), ("A to Y", False, 10e-12)])
+    assert picked["worst"] == ("A to Y_N", 11e-12)
+    assert picked["rise"] == ("A to Y", 6e-12)
+
+
+@pytest.mark.parametrize("edges, message", [
+    ([("A to Y", True, 6e-12)], "no fall edge"),
+    ([], "no rise or fall edge"),
+    ([("A to Y", True, 6e-12), ("A to Y", False, -1e-12)], "before its input"),
+    ([("A to Y", True, math.nan), ("A to Y", False, 1e-12)], "delay nan"),
+])
+def test_a_missing_or_garbled_edge_fails(edges, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.worst_edges(edges)
+
+
+# STATIC FIGURES
+EXPECTED = {"A=1": {"Y": 1, "Y_N": 0}, "A=0": {"Y": 0, "Y_N": 1}}
+
+
+@pytest.mark.parametrize("first, second", [(2.31, 2.30), (2.30, 2.31)])
+def test_swings_take_the_lowest_high_and_the_highest_low(first, second):
+    levels = {"A=1": {"Y": 3.3, "Y_N": first}, "A=0": {"Y": 3.0, "Y_N": 3.29}, "B": {"Y": 3.28, "Y_N": second}}
+    expected = dict(EXPECTED, B={"Y": 1, "Y_N": 0})
+    swings = measure.swings(levels, expected)
+    assert swings["Y"] == pytest.approx((0.28, 0.30))
+    assert swings["Y_N"] == pytest.approx((3.29 - 2.31, 3.29 - 2.30))
+
+
+def test_an_output_that_never_goes_low_fails():
+    with pytest.raises(measure.MeasureError, match="not both high and low"):
+        measure.swings({"A=1": {"Y": 3.3}}, {"A=1": {"Y": 1}})
+
+
+@pytest.mark.parametrize("drops", [(0.3, 0.01), (0.01, 0.3)])
+def test_the_tail_is_the_larger_drop_in_both_orders(drops):
+    assert measure.tail_current(drops, 300.0) == pytest.approx(1e-3)
+
+
+@pytest.mark.parametrize("drops, resistance", [((0.3, 0.01), 0.0), ((0.3,), 300.0), ((0.3, math.nan), 300.0)])
+def test_a_garbled_drop_or_resistance_fails(drops, resistance):
+    with pytest.raises(measure.MeasureError):
+        measure.tail_current(drops, resistance)
+
+
+# CROSSINGS AND PERIOD
+def wave(rate, stop, phase=0.0, points=4001):
+    time = [stop * index / (points - 1) for index in range(points)]
+    return time, [math.sin(2 * math.pi * rate * moment + phase) for moment in time]
+
+
+def test_crossings_of_a_sine_come_every_half_period():
+    time, values = wave(10e9, 1e-9, phase=0.3)
+    found = measure.crossings(time, values, 0.0, 0.1e-9, 0.9e-9)
+    assert len(found) == 16
+    assert measure.regular(found, 50e-12, 16)
+    assert measure.period(found) == pytest.approx(100e-12, rel=1e-3)
+
+
+def test_a_missing_crossing_breaks_the_rhythm():
+    time, values = wave(10e9, 1e-9, phase=0.3)
+    found = measure.crossings(time, values, 0.0, 0.1e-9, 0.9e-9)
+    assert not measure.regular(found[:7] + found[8:], 50e-12, 16)
+    assert not measure.regular(found[:14], 50e-12, 16)
+    assert not measure.regular(found, 100e-12, 8)
+
+
+def test_a_window_outside_the_waveform_fails():
+    time, values = wave(10e9, 1e-9)
+    with pytest.raises(measure.MeasureError, match="outside the waveform"):
+        measure.crossings(time, values, 0.0, 0.5e-9, 2e-9)
+
+
+def test_a_period_needs_three_crossings():
+    with pytest.raises(measure.MeasureError, match="too few"):
+        measure.period([1e-12, 2e-12])
+
+
+def test_the_sine_starts_at_its_held_level():
+    points = cell.sine(3.0, 3.3, 10e9, 1e-9, 2)
+    assert points[0] == (1e-9, pytest.approx(3.0))
+    assert points[16][1] == pytest.approx(3.3)
+    assert len(points) == 2 * cell.SINE_POINTS + 1
+
+
+# BENCH FAILURES
+def environment(tmp_path, netlist=None):
+    header = tmp_path / "header.spice"
+    header.write_text("* typ\n.temp 27\n.param vdd=3.3\n")
+    return {"SIGNOFF_CORNER": "typ", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "3.3", "SIGNOFF_DIR": str(tmp_path),
+            "SIGNOFF_HEADER": str(header),
+            "SIGNOFF_NETLIST": str(netlist or EXTRACTED / "erdal_or2_1.spice")}
+
+
+def run_of(tmp_path, netlist=None):
+    return runner.from_environment(environment(tmp_path, netlist))
+
+
+def test_an_unknown_cell_has_no_bench(tmp_path):
+    with pytest.raises(cell.CellBenchError, match="no bench for erdal_bias_1"):
+        cell.Bench("erdal_bias_1", run_of(tmp_path))
+
+
+def test_a_netlist_without_the_cell_fails(tmp_path):
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt erdal_buf_1 A A_N Y Y_N VCC VEE VCS VBB\n.ends\n")
+    with pytest.raises(cell.CellBenchError, match="0 subcircuits erdal_or2_1"):
+        cell.Bench("erdal_or2_1", run_of(tmp_path, other))
+
+
+def test_a_missing_helper_netlist_fails(tmp_path):
+    with pytest.raises(cell.CellBenchError, match="no such file"):
+        cell.Bench("erdal_or2_1", run_of(tmp_path), extracted=tmp_path / "nowhere")
+
+
+def test_a_load_resistor_must_be_found_once(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt erdal_or2_1 A B Y Y_N VCC VEE VCS VBB\nX0 VCC Y VEE rppd l=2u w=2u b=0\n"
+                       "X1 Y VCC VEE rppd l=2u w=2u b=0\n.ends\n")
+    with pytest.raises(cell.CellBenchError, match="2 rppd from VCC to Y"):
+        cell.load_resistor(netlist, "erdal_or2_1", "Y")
+
+
+def test_a_failed_ngspice_run_fails_the_bench_and_prints_nothing(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text("* typ\n.lib /nonexistent/cornerHBT.lib hbt_typ\n.temp 27\n.param vdd=3.3\n")
+    values = dict(environment(tmp_path), SIGNOFF_HEADER=str(header))
+    for name, value in values.items():
+        monkeypatch.setenv(name, value)
+    assert cell.main(["erdal_or2_1"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "or2 bench:" in captured.err
+
+
+def test_a_failed_measure_prints_no_figure(tmp_path, monkeypatch, capsys):
+    for name, value in environment(tmp_path).items():
+        monkeypatch.setenv(name, value)
+
+    def broken(_bench):
+        raise runner.BenchError("ngspice printed no s0_icc")
+
+    monkeypatch.setattr(cell, "figures", broken)
+    assert cell.main(["erdal_or2_1"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_an_unparsed_data_line_fails(tmp_path, monkeypatch):
+    bench = cell.Bench("erdal_or2_1", run_of(tmp_path))
+    (tmp_path / "garbled.data").write_text("time v(y)\n0 3.3\n1e-12 three\n")
+    monkeypatch.setattr(bench, "simulate", lambda text, name: "")
+    with pytest.raises(cell.CellBenchError, match="not a number"):
+        bench.waves("", "garbled", ["v(y)"])
+
+
+def test_static_figures_need_every_measure(tmp_path):
+    bench = cell.Bench("erdal_or2_1", run_of(tmp_path))
+    text = "\n".join(f"RESULT s{index}_icc 0.001" for index in range(4))
+    with pytest.raises(runner.BenchError, match="ngspice printed no s0_out_y"):
+        runner.results(text, ["s0_out_y", *(f"s{index}_icc" for index in range(4))])
+    with pytest.raises(cell.CellBenchError, match="replica load carries"):
+        cell.static_figures(bench, {"replica": 1e-3})
+
+
+# CROSS-CHECKS AT TYP
+# Each kind of figure against a hand calculation or a second simulation, on the extracted cells.
+def typ_run(tmp_path, cell_name):
+    paths = [EXTRACTED / f"{name}.spice" for name in ("erdal_bias_1", "erdal_or2_1", "erdal_latch_1", cell_name)]
+    missing = [str(path) for path in paths if not path.exists()]
+    assert not missing, f"build the extracted netlists first (make all): {missing}"
+    corner = setup.corner(LIMITS, "typ")
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(["* typ", *spice._models(corner), f".temp {corner['temp']:g}",
+                                 f".param vdd={corner['vdd']:g}", ""]))
+    folder = tmp_path / cell_name
+    folder.mkdir()
+    return runner.Run(corner="typ", temp=corner["temp"], vdd=corner["vdd"], folder=str(folder), header=str(header),
+                      netlist=str(EXTRACTED / f"{cell_name}.spice"))
+
+
+@pytest.fixture(scope="module")
+def or2_static(tmp_path_factory):
+    bench = cell.Bench("erdal_or2_1", typ_run(tmp_path_factory.mktemp("or2"), "erdal_or2_1"))
+    return bench, cell.static_run(bench)
+
+
+@pytest.mark.parametrize("name", ["erdal_or2_1", "erdal_buf_1"])
+def test_swing_against_tail_times_load(tmp_path, name):
+    bench = cell.Bench(name, typ_run(tmp_path, name))
+    static = cell.static_run(bench)
+    least = min(swing for swing, _most in static["swings"].values())
+    estimate = min(static["tails"]) * static["resistance"]
+    assert 250e-3 < estimate < 350e-3
+    assert least == pytest.approx(estimate, rel=0.05)
+
+
+def test_tail_from_the_load_drop_against_the_supply_current(or2_static):
+    """The or2's supply current flows through its two loads alone: the tail on one side, the bases
+    of the next inputs on the other. Input and VCS currents come from other sources."""
+    bench, static = or2_static
+    for state, tail, supply in zip(bench.entry["states"], static["tails"], static["supplies"]):
+        assert tail < supply < tail * 1.05, state[0]
+    assert 0.95e-3 < min(static["tails"]) < 1.05e-3
+
+
+def test_supply_current_against_an_operating_point(tmp_path, or2_static):
+    bench, static = or2_static
+    paths = [EXTRACTED / "erdal_or2_1.spice", EXTRACTED / "erdal_bias_1.spice"]
+    corner = setup.corner(LIMITS, "typ")
+    vdd = corner["vdd"]
+    loads = [f"xload{index} {net} low load{index}_y load{index}_y_n vccl 0 vcs vbb erdal_or2_1"
+             for index, net in enumerate(("y", "y", "y", "y_n", "y_n", "y_n"))]
+    deck = "\n".join([
+        "* erdal_or2_1 supply current with A and B low", *spice._models(corner),
+        *(f".include {path}" for path in paths), f".temp {corner['temp']:g}",
+        f"vcc vcc 0 {vdd:g}", f"vccb vccb 0 {vdd:g}", f"vccl vccl 0 {vdd:g}", f"vlow low 0 {vdd - 0.3:g}",
+        "xbias vccb 0 vcs vbb erdal_bias_1", "xdut low low y y_n vcc 0 vcs vbb erdal_or2_1", *loads,
+        ".control", "op", "print -i(vcc)", "quit", ".endc", ".end", ""])
+    log = spice.run(deck, str(tmp_path / "op"), "op")
+    match = re.search(r"-i\(vcc\) = ([-+\d.eE]+)", log)
+    assert match, "ngspice printed no supply current"
+    state = [name for name, _driven, _expected in bench.entry["states"]].index("A=0 B=0")
+    assert static["supplies"][state] == pytest.approx(float(match.group(1)), rel=0.01)
+
+
+def _liberty_delay(cell_name, pin, related, table, load_ff, transition_ps=12.0):
+    library = reader.read(TYP_LIB)
+    template = library.child("lu_table_template", "delay_template")
+    transitions = [float(value) for value in reader.numbers(template.complex("index_1")[0], "test")]
+    loads = [float(value) for value in reader.numbers(template.complex("index_2")[0], "test")]
+    found = [group for group in library.child("cell", cell_name).child("pin", pin).children("timing")
+             if group.simple("related_pin") == related]
+    assert len(found) == 1
+    rows = [reader.numbers(row, "test") for row in found[0].child(table, "delay_template").complex("values")]
+    row = [float(value) for value in rows[transitions.index(transition_ps)]]
+    upper = next(index for index, load in enumerate(loads) if load >= load_ff)
+    lower = upper - 1
+    share = (load_ff - loads[lower]) / (loads[upper] - loads[lower])
+    return row[lower] + share * (row[upper] - row[lower])
+
+
+def test_delay_against_the_liberty_table(tmp_path):
+    """erdal_buf_1 into three latch clock inputs and 20 fF against the table at 12 ps, with the
+    load taken as three times the clock pin's capacitance plus the wire. The fall is about twice
+    the rise, so a swapped edge fails."""
+    bench = cell.Bench("erdal_buf_1", typ_run(tmp_path, "erdal_buf_1"))
+    edges = {label: delay for label, _rising, delay in cell.gate_edges(bench)["delay"]}
+    library = reader.read(TYP_LIB)
+    clock = float(library.child("cell", "erdal_latch_1").child("pin", "CLK").simple("capacitance"))
+    load = 3 * clock + 20.0
+    for output in ("Y", "Y_N"):
+        for label, delay in edges.items():
+            if not label.startswith("A ") or f" to {output} " not in label:
+                continue
+            table = "cell_rise" if label.endswith("rise") else "cell_fall"
+            expected = _liberty_delay("erdal_buf_1", output, "A", table, load)
+            assert delay * 1e12 == pytest.approx(expected, rel=0.15), label
+    assert edges["A fall to Y fall"] > 1.5 * edges["A rise to Y rise"]
+
+
+def test_divided_period_against_the_clock(tmp_path):
+    bench = cell.Bench("erdal_latch_1", typ_run(tmp_path, "erdal_latch_1"))
+    rate = 20e9
+    result = cell.divider_toggle(bench, rate, "divider_20ghz")
+    assert result["passed"]
+    assert result["period"] == pytest.approx(2 / rate, rel=0.01)
+
+
+def test_gate_output_period_against_the_input(tmp_path):
+    bench = cell.Bench("erdal_buf_1", typ_run(tmp_path, "erdal_buf_1"))
+    rate = 20e9
+    result = cell.gate_toggle(bench, "A", {}, rate, "toggle_20ghz")
+    assert result["passed"]
+    assert result["period"] == pytest.approx(1 / rate, rel=0.01)
