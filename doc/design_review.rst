@@ -3,7 +3,7 @@ Design review
 
 The design is the plan (Erdal architecture) at step 2 (section Order of work), with erdal_bias_1, erdal_buf_1, erdal_or2_1 and erdal_latch_1 drawn. erdal_bias_1 drives the VCS and VBB rails for every cell, erdal_buf_1 is the ECL buffer on which the other gates are modelled, and erdal_or2_1 and erdal_latch_1 are also the cells of the standard loads. The review found fourteen cases, R1 to R14 below, in which the plan as written would fail. Each is fixed in the design and names the check that must show the fix. The tail-source budgets, the U and L levels through the divide-by-4, the Darlington pins and functions, the clock-swap fault and the flow's pin and bias names were found sound. A second reading adds four rules for later steps (S1 to S4).
 
-The cases were worked with small ngspice decks at schematic level on the kit's models, without extraction. The figures quoted for erdal_bias_1 and erdal_buf_1 come from the sizing runs of step 1, with ngspice on the xschem netlists and erdal_bias_1 driving erdal_buf_1. None of these decks is kept. The only figures from extracted netlists are the operating points that ``make operating-point`` writes (library notes, section Operating point). Characterisation, benches, faults, the routed block and the other cells follow in later steps, and a spec row, cell or fault whose run does not exist yet is listed on signoff/pending until the step named for it.
+The cases were worked with small ngspice decks at schematic level on the kit's models, without extraction. The figures quoted for erdal_bias_1 and erdal_buf_1 come from the sizing runs of step 1, with ngspice on the xschem netlists and erdal_bias_1 driving erdal_buf_1. None of these decks is kept. Figures from extracted netlists come from the benches and the characteriser of steps 3 and 4 (library notes, sections Headroom bench, Bias bench, Cell benches and Characterisation). The routed block, the Darlington study and the other cells follow in later steps, and a spec row, cell or fault whose run does not exist yet is listed on signoff/pending until the step named for it.
 
 Findings
 --------
@@ -46,7 +46,7 @@ Findings
      - high
      - A 300 Ω output driving the standard load (three like inputs plus 20 fF) has a time constant of about 11 ps. At 30 GHz it makes 63 % of the swing at typ and 56 % at slow, and no toggle row could pass. L outputs on 0.3 mA followers made 51 % and needed 18 ps to fall, before extraction.
      - Toggle rates are measured into a light load, one like input with no added wire. Followers are biased at about 0.6 mA, which gave a 9.3 ps fall and 89 % of swing at 30 GHz. Each datasheet figure states its load.
-     - All \*_toggle and \*_delay spec rows. Not built yet. The characteriser arrives in step 3, the benches and datasheet in step 4, and the standard loads use the cells of step 2. The rows of erdal_buf_1 are pending until step 4.
+     - All \*_toggle and \*_delay spec rows, from the benches buf, or2 and latch of step 4 (library notes, section Cell benches), which take delay at the standard load and toggle rate at the light load. In the signoff run of step 4, erdal_buf_1 and erdal_latch_1 meet both rows at typ and slow. erdal_or2_1 meets its delay row and misses its toggle row with 29.4 GHz at typ and 21.3 GHz at slow, which stays on signoff/pending. The datasheet comes in step 7.
    * - R7
      - medium
      - Two bias structures break the headroom rule. A replica of half a load directly over a tail source gives that source 2.4 to 2.7 V, and a VCS follower with its collector on VCC sees 1.6 to 2.1 V. Start-up from a supply ramp was not tested by any bench in the plan.
@@ -56,7 +56,7 @@ Findings
      - medium
      - With an rsil reference the tail cannot track the loads. rsil rises by roughly 1.49 times at slow, the rppd loads by 1.12 times, and the tail falls to 0.64 to 0.67 mA with 217 to 226 mV of swing, below both floors. An rppd reference with a single Vbe term still gives just 0.83 mA at slow, a 3.5 % margin.
      - The reference is a string of rppd resistors. Its current tracks VCC − 2 Vbe, where the plan (section Bias) says VCC − Vbe, because the VCS follower puts a second Vbe in the path. This helps at slow, where it keeps the tail higher. At schematic level we got 1.000 mA and 290.8 mV of swing at typ, and 0.889 mA and 281.2 mV at slow. The plan, section Bias, states why rsil is not used.
-     - The \*_tail and \*_swing rows at slow. Not built yet, step 4 (bias and headroom benches).
+     - The \*_tail and \*_swing rows at slow, from the benches buf, or2 and latch of step 4. In the signoff run of step 4 the tails at slow are 0.885 mA (erdal_buf_1), 0.831 mA (erdal_or2_1) and 0.878 mA (erdal_latch_1), and the least swings 279.5, 255.8 and 282.1 mV, each inside its row (library notes, section Cell benches).
    * - R9
      - low
      - The resistor tail of the Darlington buffer depends on its input. At typ it is 1.000 mA for A low and 1.063 mA for A high, so a gate sized on either state fails study_tail_ratio (0.95 to 1.05) in the other.
@@ -66,12 +66,12 @@ Findings
      - medium
      - The fault can escape in three ways. If "a tail resistor" of erdal_buf_1 is read as R_split, halving it brings the tail only to 0.98 mA. A bench computing the tail as V(R_E) over the drawn R_E still shows 1.06 mA with R_E halved. And an R_E at the 0.5 µm minimum width has no legal half.
      - The fault patch names R_E, the emitter resistor under the tail transistor. erdal_buf_1 draws R_E at twice the 1.0 µm minimum width we require (library notes, section erdal_buf_1). At schematic level an R_E of 1 µm cut the tail to 0.53 mA and the swing to 154 mV. Benches derive the tail from the load drop or the supply current. Current and swing get one fault entry each.
-     - [[fault]] tail_half_width_current and tail_half_width_swing. Not built yet. Step 4 brings the tail-resistor fault and the rows that must catch it, and both entries are pending until then.
+     - [[fault]] tail_half_width_current and tail_half_width_swing of signoff/erdal.toml (patch tests/faults/tail_half_width.patch). In signoff's faults check of step 4, buf_tail caught the fault with 0.476 mA and buf_swing with 149.5 mV, both at slow. The benches take the tail current from the load drop over the load resistance at the run's corner, never from R_E (library notes, section Cell benches).
    * - R11
      - medium
      - Abutment is the only connection of VCS and VBB between cells. Any gap in a placed row splits the rails, and the cells beyond it have no tail current.
      - The fillers erdal_fill_1, _2, _4 and _8 carry VCC, VEE, VCS and VBB, and the block treats VCS and VBB as a single net each. erdal_bias_1 and erdal_buf_1 run both rails across their full width on Metal1. Each erdal_bias_1 is rated for a number of VBB reference bases and VCS tail bases (library notes, section erdal_bias_1). At slow and at the rated load, schematic simulation showed a 10.6 mV shift of VBB and a 1.42 % shift of the tail, inside the 15 mV and 5 % limits. The block places one bias cell per group of cells within that rating.
-     - The routed check of erdal_demo in signoff, whose LVS fails on a split net. Not built yet, step 6 (fillers and the block flow). The bias bench shows the rating at typ and slow, with a VBB shift of 8.5 mV and a tail change of 1.42 % at slow (library notes, section Bias bench).
+     - The rating: the rows bias_vbb_load and bias_tail_load of the bias bench, met in the signoff run of step 4 with a VBB shift of 8.46 mV and a tail change of 1.42 % at slow (library notes, section Bias bench). The split rails: the routed check of erdal_demo in signoff, whose LVS fails on a split net. Not built yet, step 6 (fillers and the block flow).
    * - R12
      - medium
      - Sizing the rails for drop alone overloads them. The tech LEF limits Metal1 to 1 mA/µm DC. For a 10 mV drop, a 2 µm rail between two rows of 4 mA cells can be strapped 140 µm apart, but then the rail carries 4.2 mA into each strap, about twice the 2 mA it may carry.
@@ -104,7 +104,7 @@ A second reading of the plan, without any simulation, found four more cases. Eac
    * - S1
      - No spec row links the tail current of a cell to the bias cell. A bench on ideal VCS and VBB sources would pass even if erdal_bias_1 set every tail wrong.
      - Benches and characterisation take VCS and VBB from the extracted erdal_bias_1, or from its simulated values at the same corner, supply, temperature and rated load. An ideal source is not used for either rail.
-     - The characteriser runs every cell beside the extracted erdal_bias_1 at the same corner, and so do signoff's logic and arcs checks (the fixture of signoff/erdal.toml) and the bias bench. The benches of step 4 must carry it too.
+     - The characteriser runs every cell beside the extracted erdal_bias_1 at the same corner, and so do signoff's logic and arcs checks (the fixture of signoff/erdal.toml), the bias bench, the benches buf, or2 and latch (benches/loads.sp and erdal/benches/cell.py), and the headroom bench. No bench has a source on VCS or VBB.
    * - S2
      - About 6 mA DC flows in each of P and N of erdal_term50 (0.30 V over 50 Ω). At 1 mA/µm and 0.4 mA per cut, one Metal2 track and one Via1 cut carry a small fraction of that.
      - The P and N pins are drawn wide with several Via1 cuts (at the tech LEF's DC limits, at least 6 µm of Metal1, or 3 µm of Metal2 at 2 mA/µm, and 15 cuts per pin), and their nets are routed with a wide rule sized for 6 mA. The rail-current check includes P and N besides the supply rails.
@@ -116,4 +116,4 @@ A second reading of the plan, without any simulation, found four more cases. Eac
    * - S4
      - When the toggle limit is found by bisection, a band of wrong division below the limit can be missed. The divider sweep in the plan (section Supply and signal levels) already had a dip in swing near 80 to 90 GHz.
      - The clock frequency is stepped up on a fixed grid until the first failure, and bisection then runs between that point and the last pass. Passing requires a minimum swing in addition to correct division.
-     - Not built yet. Steps 3 and 4 (characteriser and benches) and step 8 (erdal_dff_1 and erdal_div2_1) must carry it.
+     - The toggle search of the benches buf, or2 and latch (step 4) steps a 5 GHz grid to the first failure and then bisects three steps. A pass needs 80 % of the static swing, and the latch's divide-by-2 must give one output crossing per clock period (library notes, section Cell benches). tests/test_cell_bench.py holds a failing band below the top, which stops the search. The characteriser measures no toggle rate. Step 8 (erdal_dff_1 and erdal_div2_1) must carry the rule.

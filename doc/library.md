@@ -85,7 +85,7 @@ The pair Q1 (A) and Q2 (A_N) switch a 1.0 mA tail from Q3, whose base is on VCS 
 
 Q1 (A) and Q2 (B) share their collector, the load R_L1 and the output Y_N, and switch against Q3, whose base is on VBB and whose collector carries R_L2 and Y. The tail is that of erdal_buf_1: Q4 on VCS over a 2 µm wide R_E, with R_SPLIT between the switch's emitters and Q4's collector. The outputs come straight from the 300 Ω loads, so they are at the U level and the cell has no followers.
 
-Each input sees only the 150 mV between its own level and VBB. At slow, in the sizing runs, Q1 and Q2 still carried 25 µA each with both inputs low, and the swing was 261 to 270 mV against 288 to 291 mV at typ (schematic level, fed by erdal_bias_1, scratch decks not kept). The swing bench of a later step must show this margin after extraction and at the standard load.
+Each input sees only the 150 mV between its own level and VBB. At slow, in the sizing runs, Q1 and Q2 still carried 25 µA each with both inputs low, and the swing was 261 to 270 mV against 288 to 291 mV at typ (schematic level, fed by erdal_bias_1, scratch decks not kept). After extraction and at the standard load the or2 bench gives 255.8 to 265.1 mV at slow, 5.8 mV over the floor (section Cell benches).
 
 Q3 sits at the left side, then Q1, Q2 and Q4. Four rings need 26.8 µm, and the 0.56 µm left over in 57 sites lies between Q2 and Q4, so that the riser from R_SPLIT keeps its Metal1 space to Q2's collector. Q3's base reaches VBB on Metal2 left of its core, because VCS lies between the base and VBB. The pins are reached from the bottom edge.
 
@@ -227,6 +227,64 @@ At the temperature of the start-up row the bench also solves the operating point
 | tail_rated_ma | probe tail current at the rated load (mA) | none | 0.9958 | 0.8767 | 0.9391 | 0.7559 |
 
 The figures were printed by `signoff sim signoff/erdal.toml bias` with the bench of commit 6407525. The rows judge the typ and slow columns, and bias_startup the two −40 °C columns. Note that at slow and −40 °C, a point that no tail row judges, the tail falls to 0.76 mA. One run of the bench took 2.0 to 2.1 s on one core, and 2.7 to 2.9 s with the start-up operating point.
+
+## Cell benches
+
+The benches `buf`, `or2` and `latch` of signoff/erdal.toml are commands (`python3 -m erdal.benches.cell CELL`), which signoff runs once at typ and once at slow. The cell under test is the netlist that signoff extracts for the run, so a planted layout fault reaches it. Its erdal_bias_1 and the cells of its loads are the netlists in build/extracted, which `signoff extract` writes. The cell, its bias cell and its loads each have a VCC source of their own, so that the supply current is the cell's own.
+
+Every run starts with all nodes at 0 V (uic) and ramps VCC from 0 V in 1 ns, with every input source referred to VCC, so that no operating point is solved. At slow an operating point needed gmin stepping and passed a NaN through the transistor model's temperature limit, and an `.ic` start from a settled run does not work, because the model's inner nodes are not in the file that wrnodev writes. Gmin and source stepping are switched off. Input and output levels are those that signoff/erdal.toml states for each pin.
+
+A run fails when ngspice prints a rescue, a NaN or an error, when a measure or a waveform value is missing or not a number, or when a transient takes more than 200,000 time points. The bench then prints no figure and exits with an error.
+
+### Loads
+
+The loads are subcircuits in benches/loads.sp.
+
+| load | U output (erdal_or2_1, erdal_latch_1) | L output (erdal_buf_1) |
+|---|---|---|
+| standard | on each output three erdal_or2_1 A inputs, B held low, and 20 fF | three erdal_latch_1 clock pairs (CLK on Y, CLK_N on Y_N, D held high) and 20 fF on each output |
+| light | on each output one erdal_or2_1 A input | one erdal_latch_1 clock pair |
+
+### Figures
+
+| figure | measured |
+|---|---|
+| swing_mv | In one transient at the standard load, the inputs step through the cell's static states from erdal/cells.py, 30 ns for the first and 20 ns for each next, and every output is sampled at the end of each step. For each output the bench prints its lowest high level less its highest low level, and its highest high less its lowest low. |
+| tail_ma | In each state, the larger drop over the two load resistors of the main switch, over the load resistance at the run's corner. R_E does not enter. |
+| load_ohm | That resistance, from a replica rppd of the load's drawn size with 0.3 V across it in the same run. |
+| icc_ma | The cell's own supply current in each state. |
+| delay_ps (gates), d_to_q_ps and clk_to_q_ps (latch) | At the standard load, from the input's 50 % point to the output's 50 % point, with 12 ps input edges (20 to 80 %). It is the slowest over every input, output and edge. |
+| the same with _rise_ps and _fall_ps | The slowest rising and the slowest falling output edge. |
+| toggle_ghz | The highest rate that passes at the light load, below. |
+| toggle_swing_pct, toggle_period_ps | The smallest output swing, as a share of the static swing, and the output period at that rate. |
+
+The gate's delays take every input with side values that let it through (erdal_or2_1: A with B low, B with A low). The latch's D to Q is taken while CLK is high, and CLK to Q from CLK rising after D was set while the latch held.
+
+### Toggle rate
+
+- A gate at the light load has one input held high and then low for 1 ns each, which gives the static levels, and then driven by a sine between its two levels for 16 periods (a PWL of 32 points a period). The rate passes when, over the last 8 periods, V(Y) − V(Y_N) crosses zero twice a period with every gap within 25 % of half a period, and every output's peak-to-peak swing is at least 80 % of its static swing. The cell's rate is the lowest over its inputs.
+- The latch is measured as two erdal_latch_1 wired as a static divide-by-2 (benches/divide_by_2.sp), so that each output drives one like input. The clock first makes two periods of 2 ns, which give Q's static levels, and then a sine at the rate. The rate passes when, over the last 8 clock periods, Q − Q_N crosses zero once a clock period with every gap within 25 %, and Q and Q_N make 80 % of their static swing.
+- The rate steps up a grid from 5 to 150 GHz in 5 GHz steps until the first failure, and then three bisection steps run between that rate and the last pass, to 0.625 GHz (design review, S4). A failure at 5 GHz or a pass at 150 GHz fails the bench. A failing band narrower than the 5 GHz grid step can still be missed.
+
+Transients of the edge and toggle runs take at most a 10 ps step, and the sine's PWL points force shorter steps. In a trial on erdal_buf_1 at slow, crossing times agreed to 10 fs between maximum steps of 0.5 and 50 ps, and the swing at 70 GHz to 0.1 % between 0.2 and 2 ps.
+
+### Results
+
+FIGURES_TABLE
+
+erdal_or2_1 misses its toggle row at both corners, and the row stays on signoff/pending with these figures. Its output at the light load is the 300 Ω load node with the next cell's input on it, and the reference side Y, which the input switches only through the common emitter node, is the slower: at 30 GHz and typ, Y made 227 mV of its 285 mV static swing (79.6 %) and Y_N 243 mV. The buffer's followers and the divider's halved output rate are why erdal_buf_1 and erdal_latch_1 pass the same row.
+
+### Cross-checks
+
+tests/test_cell_bench.py compares each kind of figure once with a hand calculation or a second simulation, on the extracted cells at typ:
+
+- Swing against tail current times load resistance, within 5 %, for erdal_or2_1 (U output) and erdal_buf_1 (L output).
+- Tail current from the load drop against the supply current of erdal_or2_1, whose supply current flows through its two loads alone: the tail on one side and the base current of the next inputs on the other. The supply current must lie between the tail and 1.05 times it.
+- Supply current against an ngspice operating point of erdal_or2_1 with both inputs low and the standard load's six inputs, within 1 %.
+- Delay of erdal_buf_1 against its typical Liberty table at 12 ps and 3 · C(CLK) + 20 fF = 44.2 fF, each edge within 15 %. The bench gave 5.77, 10.43, 10.68 and 5.70 ps for A rising to Y, A falling to Y, A rising to Y_N and A falling to Y_N, and the table 5.94, 11.25, 11.56 and 5.64 ps. The fall is about twice the rise, so a swapped edge fails.
+- The output period of the divide-by-2 clocked at 20 GHz against twice the clock period, and the period of erdal_buf_1's output at 20 GHz against the input's, each within 1 %.
+
+The search, the worst-edge pick, the swing share and the divide check have their own cases there: a failing band below the top stops the search, a swing share just under 80 % fails, rising worse than falling and the reverse both give the slower edge, and a failed ngspice run, a missing measure or an unreadable waveform line fails the bench without a figure.
 
 ## Characterisation
 
