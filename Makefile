@@ -21,10 +21,10 @@ LIBS := $(CORNERS:%=build/lib/erdal_%.lib)
 LOGIC_CELLS := $(filter-out erdal_bias_1,$(CELLS))
 MODELS := $(LOGIC_CELLS:%=build/verilog/%.v)
 
-.PHONY: all venv netlists layout lef extract liberty verilog update signoff test unit operating-point check-tools clean
+.PHONY: all venv netlists layout lef extract liberty verilog benches update signoff test unit check-tools clean
 .DELETE_ON_ERROR:
 
-all: netlists layout lef extract liberty verilog
+all: netlists layout lef extract liberty verilog benches
 
 netlists: $(NETLISTS)
 layout: $(LAYOUTS)
@@ -32,6 +32,7 @@ lef: $(LEFS)
 extract: $(EXTRACTED)
 liberty: $(LIBS)
 verilog: $(MODELS)
+benches: build/benches/headroom.sp
 
 # PYTHON PACKAGES FROM PYPI
 venv: .venv/bin/python
@@ -82,12 +83,18 @@ $(LIBS) &: $(EXTRACTED) $(LEFS) $(CHARACTERISER) erdal/cells.py $(CONFIG) $(LIMI
 $(MODELS) &: build/lib/erdal_typ.lib erdal/verilog.py erdal/liberty.py erdal/cells.py
 	$(PYTHON) -m erdal.verilog --lib build/lib/erdal_typ.lib -o build/verilog
 
-# Copies the built netlists, LEF, Liberty and Verilog over the committed ones, after a change to their sources.
-update: netlists lef liberty verilog
+# SIGNOFF BENCHES FROM THEIR GENERATORS
+build/benches/headroom.sp: erdal/benches/headroom.py erdal/cells.py | $(VENV)
+	@mkdir -p $(@D)
+	$(PYTHON) -m erdal.benches.headroom --deck -o $@
+
+# Copies the built netlists, LEF, Liberty, Verilog and bench decks over the committed ones, after a change to their sources.
+update: netlists lef liberty verilog benches
 	cp $(NETLISTS) cells/
 	cp $(LEFS) lef/
 	cp $(LIBS) lib/
 	cp $(MODELS) verilog/
+	cp build/benches/headroom.sp benches/
 
 signoff: all
 	@mkdir -p build
@@ -96,15 +103,11 @@ signoff: all
 	@cat signoff/pending
 	@tail -n 1 build/signoff.txt | grep -qE '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed: $$(tail -n 1 build/signoff.txt)" >&2; exit 1; }
 
-# Static states of every logic cell on erdal_bias_1, extracted, at each corner of the limits
-operating-point: extract
-	$(PYTHON) -m erdal.operating_point --limits $(LIMITS) --folder build/op $(CELLS)
-
 unit: | check-tools $(VENV)
 	$(PYTHON) -m pytest -q tests
 
 # The stages run one after another, each timed, so that CI can report where its time goes.
-STAGES := all unit operating-point signoff
+STAGES := all unit signoff
 test:
 	@mkdir -p build && : > build/stage-times.txt
 	@for stage in $(STAGES); do \

@@ -3,7 +3,7 @@ Design review
 
 The design is the plan (Erdal architecture) at step 2 (section Order of work), with erdal_bias_1, erdal_buf_1, erdal_or2_1 and erdal_latch_1 drawn. erdal_bias_1 drives the VCS and VBB rails for every cell, erdal_buf_1 is the ECL buffer on which the other gates are modelled, and erdal_or2_1 and erdal_latch_1 are also the cells of the standard loads. The review found fourteen cases, R1 to R14 below, in which the plan as written would fail. Each is fixed in the design and names the check that must show the fix. The tail-source budgets, the U and L levels through the divide-by-4, the Darlington pins and functions, the clock-swap fault and the flow's pin and bias names were found sound. A second reading adds four rules for later steps (S1 to S4).
 
-The cases were worked with small ngspice decks at schematic level on the kit's models, without extraction. The figures quoted for erdal_bias_1 and erdal_buf_1 come from the sizing runs of step 1, with ngspice on the xschem netlists and erdal_bias_1 driving erdal_buf_1. None of these decks is kept. The only figures from extracted netlists are the operating points that ``make operating-point`` writes (library notes, section Operating point). Characterisation, benches, faults, the routed block and the other cells follow in later steps, and a spec row, cell or fault whose run does not exist yet is listed on signoff/pending until the step named for it.
+The cases were worked with small ngspice decks at schematic level on the kit's models, without extraction. The figures quoted for erdal_bias_1 and erdal_buf_1 come from the sizing runs of step 1, with ngspice on the xschem netlists and erdal_bias_1 driving erdal_buf_1. None of these decks is kept. Figures from extracted netlists come from the characteriser and from signoff's bias and headroom benches (library notes). Characterisation, benches, faults, the routed block and the other cells follow in later steps, and a spec row, cell or fault whose run does not exist yet is listed on signoff/pending until the step named for it.
 
 Findings
 --------
@@ -51,7 +51,7 @@ Findings
      - medium
      - Two bias structures break the headroom rule. A replica of half a load directly over a tail source gives that source 2.4 to 2.7 V, and a VCS follower with its collector on VCC sees 1.6 to 2.1 V. Start-up from a supply ramp was not tested by any bench in the plan.
      - The fix is in the schematic of erdal_bias_1, which is being drawn in this step. A collector resistor R_C2 sits above the VCS follower. VBB is taken from a whole replica stage made of the half load R_HALF, the pair transistor Q3 with its base on VCC, R_SPLIT, and the tail Q4 over R_E. At schematic level, every transistor in both cells kept its Vce within 0.46 to 1.30 V at 3.135 V and 3.465 V, at −40, 27 and 125 °C, with the input in either state. When VCC was ramped in 1 ns at −40 °C, the tail current came to within 0.12 % of its DC value by 20 ns.
-     - bias_vce_max, bias_vce_min and bias_startup. The bias bench meets bias_startup at both corners (library notes, section Bias bench). The headroom bench is part of step 4, and bias_vce_max and bias_vce_min are pending until then. In this step ``make operating-point`` holds the extracted erdal_bias_1 and every logic cell it feeds to the headroom rule, at each corner of the limits file and in each static state.
+     - bias_vce_max, bias_vce_min and bias_startup. The bias bench meets bias_startup at both corners (library notes, section Bias bench). The headroom bench holds the extracted erdal_bias_1 and every logic cell it feeds to the headroom rule, in each static state and at every point of the headroom rows (library notes, section Headroom bench). bias_vce_max and bias_vce_min stay pending while the bench's output check refuses three of its twelve runs.
    * - R8
      - medium
      - With an rsil reference the tail cannot track the loads. rsil rises by roughly 1.49 times at slow, the rppd loads by 1.12 times, and the tail falls to 0.64 to 0.67 mA with 217 to 226 mV of swing, below both floors. An rppd reference with a single Vbe term still gives just 0.83 mA at slow, a 3.5 % margin.

@@ -349,7 +349,7 @@ def test_l_output_transition_against_a_hand_calculation():
     cell = library.child("cell", "erdal_buf_1")
     supply_ma = float(cell.simple("cell_leakage_power")) / 1000 / 3.3
     follower_ma = (supply_ma - 1.0) / 2
-    swing = 0.29  # V, erdal_buf_1 at typ in the operating-point tables of the library notes
+    swing = 0.29  # V, erdal_buf_1 at typ: the rise of Q4's Vce from A high to A low in the headroom bench's ngspice test
     hand = 0.6 * swing / follower_ma  # ps/fF
     assert fall == pytest.approx(hand, rel=0.1)
     assert rise < 0.3 * fall

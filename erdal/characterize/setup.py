@@ -2,7 +2,7 @@ import ast
 import itertools
 import re
 
-from erdal import cells, operating_point
+from erdal import cells, config
 
 
 class SetupError(RuntimeError):
@@ -12,16 +12,16 @@ class SetupError(RuntimeError):
 # CONFIGURATION
 def read_toml(path):
     try:
-        return operating_point.load_limits(path)
-    except operating_point.OperatingPointError as error:
+        return config.load_limits(path)
+    except config.ConfigError as error:
         raise SetupError(str(error)) from None
 
 
 def corner(limits_path, name):
     """Supply, temperature and model sections of a corner of the limits file."""
     try:
-        return operating_point.corner(operating_point.load_limits(limits_path), name)
-    except operating_point.OperatingPointError as error:
+        return config.corner(config.load_limits(limits_path), name)
+    except config.ConfigError as error:
         raise SetupError(str(error)) from None
 
 
@@ -34,9 +34,9 @@ def level(text, vdd):
     return float(eval(compile(ast.parse(text, mode="eval"), "level", "eval"), {"__builtins__": {}}, {"vdd": vdd}))
 
 
-def levels(config, cell):
+def levels(configuration, cell):
     """Stated levels of every pin of a cell, as (low, high) expressions, from its [[cell]] entry."""
-    entries = [entry for entry in config.get("cell", []) if entry.get("name") == cell]
+    entries = [entry for entry in configuration.get("cell", []) if entry.get("name") == cell]
     if len(entries) != 1:
         raise SetupError(f"the configuration has {len(entries)} [[cell]] entries for {cell}")
     stated = entries[0].get("levels")

@@ -1,7 +1,7 @@
 import os
 import re
 
-from erdal import cells, kit, ngspice, operating_point
+from erdal import cells, config, kit, ngspice
 from erdal.characterize import waveform
 
 BIAS = "erdal_bias_1"
@@ -70,7 +70,7 @@ def node(pin):
 
 def _models(corner):
     folder = os.path.join(kit.kit_root(), "libs.tech", "ngspice", "models")
-    return [f".lib {os.path.join(folder, library)} {corner[model]}" for model, library in operating_point.MODELS]
+    return [f".lib {os.path.join(folder, library)} {corner[model]}" for model, library in config.MODELS]
 
 
 def start_deck(cell, corner, netlists, values, vdd_levels, nodes):

@@ -21,7 +21,7 @@ Run every test and the sign-off:
 
     make test
 
-`make test` builds the library from source, runs the unit tests, checks the static states of every logic cell fed by erdal_bias_1 at each corner against the headroom rule (library notes, section Operating point), runs `signoff run signoff/erdal.toml` whole and prints `signoff/pending`. It fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. After a change to a schematic, a layout generator or the characteriser, `make update` copies the rebuilt netlists, LEF, Liberty and Verilog over the committed ones. Characterisation spreads its ngspice runs over every core and took about 1.5 minutes on 8 cores (library notes, section Characterisation).
+`make test` builds the library from source, runs the unit tests, runs `signoff run signoff/erdal.toml` whole and prints `signoff/pending`. The sign-off holds every cell to the headroom rule in each static state with the headroom bench (library notes, section Headroom bench). It fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. After a change to a schematic, a layout generator, the characteriser or a bench generator, `make update` copies the rebuilt netlists, LEF, Liberty, Verilog and bench decks over the committed ones. Characterisation spreads its ngspice runs over every core and took about 1.5 minutes on 8 cores (library notes, section Characterisation).
 
 ## Sign-off
 
@@ -43,7 +43,8 @@ The specification is locked: `signoff/erdal.limits.toml` and `signoff/pending` c
 | folder | contents |
 |---|---|
 | cells/ | xschem schematics and symbols, and the netlists xschem writes from them |
-| erdal/ | the Python package: tile, kit access, layout generators, LEF writer, characteriser (erdal/characterize), Liberty reader and Verilog writer, operating-point check, the bias bench |
+| erdal/ | the Python package: tile, kit access, layout generators, LEF writer, characteriser (erdal/characterize), Liberty reader and Verilog writer, the bias and headroom benches (erdal/benches) |
+| benches/ | signoff's bench decks, written by their generators in erdal/benches |
 | lef/ | LEF abstracts written from the generated layouts |
 | lib/ | Liberty at typ and slow, written by the characteriser |
 | verilog/ | Verilog models, written from the typical Liberty |
