@@ -197,6 +197,7 @@ def test_run_log_gives_instances_samples_and_outputs(tmp_path):
     ("EXPECT 2 xbuf Y Y_N 0\n", "", "no expected Y of xbuf in step 2"),
     ("STEP 2 xbuf 99n", "STEP 2 xor2 99n", "step 2 of xor2, which no INSTANCE line names"),
     ("EXPECT 2 xbuf Y Y_N 0", "EXPECT 3 xbuf Y Y_N 0", "EXPECT 3 xbuf Y Y_N fits no step"),
+    ("EXPECT 2 xbuf Y Y_N 0", "EXPECT 2 xbuf A A_N 0", "EXPECT 2 xbuf A A_N fits no step"),
     ("STEP 2 xbuf 99n", "STEP 1 xbuf 99n", "printed twice"),
 ])
 def test_a_garbled_or_incomplete_run_log_fails(tmp_path, old, new, message):

@@ -36,11 +36,11 @@ SAMPLE = 1  # before the end of a step, on the grid
 OPTIONS = "gminsteps=0 srcsteps=0 method=gear chgtol=1e-18 savecurrents interp"
 
 # CONDUCTION
-# A transistor conducts at 10 uA of collector current or more. Vbe is no test at -40 C, where a
-# transistor cut off by the latch clock shows 0.65 V of Vbe at a few nA. In the twelve runs of the
+# A transistor conducts at 10 uA of collector current or more. Vbe is no test at -40 C, where the
+# pairs cut off by the latch clock show up to 0.69 V of Vbe at under 30 nA. In the twelve runs of the
 # library notes (section Headroom bench) a transistor switched off by a full swing or by its clock
 # carried 0.9 uA at most, and one carrying its stage's current 317 uA or more. erdal_or2_1 steers
-# by only 150 mV against VBB, so its off side carries 1.6 to 75 uA, at a Vce over 0.75 V. Every
+# by only 150 mV against VBB, so its off side carries 0.5 to 75 uA, at a Vce over 0.75 V. Every
 # threshold from 1 to 300 uA gave the same figures.
 ON_CURRENT = 10e-6
 FOLLOWER_TOLERANCE = 0.02  # V
@@ -230,7 +230,8 @@ def read_log(path):
         raise HeadroomError(f"{path}: an output is expected twice in one step")
     for step, name, pin, complement, _value in expected:
         cell = instances.get(name, (None,))[0]
-        if (step, name) not in stepped or cell is None or cells.complement(cell, pin) != complement:
+        if ((step, name) not in stepped or cell is None or pin not in cells.true_pins(cell, "OUTPUT")
+                or cells.complement(cell, pin) != complement):
             raise HeadroomError(f"{path}: EXPECT {step} {name} {pin} {complement} fits no step of the cell")
     for step, name, _time, _state in samples:
         missing = [pin for pin in cells.true_pins(instances[name][0], "OUTPUT") if (step, name, pin) not in judged]

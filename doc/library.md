@@ -112,92 +112,54 @@ The rails are sized for the tech LEF's DC limits (section Power grid), but the w
 
 R_REF and R_C1 from VCC feed the reference transistor Q1, whose base is VCS and whose emitter resistor R_E1 equals the cells' R_E. The follower Q2 drives VCS from the node between R_REF and R_C1, with R_C2 in its collector to keep its Vce under 1.6 V and R_BLEED as its standing load. The reference current follows VCC − 2 Vbe, one Vbe more than the plan states, because the follower adds its own. R_REF from VCC also starts the cell: with no current flowing, Q2's base is pulled up through R_REF and Q2 turns on. In the sizing runs a VCC ramp at −40 °C brought the tail to its DC value (design review, R7), and the bias bench now shows the same on the extracted cell (section Bias bench). VBB comes from a replica stage: R_HALF (half a load) over Q3, whose base is on VCC, R_SPLIT and the tail Q4 on VCS. The cell is rated for 16 VBB reference bases and 40 VCS tail bases (design review, R11).
 
-## Operating point
+## Headroom bench
 
-`make operating-point` (run by `make test`) checks every logic cell in the Makefile's `CELLS`, on the netlists that `signoff extract` writes, with VCS and VBB from the extracted erdal_bias_1. It runs once for each corner of the limits file, at the corner's supply, temperature and model sections. One transient steps the inputs of all cells through their static states, which `erdal/cells.py` lists with each cell's pins, and every npn13G2 is sampled 0.1 ns before the end of each 50 ns step. A latch's hold states follow from the order of its states. U inputs are driven at VCC and VCC − 0.3 V. An L input, such as the latch clock, is driven by an erdal_buf_1 used as a clock buffer, whose own input is driven at the U level.
+The bench `headroom` of signoff/erdal.toml holds every cell to its two headroom rows: the highest Vce of any transistor in any static state (`headroom.CELL_vce_max_v`, at most 1.6 V) and the lowest Vce of any conducting transistor (`headroom.CELL_vce_min_v`, at least 0.3 V). Its deck, benches/headroom.sp, is written by `python -m erdal.benches.headroom --deck` from the pins and static states in `erdal/cells.py`. `make all` writes it again under build/benches, and signoff's rebuilt check compares the two. signoff runs the deck on its own extraction of the cells, once for each corner and point of the rows, which makes 12 runs: typ and slow, each at VCC 3.135 and 3.465 V and at −40, 27 and 125 °C.
 
-The check fails when:
+The deck holds one erdal_bias_1, which feeds VCS and VBB to one instance of each logic cell. One transient steps the inputs of all cells through their static states in 50 ns steps, and a latch's hold states follow from the order of its states. U inputs are driven at VCC and VCC − 0.3 V. An L input, such as the latch clock, is driven by an erdal_buf_1 used as a clock buffer, which is not judged. The bias cell has no inputs and is judged at every step.
 
-- a transistor's Vce is above the cell's `headroom.*_vce_max_v` row, or below its `headroom.*_vce_min_v` row while its Vbe is 0.6 V or more;
+The transient starts with every node at 0 V (uic) and ramps VCC to the run's supply in 1 ns. Every input source hangs from VCC, so that it rises with the supply. We use the ramp because an operating point of these cells at slow needed gmin stepping and passed a NaN through the transistor model's temperature limiting on the way. Gmin and source stepping are switched off, so that such a rescue cannot pass unnoticed. The deck uses Gear integration and a charge tolerance of 1e-18, because with ngspice's defaults the transient stopped with "timestep too small" when a latch switched. The steps are long because the transistors' self-heating settles with a time constant near 10 ns. In the runs below no conducting transistor's Vce moved by more than 0.4 mV over the last 10 ns of a step, the first step after the ramp included.
+
+ngspice writes every node voltage and every transistor's collector current to an ASCII raw file on a 1 ns grid, and prints the instances, steps, sample times and expected outputs into its log. The post, `python3 -m erdal.benches.headroom`, reads the transistors of each cell from signoff's extracted netlist and takes Vce, Vbe and collector current 1 ns before the end of each of the cell's steps. It prints, for each cell, the highest Vce and the lowest Vce of a conducting transistor over every transistor and state, and writes a table of each transistor, naming the state of each extreme, to headroom.md in the run's folder.
+
+A transistor conducts at 10 µA of collector current or more. Vbe is no test at −40 °C. There the latch's data and hold pairs, cut off by the clock, carry under 30 nA with up to 0.69 V of Vbe, and one sits at 0.34 V of Vce with 0.65 V of Vbe. Over the 12 runs the collector currents fall into three groups:
+
+- A transistor switched off by a full swing or by the clock carried at most 0.9 µA (at 125 °C).
+- A transistor carrying its stage's current carried at least 317 µA (erdal_bias_1's Q2).
+- erdal_or2_1 steers by only 150 mV against VBB, so its off side carried 0.5 to 75 µA, at a Vce of 0.75 V or more.
+
+The threshold is thus about a decade above the first group and 30 times below the second, and the third group straddles it. Every threshold from 1 to 300 µA gives the same figures in all 12 runs. headroom.md lists every sample between 1 and 100 µA.
+
+The post fails, and prints no figure, when:
+
+- the raw file, the extracted netlist or ngspice's log is missing or cannot be read, or a line of the log, a vector or a sample time is missing;
+- a value is not a finite number, or ngspice printed gmin or source stepping, a NaN, "timestep too small" or an error;
+- the npn13G2 of a cell's extracted netlist are not exactly those of its schematic netlist, by name, or its ports are not in the library's order, in which the deck connects them;
 - in a state, an output is not on the side of its complement that the cell's function gives, by a difference inside the cell's `swing_mv` window;
-- the npn13G2 of an extracted netlist are not exactly those of the cell's schematic netlist, by name, or a line that names npn13G2 cannot be read;
-- a listed cell has no extracted netlist, or the limits file lacks a corner or a row, or cannot be read.
+- erdal_buf_1's follower Q4 fails a hand calculation: with A high its Vce must equal its own Vbe within 20 mV, and with A low be higher by a swing inside the window.
 
-It also checks erdal_buf_1's follower Q4 against a hand calculation: with A high its Vce equals its own Vbe within 20 mV, and with A low it is higher by a swing inside the window.
+The table gives, for each cell, the lowest Vce of a conducting transistor and the highest Vce, over its transistors and states. The figures are from `signoff run signoff/erdal.toml --only spec,rebuilt -j 3` at commit 7935134, and every one is inside its row. In three runs the post refused to print them, because the output check failed, and they are taken from headroom.md of those runs. The last columns give the single-ended output swing of the logic cells, as the least and greatest |V(Y) − V(Y_N)| over their states.
 
-The steps are long because the transistors' self-heating settles with a time constant near 10 ns, and 3 ns steps left up to 4 mV unsettled. The deck uses Gear integration and a charge tolerance of 1e-18. With ngspice's defaults the transient stopped with "timestep too small" when a latch switched.
+| corner | VCC (V) | temp (°C) | erdal_bias_1 (V) | erdal_buf_1 (V) | erdal_or2_1 (V) | erdal_latch_1 (V) | swing (mV) | figures |
+|---|---|---|---|---|---|---|---|---|
+| typ | 3.135 | −40 | 0.793 to 1.300 | 0.671 to 1.150 | 0.643 to 1.047 | 0.671 to 1.150 | 245 to 250 | refused |
+| typ | 3.135 | 27 | 0.738 to 1.160 | 0.606 to 1.115 | 0.574 to 1.004 | 0.606 to 1.115 | 259 to 268 | printed |
+| typ | 3.135 | 125 | 0.652 to 1.009 | 0.504 to 1.058 | 0.467 to 0.925 | 0.504 to 1.058 | 262 to 296 | printed |
+| typ | 3.465 | −40 | 0.774 to 1.194 | 0.622 to 1.214 | 0.591 to 1.085 | 0.622 to 1.201 | 304 to 310 | printed |
+| typ | 3.465 | 27 | 0.720 to 1.136 | 0.558 to 1.179 | 0.523 to 1.034 | 0.558 to 1.179 | 302 to 328 | printed |
+| typ | 3.465 | 125 | 0.635 to 1.134 | 0.458 to 1.122 | 0.417 to 0.955 | 0.459 to 1.154 | 264 to 355 | refused |
+| slow | 3.135 | −40 | 0.805 to 1.322 | 0.683 to 1.152 | 0.654 to 1.051 | 0.684 to 1.152 | 240 to 245 | refused |
+| slow | 3.135 | 27 | 0.751 to 1.184 | 0.620 to 1.117 | 0.587 to 1.009 | 0.621 to 1.117 | 251 to 262 | printed |
+| slow | 3.135 | 125 | 0.666 to 0.982 | 0.520 to 1.061 | 0.482 to 0.935 | 0.522 to 1.061 | 257 to 288 | printed |
+| slow | 3.465 | −40 | 0.787 to 1.217 | 0.636 to 1.216 | 0.603 to 1.090 | 0.637 to 1.208 | 298 to 305 | printed |
+| slow | 3.465 | 27 | 0.734 to 1.117 | 0.574 to 1.181 | 0.537 to 1.039 | 0.575 to 1.181 | 296 to 321 | printed |
+| slow | 3.465 | 125 | 0.651 to 1.101 | 0.476 to 1.125 | 0.433 to 0.968 | 0.477 to 1.142 | 262 to 346 | printed |
 
-The tables below are `build/op/typ.md` and `build/op/slow.md` as written by the `.ci/run` of commit 503ff72 on a clean clone. Every transistor of the four cells stays between 0.48 and 1.15 V at both corners. The bias cell has no inputs and is sampled at every step.
+The lowest Vce is that of erdal_or2_1's input transistors with both inputs high, 0.417 V at typ, 3.465 V and 125 °C. The highest is erdal_bias_1's reference transistor Q1, 1.322 V at slow, 3.135 V and −40 °C.
 
-Corner typ: VCC 3.3 V, 27 °C, models hbt_typ, res_typ, cap_typ, extracted netlists
+The swing window of the output check is the one of the `*.swing_mv` rows (250 to 350 mV), which signoff judges only at each corner's own supply and temperature (typ at 3.3 V and 27 °C, slow at 3.135 V and 125 °C). The headroom bench applies it at all 12 points. At 3.135 V and −40 °C every logic cell swings 240 to 250 mV at both corners, and at typ, 3.465 V and 125 °C erdal_or2_1 and erdal_latch_1 swing up to 355 mV. These three runs therefore print no figure, and the eight headroom rows of the four cells stay on signoff/pending.
 
-| cell | transistor | lowest Vce while on (V) | highest Vce (V) |
-|---|---|---|---|
-| erdal_bias_1 | Q1 | 1.107 (step 1) | 1.107 (step 1) |
-| erdal_bias_1 | Q2 | 1.071 (step 4) | 1.071 (step 1) |
-| erdal_bias_1 | Q3 | 0.729 (step 1) | 0.729 (step 4) |
-| erdal_bias_1 | Q4 | 0.975 (step 1) | 0.975 (step 4) |
-| erdal_buf_1 | Q1 | 0.582 (A=1) | 0.880 (A=0) |
-| erdal_buf_1 | Q2 | 0.582 (A=0) | 0.880 (A=1) |
-| erdal_buf_1 | Q3 | 0.973 (A=0) | 0.973 (A=1) |
-| erdal_buf_1 | Q4 | 0.856 (A=1) | 1.147 (A=0) |
-| erdal_buf_1 | Q5 | 0.856 (A=0) | 1.147 (A=1) |
-| erdal_or2_1 | Q1 | 0.549 (A=1 B=1) | 1.021 (A=0 B=0) |
-| erdal_or2_1 | Q2 | 0.549 (A=1 B=1) | 1.021 (A=0 B=0) |
-| erdal_or2_1 | Q3 | 0.736 (A=0 B=0) | 0.876 (A=1 B=0) |
-| erdal_or2_1 | Q4 | 0.829 (A=0 B=0) | 1.007 (A=1 B=1) |
-| erdal_latch_1 | Q1 | 0.583 (transparent D=1) | 0.880 (transparent D=0) |
-| erdal_latch_1 | Q2 | 0.583 (transparent D=0) | 0.880 (transparent D=1) |
-| erdal_latch_1 | Q3 | 0.583 (hold Q=1 D=0) | 0.880 (hold Q=0 D=0) |
-| erdal_latch_1 | Q4 | 0.583 (hold Q=0 D=1) | 0.880 (hold Q=1 D=1) |
-| erdal_latch_1 | Q5 | 0.854 (transparent D=1) | 1.147 (hold Q=1 D=0) |
-| erdal_latch_1 | Q6 | 0.853 (hold Q=1 D=0) | 1.147 (transparent D=1) |
-| erdal_latch_1 | Q7 | 0.967 (hold Q=1 D=1) | 0.967 (transparent D=1) |
-
-| step | erdal_buf_1 | erdal_or2_1 | erdal_latch_1 |
-|---|---|---|---|
-| 1 | A=1 | A=0 B=0 | transparent D=1 |
-| 2 | A=0 | A=0 B=1 | hold Q=1 D=1 |
-| 3 | held | A=1 B=0 | hold Q=1 D=0 |
-| 4 | held | A=1 B=1 | transparent D=0 |
-| 5 | held | held | hold Q=0 D=0 |
-| 6 | held | held | hold Q=0 D=1 |
-
-Corner slow: VCC 3.135 V, 125 °C, models hbt_wcs, res_wcs, cap_wcs, extracted netlists
-
-| cell | transistor | lowest Vce while on (V) | highest Vce (V) |
-|---|---|---|---|
-| erdal_bias_1 | Q1 | 0.967 (step 1) | 0.967 (step 4) |
-| erdal_bias_1 | Q2 | 0.982 (step 6) | 0.982 (step 1) |
-| erdal_bias_1 | Q3 | 0.666 (step 1) | 0.667 (step 4) |
-| erdal_bias_1 | Q4 | 0.894 (step 1) | 0.894 (step 4) |
-| erdal_buf_1 | Q1 | 0.520 (A=1) | 0.809 (A=0) |
-| erdal_buf_1 | Q2 | 0.520 (A=0) | 0.809 (A=1) |
-| erdal_buf_1 | Q3 | 0.893 (A=0) | 0.893 (A=1) |
-| erdal_buf_1 | Q4 | 0.780 (A=1) | 1.061 (A=0) |
-| erdal_buf_1 | Q5 | 0.780 (A=0) | 1.061 (A=1) |
-| erdal_or2_1 | Q1 | 0.482 (A=1 B=1) | 0.932 (A=0 B=0) |
-| erdal_or2_1 | Q2 | 0.482 (A=1 B=1) | 0.932 (A=0 B=0) |
-| erdal_or2_1 | Q3 | 0.675 (A=0 B=0) | 0.794 (A=1 B=0) |
-| erdal_or2_1 | Q4 | 0.758 (A=0 B=0) | 0.935 (A=1 B=1) |
-| erdal_latch_1 | Q1 | 0.522 (transparent D=1) | 0.810 (transparent D=0) |
-| erdal_latch_1 | Q2 | 0.522 (transparent D=0) | 0.810 (transparent D=1) |
-| erdal_latch_1 | Q3 | 0.523 (hold Q=1 D=1) | 0.810 (hold Q=0 D=0) |
-| erdal_latch_1 | Q4 | 0.523 (hold Q=0 D=0) | 0.810 (hold Q=1 D=1) |
-| erdal_latch_1 | Q5 | 0.779 (transparent D=1) | 1.061 (hold Q=1 D=0) |
-| erdal_latch_1 | Q6 | 0.777 (hold Q=1 D=0) | 1.061 (transparent D=1) |
-| erdal_latch_1 | Q7 | 0.953 (hold Q=1 D=1) | 0.953 (transparent D=1) |
-
-| step | erdal_buf_1 | erdal_or2_1 | erdal_latch_1 |
-|---|---|---|---|
-| 1 | A=1 | A=0 B=0 | transparent D=1 |
-| 2 | A=0 | A=0 B=1 | hold Q=1 D=1 |
-| 3 | held | A=1 B=0 | hold Q=1 D=0 |
-| 4 | held | A=1 B=1 | transparent D=0 |
-| 5 | held | held | hold Q=0 D=0 |
-| 6 | held | held | hold Q=0 D=1 |
-
-The full headroom table, over VCC 3.135 and 3.465 V and −40, 27 and 125 °C for every stack, comes with the headroom bench of step 4 and stays on signoff/pending until then.
+One run took 2.1 s of signoff's time on one core: ngspice 0.2 to 0.3 s, the post 0.5 to 0.6 s. The 12 runs took 25 s with `signoff sim signoff/erdal.toml headroom -j 1` and 12 s with `-j 3`.
 
 ## Bias bench
 
@@ -293,7 +255,7 @@ For the eleven cells on two cores (design review, R14) we estimate about 17 minu
 | install (venv and PyPI packages) | 14 s |
 | `make all`: netlists, layouts, LEF, extraction, Liberty at two corners and Verilog, four cells | 96 s |
 | `make unit` | 6 s |
-| `make operating-point`, two corners | 11 s |
+| `make operating-point`, two corners (since replaced by the headroom bench, which runs in `make signoff`) | 11 s |
 | `make signoff`, the whole `signoff run` | 25 s |
 | whole `.ci/run` | 152 s |
 
