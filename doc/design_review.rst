@@ -51,7 +51,7 @@ Findings
      - medium
      - Two bias structures break the headroom rule. A replica of half a load directly over a tail source gives that source 2.4 to 2.7 V, and a VCS follower with its collector on VCC sees 1.6 to 2.1 V. Start-up from a supply ramp was not tested by any bench in the plan.
      - The fix is in the schematic of erdal_bias_1, which is being drawn in this step. A collector resistor R_C2 sits above the VCS follower. VBB is taken from a whole replica stage made of the half load R_HALF, the pair transistor Q3 with its base on VCC, R_SPLIT, and the tail Q4 over R_E. At schematic level, every transistor in both cells kept its Vce within 0.46 to 1.30 V at 3.135 V and 3.465 V, at −40, 27 and 125 °C, with the input in either state. When VCC was ramped in 1 ns at −40 °C, the tail current came to within 0.12 % of its DC value by 20 ns.
-     - bias_vce_max, bias_vce_min and bias_startup. The bias bench meets bias_startup at both corners (library notes, section Bias bench). The headroom bench is part of step 4, and bias_vce_max and bias_vce_min are pending until then. In this step ``make operating-point`` holds the extracted erdal_bias_1 and every logic cell it feeds to the headroom rule, at each corner of the limits file and in each static state.
+     - bias_vce_max, bias_vce_min and bias_startup. The bias bench meets bias_startup at both corners (library notes, section Bias bench). The headroom bench holds the extracted erdal_bias_1 and every logic cell it feeds to the headroom rule, in each static state and at every point of the headroom rows (library notes, section Headroom bench). bias_vce_max and bias_vce_min stay pending while the bench's output check refuses three of its twelve runs.
    * - R8
      - medium
      - With an rsil reference the tail cannot track the loads. rsil rises by roughly 1.49 times at slow, the rppd loads by 1.12 times, and the tail falls to 0.64 to 0.67 mA with 217 to 226 mV of swing, below both floors. An rppd reference with a single Vbe term still gives just 0.83 mA at slow, a 3.5 % margin.
