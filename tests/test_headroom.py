@@ -521,3 +521,32 @@ def test_deck_passes_at_typ_on_the_extracted_netlists(tmp_path, limits, deck):
                           for bound in ("max", "min")}
     assert all(meets(limits, name, value) for name, value in found.items())
     assert "| erdal_latch_1 | Q7 |" in (folder / "headroom.md").read_text()
+
+
+# SWING WINDOWS AWAY FROM THE CORNER'S OWN POINT
+@pytest.mark.parametrize("difference, own, faults", [
+    (0.240, True, 1), (0.240, False, 0), (0.355, True, 1), (0.355, False, 0),
+    (0.126, False, 0), (0.124, False, 1), (-0.240, False, 1),
+])
+def test_windows_at_and_away_from_the_corner_point(difference, own, faults):
+    limits = config.load_limits(LIMITS)
+    windows = headroom.windows_at(limits, ["erdal_latch_1"], own)
+    assert len(headroom.check_outputs([output(1, difference)], windows)) == faults
+
+
+@pytest.mark.parametrize("vdd, temp, own", [("3.135", "125", True), ("3.465", "125", False), ("3.135", "-40", False)])
+def test_the_corner_point_is_its_own_supply_and_temperature(vdd, temp, own):
+    environment = {"SIGNOFF_CORNER": "slow", "SIGNOFF_VDD": vdd, "SIGNOFF_TEMP": temp}
+    assert headroom.own_point(config.load_limits(LIMITS), environment) is own
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"SIGNOFF_TEMP": None}, "SIGNOFF_TEMP is not set"),
+    ({"SIGNOFF_VDD": "high"}, "is not a number"),
+    ({"SIGNOFF_CORNER": "hot"}, "0 corners named hot"),
+])
+def test_a_missing_or_garbled_point_fails(changes, message):
+    environment = {"SIGNOFF_CORNER": "slow", "SIGNOFF_VDD": "3.135", "SIGNOFF_TEMP": "125", **changes}
+    environment = {name: value for name, value in environment.items() if value is not None}
+    with pytest.raises((headroom.HeadroomError, config.ConfigError), match=message):
+        headroom.own_point(config.load_limits(LIMITS), environment)
