@@ -21,7 +21,7 @@ Run every test and the sign-off:
 
     make test
 
-`make test` builds the library from source, runs the unit tests, runs `signoff run signoff/erdal.toml` whole and prints `signoff/pending`. The sign-off holds every cell to the headroom rule in each static state with the headroom bench (library notes, section Headroom bench). It fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. After a change to a schematic, a layout generator, the characteriser or a bench generator, `make update` copies the rebuilt netlists, LEF, Liberty, Verilog and bench decks over the committed ones. Characterisation spreads its ngspice runs over every core and took about 1.5 minutes on 8 cores (library notes, section Characterisation).
+`make test` builds the library from source, runs the unit tests, runs `signoff run signoff/erdal.toml` whole and prints `signoff/pending`. The sign-off runs our benches on signoff's extraction of the cells: the bias cell's rating, each logic cell's swing, currents, delay and toggle rate, and the headroom rule in each static state (library notes, sections Bias bench, Cell benches and Headroom bench), and it plants the faults of signoff/erdal.toml in copies of the project. It fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. After a change to a schematic, a layout generator, the characteriser or a bench generator, `make update` copies the rebuilt netlists, LEF, Liberty, Verilog and bench decks over the committed ones. Characterisation spreads its ngspice runs over every core and took about 1.5 minutes on 8 cores (library notes, section Characterisation).
 
 ## Sign-off
 
@@ -43,11 +43,11 @@ The specification is locked: `signoff/erdal.limits.toml` and `signoff/pending` c
 | folder | contents |
 |---|---|
 | cells/ | xschem schematics and symbols, and the netlists xschem writes from them |
-| erdal/ | the Python package: tile, kit access, layout generators, LEF writer, characteriser (erdal/characterize), Liberty reader and Verilog writer, the bias and headroom benches (erdal/benches) |
-| benches/ | signoff's bench decks, written by their generators in erdal/benches |
+| erdal/ | the Python package: tile, kit access, layout generators, LEF writer, characteriser (erdal/characterize), Liberty reader and Verilog writer, and the benches (erdal/benches) |
+| benches/ | the headroom deck, written by its generator in erdal/benches, and the SPICE loads and divide-by-2 of the cell benches |
 | lef/ | LEF abstracts written from the generated layouts |
 | lib/ | Liberty at typ and slow, written by the characteriser |
 | verilog/ | Verilog models, written from the typical Liberty |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | doc/ | library notes and the design review |
-| tests/ | unit tests, with the inputs we wrote in tests/cases |
+| tests/ | unit tests, with the inputs we wrote in tests/cases and the planted faults in tests/faults |
