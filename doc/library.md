@@ -232,9 +232,30 @@ Transients of the edge and toggle runs take at most a 10 ps step, and the sine's
 
 ### Results
 
-FIGURES_TABLE
+The figures below were printed by the benches in the `.ci/run` of commit 48d2ad2 on a clean clone (build/signoff/erdal/spec). Where a bench prints a figure once for each output or state, the table gives the range.
 
-erdal_or2_1 misses its toggle row at both corners, and the row stays on signoff/pending with these figures. Its output at the light load is the 300 Ω load node with the next cell's input on it, and the reference side Y, which the input switches only through the common emitter node, is the slower: at 30 GHz and typ, Y made 227 mV of its 285 mV static swing (79.6 %) and Y_N 243 mV. The buffer's followers and the divider's halved output rate are why erdal_buf_1 and erdal_latch_1 pass the same row.
+| cell | figure | typ | slow | row |
+|---|---|---|---|---|
+| erdal_buf_1 | swing_mv | 290.2 to 290.8 | 279.5 to 280.0 | 250 to 350, met |
+| | tail_ma | 0.998 to 0.999 | 0.885 to 0.886 | 0.8 to 1.2, met |
+| | icc_ma | 2.217 to 2.218 | 1.949 | at most 3.0, met |
+| | delay_ps (rise, fall) | 10.68 (5.77, 10.68) | 13.21 (7.74, 13.21) | at most 25, met |
+| | toggle_ghz | 73.1 | 51.9 | at least 30, met |
+| erdal_or2_1 | swing_mv | 285.9 to 289.4 | 255.8 to 265.1 | 250 to 350, met |
+| | tail_ma | 0.974 to 0.995 | 0.831 to 0.872 | 0.8 to 1.2, met |
+| | icc_ma | 1.000 to 1.004 | 0.894 to 0.900 | at most 2.0, met |
+| | delay_ps (rise, fall) | 11.91 (11.91, 11.03) | 13.88 (13.88, 13.02) | at most 25, met |
+| | toggle_ghz | 29.4 | 21.3 | at least 30, missed |
+| erdal_latch_1 | swing_mv | 295.4 to 296.1 | 282.1 to 284.0 | 250 to 350, met |
+| | tail_ma | 0.996 | 0.878 to 0.879 | 0.8 to 1.2, met |
+| | icc_ma | 1.003 to 1.004 | 0.899 | at most 2.5, met |
+| | d_to_q_ps (rise, fall) | 13.92 (13.92, 11.33) | 16.26 (16.26, 13.90) | at most 25, met |
+| | clk_to_q_ps (rise, fall) | 15.05 (15.05, 14.93) | 19.32 (18.15, 19.32) | at most 30, met |
+| | toggle_ghz | 58.1 | 43.1 | at least 30, met |
+
+The load resistance was 298.6 Ω at typ and 327.7 Ω at slow. The swing share at the printed toggle rate was 80.1 to 80.7 %, and the output period there was within 0.2 % of one input period (gates) or two clock periods (latch). erdal_buf_1 misses its stretch row buf_delay_stretch (10 ps at typ) by 0.68 ps, on the fall of its L outputs into the three clock inputs.
+
+erdal_or2_1 misses its toggle row at both corners, and the row stays on signoff/pending with these figures. Its output at the light load is the 300 Ω load node with the next cell's input on it, and the reference side Y, which the input switches only through the common emitter node, is the slower: at 30 GHz and typ, in a run of the or2 bench at commit bd839f1, Y made 227 mV of its 285 mV static swing (79.6 %) and Y_N 243 mV. The buffer's followers and the divider's halved output rate are why erdal_buf_1 and erdal_latch_1 pass the same row.
 
 ### Cross-checks
 
