@@ -188,7 +188,7 @@ At the temperature of the start-up row the bench also solves the operating point
 | tail_ma | probe tail current, unloaded (mA) | none | 0.9998 | 0.8893 | 0.9408 | 0.7584 |
 | tail_rated_ma | probe tail current at the rated load (mA) | none | 0.9958 | 0.8767 | 0.9391 | 0.7559 |
 
-The figures were printed by `signoff sim signoff/erdal.toml bias` with the bench of commit 6407525. The rows judge the typ and slow columns, and bias_startup the two −40 °C columns. Note that at slow and −40 °C, a point that no tail row judges, the tail falls to 0.76 mA. One run of the bench took 2.0 to 2.1 s on one core, and 2.7 to 2.9 s with the start-up operating point.
+The figures were printed by `signoff sim signoff/erdal.toml bias` with the bench of commit 6407525. The sign-off of the clean-clone `.ci/run` of commit 48d2ad2 printed the same figures at typ and slow. The rows judge the typ and slow columns, and bias_startup the two −40 °C columns. Note that at slow and −40 °C, a point that no tail row judges, the tail falls to 0.76 mA. One run of the bench took 2.0 to 2.1 s on one core, and 2.7 to 2.9 s with the start-up operating point.
 
 ## Cell benches
 
@@ -327,15 +327,28 @@ For the eleven cells on two cores (design review, R14) we estimate about 17 minu
 
 ## CI times
 
-`make test` times each of its stages and `.ci/run` adds the install and the whole run. These are from the `.ci/run` of commit b5a2bb7 on a clean clone, with an empty HOME, on a machine with 8 cores.
+`make test` times each of its stages and `.ci/run` adds the install and the whole run. These are from two `.ci/run` of commit 48d2ad2 on a clean clone, with an empty HOME: one on this machine's 8 cores, and one held to two cores with `taskset -c 0,1` (the plan's 2-core budget of 60 minutes).
 
-| stage | time |
-|---|---|
-| install (venv and PyPI packages) | 14 s |
-| `make all`: netlists, layouts, LEF, extraction, Liberty at two corners and Verilog, four cells | 96 s |
-| `make unit` | 6 s |
-| `make operating-point`, two corners (since replaced by the headroom bench, which runs in `make signoff`) | 11 s |
-| `make signoff`, the whole `signoff run` | 25 s |
-| whole `.ci/run` | 152 s |
+| stage | 8 cores | 2 cores |
+|---|---|---|
+| install (venv and PyPI packages) | 12 s | 11 s |
+| `make all`: netlists, layouts, LEF, extraction, Liberty at two corners, Verilog and the headroom deck, four cells | 66 s | 219 s |
+| `make unit` | 14 s | 14 s |
+| `make signoff`, the whole `signoff run` | 100 s | 253 s |
+| whole `.ci/run` | 192 s | 497 s |
+
+signoff runs its checks side by side, and these are the wall times it gave for the slower checks (8 cores, then 2 cores): arcs 22 s and 148 s, spec 50 s and 156 s, faults 50 s and 95 s, logic 15 s and 43 s, abutment 17 s and 38 s, drc 10 s and 32 s.
+
+The benches alone, each run with `signoff sim signoff/erdal.toml BENCH -j 1` on one core of an otherwise busy machine, at both corners and every point of their rows:
+
+| bench | runs | time |
+|---|---|---|
+| bias | 4 (typ, slow, and each at −40 °C) | 8 s |
+| buf | 2 | 67 s |
+| or2 | 2 | 65 s |
+| latch | 2 | 68 s |
+| headroom | 12 | 26 s |
+
+Most of a cell bench's time goes to its toggle search: in the clean-clone run it took 8 to 18 transients for each input and corner, one for each grid rate up to the first failure and three for the bisection.
 
 signoff's abutment check places every pair of row cells in every flip in one array and runs the kit's deck once (design review, R14). In that run it took 24 s with the four cells, and the deck (drc) ran beside it in 16 s. To compare with the two cells of step 1, we ran `signoff run --only abutment` three times on each set, alternating, on the same machine with nothing else running: 14 to 15 s for two cells and 22 to 25 s for four. Held to two cores with `taskset -c 0,1`, two runs each gave 21 to 25 s and 26 to 27 s.
