@@ -81,17 +81,9 @@ def startup_temperatures(path=LIMITS):
 def bias_ports(path):
     """Port order of the bias cell's subcircuit in a netlist."""
     try:
-        lines = netlist.read_lines(path)
-    except netlist.NetlistError as error:
+        return runner.subcircuit_ports(path, BIAS, RAILS)
+    except runner.BenchError as error:
         raise BiasBenchError(str(error)) from None
-    found = [line.split()[2:] for line in lines
-             if line.split()[0].lower() == ".subckt" and len(line.split()) > 1 and line.split()[1] == BIAS]
-    if len(found) != 1:
-        raise BiasBenchError(f"{path}: {len(found)} subcircuits {BIAS}, not one")
-    ports = [word for word in found[0] if "=" not in word]
-    if sorted(ports) != sorted(RAILS):
-        raise BiasBenchError(f"{path}: {BIAS} has ports {' '.join(ports)}, not {' '.join(RAILS)}")
-    return ports
 
 
 def stage(name, circuit, devices, ties):

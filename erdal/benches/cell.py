@@ -66,19 +66,11 @@ def stated_levels(cell, vdd, config_path=CONFIG):
         raise CellBenchError(str(error)) from None
 
 
-def subcircuit_ports(path, cell):
+def ports(path, cell):
     try:
-        lines = netlist.read_lines(path)
-    except netlist.NetlistError as error:
+        return runner.subcircuit_ports(path, cell, cells.CELLS[cell]["ports"])
+    except runner.BenchError as error:
         raise CellBenchError(str(error)) from None
-    found = [line.split()[2:] for line in lines
-             if line.split()[0].lower() == ".subckt" and len(line.split()) > 1 and line.split()[1] == cell]
-    if len(found) != 1:
-        raise CellBenchError(f"{path}: {len(found)} subcircuits {cell}, not one")
-    ports = [word for word in found[0] if "=" not in word]
-    if sorted(ports) != sorted(cells.CELLS[cell]["ports"]):
-        raise CellBenchError(f"{path}: {cell} has ports {' '.join(ports)}, not {' '.join(cells.CELLS[cell]['ports'])}")
-    return ports
 
 
 def load_resistor(path, cell, net):
@@ -149,16 +141,14 @@ class Bench:
         self.outputs = [(pin, cells.complement(cell, pin)) for pin in cells.true_pins(cell, "OUTPUT")]
         if any(other is None for _pin, other in self.outputs):
             raise CellBenchError(f"{cell}: every output needs its complement")
-        self.output_level = {self.entry["pins"][pin][1] for pin, _other in self.outputs}
-        if len(self.output_level) != 1:
+        output_levels = {self.entry["pins"][pin][1] for pin, _other in self.outputs}
+        if len(output_levels) != 1:
             raise CellBenchError(f"{cell}: outputs of two levels")
-        self.output_level = self.output_level.pop()
+        self.output_level = output_levels.pop()
 
         helpers = [BIAS, LOAD_CELLS[self.output_level]]
-        if cell == "erdal_buf_1":
-            helpers.append(LOAD_CELLS["L"])
         self.netlists = [Path(run.netlist)]
-        self.ports = {cell: subcircuit_ports(run.netlist, cell)}
+        self.ports = {cell: ports(run.netlist, cell)}
         for helper in dict.fromkeys(helpers):
             if helper == cell:
                 continue
@@ -166,7 +156,7 @@ class Bench:
             if not path.is_file():
                 raise CellBenchError(f"{path}: no such file; `make extract` writes it")
             self.netlists.append(path)
-            self.ports[helper] = subcircuit_ports(path, helper)
+            self.ports[helper] = ports(path, helper)
         self.netlists.append(LOADS)
         if "latch" in self.entry:
             self.netlists.append(DIVIDER)
@@ -198,11 +188,6 @@ class Bench:
         for pin, other in self.outputs:
             deck.add(f"xload_{pin.lower()} {pin.lower()} {other.lower()} vcc_load 0 vcs vbb high low "
                      f"erdal_load_{self.output_level.lower()}_{kind}")
-
-    def pair(self, pin):
-        """A true input and its complement, if it has one."""
-        other = cells.complement(self.cell, pin)
-        return [pin] if other is None else [pin, other]
 
     def drive(self, deck, drives):
         """Sources of every input from spice.Drive objects of the true pins."""
@@ -341,14 +326,19 @@ def _outputs(bench):
     return [pin for pair in bench.outputs for pin in pair]
 
 
+def through(cell):
+    """(input, side values) for every input and each side state that lets it through to an output."""
+    found = {}
+    for pin, _output, _sense, side in setup.combinational_arcs(cell):
+        found.setdefault((pin, tuple(sorted(side.items()))), (pin, side))
+    return list(found.values())
+
+
 def gate_edges(bench):
     """Every input edge to every output, each input with the side values that let it through."""
-    combinations = {}
-    for pin, _output, _sense, side in setup.combinational_arcs(bench.cell):
-        combinations.setdefault((pin, tuple(sorted(side.items()))), side)
     edges = []
     rise, fall, stop = SETTLE, SETTLE + EDGE_GAP, SETTLE + 2 * EDGE_GAP
-    for (pin, _key), side in combinations.items():
+    for pin, side in through(bench.cell):
         name = f"delay_{pin.lower()}"
         deck = Deck(bench, f"{bench.cell} {pin} edges at the standard load")
         bench.dut(deck)
@@ -473,13 +463,8 @@ def toggle(bench):
     if "latch" in bench.entry:
         tests = [("divider", lambda rate, name: divider_toggle(bench, rate, name))]
     else:
-        tests = []
-        seen = set()
-        for pin, _output, _sense, side in setup.combinational_arcs(bench.cell):
-            key = (pin, tuple(sorted(side.items())))
-            if key not in seen:
-                seen.add(key)
-                tests.append((pin, lambda rate, name, pin=pin, side=side: gate_toggle(bench, pin, side, rate, name)))
+        tests = [(pin, lambda rate, name, pin=pin, side=side: gate_toggle(bench, pin, side, rate, name))
+                 for pin, side in through(bench.cell)]
     found = []
     for label, test in tests:
         results = {}

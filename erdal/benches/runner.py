@@ -3,7 +3,7 @@ import os
 import re
 from dataclasses import dataclass
 
-from erdal import ngspice
+from erdal import netlist, ngspice
 
 # A hung ngspice is the only thing this limit is for; every transient also has its own point limit.
 TIMEOUT = 600  # seconds
@@ -63,6 +63,23 @@ def from_environment(environment=None):
         if not os.path.isfile(path):
             raise BenchError(f"{path}: no such file")
     return run
+
+
+# NETLISTS
+def subcircuit_ports(path, cell, expected):
+    """Port order of a cell's subcircuit in a netlist, which must hold exactly the expected ports."""
+    try:
+        lines = netlist.read_lines(path)
+    except netlist.NetlistError as error:
+        raise BenchError(str(error)) from None
+    found = [line.split()[2:] for line in lines
+             if line.split()[0].lower() == ".subckt" and len(line.split()) > 1 and line.split()[1] == cell]
+    if len(found) != 1:
+        raise BenchError(f"{path}: {len(found)} subcircuits {cell}, not one")
+    ports = [word for word in found[0] if "=" not in word]
+    if sorted(ports) != sorted(expected):
+        raise BenchError(f"{path}: {cell} has ports {' '.join(ports)}, not {' '.join(expected)}")
+    return ports
 
 
 # DECKS
