@@ -1,5 +1,6 @@
 import os
 import sys
+import tempfile
 
 KIT = "ihp-sg13g2"
 
@@ -62,7 +63,17 @@ def pcell_library():
         if path not in sys.path:
             sys.path.append(path)
     import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # The kit writes each preprocessed PCell module to a fixed name in the temporary folder and
+    # removes it after the import, so two processes drawing at once race on that file. Each import
+    # gets a folder of its own.
+    previous = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="erdal-pcells-") as folder:
+        tempfile.tempdir = folder
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = previous
 
     _library = db.Library.library_by_name("SG13_dev")
     if _library is None:

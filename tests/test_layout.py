@@ -1,3 +1,7 @@
+import os
+import subprocess
+import sys
+
 import klayout.db as db
 import pytest
 
@@ -187,3 +191,14 @@ def test_emitter_bus_refuses_emitters_off_one_line(pcells):
     right = cell.device("Q2", "npn13G2", {"Nx": 1}, 10.05, tile.TRANSISTOR_Y + 0.42)
     with pytest.raises(LayoutError, match="not on one line"):
         cell.emitter_bus((left, right), 0.9)
+
+
+def test_the_pcell_import_keeps_off_the_shared_temporary_folder(tmp_path):
+    # The kit writes its preprocessed modules under fixed names there; a folder in the way of one
+    # stands for another process's file, which made a parallel build fail.
+    (tmp_path / "bondpad_code_pre.py").mkdir()
+    environment = dict(os.environ, TMPDIR=str(tmp_path))
+    result = subprocess.run([sys.executable, "-c", "from erdal import kit; kit.pcell_library()"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["bondpad_code_pre.py"]
