@@ -15,14 +15,14 @@ library (erdal_slow) {
   voltage_map (VCC, 3.135);
   voltage_map (VEE, 0);
   input_voltage (level_L) {
-    vil : 1.985;
-    vih : 2.285;
+    vil : 2.095;
+    vih : 2.175;
     vimin : 0;
     vimax : 3.135;
   }
   input_voltage (level_U) {
-    vil : 2.835;
-    vih : 3.135;
+    vil : 2.935;
+    vih : 3.035;
     vimin : 0;
     vimax : 3.135;
   }

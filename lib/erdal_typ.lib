@@ -15,14 +15,14 @@ library (erdal_typ) {
   voltage_map (VCC, 3.3);
   voltage_map (VEE, 0);
   input_voltage (level_L) {
-    vil : 2.150;
-    vih : 2.450;
+    vil : 2.260;
+    vih : 2.340;
     vimin : 0;
     vimax : 3.3;
   }
   input_voltage (level_U) {
-    vil : 3.000;
-    vih : 3.300;
+    vil : 3.100;
+    vih : 3.200;
     vimin : 0;
     vimax : 3.3;
   }

@@ -52,13 +52,28 @@ def signal_levels(cell_levels, vdd):
     return {key: pair for key, (pair, _where) in found.items()}
 
 
+def thresholds(levels):
+    """Recognition thresholds (vil, vih) of the inputs of each level.
+
+    An input counts as low up to the highest 0 that an output of its level gives, and as high from
+    that output's lowest 1, so that every output meets the inputs of its own level."""
+    found = {}
+    for (direction, letter), _pair in levels.items():
+        if direction != "INPUT":
+            continue
+        if ("OUTPUT", letter) not in levels:
+            raise LibertyError(f"no output of the {letter} level states the levels that its inputs recognise")
+        found[letter] = levels[("OUTPUT", letter)]
+    return found
+
+
 def _level_groups(levels, vdd):
     lines = []
+    for letter, (low, high) in sorted(thresholds(levels).items()):
+        lines += [f"  input_voltage (level_{letter}) {{", f"    vil : {low:.3f};", f"    vih : {high:.3f};",
+                  "    vimin : 0;", f"    vimax : {vdd:g};", "  }"]
     for (direction, letter), (low, high) in sorted(levels.items()):
-        if direction == "INPUT":
-            lines += [f"  input_voltage (level_{letter}) {{", f"    vil : {low:.3f};", f"    vih : {high:.3f};",
-                      "    vimin : 0;", f"    vimax : {vdd:g};", "  }"]
-        else:
+        if direction == "OUTPUT":
             # an output's stated pair is its highest 0 and its lowest 1
             lines += [f"  output_voltage (level_{letter}) {{", f"    vol : {low:.3f};", f"    voh : {high:.3f};",
                       "    vomin : 0;", f"    vomax : {vdd:g};", "  }"]

@@ -1,0 +1,129 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from conftest import CASES, ROOT
+from erdal import cells
+from erdal import liberty as reader
+from erdal.characterize import liberty, measure, setup, spice
+
+LIBS = {corner: ROOT / "lib" / f"erdal_{corner}.lib" for corner in ("typ", "slow")}
+CONFIG = ROOT / "signoff" / "erdal.toml"
+LIMITS = ROOT / "signoff" / "erdal.limits.toml"
+EXTRACTED = ROOT / "build" / "extracted"
+LOGIC = [cell for cell in cells.CELLS if cells.CELLS[cell]["pins"]]
+
+
+def _levels(path):
+    library = reader.read(path)
+    found = {}
+    for kind, low, high in (("input_voltage", "vil", "vih"), ("output_voltage", "vol", "voh")):
+        for group in library.groups:
+            if group.kind == kind:
+                found[(kind, group.name)] = (float(group.simple(low)), float(group.simple(high)))
+    return found
+
+
+def meets_its_inputs(levels):
+    """Level names whose inputs an output of the same name fails to drive: voh under vih or vol over vil."""
+    faults = []
+    for (kind, name), (vil, vih) in levels.items():
+        if kind != "input_voltage":
+            continue
+        if ("output_voltage", name) not in levels:
+            faults.append(f"{name} has no output")
+            continue
+        vol, voh = levels[("output_voltage", name)]
+        if voh < vih or vol > vil:
+            faults.append(f"{name}: vol {vol} voh {voh} against vil {vil} vih {vih}")
+    return faults
+
+
+# LIBERTY LEVEL GROUPS
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_every_output_level_meets_the_inputs_of_its_kind(corner):
+    levels = _levels(LIBS[corner])
+    assert {name for kind, name in levels if kind == "input_voltage"} == {"level_U", "level_L"}
+    assert meets_its_inputs(levels) == []
+
+
+def test_drive_levels_as_input_thresholds_fail_the_level_check():
+    levels = _levels(CASES / "levels_drive_as_threshold.lib")
+    assert meets_its_inputs(levels) == ["level_U: vol 3.1 voh 3.2 against vil 3.0 vih 3.3"]
+
+
+@pytest.mark.parametrize("vil, vih, faults", [(3.1, 3.2, 0), (3.0999, 3.2, 1), (3.1, 3.2001, 1)])
+def test_a_threshold_just_past_the_output_level_fails(vil, vih, faults):
+    levels = {("input_voltage", "level_U"): (vil, vih), ("output_voltage", "level_U"): (3.1, 3.2)}
+    assert len(meets_its_inputs(levels)) == faults
+
+
+def test_an_input_level_with_no_output_fails():
+    levels = {("INPUT", "U"): (3.0, 3.3), ("INPUT", "L"): (2.15, 2.45), ("OUTPUT", "U"): (3.1, 3.2)}
+    with pytest.raises(liberty.LibertyError, match="no output of the L level"):
+        liberty.thresholds(levels)
+    assert meets_its_inputs({("input_voltage", "level_L"): (2.26, 2.34)}) == ["level_L has no output"]
+
+
+def test_thresholds_are_the_output_levels_of_the_same_kind():
+    levels = {("INPUT", "U"): (3.0, 3.3), ("INPUT", "L"): (2.15, 2.45), ("OUTPUT", "U"): (3.1, 3.2),
+              ("OUTPUT", "L"): (2.26, 2.34)}
+    assert liberty.thresholds(levels) == {"U": (3.1, 3.2), "L": (2.26, 2.34)}
+
+
+# CELLS DRIVEN AT THE THRESHOLDS
+def _output_levels(path):
+    """Node voltages from the node sets that a start run wrote."""
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\.nodeset v\(([\w.]+)\)=(\S+)", line.strip())
+        assert match, f"{path}: cannot read '{line}'"
+        found[match.group(1)] = float(match.group(2))
+    return found
+
+
+# At the thresholds these outputs stop short of their stated level. erdal_or2_1's two inputs in
+# parallel move its switching point by Vt ln 2 from VBB, and at slow the gain of both gates is too
+# low to turn a 100 mV input window into the 100 mV output window.
+MISSES = {
+    ("erdal_buf_1", "slow"): "Y low at 2.105 V with A at vil, against vol 2.095 V",
+    ("erdal_or2_1", "typ"): "Y_N high at 3.197 V with A and B at vil, against voh 3.200 V",
+    ("erdal_or2_1", "slow"): "Y_N high at 3.025 V with A and B at vil, against voh 3.035 V",
+}
+
+
+def _thresholds_case(cell, corner):
+    reason = MISSES.get((cell, corner))
+    marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
+    return pytest.param(cell, corner, marks=marks, id=f"{cell}-{corner}")
+
+
+@pytest.mark.parametrize("cell, corner_name", [_thresholds_case(cell, corner) for cell in LOGIC
+                                               for corner in ("typ", "slow")])
+def test_inputs_at_their_thresholds_give_outputs_at_their_levels(tmp_path, cell, corner_name):
+    """Every input pair sits at the Liberty's vil and vih of its level, a third of the drive's swing
+    for U and a quarter for L, and every output must still reach the stated levels of its own."""
+    corner = setup.corner(LIMITS, corner_name)
+    configuration = setup.read_toml(CONFIG)
+    levels = liberty.signal_levels({name: setup.levels(configuration, name) for name in LOGIC}, corner["vdd"])
+    recognised = liberty.thresholds(levels)
+    driven = {pin: recognised[letter] for pin, (direction, letter) in cells.CELLS[cell]["pins"].items()
+              if direction == "INPUT"}
+    netlists = [EXTRACTED / f"{cell}.spice", EXTRACTED / f"{spice.BIAS}.spice"]
+    missing = [str(path) for path in netlists if not path.exists()]
+    assert not missing, f"build the extracted netlists first (make all): {missing}"
+
+    states = {tuple(sorted(values.items())): expected for _name, values, expected in cells.CELLS[cell]["states"]}
+    for start in measure.start_states(cell):
+        expected = states[tuple(sorted(start.items()))]
+        folder = tmp_path / measure.state_name(start)
+        path = spice.start(cell, corner, netlists, start, driven, str(folder))
+        nodes = _output_levels(Path(path))
+        for pin, value in expected.items():
+            letter = cells.CELLS[cell]["pins"][pin][1]
+            vol, voh = levels[("OUTPUT", letter)]
+            other = cells.complement(cell, pin)
+            high, low = (pin, other) if value else (other, pin)
+            assert nodes[high.lower()] >= voh, f"{cell} {start}: {high} at {nodes[high.lower()]:.3f} V"
+            assert nodes[low.lower()] <= vol, f"{cell} {start}: {low} at {nodes[low.lower()]:.3f} V"
