@@ -409,7 +409,10 @@ def test_liberty_writer_units(tmp_path):
     corner = {"name": "typ", "vdd": 3.3, "temp": 27}
     path = tmp_path / "out.lib"
     levels = {"erdal_buf_1": {"A": ("vdd - 0.3", "vdd"), "A_N": ("vdd - 0.3", "vdd"),
-                              "Y": ("vdd - 1.04", "vdd - 0.96"), "Y_N": ("vdd - 1.04", "vdd - 0.96")}}
+                              "Y": ("vdd - 1.04", "vdd - 0.96"), "Y_N": ("vdd - 1.04", "vdd - 0.96")},
+              # the U inputs take their thresholds from a U output
+              "erdal_or2_1": {"A": ("vdd - 0.3", "vdd"), "B": ("vdd - 0.3", "vdd"), "Y": ("vdd - 0.2", "vdd - 0.1"),
+                              "Y_N": ("vdd - 0.2", "vdd - 0.1")}}
     path.write_text(liberty.library("erdal_typ", corner, "test", [("erdal_buf_1", 643.5072, data)], levels))
     cell = reader.read(path).child("cell", "erdal_buf_1")
     assert float(cell.simple("cell_leakage_power")) == pytest.approx(7300)
