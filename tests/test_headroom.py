@@ -35,14 +35,33 @@ def case(tmp_path, **edits):
     return folder
 
 
+def printed(lines):
+    """(name, value) of each figure line, in order; a name may come more than once."""
+    return [(name, float(value)) for name, value in (line.split(" = ") for line in lines)]
+
+
 def figures(lines):
-    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+    return {name: value for name, value in printed(lines) if not name.endswith("_swing_mv")}
 
 
-def meets(limits, name, value):
-    """signoff's verdict on a figure of this bench, from its row in the limits."""
-    row = next(row for row in limits["spec"] if row["figure"] == f"headroom.{name}")
-    return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
+def swings(lines):
+    return [value for name, value in printed(lines) if name.endswith("_swing_mv")]
+
+
+def row_of(limits, cell, figure):
+    return config.spec_row(limits, cell, f"headroom.{figure}")
+
+
+def without_row(tmp_path, name, copies=0):
+    """The limits file with the spec table of the named row left out, or written copies times."""
+    text = LIMITS.read_text()
+    tables = text.split("[[spec]]\n")
+    found = [table for table in tables if table.startswith(f'name = "{name}"\n')]
+    assert len(found) == 1 and "[[" not in found[0]
+    tables[tables.index(found[0])] = "[[spec]]\n".join([found[0]] * copies)
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]]\n".join(table for table in tables if table))
+    return path
 
 
 def post(folder):
@@ -309,38 +328,59 @@ def test_a_raw_file_that_is_not_text_fails(tmp_path):
 
 
 # WHOLE POST ON THE CASE
-def test_case_gives_the_hand_figures(tmp_path, limits):
+def test_case_gives_the_hand_figures(tmp_path):
     folder = case(tmp_path)
-    found = figures(post(folder))
     # Q5 with A high: 3.3 - 2.1612; Q1 with A high: 3.0102 - 2.426
-    assert found == {"buf_vce_max_v": pytest.approx(1.1388), "buf_vce_min_v": pytest.approx(0.5842)}
-    assert all(meets(limits, name, value) for name, value in found.items())
+    # swing with A high: 2.4466 - 2.1612; with A low: 2.4457 - 2.1621
+    assert printed(post(folder)) == [("buf_vce_max_v", pytest.approx(1.1388)), ("buf_vce_min_v", pytest.approx(0.5842)),
+                                     ("buf_swing_mv", pytest.approx(285.4)), ("buf_swing_mv", pytest.approx(283.6))]
     table = (folder / "headroom.md").read_text()
     assert "| erdal_buf_1 | Q1 | 0.584 (A=1) | 0.874 (A=0) |" in table
     assert "| erdal_buf_1 | Q3 | 1.124 (A=0) | 1.124 (A=1) |" in table
+    assert "| erdal_buf_1 | A=1 | Y | 1 | +285.4 |" in table
+    assert "| erdal_buf_1 | A=0 | Y | 0 | -283.6 |" in table
     assert "No sample lies between the two." in table
 
 
 def test_case_through_the_command_line(tmp_path, monkeypatch, capsys):
     code, out, _err = run_main(case(tmp_path), monkeypatch, capsys)
     assert code == 0
-    assert out == "buf_vce_max_v = 1.1388\nbuf_vce_min_v = 0.5842\n"
+    assert out == "buf_vce_max_v = 1.1388\nbuf_vce_min_v = 0.5842\nbuf_swing_mv = 285.4\nbuf_swing_mv = 283.6\n"
 
 
-@pytest.mark.parametrize("tail, vce, met", [("2.1393", 1.6001, False), ("2.1392", 1.6, True)])
-def test_vce_just_over_the_maximum_fails_the_row(tmp_path, limits, tail, vce, met):
+@pytest.mark.parametrize("past", [1e-4, -1e-4])
+def test_vce_about_the_row_maximum_is_printed_as_measured(tmp_path, limits, past):
     # Q3's Vce with A high is v(xbuf.tail) - 0.5392
-    found = figures(post(case(tmp_path, headroom_raw={"\t1.6631\n": f"\t{tail}\n"})))
+    vce = row_of(limits, "erdal_buf_1", "buf_vce_max_v")["max"] + past
+    found = figures(post(case(tmp_path, headroom_raw={"\t1.6631\n": f"\t{vce + 0.5392:.4f}\n"})))
     assert found["buf_vce_max_v"] == pytest.approx(vce)
-    assert meets(limits, "buf_vce_max_v", found["buf_vce_max_v"]) is met
 
 
-@pytest.mark.parametrize("collector, vce, met", [("2.7259", 0.2999, False), ("2.726", 0.3, True)])
-def test_vce_just_under_the_minimum_while_conducting_fails_the_row(tmp_path, limits, collector, vce, met):
+@pytest.mark.parametrize("past", [1e-4, -1e-4])
+def test_vce_about_the_row_minimum_is_printed_as_measured(tmp_path, limits, past):
     # Q1's Vce with A high is v(xbuf.y_n_u) - 2.426, at 0.898 mA
-    found = figures(post(case(tmp_path, headroom_raw={"\t3.0102\n": f"\t{collector}\n"})))
+    vce = row_of(limits, "erdal_buf_1", "buf_vce_min_v")["min"] - past
+    found = figures(post(case(tmp_path, headroom_raw={"\t3.0102\n": f"\t{vce + 2.426:.4f}\n"})))
     assert found["buf_vce_min_v"] == pytest.approx(vce)
-    assert meets(limits, "buf_vce_min_v", found["buf_vce_min_v"]) is met
+
+
+@pytest.mark.parametrize("bound, past", [("min", -1e-4), ("max", 1e-4)])
+def test_a_swing_just_outside_its_row_is_printed(tmp_path, limits, bound, past):
+    # V(Y_N) with A high is set to V(Y) = 2.4466 less the swing; the row's bounds are in mV
+    swing = row_of(limits, "erdal_buf_1", "buf_swing_mv")[bound] / 1000 + past
+    lines = post(case(tmp_path, headroom_raw={"\t2.1612\n": f"\t{2.4466 - swing:.4f}\n"}))
+    assert swings(lines) == [pytest.approx(swing * 1000), pytest.approx(283.6)]
+
+
+@pytest.mark.parametrize("name, copies, message", [
+    ("buf_swing_pvt", 0, "0 rows of erdal_buf_1 with figure headroom.*_swing_mv"),
+    ("buf_swing_pvt", 2, "2 rows of erdal_buf_1 with figure headroom.*_swing_mv"),
+    ("buf_vce_min", 0, "0 rows of erdal_buf_1 with figure headroom.*_vce_min_v"),
+])
+def test_a_missing_or_doubled_row_in_the_limits_fails(tmp_path, name, copies, message):
+    limits_path = without_row(tmp_path, name, copies)
+    with pytest.raises(headroom.HeadroomError, match=re.escape(message)):
+        headroom.post(case(tmp_path), limits_path, heading="case")
 
 
 @pytest.mark.parametrize("current, vce", [("9.99e-6", 0.5843), ("1e-5", 0.2999)])
@@ -364,17 +404,31 @@ def test_low_vce_counts_only_from_the_current_threshold(tmp_path, current, vce):
     ({"cells_spice": {"XQ5 VCC y_n_u Y_N VEE npn13g2 nx=1\n": ""}}, "missing Q5"),
     # Y and Y_N swapped with A high: the buffer is in the wrong state
     ({"headroom_raw": {"\t2.4466\n\t2.1612\n": "\t2.1612\n\t2.4466\n"}},
-     "erdal_buf_1 A=1: V(Y) - V(Y_N) is -285.4 mV"),
-    # a swing of 249.9 mV with A low
-    ({"headroom_raw": {"\t2.4457\n": "\t2.412\n"}}, "erdal_buf_1 A=0: V(Y) - V(Y_N) is -249.9 mV"),
+     "erdal_buf_1 A=1: V(Y) - V(Y_N) is -285.4 mV, where Y = 1 needs +125 mV or more"),
     # Q4's base 25 mV under VCC with A high: Vce no longer equals Vbe
-    ({"headroom_raw": {"\t3.2996\n": "\t3.2746\n"}}, "erdal_buf_1 Q4: Vce 0.853 V with A high differs from"),
+    ({"headroom_raw": {"\t3.2996\n": "\t3.2746\n"}}, "erdal_buf_1 Q4: Vce 0.8534 V with A high differs from"),
+    # Y_N with A low moved from 2.4457 V to just past the tolerance over Y's 2.4466 V with A high, so the
+    # swing with A low exceeds Q4's rise of 284.5 mV by that much
+    ({"headroom_raw": {"\t2.4457\n": f"\t{2.4466 + headroom.FOLLOWER_SWING_TOLERANCE + 1e-4:.4f}\n"}},
+     "erdal_buf_1 Q4: Vce rises 284.5 mV from A high to A low"),
 ])
 def test_a_failed_check_prints_no_figure(tmp_path, monkeypatch, capsys, edits, message):
     code, out, err = run_main(case(tmp_path, **edits), monkeypatch, capsys)
     assert code == 1
     assert out == ""
     assert message in err
+
+
+@pytest.mark.parametrize("past, fails", [(-1e-4, True), (1e-4, False)])
+def test_an_output_just_inside_the_side_margin_fails_the_post(tmp_path, past, fails):
+    # V(Y_N) with A high is set to V(Y) = 2.4466 less the difference
+    difference = headroom.SIDE_MARGIN + past
+    folder = case(tmp_path, headroom_raw={"\t2.1612\n": f"\t{2.4466 - difference:.4f}\n"})
+    if fails:
+        with pytest.raises(headroom.HeadroomError, match=f"V\\(Y\\) - V\\(Y_N\\) is {difference * 1000:.1f} mV"):
+            post(folder)
+    else:
+        assert swings(post(folder))[0] == pytest.approx(difference * 1000)
 
 
 def test_post_outside_signoff_fails(monkeypatch, capsys):
@@ -421,68 +475,96 @@ def test_currents_about_the_threshold_whatever_the_order(order):
     assert [row[2] for row in near] == ["Q3"]
 
 
-# OUTPUT STATES
-WINDOW = {"erdal_latch_1": (0.25, 0.35)}
-
-
+# OUTPUT SIDE
 def output(expected, difference):
     return ("erdal_latch_1", "hold Q=1 D=0", "Q", "Q_N", expected, difference)
 
 
-@pytest.mark.parametrize("expected, difference", [(1, 0.25), (1, 0.35), (0, -0.25), (0, -0.35), (1, 0.29)])
-def test_outputs_in_their_state_pass(expected, difference):
-    assert headroom.check_outputs([output(expected, difference)], WINDOW) == []
+@pytest.mark.parametrize("expected, sign", [(1, 1), (0, -1)])
+@pytest.mark.parametrize("difference", [headroom.SIDE_MARGIN, headroom.SIDE_MARGIN + 1e-4, 0.2399, 0.3546, 1.0])
+def test_an_output_on_its_side_passes_whatever_its_swing(expected, sign, difference):
+    assert headroom.check_outputs([output(expected, sign * difference)]) == []
 
 
-@pytest.mark.parametrize("expected, difference", [(1, -0.3), (0, 0.3), (1, 0.249), (1, 0.351), (0, -0.249),
-                                                  (0, -0.351), (1, 0.0)])
-def test_an_output_off_its_state_fails(expected, difference):
-    faults = headroom.check_outputs([output(expected, difference)], WINDOW)
+@pytest.mark.parametrize("expected, sign", [(1, 1), (0, -1)])
+@pytest.mark.parametrize("difference", [headroom.SIDE_MARGIN - 1e-4, 0.0, -headroom.SIDE_MARGIN, -0.3])
+def test_an_output_inside_the_margin_or_on_the_wrong_side_fails(expected, sign, difference):
+    faults = headroom.check_outputs([output(expected, sign * difference)])
     assert len(faults) == 1 and faults[0].startswith("erdal_latch_1 hold Q=1 D=0: V(Q) - V(Q_N) is")
 
 
+def test_each_output_is_judged_on_its_own():
+    found = [output(1, 0.3), output(0, 0.3), output(1, -0.3), output(0, -0.3)]
+    assert len(headroom.check_outputs(found)) == 2
+
+
 # FOLLOWER CROSS-CHECK
-SWING = (0.25, 0.35)
-
-
-def follower_rows(high_vce, high_vbe, low_vce):
-    return [("erdal_buf_1", "A=1", "Q4", high_vce, high_vbe, 6e-4),
+def follower(high_vce, high_vbe, low_vce, swing):
+    """Rows of Q4 in both states and the outputs of erdal_buf_1, with the swing given for A low."""
+    rows = [("erdal_buf_1", "A=1", "Q4", high_vce, high_vbe, 6e-4),
             ("erdal_buf_1", "A=0", "Q4", low_vce, high_vbe, 5e-4)]
+    found = [("erdal_buf_1", "A=1", "Y", "Y_N", 1, 0.285), ("erdal_buf_1", "A=0", "Y", "Y_N", 0, -swing)]
+    return rows, found
 
 
 def test_cross_check_passes_a_follower_on_its_own_vbe():
-    assert headroom.cross_check(follower_rows(0.856, 0.856, 1.147), SWING) == []
+    assert headroom.cross_check(*follower(0.856, 0.856, 1.141, 0.285)) == []
 
 
-@pytest.mark.parametrize("offset", [0.019, -0.019])
-def test_cross_check_passes_just_inside_its_tolerance(offset):
-    assert headroom.cross_check(follower_rows(0.856 + offset, 0.856, 1.147 + offset), SWING) == []
+@pytest.mark.parametrize("offset", [headroom.FOLLOWER_TOLERANCE - 1e-4, -headroom.FOLLOWER_TOLERANCE + 1e-4])
+def test_cross_check_with_a_high_passes_just_inside_its_tolerance(offset):
+    assert headroom.cross_check(*follower(0.856 + offset, 0.856, 1.141 + offset, 0.285)) == []
 
 
-@pytest.mark.parametrize("offset", [0.021, -0.021])
-def test_cross_check_fails_just_past_its_tolerance(offset):
-    faults = headroom.cross_check(follower_rows(0.856 + offset, 0.856, 1.147 + offset), SWING)
-    assert len(faults) == 1 and "differs from its Vbe" in faults[0]
+@pytest.mark.parametrize("offset", [headroom.FOLLOWER_TOLERANCE + 1e-4, -headroom.FOLLOWER_TOLERANCE - 1e-4])
+def test_cross_check_with_a_high_fails_just_past_its_tolerance(offset):
+    faults = headroom.cross_check(*follower(0.856 + offset, 0.856, 1.141 + offset, 0.285))
+    assert len(faults) == 1 and "with A high differs from its Vbe" in faults[0]
 
 
-@pytest.mark.parametrize("rise", [0.251, 0.349])
-def test_cross_check_passes_a_swing_inside_the_window(rise):
-    assert headroom.cross_check(follower_rows(0.856, 0.856, 0.856 + rise), SWING) == []
+@pytest.mark.parametrize("offset", [headroom.FOLLOWER_SWING_TOLERANCE - 1e-4, -headroom.FOLLOWER_SWING_TOLERANCE + 1e-4])
+def test_cross_check_with_a_low_passes_just_inside_its_tolerance(offset):
+    assert headroom.cross_check(*follower(0.856, 0.856, 1.141 + offset, 0.285)) == []
 
 
-@pytest.mark.parametrize("rise", [0.249, 0.351])
-def test_cross_check_fails_just_past_each_end_of_the_window(rise):
-    faults = headroom.cross_check(follower_rows(0.856, 0.856, 0.856 + rise), SWING)
-    assert len(faults) == 1 and "not the 0.25 to 0.35 V swing" in faults[0]
+@pytest.mark.parametrize("offset", [headroom.FOLLOWER_SWING_TOLERANCE + 1e-4, -headroom.FOLLOWER_SWING_TOLERANCE - 1e-4])
+def test_cross_check_with_a_low_fails_just_past_its_tolerance(offset):
+    faults = headroom.cross_check(*follower(0.856, 0.856, 1.141 + offset, 0.285))
+    assert len(faults) == 1 and "from A high to A low, where the output swing with A low is 285.0 mV" in faults[0]
+
+
+@pytest.mark.parametrize("swing", [0.2399, 0.3546])
+def test_cross_check_follows_the_run_swing_not_the_row(swing):
+    assert headroom.cross_check(*follower(0.856, 0.856, 0.856 + swing, swing)) == []
+
+
+@pytest.mark.parametrize("low_vce, swing", [(0.856 + 0.57, 0.285), (0.856 + 0.285, 0.57)])
+def test_cross_check_catches_a_factor_of_two(low_vce, swing):
+    assert len(headroom.cross_check(*follower(0.856, 0.856, low_vce, swing))) == 1
 
 
 def test_cross_check_catches_swapped_states():
-    assert len(headroom.cross_check(follower_rows(1.147, 0.856, 0.856), SWING)) == 2
+    assert len(headroom.cross_check(*follower(1.141, 0.856, 0.856, 0.285))) == 2
 
 
-def test_cross_check_fails_without_both_states():
-    with pytest.raises(headroom.HeadroomError, match="lacks a state"):
-        headroom.cross_check(follower_rows(0.856, 0.856, 1.147)[:1], SWING)
+@pytest.mark.parametrize("keep", [slice(0, 1), slice(1, 2), slice(0, 0)])
+def test_cross_check_fails_without_both_states(keep):
+    rows, found = follower(0.856, 0.856, 1.141, 0.285)
+    with pytest.raises(headroom.HeadroomError, match="erdal_buf_1 Q4 lacks a state"):
+        headroom.cross_check(rows[keep], found)
+
+
+@pytest.mark.parametrize("keep", [slice(0, 1), slice(0, 0)])
+def test_cross_check_fails_without_the_swing_with_a_low(keep):
+    rows, found = follower(0.856, 0.856, 1.141, 0.285)
+    with pytest.raises(headroom.HeadroomError, match="samples of Y with A low, not one"):
+        headroom.cross_check(rows, found[keep])
+
+
+def test_cross_check_fails_with_two_swings_with_a_low():
+    rows, found = follower(0.856, 0.856, 1.141, 0.285)
+    with pytest.raises(headroom.HeadroomError, match="2 samples of Y with A low, not one"):
+        headroom.cross_check(rows, found + found[1:])
 
 
 # FIGURE NAMES
@@ -516,37 +598,39 @@ def test_deck_passes_at_typ_on_the_extracted_netlists(tmp_path, limits, deck):
               f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}", ".include cells.spice"]
     code, _output = ngspice.run("\n".join(header) + "\n" + deck, str(folder), "run", 300)
     assert code == 0
-    found = figures(headroom.post(folder, LIMITS, heading="typ"))
-    assert set(found) == {f"{short}_vce_{bound}_v" for short in ("bias", "buf", "or2", "latch")
-                          for bound in ("max", "min")}
-    assert all(meets(limits, name, value) for name, value in found.items())
+    lines = headroom.post(folder, LIMITS, heading="typ")
+    assert set(figures(lines)) == {f"{short}_vce_{bound}_v" for short in ("bias", "buf", "or2", "latch")
+                                   for bound in ("max", "min")}
+    for cell in ("erdal_buf_1", "erdal_or2_1", "erdal_latch_1"):
+        name = headroom.swing_name(limits, cell)
+        assert len([line for line in lines if line.startswith(f"{name} = ")]) == len(headroom.states(cell))
     assert "| erdal_latch_1 | Q7 |" in (folder / "headroom.md").read_text()
 
-
-# SWING WINDOWS AWAY FROM THE CORNER'S OWN POINT
-@pytest.mark.parametrize("difference, own, faults", [
-    (0.240, True, 1), (0.240, False, 0), (0.355, True, 1), (0.355, False, 0),
-    (0.126, False, 0), (0.124, False, 1), (-0.240, False, 1),
-])
-def test_windows_at_and_away_from_the_corner_point(difference, own, faults):
-    limits = config.load_limits(LIMITS)
-    windows = headroom.windows_at(limits, ["erdal_latch_1"], own)
-    assert len(headroom.check_outputs([output(1, difference)], windows)) == faults
-
-
-@pytest.mark.parametrize("vdd, temp, own", [("3.135", "125", True), ("3.465", "125", False), ("3.135", "-40", False)])
-def test_the_corner_point_is_its_own_supply_and_temperature(vdd, temp, own):
-    environment = {"SIGNOFF_CORNER": "slow", "SIGNOFF_VDD": vdd, "SIGNOFF_TEMP": temp}
-    assert headroom.own_point(config.load_limits(LIMITS), environment) is own
+    # Hand check of the swing with A low: the tail times R_L2, read as the drop from VCC to Q4's base
+    # y_u, less the Vbe by which the high follower exceeds the low one at its larger current and the
+    # small drop on the other load. The two came to 6 to 11 mV in the twelve runs; 20 mV still
+    # catches a factor of 2 or a swapped sense.
+    vectors = headroom.read_raw(folder / "headroom.raw")
+    index = next(index for index, time in enumerate(vectors["time"])
+                 if abs(time - headroom.sample_time(1) * 1e-9) < 1e-12)
+    drop = (vectors["v(vcc)"][index] - vectors["v(xbuf.y_u)"][index]) * 1000
+    buffer = [value for name, value in printed(lines) if name == headroom.swing_name(limits, "erdal_buf_1")]
+    assert 0 < drop - buffer[1] < 20
 
 
+# RUN POINT
 @pytest.mark.parametrize("changes, message", [
     ({"SIGNOFF_TEMP": None}, "SIGNOFF_TEMP is not set"),
     ({"SIGNOFF_VDD": "high"}, "is not a number"),
     ({"SIGNOFF_CORNER": "hot"}, "0 corners named hot"),
 ])
-def test_a_missing_or_garbled_point_fails(changes, message):
+def test_a_missing_or_garbled_point_fails(limits, changes, message):
     environment = {"SIGNOFF_CORNER": "slow", "SIGNOFF_VDD": "3.135", "SIGNOFF_TEMP": "125", **changes}
     environment = {name: value for name, value in environment.items() if value is not None}
-    with pytest.raises((headroom.HeadroomError, config.ConfigError), match=message):
-        headroom.own_point(config.load_limits(LIMITS), environment)
+    with pytest.raises(headroom.HeadroomError, match=message):
+        headroom.heading(limits, environment)
+
+
+def test_the_heading_names_the_point(limits):
+    environment = {"SIGNOFF_CORNER": "slow", "SIGNOFF_VDD": "3.465", "SIGNOFF_TEMP": "-40"}
+    assert headroom.heading(limits, environment).startswith("Headroom at corner slow, VCC 3.465 V, -40 °C")

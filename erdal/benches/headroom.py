@@ -43,13 +43,19 @@ OPTIONS = "gminsteps=0 srcsteps=0 method=gear chgtol=1e-18 savecurrents interp"
 # by only 150 mV against VBB, so its off side carries 0.5 to 75 uA, at a Vce over 0.75 V. Every
 # threshold from 1 to 300 uA gave the same figures.
 ON_CURRENT = 10e-6
-FOLLOWER_TOLERANCE = 0.02  # V
 
-# OUTPUT STATES
-# signoff judges the swing rows at each corner's own supply and temperature only. At 3.135 V and
-# -40 C the tails are lower and the swing falls to about 240 mV, so away from those points an output
-# must only be on its side by half the swing row's floor, which still tells its state.
-SIDE_SHARE = 0.5
+# FOLLOWER HAND CHECK
+# With A high, Q4's Vce exceeds its Vbe only by its base current over the load, at most 1.2 mV in the
+# twelve runs. The rise of Vce and the output swing with A low agreed within 0.1 mV there, because
+# the two halves of erdal_buf_1 are drawn alike.
+FOLLOWER_TOLERANCE = 0.02  # V, Vce against Vbe with A high
+FOLLOWER_SWING_TOLERANCE = 0.005  # V, rise of Vce against the output swing with A low
+
+# OUTPUT SIDE
+# The swing is judged by signoff's swing rows, so an output is refused here only for its state. A
+# differential pair driven by 125 mV still steers 97 % of its tail at 125 C, and the least swing of
+# the twelve runs is nearly twice that, so a swing that misses its row is printed, not refused.
+SIDE_MARGIN = 0.125  # V
 
 RAW = "headroom.raw"
 LOG = "run.log"
@@ -461,23 +467,28 @@ def near_threshold(rows):
     return near, below, above
 
 
-def check_outputs(found, windows):
-    """Each output must be on the side its function gives, by a single-ended swing inside the window."""
+def check_outputs(found):
+    """Each output must be on the side of its complement that the cell's function gives, by SIDE_MARGIN."""
     faults = []
     for cell, state, pin, complement, expected, difference in found:
-        low, high = windows[cell]
         sign = 1 if expected else -1
-        if not low <= sign * difference <= high:
+        if sign * difference < SIDE_MARGIN:
             faults.append(f"{cell} {state}: V({pin}) - V({complement}) is {difference * 1000:.1f} mV, where "
-                          f"{pin} = {expected} needs {sign * low * 1000:+.0f} to {sign * high * 1000:+.0f} mV")
+                          f"{pin} = {expected} needs {sign * SIDE_MARGIN * 1000:+.0f} mV or "
+                          f"{'more' if expected else 'less'}")
     return faults
 
 
-def cross_check(rows, swing, cell="erdal_buf_1", follower="Q4"):
-    """Hand check on the follower Q4, whose collector is on VCC and whose base is on Q2's load.
+def cross_check(rows, found, cell="erdal_buf_1", follower="Q4"):
+    """Hand check on the follower Q4, whose collector is on VCC, whose base is on Q2's load and whose
+    emitter is Y.
 
-    With A high, Q2 is off and Q4's base sits at VCC, so its Vce equals its own Vbe; with A low
-    the base drops by the swing, and Vce grows by the same amount."""
+    With A high, Q2 is off and its load carries only Q4's base current, so the base sits at VCC and
+    Vce = VCC - V(Y) equals Q4's own Vbe. With A low, Q2 takes the tail, the base and Y fall by the
+    load drop, and Y_N rises to the level Y had with A high (the other follower, at the same current).
+    The rise of Vce from A high to A low is then the output swing V(Y_N) - V(Y) with A low, up to the
+    mismatch of the two halves. The swing comes from the output pins, the Vce from the transistor's
+    terminals in the extracted netlist, so a wrong terminal, sense or scale in either shows here."""
     values = {}
     for row_cell, state, device, vce, vbe, _current in rows:
         if row_cell == cell and device == follower:
@@ -486,27 +497,41 @@ def cross_check(rows, swing, cell="erdal_buf_1", follower="Q4"):
             values[state] = (vce, vbe)
     if set(values) != {"A=1", "A=0"}:
         raise HeadroomError(f"{cell} {follower} lacks a state: found {sorted(values)}")
+    swings = [difference for found_cell, state, pin, _complement, _expected, difference in found
+              if found_cell == cell and state == "A=0" and pin == "Y"]
+    if len(swings) != 1:
+        raise HeadroomError(f"{cell} has {len(swings)} samples of Y with A low, not one")
+    swing = abs(swings[0])
+
     high_vce, high_vbe = values["A=1"]
     low_vce, _ = values["A=0"]
     faults = []
     if abs(high_vce - high_vbe) > FOLLOWER_TOLERANCE:
-        faults.append(f"{cell} {follower}: Vce {high_vce:.3f} V with A high differs from its Vbe {high_vbe:.3f} V")
-    if not swing[0] <= low_vce - high_vce <= swing[1]:
-        faults.append(f"{cell} {follower}: Vce rises {low_vce - high_vce:.3f} V from A high to A low, "
-                      f"not the {swing[0]:g} to {swing[1]:g} V swing")
+        faults.append(f"{cell} {follower}: Vce {high_vce:.4f} V with A high differs from its Vbe {high_vbe:.4f} V "
+                      f"by more than {FOLLOWER_TOLERANCE * 1000:g} mV")
+    if abs(low_vce - high_vce - swing) > FOLLOWER_SWING_TOLERANCE:
+        faults.append(f"{cell} {follower}: Vce rises {(low_vce - high_vce) * 1000:.1f} mV from A high to A low, "
+                      f"where the output swing with A low is {swing * 1000:.1f} mV; they may differ by "
+                      f"{FOLLOWER_SWING_TOLERANCE * 1000:g} mV")
     return faults
+
+
+def _figure_name(limits, cell, pattern):
+    try:
+        row = config.spec_row(limits, cell, f"{BENCH}.{pattern}")
+    except config.ConfigError as error:
+        raise HeadroomError(str(error)) from None
+    return row["figure"].removeprefix(f"{BENCH}.")
 
 
 def figure_names(limits, cell):
     """Names that the bench prints for a cell's headroom rows: highest, lowest while conducting."""
-    names = []
-    for pattern in (f"{BENCH}.*_vce_max_v", f"{BENCH}.*_vce_min_v"):
-        try:
-            row = config.spec_row(limits, cell, pattern)
-        except config.ConfigError as error:
-            raise HeadroomError(str(error)) from None
-        names.append(row["figure"].removeprefix(f"{BENCH}."))
-    return names
+    return [_figure_name(limits, cell, pattern) for pattern in ("*_vce_max_v", "*_vce_min_v")]
+
+
+def swing_name(limits, cell):
+    """Name that the bench prints for a logic cell's swing in each state, from its swing row."""
+    return _figure_name(limits, cell, "*_swing_mv")
 
 
 # TABLE
@@ -514,7 +539,7 @@ def _natural(text):
     return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", text)]
 
 
-def table(worst, rows, samples, instances, heading):
+def table(worst, rows, samples, instances, found, heading):
     lines = [heading, "", "| cell | transistor | lowest Vce while conducting (V) | highest Vce (V) |",
              "|---|---|---|---|"]
     order = [cell for cell, _nets in instances.values()]
@@ -532,6 +557,10 @@ def table(worst, rows, samples, instances, heading):
         lines += ["", "| cell | transistor | state | collector current | Vce (V) |", "|---|---|---|---|---|"]
         lines += [f"| {cell} | {device} | {state} | {_amperes(current)} | {vce:.3f} |"
                   for cell, state, device, vce, _vbe, current in sorted(near, key=lambda row: row[5])]
+
+    lines += ["", "| cell | state | output | expected | V(pin) - V(complement) (mV) |", "|---|---|---|---|---|"]
+    lines += [f"| {cell} | {state} | {pin} | {expected} | {difference * 1000:+.1f} |"
+              for cell, state, pin, _complement, expected, difference in found]
 
     names = list(instances)
     states = {(step, name): (time, state) for step, name, time, state in samples}
@@ -553,37 +582,8 @@ def _amperes(current):
 
 
 # POST
-def windows_at(limits, cells_found, own_point):
-    """Swing windows that the outputs are held to: the swing rows' at the corner's own supply and
-    temperature, where signoff judges those rows, and elsewhere only the right side by at least
-    SIDE_SHARE of the row's floor."""
-    windows = {}
-    for cell in cells_found:
-        try:
-            low, high = config.swing_window(limits, cell)
-        except config.ConfigError as error:
-            raise HeadroomError(str(error)) from None
-        windows[cell] = (low, high) if own_point else (low * SIDE_SHARE, math.inf)
-    return windows
-
-
-def own_point(limits, environment):
-    """Whether a run is at its corner's own supply and temperature."""
-    try:
-        name, vdd, temp = (environment[key] for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"))
-    except KeyError as error:
-        raise HeadroomError(f"{error.args[0]} is not set; the post runs under signoff") from None
-    try:
-        settings = config.corner(limits, name)
-        vdd, temp = float(vdd), float(temp)
-    except ValueError:
-        raise HeadroomError(f"SIGNOFF_VDD = {vdd!r} or SIGNOFF_TEMP = {temp!r} is not a number") from None
-    return math.isclose(vdd, settings["vdd"], abs_tol=1e-6) and math.isclose(temp, settings["temp"], abs_tol=1e-6)
-
-
-def post(folder, limits_path=LIMITS, schematics=SCHEMATICS, heading="", own=True):
-    """Figure lines of one run, after every check; writes the table to folder/headroom.md. own says
-    whether the run is at its corner's own supply and temperature."""
+def post(folder, limits_path=LIMITS, schematics=SCHEMATICS, heading=""):
+    """Figure lines of one run, after every check; writes the table to folder/headroom.md."""
     limits = config.load_limits(limits_path)
     instances, samples, expected = read_log(Path(folder) / LOG)
     devices = {cell: transistors(Path(folder) / NETLIST, cell, schematics)
@@ -594,35 +594,42 @@ def post(folder, limits_path=LIMITS, schematics=SCHEMATICS, heading="", own=True
 
     worst = judge(rows)
     with open(Path(folder) / TABLE, "w") as handle:
-        handle.write(table(worst, rows, samples, instances, heading))
+        handle.write(table(worst, rows, samples, instances, found, heading))
 
-    windows = windows_at(limits, dict.fromkeys(cell for cell, *_rest in found), own)
-    faults = check_outputs(found, windows)
-    if "erdal_buf_1" in windows:
-        faults += cross_check(rows, windows["erdal_buf_1"])
+    faults = check_outputs(found) + cross_check(rows, found)
     if faults:
         raise HeadroomError("; ".join(faults))
 
-    figures = {}
+    figures = []
     for cell, (high, low) in cell_figures(worst).items():
         high_name, low_name = figure_names(limits, cell)
-        figures[high_name], figures[low_name] = high, low
+        figures += [(high_name, high), (low_name, low)]
+    swing_names = {cell: swing_name(limits, cell) for cell in dict.fromkeys(cell for cell, *_rest in found)}
+    figures += [(swing_names[cell], abs(difference) * 1000) for cell, *_rest, difference in found]
     return runner.figure_lines(figures)
 
 
-def _heading(environment):
+def heading(limits, environment):
+    """Heading of the run's table, naming its corner, supply and temperature once they are checked."""
     try:
-        return (f"Headroom at corner {environment['SIGNOFF_CORNER']}, VCC {environment['SIGNOFF_VDD']} V, "
-                f"{environment['SIGNOFF_TEMP']} °C, on signoff's extracted netlists")
+        name, vdd, temp = (environment[key] for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"))
     except KeyError as error:
         raise HeadroomError(f"{error.args[0]} is not set; the post runs under signoff") from None
+    try:
+        config.corner(limits, name)
+        float(vdd), float(temp)
+    except ValueError:
+        raise HeadroomError(f"SIGNOFF_VDD = {vdd!r} or SIGNOFF_TEMP = {temp!r} is not a number") from None
+    except config.ConfigError as error:
+        raise HeadroomError(str(error)) from None
+    return f"Headroom at corner {name}, VCC {vdd} V, {temp} °C, on signoff's extracted netlists"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Headroom bench: writes its deck, or judges a run of it.")
     parser.add_argument("--deck", action="store_true", help="write the deck and run nothing")
     parser.add_argument("-o", "--output", help="deck file to write (with --deck)")
-    parser.add_argument("--limits", default=str(LIMITS), help="spec rows of the figures and swing windows")
+    parser.add_argument("--limits", default=str(LIMITS), help="spec rows that name the figures")
     args = parser.parse_args(argv)
     try:
         if args.deck:
@@ -636,8 +643,7 @@ def main(argv=None):
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise HeadroomError("SIGNOFF_DIR is not set; the post runs under signoff")
-        limits = config.load_limits(args.limits)
-        lines = post(folder, args.limits, heading=_heading(os.environ), own=own_point(limits, os.environ))
+        lines = post(folder, args.limits, heading=heading(config.load_limits(args.limits), os.environ))
     except (runner.BenchError, config.ConfigError) as error:
         print(f"headroom bench: {error}", file=sys.stderr)
         return 1
