@@ -62,9 +62,3 @@ def spec_row(limits, cell, figure):
         raise ConfigError(f"the limits have {len(rows)} rows of {cell} with figure {figure}, not one")
     return rows[0]
 
-
-def swing_window(limits, cell):
-    """Single-ended output swing, least and greatest, in V."""
-    row = spec_row(limits, cell, "*.swing_mv")
-    where = f"spec {row.get('name')}"
-    return number(row, "min", where) / 1000, number(row, "max", where) / 1000

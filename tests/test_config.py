@@ -49,17 +49,18 @@ def test_a_missing_limits_file_fails(tmp_path):
 
 
 # SPECIFICATION ROWS
-@pytest.mark.parametrize("cell", ["erdal_buf_1", "erdal_or2_1", "erdal_latch_1"])
-def test_swing_window_comes_from_the_swing_row(limits, cell):
-    assert config.swing_window(limits, cell) == (0.25, 0.35)
+@pytest.mark.parametrize("cell, name", [("erdal_buf_1", "buf_swing"), ("erdal_or2_1", "or2_swing"),
+                                        ("erdal_latch_1", "latch_swing")])
+def test_the_swing_row_is_found_by_its_figure(limits, cell, name):
+    assert config.spec_row(limits, cell, "*.swing_mv")["name"] == name
 
 
-def test_a_stretch_swing_row_is_not_the_window():
-    assert config.swing_window(config.load_limits(SHORT), "erdal_buf_1") == (0.25, 0.35)
+def test_a_stretch_row_is_passed_over():
+    assert config.spec_row(config.load_limits(SHORT), "erdal_buf_1", "*.swing_mv")["name"] == "buf_swing"
 
 
 @pytest.mark.parametrize("call, message", [
-    (lambda limits: config.swing_window(limits, "erdal_or2_1"), "0 rows of erdal_or2_1 with figure *.swing_mv"),
+    (lambda limits: config.spec_row(limits, "erdal_or2_1", "*.swing_mv"), "0 rows of erdal_or2_1 with figure *.swing_mv"),
     (lambda limits: config.spec_row(limits, "erdal_buf_1", "headroom.*_vce_min_v"),
      "0 rows of erdal_buf_1 with figure headroom.*_vce_min_v"),
 ])
