@@ -5,13 +5,17 @@ import re
 import pytest
 
 from conftest import CASES, ROOT
-from erdal import kit, netlist
+from erdal import cells, kit, netlist
 from erdal.benches import bias, runner
+from erdal.characterize import setup, spice
 
 RAMP_OUTPUT = CASES / "bias_ramp_typ.out"
+COLD_OUTPUT = CASES / "bias_op_slow_cold.out"
 LIMITS = ROOT / "signoff" / "erdal.limits.toml"
-RATING = {"VBB": 16, "VCS": 40}
-HALF_LOAD = 150.0  # ohm, half of the 300 ohm load
+RATING = cells.CELLS[bias.BIAS]["rating"]
+TYP = setup.corner(LIMITS, "typ")
+SLOW = setup.corner(LIMITS, "slow")
+SCHEMATIC = netlist.read(ROOT / "cells" / "erdal_bias_1.spice", bias.BIAS)
 
 
 def ramp_text():
@@ -20,6 +24,15 @@ def ramp_text():
 
 def ramp_values():
     return runner.results(ramp_text(), ["points", *bias.QUANTITIES])
+
+
+def floor_at(corner):
+    return bias.FLOOR_SHARE * bias.hand_loop(corner["vdd"])[0]
+
+
+def cold_names():
+    return bias.operating_point_deck(runner.Run("slow", -40.0, SLOW["vdd"], ".", "header", "cells"), [],
+                                     bias.hand_loop(SLOW["vdd"])[1])[1]
 
 
 def environment(tmp_path, **changes):
@@ -195,7 +208,7 @@ def test_the_circuit_places_the_rated_load_on_one_copy():
 
 # FIGURES
 def test_figures_of_the_typ_ramp():
-    figures = bias.figures(ramp_values())
+    figures = bias.figures(ramp_values(), floor_at(TYP))
     assert figures["vbb_drop_mv"] == pytest.approx(149.754)
     assert figures["vbb_load_mv"] == pytest.approx(3.146)
     assert figures["tail_load_pct"] == pytest.approx((0.000999827 - 0.000995771) / 0.000999827 * 100)
@@ -206,13 +219,13 @@ def test_figures_of_the_typ_ramp():
 @pytest.mark.parametrize("drop_rated", [0.149754 + 0.002, 0.149754 - 0.002])
 def test_a_vbb_shift_either_way_is_its_size(drop_rated):
     values = dict(ramp_values(), drop_rated=drop_rated, drop_rated_check=drop_rated)
-    assert bias.figures(values)["vbb_load_mv"] == pytest.approx(2.0)
+    assert bias.figures(values, floor_at(TYP))["vbb_load_mv"] == pytest.approx(2.0)
 
 
 @pytest.mark.parametrize("tail_rated", [0.000999827 * 1.03, 0.000999827 * 0.97])
 def test_a_tail_change_either_way_is_its_size(tail_rated):
     values = dict(ramp_values(), tail_rated=tail_rated, tail_rated_check=tail_rated)
-    assert bias.figures(values)["tail_load_pct"] == pytest.approx(3.0)
+    assert bias.figures(values, floor_at(TYP))["tail_load_pct"] == pytest.approx(3.0)
 
 
 def test_points_up_to_the_limit_pass():
@@ -254,7 +267,7 @@ def test_a_current_must_settle_to_its_share(share, settled):
 def test_no_current_fails(name):
     values = dict(ramp_values(), **{name: 0.0, f"{name}_check": 0.0})
     with pytest.raises(bias.BiasBenchError, match=f"{name} is 0 A; no current flows"):
-        bias.figures(values)
+        bias.figures(values, floor_at(TYP))
 
 
 @pytest.mark.parametrize("free, rated, worst", [
@@ -262,12 +275,107 @@ def test_no_current_fails(name):
 def test_the_startup_ratio_is_the_one_farthest_from_one(free, rated, worst):
     values = ramp_values()
     dc = {"tail_free": values["tail_free"] / free, "tail_rated": values["tail_rated"] / rated}
-    assert bias.figures(values, dc)["startup_ratio"] == pytest.approx(worst)
+    assert bias.figures(values, floor_at(TYP), dc)["startup_ratio"] == pytest.approx(worst)
 
 
 def test_no_current_at_the_operating_point_fails():
     with pytest.raises(bias.BiasBenchError, match="tail_rated is 0 A at the operating point"):
-        bias.figures(ramp_values(), {"tail_free": 0.001, "tail_rated": 0.0})
+        bias.figures(ramp_values(), floor_at(TYP), {"tail_free": 0.001, "tail_rated": 0.0})
+
+
+# START-UP
+def test_a_stuck_start_fails():
+    """Both solves stuck at 2 nA: their ratio is 1, and the floor must still fail the run."""
+    values = runner.results((CASES / "bias_ramp_stuck.out").read_text(), ["points", *bias.QUANTITIES])
+    dc = runner.results((CASES / "bias_op_stuck.out").read_text(), list(bias.TAILS))
+    assert [values[name] / dc[name] for name in bias.TAILS] == [1.0, 1.0]
+    with pytest.raises(bias.BiasBenchError, match="tail_free is 2e-09 A after the ramp, under the floor"):
+        bias.figures(values, floor_at(SLOW), dc)
+
+
+@pytest.mark.parametrize("name", bias.TAILS)
+@pytest.mark.parametrize("share, passes", [(0.99, False), (1.01, True)])
+def test_a_ramp_tail_near_the_floor(name, share, passes):
+    floor = floor_at(TYP)
+    values = dict(ramp_values(), **{name: share * floor, f"{name}_check": share * floor})
+    if passes:
+        bias.figures(values, floor)
+    else:
+        with pytest.raises(bias.BiasBenchError, match=f"{name} is .* after the ramp, under the floor"):
+            bias.figures(values, floor)
+
+
+@pytest.mark.parametrize("name", bias.TAILS)
+@pytest.mark.parametrize("share, passes", [(0.99, False), (1.01, True)])
+def test_an_operating_point_tail_near_the_floor(name, share, passes):
+    floor = floor_at(TYP)
+    values = ramp_values()
+    dc = dict({tail: values[tail] for tail in bias.TAILS}, **{name: share * floor})
+    if passes:
+        ratio = bias.figures(values, floor, dc)["startup_ratio"]
+        assert ratio == pytest.approx(values[name] / (share * floor))
+    else:
+        with pytest.raises(bias.BiasBenchError, match=f"{name} is .* at the operating point, under the floor"):
+            bias.figures(values, floor, dc)
+
+
+def test_the_floor_is_a_share_of_the_hand_tail():
+    # hand inputs: 260 ohm per square and 17.5 ohm at each end of a 2 um wide rppd, Vbe 0.85 V
+    reference = 260 * 7.4 / 2 + 2 * 17.5
+    emitter = 260 * 4.36 / 2 + 2 * 17.5
+    tail = (3.3 - 2 * 0.85) / (reference + emitter)
+    assert bias.hand_loop(3.3)[0] == pytest.approx(tail, rel=1e-6)
+    assert bias.resistance(SCHEMATIC, "R_BLEED") == pytest.approx(260 * 8 / 0.5 + 2 * 70)
+
+
+
+def test_the_coldest_slow_tails_clear_the_floor():
+    dc = runner.results(COLD_OUTPUT.read_text(), cold_names())
+    bias.check_floor(dc, floor_at(SLOW), "at the operating point")
+
+
+def test_a_supply_under_two_vbe_has_no_hand_tail():
+    with pytest.raises(bias.BiasBenchError, match="no headroom for two Vbe"):
+        bias.hand_loop(2 * bias.VBE)
+
+
+def test_the_start_up_solve_sets_the_loop_of_both_copies():
+    tail, voltages = bias.hand_loop(TYP["vdd"])
+    run = runner.Run("typ", -40.0, TYP["vdd"], ".", "header", "cells")
+    text, names = bias.operating_point_deck(run, ["* body"], voltages)
+    nodeset = [line for line in text.splitlines() if line.startswith(".nodeset")]
+    assert len(nodeset) == 1
+    for copy in bias.COPIES:
+        assert f"v(vcs_{copy})={voltages['VCS']:.4f}" in nodeset[0]
+        assert f"v(xbias_{copy}.drive)={voltages['DRIVE']:.4f}" in nodeset[0]
+        assert f"drive_{copy}" in names and f"reference_emitter_{copy}" in names
+    assert voltages["VCS"] - voltages["REFERENCE_EMITTER"] == pytest.approx(bias.VBE)
+    assert voltages["REFERENCE_EMITTER"] == pytest.approx(tail * bias.resistance(SCHEMATIC, "R_E1"))
+    assert TYP["vdd"] - voltages["DRIVE"] == pytest.approx(tail * bias.resistance(SCHEMATIC, "R_REF"))
+
+
+def test_an_operating_point_is_read_with_its_loop():
+    dc = runner.results(COLD_OUTPUT.read_text(), cold_names())
+    assert dc["tail_free"] == pytest.approx(0.000758402)
+    assert dc["vcs_rated"] == pytest.approx(1.41941)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("RESULT tail_rated 0.000755885\n", "", "ngspice printed no tail_rated"),
+    ("RESULT drive_free 2.31306", "RESULT drive_free", "unreadable result line: 'RESULT drive_free'"),
+    ("RESULT vcs_rated 1.41941", "RESULT vcs_rated 1.41941 V", "unreadable result line"),
+    ("RESULT tail_free 0.000758402", "RESULT tail_free -nan", "unreadable result line"),
+])
+def test_a_missing_or_garbled_operating_point_fails(old, new, message):
+    text = COLD_OUTPUT.read_text()
+    assert old in text
+    with pytest.raises(runner.BenchError, match=re.escape(message)):
+        runner.results(text.replace(old, new), cold_names())
+
+
+def test_an_empty_operating_point_fails():
+    with pytest.raises(runner.BenchError, match="ngspice printed no tail_free, tail_rated, drive_free"):
+        runner.results("", cold_names())
 
 
 def test_the_command_fails_outside_signoff(monkeypatch, capsys):
@@ -294,20 +402,91 @@ def typ_run(tmp_path_factory):
                       + ".temp 27\n.param vdd=3.3\n")
     run = runner.Run(corner="typ", temp=27.0, vdd=3.3, folder=str(folder), header=str(header),
                      netlist=str(ROOT / "cells" / "erdal_bias_1.spice"))
-    values, dc = bias.measure(run, rating=RATING, startup=True)
-    return values, dc, bias.figures(values, dc)
+    values, dc, floor = bias.measure(run, rating=RATING, startup=True)
+    return values, dc, bias.figures(values, floor, dc)
 
 
 def test_vbb_drop_is_the_half_load_times_the_tail(typ_run):
     values, _dc, figures = typ_run
-    assert figures["vbb_drop_mv"] == pytest.approx(values["tail_free"] * HALF_LOAD * 1e3, rel=0.05)
+    half_load = bias.resistance(SCHEMATIC, "R_HALF")
+    assert figures["vbb_drop_mv"] == pytest.approx(values["tail_free"] * half_load * 1e3, rel=0.05)
     assert figures["vbb_drop_mv"] == pytest.approx(values["load_free"] / 2 * 1e3, rel=0.05)
 
 
-def test_the_typ_figures_lie_inside_their_rows(typ_run):
+def test_the_tail_against_the_hand_tail(typ_run):
     _values, _dc, figures = typ_run
-    assert 120 <= figures["vbb_drop_mv"] <= 180
-    assert figures["vbb_load_mv"] <= 15
-    assert figures["tail_load_pct"] <= 5
-    assert figures["icc_ma"] <= 3
+    assert figures["tail_ma"] == pytest.approx(bias.hand_loop(TYP["vdd"])[0] * 1e3, rel=0.03)
+
+
+def test_supply_current_against_a_hand_calculation(typ_run):
+    """The reference loop and the replica each carry the hand tail, and Q2 the bleed current of VCS.
+    Base currents are left out."""
+    _values, _dc, figures = typ_run
+    tail, voltages = bias.hand_loop(TYP["vdd"])
+    bleed = voltages["VCS"] / bias.resistance(SCHEMATIC, "R_BLEED")
+    assert figures["icc_ma"] == pytest.approx((2 * tail + bleed) * 1e3, rel=0.03)
+
+
+def test_the_start_up_solve_lands_near_its_node_sets(typ_run):
+    _values, dc, figures = typ_run
+    _tail, voltages = bias.hand_loop(TYP["vdd"])
+    for copy in bias.COPIES:
+        for net in bias.LOOP_NETS:
+            assert dc[bias.loop_result(copy, net)] == pytest.approx(voltages[net], abs=0.05), (copy, net)
     assert figures["startup_ratio"] == pytest.approx(1, abs=1e-3)
+
+
+def test_load_figures_against_current_sinks(typ_run, tmp_path):
+    """A second solve loads one bias cell with current sources in place of the rated load. Each sink
+    copies, by a current-controlled source, the base current of one reference or tail stage fed by a
+    third bias cell, times the stage counts of the rating."""
+    _values, _dc, figures = typ_run
+    references, tails = bias.load_counts(RATING)
+    ports = bias.bias_ports(ROOT / "cells" / "erdal_bias_1.spice")
+    body = [bias.OPTIONS, *bias.stages(ROOT / "cells"), f"vcc vcc 0 {TYP['vdd']:g}"]
+    for copy in ("free", "sunk", "meter"):
+        nets = {"VCC": f"vcc_{copy}", "VEE": "0", "VCS": f"vcs_{copy}", "VBB": f"vbb_{copy}"}
+        body += [f"vcc_{copy} vcc_{copy} 0 {TYP['vdd']:g}",
+                 f"xbias_{copy} {' '.join(nets[port] for port in ports)} {bias.BIAS}",
+                 f"xprobe_{copy} vcc 0 vcs_{copy} vbb_{copy} load_{copy} tail_{copy} source_{copy} "
+                 "erdal_bias_tail_stage",
+                 f"vprobe_{copy} tail_{copy} source_{copy} 0"]
+    body += ["vreference_vbb vbb_meter reference_vbb 0", "vreference_vcs vcs_meter reference_vcs 0",
+             "xreference vcc 0 reference_vcs reference_vbb reference_load reference_tail reference_tail "
+             "erdal_bias_reference_stage",
+             "vtail_vcs vcs_meter tail_vcs 0",
+             "xtail vcc 0 tail_vcs vbb_meter tail_load tail_tail tail_tail erdal_bias_tail_stage",
+             f"fsink_vbb vbb_sunk 0 vreference_vbb {references}",
+             f"fsink_vcs_reference vcs_sunk 0 vreference_vcs {references}",
+             f"fsink_vcs_tail vcs_sunk 0 vtail_vcs {tails}"]
+    _tail, voltages = bias.hand_loop(TYP["vdd"])
+    body.append(".nodeset " + " ".join(f"v({bias.loop_node(copy, net)})={voltages[net]:.4f}"
+                                       for copy in ("free", "sunk", "meter") for net in bias.LOOP_NETS))
+    quantities = {"drop_free": "v(vcc_free)-v(vbb_free)", "drop_sunk": "v(vcc_sunk)-v(vbb_sunk)",
+                  "tail_free": "i(vprobe_free)", "tail_sunk": "i(vprobe_sunk)", "base": "i(vreference_vbb)"}
+    control = ["op", *(f"let {name} = {expression}" for name, expression in quantities.items()),
+               *runner.report(quantities)]
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(["* typ", *spice._models(TYP), f".temp {TYP['temp']:g}", ""]))
+    run = runner.Run("typ", TYP["temp"], TYP["vdd"], str(tmp_path), str(header),
+                     str(ROOT / "cells" / "erdal_bias_1.spice"))
+    text = runner.deck(f"{bias.BIAS} loaded by current sinks", run, body, control)
+    sunk = runner.results(runner.simulate(text, str(tmp_path), "sinks"), list(quantities))
+
+    assert sunk["base"] > 0
+    assert sunk["drop_sunk"] > sunk["drop_free"] and sunk["tail_sunk"] < sunk["tail_free"]
+    vbb_load = (sunk["drop_sunk"] - sunk["drop_free"]) * 1e3
+    tail_load = (sunk["tail_free"] - sunk["tail_sunk"]) / sunk["tail_free"] * 100
+    assert figures["vbb_load_mv"] == pytest.approx(vbb_load, rel=0.03)
+    assert figures["tail_load_pct"] == pytest.approx(tail_load, rel=0.03)
+
+
+def test_a_loop_net_missing_from_the_netlist_fails(tmp_path):
+    """ngspice ignores a node set on a net that does not exist; the start-up solve must not."""
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(["* typ", *spice._models(TYP), f".temp {TYP['temp']:g}",
+                                  f".param vdd={TYP['vdd']:g}", ""]))
+    run = runner.Run("typ", TYP["temp"], TYP["vdd"], str(tmp_path), str(header),
+                     str(CASES / "bias_drive_renamed.spice"))
+    with pytest.raises(runner.BenchError, match=re.escape("v(xbias_free.drive)")):
+        bias.measure(run, rating=RATING, startup=True)

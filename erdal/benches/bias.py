@@ -47,6 +47,21 @@ QUANTITIES = {  # name: expression of the top-level circuit
 }
 VOLTAGES = ("drop_free", "drop_rated", "load_free")
 TAILS = ("tail_free", "tail_rated")
+COPIES = ("free", "rated")
+
+# HAND TAIL
+# The reference loop sets (VCC - 2 Vbe) / (R_REF + R_E1), and every tail source copies it. Each
+# rppd is taken at the kit's typical sheet resistance plus its two end contacts, and Vbe is the
+# mean of Q1 (1 mA) and Q2 (0.35 mA) in an operating point of the cell at typ and 27 C.
+SHEET = 260.0  # ohm per square
+CONTACT = 35e-6  # ohm m at each end, divided by the width
+VBE = 0.85  # V
+
+# A tail under half the hand tail fails the run. A working cell stays within 16 % of the hand tail
+# at every point of the rows (0.85 of it at slow and -40 C, with the highest Vbe and sheet
+# resistance), while a loop stuck off carries nanoamperes, so half leaves a wide margin either way.
+FLOOR_SHARE = 0.5
+LOOP_NETS = ("DRIVE", "REFERENCE", "REFERENCE_EMITTER", "VCS")  # node sets of the start-up solve
 
 
 class BiasBenchError(runner.BenchError):
@@ -130,6 +145,42 @@ def stages(schematics):
     return lines
 
 
+# HAND CALCULATION
+def resistance(circuit, device):
+    """Resistance of a drawn rppd at the typical sheet and contact resistance."""
+    model = circuit.device(device)[0]
+    if model.lower() != "rppd":
+        raise BiasBenchError(f"{circuit.name}: {device} is {model}, not rppd")
+    width = circuit.size_um(device, "w") * 1e-6
+    length = circuit.size_um(device, "l") * 1e-6
+    return SHEET * length / width + 2 * CONTACT / width
+
+
+def hand_loop(vdd, schematics=ROOT / "cells"):
+    """Tail current and the voltages of LOOP_NETS worked out from the drawn resistors of the bias cell."""
+    try:
+        circuit = netlist.read(Path(schematics) / f"{BIAS}.spice", BIAS)
+        reference, emitter, collector = (resistance(circuit, device) for device in ("R_REF", "R_E1", "R_C1"))
+    except netlist.NetlistError as error:
+        raise BiasBenchError(str(error)) from None
+    tail = (vdd - 2 * VBE) / (reference + emitter)
+    if tail <= 0:
+        raise BiasBenchError(f"at {vdd:g} V the reference loop has no headroom for two Vbe of {VBE:g} V")
+    drive = vdd - tail * reference
+    voltages = {"DRIVE": drive, "REFERENCE": drive - tail * collector, "REFERENCE_EMITTER": tail * emitter,
+                "VCS": tail * emitter + VBE}
+    return tail, voltages
+
+
+def loop_node(copy, net):
+    """Top-level name of a net of the reference loop in one copy."""
+    return f"vcs_{copy}" if net == "VCS" else f"xbias_{copy}.{net.lower()}"
+
+
+def loop_result(copy, net):
+    return f"{net.lower()}_{copy}"
+
+
 # CIRCUIT
 def load_counts(rating):
     """Reference stages and tail stages of the rated load; every reference stage has a tail base too."""
@@ -147,7 +198,7 @@ def circuit(ports, schematics, rating):
     supply = f"dc {{vdd}} pwl(0 0 {RAMP:g}u {{vdd}})"
     lines = [OPTIONS, *stages(schematics), f"vcc vcc 0 {supply}"]
     references, tails = load_counts(rating)
-    for copy in ("free", "rated"):
+    for copy in COPIES:
         nets = {"VCC": f"vcc_{copy}", "VEE": "0", "VCS": f"vcs_{copy}", "VBB": f"vbb_{copy}"}
         lines += [f"vcc_{copy} vcc_{copy} 0 {supply}",
                   f"xbias_{copy} {' '.join(nets[port] for port in ports)} {BIAS}",
@@ -174,10 +225,18 @@ def ramp_deck(run, body):
                        control + runner.report(names)), names
 
 
-def operating_point_deck(run, body):
-    control = ["op", *(f"let {name} = {QUANTITIES[name]}" for name in TAILS)]
-    return runner.deck(f"{BIAS} operating point at full supply", run, body,
-                       control + runner.report(TAILS)), list(TAILS)
+def operating_point_deck(run, body, voltages):
+    """An operating point at full supply that starts from the hand-calculated loop voltages.
+
+    It also prints each node-set net, because ngspice ignores a node set on a net that does not
+    exist, and the missing result then fails the run."""
+    nodesets = [f"v({loop_node(copy, net)})={voltages[net]:.4f}" for copy in COPIES for net in LOOP_NETS]
+    loop = {loop_result(copy, net): f"v({loop_node(copy, net)})" for copy in COPIES for net in LOOP_NETS}
+    names = [*TAILS, *loop]
+    control = ["op", *(f"let {name} = {QUANTITIES[name]}" for name in TAILS),
+               *(f"let {name} = {expression}" for name, expression in loop.items())]
+    return runner.deck(f"{BIAS} operating point at full supply from the intended state", run,
+                       [*body, f".nodeset {' '.join(nodesets)}"], control + runner.report(names)), names
 
 
 # FIGURES
@@ -200,9 +259,19 @@ def worst_ratio(ratios):
     return max(ratios, key=lambda ratio: abs(ratio - 1))
 
 
-def figures(values, dc=None):
-    """Figures of the bias rows from the ramp's settled values and, for start-up, the operating point's tails."""
+def check_floor(values, floor, where):
+    for name in TAILS:
+        if values[name] < floor:
+            raise BiasBenchError(f"{name} is {values[name]:.6g} A {where}, under the floor of {floor:.6g} A; "
+                                 "the bias loop has not started")
+
+
+def figures(values, floor, dc=None):
+    """Figures of the bias rows from the ramp's settled values and, for start-up, the operating point's tails.
+
+    floor is the least tail current in A that either copy may carry, after the ramp and at the operating point."""
     check_ramp(values)
+    check_floor(values, floor, "after the ramp")
     result = {
         "vbb_drop_mv": values["drop_free"] * 1e3,
         "vbb_load_mv": abs(values["drop_rated"] - values["drop_free"]) * 1e3,
@@ -215,21 +284,23 @@ def figures(values, dc=None):
         for name in TAILS:
             if dc[name] <= 0:
                 raise BiasBenchError(f"{name} is {dc[name]:.6g} A at the operating point; no current flows")
+        check_floor(dc, floor, "at the operating point")
         result["startup_ratio"] = worst_ratio([values[name] / dc[name] for name in TAILS])
     return result
 
 
 def measure(run, schematics=ROOT / "cells", rating=None, startup=False):
-    """Settled values of the ramp and, with startup, the operating point's tail currents."""
+    """Settled values of the ramp, the operating point's values with startup, and the tail floor in A."""
     rating = rating or cells.CELLS[BIAS]["rating"]
+    tail, voltages = hand_loop(run.vdd, schematics)
     body = circuit(bias_ports(run.netlist), schematics, rating)
     text, names = ramp_deck(run, body)
     values = runner.results(runner.simulate(text, run.folder, "ramp"), names)
     dc = None
     if startup:
-        text, names = operating_point_deck(run, body)
+        text, names = operating_point_deck(run, body, voltages)
         dc = runner.results(runner.simulate(text, run.folder, "operating_point"), names)
-    return values, dc
+    return values, dc, FLOOR_SHARE * tail
 
 
 def main(argv=None):
@@ -239,8 +310,8 @@ def main(argv=None):
     try:
         run = runner.from_environment()
         startup = any(math.isclose(run.temp, temperature) for temperature in startup_temperatures(args.limits))
-        values, dc = measure(run, startup=startup)
-        lines = runner.figure_lines(figures(values, dc))
+        values, dc, floor = measure(run, startup=startup)
+        lines = runner.figure_lines(figures(values, floor, dc))
     except (runner.BenchError, kit.KitError) as error:
         print(f"bias bench: {error}", file=sys.stderr)
         return 1
