@@ -1,9 +1,11 @@
 import math
 import re
+from types import SimpleNamespace
 
 import pytest
 
 from conftest import ROOT
+from erdal import cells, netlist
 from erdal import liberty as reader
 from erdal.benches import cell, measure, runner
 from erdal.characterize import setup, spice
@@ -54,11 +56,44 @@ def test_an_undecided_test_fails():
         measure.toggle_search(lambda rate: None, grid(), 3)
 
 
+# TOGGLE RATE OF A GATE
+def stub_toggle(monkeypatch, tops):
+    """gate_toggle in place of ngspice: an input passes below its top rate, with the period of its rate."""
+    def gate_toggle(_bench, pin, _side, rate, _name):
+        return {"passed": rate < tops[pin], "shares": {"Y": 0.9, "Y_N": 0.85}, "period": 1 / rate}
+
+    monkeypatch.setattr(cell, "gate_toggle", gate_toggle)
+    return SimpleNamespace(cell="erdal_or2_1", entry=cells.CELLS["erdal_or2_1"])
+
+
+@pytest.mark.parametrize("tops, label", [({"A": 31e9, "B": 47e9}, "A"), ({"A": 47e9, "B": 31e9}, "B")])
+def test_the_gate_rate_is_that_of_its_slower_input(monkeypatch, tops, label):
+    found = cell.toggle(stub_toggle(monkeypatch, tops))
+    assert found["label"] == label
+    assert 30e9 <= found["rate"] < 31e9
+    assert found["period"] == pytest.approx(1 / found["rate"])
+    assert {tried_label for tried_label, _rate, _passed in found["trials"]} == {"A", "B"}
+
+
+def test_a_picked_rate_without_a_period_fails(monkeypatch):
+    bench = stub_toggle(monkeypatch, {"A": 31e9, "B": 47e9})
+    passing = cell.gate_toggle
+
+    def no_period(*arguments):
+        result = passing(*arguments)
+        return dict(result, period=None) if arguments[1] == "A" else result
+
+    monkeypatch.setattr(cell, "gate_toggle", no_period)
+    with pytest.raises(cell.CellBenchError, match="A: too few output crossings"):
+        cell.toggle(bench)
+
+
 # TOGGLE VERDICT
 def test_a_swing_just_under_the_share_fails():
-    assert not measure.toggle_verdict({"Y": 0.7999, "Y_N": 0.95}, follows=True)
-    assert not measure.toggle_verdict({"Y": 0.95, "Y_N": 0.7999}, follows=True)
-    assert measure.toggle_verdict({"Y": 0.8, "Y_N": 0.95}, follows=True)
+    under = measure.PASS_SHARE - 1e-4
+    assert not measure.toggle_verdict({"Y": under, "Y_N": 0.95}, follows=True)
+    assert not measure.toggle_verdict({"Y": 0.95, "Y_N": under}, follows=True)
+    assert measure.toggle_verdict({"Y": measure.PASS_SHARE, "Y_N": 0.95}, follows=True)
 
 
 def test_an_output_that_loses_its_rhythm_fails():
@@ -260,28 +295,121 @@ def typ_run(tmp_path, cell_name):
 
 
 @pytest.fixture(scope="module")
-def or2_static(tmp_path_factory):
-    bench = cell.Bench("erdal_or2_1", typ_run(tmp_path_factory.mktemp("or2"), "erdal_or2_1"))
-    return bench, cell.static_run(bench)
+def static_runs(tmp_path_factory):
+    """Each cell's bench and static figures at typ, run once for the module."""
+    runs = {}
+
+    def run(name):
+        if name not in runs:
+            bench = cell.Bench(name, typ_run(tmp_path_factory.mktemp(name), name))
+            runs[name] = bench, cell.static_run(bench)
+        return runs[name]
+
+    return run
 
 
-@pytest.mark.parametrize("name", ["erdal_or2_1", "erdal_buf_1"])
-def test_swing_against_tail_times_load(tmp_path, name):
-    bench = cell.Bench(name, typ_run(tmp_path, name))
-    static = cell.static_run(bench)
-    least = min(swing for swing, _most in static["swings"].values())
-    estimate = min(static["tails"]) * static["resistance"]
-    assert 250e-3 < estimate < 350e-3
+@pytest.fixture(scope="module", params=["erdal_or2_1", "erdal_buf_1"])
+def static(request, static_runs):
+    return static_runs(request.param)
+
+
+@pytest.fixture(scope="module")
+def or2_static(static_runs):
+    return static_runs("erdal_or2_1")
+
+
+class Lines:
+    def __init__(self):
+        self.lines = []
+
+    def add(self, *lines):
+        self.lines += lines
+
+
+def probed(bench, folder):
+    """A copy of the extracted cell under test whose tail source has its collector on two extra ports,
+    PROBE (the transistor) and the net it left, so that a 0 V source between them reads its current."""
+    cell_name = bench.cell
+    lines = netlist.read_lines(bench.run.netlist)
+    inside, sources, copied = False, [], []
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == cell_name:
+            inside = True
+            header = len(copied)
+        elif words[0].lower() == ".ends":
+            if inside:
+                words = [".ends", f"{cell_name}_probed"]
+            inside = False
+        elif inside and words[0][0].lower() == "x" and words[5].lower() == "npn13g2" and words[2] == "VCS":
+            sources.append(words[1])
+            words[1] = "PROBE"
+        copied.append(" ".join(words))
+    assert len(sources) == 1, f"{cell_name}: tail sources on VCS {sources}"
+    copied[header] = " ".join([".subckt", f"{cell_name}_probed", *copied[header].split()[2:], "PROBE", sources[0]])
+    copy = folder / f"{cell_name}_probed.spice"
+    copy.write_text("\n".join(copied) + "\n")
+    return copy
+
+
+def tail_operating_points(bench, folder):
+    """Collector current of the tail source in each static state, from an operating point of the cell
+    at the standard load, with every input at its stated DC level."""
+    vdd = bench.run.vdd
+    high, low = bench.held
+    includes = [probed(bench, folder), *bench.netlists[1:]]
+    tails = []
+    for index, (name, driven, _outputs) in enumerate(bench.entry["states"]):
+        loads = Lines()
+        bench.loads(loads, "standard")
+        inputs = []
+        for pin, value in driven.items():
+            inputs.append(f"v{pin.lower()} {pin.lower()} 0 dc {bench.levels[pin][value]:.6f}")
+            other = cells.complement(bench.cell, pin)
+            if other:
+                inputs.append(f"v{other.lower()} {other.lower()} 0 dc {bench.levels[other][1 - value]:.6f}")
+        dut = " ".join(bench.rail_nets(port, "vcc") for port in bench.ports[bench.cell])
+        bias_ports = " ".join(bench.rail_nets(port, "vcc_bias") for port in bench.ports[cell.BIAS])
+        body = [*(f".include {path}" for path in includes), f"vvcc vcc 0 {vdd:g}", f"vvcc_bias vcc_bias 0 {vdd:g}",
+                f"vvcc_load vcc_load 0 {vdd:g}", f"vhigh high 0 dc {high:.6f}", f"vlow low 0 dc {low:.6f}",
+                f"xbias {bias_ports} {cell.BIAS}", f"xdut {dut} probe source {bench.cell}_probed",
+                "vtail source probe 0", *inputs, *loads.lines]
+        control = ["op", "let tail = i(vtail)", *runner.report(["tail"])]
+        text = runner.deck(f"{bench.cell} tail source in state {name}", bench.run, body, control)
+        # Newton alone fails on some states; gmin stepping ends at the nominal gmin, so its point stands.
+        log = spice.run(text, str(folder / f"tail_{index}"), "op")
+        tails.append(runner.results(log, ["tail"])["tail"])
+    return tails
+
+
+@pytest.fixture(scope="module")
+def tails(static, tmp_path_factory):
+    bench, _static = static
+    return tail_operating_points(bench, tmp_path_factory.mktemp(f"{bench.cell}_op"))
+
+
+def test_swing_against_tail_times_load(static, tails):
+    """The tail comes from a second simulation and the resistance from the replica, so a replica of
+    the wrong size fails."""
+    _bench, figures = static
+    least = min(swing for swing, _most in figures["swings"].values())
+    estimate = min(tails) * figures["resistance"]
     assert least == pytest.approx(estimate, rel=0.05)
+
+
+def test_tail_from_the_load_drop_against_an_operating_point(static, tails):
+    bench, figures = static
+    for state, tail, simulated in zip(bench.entry["states"], figures["tails"], tails):
+        assert tail == pytest.approx(simulated, rel=0.03), state[0]
 
 
 def test_tail_from_the_load_drop_against_the_supply_current(or2_static):
     """The or2's supply current flows through its two loads alone: the tail on one side, the bases
-    of the next inputs on the other. Input and VCS currents come from other sources."""
+    of the next inputs on the other. Input and VCS currents come from other sources. We bound the
+    base current of the three inputs on the high side at 5 % of the tail."""
     bench, static = or2_static
     for state, tail, supply in zip(bench.entry["states"], static["tails"], static["supplies"]):
         assert tail < supply < tail * 1.05, state[0]
-    assert 0.95e-3 < min(static["tails"]) < 1.05e-3
 
 
 def test_supply_current_against_an_operating_point(tmp_path, or2_static):
