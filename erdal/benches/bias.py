@@ -229,7 +229,7 @@ def operating_point_deck(run, body, voltages):
     """An operating point at full supply that starts from the hand-calculated loop voltages.
 
     It also prints each node-set net, because ngspice ignores a node set on a net that does not
-    exist, and the missing result then fails the run."""
+    exist but reports an error when the missing net is printed."""
     nodesets = [f"v({loop_node(copy, net)})={voltages[net]:.4f}" for copy in COPIES for net in LOOP_NETS]
     loop = {loop_result(copy, net): f"v({loop_node(copy, net)})" for copy in COPIES for net in LOOP_NETS}
     names = [*TAILS, *loop]
