@@ -235,30 +235,191 @@ def test_search_that_is_not_bracketed_fails():
         constraint.search(lambda offset: True, "hold", 5e-12, 5e-12)
 
 
-def test_hold_judgement_just_past_the_glitch_limit():
-    time = [index * 1e-12 for index in range(101)]
-    quiet = (time, [3.0] * 101)
-    swing = 0.3
-    under = [3.0 + (constraint.GLITCH * swing - 0.001 if index == 50 else 0.0) for index in range(101)]
-    over = [3.0 + (constraint.GLITCH * swing + 0.001 if index == 50 else 0.0) for index in range(101)]
-    assert constraint.judge(time, None, under, 3.15, "hold", True, swing, quiet=quiet)[0]
-    assert not constraint.judge(time, None, over, 3.15, "hold", True, swing, quiet=quiet)[0]
-    # the same dip away from the late data's value is no disturbance
-    away = [3.0 - (constraint.GLITCH * swing + 0.001 if index == 50 else 0.0) for index in range(101)]
-    assert constraint.judge(time, None, away, 3.15, "hold", True, swing, quiet=quiet)[0]
-    with pytest.raises(constraint.ConstraintError):
-        constraint.judge(time, None, under, 3.15, "hold", True, swing)
+# CONSTRAINT JUDGEMENT
+SWING = 0.6  # V, of Q - Q_N in the synthetic trials: each output swings between 3.0 and 3.3 V
 
 
-def test_setup_judgement_of_capture_and_push_out():
-    time, data = ramp(10e-12, 20e-12, 3.0, 3.3)
-    _, caught = ramp(20e-12, 30e-12, 3.0, 3.3)
-    works, delay = constraint.judge(time, data, caught, 3.15, "setup", True, 0.3)
+def latch_trial(data_rising, output_edge, complement_edge, data_edge=(10e-12, 20e-12)):
+    """Time, D, Q and Q_N of a synthetic trial: each waveform is one straight ramp, given by its start and stop."""
+    old, new = (3.0, 3.3) if data_rising else (3.3, 3.0)
+    time, data = ramp(*data_edge, old, new)
+    _, output = ramp(*output_edge, old, new)
+    _, complement = ramp(*complement_edge, new, old)
+    return time, data, output, complement
+
+
+def setup_judge(trial, data_rising, reference=None):
+    return constraint.judge(*trial, 3.15, "setup", data_rising, SWING, reference=reference)
+
+
+def far_reference(data_rising):
+    """Delay of the trial with D far ahead: D at 50 % at 15 ps, Q and Q_N at 50 % at 25 ps."""
+    works, delay = setup_judge(latch_trial(data_rising, (20e-12, 30e-12), (20e-12, 30e-12)), data_rising)
     assert works and delay == pytest.approx(10e-12, abs=1e-15)
-    assert constraint.judge(time, data, caught, 3.15, "setup", True, 0.3, reference=delay / 1.009)[0]
-    assert not constraint.judge(time, data, caught, 3.15, "setup", True, 0.3, reference=delay / 1.011)[0]
-    _, missed = ramp(20e-12, 30e-12, 3.0, 3.1)
-    assert not constraint.judge(time, data, missed, 3.15, "setup", True, 0.3)[0]
+    return delay
+
+
+def test_last_crossing_of_a_waveform_that_turns_back():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert waveform.last_crossing(time, [-1.0, 1.0, -1.0, 1.0, 1.0], 0.0, True) == pytest.approx(2.5)
+    assert waveform.last_crossing(time, [-1.0, 1.0, -1.0, 1.0, 1.0], 0.0, False) == pytest.approx(1.5)
+    assert waveform.last_crossing(time, [-1.0] * 5, 0.0, True) is None
+
+
+def test_setup_with_d_rising_is_judged_on_the_difference():
+    """Near the closing edge Q rises 2 ps early and Q_N falls late and slowly (24 to 40 ps). By hand,
+    Q - Q_N crosses zero where (t - 18)/10 + (t - 24)/16 = 1, at 26.46 ps, which is 11.46 ps after D
+    and 14.6 % over the far delay. Q alone is 20 % faster, and a rule on Q passes it."""
+    reference = far_reference(True)
+    works, delay = setup_judge(latch_trial(True, (18e-12, 28e-12), (24e-12, 40e-12)), True, reference)
+    assert delay == pytest.approx(688e-12 / 26 - 15e-12, abs=1e-15)
+    assert not works
+
+
+def test_setup_with_d_falling_passes_a_step_of_q_alone():
+    """Q falls 0.2 ps late (2 % of the far delay) and Q_N rises 0.2 ps early, as where the clock ramp
+    overlaps D. Q - Q_N still crosses zero at 25 ps, so the latch takes D in the far delay."""
+    reference = far_reference(False)
+    works, delay = setup_judge(latch_trial(False, (20.2e-12, 30.2e-12), (19.8e-12, 29.8e-12)), False, reference)
+    assert delay == pytest.approx(reference, abs=1e-15)
+    assert works
+
+
+@pytest.mark.parametrize("data_rising", [True, False])
+def test_setup_just_past_and_under_the_push_out(data_rising):
+    reference = far_reference(data_rising)
+    limit = reference * (1 + constraint.PUSH_OUT)
+    for step, expected in ((-0.02e-12, True), (0.02e-12, False)):
+        middle = 15e-12 + limit + step
+        trial = latch_trial(data_rising, (middle - 5e-12, middle + 5e-12), (middle - 5e-12, middle + 5e-12))
+        works, delay = setup_judge(trial, data_rising, reference)
+        assert delay == pytest.approx(limit + step, abs=1e-15)
+        assert works == expected
+
+
+@pytest.mark.parametrize("data_rising", [True, False])
+def test_setup_must_end_at_the_new_value(data_rising):
+    """Q and Q_N each cover a share of their 0.3 V swing, so Q - Q_N covers the same share of SWING."""
+    enough = 1 - constraint.GLITCH
+    for share, expected in ((enough + 0.002, True), (enough - 0.002, False)):
+        time, data, output, complement = latch_trial(data_rising, (20e-12, 30e-12), (20e-12, 30e-12))
+        output = [output[0] + share * (value - output[0]) for value in output]
+        complement = [complement[0] + share * (value - complement[0]) for value in complement]
+        assert setup_judge((time, data, output, complement), data_rising)[0] == expected
+    # an output that crosses zero and falls back is not captured
+    time, data, output, complement = latch_trial(data_rising, (20e-12, 30e-12), (20e-12, 30e-12))
+    back = [value if moment < 40e-12 else output[0] for moment, value in zip(time, output)]
+    assert not setup_judge((time, data, back, complement), data_rising)[0]
+
+
+def hold_trial(data_rising, bumps, quiet_bumps=()):
+    """Q - Q_N held at the old value, as Q and Q_N, with bumps (index, volts towards the late D) on the difference."""
+    time = [index * 1e-12 for index in range(101)]
+    sense = 1 if data_rising else -1
+    moved = [-sense * SWING / 2] * len(time)
+    for index, volts in (*bumps, *quiet_bumps):
+        moved[index] += sense * volts
+    output = [3.15 + value / 2 for value in moved]
+    complement = [3.15 - value / 2 for value in moved]
+    quiet = [-sense * SWING / 2] * len(time)
+    for index, volts in quiet_bumps:
+        quiet[index] += sense * volts
+    return time, output, complement, (time, quiet)
+
+
+def hold_judge(data_rising, bumps, quiet_bumps=()):
+    time, output, complement, quiet = hold_trial(data_rising, bumps, quiet_bumps)
+    return constraint.judge(time, None, output, complement, 3.15, "hold", data_rising, SWING, quiet=quiet)[0]
+
+
+@pytest.mark.parametrize("data_rising", [True, False])
+def test_hold_just_past_and_under_its_share(data_rising):
+    share = constraint.GLITCH * SWING
+    assert hold_judge(data_rising, [(50, share - 0.001)])
+    assert not hold_judge(data_rising, [(50, share + 0.001)])
+    # a move away from the late D is no disturbance
+    assert hold_judge(data_rising, [(50, -share - 0.1)])
+    # what the closing edge alone does is left out
+    assert hold_judge(data_rising, [(50, share - 0.001)], quiet_bumps=[(50, 0.1)])
+    assert not hold_judge(data_rising, [(50, share + 0.001)], quiet_bumps=[(50, 0.1)])
+
+
+def test_hold_takes_the_greatest_excursion_in_both_orders():
+    share = constraint.GLITCH * SWING
+    assert not hold_judge(True, [(30, share - 0.01), (60, share + 0.001)])
+    assert not hold_judge(True, [(30, share + 0.001), (60, share - 0.01)])
+    assert hold_judge(True, [(30, share - 0.01), (60, share - 0.001)])
+
+
+def test_a_hold_that_flips_fails():
+    assert not hold_judge(True, [(index, SWING) for index in range(40, 101)])
+    assert not hold_judge(False, [(index, SWING) for index in range(40, 101)])
+
+
+def test_a_missing_or_garbled_trial_fails():
+    trial = latch_trial(True, (20e-12, 30e-12), (20e-12, 30e-12))
+    time, data, output, complement = trial
+    garbled = {
+        "no values of Q_N": (time, data, output, None),
+        "100 values of Q_N": (time, data, output, complement[:100]),
+        "not finite": (time, data, [math.nan] + output[1:], complement),
+        "no edge": (time, [3.0] * len(time), output, complement),
+        "no values of D": (time, None, output, complement),
+        "not at the old value": (time, data, complement, output),
+    }
+    for message, case in garbled.items():
+        with pytest.raises(constraint.ConstraintError, match=message):
+            setup_judge(case, True)
+    for swing in (None, 0.0, math.nan):
+        with pytest.raises(constraint.ConstraintError, match="static swing"):
+            constraint.judge(*trial, 3.15, "setup", True, swing)
+    time, output, complement, quiet = hold_trial(True, [])
+    with pytest.raises(constraint.ConstraintError, match="never moves"):
+        constraint.judge(time, None, output, complement, 3.15, "hold", True, SWING)
+    flipped = (quiet[0], [-value for value in quiet[1]])
+    with pytest.raises(constraint.ConstraintError, match="does not hold"):
+        constraint.judge(time, None, output, complement, 3.15, "hold", True, SWING, quiet=flipped)
+    apart = ([moment + 1e-9 for moment in quiet[0]], quiet[1])
+    with pytest.raises(constraint.ConstraintError, match="share no time"):
+        constraint.judge(time, None, output, complement, 3.15, "hold", True, SWING, quiet=apart)
+
+
+@pytest.mark.parametrize("data_rising", [True, False])
+def test_setup_of_the_liberty_in_ngspice(tmp_path, data_rising):
+    """The typical setup at CLK and D 5 ps, run again: the latch must take D at the table's value and
+    miss the push-out 30 % short of it, which is where signoff's arcs check looks for a disturbance."""
+    cell = "erdal_latch_1"
+    extracted = ROOT / "build" / "extracted"
+    netlists = [extracted / f"{cell}.spice", extracted / f"{spice.BIAS}.spice"]
+    missing = [str(path) for path in netlists if not path.exists()]
+    assert not missing, f"build the extracted netlists first (make all): {missing}"
+    corner = setup.corner(ROOT / "signoff" / "erdal.limits.toml", "typ")
+    levels = measure.volts(setup.levels(setup.read_toml(ROOT / "signoff" / "erdal.toml"), cell), corner["vdd"])
+    group = _timing(reader.read(LIBS["typ"]), cell, "D", "CLK", "setup_falling")
+    table = _values(group, "rise_constraint" if data_rising else "fall_constraint")
+    slew = constraint.TRANSITIONS[0]
+    stated = float(table[0][0]) * 1e-12
+
+    state = {"CLK": 1, "D": 0 if data_rising else 1}
+    start = spice.start(cell, corner, netlists, state, levels, str(tmp_path / "start"))
+    simulate = constraint.simulator(cell, corner, netlists, str(tmp_path / "trials"), levels, "setup", data_rising,
+                                    slew, slew, constraint.LOAD, {measure.start_key(constraint.drives(
+                                        cell, "setup", data_rising, None, slew, slew)): start})
+    data_level = sum(levels["D"]) / 2
+    time, data, output, complement = simulate(constraint.far_ahead(slew, slew))
+    moved = constraint.difference(time, output, complement)
+    swing = abs(moved[-1] - moved[0])
+    works, reference = constraint.judge(time, data, output, complement, data_level, "setup", data_rising, swing)
+    assert works
+
+    time, data, output, complement = simulate(stated)
+    works, delay = constraint.judge(time, data, output, complement, data_level, "setup", data_rising, swing,
+                                    reference=reference)
+    assert works and delay <= reference * (1 + constraint.PUSH_OUT)
+    assert constraint.difference(time, output, complement)[-1] == pytest.approx(moved[-1], rel=0.01)
+    works, delay = constraint.judge(*simulate(0.7 * stated), data_level, "setup", data_rising, swing,
+                                    reference=reference)
+    assert not works and delay > reference * (1 + constraint.PUSH_OUT)
 
 
 # NGSPICE
@@ -340,16 +501,20 @@ def test_u_output_transition_against_a_hand_calculation():
     assert fall == pytest.approx(hand, rel=0.1)
 
 
-def test_l_output_transition_against_a_hand_calculation():
+def test_l_output_transition_against_a_hand_calculation(tmp_path):
     """erdal_buf_1's Y falls through its follower's pull-down alone, which carries the cell's supply
     current less the 1 mA tail, shared by two followers. The 20-80 % time grows by 0.6 of the swing
-    over that current per farad, while the follower drives the rise far faster."""
+    over that current per farad, while the follower drives the rise far faster. The swing of Y comes
+    from two ngspice operating points of the extracted cell, with A high and with A low."""
     library = reader.read(LIBS["typ"])
     rise, fall = _slopes(library, "erdal_buf_1", "Y", "A")
     cell = library.child("cell", "erdal_buf_1")
     supply_ma = float(cell.simple("cell_leakage_power")) / 1000 / 3.3
     follower_ma = (supply_ma - 1.0) / 2
-    swing = 0.29  # V, erdal_buf_1 at typ: the rise of Q4's Vce from A high to A low in the headroom bench's ngspice test
+    high, _current = _buf_operating_point(tmp_path, 1)
+    low, _current = _buf_operating_point(tmp_path, 0)
+    swing = high - low
+    assert 0 < swing < 1
     hand = 0.6 * swing / follower_ma  # ps/fF
     assert fall == pytest.approx(hand, rel=0.1)
     assert rise < 0.3 * fall
@@ -371,25 +536,37 @@ def test_specify_delay_is_the_liberty_value_at_its_point():
     assert float(match.group(2)) * 1000 == pytest.approx(fall, abs=1e-9)
 
 
-def test_leakage_against_a_second_simulation(tmp_path):
-    """The Liberty's static power of erdal_buf_1 at typ against an ngspice operating point of the
-    extracted cell with its own supply source."""
+def _buf_operating_point(tmp_path, value):
+    """V(Y) and the supply current of erdal_buf_1 at typ with A at a logic value, from an ngspice
+    operating point of the extracted cell with its own supply source."""
     extracted = ROOT / "build" / "extracted"
     paths = [extracted / "erdal_buf_1.spice", extracted / "erdal_bias_1.spice"]
     missing = [str(path) for path in paths if not path.exists()]
     assert not missing, f"build the extracted netlists first (make all): {missing}"
     corner = setup.corner(ROOT / "signoff" / "erdal.limits.toml", "typ")
+    levels = measure.volts(setup.levels(setup.read_toml(ROOT / "signoff" / "erdal.toml"), "erdal_buf_1"),
+                           corner["vdd"])
     models = "\n".join(spice._models(corner))
     deck = "\n".join([
-        "* erdal_buf_1 supply current", models, *(f".include {path}" for path in paths),
+        "* erdal_buf_1 operating point", models, *(f".include {path}" for path in paths),
         f".temp {corner['temp']:g}", f"vcc vcc 0 {corner['vdd']:g}", f"vbias vccb 0 {corner['vdd']:g}",
         "xbias vccb 0 vcs vbb erdal_bias_1", "xdut a a_n y y_n vcc 0 vcs vbb erdal_buf_1",
-        f"va a 0 {corner['vdd']:g}", f"van a_n 0 {corner['vdd'] - 0.3:g}",
-        ".control", "op", "print -i(vcc)", "quit", ".endc", ".end", ""])
-    log = spice.run(deck, str(tmp_path / "op"), "op")
-    match = re.search(r"-i\(vcc\) = ([-+\d.eE]+)", log)
-    assert match, "ngspice printed no supply current"
-    power_uw = float(match.group(1)) * corner["vdd"] * 1e6
+        f"va a 0 {levels['A'][value]:g}", f"van a_n 0 {levels['A_N'][1 - value]:g}",
+        ".control", "op", "print v(y)", "print -i(vcc)", "quit", ".endc", ".end", ""])
+    log = spice.run(deck, str(tmp_path / f"op{value}"), "op")
+    found = {}
+    for name in ("v(y)", "-i(vcc)"):
+        match = re.search(rf"{re.escape(name)} = ([-+\d.eE]+)", log)
+        assert match, f"ngspice printed no {name}"
+        found[name] = float(match.group(1))
+    return found["v(y)"], found["-i(vcc)"]
+
+
+def test_leakage_against_a_second_simulation(tmp_path):
+    """The Liberty's static power of erdal_buf_1 at typ against an ngspice operating point."""
+    corner = setup.corner(ROOT / "signoff" / "erdal.limits.toml", "typ")
+    _volts, current = _buf_operating_point(tmp_path, 1)
+    power_uw = current * corner["vdd"] * 1e6
     library = reader.read(LIBS["typ"])
     cell = library.child("cell", "erdal_buf_1")
     listed = [float(group.simple("value")) for group in cell.children("leakage_power")

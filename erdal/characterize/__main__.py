@@ -132,18 +132,19 @@ def characterize(cell_list, corner, config, extracted, root, pool):
         if not latch:
             continue
         output = [pin for pin, function in cells.CELLS[cell]["functions"].items() if function == "IQ"][0]
-        key = (latch["data_in"], output, "combinational", "rise")
-        swing = [measured["swing"] for job, result in done[cell] if job["name"] != "static"
-                 for found_key, entries in result["edges"].items() if found_key == key
-                 for _load, measured in entries]
+        swing = 0.0
+        for pin, sense in ((output, "rise"), (cells.complement(cell, output), "fall")):
+            key = (latch["data_in"], pin, "combinational", sense)
+            swing += collect.least([measured["swing"] for job, result in done[cell] if job["name"] != "static"
+                                    for found_key, entries in result["edges"].items() if found_key == key
+                                    for _load, measured in entries], f"D-to-{pin} swing")
         for kind in ("setup", "hold"):
             for data_rising in (True, False):
                 for clock_slew in constraint.TRANSITIONS:
                     for data_slew in constraint.TRANSITIONS:
                         future = pool.submit(_timed, _constraint_job, cell, corner, netlists[cell], root,
                                              levels[cell], kind, data_rising, clock_slew, data_slew,
-                                             constraint.LOAD, collect.least(swing, "D-to-Q swing"),
-                                             starts[cell])
+                                             constraint.LOAD, swing, starts[cell])
                         searches[future] = (cell, kind, data_rising, clock_slew, data_slew)
     found = {}
     for future in concurrent.futures.as_completed(searches):

@@ -6,7 +6,7 @@ from erdal.characterize import measure, spice, waveform
 
 TRANSITIONS = (measure.TRANSITIONS[0], measure.TRANSITIONS[-1])  # clock and data, both ends of the index
 # Q and Q_N are the latch's storage nodes, so a heavy load lengthens its setup: at 120 fF the data
-# must arrive about 30 ps before the clock closes against 5 ps at 5 fF. Liberty's constraint tables
+# must arrive about 28 ps before the clock closes against 6 ps at 5 fF. Liberty's constraint tables
 # have no load axis; they are taken at the lightest load of the index, as signoff's arcs check takes them.
 LOAD = measure.LOADS[0]
 
@@ -17,10 +17,14 @@ RANGES = {"setup": (-24e-12, 40e-12), "hold": (-32e-12, 32e-12)}
 RESOLUTION = 1e-12
 
 # JUDGEMENT
+# Every trial is judged on V(Q) - V(Q_N), the difference that the next stage reads.
 CLOSE = 600e-12  # 50 % time of the closing clock edge, after the earliest data edge of any trial
 AFTER = 500e-12  # simulated after it
-GLITCH = 0.5  # share of the swing that an output may move towards the wrong value
-PUSH_OUT = 0.01  # share by which the data-to-output delay may grow over its value at the bracket's top
+PUSH_OUT = 0.1  # share by which the delay from D to the zero crossing may grow over its value with D far ahead
+# A late D may move the difference towards itself by a quarter of its swing beyond what the closing edge
+# alone does. Half of the held value is left, and the next stage's pair still steers nearly all of its tail.
+# A captured output must end within the same share of the swing from its new value.
+GLITCH = 0.25
 
 
 class ConstraintError(RuntimeError):
@@ -41,34 +45,56 @@ def drives(cell, kind, data_rising, offset, clock_slew, data_slew):
     return {enable: clock, data: signal}
 
 
-def judge(time, data, output, data_level, kind, data_rising, swing, reference=None, quiet=None):
-    """Whether the latch kept the right value, and the data-to-output delay of a setup trial.
+def _check(time, values, name):
+    if values is None or len(values) != len(time):
+        found = "no" if values is None else len(values)
+        raise ConstraintError(f"the trial has {found} values of {name} for {len(time)} time points")
+    if not all(math.isfinite(value) for value in values):
+        raise ConstraintError(f"a value of {name} is not finite")
 
-    output is the true output, which follows D. In a setup trial it must end at the new value; in a hold
-    trial it must keep the value it held. swing is the output's static swing, and reference the setup
-    trial's delay at the top of the bracket. quiet is the (time, output) of a hold trial whose data
-    never moves: the closing edge alone dips the output, and only what the late data adds is judged."""
-    if swing is None or swing <= 0:
-        raise ConstraintError("a trial needs the static swing of the output")
-    start, stop = time[0], time[-1]
-    began, ended = output[0], output[-1]
+
+def difference(time, output, complement):
+    """V(Q) - V(Q_N) of one trial."""
+    _check(time, output, "Q")
+    _check(time, complement, "Q_N")
+    return [high - low for high, low in zip(output, complement)]
+
+
+def judge(time, data, output, complement, data_level, kind, data_rising, swing, reference=None, quiet=None):
+    """Whether the latch kept the right value, and the delay from D to the zero crossing of a setup trial.
+
+    output and complement are Q, which follows D, and Q_N. In a setup trial the difference must end at
+    the new value, in a hold trial it must keep the value it held. swing is the static swing of the
+    difference, from one value to the other, and reference the setup delay with D far ahead. quiet is
+    the (time, difference) of a hold trial whose data never moves, so that only what the late D adds
+    is judged."""
+    if swing is None or not swing > 0:
+        raise ConstraintError("a trial needs the static swing of Q - Q_N")
+    sense = 1 if data_rising else -1
+    moved = difference(time, output, complement)
+    if moved[0] * sense >= 0:
+        raise ConstraintError(f"Q - Q_N starts at {moved[0] * 1000:+.1f} mV, not at the old value")
+
     if kind == "setup":
-        moved = (ended - began) if data_rising else (began - ended)
-        if moved < (1 - GLITCH) * swing:
+        if (moved[-1] - moved[0]) * sense < (1 - GLITCH) * swing:
             return False, None
+        _check(time, data, "D")
         try:
-            delay = waveform.edge(time, data, output, data_level, data_rising, data_rising, (start, stop))["delay"]
-        except waveform.WaveformError:
-            return False, None
+            data_time = waveform.crossing(time, data, data_level, data_rising, time[0], time[-1])
+        except waveform.WaveformError as error:
+            raise ConstraintError(f"D has no edge in the setup trial: {error}") from None
+        delay = waveform.last_crossing(time, moved, 0.0, data_rising) - data_time
         if reference is not None and delay > reference * (1 + PUSH_OUT):
             return False, delay
         return True, delay
-    # hold: the output holds the old value and must not move towards the late data by more than GLITCH
+
     if quiet is None:
         raise ConstraintError("a hold trial needs the run whose data never moves")
-    quiet_time, quiet_output = quiet
-    towards = [(value - waveform.at(quiet_time, quiet_output, moment)) * (1 if data_rising else -1)
-               for moment, value in zip(time, output) if quiet_time[0] <= moment <= quiet_time[-1]]
+    quiet_time, quiet_moved = quiet
+    if len(quiet_time) != len(quiet_moved) or len(quiet_time) < 2 or quiet_moved[-1] * sense >= 0:
+        raise ConstraintError("the run whose data never moves does not hold the old value")
+    towards = [(value - waveform.at(quiet_time, quiet_moved, moment)) * sense
+               for moment, value in zip(time, moved) if quiet_time[0] <= moment <= quiet_time[-1]]
     if not towards:
         raise ConstraintError("the hold trial and its quiet run share no time")
     return max(towards) < GLITCH * swing, None
@@ -98,15 +124,20 @@ def search(trial, kind, clock_slew, data_slew):
     return high
 
 
-def measure_one(cell, corner, netlists, folder, vdd_levels, kind, data_rising, clock_slew, data_slew, load, swing,
-                starts):
-    """One constraint at one pair of slews and one load, in s."""
+def far_ahead(clock_slew, data_slew):
+    """Lead of D at which the setup trial gives its reference delay, ahead of both ramps."""
+    _low, high, _steps = bracket("setup", clock_slew, data_slew)
+    return high + (clock_slew + data_slew) / spice.SLEW_SHARE
+
+
+def simulator(cell, corner, netlists, folder, vdd_levels, kind, data_rising, clock_slew, data_slew, load, starts):
+    """A function that runs one trial at an offset (None: D never moves) and returns its time, D, Q and Q_N."""
     entry = cells.CELLS[cell]
     data = entry["latch"]["data_in"]
-    output = [pin for pin, function in entry["functions"].items() if function == "IQ"][0]
-    data_level = sum(vdd_levels[data]) / 2
+    output, complement = [[pin for pin, function in entry["functions"].items() if function == name][0]
+                          for name in ("IQ", "IQN")]
     count = [0]
-    reference = {}
+    os.makedirs(folder, exist_ok=True)
 
     def simulate(offset):
         count[0] += 1
@@ -116,23 +147,29 @@ def measure_one(cell, corner, netlists, folder, vdd_levels, kind, data_rising, c
                                  [f"{name}.txt"], starts[measure.start_key(stimulus)])
         spice.run(text, folder, name)
         wave = spice.read(folder, [f"{name}.txt"], names)[0]
-        return wave["time"], wave[f"v({spice.node(data)})"], wave[f"v({spice.node(output)})"]
+        return (wave["time"], *(wave[f"v({spice.node(pin)})"] for pin in (data, output, complement)))
 
-    def trial(offset):
-        time, signal, out = simulate(offset)
-        return judge(time, signal, out, data_level, kind, data_rising, swing, reference.get("delay"),
-                     reference.get("quiet"))[0]
+    return simulate
 
-    os.makedirs(folder, exist_ok=True)
+
+def measure_one(cell, corner, netlists, folder, vdd_levels, kind, data_rising, clock_slew, data_slew, load, swing,
+                starts):
+    """One constraint at one pair of slews and one load, in s. swing is that of Q - Q_N."""
+    data_level = sum(vdd_levels[cells.CELLS[cell]["latch"]["data_in"]]) / 2
+    simulate = simulator(cell, corner, netlists, folder, vdd_levels, kind, data_rising, clock_slew, data_slew,
+                         load, starts)
+    reference = {}
     if kind == "hold":
-        time, _signal, out = simulate(None)
-        reference["quiet"] = (time, out)
+        time, _signal, output, complement = simulate(None)
+        reference["quiet"] = (time, difference(time, output, complement))
     else:
-        # the reference delay comes from data far ahead of both ramps
-        _low, high, _steps = bracket(kind, clock_slew, data_slew)
-        time, signal, out = simulate(high + (clock_slew + data_slew) / spice.SLEW_SHARE)
-        works, delay = judge(time, signal, out, data_level, kind, data_rising, swing)
+        works, delay = judge(*simulate(far_ahead(clock_slew, data_slew)), data_level, kind, data_rising, swing)
         if not works:
             raise ConstraintError("setup: the latch does not take data far ahead of the clock")
         reference["delay"] = delay
+
+    def trial(offset):
+        return judge(*simulate(offset), data_level, kind, data_rising, swing, reference.get("delay"),
+                     reference.get("quiet"))[0]
+
     return search(trial, kind, clock_slew, data_slew)

@@ -75,6 +75,17 @@ def crossing(time, values, level, rising, start, stop):
     raise WaveformError(f"no {sense} through {level:.4f} V between {start * 1e12:.1f} and {stop * 1e12:.1f} ps")
 
 
+def last_crossing(time, values, level, rising):
+    """Last time at which the waveform crosses level in the given direction, or None."""
+    found = None
+    for index in range(1, len(time)):
+        previous, value = values[index - 1], values[index]
+        crossed = previous < level <= value if rising else previous > level >= value
+        if crossed:
+            found = time[index - 1] + (level - previous) * (time[index] - time[index - 1]) / (value - previous)
+    return found
+
+
 def integral(time, values, start, stop):
     """Trapezoidal integral over [start, stop]."""
     if not time[0] <= start < stop <= time[-1]:
