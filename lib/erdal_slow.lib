@@ -420,14 +420,14 @@ library (erdal_slow) {
         timing_type : setup_falling;
         rise_constraint (constraint_template) {
           values ( \
-            "6.109, 8.000", \
-            "16.479, 8.613" \
+            "6.740, 10.312", \
+            "14.937, 19.039" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "8.630, 14.937", \
-            "64.271, 70.555" \
+            "6.109, 4.917", \
+            "8.000, 8.613" \
           );
         }
       }
@@ -436,14 +436,14 @@ library (erdal_slow) {
         timing_type : hold_falling;
         rise_constraint (constraint_template) {
           values ( \
-            "-3.151, -7.708", \
-            "2.312, -2.453" \
+            "0.000, 2.312", \
+            "10.792, 4.293" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "-1.260, -3.083", \
-            "3.083, -1.840" \
+            "0.630, 2.312", \
+            "10.792, 4.906" \
           );
         }
       }

@@ -420,14 +420,14 @@ library (erdal_typ) {
         timing_type : setup_falling;
         rise_constraint (constraint_template) {
           values ( \
-            "4.849, 8.000", \
-            "14.167, 6.160" \
+            "6.109, 8.771", \
+            "11.083, 15.359" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "8.000, 13.396", \
-            "64.271, 69.328" \
+            "6.109, 4.146", \
+            "4.917, 6.160" \
           );
         }
       }
@@ -436,14 +436,14 @@ library (erdal_typ) {
         timing_type : hold_falling;
         rise_constraint (constraint_template) {
           values ( \
-            "-3.151, -6.938", \
-            "1.542, -3.066" \
+            "0.000, 0.771", \
+            "9.250, 2.453" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "-1.260, -3.083", \
-            "2.312, -2.453" \
+            "0.630, 0.771", \
+            "9.250, 2.453" \
           );
         }
       }

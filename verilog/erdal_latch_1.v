@@ -20,7 +20,7 @@ module erdal_latch_1 (D, D_N, CLK, CLK_N, Q, Q_N, VCC, VEE, VCS, VBB);
     (posedge CLK => (Q +: D)) = (0.015223, 0.016789);
     (D => Q_N) = (0.014016, 0.013353);
     (posedge CLK => (Q_N -: D)) = (0.015366, 0.016151);
-    $setup(D, negedge CLK, 0.069328);
-    $hold(negedge CLK, D, 0.002312);
+    $setup(D, negedge CLK, 0.015359);
+    $hold(negedge CLK, D, 0.009250);
   endspecify
 endmodule
