@@ -344,6 +344,16 @@ def test_hold_just_past_and_under_its_share(data_rising):
     assert not hold_judge(data_rising, [(50, share + 0.001)], quiet_bumps=[(50, 0.1)])
 
 
+@pytest.mark.parametrize("data_rising", [True, False])
+def test_hold_is_judged_on_the_difference(data_rising):
+    """Q stands still while Q_N moves towards the late D by 1.2 of the share."""
+    share = constraint.GLITCH * SWING
+    time, output, complement, quiet = hold_trial(data_rising, [])
+    sense = 1 if data_rising else -1
+    complement = [value - (sense * 1.2 * share if index == 50 else 0.0) for index, value in enumerate(complement)]
+    assert not constraint.judge(time, None, output, complement, 3.15, "hold", data_rising, SWING, quiet=quiet)[0]
+
+
 def test_hold_takes_the_greatest_excursion_in_both_orders():
     share = constraint.GLITCH * SWING
     assert not hold_judge(True, [(30, share - 0.01), (60, share + 0.001)])
