@@ -516,13 +516,11 @@ def test_l_output_transition_against_a_hand_calculation(tmp_path):
     current less the 1 mA tail, shared by two followers. The 20-80 % time grows by 0.6 of the swing
     over that current per farad, while the follower drives the rise far faster. The swing of Y comes
     from two ngspice operating points of the extracted cell, with A high and with A low."""
-    library = reader.read(LIBS["typ"])
-    rise, fall = _slopes(library, "erdal_buf_1", "Y", "A")
-    cell = library.child("cell", "erdal_buf_1")
-    supply_ma = float(cell.simple("cell_leakage_power")) / 1000 / 3.3
-    follower_ma = (supply_ma - 1.0) / 2
-    high, _current = _buf_operating_point(tmp_path, 1)
-    low, _current = _buf_operating_point(tmp_path, 0)
+    rise, fall = _slopes(reader.read(LIBS["typ"]), "erdal_buf_1", "Y", "A")
+    high, supply = _buf_operating_point(tmp_path, 1)
+    low, _supply = _buf_operating_point(tmp_path, 0)
+    tail_ma = 1.0  # the drive-1 tail of the switching stage
+    follower_ma = (supply * 1e3 - tail_ma) / 2
     swing = high - low
     assert 0 < swing < 1
     hand = 0.6 * swing / follower_ma  # ps/fF
