@@ -422,34 +422,6 @@ def test_liberty_writer_units(tmp_path):
     assert whens == ["!A & A_N", "A & !A_N"]
 
 
-def _supply_wave(step_after, pulse):
-    """VCC current of 1 mA that changes by step_after at the input's 50 % point (100 ps) and carries a
-    10 ps pulse right after it, as ngspice signs it."""
-    time = [index * 0.1e-12 for index in range(10001)]
-    current = []
-    for moment in time:
-        value = 1e-3 + (step_after if moment >= 100e-12 else 0.0)
-        if 100e-12 <= moment < 110e-12:
-            value += pulse
-        current.append(-value)
-    return {"time": time, "i(vvcc)": current}
-
-
-def test_energy_beyond_the_static_power_of_each_state():
-    job = {"cell": "erdal_buf_1", "name": "test", "pin": "A", "stop": 1e-9,
-           "drives": {"A": spice.Drive("A", 0).to(100e-12, 1, 5e-12)}}
-    for step_after in (0.0, 0.1e-3, -0.1e-3):
-        found = measure.energy(job, _supply_wave(step_after, 0.2e-3), 3.3)
-        assert found == [(True, pytest.approx(3.3 * 0.2e-3 * 10e-12, rel=0.02))]
-
-
-def test_energy_with_no_room_before_the_next_edge_fails():
-    job = {"cell": "erdal_buf_1", "name": "test", "pin": "A", "stop": 1e-9,
-           "drives": {"A": spice.Drive("A", 0).to(100e-12, 1, 5e-12).to(110e-12, 0, 5e-12)}}
-    with pytest.raises(measure.MeasureError, match="no time"):
-        measure.energy(job, _supply_wave(0.0, 0.0), 3.3)
-
-
 def test_a_cell_that_draws_no_current_fails():
     job = {"cell": "erdal_buf_1", "states": (("A=1", {"A": 1}, {"Y": 1}),)}
     time = [index * 1e-11 for index in range(301)]

@@ -43,25 +43,29 @@ def toggle_job(cell, pin, side, slew, arcs):
     edges = [{"pin": pin, "rising": True, "window": _window(first, slew, _window(second, slew, 0)[0])},
              {"pin": pin, "rising": False, "window": _window(second, slew, stop - GUARD)}]
     return {"cell": cell, "name": f"{pin}_{state_name(side)}_{slew * 1e12:g}ps", "drives": drives,
-            "stop": stop, "edges": edges, "arcs": arcs, "slew": slew, "pin": pin}
+            "stop": stop, "edges": edges, "arcs": arcs, "slew": slew, "pin": pin, "energy": [first, second]}
 
 
 def clock_job(cell, slew, arcs):
-    """A latch opens twice: first with D high over a low Q, then with D low over a high Q."""
+    """A latch opens twice: first with D high over a low Q, then with D low over a high Q.
+
+    The enable's first fall only closes the latch for the set-up and draws no energy figure. The fall
+    between the two openings does, so D moves only after that fall's energy window."""
     latch = cells.CELLS[cell]["latch"]
     enable, data = latch["enable"], latch["data_in"]
     first = SETTLE / 2 + _ramp(slew)
+    closing = first + SETTLE
     second = first + 2 * SETTLE
     stop = second + SETTLE
     drives = {
         enable: spice.Drive(enable, 1).to(SETTLE / 8, 0, FAST).to(first, 1, slew)
-        .to(first + SETTLE, 0, FAST).to(second, 1, slew),
-        data: spice.Drive(data, 0).to(SETTLE / 4, 1, FAST).to(first + 1.25 * SETTLE, 0, FAST),
+        .to(closing, 0, FAST).to(second, 1, slew),
+        data: spice.Drive(data, 0).to(SETTLE / 4, 1, FAST).to(first + 1.5 * SETTLE, 0, FAST),
     }
-    edges = [{"pin": enable, "rising": True, "window": _window(first, slew, first + SETTLE - FAST), "data": 1},
+    edges = [{"pin": enable, "rising": True, "window": _window(first, slew, closing - FAST), "data": 1},
              {"pin": enable, "rising": True, "window": _window(second, slew, stop - GUARD), "data": 0}]
     return {"cell": cell, "name": f"{enable}_{slew * 1e12:g}ps", "drives": drives, "stop": stop,
-            "edges": edges, "arcs": arcs, "slew": slew, "pin": enable}
+            "edges": edges, "arcs": arcs, "slew": slew, "pin": enable, "energy": [first, closing, second]}
 
 
 def static_job(cell):
@@ -206,22 +210,36 @@ def charges(job, wave, vdd_levels):
 
 
 def energy(job, wave, vdd):
-    """Energy drawn from VCC on each edge of the job's own pin beyond the static power, in J, as
-    (rising, energy) pairs.
+    """Energy drawn from VCC on each edge of the job's pin that its energy list names, beyond the static
+    power, in J, as (rising, energy) pairs.
 
     The static power is the one before the input's 50 % point and the one after it from there on,
     so that a rise and a fall add up to what a whole cycle draws beyond its two states."""
+    cell, name, pin = job["cell"], job["name"], job["pin"]
+    if "i(vvcc)" not in wave:
+        raise MeasureError(f"{cell} {name}: no VCC current in the waveforms")
     time = wave["time"]
     supply = [-value * vdd for value in wave["i(vvcc)"]]
-    starts = sorted(middle - _ramp(slew) / 2 for drive in job["drives"].values()
-                    for middle, _value, slew in drive.edges)
+    ramps = [(other, middle, middle - _ramp(slew) / 2, middle + _ramp(slew) / 2)
+             for other, drive in job["drives"].items() for middle, _value, slew in drive.edges]
+    own = {middle: (value, slew) for middle, value, slew in job["drives"][pin].edges}
     found = []
-    for middle, value, slew in job["drives"][job["pin"]].edges:
+    for middle in job["energy"]:
+        if middle not in own:
+            raise MeasureError(f"{cell} {name}: {pin} has no edge at {middle * 1e12:.1f} ps to take energy from")
+        value, slew = own[middle]
         start = middle - _ramp(slew) / 2 - GUARD
-        later = [moment for moment in starts if moment > middle]
-        stop = min([start + SETTLE / 2, job["stop"] - GUARD] + [moment - GUARD for moment in later])
-        if stop - start < 2 * _ramp(slew):
-            raise MeasureError(f"{job['cell']} {job['name']}: the next edge leaves no time to measure energy")
+        stop = start + SETTLE / 2
+
+        # A window is never cut short: the static power after the edge is read at its end.
+        if stop > time[-1]:
+            raise MeasureError(f"{cell} {name}: the run ends before the energy window of {pin} at "
+                               f"{middle * 1e12:.1f} ps")
+        for other, moment, begin, end in ramps:
+            if (other, moment) != (pin, middle) and begin < stop and end > start:
+                raise MeasureError(f"{cell} {name}: the edge of {other} at {moment * 1e12:.1f} ps lies in the "
+                                   f"energy window of {pin} at {middle * 1e12:.1f} ps")
+
         before, after = waveform.at(time, supply, start), waveform.at(time, supply, stop)
         base = [before if moment < middle else after for moment in time]
         drawn = [power - static for power, static in zip(supply, base)]
