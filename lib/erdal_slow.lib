@@ -456,17 +456,17 @@ library (erdal_slow) {
     pin (CLK) {
       direction : input;
       input_voltage : level_L;
-      capacitance : 9.220;
+      capacitance : 9.215;
       clock : true;
       internal_power () {
-        rise_power (scalar) { values ("-6.445"); }
-        fall_power (scalar) { values ("2.489"); }
+        rise_power (scalar) { values ("-6.421"); }
+        fall_power (scalar) { values ("4.234"); }
       }
     }
     pin (CLK_N) {
       direction : input;
       input_voltage : level_L;
-      capacitance : 9.049;
+      capacitance : 9.048;
     }
     pin (Q) {
       direction : output;
@@ -531,18 +531,18 @@ library (erdal_slow) {
         }
         cell_fall (delay_template) {
           values ( \
-            "11.412, 14.022, 21.175, 38.494", \
-            "11.170, 13.322, 20.641, 38.159", \
-            "11.735, 14.168, 20.721, 37.446", \
-            "8.525, 12.098, 20.900, 38.542" \
+            "11.391, 14.004, 21.156, 38.476", \
+            "11.158, 13.304, 20.624, 38.140", \
+            "11.721, 14.154, 20.707, 37.428", \
+            "8.515, 12.088, 20.890, 38.527" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "11.414, 16.190, 30.181, 64.446", \
-            "9.705, 14.849, 29.374, 64.374", \
-            "10.985, 14.405, 27.458, 62.896", \
-            "18.521, 22.364, 33.355, 63.263" \
+            "11.416, 16.191, 30.184, 64.447", \
+            "9.701, 14.846, 29.371, 64.375", \
+            "10.996, 14.412, 27.458, 62.895", \
+            "18.546, 22.386, 33.370, 63.271" \
           );
         }
       }
@@ -594,18 +594,18 @@ library (erdal_slow) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "9.265, 11.417, 18.242, 35.502", \
-            "9.472, 11.686, 18.313, 35.424", \
-            "9.283, 11.594, 18.459, 35.485", \
-            "6.524, 9.838, 18.304, 36.147" \
+            "9.266, 11.415, 18.240, 35.500", \
+            "9.470, 11.683, 18.310, 35.422", \
+            "9.275, 11.588, 18.455, 35.482", \
+            "6.518, 9.833, 18.301, 36.141" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "15.296, 18.970, 31.492, 64.986", \
-            "16.471, 19.768, 31.828, 65.029", \
-            "19.140, 22.273, 33.231, 65.534", \
-            "25.240, 28.991, 40.233, 69.993" \
+            "15.287, 18.965, 31.486, 64.984", \
+            "16.461, 19.760, 31.824, 65.028", \
+            "19.128, 22.264, 33.227, 65.532", \
+            "25.241, 28.993, 40.234, 69.995" \
           );
         }
         cell_fall (delay_template) {

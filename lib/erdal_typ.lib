@@ -456,11 +456,11 @@ library (erdal_typ) {
     pin (CLK) {
       direction : input;
       input_voltage : level_L;
-      capacitance : 8.059;
+      capacitance : 8.053;
       clock : true;
       internal_power () {
-        rise_power (scalar) { values ("-5.097"); }
-        fall_power (scalar) { values ("1.527"); }
+        rise_power (scalar) { values ("-5.067"); }
+        fall_power (scalar) { values ("3.171"); }
       }
     }
     pin (CLK_N) {
@@ -531,18 +531,18 @@ library (erdal_typ) {
         }
         cell_fall (delay_template) {
           values ( \
-            "8.403, 10.808, 17.287, 33.021", \
-            "8.637, 10.500, 16.789, 32.723", \
-            "8.922, 11.120, 17.080, 32.000", \
-            "6.471, 9.650, 17.371, 33.014" \
+            "8.381, 10.786, 17.266, 33.000", \
+            "8.623, 10.484, 16.766, 32.702", \
+            "8.906, 11.103, 17.064, 31.979", \
+            "6.463, 9.641, 17.360, 32.999" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "9.530, 13.984, 26.823, 57.989", \
-            "7.526, 12.533, 25.827, 57.889", \
-            "9.377, 12.653, 23.953, 56.389", \
-            "15.559, 19.051, 29.175, 56.090" \
+            "9.528, 13.982, 26.825, 57.990", \
+            "7.524, 12.527, 25.824, 57.887", \
+            "9.389, 12.663, 23.953, 56.388", \
+            "15.590, 19.077, 29.192, 56.097" \
           );
         }
       }
@@ -594,18 +594,18 @@ library (erdal_typ) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "7.301, 9.155, 15.300, 30.948", \
-            "7.353, 9.324, 15.366, 30.879", \
-            "6.999, 9.118, 15.327, 30.803", \
-            "4.940, 7.908, 15.368, 31.160" \
+            "7.300, 9.153, 15.298, 30.947", \
+            "7.349, 9.320, 15.363, 30.877", \
+            "6.991, 9.111, 15.323, 30.800", \
+            "4.936, 7.905, 15.366, 31.157" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "12.525, 15.981, 27.528, 58.235", \
-            "13.380, 16.455, 27.722, 58.242", \
-            "14.957, 18.004, 28.617, 58.477", \
-            "20.324, 23.788, 34.133, 61.576" \
+            "12.516, 15.974, 27.524, 58.234", \
+            "13.372, 16.448, 27.717, 58.240", \
+            "14.943, 17.995, 28.615, 58.476", \
+            "20.333, 23.795, 34.135, 61.577" \
           );
         }
         cell_fall (delay_template) {
