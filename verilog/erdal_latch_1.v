@@ -17,9 +17,9 @@ module erdal_latch_1 (D, D_N, CLK, CLK_N, Q, Q_N, VCC, VEE, VCS, VBB);
   // setup and hold: greatest entry of the rise and fall constraint tables
   specify
     (D => Q) = (0.014516, 0.013063);
-    (posedge CLK => (Q +: D)) = (0.015223, 0.016789);
+    (posedge CLK => (Q +: D)) = (0.015223, 0.016766);
     (D => Q_N) = (0.014016, 0.013353);
-    (posedge CLK => (Q_N -: D)) = (0.015366, 0.016151);
+    (posedge CLK => (Q_N -: D)) = (0.015363, 0.016151);
     $setup(D, negedge CLK, 0.015359);
     $hold(negedge CLK, D, 0.009250);
   endspecify
