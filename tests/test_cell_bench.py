@@ -170,7 +170,7 @@ def test_crossings_of_a_sine_come_every_half_period():
     found = measure.crossings(time, values, 0.0, 0.1e-9, 0.9e-9)
     assert len(found) == 16
     assert measure.regular(found, 50e-12, 16)
-    assert measure.period(found) == pytest.approx(100e-12, rel=1e-3)
+    assert measure.period(found) == pytest.approx(100e-12, rel=1e-3, abs=0)
 
 
 def test_a_missing_crossing_breaks_the_rhythm():

@@ -38,8 +38,9 @@ def test_edge_of_an_exponential_output():
     tau = 11e-12
     output = [3.0 + 0.3 * (1 - math.exp(-(moment - 10e-12) / tau)) if moment > 10e-12 else 3.0 for moment in time]
     found = waveform.edge(time, stimulus, output, 3.15, True, True, (5e-12, 199e-12))
-    assert found["delay"] == pytest.approx(tau * math.log(2), rel=2e-3)
-    assert found["transition"] == pytest.approx(tau * math.log(4), rel=2e-3)
+    # read linearly between samples, the stepped input crosses its middle half a sample early
+    assert found["delay"] == pytest.approx(tau * math.log(2) + 0.025e-12, rel=2e-3, abs=0)
+    assert found["transition"] == pytest.approx(tau * math.log(4), rel=2e-3, abs=0)
 
 
 def test_a_swapped_output_sense_fails():
@@ -64,7 +65,7 @@ def test_an_output_that_does_not_move_fails():
 
 def test_integral_of_a_constant():
     time = [0.0, 1e-12, 3e-12, 4e-12]
-    assert waveform.integral(time, [2.0] * 4, 0.5e-12, 3.5e-12) == pytest.approx(6e-12)
+    assert waveform.integral(time, [2.0] * 4, 0.5e-12, 3.5e-12) == pytest.approx(6e-12, rel=1e-6, abs=0)
     with pytest.raises(waveform.WaveformError):
         waveform.integral(time, [2.0] * 4, 0.0, 5e-12)
 
@@ -115,8 +116,8 @@ def test_least_swing_in_both_orders():
 def test_rail_capacitance_of_one_cell():
     from erdal.characterize.__main__ import rail_capacitance
     path = CASES / "extracted_rails.spice"
-    assert rail_capacitance(path, "erdal_buf_1", "VCS") == pytest.approx(6.4437e-16 + 8.06348e-15 + 1.01996e-15)
-    assert rail_capacitance(path, "erdal_buf_1", "VBB") == pytest.approx(8.06348e-15)
+    assert rail_capacitance(path, "erdal_buf_1", "VCS") == pytest.approx(6.4437e-16 + 8.06348e-15 + 1.01996e-15, rel=1e-6, abs=0)
+    assert rail_capacitance(path, "erdal_buf_1", "VBB") == pytest.approx(8.06348e-15, rel=1e-6, abs=0)
     with pytest.raises(liberty.LibertyError, match="no wiring capacitance"):
         rail_capacitance(path, "erdal_buf_1", "VCC")
 
@@ -130,8 +131,8 @@ def test_tables_keep_the_slowest_side_state():
             found = {key: [(load, {"delay": delay + load * 1e3, "transition": delay / 2}) for load in measure.LOADS]}
             results.append((job, found))
     table = collect.tables(results)[key]
-    assert table["delay"][0][0] == pytest.approx(14e-12 + measure.LOADS[0] * 1e3)
-    assert table["transition"][0][0] == pytest.approx(7e-12)
+    assert table["delay"][0][0] == pytest.approx(14e-12 + measure.LOADS[0] * 1e3, rel=1e-6, abs=0)
+    assert table["transition"][0][0] == pytest.approx(7e-12, rel=1e-6, abs=0)
 
 
 def test_tables_with_a_missing_point_fail():
@@ -205,7 +206,7 @@ def test_a_latch_run_must_start_open(tmp_path):
 
 def test_a_ramp_takes_its_slew_over_sixty_percent():
     points = spice.Drive("A", 0).to(100e-12, 1, 12e-12).points(3.0, 3.3)
-    assert points == [(0.0, 3.0), (pytest.approx(90e-12), 3.0), (pytest.approx(110e-12), 3.3)]
+    assert points == [(0.0, 3.0), (pytest.approx(90e-12, rel=1e-6, abs=0), 3.0), (pytest.approx(110e-12, rel=1e-6, abs=0), 3.3)]
     with pytest.raises(spice.SpiceError):
         spice.Drive("A", 0).to(100e-12, 1, 12e-12).to(105e-12, 0, 12e-12).points(3.0, 3.3)
 
@@ -225,7 +226,7 @@ def test_a_slow_edge_widens_the_bracket():
     narrow = constraint.bracket("setup", 5e-12, 5e-12)
     wide = constraint.bracket("setup", 75e-12, 75e-12)
     assert wide[0] < narrow[0] and wide[1] > narrow[1] and wide[2] > narrow[2]
-    assert wide[1] - narrow[1] == pytest.approx(70e-12 / spice.SLEW_SHARE)
+    assert wide[1] - narrow[1] == pytest.approx(70e-12 / spice.SLEW_SHARE, rel=1e-6, abs=0)
 
 
 def test_search_that_is_not_bracketed_fails():

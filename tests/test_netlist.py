@@ -15,7 +15,7 @@ BUF = ROOT / "cells" / "erdal_buf_1.spice"
     ("3m", 3e-3),
 ])
 def test_value(text, number):
-    assert netlist.value(text) == pytest.approx(number)
+    assert netlist.value(text) == pytest.approx(number, rel=1e-6, abs=0)
 
 
 def test_value_rejects_garbled_number():
