@@ -1,3 +1,5 @@
+BIAS = "erdal_bias_1"  # feeds VCS and VBB to every logic cell
+
 CELLS = {
     "erdal_bias_1": {
         "ports": ("VCC", "VEE", "VCS", "VBB"),

@@ -1,11 +1,22 @@
 import re
+from dataclasses import dataclass, field
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
 
+# ELEMENT KINDS
+# A schematic holds kit subcircuits only, because the layout draws nothing else. An extraction adds
+# its wiring capacitors and the resistors that tie floating nets down.
+SCHEMATIC = "X"
+EXTRACTED = "XRC"
+KINDS = {"X": "a subcircuit", "R": "a resistor", "C": "a capacitor", "L": "an inductor"}
+TWO_TERMINAL = "RCL"
+
 
 class NetlistError(ValueError):
-    pass
+    def __init__(self, message, line=None):
+        super().__init__(message)
+        self.line = line  # the element line that could not be read, if any
 
 
 def value(text):
@@ -18,11 +29,37 @@ def value(text):
     return number * SCALE.get(suffix, 1.0)
 
 
+@dataclass(frozen=True)
+class Element:
+    name: str  # as written, with its letter
+    nets: tuple
+    model: str = None  # subcircuit of an X instance
+    value: float = None  # of a two-terminal element, in base units
+    params: dict = field(default_factory=dict)  # as written, in order
+    line: str = field(default="", compare=False, repr=False)
+
+    @property
+    def kind(self):
+        return self.name[0].upper()
+
+
 class Subcircuit:
     def __init__(self, name, ports):
         self.name = name
         self.ports = ports
-        self.devices = {}  # instance name without X -> (model, nets, params)
+        self.elements = []  # in netlist order
+        self.devices = {}  # X instances by name without X -> (model, nets, params)
+
+    def add(self, element):
+        if element.name.upper() in (other.name.upper() for other in self.elements):
+            raise NetlistError(f"{self.name} has two elements named {element.name}")
+        self.elements.append(element)
+        if element.kind == "X":
+            self.devices[element.name[1:].upper()] = (element.model, list(element.nets), dict(element.params))
+
+    def instances(self, model):
+        """X instances of a model, in netlist order, the model's name in any case."""
+        return [element for element in self.elements if element.kind == "X" and element.model.lower() == model.lower()]
 
     def device(self, name):
         if name not in self.devices:
@@ -67,29 +104,70 @@ def read_lines(path):
         raise NetlistError(f"{path}: {error}") from None
 
 
-def read(path, name):
-    """The subcircuit name from a SPICE file."""
-    current = None
-    found = None
+def element(line):
+    """An element line: nets, then the model of an X instance or the value of a two-terminal element,
+    then key=value parameters only."""
+    words = line.split()
+    kind = words[0][0].upper()
+    positional = []
+    for index, word in enumerate(words[1:], 1):
+        if "=" in word:
+            break
+        positional.append(word)
+    else:
+        index = len(words)
+    params = words[index:]
+    if any("=" not in word or word.startswith("=") or word.endswith("=") for word in params):
+        raise NetlistError(f"cannot read '{line}'", line)
+    params = dict(word.split("=", 1) for word in params)
+    if kind == "X":
+        if len(positional) < 2:
+            raise NetlistError(f"cannot read '{line}'", line)
+        return Element(words[0], tuple(positional[:-1]), model=positional[-1], params=params, line=line)
+    if kind in TWO_TERMINAL:
+        if len(positional) != 3:
+            raise NetlistError(f"cannot read '{line}'", line)
+        try:
+            number = value(positional[2])
+        except NetlistError:
+            raise NetlistError(f"cannot read '{line}'", line) from None
+        return Element(words[0], tuple(positional[:2]), value=number, params=params, line=line)
+    raise NetlistError(f"cannot read '{line}'", line)
+
+
+def read(path, name, kinds=SCHEMATIC):
+    """The subcircuit name from a SPICE file, which must define it once; an element of a kind other
+    than kinds fails."""
+    found, current, closed = [], None, False
     for line in read_lines(path):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
             if len(words) < 2:
                 raise NetlistError(f"{path}: .subckt with no name")
-            current = Subcircuit(words[1], [word for word in words[2:] if "=" not in word])
+            if current is not None:
+                raise NetlistError(f"{path}: .subckt {words[1]} inside subcircuit {current.name}")
+            if words[1] == name:
+                current = Subcircuit(name, [word for word in words[2:] if "=" not in word])
+                found.append(current)
         elif keyword == ".ends":
-            if current is not None and current.name == name:
-                found = current
+            closed = closed or current is not None
             current = None
-        elif current is not None and keyword.startswith("x"):
-            fields = [word for word in words[1:] if "=" not in word]
-            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-            if len(fields) < 2:
-                raise NetlistError(f"{path}: cannot read '{line}'")
-            current.devices[words[0][1:].upper()] = (fields[-1], fields[:-1], params)
-        elif current is not None and not keyword.startswith("."):
-            raise NetlistError(f"{path}: {current.name} has a device that is not a subcircuit: '{line}'")
-    if found is None:
+        elif current is None or keyword.startswith("."):
+            continue
+        elif keyword[0].upper() not in kinds:
+            names = [KINDS[kind] for kind in kinds]
+            described = " or ".join([", ".join(names[:-1]), names[-1]] if len(names) > 1 else names)
+            raise NetlistError(f"{path}: {name} has a device that is not {described}: '{line}'", line)
+        else:
+            try:
+                current.add(element(line))
+            except NetlistError as error:
+                raise NetlistError(f"{path}: {error}", error.line) from None
+    if not found:
         raise NetlistError(f"{path}: no subcircuit {name}")
-    return found
+    if len(found) > 1:
+        raise NetlistError(f"{path}: {len(found)} subcircuits {name}, not one")
+    if current is not None or not closed:
+        raise NetlistError(f"{path}: subcircuit {name} has no .ends")
+    return found[0]

@@ -1,13 +1,92 @@
 import os
+import re
 import subprocess
 
 from erdal import kit
+
+# SIMULATOR OPTIONS
+# Close to the options of signoff's own model decks, so that both simulate the same circuit alike.
+OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9"
+# The benches switch gmin and source stepping off, so that a rescued start can't pass unseen.
+NO_RESCUE = "gminsteps=0 srcsteps=0"
+
+# SUPPLY RAMPS (s)
+# Every run starts from 0 V with uic and ramps VCC with its inputs hung from it, so that no junction
+# is forward biased on the way up and no operating point is solved from full supply.
+RAMP = 1e-9
+# The start-up row of the bias bench wants a slow power-up, so that bench ramps over 1 us, long
+# against every time constant of the bias loop.
+POWER_UP = 1e-6
+
+# VOID RUNS
+FAILURES = (
+    (re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE), "needed a rescue to find its start"),
+    (re.compile(r"\bnan\b", re.IGNORECASE), "printed a NaN"),
+    (re.compile(r"timestep too small|singular matrix|aborted|failed", re.IGNORECASE), "did not converge"),
+    (re.compile(r"^\s*error|\berror\b|could not", re.IGNORECASE), "reported an error"),
+)
+
+# The characteriser's nodeset starts need gmin stepping at slow, and on the way the transistor model's
+# temperature limit prints a NaN once. The stepping ends at the nominal gmin, so its operating point
+# stands. A caller that asks for GMIN_STEPPING gets these lines excused, exactly in this order, with the
+# NaN only inside the stepping. A stepping that does not complete still voids the run.
+GMIN_STEPPING = "gmin stepping"
+COMPLETED_STEPPING = (
+    "Note: Starting dynamic gmin stepping",
+    "Warning: Dynamic gmin stepping failed",
+    "Note: Starting true gmin stepping",
+    "Note: True gmin stepping completed",
+)
+STEPPING_NAN = "The temperature limiting function received NaN."
+EXCUSES = (GMIN_STEPPING,)
 
 
 class NgspiceError(RuntimeError):
     pass
 
 
+def failure(line):
+    """What a line of ngspice output says went wrong, or None."""
+    for pattern, meaning in FAILURES:
+        if pattern.search(line):
+            return meaning
+    return None
+
+
+def check(output, where, excused=()):
+    """Refuses the output of a run that failed, was rescued or printed a NaN, or that printed nothing."""
+    unknown = [name for name in excused if name not in EXCUSES]
+    if unknown:
+        raise NgspiceError(f"no excuse named {', '.join(unknown)}; there is {', '.join(EXCUSES)}")
+    if not output.strip():
+        raise NgspiceError(f"ngspice failed in {where}: it printed nothing")
+    stepping = 0  # lines of COMPLETED_STEPPING seen in the stepping under way
+    for line in output.splitlines():
+        text = line.strip()
+        if GMIN_STEPPING in excused:
+            if stepping < len(COMPLETED_STEPPING) and text == COMPLETED_STEPPING[stepping]:
+                last = text
+                stepping = (stepping + 1) % len(COMPLETED_STEPPING)
+                continue
+            if stepping and text == STEPPING_NAN:
+                continue
+        meaning = failure(text)
+        if meaning:
+            raise NgspiceError(f"ngspice failed in {where}: the run {meaning} ('{text}')")
+    if stepping:
+        raise NgspiceError(f"ngspice failed in {where}: the run needed a rescue to find its start "
+                           f"(a gmin stepping that stops at '{last}')")
+
+
+def pwl(points):
+    """A PWL source of (s, V) points; a level may also be a parameter expression such as {vdd}."""
+    words = []
+    for time, level in points:
+        words += [f"{time:.6g}", level if isinstance(level, str) else f"{level:.6f}"]
+    return f"pwl({' '.join(words)})"
+
+
+# RUNS
 def run(text, folder, name, timeout):
     """Runs a deck as folder/name.sp in batch mode with one thread, keeps name.log beside it, and
     returns the exit code and everything ngspice printed."""
@@ -27,3 +106,13 @@ def run(text, folder, name, timeout):
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(output)
     return result.returncode, output
+
+
+def simulate(text, folder, name, timeout, excused=()):
+    """Runs a deck and returns what ngspice printed, once the output and the exit code pass."""
+    code, output = run(text, folder, name, timeout)
+    where = os.path.join(folder, f"{name}.sp")
+    check(output, where, excused)
+    if code != 0:
+        raise NgspiceError(f"ngspice failed in {where}: exit {code}; see {name}.log beside it")
+    return output

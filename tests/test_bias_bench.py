@@ -130,7 +130,7 @@ def test_bias_ports_follow_the_netlist():
 
 @pytest.mark.parametrize("path, message", [
     (CASES / "bias_ports_no_vbb.spice", "has ports VCC VEE VCS, not VCC VEE VCS VBB"),
-    (CASES / "plain_resistor.spice", "0 subcircuits erdal_bias_1, not one"),
+    (CASES / "plain_resistor.spice", "no subcircuit erdal_bias_1"),
     (CASES / "continuation_first.spice", "a continuation line comes first"),
 ])
 def test_bias_ports_that_cannot_be_read_fail(path, message):

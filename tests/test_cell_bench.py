@@ -185,7 +185,7 @@ def test_an_unknown_cell_has_no_bench(tmp_path):
 def test_a_netlist_without_the_cell_fails(tmp_path):
     other = tmp_path / "other.spice"
     other.write_text(".subckt erdal_buf_1 A A_N Y Y_N VCC VEE VCS VBB\n.ends\n")
-    with pytest.raises(cell.CellBenchError, match="0 subcircuits erdal_or2_1"):
+    with pytest.raises(cell.CellBenchError, match="no subcircuit erdal_or2_1"):
         cell.Bench("erdal_or2_1", run_of(tmp_path, other))
 
 

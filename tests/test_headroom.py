@@ -62,7 +62,8 @@ def run_main(folder, monkeypatch, capsys):
 def source(deck, net):
     """Offsets from VCC of the PWL source on net, in time order."""
     line = next(line for line in deck.splitlines() if line.startswith(f"v{net} {net} vcc pwl("))
-    return [float(level) for level in re.findall(r"n (\S+?)[ )]", line.split("pwl(")[1])]
+    words = line.split("pwl(")[1].rstrip(")").split()
+    return [float(level) for level in words[1::2]]
 
 
 # STATES
@@ -106,9 +107,10 @@ def test_deck_says_after_its_title_that_it_is_generated(deck):
 
 def test_supply_ramps_from_zero_with_no_rescue(deck):
     lines = deck.splitlines()
-    assert "vcc vcc 0 pwl(0 0 1n {vdd})" in lines
+    assert f"vcc vcc 0 pwl(0 0.000000 {ngspice.RAMP:g} {{vdd}})" in lines
     assert "tran 1n 300n 0 1n uic" in lines
-    assert ".options gminsteps=0 srcsteps=0 method=gear chgtol=1e-18 savecurrents interp" in lines
+    options = next(line for line in lines if line.startswith(".options ")).split()
+    assert {"gminsteps=0", "srcsteps=0", "savecurrents"} <= set(options)
     assert lines.index("write headroom.raw") > lines.index("set filetype=ascii") > lines.index("tran 1n 300n 0 1n uic")
 
 

@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from conftest import CASES, ROOT
@@ -70,3 +72,70 @@ def test_garbled_width():
 def test_read_fails_on_a_continuation_before_any_line():
     with pytest.raises(netlist.NetlistError, match="continuation_first.spice: a continuation line comes first"):
         netlist.read(CASES / "continuation_first.spice", "erdal_buf_1")
+
+
+# EXTRACTED NETLISTS
+EXTRACTED_BUF = CASES / "extracted_buf.spice"
+FLOATING = "Rfloat0 net_0_92_1_33 0 1e15"
+
+
+def edited(tmp_path, old, new):
+    text = EXTRACTED_BUF.read_text()
+    assert old in text
+    path = tmp_path / "edited.spice"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_extracted_elements_are_read_with_their_nets_and_values(tmp_path):
+    path = edited(tmp_path, ".ends", f"{FLOATING}\n.ends")
+    circuit = netlist.read(path, "erdal_buf_1", netlist.EXTRACTED)
+    assert circuit.ports == ["A", "A_N", "Y", "Y_N", "VCC", "VEE", "VCS", "VBB"]
+    assert [element.kind for element in circuit.elements] == ["X"] * 13 + ["C", "C", "R"]
+    capacitor, resistor = circuit.elements[13], circuit.elements[15]
+    assert (capacitor.name, capacitor.nets, capacitor.model) == ("Cw0", ("A", "A_N"), None)
+    assert capacitor.value == pytest.approx(2.3241e-16)
+    assert (resistor.nets, resistor.value) == (("net_0_92_1_33", "0"), pytest.approx(1e15))
+
+
+def test_extracted_instances_keep_model_nets_and_parameters():
+    circuit = netlist.read(EXTRACTED_BUF, "erdal_buf_1", netlist.EXTRACTED)
+    transistor = circuit.instances("npn13G2")[0]
+    assert (transistor.name, transistor.nets, transistor.model) == ("XQ4", ("VCC", "y_u", "Y", "VEE"), "npn13g2")
+    assert transistor.params == {"nx": "1"}
+    assert len(circuit.instances("rppd")) == 8
+    assert circuit.device("1") == ("rppd", ["y_u", "VCC", "VEE"], {"l": "2.04u", "w": "2u", "b": "0"})
+
+
+def test_a_schematic_read_as_extracted_gives_the_same_devices():
+    assert netlist.read(BUF, "erdal_buf_1", netlist.EXTRACTED).devices == netlist.read(BUF, "erdal_buf_1").devices
+
+
+def test_only_the_named_subcircuit_is_read(tmp_path):
+    path = tmp_path / "two.spice"
+    path.write_text(".subckt other A\nD1 A 0 dmodel\n.ends\n" + EXTRACTED_BUF.read_text())
+    assert len(netlist.read(path, "erdal_buf_1", netlist.EXTRACTED).elements) == 15
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XQ4 VCC y_u Y VEE npn13g2 nx=1", "XQ4 VCC y_u nx=1 Y VEE npn13g2", "cannot read 'XQ4 VCC y_u nx=1 Y"),
+    ("XQ4 VCC y_u Y VEE npn13g2 nx=1", "XQ4 nx=1", "cannot read 'XQ4 nx=1'"),
+    ("XQ4 VCC y_u Y VEE npn13g2 nx=1", "XQ4 VCC y_u Y VEE npn13g2 nx=", "cannot read"),
+    ("Cw0 A A_N 2.3241e-16", "Cw0 A A_N 2.3x", "cannot read 'Cw0 A A_N 2.3x'"),
+    ("Cw0 A A_N 2.3241e-16", "Cw0 A A_N VCC 2.3241e-16", "cannot read"),
+    ("Cw0 A A_N 2.3241e-16", "Cw0 A 2.3241e-16", "cannot read"),
+    ("Cw0 A A_N 2.3241e-16", "D1 A A_N dmodel", "has a device that is not a subcircuit, a resistor or a capacitor"),
+    ("Cw1 tail y_n_u 5.3297e-16", "cw0 tail y_n_u 5.3297e-16", "erdal_buf_1 has two elements named cw0"),
+    (".ends erdal_buf_1", "", "subcircuit erdal_buf_1 has no .ends"),
+    ("Cw0 A A_N", ".subckt inner A\n.ends\nCw0 A A_N", ".subckt inner inside subcircuit erdal_buf_1"),
+])
+def test_a_garbled_extracted_netlist_fails(tmp_path, old, new, message):
+    with pytest.raises(netlist.NetlistError, match=re.escape(message)):
+        netlist.read(edited(tmp_path, old, new), "erdal_buf_1", netlist.EXTRACTED)
+
+
+def test_a_subcircuit_defined_twice_fails(tmp_path):
+    path = tmp_path / "twice.spice"
+    path.write_text(EXTRACTED_BUF.read_text() * 2)
+    with pytest.raises(netlist.NetlistError, match="2 subcircuits erdal_buf_1, not one"):
+        netlist.read(path, "erdal_buf_1", netlist.EXTRACTED)

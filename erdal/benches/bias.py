@@ -4,10 +4,10 @@ import sys
 import tomllib
 from pathlib import Path
 
-from erdal import cells, kit, netlist
+from erdal import cells, kit, netlist, ngspice
 from erdal.benches import runner
+from erdal.cells import BIAS
 
-BIAS = "erdal_bias_1"
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "erdal.limits.toml"
 STARTUP_FIGURE = "bias.startup_ratio"
@@ -23,9 +23,8 @@ STAGE_PORTS = ("VCC", "VEE", "VCS", "VBB", "LOAD", "TAIL", "SOURCE")
 RAILS = ("VCC", "VEE", "VCS", "VBB")
 
 # SUPPLY RAMP (us)
-# Every run starts at 0 V with uic: at slow an operating point from full supply needed gmin
-# stepping and met a NaN in the transistor model's temperature limit.
-RAMP = 1.0
+# Every run starts at 0 V with uic and ramps over ngspice.POWER_UP: at slow an operating point from
+# full supply needed gmin stepping and met a NaN in the transistor model's temperature limit.
 CHECK = 1.5
 END = 2.0
 MAX_STEP = 0.005
@@ -34,8 +33,6 @@ MAX_POINTS = 20000
 # A figure taken at END must have moved no more than this since CHECK.
 SETTLED_VOLTS = 5e-5
 SETTLED_SHARE = 5e-4
-
-OPTIONS = ".options gminsteps=0 srcsteps=0"
 
 QUANTITIES = {  # name: expression of the top-level circuit
     "drop_free": "v(vcc_free)-v(vbb_free)",
@@ -144,8 +141,8 @@ def circuit(ports, schematics, rating):
     """Two bias cells on the run's supply, one with the probe stage only, one with the rated load too.
 
     The probe stage measures the tail current between its TAIL and SOURCE nodes."""
-    supply = f"dc {{vdd}} pwl(0 0 {RAMP:g}u {{vdd}})"
-    lines = [OPTIONS, *stages(schematics), f"vcc vcc 0 {supply}"]
+    supply = f"dc {{vdd}} {ngspice.pwl([(0, 0), (ngspice.POWER_UP, '{vdd}')])}"
+    lines = [f".options {ngspice.OPTIONS} {ngspice.NO_RESCUE}", *stages(schematics), f"vcc vcc 0 {supply}"]
     references, tails = load_counts(rating)
     for copy in ("free", "rated"):
         nets = {"VCC": f"vcc_{copy}", "VEE": "0", "VCS": f"vcs_{copy}", "VBB": f"vbb_{copy}"}

@@ -4,11 +4,11 @@ import os
 import sys
 from pathlib import Path
 
-from erdal import cells, kit, netlist
+from erdal import cells, kit, netlist, ngspice
 from erdal.benches import measure, runner
+from erdal.cells import BIAS
 from erdal.characterize import setup, spice, waveform
 
-BIAS = "erdal_bias_1"
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff" / "erdal.toml"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -21,14 +21,11 @@ HELD = "erdal_or2_1"  # its A levels hold the loads' unused inputs
 # START
 # Every run ramps VCC from 0 V with uic, so that no operating point is solved. At slow an operating
 # point needed gmin stepping and met a NaN in the transistor model's temperature limit, and an .ic
-# start fails because the model's inner nodes are not in the node list. Stepping is switched off,
-# so a rescue can't happen unseen.
-RAMP = 1e-9
+# start fails because the model's inner nodes are not in the node list.
 SETTLE = 5e-9  # before the first edge of a fast run
 STATIC_FIRST = 30e-9  # the self-heating settles with a time constant near 10 ns
 STATIC_HOLD = 20e-9
 STATIC_EDGE = 100e-12
-OPTIONS = ".options method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9 gminsteps=0 srcsteps=0"
 
 # TIMESTEPS
 # Crossing times of a buffer at slow agreed to 10 fs between maximum steps of 0.5 and 50 ps, and a
@@ -76,32 +73,18 @@ def ports(path, cell):
 def load_resistor(path, cell, net):
     """Parameters of the rppd from VCC to a net of the cell, as written in its netlist."""
     try:
-        lines = netlist.read_lines(path)
+        circuit = netlist.read(path, cell, netlist.EXTRACTED)
     except netlist.NetlistError as error:
         raise CellBenchError(str(error)) from None
-    inside, found = False, []
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        nodes = [word for word in words[1:] if "=" not in word]
-        if inside and len(nodes) == 4 and nodes[3].lower() == "rppd" \
-                and sorted(node.lower() for node in nodes[:2]) == sorted(["vcc", net.lower()]):
-            found.append([word for word in words[1:] if "=" in word])
+    ends = sorted(["vcc", net.lower()])
+    found = [[f"{key}={value}" for key, value in resistor.params.items()] for resistor in circuit.instances("rppd")
+             if len(resistor.nets) == 3 and sorted(node.lower() for node in resistor.nets[:2]) == ends]
     if len(found) != 1:
         raise CellBenchError(f"{path}: {len(found)} rppd from VCC to {net} in {cell}, not one")
     return found[0]
 
 
 # DECKS
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {volts:.6f}" for time, volts in points) + ")"
-
-
 class Deck:
     """A run of the cell fed by erdal_bias_1, each part on a supply of its own, all ramped from 0 V."""
 
@@ -109,7 +92,7 @@ class Deck:
         self.bench = bench
         self.title = title
         vdd = bench.run.vdd
-        supply = pwl([(0, 0), (RAMP, vdd)])
+        supply = ngspice.pwl([(0, 0), (ngspice.RAMP, vdd)])
         high, low = bench.held
         self.lines = [*(f".include {path}" for path in bench.netlists),
                       f"vvcc vcc 0 {supply}", f"vvcc_bias vcc_bias 0 {supply}", f"vvcc_load vcc_load 0 {supply}",
@@ -122,10 +105,12 @@ class Deck:
     def drive(self, pin, points):
         """A pin's source, its levels relative to VCC so that it follows the ramp."""
         vdd = self.bench.run.vdd
-        self.add(f"v{pin.lower()} {pin.lower()} vcc {pwl([(time, volts - vdd) for time, volts in points])}")
+        offsets = [(time, volts - vdd) for time, volts in points]
+        self.add(f"v{pin.lower()} {pin.lower()} vcc {ngspice.pwl(offsets)}")
 
     def text(self, control):
-        return runner.deck(self.title, self.bench.run, [*self.lines, OPTIONS], control)
+        options = f".options {ngspice.OPTIONS} {ngspice.NO_RESCUE}"
+        return runner.deck(self.title, self.bench.run, [*self.lines, options], control)
 
 
 class Bench:
@@ -271,8 +256,8 @@ def static_run(bench):
     bench.dut(deck)
     bench.loads(deck, "standard")
     deck.add(f"xreplica replica_top replica_bottom 0 rppd {' '.join(bench.replica)}",
-             f"vreplica_top replica_top 0 {pwl([(0, 0), (RAMP, vdd)])}",
-             f"vreplica_bottom replica_bottom 0 {pwl([(0, 0), (RAMP, vdd - REPLICA_DROP)])}")
+             f"vreplica_top replica_top 0 {ngspice.pwl([(0, 0), (ngspice.RAMP, vdd)])}",
+             f"vreplica_bottom replica_bottom 0 {ngspice.pwl([(0, 0), (ngspice.RAMP, vdd - REPLICA_DROP)])}")
     ends = [STATIC_FIRST + index * STATIC_HOLD for index in range(len(states))]
     bench.drive(deck, held(states, ends))
 

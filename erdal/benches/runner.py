@@ -11,15 +11,6 @@ TIMEOUT = 600  # seconds
 RESULT = "RESULT"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
-# Lines of ngspice output that void a run. The first two are the start-up rescues that the bias
-# cell needed at slow, where the transistor model's temperature limit printed a NaN on the way.
-FAILURES = (
-    (re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE), "needed a rescue to find its start"),
-    (re.compile(r"\bnan\b", re.IGNORECASE), "printed a NaN"),
-    (re.compile(r"timestep too small|singular matrix|aborted|failed", re.IGNORECASE), "did not converge"),
-    (re.compile(r"^\s*error|\berror:", re.IGNORECASE), "reported an error"),
-)
-
 
 class BenchError(RuntimeError):
     pass
@@ -69,14 +60,9 @@ def from_environment(environment=None):
 def subcircuit_ports(path, cell, expected):
     """Port order of a cell's subcircuit in a netlist, which must hold exactly the expected ports."""
     try:
-        lines = netlist.read_lines(path)
+        ports = netlist.read(path, cell, netlist.EXTRACTED).ports
     except netlist.NetlistError as error:
         raise BenchError(str(error)) from None
-    found = [line.split()[2:] for line in lines
-             if line.split()[0].lower() == ".subckt" and len(line.split()) > 1 and line.split()[1] == cell]
-    if len(found) != 1:
-        raise BenchError(f"{path}: {len(found)} subcircuits {cell}, not one")
-    ports = [word for word in found[0] if "=" not in word]
     if sorted(ports) != sorted(expected):
         raise BenchError(f"{path}: {cell} has ports {' '.join(ports)}, not {' '.join(expected)}")
     return ports
@@ -97,22 +83,19 @@ def report(names):
 
 # NGSPICE
 def check_output(text, name):
-    for line in text.splitlines():
-        for pattern, meaning in FAILURES:
-            if pattern.search(line):
-                raise BenchError(f"ngspice {meaning} in {name}: '{line.strip()}'")
+    """The one output check of every ngspice run, which excuses nothing for a bench."""
+    try:
+        ngspice.check(text, name)
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def simulate(text, folder, name, timeout=TIMEOUT):
     """Runs a deck as folder/name.sp with one thread; returns what ngspice printed."""
     try:
-        code, output = ngspice.run(text, folder, name, timeout)
+        return ngspice.simulate(text, folder, name, timeout)
     except ngspice.NgspiceError as error:
         raise BenchError(str(error)) from None
-    if code != 0:
-        raise BenchError(f"ngspice stopped {name} with exit {code}; see {folder}/{name}.log")
-    check_output(output, name)
-    return output
 
 
 def results(text, names):

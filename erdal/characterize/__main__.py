@@ -6,9 +6,9 @@ import sys
 import time
 
 from erdal import cells, netlist
+from erdal.cells import BIAS
 from erdal.characterize import collect, constraint, liberty, measure, setup, spice, waveform
 
-BIAS = spice.BIAS
 COMMAND = "python -m erdal.characterize"
 ERRORS = (setup.SetupError, spice.SpiceError, waveform.WaveformError, measure.MeasureError, collect.CollectError,
           constraint.ConstraintError, liberty.LibertyError, netlist.NetlistError)
@@ -17,14 +17,8 @@ ERRORS = (setup.SetupError, spice.SpiceError, waveform.WaveformError, measure.Me
 # RAIL PINS
 def rail_capacitance(path, cell, rail):
     """Extracted wiring capacitance on a bias rail of a cell, in F."""
-    total, inside = 0.0, False
-    for line in netlist.read_lines(path):
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            continue
-        if inside and words[0].upper().startswith("C") and rail in words[1:3]:
-            total += netlist.value(words[3])
+    circuit = netlist.read(path, cell, netlist.EXTRACTED)
+    total = sum(element.value for element in circuit.elements if element.kind == "C" and rail in element.nets)
     if total <= 0:
         raise liberty.LibertyError(f"{path}: no wiring capacitance on {rail} of {cell}")
     return total

@@ -2,25 +2,20 @@ import os
 import re
 
 from erdal import cells, config, kit, ngspice
+from erdal.cells import BIAS
 from erdal.characterize import waveform
 
-BIAS = "erdal_bias_1"
 SLEW_SHARE = 0.6  # a table transition is the 20-80 % time of a straight ramp
 MAX_STEP = 0.5e-12
 TIMEOUT = 600  # seconds for one ngspice run
 
 # START
-# Each run starts from node sets that a transient with a supply ramp leaves behind. The ramp's inputs
-# hang from VCC, so that no junction is forward biased on the way up. At slow, ngspice still finds
-# most operating points only through gmin stepping, even from these node sets, and prints a NaN from
-# the transistor model's temperature limiting on the way. The stepping ends at the nominal gmin, so
-# its operating point stands, and every waveform is read back and refused if any value is not finite.
-RAMP = 1e-9
+# Each run starts from node sets that a transient with a supply ramp leaves behind. At slow, ngspice
+# still finds most operating points only through gmin stepping, even from these node sets, so every
+# run asks for ngspice.GMIN_STEPPING, and every waveform is read back and refused if any value is not
+# finite.
 RAMP_STOP = 30e-9  # the self-heating settles with a time constant near 10 ns
 RAMP_STEP = 100e-12
-
-# Close to the options of signoff's own model decks, so that both simulate the same circuit alike.
-OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9"
 
 
 class SpiceError(RuntimeError):
@@ -59,10 +54,6 @@ class Drive:
         return points
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {volts:.6f}" for time, volts in points) + ")"
-
-
 # DECK
 def node(pin):
     return "0" if pin == "VEE" else pin.lower()
@@ -77,7 +68,7 @@ def start_deck(cell, corner, netlists, values, vdd_levels, nodes):
     """A deck that ramps VCC with the inputs held at the given logic values, and writes its node sets."""
     entry = cells.CELLS[cell]
     vdd = corner["vdd"]
-    ramp = f"pwl(0 0 {RAMP:g} {vdd:g})"
+    ramp = ngspice.pwl([(0, 0), (ngspice.RAMP, vdd)])
     lines = [f"* {cell} at {corner['name']}: start from a supply ramp", *_models(corner),
              *(f".include {os.path.abspath(path)}" for path in netlists),
              f".temp {corner['temp']:g}", f".param vdd={vdd:g}",
@@ -93,7 +84,8 @@ def start_deck(cell, corner, netlists, values, vdd_levels, nodes):
             level = vdd_levels[name][value]
             lines.append(f"v{node(name)} {node(name)} vcc dc {level - vdd:.6f}")
     # uic: every source is at 0 V at time zero, so the zero state is the operating point
-    lines += [f".options {OPTIONS}", ".control", f"tran {RAMP_STEP / 10:g} {RAMP_STOP:g} 0 {RAMP_STEP:g} uic",
+    lines += [f".options {ngspice.OPTIONS}", ".control",
+              f"tran {RAMP_STEP / 10:g} {RAMP_STOP:g} 0 {RAMP_STEP:g} uic",
               f"wrnodev {nodes}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -146,16 +138,17 @@ def deck(cell, corner, netlists, drives, loads, stop, vdd_levels, files, start_f
         if pin not in drives:
             raise SpiceError(f"{cell}: input {pin} is not driven")
         low, high = vdd_levels[pin]
-        lines.append(f"v{node(pin)} {node(pin)} 0 {pwl(drives[pin].points(low, high))}")
+        lines.append(f"v{node(pin)} {node(pin)} 0 {ngspice.pwl(drives[pin].points(low, high))}")
         driven.append(pin)
         other = cells.complement(cell, pin)
         if other:
             low, high = vdd_levels[other]
-            lines.append(f"v{node(other)} {node(other)} 0 {pwl(drives[pin].points(high, low))}")
+            lines.append(f"v{node(other)} {node(other)} 0 {ngspice.pwl(drives[pin].points(high, low))}")
             driven.append(other)
     outputs = [pin for pin, (direction, _level) in pins.items() if direction == "OUTPUT"]
     lines += [f"cload_{node(pin)} {node(pin)} 0 1f" for pin in outputs]
-    lines += [f".include {start_file}", f".options {OPTIONS}", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += [f".include {start_file}", f".options {ngspice.OPTIONS}", ".control", "set wr_singlescale",
+              "set wr_vecnames"]
     vectors = [f"v({node(pin)})" for pin in driven + outputs]
     vectors += [f"i(v{node(pin)})" for pin in driven] + ["i(vvcc)", "i(vvcc_bias)"]
     if len(loads) != len(files):
@@ -172,15 +165,9 @@ def deck(cell, corner, netlists, drives, loads, stop, vdd_levels, files, start_f
 def run(text, folder, name="run"):
     """Runs a deck in its own folder with one thread; the log is kept there."""
     try:
-        code, log = ngspice.run(text, folder, name, TIMEOUT)
+        return ngspice.simulate(text, folder, name, TIMEOUT, excused=(ngspice.GMIN_STEPPING,))
     except ngspice.NgspiceError as error:
         raise SpiceError(str(error)) from None
-    failure = re.search(r"^.*(\berror\b|simulation\(s\) aborted|timestep too small|could not).*$", log,
-                        re.MULTILINE | re.IGNORECASE)
-    if code != 0 or failure:
-        where = failure.group(0).strip() if failure else f"exit {code}"
-        raise SpiceError(f"ngspice failed in {folder}: {where}")
-    return log
 
 
 def read(folder, files, names):

@@ -1,0 +1,157 @@
+import re
+
+import pytest
+
+from conftest import CASES
+from erdal import ngspice
+from erdal.benches import runner
+from erdal.characterize import spice
+
+CLEAN = (CASES / "bias_ramp_typ.out").read_text()
+STEPPING = (CASES / "char_stepping_slow.log").read_text()  # four steppings, a NaN inside the first
+COMPLETED = "Note: True gmin stepping completed\n"
+NAN = "The temperature limiting function received NaN.\n"
+
+FAILURES = [
+    ("Note: Starting source stepping", "needed a rescue"),
+    ("Note: Transient op started", "needed a rescue"),
+    ("Note: Starting dynamic gmin stepping", "needed a rescue"),
+    ("Warning: True gmin stepping failed", "needed a rescue"),
+    ("The temperature limiting function received NaN.", "printed a NaN"),
+    ("vcs_free    -nan    -nan", "printed a NaN"),
+    ("Warning: singular matrix:  check node b", "did not converge"),
+    ("doAnalyses: TRAN:  Timestep too small; initial timepoint", "did not converge"),
+    ("tran simulation(s) aborted", "did not converge"),
+    ("Warning: source stepping failed", "needed a rescue"),
+    ("Error: unknown subckt: xbias vcc 0 vcs vbb erdal_bias_2", "reported an error"),
+    ("Error: The operating point could not be simulated successfully.", "reported an error"),
+    ("Could not find a valid modelname", "reported an error"),
+]
+
+
+def bench(output, tmp_path, monkeypatch, code=0):
+    monkeypatch.setattr(ngspice, "run", lambda *arguments: (code, output))
+    return runner.simulate("* deck\n.end\n", str(tmp_path), "run")
+
+
+def characteriser(output, tmp_path, monkeypatch, code=0):
+    monkeypatch.setattr(ngspice, "run", lambda *arguments: (code, output))
+    return spice.run("* deck\n.end\n", str(tmp_path))
+
+
+CALLERS = [(bench, runner.BenchError), (characteriser, spice.SpiceError)]
+
+
+def after_the_first(text, old, new):
+    """The text with old replaced once, where the first stepping ends."""
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+# EVERY CALLER
+@pytest.mark.parametrize("caller, error", CALLERS)
+def test_a_clean_run_passes(tmp_path, monkeypatch, caller, error):
+    assert caller(CLEAN, tmp_path, monkeypatch) == CLEAN
+
+
+@pytest.mark.parametrize("caller, error", CALLERS)
+@pytest.mark.parametrize("line, meaning", FAILURES)
+def test_every_failure_voids_a_run_of_either_caller(tmp_path, monkeypatch, caller, error, line, meaning):
+    with pytest.raises(error, match=re.escape(meaning)):
+        caller(f"{CLEAN}{line}\n", tmp_path, monkeypatch)
+
+
+@pytest.mark.parametrize("caller, error", CALLERS)
+@pytest.mark.parametrize("output", ["", "\n  \n"])
+def test_a_run_that_printed_nothing_fails(tmp_path, monkeypatch, caller, error, output):
+    with pytest.raises(error, match="printed nothing"):
+        caller(output, tmp_path, monkeypatch)
+
+
+@pytest.mark.parametrize("caller, error", CALLERS)
+def test_a_clean_run_with_a_bad_exit_fails(tmp_path, monkeypatch, caller, error):
+    with pytest.raises(error, match="exit 1"):
+        caller(CLEAN, tmp_path, monkeypatch, code=1)
+
+
+# THE CHARACTERISER'S GMIN STEPPING
+def test_a_completed_stepping_passes_the_characteriser(tmp_path, monkeypatch):
+    assert characteriser(STEPPING, tmp_path, monkeypatch) == STEPPING
+
+
+def test_a_completed_stepping_voids_a_bench_run(tmp_path, monkeypatch):
+    with pytest.raises(runner.BenchError, match="needed a rescue to find its start"):
+        bench(STEPPING, tmp_path, monkeypatch)
+
+
+def test_a_completed_stepping_passes_only_when_excused():
+    ngspice.check(STEPPING, "run", excused=(ngspice.GMIN_STEPPING,))
+    with pytest.raises(ngspice.NgspiceError, match="Starting dynamic gmin stepping"):
+        ngspice.check(STEPPING, "run")
+
+
+@pytest.mark.parametrize("which", ["first", "last"])
+def test_a_stepping_without_its_completed_line_fails(tmp_path, monkeypatch, which):
+    if which == "first":
+        text = after_the_first(STEPPING, COMPLETED, "")
+    else:
+        head, _line, tail = STEPPING.rpartition(COMPLETED)
+        text = head + tail
+    with pytest.raises(spice.SpiceError, match="needed a rescue to find its start"):
+        characteriser(text, tmp_path, monkeypatch)
+
+
+def test_a_stepping_cut_off_at_its_start_fails(tmp_path, monkeypatch):
+    text = STEPPING.split("Warning: Dynamic gmin stepping failed")[0]
+    with pytest.raises(spice.SpiceError, match="stops at 'Note: Starting dynamic gmin stepping'"):
+        characteriser(text, tmp_path, monkeypatch)
+
+
+@pytest.mark.parametrize("where", ["after", "before"])
+def test_a_nan_outside_the_stepping_fails(tmp_path, monkeypatch, where):
+    text = STEPPING.replace(NAN, "")
+    text = text + NAN if where == "after" else NAN + text
+    with pytest.raises(spice.SpiceError, match="printed a NaN"):
+        characteriser(text, tmp_path, monkeypatch)
+
+
+def test_a_nan_between_two_steppings_fails(tmp_path, monkeypatch):
+    text = after_the_first(STEPPING.replace(NAN, ""), COMPLETED, COMPLETED + NAN)
+    with pytest.raises(spice.SpiceError, match="printed a NaN"):
+        characteriser(text, tmp_path, monkeypatch)
+
+
+def test_a_stepping_out_of_order_fails(tmp_path, monkeypatch):
+    text = after_the_first(STEPPING, "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n",
+                           "Note: Starting true gmin stepping\nWarning: Dynamic gmin stepping failed\n")
+    with pytest.raises(spice.SpiceError, match="needed a rescue"):
+        characteriser(text, tmp_path, monkeypatch)
+
+
+@pytest.mark.parametrize("line, meaning", [
+    ("Warning: singular matrix:  check node xdut.tail", "did not converge"),
+    ("Note: Starting source stepping", "needed a rescue"),
+])
+def test_another_failure_inside_the_stepping_fails(tmp_path, monkeypatch, line, meaning):
+    text = after_the_first(STEPPING, COMPLETED, f"{line}\n{COMPLETED}")
+    with pytest.raises(spice.SpiceError, match=meaning):
+        characteriser(text, tmp_path, monkeypatch)
+
+
+def test_an_unknown_excuse_fails():
+    with pytest.raises(ngspice.NgspiceError, match="no excuse named source stepping"):
+        ngspice.check(CLEAN, "run", excused=("source stepping",))
+
+
+def test_a_singular_matrix_in_a_real_characteriser_run_fails(tmp_path):
+    # node b hangs between capacitors, so the operating point is found only through every rescue
+    deck = "* floating node\nv1 a 0 1\nr1 a 0 1k\nc1 a b 1p\nc2 b c 1p\nc3 c a 1p\n" \
+           f".options {ngspice.OPTIONS}\n.control\nop\nprint v(a)\nquit\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError, match="singular matrix"):
+        spice.run(deck, str(tmp_path / "run"))
+    assert "v(a) = 1.000000e+00" in (tmp_path / "run" / "run.log").read_text()
+
+
+# PWL SOURCES
+def test_pwl_writes_seconds_and_volts_and_passes_a_parameter_through():
+    assert ngspice.pwl([(0, 0), (1.5e-9, 3.3), (2e-9, "{vdd}")]) == "pwl(0 0.000000 1.5e-09 3.300000 2e-09 {vdd})"
