@@ -8,7 +8,7 @@ from erdal.benches import runner
 from erdal.characterize import spice
 
 CLEAN = (CASES / "bias_ramp_typ.out").read_text()
-STEPPING = (CASES / "char_stepping_slow.log").read_text()  # four steppings, a NaN inside the first
+STEPPING = (CASES / "char_stepping_slow.out").read_text()  # four steppings, a NaN inside the first
 COMPLETED = "Note: True gmin stepping completed\n"
 NAN = "The temperature limiting function received NaN.\n"
 
