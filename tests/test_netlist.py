@@ -3,7 +3,9 @@ import re
 import pytest
 
 from conftest import CASES, ROOT
-from erdal import netlist
+from erdal import cells, netlist
+from erdal.benches import cell, headroom, runner
+from erdal.characterize.__main__ import rail_capacitance
 
 BUF = ROOT / "cells" / "erdal_buf_1.spice"
 
@@ -139,3 +141,33 @@ def test_a_subcircuit_defined_twice_fails(tmp_path):
     path.write_text(EXTRACTED_BUF.read_text() * 2)
     with pytest.raises(netlist.NetlistError, match="2 subcircuits erdal_buf_1, not one"):
         netlist.read(path, "erdal_buf_1", netlist.EXTRACTED)
+
+
+# SCANNERS ON THE READER
+@pytest.mark.parametrize("old, new, message", [
+    ("Cw0 A A_N 2.3241e-16", "Cw0 A A_N 2.3x", "cannot read 'Cw0 A A_N 2.3x'"),
+    ("Cw0 A A_N 2.3241e-16", "Cw0 A A_N", "cannot read 'Cw0 A A_N'"),
+    (".ends erdal_buf_1", "", "has no .ends"),
+])
+def test_every_scanner_refuses_a_garbled_body(tmp_path, old, new, message):
+    path = edited(tmp_path, old, new)
+    scanners = [
+        lambda: runner.subcircuit_ports(path, "erdal_buf_1", cells.CELLS["erdal_buf_1"]["ports"]),
+        lambda: cell.load_resistor(path, "erdal_buf_1", "y_u"),
+        lambda: headroom.read_extracted(path, "erdal_buf_1"),
+        lambda: rail_capacitance(path, "erdal_buf_1", "VCS"),
+    ]
+    for scanner in scanners:
+        with pytest.raises((netlist.NetlistError, runner.BenchError), match=re.escape(message)):
+            scanner()
+
+
+def test_rail_capacitance_refuses_a_cell_defined_twice(tmp_path):
+    path = tmp_path / "twice.spice"
+    path.write_text((CASES / "extracted_rails.spice").read_text() * 2)
+    with pytest.raises(netlist.NetlistError, match="2 subcircuits erdal_buf_1, not one"):
+        rail_capacitance(path, "erdal_buf_1", "VCS")
+
+
+def test_load_resistor_reads_the_extracted_parameters():
+    assert cell.load_resistor(EXTRACTED_BUF, "erdal_buf_1", "y_u") == ["l=2.04u", "w=2u", "b=0"]
