@@ -11,12 +11,10 @@ OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9"
 NO_RESCUE = "gminsteps=0 srcsteps=0"
 
 # SUPPLY RAMPS (s)
-# Every run starts from 0 V with uic and ramps VCC with its inputs hung from it, so that no junction
-# is forward biased on the way up and no operating point is solved from full supply.
+# The benches and the characteriser's start runs begin at 0 V with uic and ramp VCC, their inputs
+# hung from it, so that no junction is forward biased on the way up.
 RAMP = 1e-9
-# The start-up row of the bias bench wants a slow power-up, so that bench ramps over 1 us, long
-# against every time constant of the bias loop.
-POWER_UP = 1e-6
+POWER_UP = 1e-6  # the bias bench's slow power-up, for its start-up row
 
 # VOID RUNS
 FAILURES = (
