@@ -5,17 +5,17 @@ import re
 import pytest
 
 from conftest import CASES, ROOT
-from erdal import cells, kit, netlist
+from erdal import cells, kit, netlist, ngspice
 from erdal.benches import bias, runner
 from erdal.characterize import setup, spice
 
 RAMP_OUTPUT = CASES / "bias_ramp_typ.out"
 COLD_OUTPUT = CASES / "bias_op_slow_cold.out"
 LIMITS = ROOT / "signoff" / "erdal.limits.toml"
-RATING = cells.CELLS[bias.BIAS]["rating"]
+RATING = cells.CELLS[cells.BIAS]["rating"]
 TYP = setup.corner(LIMITS, "typ")
 SLOW = setup.corner(LIMITS, "slow")
-SCHEMATIC = netlist.read(ROOT / "cells" / "erdal_bias_1.spice", bias.BIAS)
+SCHEMATIC = netlist.read(ROOT / "cells" / "erdal_bias_1.spice", cells.BIAS)
 
 
 def ramp_text():
@@ -443,11 +443,11 @@ def test_load_figures_against_current_sinks(typ_run, tmp_path):
     _values, _dc, figures = typ_run
     references, tails = bias.load_counts(RATING)
     ports = bias.bias_ports(ROOT / "cells" / "erdal_bias_1.spice")
-    body = [bias.OPTIONS, *bias.stages(ROOT / "cells"), f"vcc vcc 0 {TYP['vdd']:g}"]
+    body = [f".options {ngspice.OPTIONS} {ngspice.NO_RESCUE}", *bias.stages(ROOT / "cells"), f"vcc vcc 0 {TYP['vdd']:g}"]
     for copy in ("free", "sunk", "meter"):
         nets = {"VCC": f"vcc_{copy}", "VEE": "0", "VCS": f"vcs_{copy}", "VBB": f"vbb_{copy}"}
         body += [f"vcc_{copy} vcc_{copy} 0 {TYP['vdd']:g}",
-                 f"xbias_{copy} {' '.join(nets[port] for port in ports)} {bias.BIAS}",
+                 f"xbias_{copy} {' '.join(nets[port] for port in ports)} {cells.BIAS}",
                  f"xprobe_{copy} vcc 0 vcs_{copy} vbb_{copy} load_{copy} tail_{copy} source_{copy} "
                  "erdal_bias_tail_stage",
                  f"vprobe_{copy} tail_{copy} source_{copy} 0"]
@@ -470,7 +470,7 @@ def test_load_figures_against_current_sinks(typ_run, tmp_path):
     header.write_text("\n".join(["* typ", *spice._models(TYP), f".temp {TYP['temp']:g}", ""]))
     run = runner.Run("typ", TYP["temp"], TYP["vdd"], str(tmp_path), str(header),
                      str(ROOT / "cells" / "erdal_bias_1.spice"))
-    text = runner.deck(f"{bias.BIAS} loaded by current sinks", run, body, control)
+    text = runner.deck(f"{cells.BIAS} loaded by current sinks", run, body, control)
     sunk = runner.results(runner.simulate(text, str(tmp_path), "sinks"), list(quantities))
 
     assert sunk["base"] > 0

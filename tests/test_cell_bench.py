@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import pytest
 
 from conftest import ROOT
-from erdal import cells, netlist
+from erdal import cells, netlist, ngspice
 from erdal import liberty as reader
 from erdal.benches import cell, measure, runner
 from erdal.characterize import setup, spice
@@ -329,55 +329,50 @@ class Lines:
 def probed(bench, folder):
     """A copy of the extracted cell under test whose tail source has its collector on two extra ports,
     PROBE (the transistor) and the net it left, so that a 0 V source between them reads its current."""
-    cell_name = bench.cell
-    lines = netlist.read_lines(bench.run.netlist)
-    inside, sources, copied = False, [], []
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".subckt" and words[1] == cell_name:
-            inside = True
-            header = len(copied)
-        elif words[0].lower() == ".ends":
-            if inside:
-                words = [".ends", f"{cell_name}_probed"]
-            inside = False
-        elif inside and words[0][0].lower() == "x" and words[5].lower() == "npn13g2" and words[2] == "VCS":
-            sources.append(words[1])
+    circuit = netlist.read(bench.run.netlist, bench.cell, netlist.EXTRACTED)
+    sources = [element for element in circuit.instances("npn13g2") if element.nets[1] == "VCS"]
+    assert len(sources) == 1, f"{bench.cell}: tail sources on VCS {[element.name for element in sources]}"
+    lines = [f".subckt {bench.cell}_probed {' '.join(circuit.ports)} PROBE {sources[0].nets[0]}"]
+    for element in circuit.elements:
+        words = element.line.split()
+        if element is sources[0]:
             words[1] = "PROBE"
-        copied.append(" ".join(words))
-    assert len(sources) == 1, f"{cell_name}: tail sources on VCS {sources}"
-    copied[header] = " ".join([".subckt", f"{cell_name}_probed", *copied[header].split()[2:], "PROBE", sources[0]])
-    copy = folder / f"{cell_name}_probed.spice"
-    copy.write_text("\n".join(copied) + "\n")
+        lines.append(" ".join(words))
+    lines.append(f".ends {bench.cell}_probed")
+    copy = folder / f"{bench.cell}_probed.spice"
+    copy.write_text("\n".join(lines) + "\n")
     return copy
 
 
 def tail_operating_points(bench, folder):
-    """Collector current of the tail source in each static state, from an operating point of the cell
-    at the standard load, with every input at its stated DC level."""
+    """Collector current of the tail source in each static state, at the standard load with every input
+    at its stated level, 30 ns after a supply ramp from 0 V with no rescue, as the benches start."""
     vdd = bench.run.vdd
     high, low = bench.held
     includes = [probed(bench, folder), *bench.netlists[1:]]
+    supply = ngspice.pwl([(0, 0), (ngspice.RAMP, vdd)])
+    settled = 30e-9  # the self-heating settles with a time constant near 10 ns
     tails = []
     for index, (name, driven, _outputs) in enumerate(bench.entry["states"]):
         loads = Lines()
         bench.loads(loads, "standard")
         inputs = []
         for pin, value in driven.items():
-            inputs.append(f"v{pin.lower()} {pin.lower()} 0 dc {bench.levels[pin][value]:.6f}")
+            inputs.append(f"v{pin.lower()} {pin.lower()} vcc dc {bench.levels[pin][value] - vdd:.6f}")
             other = cells.complement(bench.cell, pin)
             if other:
-                inputs.append(f"v{other.lower()} {other.lower()} 0 dc {bench.levels[other][1 - value]:.6f}")
+                inputs.append(f"v{other.lower()} {other.lower()} vcc dc {bench.levels[other][1 - value] - vdd:.6f}")
         dut = " ".join(bench.rail_nets(port, "vcc") for port in bench.ports[bench.cell])
-        bias_ports = " ".join(bench.rail_nets(port, "vcc_bias") for port in bench.ports[cell.BIAS])
-        body = [*(f".include {path}" for path in includes), f"vvcc vcc 0 {vdd:g}", f"vvcc_bias vcc_bias 0 {vdd:g}",
-                f"vvcc_load vcc_load 0 {vdd:g}", f"vhigh high 0 dc {high:.6f}", f"vlow low 0 dc {low:.6f}",
-                f"xbias {bias_ports} {cell.BIAS}", f"xdut {dut} probe source {bench.cell}_probed",
-                "vtail source probe 0", *inputs, *loads.lines]
-        control = ["op", "let tail = i(vtail)", *runner.report(["tail"])]
+        bias_ports = " ".join(bench.rail_nets(port, "vcc_bias") for port in bench.ports[cells.BIAS])
+        body = [*(f".include {path}" for path in includes), f"vvcc vcc 0 {supply}", f"vvcc_bias vcc_bias 0 {supply}",
+                f"vvcc_load vcc_load 0 {supply}", f"vhigh high vcc_load dc {high - vdd:.6f}",
+                f"vlow low vcc_load dc {low - vdd:.6f}", f"xbias {bias_ports} {cells.BIAS}",
+                f"xdut {dut} probe source {bench.cell}_probed", "vtail source probe 0", *inputs, *loads.lines,
+                f".options {ngspice.OPTIONS} {ngspice.NO_RESCUE}"]
+        control = [f"tran 0.1n {settled:g} 0 0.2n uic", f"meas tran tail find i(vtail) at={settled:g}",
+                   *runner.report(["tail"])]
         text = runner.deck(f"{bench.cell} tail source in state {name}", bench.run, body, control)
-        # Newton alone fails on some states; gmin stepping ends at the nominal gmin, so its point stands.
-        log = spice.run(text, str(folder / f"tail_{index}"), "op")
+        log = runner.simulate(text, str(folder / f"tail_{index}"), "tail")
         tails.append(runner.results(log, ["tail"])["tail"])
     return tails
 

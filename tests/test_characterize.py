@@ -5,6 +5,7 @@ import re
 import pytest
 
 from conftest import CASES, ROOT
+from erdal import cells
 from erdal import liberty as reader
 from erdal.characterize import collect, constraint, liberty, measure, setup, spice, waveform
 
@@ -401,7 +402,7 @@ def test_setup_of_the_liberty_in_ngspice(tmp_path, data_rising):
     miss the push-out 30 % short of it, which is where signoff's arcs check looks for a disturbance."""
     cell = "erdal_latch_1"
     extracted = ROOT / "build" / "extracted"
-    netlists = [extracted / f"{cell}.spice", extracted / f"{spice.BIAS}.spice"]
+    netlists = [extracted / f"{cell}.spice", extracted / f"{cells.BIAS}.spice"]
     missing = [str(path) for path in netlists if not path.exists()]
     assert not missing, f"build the extracted netlists first (make all): {missing}"
     corner = setup.corner(ROOT / "signoff" / "erdal.limits.toml", "typ")

@@ -4,7 +4,7 @@ import os
 import pytest
 
 from conftest import ROOT
-from erdal import cells
+from erdal import cells, ngspice
 from erdal import liberty as reader
 from erdal.characterize import liberty, measure, setup, spice, waveform
 
@@ -169,7 +169,7 @@ def _pwl(levels, pin, value, edges, ramp):
     for moment, new in edges:
         points += [(moment - ramp / 2, (low, high)[value]), (moment + ramp / 2, (low, high)[new])]
         value = new
-    return spice.pwl(points)
+    return ngspice.pwl(points)
 
 
 def test_clock_energy_against_a_second_simulation(tmp_path):
@@ -177,7 +177,7 @@ def test_clock_energy_against_a_second_simulation(tmp_path):
     extracted latch as the baseline."""
     cell = "erdal_latch_1"
     extracted = ROOT / "build" / "extracted"
-    paths = [extracted / f"{cell}.spice", extracted / f"{spice.BIAS}.spice"]
+    paths = [extracted / f"{cell}.spice", extracted / f"{cells.BIAS}.spice"]
     missing = [str(path) for path in paths if not path.exists()]
     assert not missing, f"build the extracted netlists first (make all): {missing}"
     corner = setup.corner(ROOT / "signoff" / "erdal.limits.toml", "typ")
@@ -191,7 +191,7 @@ def test_clock_energy_against_a_second_simulation(tmp_path):
     for name, (enable, data, flips) in COPIES.items():
         back = [(moment, 1 - value) for moment, value in enable]
         lines += [f"vcc_{name} vcc_{name} 0 {corner['vdd']:g}",
-                  f"xbias_{name} vccb 0 vcs_{name} vbb_{name} {spice.BIAS}",
+                  f"xbias_{name} vccb 0 vcs_{name} vbb_{name} {cells.BIAS}",
                   f"xdut_{name} d_{name} dn_{name} clk_{name} clkn_{name} q_{name} qn_{name} vcc_{name} 0 "
                   f"vcs_{name} vbb_{name} {cell}",
                   f"cq_{name} q_{name} 0 {load:g}", f"cqn_{name} qn_{name} 0 {load:g}",

@@ -110,7 +110,7 @@ def test_inputs_at_their_thresholds_give_outputs_at_their_levels(tmp_path, cell,
     recognised = liberty.thresholds(levels)
     driven = {pin: recognised[letter] for pin, (direction, letter) in cells.CELLS[cell]["pins"].items()
               if direction == "INPUT"}
-    netlists = [EXTRACTED / f"{cell}.spice", EXTRACTED / f"{spice.BIAS}.spice"]
+    netlists = [EXTRACTED / f"{cell}.spice", EXTRACTED / f"{cells.BIAS}.spice"]
     missing = [str(path) for path in netlists if not path.exists()]
     assert not missing, f"build the extracted netlists first (make all): {missing}"
 
