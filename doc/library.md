@@ -112,15 +112,26 @@ The rails are sized for the tech LEF's DC limits (section Power grid), but the w
 
 R_REF and R_C1 from VCC feed the reference transistor Q1, whose base is VCS and whose emitter resistor R_E1 equals the cells' R_E. The follower Q2 drives VCS from the node between R_REF and R_C1, with R_C2 in its collector to keep its Vce under 1.6 V and R_BLEED as its standing load. The reference current follows VCC − 2 Vbe, one Vbe more than the plan states, because the follower adds its own. R_REF from VCC also starts the cell: with no current flowing, Q2's base is pulled up through R_REF and Q2 turns on. In the sizing runs a VCC ramp at −40 °C brought the tail to its DC value (design review, R7), and the bias bench now shows the same on the extracted cell (section Bias bench). VBB comes from a replica stage: R_HALF (half a load) over Q3, whose base is on VCC, R_SPLIT and the tail Q4 on VCS. The cell is rated for 16 VBB reference bases and 40 VCS tail bases (design review, R11).
 
+## ngspice runs
+
+Every run of the benches and the characteriser uses one set of simulator options, held in `erdal/ngspice.py`: Gear integration, reltol 1e-3, chgtol 1e-16, trtol 0.15 and abstol 1e-9. The benches also switch gmin and source stepping off. A run is void when ngspice exits with an error or prints nothing, and when it prints any of these lines:
+
+- a rescue (gmin or source stepping, transient op)
+- a NaN
+- "timestep too small", "singular matrix", "aborted" or "failed"
+- an error, or "could not"
+
+The characteriser asks for one named exception. A gmin stepping that runs "Starting dynamic gmin stepping", "Dynamic gmin stepping failed", "Starting true gmin stepping" and "True gmin stepping completed" in that order is accepted, and the temperature-limit NaN is allowed only inside it. The stepping ends at the nominal gmin, so its operating point stands. A stepping that stops early, a NaN outside a stepping or any other line of the list still voids the run. The benches never ask for the exception. In the characteriser run of commit 07b9189, 199 of the 207 runs at slow went through 259 such steppings and no run was void, and the Liberty was the same to the byte as before. Moving the headroom and bias benches to these options moved no figure by more than 0.015 % (`signoff sim signoff/erdal.toml headroom bias -j 3`, commit a957c1d against 07b9189).
+
 ## Headroom bench
 
 The bench `headroom` of signoff/erdal.toml holds every cell to its two headroom rows: the highest Vce of any transistor in any static state (`headroom.CELL_vce_max_v`, at most 1.6 V) and the lowest Vce of any conducting transistor (`headroom.CELL_vce_min_v`, at least 0.3 V). Its deck, benches/headroom.sp, is written by `python -m erdal.benches.headroom --deck` from the pins and static states in `erdal/cells.py`. `make all` writes it again under build/benches, and signoff's rebuilt check compares the two. signoff runs the deck on its own extraction of the cells, once for each corner and point of the rows, which makes 12 runs: typ and slow, each at VCC 3.135 and 3.465 V and at −40, 27 and 125 °C.
 
 The deck holds one erdal_bias_1, which feeds VCS and VBB to one instance of each logic cell. One transient steps the inputs of all cells through their static states in 50 ns steps, and a latch's hold states follow from the order of its states. U inputs are driven at VCC and VCC − 0.3 V. An L input, such as the latch clock, is driven by an erdal_buf_1 used as a clock buffer, which is not judged. The bias cell has no inputs and is judged at every step.
 
-The transient starts with every node at 0 V (uic) and ramps VCC to the run's supply in 1 ns. Every input source hangs from VCC, so that it rises with the supply. We use the ramp because an operating point of these cells at slow needed gmin stepping and passed a NaN through the transistor model's temperature limiting on the way. Gmin and source stepping are switched off, so that such a rescue cannot pass unnoticed. The deck uses Gear integration and a charge tolerance of 1e-18, because with ngspice's defaults the transient stopped with "timestep too small" when a latch switched. The steps are long because the transistors' self-heating settles with a time constant near 10 ns. In the runs below no conducting transistor's Vce moved by more than 0.4 mV over the last 10 ns of a step, the first step after the ramp included.
+The transient starts with every node at 0 V (uic) and ramps VCC to the run's supply in 1 ns. Every input source hangs from VCC, so that it rises with the supply. We use the ramp because an operating point of these cells at slow needed gmin stepping and passed a NaN through the transistor model's temperature limiting on the way. The deck uses the options of section ngspice runs, with stepping switched off, and a latch switches without "timestep too small" in all twelve runs. With ngspice's default options the transient stopped there. The steps are long because the transistors' self-heating settles with a time constant near 10 ns. In the runs below no conducting transistor's Vce moved by more than 0.4 mV over the last 10 ns of a step, the first step after the ramp included.
 
-ngspice writes every node voltage and every transistor's collector current to an ASCII raw file on a 1 ns grid, and prints the instances, steps, sample times and expected outputs into its log. The post, `python3 -m erdal.benches.headroom`, reads the transistors of each cell from signoff's extracted netlist and takes Vce, Vbe and collector current 1 ns before the end of each of the cell's steps. It prints, for each cell, the highest Vce and the lowest Vce of a conducting transistor over every transistor and state, and writes a table of each transistor, naming the state of each extreme, to headroom.md in the run's folder.
+ngspice writes every node voltage and every transistor's collector current to an ASCII raw file on a 1 ns grid, and prints the instances, steps, sample times and expected outputs into its log. The post, `python3 -m erdal.benches.headroom`, reads the transistors of each cell from signoff's extracted netlist and takes Vce, Vbe and collector current 1 ns before the end of each of the cell's steps. It prints, for each cell, the highest Vce and the lowest Vce of a conducting transistor over every transistor and state. For every output of a logic cell and every static state it prints the single-ended swing |V(pin) − V(complement)| in mV as `CELL_swing_mv`, which the swing rows `CELL_swing_pvt` (250 to 350 mV) judge at every point. It writes a table of each transistor, naming the state of each extreme, and of each output's difference to headroom.md in the run's folder.
 
 A transistor conducts at 10 µA of collector current or more. Vbe is no test at −40 °C. There the latch's data and hold pairs, cut off by the clock, carry under 30 nA with up to 0.69 V of Vbe, and one sits at 0.34 V of Vce with 0.65 V of Vbe. Over the 12 runs the collector currents fall into three groups:
 
@@ -132,34 +143,54 @@ The threshold is thus about a decade above the first group and 30 times below th
 
 The post fails, and prints no figure, when:
 
-- the raw file, the extracted netlist or ngspice's log is missing or cannot be read, or a line of the log, a vector or a sample time is missing;
-- a value is not a finite number, or ngspice printed gmin or source stepping, a NaN, "timestep too small" or an error;
-- the npn13G2 of a cell's extracted netlist are not exactly those of its schematic netlist, by name, or its ports are not in the library's order, in which the deck connects them;
-- in a state, an output is not on the side of its complement that the cell's function gives, by a difference inside the cell's `swing_mv` window at the corner's own supply and temperature, and by at least half the window's floor (125 mV) at the other points;
-- erdal_buf_1's follower Q4 fails a hand calculation: with A high its Vce must equal its own Vbe within 20 mV, and with A low be higher by a swing inside the same window.
+- the raw file, the extracted netlist or ngspice's log is missing or cannot be read, or a line of the log, a vector or a sample time is missing
+- a value is not a finite number, or ngspice printed a line that voids a run (section ngspice runs)
+- the npn13G2 of a cell's extracted netlist are not exactly those of its schematic netlist, by name, or its ports are not in the library's order, in which the deck connects them
+- the limits lack exactly one headroom or swing row of a cell in the run
+- in a state, an output is not on the side of its complement that the cell's function gives by at least 125 mV, at any point
+- erdal_buf_1's follower Q4 fails its hand check
 
-The table gives, for each cell, the lowest Vce of a conducting transistor and the highest Vce, over its transistors and states. The figures are from `signoff run signoff/erdal.toml --only spec,rebuilt -j 3` at commit 7935134, and every one is inside its row. A later run, `signoff run signoff/erdal.toml --only spec,rebuilt,lock` with the output check of the list above, printed the same figures at all 12 points. The swing column gives the least and greatest single-ended output swing of the logic cells, |V(Y) − V(Y_N)| in a static state.
+The 125 mV side margin tells the state and leaves the swing to signoff. A pair driven by 125 mV still steers 97 % of its tail at 125 °C, and the least swing measured is nearly twice that. For the hand check, Q4's collector is on VCC and its base on Q2's load. With A high, Q2 is off, so Q4's Vce must equal its own Vbe within 20 mV. With A low, Y falls by the load drop while Y_N takes the level Y had, so Q4's Vce must rise by the output swing of the same run within 5 mV. The swing comes from the output pins and the Vce from the transistor's terminals, so the two figures are taken apart. In the twelve runs of `signoff sim signoff/erdal.toml headroom -j 3` at commit e43b47d the two differed by at most 1.2 mV and 0.1 mV.
 
-| corner | VCC (V) | temp (°C) | erdal_bias_1 (V) | erdal_buf_1 (V) | erdal_or2_1 (V) | erdal_latch_1 (V) | swing (mV) |
-|---|---|---|---|---|---|---|---|
-| typ | 3.135 | −40 | 0.793 to 1.300 | 0.671 to 1.150 | 0.643 to 1.047 | 0.671 to 1.150 | 244.8 to 249.5 |
-| typ | 3.135 | 27 | 0.738 to 1.160 | 0.606 to 1.115 | 0.574 to 1.004 | 0.606 to 1.115 | 259.0 to 267.5 |
-| typ | 3.135 | 125 | 0.652 to 1.009 | 0.504 to 1.058 | 0.467 to 0.925 | 0.504 to 1.058 | 261.7 to 295.5 |
-| typ | 3.465 | −40 | 0.774 to 1.194 | 0.622 to 1.214 | 0.591 to 1.085 | 0.622 to 1.201 | 303.7 to 310.4 |
-| typ | 3.465 | 27 | 0.720 to 1.136 | 0.558 to 1.179 | 0.523 to 1.034 | 0.558 to 1.179 | 301.6 to 327.6 |
-| typ | 3.465 | 125 | 0.635 to 1.134 | 0.458 to 1.122 | 0.417 to 0.955 | 0.459 to 1.154 | 264.5 to 354.6 |
-| slow | 3.135 | −40 | 0.805 to 1.322 | 0.683 to 1.152 | 0.654 to 1.051 | 0.684 to 1.152 | 239.9 to 244.7 |
-| slow | 3.135 | 27 | 0.751 to 1.184 | 0.620 to 1.117 | 0.587 to 1.009 | 0.621 to 1.117 | 251.0 to 261.8 |
-| slow | 3.135 | 125 | 0.666 to 0.982 | 0.520 to 1.061 | 0.482 to 0.935 | 0.522 to 1.061 | 257.1 to 288.2 |
-| slow | 3.465 | −40 | 0.787 to 1.217 | 0.636 to 1.216 | 0.603 to 1.090 | 0.637 to 1.208 | 298.1 to 304.7 |
-| slow | 3.465 | 27 | 0.734 to 1.117 | 0.574 to 1.181 | 0.537 to 1.039 | 0.575 to 1.181 | 296.3 to 320.9 |
-| slow | 3.465 | 125 | 0.651 to 1.101 | 0.476 to 1.125 | 0.433 to 0.968 | 0.477 to 1.142 | 262.4 to 346.1 |
+The tables below are from the whole `signoff run signoff/erdal.toml -j 8` at commit 9c8e5be, which judged every row. The first gives, for each cell, the lowest Vce of a conducting transistor and the highest Vce, over its transistors and states, and every figure is inside its row.
+
+| corner | VCC (V) | temp (°C) | erdal_bias_1 (V) | erdal_buf_1 (V) | erdal_or2_1 (V) | erdal_latch_1 (V) |
+|---|---|---|---|---|---|---|
+| typ | 3.135 | −40 | 0.793 to 1.300 | 0.671 to 1.150 | 0.643 to 1.047 | 0.671 to 1.150 |
+| typ | 3.135 | 27 | 0.738 to 1.160 | 0.606 to 1.115 | 0.574 to 1.004 | 0.606 to 1.115 |
+| typ | 3.135 | 125 | 0.652 to 1.009 | 0.504 to 1.058 | 0.467 to 0.925 | 0.504 to 1.058 |
+| typ | 3.465 | −40 | 0.774 to 1.194 | 0.622 to 1.214 | 0.591 to 1.085 | 0.622 to 1.201 |
+| typ | 3.465 | 27 | 0.720 to 1.136 | 0.558 to 1.179 | 0.523 to 1.034 | 0.558 to 1.179 |
+| typ | 3.465 | 125 | 0.635 to 1.134 | 0.458 to 1.122 | 0.417 to 0.955 | 0.459 to 1.154 |
+| slow | 3.135 | −40 | 0.805 to 1.322 | 0.683 to 1.152 | 0.654 to 1.051 | 0.684 to 1.152 |
+| slow | 3.135 | 27 | 0.751 to 1.184 | 0.620 to 1.117 | 0.587 to 1.009 | 0.621 to 1.117 |
+| slow | 3.135 | 125 | 0.666 to 0.982 | 0.520 to 1.061 | 0.482 to 0.935 | 0.522 to 1.061 |
+| slow | 3.465 | −40 | 0.787 to 1.217 | 0.636 to 1.216 | 0.603 to 1.090 | 0.637 to 1.207 |
+| slow | 3.465 | 27 | 0.734 to 1.117 | 0.574 to 1.181 | 0.537 to 1.039 | 0.575 to 1.181 |
+| slow | 3.465 | 125 | 0.651 to 1.101 | 0.476 to 1.125 | 0.433 to 0.968 | 0.477 to 1.142 |
 
 The lowest Vce is that of erdal_or2_1's input transistors with both inputs high, 0.417 V at typ, 3.465 V and 125 °C. The highest is erdal_bias_1's reference transistor Q1, 1.322 V at slow, 3.135 V and −40 °C.
 
-The swing window of the `*.swing_mv` rows (250 to 350 mV) is judged by signoff only at each corner's own supply and temperature (typ at 3.3 V and 27 °C, slow at 3.135 V and 125 °C), so the output check uses it only there. At 3.135 V and −40 °C every logic cell swings 239.9 to 249.5 mV at both corners, under the 250 mV floor, because the tail current follows VCC − 2 Vbe and falls in the cold. At typ, 3.465 V and 125 °C erdal_or2_1 and erdal_latch_1 swing up to 354.6 mV, over the 350 mV top. The specification does not judge swing at these points, but a block that must work cold at the low supply has about 4 % less swing than the swing rows' floor.
+The second table gives the least and greatest `swing_mv` of each logic cell over its outputs and states. The figures marked with an asterisk miss the swing rows (250 to 350 mV).
 
-One run took 2.1 s of signoff's time on one core: ngspice 0.2 to 0.3 s, the post 0.5 to 0.6 s. The 12 runs took 25 s with `signoff sim signoff/erdal.toml headroom -j 1` and 12 s with `-j 3`.
+| corner | VCC (V) | temp (°C) | erdal_buf_1 (mV) | erdal_or2_1 (mV) | erdal_latch_1 (mV) |
+|---|---|---|---|---|---|
+| typ | 3.135 | −40 | 244.8* to 244.8* | 246.7* to 249.5* | 249.3* to 249.5* |
+| typ | 3.135 | 27 | 261.6 to 261.6 | 259.0 to 265.6 | 267.0 to 267.5 |
+| typ | 3.135 | 125 | 287.5 to 287.5 | 261.7 to 289.1 | 294.2 to 295.5 |
+| typ | 3.465 | −40 | 303.7 to 303.8 | 304.4 to 310.4 | 309.9 to 310.1 |
+| typ | 3.465 | 27 | 319.9 to 320.0 | 301.6 to 326.8 | 327.1 to 327.6 |
+| typ | 3.465 | 125 | 344.8 to 344.8 | 264.5 to 350.9* | 353.9* to 354.6* |
+| slow | 3.135 | −40 | 239.9* to 240.0* | 240.5* to 244.5* | 244.3* to 244.7* |
+| slow | 3.135 | 27 | 256.1 to 256.1 | 251.0 to 259.6 | 260.9 to 261.8 |
+| slow | 3.135 | 125 | 280.9 to 280.9 | 257.1 to 281.4 | 286.2 to 288.2 |
+| slow | 3.465 | −40 | 298.1 to 298.1 | 299.0 to 304.7 | 303.9 to 304.4 |
+| slow | 3.465 | 27 | 313.6 to 313.7 | 296.3 to 320.2 | 320.0 to 320.9 |
+| slow | 3.465 | 125 | 337.2 to 337.3 | 262.4 to 342.6 | 344.7 to 346.1 |
+
+The swing rows miss at 3.135 V and −40 °C for every logic cell at both corners, down to 239.9 mV (erdal_buf_1 at slow). They also miss at typ, 3.465 V and 125 °C for erdal_or2_1 (350.9 mV) and erdal_latch_1 (up to 354.6 mV). The tail current follows VCC − 2 Vbe, so it falls in the cold at the low supply and rises in the heat at the high one. buf_swing_pvt, or2_swing_pvt and latch_swing_pvt stay on signoff/pending with these values until a bias whose tail does not follow VCC − 2 Vbe is designed. The swing rows at the corners' own points (`*.swing_mv` of the cell benches) are met (section Cell benches).
+
+One run took 2.1 s of signoff's time on one core at commit 7935134: ngspice 0.2 to 0.3 s, the post 0.5 to 0.6 s. The 12 runs took 25 s with `signoff sim signoff/erdal.toml headroom -j 1` and 12 s with `-j 3` at that commit, and 9.8 s with `-j 3` at commit e43b47d.
 
 ## Bias bench
 
@@ -174,9 +205,9 @@ The probe stage is the switching stage of erdal_buf_1 (R_L1, Q1, R_SPLIT, Q3 and
 
 The rated load is 16 VBB reference bases and 40 VCS tail bases, and `erdal/cells.py` holds these numbers. It is built from 16 reference stages and 24 tail stages. A reference stage is erdal_or2_1's Q3, with its base on VBB, over R_SPLIT and the tail Q4 with R_E, and with R_L2 as its load. The input transistors are left out, so Q3 carries the whole tail and its base draws the most it can from VBB. Every reference stage also puts one base on VCS. A tail stage is the probe stage without the source. The device sizes are read from the committed netlists of erdal_buf_1 and erdal_or2_1, so a change of R_E or R_SPLIT there also changes the load. Both copies carry a probe stage, so the load figures are the change from adding exactly the rated load.
 
-Every run starts with all nodes at 0 V (uic) and ramps VCC from 0 V to the run's supply in 1 µs. The values are read at 2 µs, and none may have moved by more than 50 µV or 0.05 % since 1.5 µs. We use the ramp because an operating point from full supply at slow needed gmin stepping, and its first iterations passed a NaN through the transistor model's temperature limit. Gmin and source stepping are switched off. A run fails when ngspice prints a rescue, a NaN or an error, when a result is missing or unreadable, or when the transient takes more than 20,000 time points.
+Every run starts with all nodes at 0 V (uic) and ramps VCC from 0 V to the run's supply in 1 µs. The values are read at 2 µs, and none may have moved by more than 50 µV or 0.05 % since 1.5 µs. We use the ramp because an operating point from full supply at slow needed gmin stepping, and its first iterations passed a NaN through the transistor model's temperature limit. Gmin and source stepping are switched off. A run fails when ngspice prints a line that voids a run (section ngspice runs), when a result is missing or unreadable, or when the transient takes more than 20,000 time points.
 
-At the temperature of the start-up row the bench also solves the operating point at full supply by Newton iterations alone, which converge at −40 °C at both corners. `startup_ratio` is the tail current at the end of the ramp over the tail current of that operating point. It is taken in both copies, and the ratio farther from 1 is printed.
+At the temperature of the start-up row the bench also solves the operating point at full supply, starting from node sets on DRIVE, REFERENCE, REFERENCE_EMITTER and VCS of both copies. The node sets come from a hand calculation from the drawn resistors. The tail is (VCC − 2 Vbe)/(R_REF + R_E1), with 260 Ω per square and 35 Ω·µm at each end of an rppd (the kit's typical model card) and Vbe = 0.85 V (the mean of Q1 and Q2 in an operating point at typ and 27 °C), which gives 1.0008 mA at 3.3 V. The solve prints every node-set net, so a net missing from the netlist fails the run. `startup_ratio` is the tail at the end of the ramp over the tail of this solve, taken in both copies, and the ratio farther from 1 is printed. A tail under half the hand tail, after the ramp or at the operating point, fails the run in either copy. A working cell carries 0.85 to 1.0 of the hand tail at the four points of the bench, and a loop stuck off carries nanoamperes. Before this rule the operating point also started from 0 V, so a loop stuck near zero current in both solves printed a ratio of 1.
 
 | figure | meaning | row | typ | slow | typ, −40 °C | slow, −40 °C |
 |---|---|---|---|---|---|---|
@@ -188,7 +219,9 @@ At the temperature of the start-up row the bench also solves the operating point
 | tail_ma | probe tail current, unloaded (mA) | none | 0.9998 | 0.8893 | 0.9408 | 0.7584 |
 | tail_rated_ma | probe tail current at the rated load (mA) | none | 0.9958 | 0.8767 | 0.9391 | 0.7559 |
 
-The figures were printed by `signoff sim signoff/erdal.toml bias` with the bench of commit 6407525. The sign-off of the clean-clone `.ci/run` of commit 48d2ad2 printed the same figures at typ and slow. The rows judge the typ and slow columns, and bias_startup the two −40 °C columns. Note that at slow and −40 °C, a point that no tail row judges, the tail falls to 0.76 mA. One run of the bench took 2.0 to 2.1 s on one core, and 2.7 to 2.9 s with the start-up operating point.
+The figures were printed by the bias bench in the whole `signoff run signoff/erdal.toml -j 8` at commit 9c8e5be, and they are the same, to the digits given, as those of `signoff sim signoff/erdal.toml bias` at commit 6407525. The rows judge the typ and slow columns, and bias_startup the two −40 °C columns. Note that at slow and −40 °C, a point that no tail row judges, the tail falls to 0.76 mA. One run of the bench took 2.0 to 2.1 s on one core at commit 6407525, and 2.7 to 2.9 s with the start-up operating point.
+
+tests/test_bias_bench.py compares the typical figures with hand calculations and a second solve: tail_ma with the hand tail (0.99983 against 1.00075 mA), icc_ma with twice the hand tail plus VCS over R_BLEED (2.3576 against 2.3392 mA), vbb_drop_mv with the drawn R_HALF times the tail, and vbb_load_mv and tail_load_pct with a solve that replaces the rated load by current sinks copying the base currents of one reference stage and one tail stage (3.146 against 3.162 mV, 0.4057 against 0.4074 %). These figures are from the test's runs at commit 6140705. A case file with 2 nA tails in the ramp and in an operating point from 0 V must fail, and so must tails just under half the hand tail.
 
 ## Cell benches
 
@@ -196,7 +229,7 @@ The benches `buf`, `or2` and `latch` of signoff/erdal.toml are commands (`python
 
 Every run starts with all nodes at 0 V (uic) and ramps VCC from 0 V in 1 ns, with every input source referred to VCC, so that no operating point is solved. At slow an operating point needed gmin stepping and passed a NaN through the transistor model's temperature limit, and an `.ic` start from a settled run does not work, because the model's inner nodes are not in the file that wrnodev writes. Gmin and source stepping are switched off. Input and output levels are those that signoff/erdal.toml states for each pin.
 
-A run fails when ngspice prints a rescue, a NaN or an error, when a measure or a waveform value is missing or not a number, or when a transient takes more than 200,000 time points. The bench then prints no figure and exits with an error.
+A run fails when ngspice prints a line that voids a run (section ngspice runs), when a measure or a waveform value is missing or not a number, or when a transient takes more than 200,000 time points. The bench then prints no figure and exits with an error.
 
 ### Loads
 
@@ -232,7 +265,7 @@ Transients of the edge and toggle runs take at most a 10 ps step, and the sine's
 
 ### Results
 
-The figures below were printed by the benches in the `.ci/run` of commit 48d2ad2 on a clean clone (build/signoff/erdal/spec). Where a bench prints a figure once for each output or state, the table gives the range.
+The figures below were printed by the benches in the `.ci/run` of commit 48d2ad2 on a clean clone (build/signoff/erdal/spec), and again, the same to the digits given, in the whole `signoff run signoff/erdal.toml -j 8` at commit 9c8e5be. Where a bench prints a figure once for each output or state, the table gives the range.
 
 | cell | figure | typ | slow | row |
 |---|---|---|---|---|
@@ -261,19 +294,36 @@ erdal_or2_1 misses its toggle row at both corners, and the row stays on signoff/
 
 tests/test_cell_bench.py compares each kind of figure once with a hand calculation or a second simulation, on the extracted cells at typ:
 
-- Swing against tail current times load resistance, within 5 %, for erdal_or2_1 (U output) and erdal_buf_1 (L output).
-- Tail current from the load drop against the supply current of erdal_or2_1, whose supply current flows through its two loads alone: the tail on one side and the base current of the next inputs on the other. The supply current must lie between the tail and 1.05 times it.
+- Swing against the tail source's collector current times the replica's load resistance, within 5 %, for erdal_or2_1 (U output) and erdal_buf_1 (L output). The current comes from a second run of each static state, 30 ns after a supply ramp with no rescue, in a copy of the extracted cell with a 0 V source in the tail transistor's collector, so a replica of the wrong size fails. With the replica at half width in a scratch copy (commit 6140705, not kept), the test compared 286 mV with 592 mV and failed, where the test before this change passed.
+- Tail current from the load drop against that collector current in each state, within 3 %, and for erdal_or2_1 against the supply current, whose supply flows through its two loads alone: the tail on one side and the base current of the next inputs on the other. The supply current must lie between the tail and 1.05 times it.
 - Supply current against an ngspice operating point of erdal_or2_1 with both inputs low and the standard load's six inputs, within 1 %.
-- Delay of erdal_buf_1 against its typical Liberty table at 12 ps and 3 · C(CLK) + 20 fF = 44.2 fF, each edge within 15 %. The bench gave 5.77, 10.43, 10.68 and 5.70 ps for A rising to Y, A falling to Y, A rising to Y_N and A falling to Y_N, and the table 5.94, 11.25, 11.56 and 5.64 ps. The fall is about twice the rise, so a swapped edge fails.
+- Delay of erdal_buf_1 against its typical Liberty table at 12 ps and 3 · C(CLK) + 20 fF = 44.2 fF, each edge within 15 %. At commit 9c8e5be the bench's edge runs gave 5.77, 10.43, 10.68 and 5.70 ps for A rising to Y, A falling to Y, A rising to Y_N and A falling to Y_N, and the table 5.94, 11.24, 11.55 and 5.64 ps. The fall is about twice the rise, so a swapped edge fails.
 - The output period of the divide-by-2 clocked at 20 GHz against twice the clock period, and the period of erdal_buf_1's output at 20 GHz against the input's, each within 1 %.
 
-The search, the worst-edge pick, the swing share and the divide check have their own cases there: a failing band below the top stops the search, a swing share just under 80 % fails, rising worse than falling and the reverse both give the slower edge, and a failed ngspice run, a missing measure or an unreadable waveform line fails the bench without a figure.
+The search, the worst-edge pick, the pick of the slowest input, the swing share and the divide check have their own cases there: a failing band below the top stops the search, a swing share just under 80 % fails, rising worse than falling and the reverse both give the slower edge, A slower than B and the reverse both give the slower input's rate, and a failed ngspice run, a missing measure or an unreadable waveform line fails the bench without a figure.
+
+In those runs at commit 9c8e5be, the tail source of erdal_or2_1 carried 0.9969 to 0.9991 mA, where the load drop over the replica's 298.6 Ω gives 0.9740 to 0.9951 mA. An operating point of the first state at commit 6140705 gave the same Y drop (291.04 mV at 0.99723 mA), so the drop is right, and the cell's load then acts like about 292 Ω against the replica's 298.6 Ω, or some tail current goes elsewhere. We have not found which. erdal_buf_1 agrees within 0.1 %.
 
 ## Characterisation
 
 `make liberty` runs `python -m erdal.characterize`, which simulates every logic cell in ngspice and writes lib/erdal_typ.lib and lib/erdal_slow.lib. `make verilog` then runs `python -m erdal.verilog`, which writes verilog/CELL.v from the typical Liberty. Both sets are committed, and signoff's rebuilt check compares them with the ones CI builds.
 
-Each run simulates the netlist that `signoff extract` writes (build/extracted/CELL.spice) beside an extracted erdal_bias_1 at the same corner, with the kit's model sections of that corner. The bias cell has a VCC source of its own, so the cell's source carries the cell's current alone. Inputs are driven at the levels that signoff/erdal.toml states for each pin, and the complement of a pair moves with its true pin. An input edge is a straight ramp whose 20-80 % time is the table's transition, and the load capacitance sits on both outputs at once. Delay is taken from the input's 50 % level to the output's 50 % point, and transition from 20 % to 80 %, both of the output's own swing between its settled values before and after the edge. These are the thresholds that the Liberty header states, and the ones signoff's arcs check uses. Each pin also names its level in the Liberty (`input_voltage` or `output_voltage` level_U or level_L), whose voltages are the configuration's levels at the corner's supply. For an output these are the highest 0 and the lowest 1 that signoff's logic check accepts. The characteriser fails when two pins of one level and direction state different levels.
+Each run simulates the netlist that `signoff extract` writes (build/extracted/CELL.spice) beside an extracted erdal_bias_1 at the same corner, with the kit's model sections of that corner. The bias cell has a VCC source of its own, so the cell's source carries the cell's current alone. Inputs are driven at the levels that signoff/erdal.toml states for each pin, and the complement of a pair moves with its true pin. An input edge is a straight ramp whose 20-80 % time is the table's transition, and the load capacitance sits on both outputs at once. Delay is taken from the input's 50 % level to the output's 50 % point, and transition from 20 % to 80 %, both of the output's own swing between its settled values before and after the edge. These are the thresholds that the Liberty header states, and the ones signoff's arcs check uses. Each pin also names its level in the Liberty (`input_voltage` or `output_voltage` level_U or level_L). An output level's vol and voh are the configuration's levels at the corner's supply, the highest 0 and the lowest 1 that signoff's logic check accepts. An input level's vil and vih are recognition thresholds: an input of a level counts as low up to the vol of an output of that level and as high from its voh, so that every output meets the inputs of its own level. The configuration's levels of an input are the levels it is driven at, which lie outside these thresholds. The characteriser fails when two pins of one level and direction state different levels, or when an input level has no output of that level.
+
+| level | vil | vih | vol | voh |
+|---|---|---|---|---|
+| U | VCC − 0.20 V | VCC − 0.10 V | VCC − 0.20 V | VCC − 0.10 V |
+| L | VCC − 1.04 V | VCC − 0.96 V | VCC − 1.04 V | VCC − 0.96 V |
+
+tests/test_levels.py checks that voh ≥ vih and vol ≤ vil in both Liberty files, and drives every logic cell with each input pair at vil and vih of its level (100 mV apart for U and 80 mV for L), at typ and slow, 30 ns after a supply ramp. Every output must reach the vol or voh of its level. Three cases stop short, and the test lists them as expected failures:
+
+| cell | corner | output | reached | level |
+|---|---|---|---|---|
+| erdal_buf_1 | slow | Y low, A at vil | 2.105 V | vol 2.095 V |
+| erdal_or2_1 | typ | Y_N high, A and B at vil | 3.197 V | voh 3.200 V |
+| erdal_or2_1 | slow | Y_N high, A and B at vil | 3.025 V | voh 3.035 V |
+
+erdal_or2_1's two inputs in parallel move its switching point by Vt ln 2 from VBB, and at slow the gain of both gates is too low to turn the 100 mV input window into the 100 mV output window. No threshold can close this while the output levels stay as stated, because vil and vih may not lie outside vol and voh. In a scratch run of the test at commit 505b3de with the U output levels widened to VCC − 0.23 and VCC − 0.07 V, erdal_or2_1 at slow still stopped 0.5 mV short. Closing it needs more gain or a wider statement of the U outputs, which is design work for a later step.
 
 | table | index |
 |---|---|
@@ -283,20 +333,42 @@ Each run simulates the netlist that `signoff extract` writes (build/extracted/CE
 
 Every ngspice run uses one thread (`set num_threads=1`, because this ngspice takes two threads whatever OMP_NUM_THREADS says) in a folder of its own under build/char, and a pool with one worker per core spreads the runs. A transient uses a 0.5 ps maximum step.
 
-ngspice reached the operating point of some extracted cells beside erdal_bias_1 only through gmin stepping, and printed a NaN from the transistor model's temperature limiting on the way. Each cell and input state therefore first runs a 30 ns transient from 0 V with a 1 ns supply ramp (uic, inputs held below VCC), and every later run starts from the node sets that it leaves. At typ this spared every run the stepping. At slow it did not: in the run of the table below, 199 of the 207 runs at slow went through gmin stepping, and more Newton iterations (itl1 = 1000) did not change that. Stepping ends at the nominal gmin, so its operating point stands, and signoff's own runs of the arcs check step the same way at slow. Every waveform is read back and refused if any value is not finite, and an ngspice error, an aborted run or a timestep too small fails the characterisation.
+ngspice reached the operating point of some extracted cells beside erdal_bias_1 only through gmin stepping, and printed a NaN from the transistor model's temperature limiting on the way. Each cell and input state therefore first runs a 30 ns transient from 0 V with a 1 ns supply ramp (uic, inputs held below VCC), and every later run starts from the node sets that it leaves. At typ this spared every run the stepping. At slow it did not: in the run of the table below, 199 of the 207 runs at slow went through gmin stepping, and more Newton iterations (itl1 = 1000) did not change that. Stepping ends at the nominal gmin, so its operating point stands, and signoff's own runs of the arcs check step the same way at slow. Every waveform is read back and refused if any value is not finite, and a run that prints any other line of section ngspice runs fails the characterisation.
 
 Besides the tables, the characteriser measures:
 
 - Pin capacitance as the charge that an input edge draws from its source over the swing, at the fastest edge and lightest load.
-- Rise and fall energy of each input pin as the energy from VCC beyond the static power, where the static power is that of the state before the input's 50 % point and that of the state after it from there on.
+- Rise and fall energy of each input pin (section Energy below).
 - Leakage as the cell's own static power in every state of its operating-point sequence, averaged over states with the same inputs. It does not hold the power of erdal_bias_1, which a block needs once for each group of cells within its rating (section Bias bench). The fixture of signoff/erdal.toml therefore gives erdal_bias_1 a VCC source of its own, as the characteriser does, so that signoff's arcs check reads the cell's own power. Fed from the cell's source, it read about twice the figure. tests/test_characterize.py also compares the typical leakage of erdal_buf_1 with an ngspice operating point.
-- Setup and hold of erdal_latch_1 to the falling edge of CLK, by bisection. Each search first proves its bracket, which widens by half of both ramps, and then halves it until the constraint is known to 1 ps. Setup is the least lead of D over CLK at which Q takes the new value and its D-to-Q delay is at most 1 % longer than with D far ahead of both ramps. Hold is the least lag at which Q keeps its value and moves at most half a swing towards the late D beyond what the closing edge alone does to it. Both come as 2 × 2 tables over the CLK and D transitions at the ends of the index (design review, S3).
+- Setup and hold of erdal_latch_1 to the falling edge of CLK (section Setup and hold below).
 
-Q and Q_N are the latch's storage nodes, so a heavy load on them lengthens the setup. In a scratch run of this step with the 1 % rule at 120 fF, setup at 5 ps edges came to 29 ps (D rising) and 32 ps (D falling) at typ, against 4.8 and 8.0 ps at 5 fF. Liberty's constraint tables have no load axis, and signoff's arcs check takes setup and hold at the lightest load, so the tables hold the 5 fF figures. A block that loads Q heavily must allow for this.
+### Setup and hold
 
-The Verilog model of each logic cell has its function and one specify path for every arc of the typical Liberty. Each delay is the table's value at 12 ps input transition and 45 fF load, a grid point near the standard load of three inputs and 20 fF of wire. `$setup` and `$hold` carry the greatest entry of the rise and fall tables.
+Setup and hold of erdal_latch_1 are taken to the falling edge of CLK by bisection. Each search first proves its bracket, which widens by half of both ramps, and then halves it until the constraint is known to 1 ps. Every trial is judged on V(Q) − V(Q_N), which is what the next stage reads.
 
-These are the specify-point delays (ps) from the committed Liberty, rise and fall of the output:
+- Setup is the least lead of D over CLK at which the difference ends at the new value and crosses zero at most 10 % later after D's 50 % point than with D far ahead of both ramps (a 10 % push-out).
+- Hold is the least lag at which the difference keeps its value and moves towards the late D by less than a quarter of its swing beyond what the closing edge alone does to it.
+
+Both come as 2 × 2 tables over the CLK and D transitions at the ends of the index (design review, S3). We judge on the difference because Q alone misleads near the closing edge. Q's delay first shortens and then jumps, so a 1 % rule on Q put the setup about 1 ps from failure, and with a slow clock edge Q takes a small step that a tight rule reads as a failure (64.3 ps with D falling and a 75 ps clock edge, where the rule on the difference gives 4.917 ps). A push-out rule does not serve hold, because the output does not switch at the closing edge. A quarter of the swing leaves half of the held difference (149 mV at typ), with which a following pair still steers about 99.7 % of its tail. At half the swing the difference reaches zero just before the latch flips.
+
+| constraint (ps), CLK / D transition | 5 / 5 | 5 / 75 | 75 / 5 | 75 / 75 |
+|---|---|---|---|---|
+| setup, D rising, typ | 6.109 | 8.771 | 11.083 | 15.359 |
+| setup, D falling, typ | 6.109 | 4.146 | 4.917 | 6.160 |
+| hold, D rising, typ | 0.000 | 0.771 | 9.250 | 2.453 |
+| hold, D falling, typ | 0.630 | 0.771 | 9.250 | 2.453 |
+| setup, D rising, slow | 6.740 | 10.312 | 14.937 | 19.039 |
+| setup, D falling, slow | 6.109 | 4.917 | 8.000 | 8.613 |
+| hold, D rising, slow | 0.000 | 2.312 | 10.792 | 4.293 |
+| hold, D falling, slow | 0.630 | 2.312 | 10.792 | 4.906 |
+
+The figures are those of the committed Liberty, written by the characteriser at commit b764d2f and again, the same, by `make liberty` at commit 9c8e5be. Each search ends at most 1 ps above the true point. tests/test_characterize.py runs the typical setup at 5 ps edges in ngspice again: the latch takes D at the table's value and misses the push-out 30 % short of it. In a scratch run of the same steps at commit c6a25f4 the push-out was 6.9 % (D rising) and 7.0 % (D falling) at the table's value, and 37.8 % and 18.2 % 30 % short of it. signoff's arcs check, which also works the cell at each setup and hold of the (5 ps, 5 ps) point and disturbs it 30 % short, passes all eight constraint items. Our own test covers only setup, so the hold entries with a slow clock edge are checked by no simulation outside the characteriser.
+
+Q and Q_N are the latch's storage nodes, so a heavy load on them lengthens the setup. In a scratch run of the search at 120 fF with the code of commit b764d2f, setup at 5 ps edges came to 28.8 ps (D rising) and 27.5 ps (D falling) at typ, against 6.1 ps at 5 fF. Liberty's constraint tables have no load axis, and signoff's arcs check takes setup and hold at the lightest load, so the tables hold the 5 fF figures. A block that loads Q heavily must allow for this.
+
+The Verilog model of each logic cell has its function and one specify path for every arc of the typical Liberty. Each delay is the table's value at 12 ps input transition and 45 fF load, a grid point near the standard load of three inputs and 20 fF of wire. `$setup` and `$hold` carry the greatest entry of the rise and fall tables, 15.359 ps and 9.250 ps for erdal_latch_1.
+
+These are the specify-point delays (ps) from the committed Liberty of commit 9c8e5be, rise and fall of the output:
 
 | cell | arc | typ rise | typ fall | slow rise | slow fall |
 |---|---|---|---|---|---|
@@ -305,9 +377,31 @@ These are the specify-point delays (ps) from the committed Liberty, rise and fal
 | erdal_or2_1 | A to Y | 12.95 | 12.28 | 15.01 | 13.90 |
 | erdal_or2_1 | A to Y_N | 12.16 | 12.12 | 13.73 | 14.06 |
 | erdal_latch_1 | D to Q | 14.52 | 13.06 | 16.68 | 15.18 |
-| erdal_latch_1 | CLK to Q | 15.22 | 16.79 | 18.07 | 20.64 |
+| erdal_latch_1 | CLK to Q | 15.22 | 16.77 | 18.07 | 20.62 |
 
 The L outputs of erdal_buf_1 fall through their follower's pull-down resistor alone, so the fall is the slower edge. tests/test_characterize.py checks one transition slope of each output level against a hand calculation: ln(4) R per farad for the 300 Ω load node of erdal_or2_1 on both edges, and 0.6 of the swing over the follower current for the falling L output of erdal_buf_1.
+
+### Energy
+
+The rise and fall energy of an input pin is the energy that the cell's own VCC source delivers over an edge of that pin beyond the cell's static power. It is measured at the fastest edge (5 ps) with 5 fF on each output. The window opens 2 ps before the input ramp starts and is 300 ps long. The static power is read in the same run, at the window's start for the time before the input's 50 % point and at the window's end after it, so a rise and a fall add up to what a whole cycle draws beyond the static power of its two states. Charge delivered by the input sources is not counted, and erdal_bias_1 has a source of its own.
+
+A combinational input rises and falls once in its run. In the run for CLK, erdal_latch_1 opens twice onto a D that differs from Q and closes once in between. The CLK rise is the mean of the two openings, and the CLK fall is that closing. The first fall of CLK only closes the latch before D is set up, so it gives no figure. The characteriser refuses a window that holds an edge of another input or that runs past the end of the run. Before this rule, the CLK fall was the mean of that set-up edge and the closing edge, each in a window cut short by a later edge (77 and 146 ps), and read 1.527 fJ at typ where it now reads 3.171 fJ.
+
+An ECL stage draws a nearly constant current, so an edge's energy is small beside the static power (erdal_latch_1 draws about 990 fJ in one window at typ), and it can be negative. A negative entry means that the cell's VCC delivered less charge over the edge than it does at rest, because the drivers of its inputs supplied part of it. When erdal_latch_1 opens, the tail current moves to the D pair, and the charge that the pair's junctions take up comes from the source on D or D_N. Over the first opening's window in the typical run of commit 467afb9, VCC delivered 1.39 fC less than at rest and D delivered 1.46 fC, which gives the −4.6 fJ of that edge. The closing edge gives the charge back to the D source, and VCC delivered 0.96 fC more than at rest. In a block, the followers that drive D and CLK take this charge from their own VCC.
+
+The npn13G2 model has self-heating with a time constant near 10 ns, so the latch's supply current keeps drifting by about 1 µA per ns after a state change. We leave this drift out as a slow change of the static power, so the energy of an edge is the energy of its 300 ps window. Widening the window to 650 ps moved the typical CLK rise by +0.34 fJ and the fall by +0.43 fJ in the second simulation below.
+
+| cell | pin | typ rise (fJ) | typ fall (fJ) | slow rise (fJ) | slow fall (fJ) |
+|---|---|---|---|---|---|
+| erdal_buf_1 | A | 0.018 | 0.171 | 0.050 | 0.116 |
+| erdal_or2_1 | A | 0.152 | −0.189 | −0.077 | 0.071 |
+| erdal_or2_1 | B | 0.154 | −0.192 | −0.075 | 0.069 |
+| erdal_latch_1 | D | 0.518 | −0.549 | 0.503 | −0.535 |
+| erdal_latch_1 | CLK | −5.067 | 3.171 | −6.421 | 4.234 |
+
+The figures are from the characteriser at commit 467afb9, and the committed Liberty of commit 9c8e5be holds the same. tests/test_energy.py compares the typical CLK rise and fall of erdal_latch_1 with a second simulation. Seven copies of the extracted latch, each with its own erdal_bias_1 and VCC source, run in one transient. The copy that takes an edge is compared with quiet copies that share its history, one that stays in the state before the edge and one that reached the state after it earlier. The figures must agree within 25 %, because the drift makes each one depend on the edges before it by some 15 %. At commit 6940518 it gave −4.730 fJ for the rise and 3.693 fJ for the fall, against −5.067 and 3.171 fJ in the Liberty.
+
+signoff's arcs check compares each pin's rise plus fall energy with its own run within a factor of 1.35, but it passes figures far apart when both are small: erdal_latch_1's D at typ is −0.031 fJ here and +0.4835 fJ in its run (`signoff run signoff/erdal.toml --only liberty,arcs,rebuilt -j 3 -v` at commit 6940518). signoff's help says its figure is taken from the supplies, less leakage and the load's C·V², and ours is taken from the cell's VCC alone. signoff's check therefore does not bound these figures, and tests/test_energy.py stands in for it.
 
 ### Time
 
