@@ -46,17 +46,17 @@ Findings
      - high
      - A 300 Ω output driving the standard load (three like inputs plus 20 fF) has a time constant of about 11 ps. At 30 GHz it makes 63 % of the swing at typ and 56 % at slow, and no toggle row could pass. L outputs on 0.3 mA followers made 51 % and needed 18 ps to fall, before extraction.
      - Toggle rates are measured into a light load, one like input with no added wire. Followers are biased at about 0.6 mA, which gave a 9.3 ps fall and 89 % of swing at 30 GHz. Each datasheet figure states its load.
-     - All \*_toggle and \*_delay spec rows, from the benches buf, or2 and latch of step 4 (library notes, section Cell benches), which take delay at the standard load and toggle rate at the light load. In the whole `signoff run signoff/erdal.toml -j 8` at commit 9c8e5be, as in the `.ci/run` of commit 48d2ad2, erdal_buf_1 and erdal_latch_1 meet both rows at typ and slow. erdal_or2_1 meets its delay row and misses its toggle row with 29.4 GHz at typ and 21.3 GHz at slow, which stays on signoff/pending. The datasheet comes in step 7.
+     - All \*_toggle and \*_delay spec rows, from the benches buf, or2 and latch of step 4 (library notes, section Cell benches), which take delay at the standard load and toggle rate at the light load. In the whole ``signoff run signoff/erdal.toml -j 8`` at commit 9c8e5be, as in the ``.ci/run`` of commit 48d2ad2, erdal_buf_1 and erdal_latch_1 meet both rows at typ and slow. erdal_or2_1 meets its delay row and misses its toggle row with 29.4 GHz at typ and 21.3 GHz at slow, which stays on signoff/pending. The datasheet comes in step 7.
    * - R7
      - medium
      - Two bias structures break the headroom rule. A replica of half a load directly over a tail source gives that source 2.4 to 2.7 V, and a VCS follower with its collector on VCC sees 1.6 to 2.1 V. Start-up from a supply ramp was not tested by any bench in the plan.
      - The fix is in the schematic of erdal_bias_1, which is being drawn in this step. A collector resistor R_C2 sits above the VCS follower. VBB is taken from a whole replica stage made of the half load R_HALF, the pair transistor Q3 with its base on VCC, R_SPLIT, and the tail Q4 over R_E. At schematic level, every transistor in both cells kept its Vce within 0.46 to 1.30 V at 3.135 V and 3.465 V, at −40, 27 and 125 °C, with the input in either state. When VCC was ramped in 1 ns at −40 °C, the tail current came to within 0.12 % of its DC value by 20 ns.
-     - bias_vce_max, bias_vce_min and bias_startup, and the swing rows buf_swing_pvt, or2_swing_pvt and latch_swing_pvt. The bias bench meets bias_startup at both corners, from a start-up solve that begins at the hand-calculated loop voltages and with a floor at half the hand tail (library notes, section Bias bench). In the whole `signoff run signoff/erdal.toml -j 8` at commit 9c8e5be, the headroom bench met bias_vce_max (at most 1.322 V, slow, 3.135 V, −40 °C) and bias_vce_min (at least 0.635 V, typ, 3.465 V, 125 °C) at all 12 points. The bench prints every logic cell's swing in every static state at every point and refuses a run only for an output on the wrong side of its complement. The swing rows miss at 3.135 V and −40 °C at both corners (least 239.9 mV), and for erdal_or2_1 and erdal_latch_1 also at typ, 3.465 V and 125 °C (up to 354.6 mV), because the tail follows VCC − 2 Vbe. They stay on signoff/pending with these values until a bias whose tail does not follow VCC − 2 Vbe is designed (library notes, section Headroom bench).
+     - bias_vce_max, bias_vce_min and bias_startup, and the swing rows buf_swing_pvt, or2_swing_pvt and latch_swing_pvt. The bias bench meets bias_startup at both corners, from a start-up solve that begins at the hand-calculated loop voltages and with a floor at half the hand tail (library notes, section Bias bench). In the whole ``signoff run signoff/erdal.toml -j 8`` at commit 9c8e5be, the headroom bench met bias_vce_max (at most 1.322 V, slow, 3.135 V, −40 °C) and bias_vce_min (at least 0.635 V, typ, 3.465 V, 125 °C) at all 12 points. The bench prints every logic cell's swing in every static state at every point and refuses a run only for an output on the wrong side of its complement. The swing rows miss at 3.135 V and −40 °C at both corners (least 239.9 mV), and for erdal_or2_1 and erdal_latch_1 also at typ, 3.465 V and 125 °C (up to 354.6 mV), because the tail follows VCC − 2 Vbe. They stay on signoff/pending with these values until a bias whose tail does not follow VCC − 2 Vbe is designed (library notes, section Headroom bench).
    * - R8
      - medium
      - With an rsil reference the tail cannot track the loads. rsil rises by roughly 1.49 times at slow, the rppd loads by 1.12 times, and the tail falls to 0.64 to 0.67 mA with 217 to 226 mV of swing, below both floors. An rppd reference with a single Vbe term still gives just 0.83 mA at slow, a 3.5 % margin.
      - The reference is a string of rppd resistors. Its current tracks VCC − 2 Vbe, where the plan (section Bias) says VCC − Vbe, because the VCS follower puts a second Vbe in the path. This helps at slow, where it keeps the tail higher. At schematic level we got 1.000 mA and 290.8 mV of swing at typ, and 0.889 mA and 281.2 mV at slow. The plan, section Bias, states why rsil is not used.
-     - The \*_tail and \*_swing rows at slow, from the benches buf, or2 and latch of step 4. In the whole `signoff run signoff/erdal.toml -j 8` at commit 9c8e5be the tails at slow are 0.885 mA (erdal_buf_1), 0.831 mA (erdal_or2_1) and 0.878 mA (erdal_latch_1), and the least swings 279.5, 255.8 and 282.1 mV, each inside its row (library notes, section Cell benches).
+     - The \*_tail and \*_swing rows at slow, from the benches buf, or2 and latch of step 4. In the whole ``signoff run signoff/erdal.toml -j 8`` at commit 9c8e5be the tails at slow are 0.885 mA (erdal_buf_1), 0.831 mA (erdal_or2_1) and 0.878 mA (erdal_latch_1), and the least swings 279.5, 255.8 and 282.1 mV, each inside its row (library notes, section Cell benches).
    * - R9
      - low
      - The resistor tail of the Darlington buffer depends on its input. At typ it is 1.000 mA for A low and 1.063 mA for A high, so a gate sized on either state fails study_tail_ratio (0.95 to 1.05) in the other.
@@ -66,12 +66,12 @@ Findings
      - medium
      - The fault can escape in three ways. If "a tail resistor" of erdal_buf_1 is read as R_split, halving it brings the tail only to 0.98 mA. A bench computing the tail as V(R_E) over the drawn R_E still shows 1.06 mA with R_E halved. And an R_E at the 0.5 µm minimum width has no legal half.
      - The fault patch names R_E, the emitter resistor under the tail transistor. erdal_buf_1 draws R_E at twice the 1.0 µm minimum width we require (library notes, section erdal_buf_1). At schematic level an R_E of 1 µm cut the tail to 0.53 mA and the swing to 154 mV. Benches derive the tail from the load drop or the supply current. Current and swing get one fault entry each.
-     - [[fault]] tail_half_width_current and tail_half_width_swing of signoff/erdal.toml (patch tests/faults/tail_half_width.patch). In signoff's faults check of the whole `signoff run signoff/erdal.toml -j 8` at commit 9c8e5be, buf_tail caught the fault with 0.476 mA and buf_swing with 149.5 mV, both at slow. The benches take the tail current from the load drop over the load resistance at the run's corner, never from R_E (library notes, section Cell benches).
+     - [[fault]] tail_half_width_current and tail_half_width_swing of signoff/erdal.toml (patch tests/faults/tail_half_width.patch). In signoff's faults check of the whole ``signoff run signoff/erdal.toml -j 8`` at commit 9c8e5be, buf_tail caught the fault with 0.476 mA and buf_swing with 149.5 mV, both at slow. The benches take the tail current from the load drop over the load resistance at the run's corner, never from R_E (library notes, section Cell benches).
    * - R11
      - medium
      - Abutment is the only connection of VCS and VBB between cells. Any gap in a placed row splits the rails, and the cells beyond it have no tail current.
      - The fillers erdal_fill_1, _2, _4 and _8 carry VCC, VEE, VCS and VBB, and the block treats VCS and VBB as a single net each. erdal_bias_1 and erdal_buf_1 run both rails across their full width on Metal1. Each erdal_bias_1 is rated for a number of VBB reference bases and VCS tail bases (library notes, section erdal_bias_1). At slow and at the rated load, schematic simulation showed a 10.6 mV shift of VBB and a 1.42 % shift of the tail, inside the 15 mV and 5 % limits. The block places one bias cell per group of cells within that rating.
-     - The rating: the rows bias_vbb_load and bias_tail_load of the bias bench, met in the whole `signoff run signoff/erdal.toml -j 8` at commit 9c8e5be with a VBB shift of 8.46 mV and a tail change of 1.42 % at slow (library notes, section Bias bench). The split rails: the routed check of erdal_demo in signoff, whose LVS fails on a split net. Not built yet, step 6 (fillers and the block flow).
+     - The rating: the rows bias_vbb_load and bias_tail_load of the bias bench, met in the whole ``signoff run signoff/erdal.toml -j 8`` at commit 9c8e5be with a VBB shift of 8.46 mV and a tail change of 1.42 % at slow (library notes, section Bias bench). The split rails: the routed check of erdal_demo in signoff, whose LVS fails on a split net. Not built yet, step 6 (fillers and the block flow).
    * - R12
      - medium
      - Sizing the rails for drop alone overloads them. The tech LEF limits Metal1 to 1 mA/µm DC. For a 10 mV drop, a 2 µm rail between two rows of 4 mA cells can be strapped 140 µm apart, but then the rail carries 4.2 mA into each strap, about twice the 2 mA it may carry.
@@ -133,11 +133,11 @@ A reading of the code of steps 2 to 4 at commit aa24702, a bench written apart f
      - Covered by
    * - 1
      - The headroom rows left the pending list while the swing of the headroom runs was held to the window only at each corner's own point, which the runs reach once in twelve (T1).
-     - The lock is copied in. It adds a swing row over supply and temperature (`CELL_swing_pvt`) for each logic cell, with its locked pending row.
-     - `signoff lock` and the lock check of the whole `signoff run signoff/erdal.toml -j 8` at commit 9c8e5be.
+     - The lock is copied in. It adds a swing row over supply and temperature (``CELL_swing_pvt``) for each logic cell, with its locked pending row.
+     - ``signoff lock`` and the lock check of the whole ``signoff run signoff/erdal.toml -j 8`` at commit 9c8e5be.
    * - 2
      - The headroom post refused a run for a swing outside the window, and the hand check of erdal_buf_1's Q4 used the same window.
-     - The post prints `CELL_swing_mv` for every output and static state at every point and refuses only an output less than 125 mV on its side. Q4's Vce must rise by the output swing of the same run within 5 mV of its own.
+     - The post prints ``CELL_swing_mv`` for every output and static state at every point and refuses only an output less than 125 mV on its side. Q4's Vce must rise by the output swing of the same run within 5 mV of its own.
      - tests/test_headroom.py, of whose 148 cases 31 fail on aa24702 (a swing just outside the row is printed, the side margin, the Q4 tolerances). The twelve runs of the whole sign-off at 9c8e5be pass the post.
    * - 3
      - The swing misses at 3.135 V and −40 °C (239.9 mV) and at typ, 3.465 V and 125 °C (354.6 mV).
@@ -169,7 +169,7 @@ A reading of the code of steps 2 to 4 at commit aa24702, a bench written apart f
      - tests/test_ngspice.py, 23 of whose cases aa24702's code accepted (among them a real run that prints "singular matrix"), and tests/test_netlist.py. The characteriser run of commit 07b9189 had no void run and wrote the same Liberty.
    * - 10
      - Setup was judged on Q alone with a 1 % rule: 4.85 ps where the cell needs more, and 64.3 ps from a 0.1 ps step with a slow clock edge (T3).
-     - Setup and hold are judged on V(Q) − V(Q_N): setup by a 10 % push-out of the delay to its zero crossing, hold by an excursion of less than a quarter of its swing. The typical setup at 5 ps edges is 6.1 ps for both data edges, and `$setup` fell from 69.3 to 15.4 ps.
+     - Setup and hold are judged on V(Q) − V(Q_N): setup by a 10 % push-out of the delay to its zero crossing, hold by an excursion of less than a quarter of its swing. The typical setup at 5 ps edges is 6.1 ps for both data edges, and ``$setup`` fell from 69.3 to 15.4 ps.
      - tests/test_characterize.py: test_setup_with_d_rising_is_judged_on_the_difference, test_setup_with_d_falling_passes_a_step_of_q_alone and test_hold_is_judged_on_the_difference, which fail on aa24702's rule, and test_setup_of_the_liberty_in_ngspice, which fails against aa24702's Liberty. signoff's arcs check passes all eight constraint items at 9c8e5be.
    * - 11
      - erdal_latch_1's CLK rise was −5.1 fJ, where C·V² of the pin is about 0.7 fJ.
@@ -182,7 +182,7 @@ A reading of the code of steps 2 to 4 at commit aa24702, a bench written apart f
    * - 13
      - The pending rows of the four drawn cells said "not drawn and signed off yet", and erdal:routed named div4_nor.
      - Each row names what still holds its cell back, and erdal:routed names erdal_demo.
-     - signoff/pending, and `signoff lock` at the commit that carries it.
+     - signoff/pending, and ``signoff lock`` at the commit that carries it.
    * - 14
      - Figures in this document, the library notes and the README named no run.
      - Each now names the command and commit that made it, and the figures of the benches, the headroom table and the faults were printed again by the whole sign-off at 9c8e5be.

@@ -445,12 +445,7 @@ def test_load_figures_against_current_sinks(typ_run, tmp_path):
     ports = bias.bias_ports(ROOT / "cells" / "erdal_bias_1.spice")
     body = [f".options {ngspice.OPTIONS} {ngspice.NO_RESCUE}", *bias.stages(ROOT / "cells"), f"vcc vcc 0 {TYP['vdd']:g}"]
     for copy in ("free", "sunk", "meter"):
-        nets = {"VCC": f"vcc_{copy}", "VEE": "0", "VCS": f"vcs_{copy}", "VBB": f"vbb_{copy}"}
-        body += [f"vcc_{copy} vcc_{copy} 0 {TYP['vdd']:g}",
-                 f"xbias_{copy} {' '.join(nets[port] for port in ports)} {cells.BIAS}",
-                 f"xprobe_{copy} vcc 0 vcs_{copy} vbb_{copy} load_{copy} tail_{copy} source_{copy} "
-                 "erdal_bias_tail_stage",
-                 f"vprobe_{copy} tail_{copy} source_{copy} 0"]
+        body += bias.probed_copy(copy, ports, f"{TYP['vdd']:g}")
     body += ["vreference_vbb vbb_meter reference_vbb 0", "vreference_vcs vcs_meter reference_vcs 0",
              "xreference vcc 0 reference_vcs reference_vbb reference_load reference_tail reference_tail "
              "erdal_bias_reference_stage",

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, extracted, stated
 from erdal import cells
 from erdal import liberty as reader
 from erdal.characterize import collect, constraint, liberty, measure, setup, spice, waveform
@@ -401,16 +401,12 @@ def test_setup_of_the_liberty_in_ngspice(tmp_path, data_rising):
     """The typical setup at CLK and D 5 ps, run again: the latch must take D at the table's value and
     miss the push-out 30 % short of it, which is where signoff's arcs check looks for a disturbance."""
     cell = "erdal_latch_1"
-    extracted = ROOT / "build" / "extracted"
-    netlists = [extracted / f"{cell}.spice", extracted / f"{cells.BIAS}.spice"]
-    missing = [str(path) for path in netlists if not path.exists()]
-    assert not missing, f"build the extracted netlists first (make all): {missing}"
-    corner = setup.corner(ROOT / "signoff" / "erdal.limits.toml", "typ")
-    levels = measure.volts(setup.levels(setup.read_toml(ROOT / "signoff" / "erdal.toml"), cell), corner["vdd"])
+    netlists = extracted(cell)
+    corner, levels = stated(cell, "typ")
     group = _timing(reader.read(LIBS["typ"]), cell, "D", "CLK", "setup_falling")
     table = _values(group, "rise_constraint" if data_rising else "fall_constraint")
     slew = constraint.TRANSITIONS[0]
-    stated = float(table[0][0]) * 1e-12
+    listed = float(table[0][0]) * 1e-12
 
     state = {"CLK": 1, "D": 0 if data_rising else 1}
     start = spice.start(cell, corner, netlists, state, levels, str(tmp_path / "start"))
@@ -424,12 +420,12 @@ def test_setup_of_the_liberty_in_ngspice(tmp_path, data_rising):
     works, reference = constraint.judge(time, data, output, complement, data_level, "setup", data_rising, swing)
     assert works
 
-    time, data, output, complement = simulate(stated)
+    time, data, output, complement = simulate(listed)
     works, delay = constraint.judge(time, data, output, complement, data_level, "setup", data_rising, swing,
                                     reference=reference)
     assert works and delay <= reference * (1 + constraint.PUSH_OUT)
     assert constraint.difference(time, output, complement)[-1] == pytest.approx(moved[-1], rel=0.01)
-    works, delay = constraint.judge(*simulate(0.7 * stated), data_level, "setup", data_rising, swing,
+    works, delay = constraint.judge(*simulate(0.7 * listed), data_level, "setup", data_rising, swing,
                                     reference=reference)
     assert not works and delay > reference * (1 + constraint.PUSH_OUT)
 
@@ -549,13 +545,8 @@ def test_specify_delay_is_the_liberty_value_at_its_point():
 def _buf_operating_point(tmp_path, value):
     """V(Y) and the supply current of erdal_buf_1 at typ with A at a logic value, from an ngspice
     operating point of the extracted cell with its own supply source."""
-    extracted = ROOT / "build" / "extracted"
-    paths = [extracted / "erdal_buf_1.spice", extracted / "erdal_bias_1.spice"]
-    missing = [str(path) for path in paths if not path.exists()]
-    assert not missing, f"build the extracted netlists first (make all): {missing}"
-    corner = setup.corner(ROOT / "signoff" / "erdal.limits.toml", "typ")
-    levels = measure.volts(setup.levels(setup.read_toml(ROOT / "signoff" / "erdal.toml"), "erdal_buf_1"),
-                           corner["vdd"])
+    paths = extracted("erdal_buf_1")
+    corner, levels = stated("erdal_buf_1", "typ")
     models = "\n".join(spice._models(corner))
     deck = "\n".join([
         "* erdal_buf_1 operating point", models, *(f".include {path}" for path in paths),

@@ -3,7 +3,7 @@ import os
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, extracted, stated
 from erdal import cells, ngspice
 from erdal import liberty as reader
 from erdal.characterize import liberty, measure, setup, spice, waveform
@@ -176,12 +176,8 @@ def test_clock_energy_against_a_second_simulation(tmp_path):
     """The CLK rise and fall energy of erdal_latch_1 in the typical Liberty against quiet copies of the
     extracted latch as the baseline."""
     cell = "erdal_latch_1"
-    extracted = ROOT / "build" / "extracted"
-    paths = [extracted / f"{cell}.spice", extracted / f"{cells.BIAS}.spice"]
-    missing = [str(path) for path in paths if not path.exists()]
-    assert not missing, f"build the extracted netlists first (make all): {missing}"
-    corner = setup.corner(ROOT / "signoff" / "erdal.limits.toml", "typ")
-    levels = measure.volts(setup.levels(setup.read_toml(ROOT / "signoff" / "erdal.toml"), cell), corner["vdd"])
+    paths = extracted(cell)
+    corner, levels = stated(cell, "typ")
     ramp = measure.TRANSITIONS[0] / spice.SLEW_SHARE
     load = measure.LOADS[0]
 

@@ -3,15 +3,12 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, CONFIG, LIMITS, ROOT, extracted
 from erdal import cells
 from erdal import liberty as reader
 from erdal.characterize import liberty, measure, setup, spice
 
 LIBS = {corner: ROOT / "lib" / f"erdal_{corner}.lib" for corner in ("typ", "slow")}
-CONFIG = ROOT / "signoff" / "erdal.toml"
-LIMITS = ROOT / "signoff" / "erdal.limits.toml"
-EXTRACTED = ROOT / "build" / "extracted"
 LOGIC = [cell for cell in cells.CELLS if cells.CELLS[cell]["pins"]]
 
 
@@ -110,9 +107,7 @@ def test_inputs_at_their_thresholds_give_outputs_at_their_levels(tmp_path, cell,
     recognised = liberty.thresholds(levels)
     driven = {pin: recognised[letter] for pin, (direction, letter) in cells.CELLS[cell]["pins"].items()
               if direction == "INPUT"}
-    netlists = [EXTRACTED / f"{cell}.spice", EXTRACTED / f"{cells.BIAS}.spice"]
-    missing = [str(path) for path in netlists if not path.exists()]
-    assert not missing, f"build the extracted netlists first (make all): {missing}"
+    netlists = extracted(cell)
 
     states = {tuple(sorted(values.items())): expected for _name, values, expected in cells.CELLS[cell]["states"]}
     for start in measure.start_states(cell):
