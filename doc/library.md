@@ -421,28 +421,28 @@ For the eleven cells on two cores (design review, R14) we estimate about 17 minu
 
 ## CI times
 
-`make test` times each of its stages and `.ci/run` adds the install and the whole run. These are from two `.ci/run` of commit 48d2ad2 on a clean clone, with an empty HOME: one on this machine's 8 cores, and one held to two cores with `taskset -c 0,1` (the plan's 2-core budget of 60 minutes).
+`make test` times each of its stages and `.ci/run` adds the install and the whole run. These are from two `.ci/run` on a clean clone, with an empty HOME: one of commit 74bdb2f on this machine's 8 cores, and one of commit 6934c16 held to two cores with `taskset -c 0,1` (the plan's 2-core budget of 60 minutes). The two commits differ only in tests, notes and one shared test helper. Five `signoff sim` runs, not held to any core, shared the machine with the 2-core run for its first minute, so its figures are on the high side.
 
 | stage | 8 cores | 2 cores |
 |---|---|---|
-| install (venv and PyPI packages) | 12 s | 11 s |
-| `make all`: netlists, layouts, LEF, extraction, Liberty at two corners, Verilog and the headroom deck, four cells | 66 s | 219 s |
-| `make unit` | 14 s | 14 s |
-| `make signoff`, the whole `signoff run` | 100 s | 253 s |
-| whole `.ci/run` | 192 s | 497 s |
+| install (venv and PyPI packages) | 10 s | 10 s |
+| `make all`: netlists, layouts, LEF, extraction, Liberty at two corners, Verilog and the headroom deck, four cells | 62 s | 179 s |
+| `make unit` | 37 s | 38 s |
+| `make signoff`, the whole `signoff run` | 93 s | 208 s |
+| whole `.ci/run` | 202 s | 436 s |
 
-signoff runs its checks side by side, and these are the wall times it gave for the slower checks (8 cores, then 2 cores): arcs 22 s and 148 s, spec 50 s and 156 s, faults 50 s and 95 s, logic 15 s and 43 s, abutment 17 s and 38 s, drc 10 s and 32 s.
+signoff runs its checks side by side, and these are the wall times it gave for the slower checks (8 cores, then 2 cores): arcs 29 s and 120 s, spec 47 s and 129 s, faults 44 s and 78 s, logic 20 s and 55 s, abutment 14 s and 63 s, drc 9 s and 28 s. The unit tests grew from 14 s at commit 48d2ad2 to 37 s, mostly from the tests that simulate extracted cells a second time (the levels at the thresholds, the tail currents, the setup and the clock energy).
 
-The benches alone, each run with `signoff sim signoff/erdal.toml BENCH -j 1` on one core of an otherwise busy machine, at both corners and every point of their rows:
+The benches alone, each run with `signoff sim signoff/erdal.toml BENCH -j 1` at commit 6934c16, all five at once beside the 2-core run above, at both corners and every point of their rows:
 
 | bench | runs | time |
 |---|---|---|
-| bias | 4 (typ, slow, and each at −40 °C) | 8 s |
-| buf | 2 | 67 s |
-| or2 | 2 | 65 s |
-| latch | 2 | 68 s |
-| headroom | 12 | 26 s |
+| bias | 4 (typ, slow, and each at −40 °C) | 7 s |
+| buf | 2 | 59 s |
+| or2 | 2 | 61 s |
+| latch | 2 | 61 s |
+| headroom | 12 | 25 s |
 
-Most of a cell bench's time goes to its toggle search: in the clean-clone run it took 8 to 18 transients for each input and corner, one for each grid rate up to the first failure and three for the bisection.
+Most of a cell bench's time goes to its toggle search: in the clean-clone run of commit 48d2ad2 it took 8 to 18 transients for each input and corner, one for each grid rate up to the first failure and three for the bisection.
 
-signoff's abutment check places every pair of row cells in every flip in one array and runs the kit's deck once (design review, R14). In that run it took 24 s with the four cells, and the deck (drc) ran beside it in 16 s. To compare with the two cells of step 1, we ran `signoff run --only abutment` three times on each set, alternating, on the same machine with nothing else running: 14 to 15 s for two cells and 22 to 25 s for four. Held to two cores with `taskset -c 0,1`, two runs each gave 21 to 25 s and 26 to 27 s.
+signoff's abutment check places every pair of row cells in every flip in one array and runs the kit's deck once (design review, R14). In the clean-clone runs of step 2 (commits 62b6444 and 95e755b) it took 24 s with the four cells, and in the clean-clone run of commit 74bdb2f 14 s. To compare with the two cells of step 1, we ran `signoff run --only abutment` three times on each set in step 2, alternating, on the same machine with nothing else running: 14 to 15 s for two cells (a checkout of commit 66c0dfd) and 22 to 25 s for four. Held to two cores with `taskset -c 0,1`, two runs each gave 21 to 25 s and 26 to 27 s.
