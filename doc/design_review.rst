@@ -154,11 +154,11 @@ A reading of the code of steps 2 to 4 at commit aa24702, a bench written apart f
    * - 6
      - The swing cross-check took its tail from the load drop, which is the swing itself.
      - The tail comes from a second run with a 0 V source in the tail transistor's collector, times the replica's resistance.
-     - tests/test_cell_bench.py::test_swing_against_tail_times_load. It passes on aa24702's code, because the bench did not change. With the replica at half width in a scratch copy the new test failed (286 against 592 mV) and the old one passed.
+     - tests/test_cell_bench.py::test_swing_against_tail_times_load. It passes on aa24702's code, because the bench did not change. With the replica at half width in a scratch copy the new test failed (286 against 592 mV) and the old one passed. The [[fault]] replica_double plants a doubled load resistance in a copy of the bench, and signoff's faults check finds the test failing there.
    * - 7
      - The pick of the lowest toggle rate over inputs had no test with unequal rates in both orders.
      - A test with stub runs, A slower than B and the reverse.
-     - tests/test_cell_bench.py::test_the_gate_rate_is_that_of_its_slower_input. It passes on aa24702's code, whose pick was right.
+     - tests/test_cell_bench.py::test_the_gate_rate_is_that_of_its_slower_input. It passes on aa24702's code, whose pick was right. The [[fault]] toggle_faster_input plants a pick of the faster input in a copy, and signoff's faults check finds the test failing there.
    * - 8
      - Tests re-judged the specification with copied limits.
      - The copies are gone. The figures are held to the case data, hand calculations (the hand tail, the supply current from the hand tail and R_BLEED, the load drop) and second solves (current sinks for the rated load, the tail source's current), and numbers come from their one home. The L-output slope takes its swing and follower current from an operating point.

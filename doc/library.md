@@ -302,6 +302,8 @@ tests/test_cell_bench.py compares each kind of figure once with a hand calculati
 
 The search, the worst-edge pick, the pick of the slowest input, the swing share and the divide check have their own cases there: a failing band below the top stops the search, a swing share just under 80 % fails, rising worse than falling and the reverse both give the slower edge, A slower than B and the reverse both give the slower input's rate, and a failed ngspice run, a missing measure or an unreadable waveform line fails the bench without a figure.
 
+Two planted faults of signoff/erdal.toml guard these tests. replica_double (tests/faults/replica_double.patch) makes the bench read the load resistance as twice its replica's, and toggle_faster_input (tests/faults/toggle_faster_input.patch) makes it report the faster input's toggle rate. signoff's faults check plants each in a copy of the project and runs the test that must then fail: test_swing_against_tail_times_load and test_the_gate_rate_is_that_of_its_slower_input.
+
 In those runs at commit 9c8e5be, the tail source of erdal_or2_1 carried 0.9969 to 0.9991 mA, where the load drop over the replica's 298.6 Ω gives 0.9740 to 0.9951 mA. An operating point of the first state at commit 6140705 gave the same Y drop (291.04 mV at 0.99723 mA), so the drop is right, and the cell's load then acts like about 292 Ω against the replica's 298.6 Ω, or some tail current goes elsewhere. We have not found which. erdal_buf_1 agrees within 0.1 %.
 
 ## Characterisation
