@@ -16,6 +16,9 @@ NO_RESCUE = "gminsteps=0 srcsteps=0"
 RAMP = 1e-9
 POWER_UP = 1e-6  # the bias bench's slow power-up, for its start-up row
 
+# A hung ngspice is the only thing this limit is for; every transient also has its own point limit.
+TIMEOUT = 600  # seconds for one run
+
 # VOID RUNS
 FAILURES = (
     (re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE), "needed a rescue to find its start"),

@@ -5,9 +5,6 @@ from dataclasses import dataclass
 
 from erdal import netlist, ngspice
 
-# A hung ngspice is the only thing this limit is for; every transient also has its own point limit.
-TIMEOUT = 600  # seconds
-
 RESULT = "RESULT"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -90,7 +87,7 @@ def check_output(text, name):
         raise BenchError(str(error)) from None
 
 
-def simulate(text, folder, name, timeout=TIMEOUT):
+def simulate(text, folder, name, timeout=ngspice.TIMEOUT):
     """Runs a deck as folder/name.sp with one thread; returns what ngspice printed."""
     try:
         return ngspice.simulate(text, folder, name, timeout)

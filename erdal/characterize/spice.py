@@ -7,7 +7,6 @@ from erdal.characterize import waveform
 
 SLEW_SHARE = 0.6  # a table transition is the 20-80 % time of a straight ramp
 MAX_STEP = 0.5e-12
-TIMEOUT = 600  # seconds for one ngspice run
 
 # START
 # Each run starts from node sets that a transient with a supply ramp leaves behind. At slow, ngspice
@@ -165,7 +164,7 @@ def deck(cell, corner, netlists, drives, loads, stop, vdd_levels, files, start_f
 def run(text, folder, name="run"):
     """Runs a deck in its own folder with one thread; the log is kept there."""
     try:
-        return ngspice.simulate(text, folder, name, TIMEOUT, excused=(ngspice.GMIN_STEPPING,))
+        return ngspice.simulate(text, folder, name, ngspice.TIMEOUT, excused=(ngspice.GMIN_STEPPING,))
     except ngspice.NgspiceError as error:
         raise SpiceError(str(error)) from None
 
