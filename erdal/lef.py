@@ -7,6 +7,15 @@ from erdal import cells, kit, tile
 
 ROUTING = ("Metal1", "Metal2")
 RAIL_USE = {"VCC": "POWER", "VEE": "GROUND", "VCS": "ANALOG", "VBB": "ANALOG"}
+BIAS_RAILS = ("VCS", "VBB")
+
+
+def _rail_direction(cell, net):
+    """VCC and VEE are supplies; the bias rails leave erdal_bias_1 and enter every other cell, as the
+    Liberty and the Verilog models declare them."""
+    if net not in BIAS_RAILS:
+        return "INOUT"
+    return "OUTPUT" if cell == cells.BIAS else "INPUT"
 
 
 class LefError(RuntimeError):
@@ -124,7 +133,7 @@ def macro_text(cell, directions):
         raise LefError(f"{cell['name']}: no pin shape for {', '.join(missing)}")
     for net in sorted(cell["pins"], key=lambda net: (net in RAIL_USE, net)):
         if net in RAIL_USE:
-            direction, use = "INOUT", RAIL_USE[net]
+            direction, use = _rail_direction(cell["name"], net), RAIL_USE[net]
         elif net in directions:
             direction, use = directions[net], "SIGNAL"
         else:

@@ -9,8 +9,11 @@ from erdal.cells import CELLS
 from erdal.liberty import LibertyError
 
 BIAS_PORTS = ("VCC", "VEE", "VCS", "VBB")
-TRANSITION_PS = 12
-LOAD_FF = 45
+# The specify point, in the Liberty's units: 12 ps input transition and 45 fF load
+TRANSITION_NS = "0.012"
+LOAD_PF = "0.045"
+TIME_UNIT = "1ns"
+LOAD_UNIT = ["1", "pf"]
 
 DELAY_AXES = ("input_net_transition", "total_output_net_capacitance")
 EDGES = {"rising_edge": "posedge", "falling_edge": "negedge"}
@@ -228,10 +231,6 @@ def greatest_entry(table, templates):
     return max(max(row) for row in rows)
 
 
-def nanoseconds(picoseconds):
-    return format(picoseconds.scaleb(-3), "f")
-
-
 # CELLS
 
 def _one_table(timing, kind, pin):
@@ -282,25 +281,58 @@ def _latch(cell, inputs):
         if name in CELLS[cell.name]["ports"]:
             raise VerilogError(f"{latch.where}: the latch state {name} has the name of a port")
     where = f"{latch.path}:{latch.line}"
+    enable = function_tree(latch.simple("enable"), inputs, where)
+    data = function_tree(latch.simple("data_in"), inputs, where)
     return {
         "state": state,
         "complement": complement,
-        "enable": expression(latch.simple("enable"), inputs, where),
-        "data": expression(latch.simple("data_in"), inputs, where),
+        "enable": _verilog(enable),
+        "data": _verilog(data),
+        "enable_tree": enable,
+        "data_tree": data,
     }
 
 
-def _sense(tree, latch, pin, where):
-    """Whether an output follows the latch data (+) or its complement (-)."""
-    inverted = False
+def _check_latch_output(tree, latch, pin, where):
+    """An edge arc must end on an output that is a latch state or its inverse."""
     while tree[0] == "!":
-        inverted = not inverted
         tree = tree[1]
     if tree[0] != "name" or tree[1] not in (latch["state"], latch["complement"]):
         raise VerilogError(f"{where}: {pin} has an edge arc, but its function is not a latch state")
-    if tree[1] == latch["complement"]:
-        inverted = not inverted
-    return "-" if inverted else "+"
+
+
+def _pairs(pins, inputs):
+    """(true pin, complement) of every input whose Liberty names a complementary_pin."""
+    pairs = []
+    paired = set()
+    for pin in inputs:
+        if not pins[pin].has("complementary_pin"):
+            continue
+        other = pins[pin].simple("complementary_pin")
+        where = f"{pins[pin].path}:{pins[pin].line_of('complementary_pin')}"
+        if other not in inputs or other == pin:
+            raise VerilogError(f"{where}: complementary_pin {other} of {pin} is not another input of the cell")
+        if pin in paired or other in paired:
+            raise VerilogError(f"{where}: {pin} or {other} is already in a pair")
+        paired.update((pin, other))
+        pairs.append((pin, other))
+    return pairs
+
+
+def _legal(pairs):
+    """A Verilog condition that holds only where every pair is known and complementary."""
+    return " && ".join(f"(({pin} ^ {other}) === 1'b1)" for pin, other in pairs)
+
+
+def _uses(tree, name):
+    kind, content = tree
+    if kind == "name":
+        return content == name
+    if kind == "const":
+        return False
+    if kind == "!":
+        return _uses(content, name)
+    return any(_uses(operand, name) for operand in content)
 
 
 def _pins(cell):
@@ -316,7 +348,7 @@ def _pins(cell):
     return pins
 
 
-def model(library, cell, transition=TRANSITION_PS, load=LOAD_FF):
+def model(library, cell, transition=TRANSITION_NS, load=LOAD_PF):
     """Verilog text of one cell group of the library, or None for a cell with no logic output."""
     name = cell.name
     if name not in CELLS:
@@ -356,6 +388,7 @@ def model(library, cell, transition=TRANSITION_PS, load=LOAD_FF):
             raise VerilogError(f"{logic[pin].where}: output {pin} of {name} has no function")
 
     # FUNCTION
+    pairs = _pairs(pins, inputs)
     latch = _latch(cell, inputs)
     names = inputs + ([latch["state"], latch["complement"]] if latch else [])
     trees = {}
@@ -386,9 +419,9 @@ def model(library, cell, transition=TRANSITION_PS, load=LOAD_FF):
                 limit = max(greatest_entry(_one_table(timing, table, pin), templates)
                             for table in ("rise_constraint", "fall_constraint"))
                 if task == "$setup":
-                    checks.append(f"$setup({pin}, {edge} {clock}, {nanoseconds(limit)});")
+                    checks.append(f"$setup({pin}, {edge} {clock}, {_figure(limit)});")
                 else:
-                    checks.append(f"$hold({edge} {clock}, {pin}, {nanoseconds(limit)});")
+                    checks.append(f"$hold({edge} {clock}, {pin}, {_figure(limit)});")
                 continue
 
             if kind != "combinational" and kind not in EDGES:
@@ -397,15 +430,16 @@ def model(library, cell, transition=TRANSITION_PS, load=LOAD_FF):
                 raise VerilogError(f"{timing.where}: {kind} arc ends on {pin}, which is not an output")
             _check_timing_group(timing, pin, DELAY_TABLES)
             source = _related_pin(timing, pin, inputs)
-            rise = nanoseconds(table_entry(_one_table(timing, "cell_rise", pin), templates, point))
-            fall = nanoseconds(table_entry(_one_table(timing, "cell_fall", pin), templates, point))
+            rise = _figure(table_entry(_one_table(timing, "cell_rise", pin), templates, point))
+            fall = _figure(table_entry(_one_table(timing, "cell_fall", pin), templates, point))
             if kind == "combinational":
                 paths.append(f"({source} => {pin}) = ({rise}, {fall});")
             else:
                 if latch is None:
                     raise VerilogError(f"{timing.where}: {kind} arc on {pin}, but {name} has no latch group")
-                sense = _sense(trees[pin], latch, pin, timing.where)
-                paths.append(f"({EDGES[kind]} {source} => ({pin} {sense}: {latch['data']})) = ({rise}, {fall});")
+                _check_latch_output(trees[pin], latch, pin, timing.where)
+                # An edge path names its data source without a polarity: Yosys reads no '-:'.
+                paths.append(f"({EDGES[kind]} {source} => ({pin} : {latch['data']})) = ({rise}, {fall});")
 
     # TEXT
     def declare(keyword, group):
@@ -419,21 +453,35 @@ def model(library, cell, transition=TRANSITION_PS, load=LOAD_FF):
         *declare("output", outputs),
         *declare("input", [port for port in ports if port in BIAS_PORTS]),
     ]
+    if pairs:
+        lines.append("  // A pair that is not complementary (both high, both low, X or Z) gives X.")
     if latch:
+        enable_pairs = [pair for pair in pairs if _uses(latch["enable_tree"], pair[0])]
+        data_pairs = [pair for pair in pairs if _uses(latch["data_tree"], pair[0])]
+        data = latch["data"]
+        if data_pairs:
+            data = f"{_legal(data_pairs)} ? {data} : 1'bx"
         lines += [
             f"  reg {latch['state']};",
             f"  wire {latch['complement']} = !{latch['state']};",
             "",
             "  always @*",
-            f"    if ({latch['enable']}) {latch['state']} = {latch['data']};",
         ]
+        if enable_pairs:
+            lines += [f"    if (!({_legal(enable_pairs)})) {latch['state']} = 1'bx;",
+                      f"    else if ({latch['enable']}) {latch['state']} = {data};"]
+        else:
+            lines.append(f"    if ({latch['enable']}) {latch['state']} = {data};")
     lines.append("")
-    lines += [f"  assign {pin} = {_verilog(trees[pin])};" for pin in outputs]
+    for pin in outputs:
+        used = [pair for pair in pairs if _uses(trees[pin], pair[0]) or _uses(trees[pin], pair[1])]
+        value = _verilog(trees[pin])
+        lines.append(f"  assign {pin} = {_legal(used)} ? {value} : 1'bx;" if used else f"  assign {pin} = {value};")
     # Notes go above the block, so that a reader of the specify block meets only paths and checks.
     if paths or checks:
         lines.append("")
         if paths:
-            lines.append(f"  // delays: cell_rise and cell_fall at {transition} ps input transition and {load} fF load")
+            lines.append(f"  // delays: cell_rise and cell_fall at {transition} ns input transition and {load} pF load")
         if checks:
             lines.append("  // setup and hold: greatest entry of the rise and fall constraint tables")
         lines.append("  specify")
@@ -446,17 +494,23 @@ def model(library, cell, transition=TRANSITION_PS, load=LOAD_FF):
 # LIBRARY
 
 def _check_units(library):
+    # The models' timescale is 1ns, and their delays are the table entries as written.
     time_unit = library.simple("time_unit")
-    if time_unit != "1ps":
+    if time_unit != TIME_UNIT:
         raise VerilogError(f"{library.path}:{library.line_of('time_unit')}: time_unit is {time_unit}, "
-                           "and only 1ps is read")
+                           f"and only {TIME_UNIT} is read")
     load_unit = library.complex("capacitive_load_unit")
-    if [item.strip().lower() for item in load_unit] != ["1", "ff"]:
+    if [item.strip().lower() for item in load_unit] != LOAD_UNIT:
         raise VerilogError(f"{library.path}:{library.line_of('capacitive_load_unit')}: capacitive_load_unit "
-                           f"is ({', '.join(load_unit)}), and only (1, ff) is read")
+                           f"is ({', '.join(load_unit)}), and only ({', '.join(LOAD_UNIT)}) is read")
 
 
-def models(path, transition=TRANSITION_PS, load=LOAD_FF):
+def _figure(value):
+    """A table entry in ns, as a Verilog delay in the models' 1ns timescale."""
+    return format(value, "f")
+
+
+def models(path, transition=TRANSITION_NS, load=LOAD_PF):
     """Verilog text of every logic cell of a Liberty file, by cell, and the cells with no model."""
     library = liberty.read(path)
     _check_units(library)
@@ -476,7 +530,7 @@ def models(path, transition=TRANSITION_PS, load=LOAD_FF):
     return texts, skipped
 
 
-def write(path, folder, transition=TRANSITION_PS, load=LOAD_FF):
+def write(path, folder, transition=TRANSITION_NS, load=LOAD_PF):
     """Writes folder/CELL.v for every logic cell; returns the files written and the cells skipped."""
     texts, skipped = models(path, transition, load)
     folder = Path(folder)
@@ -491,10 +545,10 @@ def write(path, folder, transition=TRANSITION_PS, load=LOAD_FF):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write Verilog models from the typical Liberty.")
-    parser.add_argument("--lib", required=True, help="Liberty file, time in ps and load in fF")
+    parser.add_argument("--lib", required=True, help="Liberty file, time in ns and load in pF")
     parser.add_argument("-o", "--output", required=True, help="folder for CELL.v")
-    parser.add_argument("--transition", default=TRANSITION_PS, help="input transition of the delays, ps")
-    parser.add_argument("--load", default=LOAD_FF, help="output load of the delays, fF")
+    parser.add_argument("--transition", default=TRANSITION_NS, help="input transition of the delays, ns")
+    parser.add_argument("--load", default=LOAD_PF, help="output load of the delays, pF")
     args = parser.parse_args(argv)
     try:
         written, skipped = write(args.lib, args.output, args.transition, args.load)

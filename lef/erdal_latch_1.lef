@@ -58,7 +58,7 @@ MACRO erdal_latch_1
     END
   END Q_N
   PIN VBB
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE ANALOG ;
     PORT
       LAYER Metal1 ;
@@ -75,7 +75,7 @@ MACRO erdal_latch_1
     END
   END VCC
   PIN VCS
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE ANALOG ;
     PORT
       LAYER Metal1 ;

@@ -42,7 +42,7 @@ MACRO erdal_or2_1
     END
   END Y_N
   PIN VBB
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE ANALOG ;
     PORT
       LAYER Metal1 ;
@@ -59,7 +59,7 @@ MACRO erdal_or2_1
     END
   END VCC
   PIN VCS
-    DIRECTION INOUT ;
+    DIRECTION INPUT ;
     USE ANALOG ;
     PORT
       LAYER Metal1 ;

@@ -1,12 +1,12 @@
 /* Written by python -m erdal.characterize; do not edit. */
 library (erdal_typ) {
   delay_model : table_lookup;
-  time_unit : "1ps";
+  time_unit : "1ns";
   voltage_unit : "1V";
-  current_unit : "1mA";
-  capacitive_load_unit (1, ff);
+  current_unit : "1uA";
+  capacitive_load_unit (1, pf);
   pulling_resistance_unit : "1kohm";
-  leakage_power_unit : "1uW";
+  leakage_power_unit : "1pW";
   nom_process : 1;
   nom_voltage : 3.3;
   nom_temperature : 27;
@@ -47,56 +47,57 @@ library (erdal_typ) {
   slew_lower_threshold_pct_fall : 20;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
-  default_max_transition : 150;
+  default_max_transition : 0.150000;
   lu_table_template (delay_template) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("5.000, 12.000, 30.000, 75.000");
-    index_2 ("5.000, 15.000, 45.000, 120.000");
+    index_1 ("0.005000, 0.012000, 0.030000, 0.075000");
+    index_2 ("0.005000, 0.015000, 0.045000, 0.120000");
   }
   lu_table_template (constraint_template) {
     variable_1 : related_pin_transition;
     variable_2 : constrained_pin_transition;
-    index_1 ("5.000, 75.000");
-    index_2 ("5.000, 75.000");
+    index_1 ("0.005000, 0.075000");
+    index_2 ("0.005000, 0.075000");
   }
   cell (erdal_bias_1) {
     area : 482.6304;
     dont_touch : true;
-    cell_leakage_power : 7779.935;
+    cell_leakage_power : 7779935130;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
-    pin (VCS) { direction : inout; capacitance : 9.638; }
-    pin (VBB) { direction : inout; capacitance : 9.410; }
+    pin (VCS) { direction : output; capacitance : 0.009638; }
+    pin (VBB) { direction : output; capacitance : 0.009410; }
   }
   cell (erdal_buf_1) {
     area : 643.5072;
-    cell_leakage_power : 7298.929;
+    cell_leakage_power : 7298929256;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
       when : "A & !A_N";
-      value : 7298.839;
+      value : 7298839119;
     }
     leakage_power () {
       when : "!A & A_N";
-      value : 7299.019;
+      value : 7299019393;
     }
-    pin (VCS) { direction : inout; capacitance : 11.657; }
-    pin (VBB) { direction : inout; capacitance : 10.240; }
+    pin (VCS) { direction : input; capacitance : 0.011657; }
+    pin (VBB) { direction : input; capacitance : 0.010240; }
     pin (A) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 9.006;
+      capacitance : 0.009006;
+      complementary_pin : "A_N";
       internal_power () {
-        rise_power (scalar) { values ("0.018"); }
-        fall_power (scalar) { values ("0.171"); }
+        rise_power (scalar) { values ("0.000018"); }
+        fall_power (scalar) { values ("0.000171"); }
       }
     }
     pin (A_N) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 8.778;
+      capacitance : 0.008778;
     }
     pin (Y) {
       direction : output;
@@ -108,34 +109,71 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "3.035, 3.773, 5.515, 8.707", \
-            "3.623, 4.337, 5.987, 9.162", \
-            "4.300, 5.069, 6.985, 10.468", \
-            "5.212, 5.971, 8.048, 12.349" \
+            "0.003035, 0.003773, 0.005515, 0.008707", \
+            "0.003623, 0.004337, 0.005987, 0.009162", \
+            "0.004300, 0.005069, 0.006985, 0.010468", \
+            "0.005212, 0.005971, 0.008048, 0.012349" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "4.926, 5.037, 6.162, 9.683", \
-            "6.952, 7.169, 7.972, 10.953", \
-            "11.633, 11.603, 12.163, 14.614", \
-            "25.847, 25.760, 25.818, 27.157" \
+            "0.004926, 0.005037, 0.006162, 0.009683", \
+            "0.006952, 0.007169, 0.007972, 0.010953", \
+            "0.011633, 0.011603, 0.012163, 0.014614", \
+            "0.025847, 0.025760, 0.025818, 0.027157" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "3.814, 5.569, 12.460, 30.064", \
-            "3.960, 5.423, 11.410, 28.999", \
-            "3.805, 4.951, 9.437, 25.393", \
-            "3.149, 4.065, 7.318, 18.765" \
+            "0.003814, 0.005569, 0.012460, 0.030064", \
+            "0.003960, 0.005423, 0.011410, 0.028999", \
+            "0.003805, 0.004951, 0.009437, 0.025393", \
+            "0.003149, 0.004065, 0.007318, 0.018765" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "3.063, 5.611, 15.033, 37.736", \
-            "4.814, 6.157, 14.609, 37.812", \
-            "10.063, 10.426, 15.193, 37.278", \
-            "24.465, 24.502, 25.668, 38.483" \
+            "0.003063, 0.005611, 0.015033, 0.037736", \
+            "0.004814, 0.006157, 0.014609, 0.037812", \
+            "0.010063, 0.010426, 0.015193, 0.037278", \
+            "0.024465, 0.024502, 0.025668, 0.038483" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A_N";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "0.003035, 0.003773, 0.005515, 0.008707", \
+            "0.003623, 0.004337, 0.005987, 0.009162", \
+            "0.004300, 0.005069, 0.006985, 0.010468", \
+            "0.005212, 0.005971, 0.008048, 0.012349" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.004926, 0.005037, 0.006162, 0.009683", \
+            "0.006952, 0.007169, 0.007972, 0.010953", \
+            "0.011633, 0.011603, 0.012163, 0.014614", \
+            "0.025847, 0.025760, 0.025818, 0.027157" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.003814, 0.005569, 0.012460, 0.030064", \
+            "0.003960, 0.005423, 0.011410, 0.028999", \
+            "0.003805, 0.004951, 0.009437, 0.025393", \
+            "0.003149, 0.004065, 0.007318, 0.018765" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.003063, 0.005611, 0.015033, 0.037736", \
+            "0.004814, 0.006157, 0.014609, 0.037812", \
+            "0.010063, 0.010426, 0.015193, 0.037278", \
+            "0.024465, 0.024502, 0.025668, 0.038483" \
           );
         }
       }
@@ -150,34 +188,71 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "2.972, 3.715, 5.460, 8.651", \
-            "3.306, 4.021, 5.682, 8.869", \
-            "3.412, 4.178, 6.086, 9.566", \
-            "2.936, 3.693, 5.767, 10.061" \
+            "0.002972, 0.003715, 0.005460, 0.008651", \
+            "0.003306, 0.004021, 0.005682, 0.008869", \
+            "0.003412, 0.004178, 0.006086, 0.009566", \
+            "0.002936, 0.003693, 0.005767, 0.010061" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "4.874, 5.002, 6.150, 9.682", \
-            "6.834, 7.038, 7.874, 10.889", \
-            "11.579, 11.557, 12.105, 14.527", \
-            "25.841, 25.754, 25.804, 27.122" \
+            "0.004874, 0.005002, 0.006150, 0.009682", \
+            "0.006834, 0.007038, 0.007874, 0.010889", \
+            "0.011579, 0.011557, 0.012105, 0.014527", \
+            "0.025841, 0.025754, 0.025804, 0.027122" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "3.941, 5.695, 12.603, 30.263", \
-            "4.290, 5.735, 11.722, 29.357", \
-            "4.636, 5.784, 10.273, 26.249", \
-            "5.233, 6.151, 9.417, 20.927" \
+            "0.003941, 0.005695, 0.012603, 0.030263", \
+            "0.004290, 0.005735, 0.011722, 0.029357", \
+            "0.004636, 0.005784, 0.010273, 0.026249", \
+            "0.005233, 0.006151, 0.009417, 0.020927" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "3.071, 5.621, 15.069, 37.856", \
-            "4.803, 6.148, 14.664, 37.935", \
-            "9.944, 10.328, 15.182, 37.410", \
-            "24.253, 24.290, 25.487, 38.484" \
+            "0.003071, 0.005621, 0.015069, 0.037856", \
+            "0.004803, 0.006148, 0.014664, 0.037935", \
+            "0.009944, 0.010328, 0.015182, 0.037410", \
+            "0.024253, 0.024290, 0.025487, 0.038484" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "A_N";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "0.002972, 0.003715, 0.005460, 0.008651", \
+            "0.003306, 0.004021, 0.005682, 0.008869", \
+            "0.003412, 0.004178, 0.006086, 0.009566", \
+            "0.002936, 0.003693, 0.005767, 0.010061" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.004874, 0.005002, 0.006150, 0.009682", \
+            "0.006834, 0.007038, 0.007874, 0.010889", \
+            "0.011579, 0.011557, 0.012105, 0.014527", \
+            "0.025841, 0.025754, 0.025804, 0.027122" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.003941, 0.005695, 0.012603, 0.030263", \
+            "0.004290, 0.005735, 0.011722, 0.029357", \
+            "0.004636, 0.005784, 0.010273, 0.026249", \
+            "0.005233, 0.006151, 0.009417, 0.020927" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.003071, 0.005621, 0.015069, 0.037856", \
+            "0.004803, 0.006148, 0.014664, 0.037935", \
+            "0.009944, 0.010328, 0.015182, 0.037410", \
+            "0.024253, 0.024290, 0.025487, 0.038484" \
           );
         }
       }
@@ -185,43 +260,43 @@ library (erdal_typ) {
   }
   cell (erdal_or2_1) {
     area : 482.6304;
-    cell_leakage_power : 3289.591;
+    cell_leakage_power : 3289590855;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
       when : "!A & !B";
-      value : 3287.822;
+      value : 3287821822;
     }
     leakage_power () {
       when : "!A & B";
-      value : 3289.127;
+      value : 3289127486;
     }
     leakage_power () {
       when : "A & !B";
-      value : 3289.983;
+      value : 3289982610;
     }
     leakage_power () {
       when : "A & B";
-      value : 3291.432;
+      value : 3291431501;
     }
-    pin (VCS) { direction : inout; capacitance : 8.520; }
-    pin (VBB) { direction : inout; capacitance : 8.186; }
+    pin (VCS) { direction : input; capacitance : 0.008520; }
+    pin (VBB) { direction : input; capacitance : 0.008186; }
     pin (A) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 6.845;
+      capacitance : 0.006845;
       internal_power () {
-        rise_power (scalar) { values ("0.152"); }
-        fall_power (scalar) { values ("-0.189"); }
+        rise_power (scalar) { values ("0.000152"); }
+        fall_power (scalar) { values ("-0.000189"); }
       }
     }
     pin (B) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 6.833;
+      capacitance : 0.006833;
       internal_power () {
-        rise_power (scalar) { values ("0.154"); }
-        fall_power (scalar) { values ("-0.192"); }
+        rise_power (scalar) { values ("0.000154"); }
+        fall_power (scalar) { values ("-0.000192"); }
       }
     }
     pin (Y) {
@@ -234,34 +309,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "4.050, 5.969, 11.976, 27.360", \
-            "5.035, 7.199, 12.948, 27.992", \
-            "6.225, 8.858, 15.617, 30.121", \
-            "8.155, 11.054, 19.185, 36.318" \
+            "0.004050, 0.005969, 0.011976, 0.027360", \
+            "0.005035, 0.007199, 0.012948, 0.027992", \
+            "0.006225, 0.008858, 0.015617, 0.030121", \
+            "0.008155, 0.011054, 0.019185, 0.036318" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "6.007, 9.305, 21.058, 52.002", \
-            "9.570, 11.813, 21.954, 52.055", \
-            "20.369, 21.704, 28.207, 54.112", \
-            "48.459, 49.153, 52.987, 69.420" \
+            "0.006007, 0.009305, 0.021058, 0.052002", \
+            "0.009570, 0.011813, 0.021954, 0.052055", \
+            "0.020369, 0.021704, 0.028207, 0.054112", \
+            "0.048459, 0.049153, 0.052987, 0.069420" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "4.112, 6.043, 12.171, 27.593", \
-            "4.448, 6.615, 12.281, 27.443", \
-            "4.139, 6.786, 13.552, 27.949", \
-            "2.727, 5.628, 13.779, 30.940" \
+            "0.004112, 0.006043, 0.012171, 0.027593", \
+            "0.004448, 0.006615, 0.012281, 0.027443", \
+            "0.004139, 0.006786, 0.013552, 0.027949", \
+            "0.002727, 0.005628, 0.013779, 0.030940" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "5.762, 9.326, 21.229, 52.032", \
-            "8.944, 11.127, 21.671, 51.954", \
-            "19.675, 20.960, 27.348, 53.689", \
-            "47.801, 48.469, 52.252, 68.737" \
+            "0.005762, 0.009326, 0.021229, 0.052032", \
+            "0.008944, 0.011127, 0.021671, 0.051954", \
+            "0.019675, 0.020960, 0.027348, 0.053689", \
+            "0.047801, 0.048469, 0.052252, 0.068737" \
           );
         }
       }
@@ -271,34 +346,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "4.049, 5.969, 11.976, 27.360", \
-            "5.035, 7.199, 12.948, 27.992", \
-            "6.225, 8.858, 15.617, 30.121", \
-            "8.155, 11.054, 19.185, 36.318" \
+            "0.004049, 0.005969, 0.011976, 0.027360", \
+            "0.005035, 0.007199, 0.012948, 0.027992", \
+            "0.006225, 0.008858, 0.015617, 0.030121", \
+            "0.008155, 0.011054, 0.019185, 0.036318" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "6.007, 9.305, 21.058, 52.002", \
-            "9.570, 11.813, 21.954, 52.055", \
-            "20.369, 21.704, 28.207, 54.112", \
-            "48.458, 49.153, 52.986, 69.420" \
+            "0.006007, 0.009305, 0.021058, 0.052002", \
+            "0.009570, 0.011813, 0.021954, 0.052055", \
+            "0.020369, 0.021704, 0.028207, 0.054112", \
+            "0.048458, 0.049153, 0.052986, 0.069420" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "4.112, 6.043, 12.171, 27.593", \
-            "4.448, 6.615, 12.281, 27.443", \
-            "4.139, 6.786, 13.553, 27.950", \
-            "2.727, 5.628, 13.779, 30.940" \
+            "0.004112, 0.006043, 0.012171, 0.027593", \
+            "0.004448, 0.006615, 0.012281, 0.027443", \
+            "0.004139, 0.006786, 0.013553, 0.027950", \
+            "0.002727, 0.005628, 0.013779, 0.030940" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "5.762, 9.327, 21.229, 52.033", \
-            "8.945, 11.127, 21.671, 51.954", \
-            "19.675, 20.961, 27.349, 53.689", \
-            "47.801, 48.470, 52.252, 68.737" \
+            "0.005762, 0.009327, 0.021229, 0.052033", \
+            "0.008945, 0.011127, 0.021671, 0.051954", \
+            "0.019675, 0.020961, 0.027349, 0.053689", \
+            "0.047801, 0.048470, 0.052252, 0.068737" \
           );
         }
       }
@@ -313,34 +388,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "3.904, 5.797, 11.775, 27.198", \
-            "4.203, 6.337, 12.163, 27.180", \
-            "4.155, 6.700, 13.367, 28.019", \
-            "2.961, 5.830, 13.842, 30.865" \
+            "0.003904, 0.005797, 0.011775, 0.027198", \
+            "0.004203, 0.006337, 0.012163, 0.027180", \
+            "0.004155, 0.006700, 0.013367, 0.028019", \
+            "0.002961, 0.005830, 0.013842, 0.030865" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "7.347, 10.650, 22.374, 53.398", \
-            "11.402, 13.477, 23.547, 53.465", \
-            "22.033, 23.502, 30.179, 55.859", \
-            "49.739, 50.573, 54.695, 71.613" \
+            "0.007347, 0.010650, 0.022374, 0.053398", \
+            "0.011402, 0.013477, 0.023547, 0.053465", \
+            "0.022033, 0.023502, 0.030179, 0.055859", \
+            "0.049739, 0.050573, 0.054695, 0.071613" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "4.117, 5.554, 11.199, 26.719", \
-            "5.186, 7.139, 12.123, 27.214", \
-            "6.439, 8.976, 15.434, 29.096", \
-            "8.415, 11.284, 19.290, 36.091" \
+            "0.004117, 0.005554, 0.011199, 0.026719", \
+            "0.005186, 0.007139, 0.012123, 0.027214", \
+            "0.006439, 0.008976, 0.015434, 0.029096", \
+            "0.008415, 0.011284, 0.019290, 0.036091" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "4.611, 8.126, 21.027, 53.160", \
-            "8.366, 10.091, 21.238, 52.764", \
-            "19.208, 20.458, 26.372, 53.932", \
-            "47.167, 47.908, 51.657, 67.669" \
+            "0.004611, 0.008126, 0.021027, 0.053160", \
+            "0.008366, 0.010091, 0.021238, 0.052764", \
+            "0.019208, 0.020458, 0.026372, 0.053932", \
+            "0.047167, 0.047908, 0.051657, 0.067669" \
           );
         }
       }
@@ -350,34 +425,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "3.904, 5.796, 11.774, 27.197", \
-            "4.203, 6.337, 12.163, 27.179", \
-            "4.155, 6.700, 13.367, 28.019", \
-            "2.960, 5.829, 13.842, 30.865" \
+            "0.003904, 0.005796, 0.011774, 0.027197", \
+            "0.004203, 0.006337, 0.012163, 0.027179", \
+            "0.004155, 0.006700, 0.013367, 0.028019", \
+            "0.002960, 0.005829, 0.013842, 0.030865" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "7.347, 10.650, 22.374, 53.398", \
-            "11.403, 13.478, 23.548, 53.465", \
-            "22.033, 23.502, 30.180, 55.859", \
-            "49.739, 50.573, 54.695, 71.613" \
+            "0.007347, 0.010650, 0.022374, 0.053398", \
+            "0.011403, 0.013478, 0.023548, 0.053465", \
+            "0.022033, 0.023502, 0.030180, 0.055859", \
+            "0.049739, 0.050573, 0.054695, 0.071613" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "4.117, 5.554, 11.198, 26.718", \
-            "5.185, 7.139, 12.122, 27.214", \
-            "6.439, 8.976, 15.434, 29.096", \
-            "8.414, 11.283, 19.290, 36.091" \
+            "0.004117, 0.005554, 0.011198, 0.026718", \
+            "0.005185, 0.007139, 0.012122, 0.027214", \
+            "0.006439, 0.008976, 0.015434, 0.029096", \
+            "0.008414, 0.011283, 0.019290, 0.036091" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "4.611, 8.126, 21.027, 53.159", \
-            "8.366, 10.091, 21.238, 52.763", \
-            "19.208, 20.458, 26.372, 53.932", \
-            "47.167, 47.908, 51.657, 67.668" \
+            "0.004611, 0.008126, 0.021027, 0.053159", \
+            "0.008366, 0.010091, 0.021238, 0.052763", \
+            "0.019208, 0.020458, 0.026372, 0.053932", \
+            "0.047167, 0.047908, 0.051657, 0.067668" \
           );
         }
       }
@@ -385,49 +460,50 @@ library (erdal_typ) {
   }
   cell (erdal_latch_1) {
     area : 829.7856;
-    cell_leakage_power : 3292.840;
+    cell_leakage_power : 3292839582;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
       when : "CLK & !CLK_N & D & !D_N";
-      value : 3289.058;
+      value : 3289057840;
     }
     leakage_power () {
       when : "!CLK & CLK_N & D & !D_N";
-      value : 3294.637;
+      value : 3294636986;
     }
     leakage_power () {
       when : "!CLK & CLK_N & !D & D_N";
-      value : 3294.597;
+      value : 3294597437;
     }
     leakage_power () {
       when : "CLK & !CLK_N & !D & D_N";
-      value : 3289.511;
+      value : 3289510806;
     }
     latch (IQ, IQN) { enable : "CLK"; data_in : "D"; }
-    pin (VCS) { direction : inout; capacitance : 14.853; }
-    pin (VBB) { direction : inout; capacitance : 12.783; }
+    pin (VCS) { direction : input; capacitance : 0.014853; }
+    pin (VBB) { direction : input; capacitance : 0.012783; }
     pin (D) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 8.731;
+      capacitance : 0.008731;
+      complementary_pin : "D_N";
       internal_power () {
-        rise_power (scalar) { values ("0.518"); }
-        fall_power (scalar) { values ("-0.549"); }
+        rise_power (scalar) { values ("0.000518"); }
+        fall_power (scalar) { values ("-0.000549"); }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
         rise_constraint (constraint_template) {
           values ( \
-            "6.109, 8.771", \
-            "11.083, 15.359" \
+            "0.006109, 0.008771", \
+            "0.011083, 0.015359" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "6.109, 4.146", \
-            "4.917, 6.160" \
+            "0.006109, 0.004146", \
+            "0.004917, 0.006160" \
           );
         }
       }
@@ -436,14 +512,14 @@ library (erdal_typ) {
         timing_type : hold_falling;
         rise_constraint (constraint_template) {
           values ( \
-            "0.000, 0.771", \
-            "9.250, 2.453" \
+            "0.000000, 0.000771", \
+            "0.009250, 0.002453" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.630, 0.771", \
-            "9.250, 2.453" \
+            "0.000630, 0.000771", \
+            "0.009250, 0.002453" \
           );
         }
       }
@@ -451,22 +527,56 @@ library (erdal_typ) {
     pin (D_N) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 8.636;
+      capacitance : 0.008636;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint_template) {
+          values ( \
+            "0.006109, 0.004146", \
+            "0.004917, 0.006160" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          values ( \
+            "0.006109, 0.008771", \
+            "0.011083, 0.015359" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint_template) {
+          values ( \
+            "0.000630, 0.000771", \
+            "0.009250, 0.002453" \
+          );
+        }
+        fall_constraint (constraint_template) {
+          values ( \
+            "0.000000, 0.000771", \
+            "0.009250, 0.002453" \
+          );
+        }
+      }
     }
     pin (CLK) {
       direction : input;
       input_voltage : level_L;
-      capacitance : 8.053;
+      capacitance : 0.008053;
+      complementary_pin : "CLK_N";
       clock : true;
       internal_power () {
-        rise_power (scalar) { values ("-5.067"); }
-        fall_power (scalar) { values ("3.171"); }
+        rise_power (scalar) { values ("-0.005067"); }
+        fall_power (scalar) { values ("0.003171"); }
       }
     }
     pin (CLK_N) {
       direction : input;
       input_voltage : level_L;
-      capacitance : 7.906;
+      capacitance : 0.007906;
+      clock : true;
     }
     pin (Q) {
       direction : output;
@@ -478,34 +588,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "6.329, 8.065, 14.029, 29.460", \
-            "6.848, 8.721, 14.516, 29.727", \
-            "7.992, 9.956, 15.693, 30.615", \
-            "9.567, 12.029, 18.639, 33.400" \
+            "0.006329, 0.008065, 0.014029, 0.029460", \
+            "0.006848, 0.008721, 0.014516, 0.029727", \
+            "0.007992, 0.009956, 0.015693, 0.030615", \
+            "0.009567, 0.012029, 0.018639, 0.033400" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "11.468, 15.287, 27.377, 58.394", \
-            "12.315, 15.882, 27.668, 58.401", \
-            "15.736, 18.884, 29.278, 58.813", \
-            "28.069, 30.043, 37.652, 62.940" \
+            "0.011468, 0.015287, 0.027377, 0.058394", \
+            "0.012315, 0.015882, 0.027668, 0.058401", \
+            "0.015736, 0.018884, 0.029278, 0.058813", \
+            "0.028069, 0.030043, 0.037652, 0.062940" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "4.725, 6.724, 13.417, 29.100", \
-            "5.820, 7.532, 13.063, 28.923", \
-            "6.871, 8.844, 14.391, 28.644", \
-            "7.260, 9.724, 16.339, 30.904" \
+            "0.004725, 0.006724, 0.013417, 0.029100", \
+            "0.005820, 0.007532, 0.013063, 0.028923", \
+            "0.006871, 0.008844, 0.014391, 0.028644", \
+            "0.007260, 0.009724, 0.016339, 0.030904" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "9.318, 13.820, 27.015, 58.406", \
-            "8.197, 13.053, 26.147, 58.079", \
-            "13.347, 15.845, 25.956, 57.216", \
-            "26.739, 28.484, 35.343, 59.363" \
+            "0.009318, 0.013820, 0.027015, 0.058406", \
+            "0.008197, 0.013053, 0.026147, 0.058079", \
+            "0.013347, 0.015845, 0.025956, 0.057216", \
+            "0.026739, 0.028484, 0.035343, 0.059363" \
           );
         }
       }
@@ -515,34 +625,71 @@ library (erdal_typ) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "7.233, 9.067, 15.189, 30.806", \
-            "7.213, 9.185, 15.223, 30.709", \
-            "6.793, 8.912, 15.104, 30.566", \
-            "4.659, 7.616, 15.052, 30.792" \
+            "0.007233, 0.009067, 0.015189, 0.030806", \
+            "0.007213, 0.009185, 0.015223, 0.030709", \
+            "0.006793, 0.008912, 0.015104, 0.030566", \
+            "0.004659, 0.007616, 0.015052, 0.030792" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "12.652, 16.188, 27.838, 58.615", \
-            "13.507, 16.657, 28.033, 58.625", \
-            "14.994, 18.134, 28.893, 58.840", \
-            "20.323, 23.748, 34.029, 61.609" \
+            "0.012652, 0.016188, 0.027838, 0.058615", \
+            "0.013507, 0.016657, 0.028033, 0.058625", \
+            "0.014994, 0.018134, 0.028893, 0.058840", \
+            "0.020323, 0.023748, 0.034029, 0.061609" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "8.381, 10.786, 17.266, 33.000", \
-            "8.623, 10.484, 16.766, 32.702", \
-            "8.906, 11.103, 17.064, 31.979", \
-            "6.463, 9.641, 17.360, 32.999" \
+            "0.008381, 0.010786, 0.017266, 0.033000", \
+            "0.008623, 0.010484, 0.016766, 0.032702", \
+            "0.008906, 0.011103, 0.017064, 0.031979", \
+            "0.006463, 0.009641, 0.017360, 0.032999" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "9.528, 13.982, 26.825, 57.990", \
-            "7.524, 12.527, 25.824, 57.887", \
-            "9.389, 12.663, 23.953, 56.388", \
-            "15.590, 19.077, 29.192, 56.097" \
+            "0.009528, 0.013982, 0.026825, 0.057990", \
+            "0.007524, 0.012527, 0.025824, 0.057887", \
+            "0.009389, 0.012663, 0.023953, 0.056388", \
+            "0.015590, 0.019077, 0.029192, 0.056097" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK_N";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_template) {
+          values ( \
+            "0.007233, 0.009067, 0.015189, 0.030806", \
+            "0.007213, 0.009185, 0.015223, 0.030709", \
+            "0.006793, 0.008912, 0.015104, 0.030566", \
+            "0.004659, 0.007616, 0.015052, 0.030792" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.012652, 0.016188, 0.027838, 0.058615", \
+            "0.013507, 0.016657, 0.028033, 0.058625", \
+            "0.014994, 0.018134, 0.028893, 0.058840", \
+            "0.020323, 0.023748, 0.034029, 0.061609" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.008381, 0.010786, 0.017266, 0.033000", \
+            "0.008623, 0.010484, 0.016766, 0.032702", \
+            "0.008906, 0.011103, 0.017064, 0.031979", \
+            "0.006463, 0.009641, 0.017360, 0.032999" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.009528, 0.013982, 0.026825, 0.057990", \
+            "0.007524, 0.012527, 0.025824, 0.057887", \
+            "0.009389, 0.012663, 0.023953, 0.056388", \
+            "0.015590, 0.019077, 0.029192, 0.056097" \
           );
         }
       }
@@ -557,34 +704,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "6.033, 7.767, 13.729, 29.167", \
-            "6.269, 8.164, 14.016, 29.223", \
-            "6.896, 8.871, 14.619, 29.578", \
-            "7.148, 9.616, 16.236, 30.988" \
+            "0.006033, 0.007767, 0.013729, 0.029167", \
+            "0.006269, 0.008164, 0.014016, 0.029223", \
+            "0.006896, 0.008871, 0.014619, 0.029578", \
+            "0.007148, 0.009616, 0.016236, 0.030988" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "11.189, 14.966, 27.020, 58.036", \
-            "12.183, 15.620, 27.342, 58.059", \
-            "15.553, 18.644, 29.017, 58.488", \
-            "27.985, 29.902, 37.404, 62.666" \
+            "0.011189, 0.014966, 0.027020, 0.058036", \
+            "0.012183, 0.015620, 0.027342, 0.058059", \
+            "0.015553, 0.018644, 0.029017, 0.058488", \
+            "0.027985, 0.029902, 0.037404, 0.062666" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "4.746, 6.788, 13.482, 29.171", \
-            "6.020, 7.748, 13.353, 29.207", \
-            "7.570, 9.570, 15.147, 29.490", \
-            "9.245, 11.730, 18.393, 33.015" \
+            "0.004746, 0.006788, 0.013482, 0.029171", \
+            "0.006020, 0.007748, 0.013353, 0.029207", \
+            "0.007570, 0.009570, 0.015147, 0.029490", \
+            "0.009245, 0.011730, 0.018393, 0.033015" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "9.094, 13.583, 26.800, 58.176", \
-            "8.006, 12.880, 25.949, 57.907", \
-            "13.215, 15.666, 25.871, 57.068", \
-            "26.668, 28.388, 35.207, 59.366" \
+            "0.009094, 0.013583, 0.026800, 0.058176", \
+            "0.008006, 0.012880, 0.025949, 0.057907", \
+            "0.013215, 0.015666, 0.025871, 0.057068", \
+            "0.026668, 0.028388, 0.035207, 0.059366" \
           );
         }
       }
@@ -594,34 +741,71 @@ library (erdal_typ) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "7.300, 9.153, 15.298, 30.947", \
-            "7.349, 9.320, 15.363, 30.877", \
-            "6.991, 9.111, 15.323, 30.800", \
-            "4.936, 7.905, 15.366, 31.157" \
+            "0.007300, 0.009153, 0.015298, 0.030947", \
+            "0.007349, 0.009320, 0.015363, 0.030877", \
+            "0.006991, 0.009111, 0.015323, 0.030800", \
+            "0.004936, 0.007905, 0.015366, 0.031157" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "12.516, 15.974, 27.524, 58.234", \
-            "13.372, 16.448, 27.717, 58.240", \
-            "14.943, 17.995, 28.615, 58.476", \
-            "20.333, 23.795, 34.135, 61.577" \
+            "0.012516, 0.015974, 0.027524, 0.058234", \
+            "0.013372, 0.016448, 0.027717, 0.058240", \
+            "0.014943, 0.017995, 0.028615, 0.058476", \
+            "0.020333, 0.023795, 0.034135, 0.061577" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "7.752, 10.168, 16.661, 32.377", \
-            "8.185, 10.023, 16.151, 32.074", \
-            "8.492, 10.671, 16.574, 31.360", \
-            "6.082, 9.240, 16.916, 32.466" \
+            "0.007752, 0.010168, 0.016661, 0.032377", \
+            "0.008185, 0.010023, 0.016151, 0.032074", \
+            "0.008492, 0.010671, 0.016574, 0.031360", \
+            "0.006082, 0.009240, 0.016916, 0.032466" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "9.285, 13.828, 26.861, 58.118", \
-            "7.197, 12.397, 25.838, 58.028", \
-            "9.624, 12.859, 24.098, 56.618", \
-            "15.726, 19.157, 29.165, 56.084" \
+            "0.009285, 0.013828, 0.026861, 0.058118", \
+            "0.007197, 0.012397, 0.025838, 0.058028", \
+            "0.009624, 0.012859, 0.024098, 0.056618", \
+            "0.015726, 0.019157, 0.029165, 0.056084" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK_N";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_template) {
+          values ( \
+            "0.007300, 0.009153, 0.015298, 0.030947", \
+            "0.007349, 0.009320, 0.015363, 0.030877", \
+            "0.006991, 0.009111, 0.015323, 0.030800", \
+            "0.004936, 0.007905, 0.015366, 0.031157" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.012516, 0.015974, 0.027524, 0.058234", \
+            "0.013372, 0.016448, 0.027717, 0.058240", \
+            "0.014943, 0.017995, 0.028615, 0.058476", \
+            "0.020333, 0.023795, 0.034135, 0.061577" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.007752, 0.010168, 0.016661, 0.032377", \
+            "0.008185, 0.010023, 0.016151, 0.032074", \
+            "0.008492, 0.010671, 0.016574, 0.031360", \
+            "0.006082, 0.009240, 0.016916, 0.032466" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.009285, 0.013828, 0.026861, 0.058118", \
+            "0.007197, 0.012397, 0.025838, 0.058028", \
+            "0.009624, 0.012859, 0.024098, 0.056618", \
+            "0.015726, 0.019157, 0.029165, 0.056084" \
           );
         }
       }

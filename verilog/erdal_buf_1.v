@@ -4,13 +4,16 @@ module erdal_buf_1 (A, A_N, Y, Y_N, VCC, VEE, VCS, VBB);
   input A, A_N;
   output Y, Y_N;
   input VCC, VEE, VCS, VBB;
+  // A pair that is not complementary (both high, both low, X or Z) gives X.
 
-  assign Y = A;
-  assign Y_N = !A;
+  assign Y = ((A ^ A_N) === 1'b1) ? A : 1'bx;
+  assign Y_N = ((A ^ A_N) === 1'b1) ? !A : 1'bx;
 
-  // delays: cell_rise and cell_fall at 12 ps input transition and 45 fF load
+  // delays: cell_rise and cell_fall at 0.012 ns input transition and 0.045 pF load
   specify
     (A => Y) = (0.005987, 0.011410);
+    (A_N => Y) = (0.005987, 0.011410);
     (A => Y_N) = (0.005682, 0.011722);
+    (A_N => Y_N) = (0.005682, 0.011722);
   endspecify
 endmodule

@@ -4,23 +4,29 @@ module erdal_latch_1 (D, D_N, CLK, CLK_N, Q, Q_N, VCC, VEE, VCS, VBB);
   input D, D_N, CLK, CLK_N;
   output Q, Q_N;
   input VCC, VEE, VCS, VBB;
+  // A pair that is not complementary (both high, both low, X or Z) gives X.
   reg IQ;
   wire IQN = !IQ;
 
   always @*
-    if (CLK) IQ = D;
+    if (!(((CLK ^ CLK_N) === 1'b1))) IQ = 1'bx;
+    else if (CLK) IQ = ((D ^ D_N) === 1'b1) ? D : 1'bx;
 
   assign Q = IQ;
   assign Q_N = IQN;
 
-  // delays: cell_rise and cell_fall at 12 ps input transition and 45 fF load
+  // delays: cell_rise and cell_fall at 0.012 ns input transition and 0.045 pF load
   // setup and hold: greatest entry of the rise and fall constraint tables
   specify
     (D => Q) = (0.014516, 0.013063);
-    (posedge CLK => (Q +: D)) = (0.015223, 0.016766);
+    (posedge CLK => (Q : D)) = (0.015223, 0.016766);
+    (negedge CLK_N => (Q : D)) = (0.015223, 0.016766);
     (D => Q_N) = (0.014016, 0.013353);
-    (posedge CLK => (Q_N -: D)) = (0.015363, 0.016151);
+    (posedge CLK => (Q_N : D)) = (0.015363, 0.016151);
+    (negedge CLK_N => (Q_N : D)) = (0.015363, 0.016151);
     $setup(D, negedge CLK, 0.015359);
     $hold(negedge CLK, D, 0.009250);
+    $setup(D_N, negedge CLK, 0.015359);
+    $hold(negedge CLK, D_N, 0.009250);
   endspecify
 endmodule

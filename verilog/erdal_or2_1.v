@@ -8,7 +8,7 @@ module erdal_or2_1 (A, B, Y, Y_N, VCC, VEE, VCS, VBB);
   assign Y = A | B;
   assign Y_N = !(A | B);
 
-  // delays: cell_rise and cell_fall at 12 ps input transition and 45 fF load
+  // delays: cell_rise and cell_fall at 0.012 ns input transition and 0.045 pF load
   specify
     (A => Y) = (0.012948, 0.012281);
     (B => Y) = (0.012948, 0.012281);

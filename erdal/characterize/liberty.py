@@ -3,8 +3,13 @@ import re
 from erdal import cells
 from erdal.characterize import collect, constraint, measure, setup
 
-PS, FF, UW, FJ = 1e-12, 1e-15, 1e-6, 1e-15
+# The kit's own units: time in ns, load in pF, leakage in pW, energy in pJ (pF times V squared).
+NS, PF, PW, PJ = 1e-9, 1e-12, 1e-12, 1e-12
+PLACES = 6  # ns and pF to the fs and aF, as the characteriser's ps and fF to three places
 RAILS = ("VCS", "VBB")
+
+
+MAX_TRANSITION = 2 * measure.TRANSITIONS[-1]  # default_max_transition: twice the slowest ramp of the tables
 
 
 class LibertyError(RuntimeError):
@@ -25,7 +30,15 @@ def lef_area(path, cell):
 
 
 def _numbers(values, unit):
-    return ", ".join(f"{value / unit:.3f}" for value in values)
+    return ", ".join(f"{value / unit:.{PLACES}f}" for value in values)
+
+
+def _figure(value, unit):
+    return f"{value / unit:.{PLACES}f}"
+
+
+def _power(value):
+    return f"{value / PW:.0f}"
 
 
 def _table(kind, template, rows, unit, indent):
@@ -82,18 +95,18 @@ def _level_groups(levels, vdd):
 
 def header(name, corner, command, levels):
     vdd, temp = corner["vdd"], corner["temp"]
-    transitions = _numbers(measure.TRANSITIONS, PS)
-    loads = _numbers(measure.LOADS, FF)
+    transitions = _numbers(measure.TRANSITIONS, NS)
+    loads = _numbers(measure.LOADS, PF)
     return [
         f"/* Written by {command}; do not edit. */",
         f"library ({name}) {{",
         "  delay_model : table_lookup;",
-        "  time_unit : \"1ps\";",
+        "  time_unit : \"1ns\";",
         "  voltage_unit : \"1V\";",
-        "  current_unit : \"1mA\";",
-        "  capacitive_load_unit (1, ff);",
+        "  current_unit : \"1uA\";",
+        "  capacitive_load_unit (1, pf);",
         "  pulling_resistance_unit : \"1kohm\";",
-        "  leakage_power_unit : \"1uW\";",
+        "  leakage_power_unit : \"1pW\";",
         "  nom_process : 1;",
         f"  nom_voltage : {vdd:g};",
         f"  nom_temperature : {temp:g};",
@@ -111,7 +124,7 @@ def header(name, corner, command, levels):
         "  slew_lower_threshold_pct_fall : 20;",
         "  slew_upper_threshold_pct_fall : 80;",
         "  slew_derate_from_library : 1;",
-        "  default_max_transition : 150;",
+        f"  default_max_transition : {_figure(MAX_TRANSITION, NS)};",
         "  lu_table_template (delay_template) {",
         "    variable_1 : input_net_transition;",
         "    variable_2 : total_output_net_capacitance;",
@@ -121,8 +134,8 @@ def header(name, corner, command, levels):
         "  lu_table_template (constraint_template) {",
         "    variable_1 : related_pin_transition;",
         "    variable_2 : constrained_pin_transition;",
-        f"    index_1 (\"{_numbers(constraint.TRANSITIONS, PS)}\");",
-        f"    index_2 (\"{_numbers(constraint.TRANSITIONS, PS)}\");",
+        f"    index_1 (\"{_numbers(constraint.TRANSITIONS, NS)}\");",
+        f"    index_2 (\"{_numbers(constraint.TRANSITIONS, NS)}\");",
         "  }",
     ]
 
@@ -132,52 +145,112 @@ def _power_pins():
             "    pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }"]
 
 
+def _rail_pins(data, direction):
+    # The bias rails carry no logic: erdal_bias_1 drives them and every other cell takes them in.
+    # They have no function and no arc, so timing never reaches them.
+    return [f"    pin ({rail}) {{ direction : {direction}; capacitance : {_figure(data['rails'][rail], PF)}; }}"
+            for rail in RAILS]
+
+
 def bias_cell(cell, area, data):
     lines = [f"  cell ({cell}) {{", f"    area : {area:.4f};", "    dont_touch : true;",
-             f"    cell_leakage_power : {data['power'] / UW:.3f};", *_power_pins()]
-    lines += [f"    pin ({rail}) {{ direction : inout; capacitance : {data['rails'][rail] / FF:.3f}; }}"
-              for rail in RAILS]
-    return lines + ["  }"]
+             f"    cell_leakage_power : {_power(data['power'])};", *_power_pins()]
+    return lines + _rail_pins(data, "output") + ["  }"]
+
+
+OPPOSITE_SENSE = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}
+OPPOSITE_EDGE = {"rising_edge": "falling_edge", "falling_edge": "rising_edge"}
+
+
+def complement_arcs(cell, arcs):
+    """The arcs of an output, (related pin, timing_type, timing_sense, (pin, timing_type) measured), with
+    those of each complement input pin added.
+
+    The characteriser drives each pair together, the complement as the mirror of the true pin's ramp,
+    so an arc from the complement has the true pin's tables: the output rises when the true pin
+    rises and its complement falls. A combinational arc changes its sense and a clock arc its edge.
+    A latch's data_in arc has no twin: OpenSTA takes a combinational arc through a latch from any
+    other pin as always transparent, which would close a loop in every ring of latches. The
+    complement data pin is timed by its setup and hold checks instead."""
+    latch = cells.CELLS[cell].get("latch")
+    found = []
+    for related, kind, sense in arcs:
+        found.append((related, kind, sense, (related, kind)))
+        other = cells.complement(cell, related)
+        if other is None or (latch and related == latch["data_in"] and kind == "combinational"):
+            continue
+        if kind == "combinational":
+            found.append((other, kind, OPPOSITE_SENSE[sense], (related, kind)))
+        else:
+            found.append((other, OPPOSITE_EDGE[kind], sense, (related, kind)))
+    return found
+
+
+def complement_constraints(cell, constraints):
+    """Setup and hold checks of every data pin, the complement's added to the true pin's.
+
+    The complement rises where the true pin falls, so its rise table is the true pin's fall table."""
+    found = {pin: list(checks) for pin, checks in constraints.items()}
+    for pin, checks in constraints.items():
+        other = cells.complement(cell, pin)
+        if other is None:
+            continue
+        if other in constraints:
+            raise LibertyError(f"{cell}: {other} has checks of its own beside those of {pin}")
+        found[other] = [(kind, related, {"rise": tables["fall"], "fall": tables["rise"]})
+                        for kind, related, tables in checks]
+    return found
 
 
 def logic_cell(cell, area, data):
     """Liberty text of a characterised logic cell; data as characterize.cell returns it."""
     entry = cells.CELLS[cell]
     states, mean = data["leakage"]
-    lines = [f"  cell ({cell}) {{", f"    area : {area:.4f};", f"    cell_leakage_power : {mean / UW:.3f};",
+    lines = [f"  cell ({cell}) {{", f"    area : {area:.4f};", f"    cell_leakage_power : {_power(mean)};",
              *_power_pins()]
     for state, power in states:
         lines += ["    leakage_power () {", f"      when : \"{collect.when(cell, state)}\";",
-                  f"      value : {power / UW:.3f};", "    }"]
+                  f"      value : {_power(power)};", "    }"]
     if "latch" in entry:
         latch = entry["latch"]
         lines.append(f"    latch (IQ, IQN) {{ enable : \"{latch['enable']}\"; data_in : \"{latch['data_in']}\"; }}")
-    for rail in RAILS:
-        lines.append(f"    pin ({rail}) {{ direction : inout; capacitance : {data['rails'][rail] / FF:.3f}; }}")
+    lines += _rail_pins(data, "input")
+    constraints = complement_constraints(cell, data["constraints"])
     for pin, (direction, _level) in entry["pins"].items():
         if direction == "INPUT":
-            lines += _input_pin(cell, pin, data)
+            lines += _input_pin(cell, pin, data, constraints.get(pin, []))
     for pin, (direction, _level) in entry["pins"].items():
         if direction == "OUTPUT":
             lines += _output_pin(cell, pin, data)
     return lines + ["  }"]
 
 
-def _input_pin(cell, pin, data):
+def _clock_pins(cell):
+    latch = cells.CELLS[cell].get("latch")
+    if not latch:
+        return set()
+    return {latch["enable"], cells.complement(cell, latch["enable"])} - {None}
+
+
+def _input_pin(cell, pin, data, checks):
     entry = cells.CELLS[cell]
     lines = [f"    pin ({pin}) {{", "      direction : input;",
              f"      input_voltage : level_{entry['pins'][pin][1]};",
-             f"      capacitance : {data['capacitance'][pin] / FF:.3f};"]
-    if "latch" in entry and pin == entry["latch"]["enable"]:
+             f"      capacitance : {_figure(data['capacitance'][pin], PF)};"]
+    other = cells.complement(cell, pin)
+    if other:
+        lines.append(f"      complementary_pin : \"{other}\";")
+    if pin in _clock_pins(cell):
         lines.append("      clock : true;")
     if pin in data["energy"]:
+        # the energy of the pair switching together, given once, on its true pin
         rise, fall = data["energy"][pin]
-        lines += ["      internal_power () {", f"        rise_power (scalar) {{ values (\"{rise / FJ:.3f}\"); }}",
-                  f"        fall_power (scalar) {{ values (\"{fall / FJ:.3f}\"); }}", "      }"]
-    for kind, related, tables in data["constraints"].get(pin, []):
+        lines += ["      internal_power () {", f"        rise_power (scalar) {{ values (\"{_figure(rise, PJ)}\"); }}",
+                  f"        fall_power (scalar) {{ values (\"{_figure(fall, PJ)}\"); }}", "      }"]
+    for kind, related, tables in checks:
         lines += ["      timing () {", f"        related_pin : \"{related}\";", f"        timing_type : {kind};"]
-        lines += _table("rise_constraint", "constraint_template", tables["rise"], PS, "        ")
-        lines += _table("fall_constraint", "constraint_template", tables["fall"], PS, "        ")
+        lines += _table("rise_constraint", "constraint_template", tables["rise"], NS, "        ")
+        lines += _table("fall_constraint", "constraint_template", tables["fall"], NS, "        ")
         lines.append("      }")
     return lines + ["    }"]
 
@@ -186,15 +259,15 @@ def _output_pin(cell, pin, data):
     lines = [f"    pin ({pin}) {{", "      direction : output;",
              f"      output_voltage : level_{cells.CELLS[cell]['pins'][pin][1]};",
              f"      function : \"{cells.CELLS[cell]['functions'][pin]}\";"]
-    for related, kind, sense in data["arcs"][pin]:
-        rise = data["tables"][(related, pin, kind, "rise")]
-        fall = data["tables"][(related, pin, kind, "fall")]
+    for related, kind, sense, (measured, measured_kind) in complement_arcs(cell, data["arcs"][pin]):
+        rise = data["tables"][(measured, pin, measured_kind, "rise")]
+        fall = data["tables"][(measured, pin, measured_kind, "fall")]
         lines += ["      timing () {", f"        related_pin : \"{related}\";", f"        timing_sense : {sense};",
                   f"        timing_type : {kind};"]
-        lines += _table("cell_rise", "delay_template", rise["delay"], PS, "        ")
-        lines += _table("rise_transition", "delay_template", rise["transition"], PS, "        ")
-        lines += _table("cell_fall", "delay_template", fall["delay"], PS, "        ")
-        lines += _table("fall_transition", "delay_template", fall["transition"], PS, "        ")
+        lines += _table("cell_rise", "delay_template", rise["delay"], NS, "        ")
+        lines += _table("rise_transition", "delay_template", rise["transition"], NS, "        ")
+        lines += _table("cell_fall", "delay_template", fall["delay"], NS, "        ")
+        lines += _table("fall_transition", "delay_template", fall["transition"], NS, "        ")
         lines.append("      }")
     return lines + ["    }"]
 
