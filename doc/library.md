@@ -333,6 +333,12 @@ erdal_or2_1's two inputs in parallel move its switching point by Vt ln 2 from VB
 | delay and transition, load on each output (fF) | 5, 15, 45, 120 |
 | setup and hold, CLK and D transition (ps) | 5, 75 |
 
+The Liberty files are written in the units of the kit's own libraries: 1 ns, 1 pF, 1 pW of leakage and 1 µA, so internal energy is in pJ. OpenSTA and OpenROAD take their units from the first Liberty they read, and a platform's wire resistance and capacitance are given in those units (section Using Erdal in OpenROAD and OpenSTA).
+
+Every input pair is timed on both nets. The true pin names its complement with `complementary_pin`. Each arc from a true pin has a twin from its complement, with the opposite sense for a combinational arc (A_N to Y is negative-unate) and the opposite edge for a clock arc (CLK_N to Q on the falling edge). The twin carries the true pin's tables, because the characteriser drives the complement as the mirror image of the true pin's ramp and both cross their 50 % level at the same instant. D_N has D's setup and hold, with the rise and fall tables swapped, since D_N rises where D falls. The one arc without a twin is erdal_latch_1's D to Q. OpenSTA takes a combinational arc into a latch output from any pin other than the latch's data_in as always transparent, so a D_N twin would close a combinational loop in every ring of latches, such as a divide-by-2. D_N is timed as the endpoint of its own checks instead. The rise and fall energy of a pair is given once, on its true pin.
+
+VCS and VBB are outputs of erdal_bias_1 and inputs of every other cell, in the Liberty, the LEF and the Verilog models. They have no function and no arc, so timing never reaches them. As inout pins they stopped yosys-abc's Liberty reader with an assertion.
+
 Every ngspice run uses one thread (`set num_threads=1`, because this ngspice takes two threads whatever OMP_NUM_THREADS says) in a folder of its own under build/char, and a pool with one worker per core spreads the runs. A transient uses a 0.5 ps maximum step.
 
 ngspice reached the operating point of some extracted cells beside erdal_bias_1 only through gmin stepping, and printed a NaN from the transistor model's temperature limiting on the way. Each cell and input state therefore first runs a 30 ns transient from 0 V with a 1 ns supply ramp (uic, inputs held below VCC), and every later run starts from the node sets that it leaves. At typ this spared every run the stepping. At slow it did not: in the run of the table below, 199 of the 207 runs at slow went through gmin stepping, and more Newton iterations (itl1 = 1000) did not change that. Stepping ends at the nominal gmin, so its operating point stands, and signoff's own runs of the arcs check step the same way at slow. Every waveform is read back and refused if any value is not finite, and a run that prints any other line of section ngspice runs fails the characterisation.
@@ -368,7 +374,7 @@ The figures are those of the committed Liberty, written by the characteriser at 
 
 Q and Q_N are the latch's storage nodes, so a heavy load on them lengthens the setup. In a scratch run of the search at 120 fF with the code of commit b764d2f, setup at 5 ps edges came to 28.8 ps (D rising) and 27.5 ps (D falling) at typ, against 6.1 ps at 5 fF. Liberty's constraint tables have no load axis, and signoff's arcs check takes setup and hold at the lightest load, so the tables hold the 5 fF figures. A block that loads Q heavily must allow for this.
 
-The Verilog model of each logic cell has its function and one specify path for every arc of the typical Liberty. Each delay is the table's value at 12 ps input transition and 45 fF load, a grid point near the standard load of three inputs and 20 fF of wire. `$setup` and `$hold` carry the greatest entry of the rise and fall tables, 15.359 ps and 9.250 ps for erdal_latch_1.
+The Verilog model of each logic cell has its function and one specify path for every arc of the typical Liberty. Each delay is the table's value at 12 ps input transition and 45 fF load, a grid point near the standard load of three inputs and 20 fF of wire. `$setup` and `$hold` carry the greatest entry of the rise and fall tables, 15.359 ps and 9.250 ps for erdal_latch_1. An output is X while a pair that it depends on is not complementary (both high, both low, X or Z), and erdal_latch_1 stores X while its clock pair is not complementary or while it is open with its data pair not complementary. The edge paths name their data without a polarity, as in `(posedge CLK => (Q : D))`, because Yosys reads no `-:`.
 
 These are the specify-point delays (ps) from the committed Liberty of commit 9c8e5be, rise and fall of the output:
 
