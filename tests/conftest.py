@@ -1,11 +1,12 @@
 import importlib
+import re
 from pathlib import Path
 
 import pytest
 
 from erdal import cells, kit, netlist
 from erdal.cells import CELLS
-from erdal.characterize import measure, setup
+from erdal.characterize import measure, setup, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -61,3 +62,24 @@ def stated(cell, corner_name):
     pin of the cell."""
     corner = setup.corner(LIMITS, corner_name)
     return corner, measure.volts(setup.levels(setup.read_toml(CONFIG), cell), corner["vdd"])
+
+
+def buf_operating_point(tmp_path, value):
+    """V(Y) and the supply current of erdal_buf_1 at typ with A at a logic value, from an ngspice
+    operating point of the extracted cell with its own supply source."""
+    paths = extracted("erdal_buf_1")
+    corner, levels = stated("erdal_buf_1", "typ")
+    models = "\n".join(spice._models(corner))
+    deck = "\n".join([
+        "* erdal_buf_1 operating point", models, *(f".include {path}" for path in paths),
+        f".temp {corner['temp']:g}", f"vcc vcc 0 {corner['vdd']:g}", f"vbias vccb 0 {corner['vdd']:g}",
+        "xbias vccb 0 vcs vbb erdal_bias_1", "xdut a a_n y y_n vcc 0 vcs vbb erdal_buf_1",
+        f"va a 0 {levels['A'][value]:g}", f"van a_n 0 {levels['A_N'][1 - value]:g}",
+        ".control", "op", "print v(y)", "print -i(vcc)", "quit", ".endc", ".end", ""])
+    log = spice.run(deck, str(tmp_path / f"op{value}"), "op")
+    found = {}
+    for name in ("v(y)", "-i(vcc)"):
+        match = re.search(rf"{re.escape(name)} = ([-+\d.eE]+)", log)
+        assert match, f"ngspice printed no {name}"
+        found[name] = float(match.group(1))
+    return found["v(y)"], found["-i(vcc)"]

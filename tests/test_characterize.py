@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from conftest import CASES, ROOT, extracted, stated
+from conftest import CASES, ROOT, buf_operating_point, extracted, stated
 from erdal import cells
 from erdal import liberty as reader
 from erdal.characterize import collect, constraint, liberty, measure, setup, spice, waveform
@@ -515,8 +515,8 @@ def test_l_output_transition_against_a_hand_calculation(tmp_path):
     over that current per farad, while the follower drives the rise far faster. The swing of Y comes
     from two ngspice operating points of the extracted cell, with A high and with A low."""
     rise, fall = _slopes(reader.read(LIBS["typ"]), "erdal_buf_1", "Y", "A")
-    high, supply = _buf_operating_point(tmp_path, 1)
-    low, _supply = _buf_operating_point(tmp_path, 0)
+    high, supply = buf_operating_point(tmp_path, 1)
+    low, _supply = buf_operating_point(tmp_path, 0)
     tail_ma = 1.0  # the drive-1 tail of the switching stage
     follower_ma = (supply * 1e3 - tail_ma) / 2
     swing = high - low
@@ -542,31 +542,10 @@ def test_specify_delay_is_the_liberty_value_at_its_point():
     assert float(match.group(2)) * 1000 == pytest.approx(fall, abs=1e-9)
 
 
-def _buf_operating_point(tmp_path, value):
-    """V(Y) and the supply current of erdal_buf_1 at typ with A at a logic value, from an ngspice
-    operating point of the extracted cell with its own supply source."""
-    paths = extracted("erdal_buf_1")
-    corner, levels = stated("erdal_buf_1", "typ")
-    models = "\n".join(spice._models(corner))
-    deck = "\n".join([
-        "* erdal_buf_1 operating point", models, *(f".include {path}" for path in paths),
-        f".temp {corner['temp']:g}", f"vcc vcc 0 {corner['vdd']:g}", f"vbias vccb 0 {corner['vdd']:g}",
-        "xbias vccb 0 vcs vbb erdal_bias_1", "xdut a a_n y y_n vcc 0 vcs vbb erdal_buf_1",
-        f"va a 0 {levels['A'][value]:g}", f"van a_n 0 {levels['A_N'][1 - value]:g}",
-        ".control", "op", "print v(y)", "print -i(vcc)", "quit", ".endc", ".end", ""])
-    log = spice.run(deck, str(tmp_path / f"op{value}"), "op")
-    found = {}
-    for name in ("v(y)", "-i(vcc)"):
-        match = re.search(rf"{re.escape(name)} = ([-+\d.eE]+)", log)
-        assert match, f"ngspice printed no {name}"
-        found[name] = float(match.group(1))
-    return found["v(y)"], found["-i(vcc)"]
-
-
 def test_leakage_against_a_second_simulation(tmp_path):
     """The Liberty's static power of erdal_buf_1 at typ against an ngspice operating point."""
     corner = setup.corner(ROOT / "signoff" / "erdal.limits.toml", "typ")
-    _volts, current = _buf_operating_point(tmp_path, 1)
+    _volts, current = buf_operating_point(tmp_path, 1)
     power_uw = current * corner["vdd"] * 1e6
     library = reader.read(LIBS["typ"])
     cell = library.child("cell", "erdal_buf_1")
