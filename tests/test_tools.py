@@ -369,15 +369,20 @@ def test_logic_testbench_fails_a_buffer_that_ignores_a_n(tmp_path):
     assert logic_failures(simulate(tmp_path, CASES / "tb_erdal_logic.v", models)) > 0
 
 
+NANOSECONDS = {"1ns": Decimal(1), "100ps": Decimal("0.1"), "10ps": Decimal("0.01"), "1ps": Decimal("0.001")}
+
+
 def liberty_rise_delay():
-    """cell_rise of erdal_buf_1 A -> Y at the models' specify point, from the typical Liberty."""
+    """cell_rise of erdal_buf_1 A -> Y at the models' specify point, from the typical Liberty, in ns."""
     library = liberty.read(LIBS["typ"])
+    unit = library.simple("time_unit").strip('"')
+    assert unit in NANOSECONDS, f"time_unit {unit}"
     templates = {group.name: group for group in library.children("lu_table_template")}
     pin = library.child("cell", "erdal_buf_1").child("pin", "Y")
     timing = [group for group in pin.children("timing") if group.simple("related_pin").strip('"') == "A"]
     assert len(timing) == 1
     point = {"input_net_transition": verilog.TRANSITION_NS, "total_output_net_capacitance": verilog.LOAD_PF}
-    return verilog.table_entry(timing[0].children("cell_rise")[0], templates, point)
+    return verilog.table_entry(timing[0].children("cell_rise")[0], templates, point) * NANOSECONDS[unit]
 
 
 def simulated_rise_delay(tmp_path, model):
