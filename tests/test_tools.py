@@ -12,6 +12,7 @@ import pytest
 
 from conftest import CASES, LIMITS, ROOT, buf_operating_point
 from erdal import liberty, verilog
+from erdal.cells import CELLS
 from erdal.characterize import setup
 
 LIBS = {corner: ROOT / "lib" / f"erdal_{corner}.lib" for corner in ("typ", "slow")}
@@ -298,7 +299,7 @@ def test_yosys_elaborates_the_models(tmp_path):
 def test_yosys_reads_the_liberty(tmp_path, corner):
     output = yosys(f"read_liberty -lib {LIBS[corner]}", tmp_path)
     assert complaints(output) == []
-    assert re.search(r"Imported 4 cell types from liberty file", output)
+    assert re.search(rf"Imported {len(CELLS)} cell types from liberty file", output)
 
 
 def mapping_problems(log, netlist):
@@ -446,7 +447,7 @@ def test_check_tools_lists_every_tool_of_ci():
     assert [tool for tool in CI_TOOLS if tool not in listed_tools()] == []
 
 
-def test_check_tools_passes_with_every_tool(tmp_path):
+def test_check_tools_passes_with_every_tool():
     run(["make", "-s", "check-tools"], ROOT)
 
 
