@@ -46,6 +46,7 @@ check-tools:
 	@for tool in $(TOOLS); do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
 	@test -d "$(PDK_ROOT)/$(KIT)" || { echo "no $(KIT) kit under PDK_ROOT ($(PDK_ROOT))" >&2; exit 1; }
+	@test -d "$(FLOW_HOME)/platforms/$(KIT)" || { echo "no $(KIT) platform under FLOW_HOME ($(FLOW_HOME))" >&2; exit 1; }
 
 # NETLISTS FROM THE SCHEMATICS
 # xschem writes the absolute schematic path on its first line; it is replaced, so that a rebuilt

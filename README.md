@@ -33,6 +33,8 @@ The specification is locked: `signoff/erdal.limits.toml` and `signoff/pending` c
 
 - the IHP SG13G2 kit under `PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`)
 - xschem, KLayout, ngspice, Magic, netgen and Icarus Verilog (iverilog, vvp) on PATH
+- OpenSTA (sta), OpenROAD, and Yosys with yosys-abc on PATH, which the tests use to read the Liberty, LEF and Verilog as a block designer does
+- the OpenROAD flow scripts' ihp-sg13g2 platform under `FLOW_HOME`, whose tech LEF and wire RC the OpenROAD test reads
 - signoff on PATH
 - Python 3.11 with venv; the first `make` makes `.venv` and installs `requirements.txt` (klayout, pytest) from PyPI
 
