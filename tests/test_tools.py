@@ -312,7 +312,8 @@ def mapping_problems(log, netlist):
 
 @pytest.mark.xfail(strict=True, reason="yosys-abc refuses a Liberty of fewer than three function classes "
                    "('Library with only 2 cell classes cannot be used.'), and Erdal has two, erdal_buf_1 and "
-                   "erdal_or2_1")
+                   "erdal_or2_1; in a scratch copy with a third cell it took every Erdal cell as multi-output "
+                   "and crashed in its default mapping script")
 def test_abc_maps_an_or_onto_erdal_or2_1(tmp_path):
     mapped = tmp_path / "mapped.v"
     folder = tempfile.mkdtemp(prefix="yosys")

@@ -427,6 +427,37 @@ Both corners took 77 s of wall time on 8 workers (32 s at typ, 45 s at slow), an
 
 For the eleven cells on two cores (design review, R14) we estimate about 17 minutes, against the 18 to 25 minutes that the plan's section Budgets allows for characterisation. This is a scaling of the figures above, not a run. It assumes erdal_dbuf_1 and erdal_efdrv_1 take what erdal_buf_1 takes (41 s over both corners), erdal_xor2_1 twice erdal_or2_1 (146 s) because each input has two side states, erdal_dff_1 the latch's constraint searches and clock arcs (380 s), erdal_nordff_1 two such sets of searches for A and B (700 s), and erdal_div2_1 its clock arcs alone (60 s). That is about 1,900 s of ngspice time, or 1,000 s on two cores.
 
+## Using Erdal in OpenROAD and OpenSTA
+
+Erdal's views are read like those of any cell library: the kit's tech LEF and stdcell LEF, then lef/erdal_site.lef and the cell LEFs, then lib/erdal_typ.lib (or erdal_slow.lib), then the kit's stdcell Liberty, and the netlist last. OpenROAD and OpenSTA take their units from the first Liberty read. Erdal's and the kit's both use 1 ns, 1 pF and 1 pW, so their order does not change the units. With either one first, `report_units` gives 1ns and 1pF, and the platform's signal wire capacitance of 1.73072E-04 pF/µm (setRC.tcl) reaches OpenROAD's estimator as 1.7307e-10 F/m. A copy of Erdal's Liberty in ps and fF read first gave 1.7307e-13 F/m, 1000 times too small. These figures are from OpenROAD 26Q2 in tests/test_tools.py at commit b34af76, which reads Erdal's Liberty first.
+
+Erdal blocks are written as structural Verilog. Yosys reads the models, with and without `-lib`, and reads the Liberty with `read_liberty`, but `abc -liberty` cannot map a design onto Erdal. yosys-abc 0.69 refuses a library of fewer than three function classes, and in a scratch copy with a third cell it took the two-output cells as multi-output and crashed. tests/test_tools.py lists this as an expected failure.
+
+A differential clock is given as two clocks, one on each port of the pair, the complement half a period later:
+
+```
+create_clock -name clk -period 0.1 [get_ports clk]
+create_clock -name clk_n -period 0.1 -waveform {0.05 0.1} [get_ports clk_n]
+```
+
+With a clock on the true port alone, OpenSTA times nothing through the buffer's A_N. With both, every pin of every pair lies on a timed path, and each check is reported in both clocks' path groups. `check_setup` then warns that the latch's CLK and CLK_N each see two clocks, which is expected. OpenSTA 3.1.0 gave these slacks on the test netlist (tests/cases/erdal_pairs.v, a buffer clocking a latch fed by an OR gate) at typ, at commit b34af76:
+
+| endpoint | setup slack (ns) | hold slack (ns) |
+|---|---|---|
+| latch/D | 0.0000, time borrowed through the open latch | 0.0599 |
+| latch/D_N | 0.0339 | 0.0596 |
+| output q | 0.0705 | 0.0192 |
+
+The columns of `report_power` mean the following for these cells:
+
+| column | meaning for Erdal |
+|---|---|
+| leakage | static supply current times VCC, nearly all of an ECL cell's power |
+| internal | energy of an input edge beyond the static current (section Energy), counted only with activity |
+| switching | C·V²·f at the 3.3 V rail, which means nothing for a 0.3 V swing drawn from a constant tail |
+
+OpenSTA also counts VCS and VBB as switching nets. To read Erdal's power, set every activity to zero (`set_power_activity -global -activity 0` and `set_power_activity -input -activity 0`, after the clocks are defined) and read the leakage column, which is then the total. Each erdal_bias_1 has a row of its own, and a block's power is the sum of all rows. For one erdal_buf_1 beside its erdal_bias_1, OpenSTA reported 7.298929 mW for the buffer and 7.779935 mW for the bias cell. An ngspice operating point of the extracted buffer at typ draws 2.211769 mA from VCC, which is 7.298838 mW at 3.3 V, and tests/test_tools.py holds the two within 1 %. OpenSTA reads `cell_leakage_power` and not the state-dependent groups, which differ from it by 0.001 %. At OpenSTA's default activity the bias row shows 0.2229 mW of switching power, a 3.3 V swing on the 40.9 fF of the VCS and VBB nets at 0.1 transitions per cycle of a 10 GHz clock, which is to be ignored. These figures are from sta 3.1.0 at commit b34af76.
+
 ## CI times
 
 `make test` times each of its stages and `.ci/run` adds the install and the whole run. These are from two `.ci/run` on a clean clone, with an empty HOME: one of commit 74bdb2f on this machine's 8 cores, and one of commit 6934c16 held to two cores with `taskset -c 0,1` (the plan's 2-core budget of 60 minutes). The two commits differ only in tests, notes and one shared test helper. Five `signoff sim` runs, not held to any core, shared the machine with the 2-core run for its first minute, so its figures are on the high side.
