@@ -239,3 +239,40 @@ def numbers(text, where):
     if not all(NUMBER.match(item) for item in items):
         raise LibertyError(f"{where}: '{text}' is not a list of numbers")
     return [Decimal(item) for item in items]
+
+
+# UNITS
+
+PREFIXES = {"f": Decimal("1e-15"), "p": Decimal("1e-12"), "n": Decimal("1e-9"), "u": Decimal("1e-6"),
+            "m": Decimal("1e-3"), "": Decimal(1), "k": Decimal("1e3")}
+SYMBOLS = {"time": "s", "capacitance": "f", "power": "w", "voltage": "v"}
+UNIT = re.compile(r"^\s*(\d+(?:\.\d*)?)\s*([fpnumk]?)([a-zA-Z]+)\s*$")
+
+
+def scale(text, quantity, where="unit"):
+    """Seconds, farads, watts or volts in one unit such as "1ns", "1pW" or "1 pf"."""
+    match = UNIT.match(text)
+    # the prefix keeps its case (m is milli), the symbol may take either
+    if not match or match.group(3).lower() != SYMBOLS[quantity] or Decimal(match.group(1)) == 0:
+        raise LibertyError(f"{where}: '{text}' is not a unit of {quantity} that is read")
+    return float(Decimal(match.group(1)) * PREFIXES[match.group(2)])
+
+
+def units(library):
+    """SI scale of the library's time, capacitance, leakage power and internal energy.
+
+    Liberty gives internal power as energy in the capacitive load unit times the voltage unit squared."""
+    def where(name):
+        return f"{library.path}:{library.line_of(name)}"
+
+    load = library.complex("capacitive_load_unit")
+    if len(load) != 2:
+        raise LibertyError(f"{where('capacitive_load_unit')}: capacitive_load_unit must be (number, ff or pf)")
+    capacitance = scale(f"{load[0]}{load[1].strip()}", "capacitance", where("capacitive_load_unit"))
+    volts = scale(library.simple("voltage_unit"), "voltage", where("voltage_unit"))
+    return {
+        "time": scale(library.simple("time_unit"), "time", where("time_unit")),
+        "capacitance": capacitance,
+        "leakage": scale(library.simple("leakage_power_unit"), "power", where("leakage_power_unit")),
+        "energy": capacitance * volts * volts,
+    }

@@ -14,6 +14,8 @@ TRANSITION_NS = "0.012"
 LOAD_PF = "0.045"
 TIME_UNIT = "1ns"
 LOAD_UNIT = ["1", "pf"]
+TIME_SCALE = liberty.scale(TIME_UNIT, "time")
+LOAD_SCALE = liberty.scale("".join(LOAD_UNIT), "capacitance")
 
 DELAY_AXES = ("input_net_transition", "total_output_net_capacitance")
 EDGES = {"rising_edge": "posedge", "falling_edge": "negedge"}
@@ -495,12 +497,12 @@ def model(library, cell, transition=TRANSITION_NS, load=LOAD_PF):
 
 def _check_units(library):
     # The models' timescale is 1ns, and their delays are the table entries as written.
-    time_unit = library.simple("time_unit")
-    if time_unit != TIME_UNIT:
-        raise VerilogError(f"{library.path}:{library.line_of('time_unit')}: time_unit is {time_unit}, "
-                           f"and only {TIME_UNIT} is read")
-    load_unit = library.complex("capacitive_load_unit")
-    if [item.strip().lower() for item in load_unit] != LOAD_UNIT:
+    found = liberty.units(library)
+    if found["time"] != TIME_SCALE:
+        raise VerilogError(f"{library.path}:{library.line_of('time_unit')}: time_unit is "
+                           f"{library.simple('time_unit')}, and only {TIME_UNIT} is read")
+    if found["capacitance"] != LOAD_SCALE:
+        load_unit = library.complex("capacitive_load_unit")
         raise VerilogError(f"{library.path}:{library.line_of('capacitive_load_unit')}: capacitive_load_unit "
                            f"is ({', '.join(load_unit)}), and only ({', '.join(LOAD_UNIT)}) is read")
 

@@ -427,19 +427,23 @@ def test_supply_current_against_an_operating_point(tmp_path, or2_static):
     assert static["supplies"][state] == pytest.approx(float(match.group(1)), rel=0.01)
 
 
-def _liberty_delay(cell_name, pin, related, table, load_ff, transition_ps=12.0):
+def _liberty_delay(cell_name, pin, related, table, load, transition=12e-12):
+    """A delay of the typical Liberty at one input transition on its index, between two loads, in seconds."""
     library = reader.read(TYP_LIB)
+    units = reader.units(library)
     template = library.child("lu_table_template", "delay_template")
-    transitions = [float(value) for value in reader.numbers(template.complex("index_1")[0], "test")]
-    loads = [float(value) for value in reader.numbers(template.complex("index_2")[0], "test")]
+    transitions = [float(value) * units["time"] for value in reader.numbers(template.complex("index_1")[0], "test")]
+    loads = [float(value) * units["capacitance"] for value in reader.numbers(template.complex("index_2")[0], "test")]
     found = [group for group in library.child("cell", cell_name).child("pin", pin).children("timing")
              if group.simple("related_pin") == related]
     assert len(found) == 1
     rows = [reader.numbers(row, "test") for row in found[0].child(table, "delay_template").complex("values")]
-    row = [float(value) for value in rows[transitions.index(transition_ps)]]
-    upper = next(index for index, load in enumerate(loads) if load >= load_ff)
+    matches = [index for index, value in enumerate(transitions) if value == pytest.approx(transition, rel=1e-6, abs=0)]
+    assert len(matches) == 1, f"{transition} s is not on the index"
+    row = [float(value) * units["time"] for value in rows[matches[0]]]
+    upper = next(index for index, value in enumerate(loads) if value >= load)
     lower = upper - 1
-    share = (load_ff - loads[lower]) / (loads[upper] - loads[lower])
+    share = (load - loads[lower]) / (loads[upper] - loads[lower])
     return row[lower] + share * (row[upper] - row[lower])
 
 
@@ -451,14 +455,14 @@ def test_delay_against_the_liberty_table(tmp_path):
     edges = {label: delay for label, _rising, delay in cell.gate_edges(bench)["delay"]}
     library = reader.read(TYP_LIB)
     clock = float(library.child("cell", "erdal_latch_1").child("pin", "CLK").simple("capacitance"))
-    load = 3 * clock + 20.0
+    load = 3 * clock * reader.units(library)["capacitance"] + 20e-15
     for output in ("Y", "Y_N"):
         for label, delay in edges.items():
             if not label.startswith("A ") or f" to {output} " not in label:
                 continue
             table = "cell_rise" if label.endswith("rise") else "cell_fall"
             expected = _liberty_delay("erdal_buf_1", output, "A", table, load)
-            assert delay * 1e12 == pytest.approx(expected, rel=0.15), label
+            assert delay == pytest.approx(expected, rel=0.15, abs=0), label
     assert edges["A fall to Y fall"] > 1.5 * edges["A rise to Y rise"]
 
 

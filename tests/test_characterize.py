@@ -1,11 +1,12 @@
 import math
 import os
 import re
+from decimal import Decimal
 
 import pytest
 
 from conftest import CASES, ROOT, extracted, stated
-from erdal import cells
+from erdal import cells, verilog
 from erdal import liberty as reader
 from erdal.characterize import collect, constraint, liberty, measure, setup, spice, waveform
 
@@ -403,10 +404,11 @@ def test_setup_of_the_liberty_in_ngspice(tmp_path, data_rising):
     cell = "erdal_latch_1"
     netlists = extracted(cell)
     corner, levels = stated(cell, "typ")
-    group = _timing(reader.read(LIBS["typ"]), cell, "D", "CLK", "setup_falling")
+    library = reader.read(LIBS["typ"])
+    group = _timing(library, cell, "D", "CLK", "setup_falling")
     table = _values(group, "rise_constraint" if data_rising else "fall_constraint")
     slew = constraint.TRANSITIONS[0]
-    listed = float(table[0][0]) * 1e-12
+    listed = float(table[0][0]) * reader.units(library)["time"]
 
     state = {"CLK": 1, "D": 0 if data_rising else 1}
     start = spice.start(cell, corner, netlists, state, levels, str(tmp_path / "start"))
@@ -479,8 +481,9 @@ def test_committed_liberty_says_where_it_comes_from(corner):
 def test_setup_and_hold_are_tables_over_both_transitions(corner):
     library = reader.read(LIBS[corner])
     template = library.child("lu_table_template", "constraint_template")
-    ends = [float(value) for value in reader.numbers(template.complex("index_1")[0], "test")]
-    assert ends == [measure.TRANSITIONS[0] * 1e12, measure.TRANSITIONS[-1] * 1e12]
+    ends = [float(value) * reader.units(library)["time"]
+            for value in reader.numbers(template.complex("index_1")[0], "test")]
+    assert ends == pytest.approx([measure.TRANSITIONS[0], measure.TRANSITIONS[-1]], rel=1e-9, abs=0)
     for kind in ("setup_falling", "hold_falling"):
         group = _timing(library, "erdal_latch_1", "D", "CLK", kind)
         for table in ("rise_constraint", "fall_constraint"):
@@ -489,13 +492,14 @@ def test_setup_and_hold_are_tables_over_both_transitions(corner):
 
 
 def _slopes(library, cell, pin, related):
-    """Growth of the rise and fall transition with load at the fastest input, in ps/fF."""
+    """Growth of the rise and fall transition with load at the fastest input, in s/F."""
+    units = reader.units(library)
     group = _timing(library, cell, pin, related)
-    loads = [float(value) for value in reader.numbers(
+    loads = [float(value) * units["capacitance"] for value in reader.numbers(
         library.child("lu_table_template", "delay_template").complex("index_2")[0], "test")]
     slopes = []
     for table in ("rise_transition", "fall_transition"):
-        row = [float(value) for value in _values(group, table)[0]]
+        row = [float(value) * units["time"] for value in _values(group, table)[0]]
         slopes.append((row[-1] - row[-2]) / (loads[-1] - loads[-2]))
     return slopes
 
@@ -504,7 +508,7 @@ def test_u_output_transition_against_a_hand_calculation():
     """erdal_or2_1's Y is a load resistor node. Either way the switch steers a constant current, so
     the node settles exponentially with tau = R C, and its 20-80 % time grows by ln(4) R per farad."""
     rise, fall = _slopes(reader.read(LIBS["typ"]), "erdal_or2_1", "Y", "A")
-    hand = math.log(4) * 300 * 1e-3  # ps/fF for the 300 ohm load
+    hand = math.log(4) * 300  # s/F for the 300 ohm load
     assert rise == pytest.approx(hand, rel=0.1)
     assert fall == pytest.approx(hand, rel=0.1)
 
@@ -517,29 +521,39 @@ def test_l_output_transition_against_a_hand_calculation(tmp_path):
     rise, fall = _slopes(reader.read(LIBS["typ"]), "erdal_buf_1", "Y", "A")
     high, supply = _buf_operating_point(tmp_path, 1)
     low, _supply = _buf_operating_point(tmp_path, 0)
-    tail_ma = 1.0  # the drive-1 tail of the switching stage
-    follower_ma = (supply * 1e3 - tail_ma) / 2
+    tail = 1e-3  # A, the drive-1 tail of the switching stage
+    follower = (supply - tail) / 2
     swing = high - low
     assert 0 < swing < 1
-    hand = 0.6 * swing / follower_ma  # ps/fF
+    hand = 0.6 * swing / follower  # s/F
     assert fall == pytest.approx(hand, rel=0.1)
     assert rise < 0.3 * fall
 
 
-def test_specify_delay_is_the_liberty_value_at_its_point():
+@pytest.mark.parametrize("related", ["A", "A_N"])
+def test_specify_delay_is_the_liberty_value_at_its_point(related):
+    """The committed model's path against the typical Liberty at the specify point, each in seconds by
+    its own unit: the Liberty's time_unit and the model's timescale."""
     library = reader.read(LIBS["typ"])
-    group = _timing(library, "erdal_buf_1", "Y", "A")
+    time_unit = reader.units(library)["time"]
+    group = _timing(library, "erdal_buf_1", "Y", related)
     template = library.child("lu_table_template", "delay_template")
-    transitions = [float(value) for value in reader.numbers(template.complex("index_1")[0], "test")]
-    loads = [float(value) for value in reader.numbers(template.complex("index_2")[0], "test")]
-    row, column = transitions.index(12.0), loads.index(45.0)
-    rise = float(_values(group, "cell_rise")[row][column])
-    fall = float(_values(group, "cell_fall")[row][column])
+    transitions = reader.numbers(template.complex("index_1")[0], "test")
+    loads = reader.numbers(template.complex("index_2")[0], "test")
+    row = transitions.index(Decimal(verilog.TRANSITION_NS))
+    column = loads.index(Decimal(verilog.LOAD_PF))
+    rise = float(_values(group, "cell_rise")[row][column]) * time_unit
+    fall = float(_values(group, "cell_fall")[row][column]) * time_unit
     text = (ROOT / "verilog" / "erdal_buf_1.v").read_text()
-    match = re.search(r"\(A => Y\) = \(([\d.]+), ([\d.]+)\)", text)
-    assert match, "no (A => Y) path in the model"
-    assert float(match.group(1)) * 1000 == pytest.approx(rise, abs=1e-9)
-    assert float(match.group(2)) * 1000 == pytest.approx(fall, abs=1e-9)
+    timescale = re.search(r"^`timescale (\S+)/", text, re.MULTILINE)
+    assert timescale, "no timescale in the model"
+    model_unit = reader.scale(timescale.group(1), "time")
+    match = re.search(rf"\({related} => Y\) = \(([\d.]+), ([\d.]+)\)", text)
+    assert match, f"no ({related} => Y) path in the model"
+    assert float(match.group(1)) * model_unit == pytest.approx(rise, rel=1e-9, abs=0)
+    assert float(match.group(2)) * model_unit == pytest.approx(fall, rel=1e-9, abs=0)
+    # the fall is the slower edge, so a swapped pair fails
+    assert fall > 1.5 * rise
 
 
 def _buf_operating_point(tmp_path, value):
@@ -567,40 +581,218 @@ def test_leakage_against_a_second_simulation(tmp_path):
     """The Liberty's static power of erdal_buf_1 at typ against an ngspice operating point."""
     corner = setup.corner(ROOT / "signoff" / "erdal.limits.toml", "typ")
     _volts, current = _buf_operating_point(tmp_path, 1)
-    power_uw = current * corner["vdd"] * 1e6
+    power = current * corner["vdd"]
     library = reader.read(LIBS["typ"])
     cell = library.child("cell", "erdal_buf_1")
-    listed = [float(group.simple("value")) for group in cell.children("leakage_power")
+    leakage = reader.units(library)["leakage"]
+    listed = [float(group.simple("value")) * leakage for group in cell.children("leakage_power")
               if group.simple("when").strip('"') == "A & !A_N"]
-    assert listed and listed[0] == pytest.approx(power_uw, rel=0.01)
+    assert listed and listed[0] == pytest.approx(power, rel=0.01, abs=0)
 
 
-def test_liberty_writer_units(tmp_path):
-    rows = [[(row * 4 + column + 1) * 1e-12 for column in range(4)] for row in range(4)]
-    tables = {("A", output, "combinational", edge): {"delay": rows, "transition": rows}
-              for output in ("Y", "Y_N") for edge in ("rise", "fall")}
-    data = {"tables": tables, "arcs": {"Y": [("A", "combinational", "positive_unate")],
-                                       "Y_N": [("A", "combinational", "negative_unate")]},
+# LIBERTY WRITER
+# Every table of the synthetic data is distinct, so that a table taken from the wrong arc, edge or
+# check is caught.
+CORNER = {"name": "typ", "vdd": 3.3, "temp": 27}
+LEVELS = {"erdal_buf_1": {"A": ("vdd - 0.3", "vdd"), "A_N": ("vdd - 0.3", "vdd"),
+                          "Y": ("vdd - 1.04", "vdd - 0.96"), "Y_N": ("vdd - 1.04", "vdd - 0.96")},
+          # the U inputs take their thresholds from a U output
+          "erdal_or2_1": {"A": ("vdd - 0.3", "vdd"), "B": ("vdd - 0.3", "vdd"), "Y": ("vdd - 0.2", "vdd - 0.1"),
+                          "Y_N": ("vdd - 0.2", "vdd - 0.1")}}
+
+
+def _grid(first, rows, columns, step=1e-12):
+    return [[first + (row * columns + column) * step for column in range(columns)] for row in range(rows)]
+
+
+def _delay_tables(arcs):
+    """Delay and transition tables of each arc, (related pin, output, timing_type) in order."""
+    tables = {}
+    for index, (related, output, kind) in enumerate(arcs):
+        for number, edge in enumerate(("rise", "fall")):
+            first = (index * 100 + number * 50 + 1) * 1e-12
+            tables[(related, output, kind, edge)] = {"delay": _grid(first, 4, 4),
+                                                     "transition": _grid(first + 20e-12, 4, 4)}
+    return tables
+
+
+def _buf_data():
+    return {"tables": _delay_tables([("A", "Y", "combinational"), ("A", "Y_N", "combinational")]),
+            "arcs": {"Y": [("A", "combinational", "positive_unate")],
+                     "Y_N": [("A", "combinational", "negative_unate")]},
             "capacitance": {"A": 8.5e-15, "A_N": 8.25e-15}, "energy": {"A": (1e-15, -2e-15)},
             "leakage": ([({"A": 1}, 7.25e-3), ({"A": 0}, 7.35e-3)], 7.3e-3), "constraints": {},
             "rails": {"VCS": 11e-15, "VBB": 10e-15}}
-    corner = {"name": "typ", "vdd": 3.3, "temp": 27}
+
+
+def _latch_data():
+    arcs = [("D", "Q", "combinational"), ("CLK", "Q", "rising_edge"), ("D", "Q_N", "combinational"),
+            ("CLK", "Q_N", "rising_edge")]
+    checks = [(kind, "CLK", {"rise": _grid(first, 2, 2), "fall": _grid(first + 10e-12, 2, 2)})
+              for kind, first in (("setup_falling", 3e-12), ("hold_falling", -2e-12))]
+    return {"tables": _delay_tables(arcs),
+            "arcs": {"Q": [("D", "combinational", "positive_unate"), ("CLK", "rising_edge", "non_unate")],
+                     "Q_N": [("D", "combinational", "negative_unate"), ("CLK", "rising_edge", "non_unate")]},
+            "capacitance": {"D": 8e-15, "D_N": 8e-15, "CLK": 9e-15, "CLK_N": 9e-15},
+            "energy": {"D": (1e-15, -1e-15), "CLK": (2e-15, 3e-15)},
+            "leakage": ([({"CLK": 1, "D": 1}, 9e-3), ({"CLK": 0, "D": 1}, 9.1e-3)], 9.05e-3),
+            "constraints": {"D": checks}, "rails": {"VCS": 12e-15, "VBB": 11e-15}}
+
+
+@pytest.fixture
+def written(tmp_path):
+    """The Liberty that the writer makes of the synthetic buffer, latch and bias cell, read back."""
+    entries = [("erdal_bias_1", 482.6304, {"power": 7.5e-3, "rails": {"VCS": 9e-15, "VBB": 8e-15}}),
+               ("erdal_buf_1", 643.5072, _buf_data()), ("erdal_latch_1", 829.7856, _latch_data())]
     path = tmp_path / "out.lib"
-    levels = {"erdal_buf_1": {"A": ("vdd - 0.3", "vdd"), "A_N": ("vdd - 0.3", "vdd"),
-                              "Y": ("vdd - 1.04", "vdd - 0.96"), "Y_N": ("vdd - 1.04", "vdd - 0.96")},
-              # the U inputs take their thresholds from a U output
-              "erdal_or2_1": {"A": ("vdd - 0.3", "vdd"), "B": ("vdd - 0.3", "vdd"), "Y": ("vdd - 0.2", "vdd - 0.1"),
-                              "Y_N": ("vdd - 0.2", "vdd - 0.1")}}
-    path.write_text(liberty.library("erdal_typ", corner, "test", [("erdal_buf_1", 643.5072, data)], levels))
-    cell = reader.read(path).child("cell", "erdal_buf_1")
-    assert float(cell.simple("cell_leakage_power")) == pytest.approx(7300)
-    assert float(cell.child("pin", "A").simple("capacitance")) == pytest.approx(8.5)
-    assert float(cell.child("pin", "VCS").simple("capacitance")) == pytest.approx(11)
-    group = _timing(reader.read(path), "erdal_buf_1", "Y_N", "A")
+    path.write_text(liberty.library("erdal_typ", CORNER, "test", entries, LEVELS))
+    return reader.read(path)
+
+
+def _seconds(library, group, table):
+    time = reader.units(library)["time"]
+    return [[float(value) * time for value in row] for row in _values(group, table)]
+
+
+def test_liberty_writer_units(written):
+    assert written.simple("time_unit") == "1ns"
+    assert written.complex("capacitive_load_unit") == ["1", "pf"]
+    assert written.simple("leakage_power_unit") == "1pW"
+    assert written.simple("current_unit") == "1uA"
+    assert written.simple("voltage_unit") == "1V"
+    # the header against the scales that the writer divides by
+    units = reader.units(written)
+    assert units == {"time": liberty.NS, "capacitance": liberty.PF, "leakage": liberty.PW, "energy": liberty.PJ}
+
+    # each figure back in SI by the units the file states
+    cell = written.child("cell", "erdal_buf_1")
+    assert float(cell.simple("cell_leakage_power")) * units["leakage"] == pytest.approx(7.3e-3, rel=1e-9, abs=0)
+    for pin, farads in (("A", 8.5e-15), ("VCS", 11e-15)):
+        capacitance = float(cell.child("pin", pin).simple("capacitance")) * units["capacitance"]
+        assert capacitance == pytest.approx(farads, rel=1e-6, abs=0)
+    power = cell.child("pin", "A").children("internal_power")[0]
+    for table, joules in (("rise_power", 1e-15), ("fall_power", -2e-15)):
+        value = reader.numbers(power.children(table)[0].complex("values")[0], table)[0]
+        assert float(value) * units["energy"] == pytest.approx(joules, rel=1e-6, abs=0)
+    group = _timing(written, "erdal_buf_1", "Y_N", "A")
     assert group.simple("timing_sense") == "negative_unate"
-    assert [float(value) for value in _values(group, "cell_rise")[1]] == [5.0, 6.0, 7.0, 8.0]
+    table = _buf_data()["tables"][("A", "Y_N", "combinational", "rise")]["delay"]
+    assert _seconds(written, group, "cell_rise") == [pytest.approx(row, rel=1e-6, abs=0) for row in table]
     whens = sorted(group.simple("when") for group in cell.children("leakage_power"))
     assert whens == ["!A & A_N", "A & !A_N"]
+
+    # the index of each template and the default transition
+    delay = written.child("lu_table_template", "delay_template")
+    checks = written.child("lu_table_template", "constraint_template")
+    for template, number, scale, expected in ((delay, 1, "time", measure.TRANSITIONS),
+                                              (delay, 2, "capacitance", measure.LOADS),
+                                              (checks, 1, "time", constraint.TRANSITIONS)):
+        index = template.complex(f"index_{number}")[0]
+        index = [float(value) * units[scale] for value in reader.numbers(index, "test")]
+        assert index == pytest.approx(list(expected), rel=1e-6, abs=0)
+    longest = float(written.simple("default_max_transition")) * units["time"]
+    assert longest == pytest.approx(liberty.MAX_TRANSITION, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("sense, opposite", [("positive_unate", "negative_unate"),
+                                             ("negative_unate", "positive_unate")])
+def test_complement_arc_has_the_opposite_sense(sense, opposite):
+    assert liberty.complement_arcs("erdal_buf_1", [("A", "combinational", sense)]) == [
+        ("A", "combinational", sense, ("A", "combinational")),
+        ("A_N", "combinational", opposite, ("A", "combinational"))]
+
+
+@pytest.mark.parametrize("edge, opposite", [("rising_edge", "falling_edge"), ("falling_edge", "rising_edge")])
+def test_complement_of_a_clock_arc_has_the_opposite_edge(edge, opposite):
+    assert liberty.complement_arcs("erdal_latch_1", [("CLK", edge, "non_unate")]) == [
+        ("CLK", edge, "non_unate", ("CLK", edge)), ("CLK_N", opposite, "non_unate", ("CLK", edge))]
+
+
+def test_latch_data_arc_has_no_twin():
+    found = liberty.complement_arcs("erdal_latch_1", [("D", "combinational", "positive_unate")])
+    assert found == [("D", "combinational", "positive_unate", ("D", "combinational"))]
+
+
+def test_single_ended_inputs_have_no_twin():
+    arcs = [("A", "combinational", "positive_unate"), ("B", "combinational", "positive_unate")]
+    assert [arc[:3] for arc in liberty.complement_arcs("erdal_or2_1", arcs)] == arcs
+
+
+def test_written_complement_arcs_take_the_true_pins_tables(written):
+    for output, sense in (("Y", "negative_unate"), ("Y_N", "positive_unate")):
+        true, twin = _timing(written, "erdal_buf_1", output, "A"), _timing(written, "erdal_buf_1", output, "A_N")
+        assert twin.simple("timing_sense") == sense
+        assert twin.simple("timing_sense") != true.simple("timing_sense")
+        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            assert _values(twin, table) == _values(true, table), (output, table)
+    for output in ("Q", "Q_N"):
+        true = _timing(written, "erdal_latch_1", output, "CLK", "rising_edge")
+        twin = _timing(written, "erdal_latch_1", output, "CLK_N", "falling_edge")
+        assert twin.simple("timing_sense") == true.simple("timing_sense") == "non_unate"
+        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            assert _values(twin, table) == _values(true, table), (output, table)
+        related = [group.simple("related_pin") for group in
+                   written.child("cell", "erdal_latch_1").child("pin", output).children("timing")]
+        assert sorted(related) == ["CLK", "CLK_N", "D"]
+
+
+def test_complement_constraints_swap_rise_and_fall():
+    data = _latch_data()
+    found = liberty.complement_constraints("erdal_latch_1", data["constraints"])
+    assert found["D"] == data["constraints"]["D"]
+    assert [(kind, related) for kind, related, _tables in found["D_N"]] == [("setup_falling", "CLK"),
+                                                                           ("hold_falling", "CLK")]
+    for (_kind, _related, true), (_same, _clock, twin) in zip(found["D"], found["D_N"]):
+        assert true["rise"] != true["fall"]
+        assert twin["rise"] == true["fall"]
+        assert twin["fall"] == true["rise"]
+
+
+def test_written_complement_checks_swap_rise_and_fall(written):
+    for kind in ("setup_falling", "hold_falling"):
+        true = _timing(written, "erdal_latch_1", "D", "CLK", kind)
+        twin = _timing(written, "erdal_latch_1", "D_N", "CLK", kind)
+        assert _values(true, "rise_constraint") != _values(true, "fall_constraint")
+        assert _values(twin, "rise_constraint") == _values(true, "fall_constraint")
+        assert _values(twin, "fall_constraint") == _values(true, "rise_constraint")
+    assert not written.child("cell", "erdal_latch_1").child("pin", "CLK_N").children("timing")
+
+
+def test_a_complement_pin_with_checks_of_its_own_fails():
+    checks = _latch_data()["constraints"]["D"]
+    with pytest.raises(liberty.LibertyError, match="erdal_latch_1: D_N has checks of its own beside those of D"):
+        liberty.complement_constraints("erdal_latch_1", {"D": checks, "D_N": checks})
+
+
+def test_complementary_pin_is_on_the_true_pin_only(written):
+    found = {}
+    for cell in ("erdal_buf_1", "erdal_latch_1"):
+        for pin in written.child("cell", cell).children("pin"):
+            if pin.has("complementary_pin"):
+                found[(cell, pin.name)] = pin.simple("complementary_pin")
+    assert found == {("erdal_buf_1", "A"): "A_N", ("erdal_latch_1", "D"): "D_N", ("erdal_latch_1", "CLK"): "CLK_N"}
+
+
+def test_both_clock_pins_are_clocks(written):
+    cell = written.child("cell", "erdal_latch_1")
+    assert [pin.name for pin in cell.children("pin") if pin.has("clock")] == ["CLK", "CLK_N"]
+
+
+@pytest.mark.parametrize("cell, direction", [("erdal_bias_1", "output"), ("erdal_buf_1", "input"),
+                                             ("erdal_latch_1", "input")])
+def test_bias_rails_are_inputs_of_logic_cells_and_outputs_of_the_bias_cell(written, cell, direction):
+    for rail in liberty.RAILS:
+        pin = written.child("cell", cell).child("pin", rail)
+        assert pin.simple("direction") == direction
+        assert not pin.has("function") and not pin.children("timing")
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_committed_liberty_states_the_kits_units(corner):
+    library = reader.read(LIBS[corner])
+    assert reader.units(library) == {"time": liberty.NS, "capacitance": liberty.PF, "leakage": liberty.PW,
+                                     "energy": liberty.PJ}
+    assert library.simple("current_unit") == "1uA"
 
 
 def test_a_cell_that_draws_no_current_fails():

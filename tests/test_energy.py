@@ -6,7 +6,7 @@ import pytest
 from conftest import ROOT, extracted, stated
 from erdal import cells, ngspice
 from erdal import liberty as reader
-from erdal.characterize import liberty, measure, setup, spice, waveform
+from erdal.characterize import measure, setup, spice, waveform
 
 VDD = 3.3
 STATIC = 1e-3  # A
@@ -214,14 +214,15 @@ def test_clock_energy_against_a_second_simulation(tmp_path):
     rise = (drawn("rise_up", "closed_up", "open_up", OPEN) + drawn("rise_down", "closed_down", "open_down", OPEN)) / 2
     fall = drawn("rise_up", "open_up", "shut_up", SHUT)
 
-    group = reader.read(ROOT / "lib" / "erdal_typ.lib").child("cell", cell).child("pin", "CLK")
+    library = reader.read(ROOT / "lib" / "erdal_typ.lib")
+    group = library.child("cell", cell).child("pin", "CLK")
     powers = group.children("internal_power")
     assert len(powers) == 1
     listed = {}
     for table in ("rise_power", "fall_power"):
         values = powers[0].children(table)
         assert len(values) == 1
-        listed[table] = float(reader.numbers(values[0].complex("values")[0], table)[0]) * liberty.FJ
+        listed[table] = float(reader.numbers(values[0].complex("values")[0], table)[0]) * reader.units(library)["energy"]
 
     # The closed latch's supply drifts by about 1 uA over a nanosecond from self-heating, so each
     # figure depends on the edges before it by some 15 %.

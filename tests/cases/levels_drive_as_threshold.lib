@@ -1,7 +1,7 @@
 /* A level group as the characteriser wrote it before its inputs took recognition thresholds: the U
    inputs' drive levels stand as vil and vih. */
 library (levels_case) {
-  time_unit : "1ps";
+  time_unit : "1ns";
   input_voltage (level_U) {
     vil : 3.000;
     vih : 3.300;
