@@ -457,23 +457,31 @@ def model(library, cell, transition=TRANSITION_NS, load=LOAD_PF):
     ]
     if pairs:
         lines.append("  // A pair that is not complementary (both high, both low, X or Z) gives X.")
+    if latch and any(_uses(latch["enable_tree"], pin) for pin, _other in pairs):
+        lines.append("  // While the clock pair is not, the state stays where the data equals it.")
     if latch:
         enable_pairs = [pair for pair in pairs if _uses(latch["enable_tree"], pair[0])]
         data_pairs = [pair for pair in pairs if _uses(latch["data_tree"], pair[0])]
+        state = latch["state"]
         data = latch["data"]
         if data_pairs:
             data = f"{_legal(data_pairs)} ? {data} : 1'bx"
         lines += [
-            f"  reg {latch['state']};",
-            f"  wire {latch['complement']} = !{latch['state']};",
+            f"  reg {state};",
+            f"  wire {latch['complement']} = !{state};",
+            f"  wire {state}_NEXT = {data};",
             "",
             "  always @*",
         ]
         if enable_pairs:
-            lines += [f"    if (!({_legal(enable_pairs)})) {latch['state']} = 1'bx;",
-                      f"    else if ({latch['enable']}) {latch['state']} = {data};"]
+            # A driver's two outputs switch at their own delays, so the clock pair passes through
+            # both high or both low at every edge. The state keeps a value that the data would store
+            # anyway, as a real latch does, and becomes X only where the data differs.
+            lines += [f"    if (!({_legal(enable_pairs)})) begin",
+                      f"      if ({state} !== {state}_NEXT) {state} = 1'bx;",
+                      f"    end else if ({latch['enable']}) {state} = {state}_NEXT;"]
         else:
-            lines.append(f"    if ({latch['enable']}) {latch['state']} = {data};")
+            lines.append(f"    if ({latch['enable']}) {state} = {state}_NEXT;")
     lines.append("")
     for pin in outputs:
         used = [pair for pair in pairs if _uses(trees[pin], pair[0]) or _uses(trees[pin], pair[1])]

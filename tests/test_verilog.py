@@ -377,8 +377,10 @@ def test_latch_is_level_sensitive():
     texts, _skipped = verilog.models(GRID)
     text = lines(texts["erdal_latch_1"])
     assert "always @*" in text
-    assert "if (!(((CLK ^ CLK_N) === 1'b1))) IQ = 1'bx;" in text
-    assert "else if (CLK) IQ = ((D ^ D_N) === 1'b1) ? D : 1'bx;" in text
+    assert "wire IQ_NEXT = ((D ^ D_N) === 1'b1) ? D : 1'bx;" in text
+    assert "if (!(((CLK ^ CLK_N) === 1'b1))) begin" in text
+    assert "if (IQ !== IQ_NEXT) IQ = 1'bx;" in text
+    assert "end else if (CLK) IQ = IQ_NEXT;" in text
     assert "assign Q = IQ;" in text
     assert "assign Q_N = IQN;" in text
     assert not any("always @(posedge" in line or "always @(negedge" in line for line in text)
@@ -451,12 +453,23 @@ def test_latch_simulation_follows_data_only_while_the_clock_is_high(tmp_path):
 
 
 def test_latch_gives_x_on_a_clock_pair_that_is_not_complementary(tmp_path):
+    """A clock pair both high, both low, X or Z makes the state X where the data differs from it, or
+    is itself no legal pair; where the data equals the state, the state stays."""
     texts, _skipped = verilog.models(GRID)
-    # the data pair stays legal throughout
-    steps = ["1010", "1110", "1001", "0001", "1010", "1z10", "1001", "x101", "0110"]
+    steps = ["1010", "1110", "1101",  # both high: D equal to Q, then D differing
+             "1001", "0001", "0010",  # both low
+             "1010", "1z10", "1z01",  # CLK_N floating
+             "1001", "x101", "x110",  # CLK unknown
+             "0110",  # closed, keeps the X
+             "1010", "1111",  # both high with the data pair both high
+             ]
     printed = simulate(tmp_path, "erdal_latch_1", texts["erdal_latch_1"], steps)
-    assert outputs_of(printed) == ["Q=1 Q_N=0", "Q=x Q_N=x", "Q=0 Q_N=1", "Q=x Q_N=x", "Q=1 Q_N=0", "Q=x Q_N=x",
-                                   "Q=0 Q_N=1", "Q=x Q_N=x", "Q=x Q_N=x"]
+    assert outputs_of(printed) == ["Q=1 Q_N=0", "Q=1 Q_N=0", "Q=x Q_N=x",
+                                   "Q=0 Q_N=1", "Q=0 Q_N=1", "Q=x Q_N=x",
+                                   "Q=1 Q_N=0", "Q=1 Q_N=0", "Q=x Q_N=x",
+                                   "Q=0 Q_N=1", "Q=0 Q_N=1", "Q=x Q_N=x",
+                                   "Q=x Q_N=x",
+                                   "Q=1 Q_N=0", "Q=x Q_N=x"]
 
 
 def test_latch_gives_x_on_a_data_pair_that_is_not_complementary_while_transparent(tmp_path):
@@ -485,10 +498,11 @@ def test_latch_simulation_catches_an_edge_triggered_model(tmp_path):
 
 def test_latch_simulation_catches_a_model_that_ignores_the_complements(tmp_path):
     texts, _skipped = verilog.models(GRID)
-    wrong = texts["erdal_latch_1"].replace("if (!(((CLK ^ CLK_N) === 1'b1))) IQ = 1'bx;\n    else ", "")
+    wrong = texts["erdal_latch_1"].replace("if (!(((CLK ^ CLK_N) === 1'b1))) begin\n"
+                                           "      if (IQ !== IQ_NEXT) IQ = 1'bx;\n    end else ", "")
     assert wrong != texts["erdal_latch_1"]
-    printed = simulate(tmp_path, "erdal_latch_1", wrong, ["1010", "1110"])
-    assert outputs_of(printed)[1] == "Q=1 Q_N=0"
+    printed = simulate(tmp_path, "erdal_latch_1", wrong, ["1010", "1101"])
+    assert outputs_of(printed)[1] == "Q=0 Q_N=1"
 
 
 CLOCKED = """`timescale 1ns/1fs
@@ -508,9 +522,9 @@ endmodule
 """
 
 
-@pytest.mark.xfail(strict=True, reason="the buffer's Y and Y_N switch at their own path delays, so the latch's "
-                   "clock pair is not complementary for a few ps at the closing edge, and the model latches X")
 def test_latch_clocked_by_the_buffer_keeps_its_state_in_a_timed_simulation(tmp_path):
+    """The buffer's Y and Y_N switch at their own path delays, so the latch's clock pair is both high
+    for some ps at the closing edge."""
     iverilog()
     texts, _skipped = verilog.models(GRID)
     for cell in ("erdal_buf_1", "erdal_latch_1"):

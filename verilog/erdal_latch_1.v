@@ -5,12 +5,15 @@ module erdal_latch_1 (D, D_N, CLK, CLK_N, Q, Q_N, VCC, VEE, VCS, VBB);
   output Q, Q_N;
   input VCC, VEE, VCS, VBB;
   // A pair that is not complementary (both high, both low, X or Z) gives X.
+  // While the clock pair is not, the state stays where the data equals it.
   reg IQ;
   wire IQN = !IQ;
+  wire IQ_NEXT = ((D ^ D_N) === 1'b1) ? D : 1'bx;
 
   always @*
-    if (!(((CLK ^ CLK_N) === 1'b1))) IQ = 1'bx;
-    else if (CLK) IQ = ((D ^ D_N) === 1'b1) ? D : 1'bx;
+    if (!(((CLK ^ CLK_N) === 1'b1))) begin
+      if (IQ !== IQ_NEXT) IQ = 1'bx;
+    end else if (CLK) IQ = IQ_NEXT;
 
   assign Q = IQ;
   assign Q_N = IQN;

@@ -42,7 +42,8 @@ module tb_erdal_logic;
     clk = 1; clk_n = 0; #1 expect("latch open", q, q_n, 1, 0);
     d = 1; d_n = 1; #1 expect("latch data both high", q, q_n, 1'bx, 1'bx);
     d = 0; d_n = 1; #1 expect("latch open", q, q_n, 0, 1);
-    clk = 1; clk_n = 1; #1 expect("latch clock both high", q, q_n, 1'bx, 1'bx);
+    clk = 1; clk_n = 1; #1 expect("latch clock both high, data equal to Q", q, q_n, 0, 1);
+    d = 1; d_n = 0; #1 expect("latch clock both high, data not Q", q, q_n, 1'bx, 1'bx);
 
     $display("checks %0d failures %0d", checks, failures);
     $finish;

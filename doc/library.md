@@ -374,7 +374,7 @@ The figures are those of the committed Liberty, written by the characteriser at 
 
 Q and Q_N are the latch's storage nodes, so a heavy load on them lengthens the setup. In a scratch run of the search at 120 fF with the code of commit b764d2f, setup at 5 ps edges came to 28.8 ps (D rising) and 27.5 ps (D falling) at typ, against 6.1 ps at 5 fF. Liberty's constraint tables have no load axis, and signoff's arcs check takes setup and hold at the lightest load, so the tables hold the 5 fF figures. A block that loads Q heavily must allow for this.
 
-The Verilog model of each logic cell has its function and one specify path for every arc of the typical Liberty. Each delay is the table's value at 12 ps input transition and 45 fF load, a grid point near the standard load of three inputs and 20 fF of wire. `$setup` and `$hold` carry the greatest entry of the rise and fall tables, 15.359 ps and 9.250 ps for erdal_latch_1. An output is X while a pair that it depends on is not complementary (both high, both low, X or Z), and erdal_latch_1 stores X while its clock pair is not complementary or while it is open with its data pair not complementary. The edge paths name their data without a polarity, as in `(posedge CLK => (Q : D))`, because Yosys reads no `-:`.
+The Verilog model of each logic cell has its function and one specify path for every arc of the typical Liberty. Each delay is the table's value at 12 ps input transition and 45 fF load, a grid point near the standard load of three inputs and 20 fF of wire. `$setup` and `$hold` carry the greatest entry of the rise and fall tables, 15.359 ps and 9.250 ps for erdal_latch_1. An output is X while a pair that it depends on is not complementary (both high, both low, X or Z). erdal_latch_1 stores X while it is open with its data pair not complementary, and while its clock pair is not complementary unless the data equals the stored state. A driver's two outputs switch at their own delays, so a clock pair passes through both high or both low at every edge. With erdal_buf_1 clocking the latch in `iverilog -gspecify`, both clock inputs are high for 5.7 ps at the closing edge (Y_N rises after 5.68 ps and Y falls after 11.41 ps), and a first model that stored X on any such pair lost its state at every closing edge. tests/test_verilog.py simulates that pair of models. The edge paths name their data without a polarity, as in `(posedge CLK => (Q : D))`, because Yosys reads no `-:`.
 
 These are the specify-point delays (ps) from the committed Liberty of commit 9c8e5be, rise and fall of the output:
 
