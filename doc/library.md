@@ -333,7 +333,7 @@ erdal_or2_1's two inputs in parallel move its switching point by Vt ln 2 from VB
 | delay and transition, load on each output (fF) | 5, 15, 45, 120 |
 | setup and hold, CLK and D transition (ps) | 5, 75 |
 
-The Liberty files are written in the units of the kit's own libraries: 1 ns, 1 pF, 1 pW of leakage and 1 µA, so internal energy is in pJ. OpenSTA and OpenROAD take their units from the first Liberty they read, and a platform's wire resistance and capacitance are given in those units (section Using Erdal in OpenROAD and OpenSTA).
+The Liberty files are written in the units of the kit's own libraries: 1 ns, 1 pF, 1 pW of leakage and 1 µA, so internal energy is in pJ. OpenSTA and OpenROAD take their units from the first Liberty they read, and a platform's wire resistance and capacitance are given in those units (section Using Erdal in OpenROAD and OpenSTA). `erdal.liberty.units` reads these scales from a library's header and fails on a missing or unknown unit, and every test that reads a Liberty converts by it.
 
 Every input pair is timed on both nets. The true pin names its complement with `complementary_pin`. Each arc from a true pin has a twin from its complement, with the opposite sense for a combinational arc (A_N to Y is negative-unate) and the opposite edge for a clock arc (CLK_N to Q on the falling edge). The twin carries the true pin's tables, because the characteriser drives the complement as the mirror image of the true pin's ramp and both cross their 50 % level at the same instant. D_N has D's setup and hold, with the rise and fall tables swapped, since D_N rises where D falls. The one arc without a twin is erdal_latch_1's D to Q. OpenSTA takes a combinational arc into a latch output from any pin other than the latch's data_in as always transparent, so a D_N twin would close a combinational loop in every ring of latches, such as a divide-by-2. D_N is timed as the endpoint of its own checks instead. The rise and fall energy of a pair is given once, on its true pin.
 
