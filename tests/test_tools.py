@@ -108,7 +108,11 @@ def test_opensta_times_both_nets_of_every_pair(tmp_path, corner):
 
 
 def test_opensta_check_finds_an_open_complement_input(tmp_path):
-    output = sta_timing(tmp_path, LIBS["typ"], CASES / "erdal_pairs_open_d_n.v")
+    text = (CASES / "erdal_pairs.v").read_text()
+    assert text.count(".D_N(data_n), ") == 1
+    netlist = tmp_path / "erdal_pairs_open_d_n.v"
+    netlist.write_text(text.replace(".D_N(data_n), ", ""))
+    output = sta_timing(tmp_path, LIBS["typ"], netlist)
     assert unreached(output, PAIR_PINS) == ["latch/D_N"]
 
 
