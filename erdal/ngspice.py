@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -117,3 +118,52 @@ def simulate(text, folder, name, timeout, excused=()):
     if code != 0:
         raise NgspiceError(f"ngspice failed in {where}: exit {code}; see {name}.log beside it")
     return output
+
+
+# RAW FILES
+def read_raw(path):
+    """Vectors of an ASCII raw file by name, each a list of finite values."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NgspiceError(f"{path}: {getattr(error, 'strerror', None) or error}") from None
+    header, names, index = {}, [], 0
+    while index < len(lines) and lines[index].strip() != "Variables:":
+        key, _colon, value = lines[index].partition(":")
+        header[key.strip()] = value.strip()
+        index += 1
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise NgspiceError(f"{path}: not an ngspice raw file with a count of variables and points") from None
+    if header.get("Flags") != "real":
+        raise NgspiceError(f"{path}: flags '{header.get('Flags')}', not a real ASCII raw file")
+    for offset in range(count):
+        words = lines[index + 1 + offset].split() if index + 1 + offset < len(lines) else []
+        if len(words) != 3 or words[0] != str(offset):
+            raise NgspiceError(f"{path}: variable {offset} is not listed")
+        names.append(words[1])
+    index += 1 + count
+    if index >= len(lines) or lines[index].strip() != "Values:":
+        raise NgspiceError(f"{path}: no Values: line after the {count} variables")
+    tokens = " ".join(lines[index + 1:]).split()
+    if len(tokens) != points * (count + 1):
+        raise NgspiceError(f"{path}: {len(tokens)} numbers, where {points} points of {count} variables "
+                            f"need {points * (count + 1)}")
+    vectors = {name: [] for name in names}
+    if len(vectors) != count:
+        raise NgspiceError(f"{path}: a variable is listed twice")
+    for point in range(points):
+        row = tokens[point * (count + 1):(point + 1) * (count + 1)]
+        if row[0] != str(point):
+            raise NgspiceError(f"{path}: point {point} is numbered {row[0]}")
+        for name, text in zip(names, row[1:]):
+            try:
+                value = float(text)
+            except ValueError:
+                raise NgspiceError(f"{path}: {name} at point {point} is '{text}'") from None
+            if not math.isfinite(value):
+                raise NgspiceError(f"{path}: {name} at point {point} is {text}")
+            vectors[name].append(value)
+    return vectors

@@ -303,50 +303,11 @@ def transistors(path, cell, schematics=SCHEMATICS):
 
 # RAW FILE
 def read_raw(path):
-    """Vectors of an ASCII raw file by name, each a list of finite values."""
+    """Vectors of a transient's ASCII raw file by name, each a list of finite values."""
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise HeadroomError(f"{path}: {getattr(error, 'strerror', None) or error}") from None
-    header, names, index = {}, [], 0
-    while index < len(lines) and lines[index].strip() != "Variables:":
-        key, _colon, value = lines[index].partition(":")
-        header[key.strip()] = value.strip()
-        index += 1
-    try:
-        count, points = int(header["No. Variables"]), int(header["No. Points"])
-    except (KeyError, ValueError):
-        raise HeadroomError(f"{path}: not an ngspice raw file with a count of variables and points") from None
-    if header.get("Flags") != "real":
-        raise HeadroomError(f"{path}: flags '{header.get('Flags')}', not a real ASCII raw file")
-    for offset in range(count):
-        words = lines[index + 1 + offset].split() if index + 1 + offset < len(lines) else []
-        if len(words) != 3 or words[0] != str(offset):
-            raise HeadroomError(f"{path}: variable {offset} is not listed")
-        names.append(words[1])
-    index += 1 + count
-    if index >= len(lines) or lines[index].strip() != "Values:":
-        raise HeadroomError(f"{path}: no Values: line after the {count} variables")
-    tokens = " ".join(lines[index + 1:]).split()
-    if len(tokens) != points * (count + 1):
-        raise HeadroomError(f"{path}: {len(tokens)} numbers, where {points} points of {count} variables "
-                            f"need {points * (count + 1)}")
-    vectors = {name: [] for name in names}
-    if len(vectors) != count:
-        raise HeadroomError(f"{path}: a variable is listed twice")
-    for point in range(points):
-        row = tokens[point * (count + 1):(point + 1) * (count + 1)]
-        if row[0] != str(point):
-            raise HeadroomError(f"{path}: point {point} is numbered {row[0]}")
-        for name, text in zip(names, row[1:]):
-            try:
-                value = float(text)
-            except ValueError:
-                raise HeadroomError(f"{path}: {name} at point {point} is '{text}'") from None
-            if not math.isfinite(value):
-                raise HeadroomError(f"{path}: {name} at point {point} is {text}")
-            vectors[name].append(value)
+        vectors = ngspice.read_raw(path)
+    except ngspice.NgspiceError as error:
+        raise HeadroomError(str(error)) from None
     if "time" not in vectors:
         raise HeadroomError(f"{path}: no time vector")
     return vectors
