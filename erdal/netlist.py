@@ -11,6 +11,7 @@ SCHEMATIC = "X"
 EXTRACTED = "XRC"
 KINDS = {"X": "a subcircuit", "R": "a resistor", "C": "a capacitor", "L": "an inductor"}
 TWO_TERMINAL = "RCL"
+TIE_DOWN = 1e12  # ohm; signoff's ties of floating nets are 1e15
 
 
 class NetlistError(ValueError):
@@ -56,6 +57,22 @@ class Subcircuit:
         self.elements.append(element)
         if element.kind == "X":
             self.devices[element.name[1:].upper()] = (element.model, list(element.nets), dict(element.params))
+
+    def net_nodes(self, port):
+        """A net's nodes: the port and every node that its wire resistors join to it.
+
+        signoff ties a floating net to ground through TIE_DOWN ohm or more, which joins no net."""
+        nodes, frontier = {port}, [port]
+        wires = [element for element in self.elements if element.kind == "R" and element.value < TIE_DOWN]
+        while frontier:
+            node = frontier.pop()
+            for element in wires:
+                if node in element.nets:
+                    for other in element.nets:
+                        if other not in nodes:
+                            nodes.add(other)
+                            frontier.append(other)
+        return nodes
 
     def instances(self, model):
         """X instances of a model, in netlist order, the model's name in any case."""

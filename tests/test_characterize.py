@@ -124,6 +124,15 @@ def test_rail_capacitance_of_one_cell():
         rail_capacitance(path, "erdal_buf_1", "VCC")
 
 
+def test_rail_capacitance_of_a_rail_in_several_nodes():
+    """The capacitors of every node of the rail count, those inside it do not, and a tie-down joins
+    no net."""
+    from erdal.characterize.__main__ import rail_capacitance
+    path = CASES / "extracted_rails_rc.spice"
+    assert rail_capacitance(path, "erdal_buf_1", "VCS") == pytest.approx(6.4437e-16 + 8.06348e-15 + 1.01996e-15,
+                                                                          rel=1e-6, abs=0)
+
+
 def test_tables_keep_the_slowest_side_state():
     key = ("A", "Y", "combinational", "rise")
     results = []

@@ -171,3 +171,9 @@ def test_rail_capacitance_refuses_a_cell_defined_twice(tmp_path):
 
 def test_load_resistor_reads_the_extracted_parameters():
     assert cell.load_resistor(EXTRACTED_BUF, "erdal_buf_1", "y_u") == ["l=2.04u", "w=2u", "b=0"]
+
+
+def test_a_net_takes_its_nodes_through_wire_resistors_and_not_through_ties():
+    circuit = netlist.read(CASES / "extracted_rails_rc.spice", "erdal_buf_1", netlist.EXTRACTED)
+    assert circuit.net_nodes("VCS") == {"VCS", "VCS__label3xt0"}
+    assert circuit.net_nodes("VBB") == {"VBB"}

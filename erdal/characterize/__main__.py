@@ -18,7 +18,9 @@ ERRORS = (setup.SetupError, spice.SpiceError, waveform.WaveformError, measure.Me
 def rail_capacitance(path, cell, rail):
     """Extracted wiring capacitance on a bias rail of a cell, in F."""
     circuit = netlist.read(path, cell, netlist.EXTRACTED)
-    total = sum(element.value for element in circuit.elements if element.kind == "C" and rail in element.nets)
+    nodes = circuit.net_nodes(rail)
+    total = sum(element.value for element in circuit.elements
+                if element.kind == "C" and len(nodes.intersection(element.nets)) == 1)
     if total <= 0:
         raise liberty.LibertyError(f"{path}: no wiring capacitance on {rail} of {cell}")
     return total
