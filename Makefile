@@ -21,7 +21,7 @@ LIBS := $(CORNERS:%=build/lib/erdal_%.lib)
 LOGIC_CELLS := $(filter-out erdal_bias_1,$(CELLS))
 MODELS := $(LOGIC_CELLS:%=build/verilog/%.v)
 
-.PHONY: all venv netlists layout lef extract liberty verilog benches update signoff test unit check-tools clean
+.PHONY: all venv netlists layout lef extract liberty verilog benches update signoff test unit wires check-tools clean
 .DELETE_ON_ERROR:
 
 all: netlists layout lef extract liberty verilog benches
@@ -107,8 +107,12 @@ signoff: all
 unit: | check-tools $(VENV)
 	$(PYTHON) -m pytest -q tests
 
+# DC current of every inner wire and cut against the tech LEF; a cell may fail only as a row of signoff/pending
+wires: | check-tools $(VENV)
+	$(PYTHON) -m erdal.wires $(CELLS) --folder build/wires --pending signoff/pending
+
 # The stages run one after another, each timed, so that CI can report where its time goes.
-STAGES := all unit signoff
+STAGES := all unit wires signoff
 test:
 	@mkdir -p build && : > build/stage-times.txt
 	@for stage in $(STAGES); do \

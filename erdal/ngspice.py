@@ -29,15 +29,18 @@ FAILURES = (
 )
 
 # The characteriser's nodeset starts need gmin stepping at slow, and on the way the transistor model's
-# temperature limit prints a NaN once. The stepping ends at the nominal gmin, so its operating point
-# stands. A caller that asks for GMIN_STEPPING gets these lines excused, exactly in this order, with the
-# NaN only inside the stepping. A stepping that does not complete still voids the run.
+# temperature limit prints a NaN once. A stepping ends at the nominal gmin, either in its dynamic form
+# or, where that fails, in the true one, so its operating point stands. A caller that asks for
+# GMIN_STEPPING gets the lines of one completed stepping excused, exactly in one of these orders, with
+# the NaN only inside the stepping. A stepping that does not complete still voids the run.
 GMIN_STEPPING = "gmin stepping"
-COMPLETED_STEPPING = (
-    "Note: Starting dynamic gmin stepping",
-    "Warning: Dynamic gmin stepping failed",
-    "Note: Starting true gmin stepping",
-    "Note: True gmin stepping completed",
+COMPLETED_STEPPINGS = (
+    ("Note: Starting dynamic gmin stepping",
+     "Note: Dynamic gmin stepping completed"),
+    ("Note: Starting dynamic gmin stepping",
+     "Warning: Dynamic gmin stepping failed",
+     "Note: Starting true gmin stepping",
+     "Note: True gmin stepping completed"),
 )
 STEPPING_NAN = "The temperature limiting function received NaN."
 EXCUSES = (GMIN_STEPPING,)
@@ -62,13 +65,13 @@ def check(output, where, excused=()):
         raise NgspiceError(f"no excuse named {', '.join(unknown)}; there is {', '.join(EXCUSES)}")
     if not output.strip():
         raise NgspiceError(f"ngspice failed in {where}: it printed nothing")
-    stepping = 0  # lines of COMPLETED_STEPPING seen in the stepping under way
+    stepping = ()  # lines of the stepping under way
     for line in output.splitlines():
         text = line.strip()
         if GMIN_STEPPING in excused:
-            if stepping < len(COMPLETED_STEPPING) and text == COMPLETED_STEPPING[stepping]:
-                last = text
-                stepping = (stepping + 1) % len(COMPLETED_STEPPING)
+            seen = (*stepping, text)
+            if any(sequence[:len(seen)] == seen for sequence in COMPLETED_STEPPINGS):
+                stepping = () if seen in COMPLETED_STEPPINGS else seen
                 continue
             if stepping and text == STEPPING_NAN:
                 continue
@@ -77,7 +80,7 @@ def check(output, where, excused=()):
             raise NgspiceError(f"ngspice failed in {where}: the run {meaning} ('{text}')")
     if stepping:
         raise NgspiceError(f"ngspice failed in {where}: the run needed a rescue to find its start "
-                           f"(a gmin stepping that stops at '{last}')")
+                           f"(a gmin stepping that stops at '{stepping[-1]}')")
 
 
 def pwl(points):

@@ -101,6 +101,33 @@ def test_a_stepping_without_its_completed_line_fails(tmp_path, monkeypatch, whic
         characteriser(text, tmp_path, monkeypatch)
 
 
+DYNAMIC = ("Note: Starting dynamic gmin stepping\n"
+           "Note: Dynamic gmin stepping completed\n")  # as a rc extraction's delay run printed it at slow
+
+
+def test_a_completed_dynamic_stepping_passes_only_when_excused(tmp_path, monkeypatch):
+    text = CLEAN + DYNAMIC + DYNAMIC
+    assert characteriser(text, tmp_path, monkeypatch) == text
+    with pytest.raises(runner.BenchError, match="needed a rescue to find its start"):
+        bench(text, tmp_path, monkeypatch)
+
+
+@pytest.mark.parametrize("text, stop", [
+    ("Note: Starting dynamic gmin stepping\n", "Note: Starting dynamic gmin stepping"),
+    ("Note: Dynamic gmin stepping completed\n", None),
+    ("Note: Starting dynamic gmin stepping\nNote: True gmin stepping completed\n", None),
+    (DYNAMIC.replace("completed", "failed"), None),
+])
+def test_a_dynamic_stepping_that_is_not_whole_fails(tmp_path, monkeypatch, text, stop):
+    with pytest.raises(spice.SpiceError, match=re.escape(stop) if stop else "needed a rescue"):
+        characteriser(CLEAN + text, tmp_path, monkeypatch)
+
+
+def test_a_nan_after_a_dynamic_stepping_fails(tmp_path, monkeypatch):
+    with pytest.raises(spice.SpiceError, match="printed a NaN"):
+        characteriser(CLEAN + DYNAMIC + NAN, tmp_path, monkeypatch)
+
+
 def test_a_stepping_cut_off_at_its_start_fails(tmp_path, monkeypatch):
     text = STEPPING.split("Warning: Dynamic gmin stepping failed")[0]
     with pytest.raises(spice.SpiceError, match="stops at 'Note: Starting dynamic gmin stepping'"):
