@@ -59,16 +59,18 @@ class Subcircuit:
             self.devices[element.name[1:].upper()] = (element.model, list(element.nets), dict(element.params))
 
     def net_nodes(self, port):
-        """A net's nodes: the port and every node that its wire resistors join to it.
+        """A net's nodes, in lower case as SPICE reads them: the net and every node that its wire
+        resistors join to it.
 
         signoff ties a floating net to ground through TIE_DOWN ohm or more, which joins no net."""
-        nodes, frontier = {port}, [port]
-        wires = [element for element in self.elements if element.kind == "R" and element.value < TIE_DOWN]
+        nodes, frontier = {port.lower()}, [port.lower()]
+        wires = [[net.lower() for net in element.nets] for element in self.elements
+                 if element.kind == "R" and element.value < TIE_DOWN]
         while frontier:
             node = frontier.pop()
-            for element in wires:
-                if node in element.nets:
-                    for other in element.nets:
+            for ends in wires:
+                if node in ends:
+                    for other in ends:
                         if other not in nodes:
                             nodes.add(other)
                             frontier.append(other)

@@ -175,5 +175,13 @@ def test_load_resistor_reads_the_extracted_parameters():
 
 def test_a_net_takes_its_nodes_through_wire_resistors_and_not_through_ties():
     circuit = netlist.read(CASES / "extracted_rails_rc.spice", "erdal_buf_1", netlist.EXTRACTED)
-    assert circuit.net_nodes("VCS") == {"VCS", "VCS__label3xt0"}
-    assert circuit.net_nodes("VBB") == {"VBB"}
+    assert circuit.net_nodes("VCS") == {"vcs", "vcs__label3xt0"}
+    assert circuit.net_nodes("vbb") == {"vbb"}
+
+
+def test_load_resistor_reads_a_wire_resistance_extraction():
+    path = CASES / "extracted_load_rc.spice"
+    assert cell.load_resistor(path, "erdal_buf_1", "Y_U") == ["l=2.04u", "w=2u", "b=0"]
+    assert cell.load_resistor(path, "erdal_buf_1", "Y_N_U") == ["l=2.04u", "w=2u", "b=0"]
+    with pytest.raises(runner.BenchError, match="0 rppd from VCC to VEE"):
+        cell.load_resistor(path, "erdal_buf_1", "VEE")

@@ -71,14 +71,16 @@ def ports(path, cell):
 
 
 def load_resistor(path, cell, net):
-    """Parameters of the rppd from VCC to a net of the cell, as written in its netlist."""
+    """Parameters of the rppd from VCC to a net of the cell, as written in its netlist; with wire
+    resistance, each end may be any node of its net."""
     try:
         circuit = netlist.read(path, cell, netlist.EXTRACTED)
     except netlist.NetlistError as error:
         raise CellBenchError(str(error)) from None
-    ends = sorted(["vcc", net.lower()])
+    supply, load = circuit.net_nodes("VCC"), circuit.net_nodes(net)
     found = [[f"{key}={value}" for key, value in resistor.params.items()] for resistor in circuit.instances("rppd")
-             if len(resistor.nets) == 3 and sorted(node.lower() for node in resistor.nets[:2]) == ends]
+             if len(resistor.nets) == 3 and any(first.lower() in supply and second.lower() in load
+                                                for first, second in (resistor.nets[:2], resistor.nets[1::-1]))]
     if len(found) != 1:
         raise CellBenchError(f"{path}: {len(found)} rppd from VCC to {net} in {cell}, not one")
     return found[0]

@@ -20,7 +20,7 @@ def rail_capacitance(path, cell, rail):
     circuit = netlist.read(path, cell, netlist.EXTRACTED)
     nodes = circuit.net_nodes(rail)
     total = sum(element.value for element in circuit.elements
-                if element.kind == "C" and len(nodes.intersection(element.nets)) == 1)
+                if element.kind == "C" and len(nodes.intersection(net.lower() for net in element.nets)) == 1)
     if total <= 0:
         raise liberty.LibertyError(f"{path}: no wiring capacitance on {rail} of {cell}")
     return total
