@@ -205,7 +205,7 @@ class Bench:
 
 def transient(stop, step, name, vectors):
     """Control lines of a run to a little past stop, so that a window may end at stop."""
-    return [f"tran {step / 5:.4g} {stop + 10 * step:.6g} 0 {step:.4g} uic", "set wr_singlescale", "set wr_vecnames",
+    return [f"tran {step / 5:.4g} {stop + 10 * step:.6g} 0 {step:.4g} uic", *ngspice.WRDATA,
             f"wrdata {name}.data {' '.join(vectors)}"]
 
 

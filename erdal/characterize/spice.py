@@ -146,8 +146,7 @@ def deck(cell, corner, netlists, drives, loads, stop, vdd_levels, files, start_f
             driven.append(other)
     outputs = [pin for pin, (direction, _level) in pins.items() if direction == "OUTPUT"]
     lines += [f"cload_{node(pin)} {node(pin)} 0 1f" for pin in outputs]
-    lines += [f".include {start_file}", f".options {ngspice.OPTIONS}", ".control", "set wr_singlescale",
-              "set wr_vecnames"]
+    lines += [f".include {start_file}", f".options {ngspice.OPTIONS}", ".control", *ngspice.WRDATA]
     vectors = [f"v({node(pin)})" for pin in driven + outputs]
     vectors += [f"i(v{node(pin)})" for pin in driven] + ["i(vvcc)", "i(vvcc_bias)"]
     if len(loads) != len(files):
