@@ -18,8 +18,16 @@ class LayoutError(RuntimeError):
 
 
 GRID = 5  # dbu, the kit's drawing grid
-STRAP_WIDTH = 0.3  # Metal1 from a resistor head to a supply rail
 BIAS_BASE_WIDTH = 0.3  # Metal1 from a current source's base down to VCS
+
+# WIRES ON A STAGE'S CURRENT PATH
+# Sized for 1.19 mA, the largest DC current of any wire in the headroom runs (a tail at typ,
+# 3.465 V and 125 C), against the kit tech LEF's average DC limits in erdal.tile.
+WIDE_METAL1 = 1.4  # 85 % of the Metal1 limit
+WIDE_METAL2 = 0.7  # 85 % of the Metal2 limit
+WIDE_CUTS = 2  # Via1 array of 2 x 2 cuts, 74 % of four cuts' limit
+STRAP_WIDTH = WIDE_METAL1  # Metal1 from a resistor head to a supply rail
+PLATE_RISE = 0.5  # Metal1 over a collector bar, above its top edge
 PIN_HALF_LENGTH = 0.4  # an input pin's Metal2 beyond its via, up and down
 
 
@@ -209,12 +217,19 @@ class Cell:
 
     # ROUTINES SHARED BY THE GENERATORS
 
-    def to_rail(self, head, net):
-        """Metal1 straight up or down from a resistor head to the VCC or VEE rail."""
+    def to_rail(self, head, net, x=None):
+        """Metal1 straight up or down from a whole resistor head to the VCC or VEE rail, centred on x."""
         if net not in ("VCC", "VEE"):
             raise LayoutError(f"{self.name}: a resistor head is strapped to VCC or VEE, not {net}")
         rail_y, _width = tile.rail(net)
-        self.wire("Metal1", [(head.cx, head.cy), (head.cx, rail_y)], STRAP_WIDTH)
+        self._over_head(head, rail_y, STRAP_WIDTH, x)
+
+    def _over_head(self, head, y, width, x=None):
+        """Metal1 of a width from y over the whole of a head, centred on x or on the head."""
+        x = head.cx if x is None else x
+        if not (x - width / 2 <= head.x0 + 1e-6 and head.x1 <= x + width / 2 + 1e-6):
+            raise LayoutError(f"{self.name}: Metal1 at x {x:.3f} does not cover the head at {head.cx:.3f}")
+        return self.rect("Metal1", x - width / 2, min(y, head.y0), x + width / 2, max(y, head.y1))
 
     def base_on_rail(self, transistor, net):
         """Metal1 from a transistor's base contact down to a bias rail (VCS for a current source)."""
@@ -224,30 +239,48 @@ class Cell:
         self.rect("Metal1", base.cx - half, rail_y, base.cx + half, base.cy)
 
     def emitter_to(self, transistor, head):
-        """Metal2 from a transistor's emitter straight down to a resistor head below it, with a via."""
+        """Metal2 from a transistor's emitter straight to a resistor head above or below it, with vias along the head."""
         emitter = transistor.pin("E", "Metal2")
         if not emitter.x0 <= head.cx <= emitter.x1:
             raise LayoutError(f"{self.name}: head at x {head.cx:.3f} is not under the emitter of {transistor.name}")
-        self.wire("Metal2", [(head.cx, emitter.cy), (head.cx, head.cy)])
-        self.via1(head.cx, head.cy)
+        half = WIDE_METAL2 / 2
+        self.rect("Metal2", head.cx - half, min(head.y0, emitter.cy), head.cx + half, max(head.y1, emitter.cy))
+        self.head_vias(head)
 
-    def rail_via(self, x, net):
+    def head_vias(self, head):
+        """A column of Via1 cuts along a resistor head, as many as it holds."""
+        pitch = VIA1_SIZE + VIA1_SPACE
+        cuts = int((head.y1 - head.y0 - 2 * VIA1_M1_ENCLOSURE - VIA1_SIZE) / pitch + 1e-6) + 1
+        self.via1(head.cx, head.cy, rows=cuts, metal2_x=VIA1_M2_ENCLOSURE)
+
+    def rail_via(self, x, net, columns=1):
         """Via1 onto a thin bias rail, its Metal1 pad no wider than the rail."""
         rail_y, width = tile.rail(net)
-        self.via1(x, rail_y, metal1_y=(width - VIA1_SIZE) / 2)
+        self.via1(x, rail_y, columns, metal1_y=(width - VIA1_SIZE) / 2)
 
-    def riser(self, head, y):
-        """Metal1 straight from a resistor head to y, where a collector or a base lies across it."""
-        self.wire("Metal1", [(head.cx, y), (head.cx, head.cy)])
+    def riser(self, head, y, x=None):
+        """Metal1 from a whole resistor head to y, where a collector or an emitter lies across it.
+
+        x moves the riser sideways, off the head's centre, as long as it still covers the head."""
+        return self._over_head(head, y, WIDE_METAL1, x)
+
+    def collector_plate(self, transistor):
+        """Metal1 over the whole of a collector bar and PLATE_RISE above it.
+
+        The PCell's bar is 0.24 um wide, too narrow for a stage's current along it, so the
+        current leaves the bar across its length into the plate."""
+        bar = transistor.pin("C")
+        return self.rect("Metal1", bar.x0, bar.y0, bar.x1, bar.y1 + PLATE_RISE)
 
     def collector_to_vcc(self, transistor, x):
-        """Metal2 from a collector, at x, up to the inner part of the VCC rail, with a via at each end."""
-        collector = transistor.pin("C")
+        """Metal2 from a collector's plate, at x, up to the inner part of the VCC rail, with a via array at each end."""
+        plate = self.collector_plate(transistor)
         rail_y, width = tile.rail("VCC")
-        landing = rail_y - width / 2 + 0.4
-        self.via1(x, collector.cy)
-        self.wire("Metal2", [(x, collector.cy), (x, landing)])
-        self.via1(x, landing)
+        span = WIDE_CUTS * VIA1_SIZE + (WIDE_CUTS - 1) * VIA1_SPACE
+        landing = rail_y - width / 2 + span / 2 + VIA1_M1_ENCLOSURE
+        self.via1(x, plate.cy, WIDE_CUTS, WIDE_CUTS)
+        self.wire("Metal2", [(x, plate.cy), (x, landing)], WIDE_METAL2)
+        self.via1(x, landing, WIDE_CUTS, WIDE_CUTS)
 
     def pin(self, net, track, y0, y1):
         """A signal pin: Metal2 on its track from y0 to y1, labelled."""

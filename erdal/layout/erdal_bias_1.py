@@ -1,8 +1,9 @@
 from erdal import tile
-from erdal.layout.draw import Cell
+from erdal.layout.draw import STRAP_WIDTH, WIDE_CUTS, WIDE_METAL1, WIDE_METAL2, Cell
 
 SITES = 57
 COLLECTOR_Y = 9.66  # Q2 collector to R_C2 on Metal2
+BLEED_Y = 4.20  # Q2 emitter to R_BLEED on Metal2, under the rails
 
 
 def build(netlist):
@@ -24,17 +25,23 @@ def build(netlist):
     r_e1 = cell.resistor("R_E1", tile.LOWER_ROW_Y, "L", q1.bbox.cx + 0.15)
     r_e = cell.resistor("R_E", tile.LOWER_ROW_Y, "L", q4.bbox.cx)
     r_c1 = cell.resistor("R_C1", tile.MIDDLE_ROW_Y, "R", q1.pin("C").x1 - 0.375)
-    r_split = cell.resistor("R_SPLIT", tile.MIDDLE_ROW_Y, "L", q4.pin("C").x1 - 0.435)
+    r_split = cell.resistor("R_SPLIT", tile.MIDDLE_ROW_Y, "R", q3.pin("E").x0 + 0.085)
     drive_x = r_c1.pin("L").cx
     r_ref = cell.resistor("R_REF", tile.UPPER_ROW_Y, "L", drive_x)
     r_c2 = cell.resistor("R_C2", tile.UPPER_ROW_Y, "L", r_ref.bbox.x1 + 0.33 + 0.33)
     r_half = cell.resistor("R_HALF", tile.UPPER_ROW_Y, "L", q3.pin("C").x0 + 0.955)
 
     # SUPPLY CONNECTIONS
-    for head in (r_bleed.pin("R"), r_e1.pin("R"), r_e.pin("R")):
+    # Straps stand off the centre of a head where a neighbouring head or riser is near.
+    half = STRAP_WIDTH / 2
+    for head in (r_e1.pin("R"), r_e.pin("R")):
         cell.to_rail(head, "VEE")
-    for head in (r_ref.pin("R"), r_c2.pin("R"), r_half.pin("R")):
-        cell.to_rail(head, "VCC")
+    head = r_bleed.pin("R")
+    cell.to_rail(head, "VEE", head.x1 - half)
+    for head in (r_ref.pin("R"), r_c2.pin("R")):
+        cell.to_rail(head, "VCC", head.x1 - half)
+    head = r_half.pin("R")
+    cell.to_rail(head, "VCC", head.x0 + half)
 
     # CURRENT SOURCES ON VCS
     for transistor, emitter_resistor in ((q1, r_e1), (q4, r_e)):
@@ -42,40 +49,47 @@ def build(netlist):
         cell.emitter_to(transistor, emitter_resistor.pin("L"))
 
     # VCS DRIVER AND ITS BLEED RESISTOR
+    # The bleed current runs on Metal2 under the rails, not along the thin VCS rail.
     emitter = q2.pin("E")
-    cell.wire("Metal2", [(emitter.cx, emitter.cy), (emitter.cx, vcs)])
-    cell.rail_via(emitter.cx, "VCS")
     head = r_bleed.pin("L")
-    cell.rail_via(head.cx, "VCS")
-    cell.wire("Metal2", [(head.cx, vcs), (head.cx, head.cy)])
-    cell.via1(head.cx, head.cy)
+    cell.wire("Metal2", [(emitter.cx, emitter.cy), (emitter.cx, BLEED_Y), (head.cx, BLEED_Y), (head.cx, head.cy)],
+              WIDE_METAL2)
+    cell.rail_via(emitter.cx, "VCS", WIDE_CUTS)
+    cell.head_vias(head)
 
     # DRIVE: R_REF, R_C1 AND THE DRIVER BASE
     upper, lower = r_ref.pin("L"), r_c1.pin("L")
     base = q2.pin("B")
-    cell.wire("Metal1", [(upper.cx, upper.cy), (lower.cx, lower.cy), (lower.cx, base.cy), (base.x1 - 0.1, base.cy)])
+    cell.rect("Metal1", upper.cx - WIDE_METAL1 / 2, lower.y0, upper.cx + WIDE_METAL1 / 2, upper.y1)
+    cell.wire("Metal1", [(lower.cx, lower.cy), (lower.cx, base.cy), (base.x1 - 0.1, base.cy)])
 
     # REFERENCE: Q1 COLLECTOR TO R_C1
+    cell.collector_plate(q1)
     cell.riser(r_c1.pin("R"), q1.pin("C").cy)
 
     # DRIVER COLLECTOR TO R_C2
     head = r_c2.pin("L")
-    collector = q2.pin("C")
-    x = collector.x1 - 0.375
-    cell.via1(head.cx, head.cy)
-    cell.via1(x, collector.cy)
-    cell.wire("Metal2", [(head.cx, head.cy), (head.cx, COLLECTOR_Y), (x, COLLECTOR_Y), (x, collector.cy)])
+    plate = cell.collector_plate(q2)
+    x = plate.x1 - 0.375
+    cell.head_vias(head)
+    cell.via1(x, plate.cy, WIDE_CUTS, WIDE_CUTS)
+    cell.wire("Metal2", [(head.cx, head.cy), (head.cx, COLLECTOR_Y), (x, COLLECTOR_Y), (x, plate.cy)], WIDE_METAL2)
 
     # REPLICA: Q3 ON VCC, R_SPLIT, Q4
     cell.emitter_to(q3, r_split.pin("R"))
-    cell.riser(r_split.pin("L"), q4.pin("C").cy)
+    cell.collector_plate(q4)
+    head = r_split.pin("L")
+    cell.riser(head, q4.pin("C").cy, head.x0 + WIDE_METAL1 / 2)
     base = q3.pin("B")
     x = q3.bbox.x1 - 1.1
     cell.wire("Metal1", [(base.x1 - 0.1, base.cy), (x, base.cy), (x, top)], base.y1 - base.y0)
 
     # VBB: REPLICA COLLECTOR, HALF LOAD AND THE RAIL
+    # R_HALF's riser keeps the Metal1 space to R_SPLIT's head on one side and R_HALF's strap on the other.
     collector = q3.pin("C")
-    cell.riser(r_half.pin("L"), collector.cy)
+    cell.collector_plate(q3)
+    head = r_half.pin("L")
+    cell.riser(head, collector.cy, head.x0 - 0.15 + WIDE_METAL1 / 2)
     x = (q4.bbox.x1 + q3.pin("C").x0) / 2 + 0.6
     cell.wire("Metal1", [(collector.x0 + 0.1, collector.cy), (x, collector.cy)], collector.y1 - collector.y0)
     cell.via1(x, collector.cy)

@@ -1,13 +1,14 @@
 from erdal import tile
-from erdal.layout.draw import Cell
+from erdal.layout.draw import WIDE_CUTS, WIDE_METAL1, WIDE_METAL2, Cell
 
 SITES = 76
 PIN_TRACKS = {"A_N": 29, "A": 30, "Y": 31, "Y_N": 32}
 
 # CHANNEL OVER THE CORES
 OUTPUT_Y = 8.82  # Y and Y_N on Metal2
-TAIL_Y = 9.66  # R_SPLIT to the tail collector on Metal1
-SINK_Y = 4.20  # Y_N_SINK under the rails on Metal1
+TAIL_Y = 10.20  # R_SPLIT to the tail collector on Metal1
+SINK_Y = 4.10  # Y_N_SINK under the rails on Metal1
+SINK_WIDTH = 1.0  # as much as fits between R_E's heads and VBB; the follower's 0.70 mA is 70 % of its limit
 
 
 def build(netlist):
@@ -32,34 +33,37 @@ def build(netlist):
     r_f4 = cell.resistor("R_F4", tile.LOWER_ROW_Y, "R", q1.pin("B").x0 - 0.3)
     r_e = cell.resistor("R_E", tile.LOWER_ROW_Y, "R", q3.bbox.cx)
     r_l2 = cell.resistor("R_L2", tile.UPPER_ROW_Y, "L", q2.pin("C").x0 + 0.45)
-    r_l1 = cell.resistor("R_L1", tile.UPPER_ROW_Y, "R", q1.pin("C").x1 - 0.45)
+    r_l1 = cell.resistor("R_L1", tile.UPPER_ROW_Y, "R", q1.pin("C").x1 - 0.95)
 
     # SUPPLY CONNECTIONS
     for head in (r_f2.pin("R"), r_f4.pin("L"), r_e.pin("L")):
         cell.to_rail(head, "VEE")
     for head in (r_l2.pin("R"), r_l1.pin("L")):
         cell.to_rail(head, "VCC")
-    cell.collector_to_vcc(q4, q4.pin("C").x0 + 0.3)
-    cell.collector_to_vcc(q5, q5.pin("C").x1 - 0.3)
+    cell.collector_to_vcc(q4, q4.pin("C").x0 + WIDE_METAL2 / 2)
+    cell.collector_to_vcc(q5, q5.pin("C").x1 - WIDE_METAL2 / 2)
 
     # TAIL SOURCE
     cell.base_on_rail(q3, "VCS")
     cell.emitter_to(q3, r_e.pin("R"))
+    # The riser from R_SPLIT stands right of its head, clear of R_L1's riser.
     split = r_split.pin("R")
-    collector = q3.pin("C")
-    cell.wire("Metal1", [(split.cx, split.cy), (split.cx, TAIL_Y), (collector.x0 + 0.4, TAIL_Y),
-                         (collector.x0 + 0.4, collector.cy)])
+    x = split.x0 + WIDE_METAL1 / 2
+    plate = cell.collector_plate(q3)
+    cell.riser(split, TAIL_Y, x)
+    cell.wire("Metal1", [(x, TAIL_Y), (plate.cx, TAIL_Y)], WIDE_METAL1)
+    cell.rect("Metal1", plate.cx - WIDE_METAL1 / 2, plate.y0, plate.cx + WIDE_METAL1 / 2, TAIL_Y)
 
     # EMITTERS OF THE PAIR TO R_SPLIT
     left, right = q2.pin("E"), q1.pin("E")
-    cell.wire("Metal1", [(left.cx, left.cy), (right.cx, right.cy)], 0.3)
-    split = r_split.pin("L")
-    cell.wire("Metal1", [(split.cx, left.cy), (split.cx, split.cy)])
+    cell.wire("Metal1", [(left.cx, left.cy), (right.cx, right.cy)], WIDE_METAL1)
+    cell.riser(r_split.pin("L"), left.cy)
 
     # LOADS AND FOLLOWER BASES
     for pair, follower, load, side in ((q2, q4, r_l2, "L"), (q1, q5, r_l1, "R")):
         collector = pair.pin("C")
         base = follower.pin("B")
+        cell.collector_plate(pair)
         cell.riser(load.pin(side), collector.cy)
         if side == "L":
             turn = (follower.bbox.x1 + pair.pin("C").x0) / 2 + 0.3
@@ -79,19 +83,22 @@ def build(netlist):
     for net, follower, branch, side in (("Y", q4, r_f1.pin("R"), "R"), ("Y_N", q5, r_f3.pin("L"), "L")):
         emitter = follower.pin("E")
         x = emitter.x1 - 0.33 if side == "R" else emitter.x0 + 0.33
-        cell.wire("Metal2", [(x, emitter.cy), (x, OUTPUT_Y), (pin_x[net], OUTPUT_Y)])
-        cell.wire("Metal2", [(branch.cx, OUTPUT_Y), (branch.cx, branch.cy)])
-        cell.via1(branch.cx, branch.cy)
+        cell.wire("Metal2", [(x, emitter.cy), (x, OUTPUT_Y), (branch.cx, OUTPUT_Y)], WIDE_METAL2)
+        cell.wire("Metal2", [(branch.cx, OUTPUT_Y), (pin_x[net], OUTPUT_Y)])
+        cell.rect("Metal2", branch.cx - WIDE_METAL2 / 2, OUTPUT_Y, branch.cx + WIDE_METAL2 / 2, branch.y1)
+        cell.head_vias(branch)
         cell.pin(net, PIN_TRACKS[net], tile.TRANSISTOR_Y + 0.45, OUTPUT_Y)
 
     upper, lower = r_f1.pin("L"), r_f2.pin("L")
-    cell.via1(upper.cx, upper.cy)
-    cell.via1(lower.cx, lower.cy)
-    cell.wire("Metal2", [(upper.cx, upper.cy), (lower.cx, lower.cy)])
+    cell.head_vias(upper)
+    cell.head_vias(lower)
+    cell.rect("Metal2", upper.cx - WIDE_METAL2 / 2, lower.y0, upper.cx + WIDE_METAL2 / 2, upper.y1)
 
     upper, lower = r_f3.pin("R"), r_f4.pin("R")
-    cell.via1(upper.cx, upper.cy)
-    cell.wire("Metal2", [(upper.cx, upper.cy), (upper.cx, SINK_Y)])
-    cell.via1(upper.cx, SINK_Y)
-    cell.wire("Metal1", [(upper.cx, SINK_Y), (lower.cx, SINK_Y), (lower.cx, lower.cy)])
+    cell.head_vias(upper)
+    cell.rect("Metal2", upper.cx - WIDE_METAL2 / 2, SINK_Y, upper.cx + WIDE_METAL2 / 2, upper.y1)
+    cell.via1(upper.cx, SINK_Y, WIDE_CUTS, WIDE_CUTS)
+    cell.wire("Metal1", [(upper.cx, SINK_Y), (lower.cx, SINK_Y)], SINK_WIDTH)
+    half = SINK_WIDTH / 2
+    cell.rect("Metal1", lower.cx - half, lower.y0, lower.cx + half, SINK_Y)
     return cell

@@ -1,9 +1,10 @@
 from erdal import tile
-from erdal.layout.draw import Cell
+from erdal.layout.draw import WIDE_METAL1, WIDE_METAL2, Cell
 
 SITES = 57
 PIN_TRACKS = {"Y": 13, "Y_N": 14, "A": 27, "B": 28}
 VBB_DROP_X = 1.2  # Q3 base down to VBB, left of its core
+BUS_WIDTH = 0.9  # emitter bus on Metal2
 
 
 def build(netlist):
@@ -11,8 +12,7 @@ def build(netlist):
     cell.frame()
 
     # TRANSISTORS
-    # The 0.56 um left over by the four rings goes between Q2 and Q4. With one head of R_SPLIT
-    # over Q4's collector, the riser from the other head then keeps the Metal1 space to Q2's collector.
+    # The 0.56 um left over by the four rings goes between Q2 and Q4.
     pitch = tile.NPN_PITCH
     q3 = cell.npn("Q3", pitch / 2)
     q1 = cell.npn("Q1", pitch * 1.5)
@@ -24,7 +24,7 @@ def build(netlist):
     tail = q4.pin("C").x1 - 0.1
     r_split = cell.resistor("R_SPLIT", tile.MIDDLE_ROW_Y, "R", tail)
     r_e = cell.resistor("R_E", tile.LOWER_ROW_Y, "R", q4.bbox.cx)
-    r_l2 = cell.resistor("R_L2", tile.UPPER_ROW_Y, "R", round((q3.pin("C").x1 + pin_x["Y"]) / 2, 1))
+    r_l2 = cell.resistor("R_L2", tile.UPPER_ROW_Y, "R", q3.pin("C").x1 - WIDE_METAL1 / 2)
     r_l1 = cell.resistor("R_L1", tile.UPPER_ROW_Y, "L", round((q1.pin("C").x1 + pin_x["A"]) / 2, 1))
 
     # SUPPLY CONNECTIONS
@@ -35,13 +35,15 @@ def build(netlist):
     # TAIL SOURCE
     cell.base_on_rail(q4, "VCS")
     cell.emitter_to(q4, r_e.pin("R"))
-    cell.riser(r_split.pin("R"), q4.pin("C").cy)
+    cell.collector_plate(q4)
+    split = r_split.pin("R")
+    cell.riser(split, q4.pin("C").cy, split.x1 - WIDE_METAL1 / 2)
 
     # EMITTERS OF THE SWITCH TO R_SPLIT
-    emitter = q3.pin("E")
     split = r_split.pin("L")
-    cell.wire("Metal1", [(emitter.cx, emitter.cy), (split.cx, emitter.cy)], 0.3)
-    cell.riser(split, emitter.cy)
+    bus = cell.emitter_bus((q3, q1, q2), BUS_WIDTH, x1=split.cx)
+    cell.rect("Metal2", split.cx - WIDE_METAL2 / 2, bus.y0, split.cx + WIDE_METAL2 / 2, split.y1)
+    cell.head_vias(split)
 
     # REFERENCE BASE
     cell.base_on_vbb(q3, VBB_DROP_X)
@@ -54,7 +56,8 @@ def build(netlist):
     cell.output_pin("Y", q3, PIN_TRACKS["Y"])
     cell.output_pin("Y_N", q1, PIN_TRACKS["Y_N"])
     left, right = q1.pin("C"), q2.pin("C")
-    cell.wire("Metal1", [(left.x1 - 0.1, left.cy), (right.x0 + 0.1, right.cy)], left.y1 - left.y0)
+    cell.rect("Metal1", left.x0, left.y0, right.x1, left.y0 + WIDE_METAL1)
+    cell.collector_plate(q3)
     cell.riser(r_l2.pin("R"), q3.pin("C").cy)
     cell.riser(r_l1.pin("L"), left.cy)
     return cell
