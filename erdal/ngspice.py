@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -28,15 +29,18 @@ FAILURES = (
 )
 
 # The characteriser's nodeset starts need gmin stepping at slow, and on the way the transistor model's
-# temperature limit prints a NaN once. The stepping ends at the nominal gmin, so its operating point
-# stands. A caller that asks for GMIN_STEPPING gets these lines excused, exactly in this order, with the
-# NaN only inside the stepping. A stepping that does not complete still voids the run.
+# temperature limit prints a NaN once. A stepping ends at the nominal gmin, either in its dynamic form
+# or, where that fails, in the true one, so its operating point stands. A caller that asks for
+# GMIN_STEPPING gets the lines of one completed stepping excused, exactly in one of these orders, with
+# the NaN only inside the stepping. A stepping that does not complete still voids the run.
 GMIN_STEPPING = "gmin stepping"
-COMPLETED_STEPPING = (
-    "Note: Starting dynamic gmin stepping",
-    "Warning: Dynamic gmin stepping failed",
-    "Note: Starting true gmin stepping",
-    "Note: True gmin stepping completed",
+COMPLETED_STEPPINGS = (
+    ("Note: Starting dynamic gmin stepping",
+     "Note: Dynamic gmin stepping completed"),
+    ("Note: Starting dynamic gmin stepping",
+     "Warning: Dynamic gmin stepping failed",
+     "Note: Starting true gmin stepping",
+     "Note: True gmin stepping completed"),
 )
 STEPPING_NAN = "The temperature limiting function received NaN."
 EXCUSES = (GMIN_STEPPING,)
@@ -61,13 +65,13 @@ def check(output, where, excused=()):
         raise NgspiceError(f"no excuse named {', '.join(unknown)}; there is {', '.join(EXCUSES)}")
     if not output.strip():
         raise NgspiceError(f"ngspice failed in {where}: it printed nothing")
-    stepping = 0  # lines of COMPLETED_STEPPING seen in the stepping under way
+    stepping = ()  # lines of the stepping under way
     for line in output.splitlines():
         text = line.strip()
         if GMIN_STEPPING in excused:
-            if stepping < len(COMPLETED_STEPPING) and text == COMPLETED_STEPPING[stepping]:
-                last = text
-                stepping = (stepping + 1) % len(COMPLETED_STEPPING)
+            seen = (*stepping, text)
+            if any(sequence[:len(seen)] == seen for sequence in COMPLETED_STEPPINGS):
+                stepping = () if seen in COMPLETED_STEPPINGS else seen
                 continue
             if stepping and text == STEPPING_NAN:
                 continue
@@ -76,7 +80,7 @@ def check(output, where, excused=()):
             raise NgspiceError(f"ngspice failed in {where}: the run {meaning} ('{text}')")
     if stepping:
         raise NgspiceError(f"ngspice failed in {where}: the run needed a rescue to find its start "
-                           f"(a gmin stepping that stops at '{last}')")
+                           f"(a gmin stepping that stops at '{stepping[-1]}')")
 
 
 def pwl(points):
@@ -117,3 +121,52 @@ def simulate(text, folder, name, timeout, excused=()):
     if code != 0:
         raise NgspiceError(f"ngspice failed in {where}: exit {code}; see {name}.log beside it")
     return output
+
+
+# RAW FILES
+def read_raw(path):
+    """Vectors of an ASCII raw file by name, each a list of finite values."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NgspiceError(f"{path}: {getattr(error, 'strerror', None) or error}") from None
+    header, names, index = {}, [], 0
+    while index < len(lines) and lines[index].strip() != "Variables:":
+        key, _colon, value = lines[index].partition(":")
+        header[key.strip()] = value.strip()
+        index += 1
+    try:
+        count, points = int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise NgspiceError(f"{path}: not an ngspice raw file with a count of variables and points") from None
+    if header.get("Flags") != "real":
+        raise NgspiceError(f"{path}: flags '{header.get('Flags')}', not a real ASCII raw file")
+    for offset in range(count):
+        words = lines[index + 1 + offset].split() if index + 1 + offset < len(lines) else []
+        if len(words) != 3 or words[0] != str(offset):
+            raise NgspiceError(f"{path}: variable {offset} is not listed")
+        names.append(words[1])
+    index += 1 + count
+    if index >= len(lines) or lines[index].strip() != "Values:":
+        raise NgspiceError(f"{path}: no Values: line after the {count} variables")
+    tokens = " ".join(lines[index + 1:]).split()
+    if len(tokens) != points * (count + 1):
+        raise NgspiceError(f"{path}: {len(tokens)} numbers, where {points} points of {count} variables "
+                            f"need {points * (count + 1)}")
+    vectors = {name: [] for name in names}
+    if len(vectors) != count:
+        raise NgspiceError(f"{path}: a variable is listed twice")
+    for point in range(points):
+        row = tokens[point * (count + 1):(point + 1) * (count + 1)]
+        if row[0] != str(point):
+            raise NgspiceError(f"{path}: point {point} is numbered {row[0]}")
+        for name, text in zip(names, row[1:]):
+            try:
+                value = float(text)
+            except ValueError:
+                raise NgspiceError(f"{path}: {name} at point {point} is '{text}'") from None
+            if not math.isfinite(value):
+                raise NgspiceError(f"{path}: {name} at point {point} is {text}")
+            vectors[name].append(value)
+    return vectors
