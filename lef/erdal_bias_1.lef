@@ -45,7 +45,9 @@ MACRO erdal_bias_1
   END VEE
   OBS
     LAYER Metal1 ;
+      RECT 0.290 1.435 0.490 1.725 ;
       RECT 0.490 1.350 0.790 1.810 ;
+      RECT 0.790 1.435 0.990 1.725 ;
       RECT 2.375 5.910 4.325 6.130 ;
       RECT 2.375 6.130 4.325 6.150 ;
       RECT 2.425 8.180 4.275 8.920 ;
@@ -62,8 +64,10 @@ MACRO erdal_bias_1
       RECT 9.900 8.920 11.300 13.440 ;
       RECT 10.050 1.350 10.350 3.310 ;
       RECT 12.390 14.300 13.790 16.800 ;
+      RECT 14.280 14.430 14.480 15.130 ;
       RECT 14.420 0.840 15.820 3.310 ;
       RECT 14.480 14.300 14.780 15.260 ;
+      RECT 14.780 14.430 14.980 15.130 ;
       RECT 16.335 5.910 18.285 6.150 ;
       RECT 16.350 8.300 18.235 8.920 ;
       RECT 16.350 8.920 17.750 13.440 ;

@@ -77,15 +77,21 @@ MACRO erdal_buf_1
   END VEE
   OBS
     LAYER Metal1 ;
+      RECT 0.290 1.480 0.490 2.180 ;
+      RECT 0.290 11.610 0.490 12.310 ;
       RECT 0.490 1.350 0.790 2.310 ;
       RECT 0.490 11.480 0.790 12.440 ;
+      RECT 0.790 1.480 0.990 2.180 ;
+      RECT 0.790 11.610 0.990 12.310 ;
       RECT 2.375 5.910 8.330 6.150 ;
       RECT 2.425 8.180 4.275 8.920 ;
       RECT 3.000 6.385 3.700 7.940 ;
       RECT 7.600 0.840 9.000 2.310 ;
+      RECT 7.950 11.610 8.150 12.310 ;
       RECT 8.095 6.150 8.330 8.420 ;
       RECT 8.150 11.480 8.450 12.440 ;
       RECT 8.330 8.180 10.975 8.420 ;
+      RECT 8.450 11.610 8.650 12.310 ;
       RECT 8.875 8.420 10.975 8.920 ;
       RECT 8.875 8.920 10.275 16.260 ;
       RECT 9.075 5.910 14.015 6.150 ;
@@ -108,13 +114,17 @@ MACRO erdal_buf_1
       RECT 20.080 6.460 20.430 7.860 ;
       RECT 20.600 9.500 22.000 13.440 ;
       RECT 22.000 9.500 32.430 10.900 ;
+      RECT 22.970 11.610 23.170 12.310 ;
       RECT 23.170 11.480 23.470 12.440 ;
+      RECT 23.470 11.610 23.670 12.310 ;
       RECT 23.870 5.910 24.110 8.420 ;
       RECT 24.110 5.910 27.405 6.150 ;
       RECT 25.505 8.180 27.355 8.920 ;
       RECT 26.080 6.385 26.780 7.940 ;
       RECT 27.510 0.840 28.910 3.310 ;
+      RECT 30.630 11.610 30.830 12.310 ;
       RECT 30.830 11.480 31.130 12.440 ;
+      RECT 31.130 11.610 31.330 12.310 ;
       RECT 32.155 5.910 34.105 6.150 ;
       RECT 32.205 8.180 34.055 8.920 ;
       RECT 32.430 8.920 33.830 10.900 ;

@@ -247,11 +247,14 @@ class Cell:
         self.rect("Metal2", head.cx - half, min(head.y0, emitter.cy), head.cx + half, max(head.y1, emitter.cy))
         self.head_vias(head)
 
-    def head_vias(self, head):
-        """A column of Via1 cuts along a resistor head, as many as it holds."""
+    def head_vias(self, head, columns=1):
+        """Via1 cuts along a resistor head, as many rows as it holds.
+
+        A second column stands out of the 0.3 um head on Metal1 pads, for a head too short to hold
+        enough cuts in one."""
         pitch = VIA1_SIZE + VIA1_SPACE
-        cuts = int((head.y1 - head.y0 - 2 * VIA1_M1_ENCLOSURE - VIA1_SIZE) / pitch + 1e-6) + 1
-        self.via1(head.cx, head.cy, rows=cuts, metal2_x=VIA1_M2_ENCLOSURE)
+        rows = int((head.y1 - head.y0 - 2 * VIA1_M1_ENCLOSURE - VIA1_SIZE) / pitch + 1e-6) + 1
+        self.via1(head.cx, head.cy, columns, rows)
 
     def rail_via(self, x, net, columns=1):
         """Via1 onto a thin bias rail, its Metal1 pad no wider than the rail."""

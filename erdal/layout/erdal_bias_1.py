@@ -55,7 +55,7 @@ def build(netlist):
     cell.wire("Metal2", [(emitter.cx, emitter.cy), (emitter.cx, BLEED_Y), (head.cx, BLEED_Y), (head.cx, head.cy)],
               WIDE_METAL2)
     cell.rail_via(emitter.cx, "VCS", WIDE_CUTS)
-    cell.head_vias(head)
+    cell.head_vias(head, WIDE_CUTS)
 
     # DRIVE: R_REF, R_C1 AND THE DRIVER BASE
     upper, lower = r_ref.pin("L"), r_c1.pin("L")
@@ -71,7 +71,7 @@ def build(netlist):
     head = r_c2.pin("L")
     plate = cell.collector_plate(q2)
     x = plate.x1 - 0.375
-    cell.head_vias(head)
+    cell.head_vias(head, WIDE_CUTS)
     cell.via1(x, plate.cy, WIDE_CUTS, WIDE_CUTS)
     cell.wire("Metal2", [(head.cx, head.cy), (head.cx, COLLECTOR_Y), (x, COLLECTOR_Y), (x, plate.cy)], WIDE_METAL2)
 
