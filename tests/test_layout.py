@@ -1,3 +1,4 @@
+import importlib
 import os
 import subprocess
 import sys
@@ -9,6 +10,7 @@ from conftest import CASES, DRAWN, ROOT
 from erdal import kit, lef, netlist, tile
 from erdal.cells import CELLS, directions
 from erdal.layout.__main__ import main
+from erdal.layout import draw
 from erdal.layout.draw import Cell, LayoutError
 
 
@@ -191,6 +193,74 @@ def test_emitter_bus_refuses_emitters_off_one_line(pcells):
     right = cell.device("Q2", "npn13G2", {"Nx": 1}, 10.05, tile.TRANSISTOR_Y + 0.42)
     with pytest.raises(LayoutError, match="not on one line"):
         cell.emitter_bus((left, right), 0.9)
+
+
+# WIRES FOR A STAGE'S CURRENT
+def metal1(cell):
+    return db.Region(cell.top.begin_shapes_rec(cell.layer("Metal1"))).merged()
+
+
+def covered(region, box):
+    """Whether a box in um lies wholly under a region."""
+    target = db.Region(db.Box(round(box.x0 * 1000), round(box.y0 * 1000), round(box.x1 * 1000), round(box.y1 * 1000)))
+    return (target - region).is_empty()
+
+
+@pytest.mark.parametrize("cell", DRAWN)
+def test_every_collector_bar_lies_under_a_plate(pcells, cell):
+    circuit = netlist.read(ROOT / "cells" / f"{cell}.spice", cell)
+    built = importlib.import_module(f"erdal.layout.{cell}").build(circuit)
+    region = metal1(built)
+    transistors = [device for name, device in built.devices.items() if name.startswith("Q")]
+    assert transistors
+    for transistor in transistors:
+        bar = transistor.pin("C")
+        plate = draw.Box(bar.x0, bar.y0, bar.x1, bar.y1 + draw.PLATE_RISE)
+        assert covered(region, plate), f"{cell} {transistor.name}: collector bar {bar} has no plate over it"
+
+
+@pytest.fixture
+def load(pcells):
+    cell = Cell("probe", 20, netlist.read(ROOT / "cells" / "erdal_buf_1.spice", "erdal_buf_1"))
+    return cell, cell.resistor("R_L1", tile.UPPER_ROW_Y, "L", 5.0)
+
+
+@pytest.mark.parametrize("net", ["VCC", "VEE"])
+def test_a_strap_carries_a_stage_current_from_its_whole_head(load, net):
+    # 1.19 mA is the largest tail current of the headroom runs on the schematics (typ, 3.465 V, 125 C).
+    cell, resistor = load
+    head = resistor.pin("L")
+    cell.to_rail(head, net)
+    rail_y, _width = tile.rail(net)
+    half = 1.19 / tile.METAL1_MA_PER_UM / 2
+    assert covered(metal1(cell), draw.Box(head.cx - half, min(head.y0, rail_y), head.cx + half, max(head.y1, rail_y)))
+
+
+@pytest.mark.parametrize("offset", [-0.56, 0.56])
+def test_a_riser_that_leaves_part_of_its_head_bare_is_refused(load, offset):
+    # A 1.4 um riser covers a 0.3 um head from 0.55 um off its centre; 0.56 um leaves 0.01 um bare.
+    cell, resistor = load
+    head = resistor.pin("L")
+    with pytest.raises(LayoutError, match="does not cover the head"):
+        cell.riser(head, tile.TRANSISTOR_Y, head.cx + offset)
+    cell.riser(head, tile.TRANSISTOR_Y, head.cx + offset * 0.55 / 0.56)
+
+
+@pytest.mark.parametrize("width, columns, cuts", [("2u", 1, 5), ("1u", 1, 2), ("1u", 2, 4)])
+def test_head_vias_fill_the_head(pcells, width, columns, cuts):
+    # Hand count: a head of the PCell is the resistor's width less 0.04 um long. With 0.05 um of
+    # Metal1 beyond the end cuts and a 0.41 um pitch, 1.96 um holds 5 cuts and 0.96 um holds 2.
+    cell = Cell("probe", 20)
+    resistor = cell.device("R", "rppd", {"w": width, "l": "4u"}, 10.0, tile.UPPER_ROW_Y, 90)
+    head = max((box for shapes in resistor.pins.values() for _layer, box in shapes), key=lambda box: box.cx)
+    before = cell.top.shapes(cell.layer("Via1")).size()
+    cell.head_vias(head, columns)
+    cut_boxes = [shape.bbox() for shape in cell.top.shapes(cell.layer("Via1")).each()]
+    assert len(cut_boxes) - before == cuts
+    assert all(covered(metal1(cell), draw.Box(box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000))
+               for box in cut_boxes)
+    span = db.Region(cut_boxes).bbox()
+    assert (head.y0 * 1000 < span.bottom, span.top < head.y1 * 1000) == (True, True)
 
 
 def test_the_pcell_import_keeps_off_the_shared_temporary_folder(tmp_path):
