@@ -63,41 +63,41 @@ library (erdal_slow) {
   cell (erdal_bias_1) {
     area : 482.6304;
     dont_touch : true;
-    cell_leakage_power : 6555628690;
+    cell_leakage_power : 6524683356;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
-    pin (VCS) { direction : output; capacitance : 0.009638; }
-    pin (VBB) { direction : output; capacitance : 0.009410; }
+    pin (VCS) { direction : output; capacitance : 0.010055; }
+    pin (VBB) { direction : output; capacitance : 0.010709; }
   }
   cell (erdal_buf_1) {
     area : 643.5072;
-    cell_leakage_power : 6063016688;
+    cell_leakage_power : 6036407615;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
       when : "A & !A_N";
-      value : 6062878105;
+      value : 6036407419;
     }
     leakage_power () {
       when : "!A & A_N";
-      value : 6063155271;
+      value : 6036407811;
     }
-    pin (VCS) { direction : input; capacitance : 0.011657; }
-    pin (VBB) { direction : input; capacitance : 0.010240; }
+    pin (VCS) { direction : input; capacitance : 0.011720; }
+    pin (VBB) { direction : input; capacitance : 0.010994; }
     pin (A) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 0.010153;
+      capacitance : 0.010511;
       complementary_pin : "A_N";
       internal_power () {
-        rise_power (scalar) { values ("0.000050"); }
-        fall_power (scalar) { values ("0.000116"); }
+        rise_power (scalar) { values ("-0.000245"); }
+        fall_power (scalar) { values ("0.000405"); }
       }
     }
     pin (A_N) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 0.009950;
+      capacitance : 0.010232;
     }
     pin (Y) {
       direction : output;
@@ -109,34 +109,34 @@ library (erdal_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.004072, 0.005093, 0.007388, 0.011590", \
-            "0.004541, 0.005502, 0.007791, 0.012081", \
-            "0.005270, 0.006323, 0.008874, 0.013532", \
-            "0.006137, 0.007194, 0.010068, 0.015883" \
+            "0.004058, 0.005102, 0.007445, 0.011712", \
+            "0.004528, 0.005492, 0.007810, 0.012151", \
+            "0.005336, 0.006391, 0.008939, 0.013610", \
+            "0.006305, 0.007364, 0.010242, 0.016052" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.005501, 0.005861, 0.007653, 0.012785", \
-            "0.008606, 0.008752, 0.009857, 0.014198", \
-            "0.014783, 0.014845, 0.015704, 0.019091", \
-            "0.032283, 0.032194, 0.032420, 0.034661" \
+            "0.005699, 0.006051, 0.007853, 0.012991", \
+            "0.009066, 0.009132, 0.010149, 0.014434", \
+            "0.015306, 0.015387, 0.016218, 0.019472", \
+            "0.032672, 0.032580, 0.032806, 0.035037" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.004922, 0.006968, 0.014576, 0.034320", \
-            "0.005205, 0.007000, 0.013651, 0.033274", \
-            "0.005124, 0.006651, 0.012050, 0.029667", \
-            "0.004550, 0.005818, 0.010172, 0.023768" \
+            "0.005038, 0.007084, 0.014706, 0.034562", \
+            "0.005390, 0.007190, 0.013841, 0.033563", \
+            "0.005400, 0.006933, 0.012355, 0.030055", \
+            "0.004865, 0.006139, 0.010518, 0.024206" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.003845, 0.006761, 0.017480, 0.044048", \
-            "0.005895, 0.007464, 0.016992, 0.044085", \
-            "0.012332, 0.012879, 0.018265, 0.043402", \
-            "0.030023, 0.030114, 0.031845, 0.046309" \
+            "0.003963, 0.006913, 0.017692, 0.044422", \
+            "0.006016, 0.007595, 0.017177, 0.044447", \
+            "0.012454, 0.013014, 0.018429, 0.043686", \
+            "0.030050, 0.030141, 0.031890, 0.046494" \
           );
         }
       }
@@ -146,34 +146,34 @@ library (erdal_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.004072, 0.005093, 0.007388, 0.011590", \
-            "0.004541, 0.005502, 0.007791, 0.012081", \
-            "0.005270, 0.006323, 0.008874, 0.013532", \
-            "0.006137, 0.007194, 0.010068, 0.015883" \
+            "0.004058, 0.005102, 0.007445, 0.011712", \
+            "0.004528, 0.005492, 0.007810, 0.012151", \
+            "0.005336, 0.006391, 0.008939, 0.013610", \
+            "0.006305, 0.007364, 0.010242, 0.016052" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.005501, 0.005861, 0.007653, 0.012785", \
-            "0.008606, 0.008752, 0.009857, 0.014198", \
-            "0.014783, 0.014845, 0.015704, 0.019091", \
-            "0.032283, 0.032194, 0.032420, 0.034661" \
+            "0.005699, 0.006051, 0.007853, 0.012991", \
+            "0.009066, 0.009132, 0.010149, 0.014434", \
+            "0.015306, 0.015387, 0.016218, 0.019472", \
+            "0.032672, 0.032580, 0.032806, 0.035037" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.004922, 0.006968, 0.014576, 0.034320", \
-            "0.005205, 0.007000, 0.013651, 0.033274", \
-            "0.005124, 0.006651, 0.012050, 0.029667", \
-            "0.004550, 0.005818, 0.010172, 0.023768" \
+            "0.005038, 0.007084, 0.014706, 0.034562", \
+            "0.005390, 0.007190, 0.013841, 0.033563", \
+            "0.005400, 0.006933, 0.012355, 0.030055", \
+            "0.004865, 0.006139, 0.010518, 0.024206" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.003845, 0.006761, 0.017480, 0.044048", \
-            "0.005895, 0.007464, 0.016992, 0.044085", \
-            "0.012332, 0.012879, 0.018265, 0.043402", \
-            "0.030023, 0.030114, 0.031845, 0.046309" \
+            "0.003963, 0.006913, 0.017692, 0.044422", \
+            "0.006016, 0.007595, 0.017177, 0.044447", \
+            "0.012454, 0.013014, 0.018429, 0.043686", \
+            "0.030050, 0.030141, 0.031890, 0.046494" \
           );
         }
       }
@@ -188,34 +188,34 @@ library (erdal_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.004049, 0.005070, 0.007362, 0.011562", \
-            "0.004314, 0.005280, 0.007574, 0.011866", \
-            "0.004559, 0.005607, 0.008150, 0.012807", \
-            "0.004272, 0.005327, 0.008196, 0.014005" \
+            "0.004183, 0.005207, 0.007540, 0.011813", \
+            "0.004451, 0.005414, 0.007730, 0.012071", \
+            "0.004742, 0.005788, 0.008325, 0.013002", \
+            "0.004501, 0.005559, 0.008434, 0.014242" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.005509, 0.005872, 0.007665, 0.012803", \
-            "0.008471, 0.008626, 0.009777, 0.014146", \
-            "0.014712, 0.014772, 0.015602, 0.018973", \
-            "0.032263, 0.032172, 0.032388, 0.034602" \
+            "0.005794, 0.006151, 0.007978, 0.013177", \
+            "0.008887, 0.009010, 0.010108, 0.014488", \
+            "0.015192, 0.015270, 0.016083, 0.019374", \
+            "0.032599, 0.032511, 0.032740, 0.034963" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.005025, 0.007083, 0.014692, 0.034490", \
-            "0.005459, 0.007243, 0.013903, 0.033568", \
-            "0.005790, 0.007314, 0.012700, 0.030354", \
-            "0.006218, 0.007489, 0.011854, 0.025471" \
+            "0.005210, 0.007275, 0.014902, 0.034830", \
+            "0.005709, 0.007491, 0.014162, 0.033942", \
+            "0.006122, 0.007652, 0.013049, 0.030811", \
+            "0.006547, 0.007830, 0.012228, 0.025943" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.003874, 0.006768, 0.017464, 0.044163", \
-            "0.005880, 0.007451, 0.017010, 0.044200", \
-            "0.012221, 0.012796, 0.018233, 0.043525", \
-            "0.029805, 0.029902, 0.031672, 0.046288" \
+            "0.004080, 0.006991, 0.017691, 0.044565", \
+            "0.006067, 0.007651, 0.017260, 0.044607", \
+            "0.012338, 0.012946, 0.018465, 0.043903", \
+            "0.029676, 0.029789, 0.031641, 0.046523" \
           );
         }
       }
@@ -225,34 +225,34 @@ library (erdal_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.004049, 0.005070, 0.007362, 0.011562", \
-            "0.004314, 0.005280, 0.007574, 0.011866", \
-            "0.004559, 0.005607, 0.008150, 0.012807", \
-            "0.004272, 0.005327, 0.008196, 0.014005" \
+            "0.004183, 0.005207, 0.007540, 0.011813", \
+            "0.004451, 0.005414, 0.007730, 0.012071", \
+            "0.004742, 0.005788, 0.008325, 0.013002", \
+            "0.004501, 0.005559, 0.008434, 0.014242" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.005509, 0.005872, 0.007665, 0.012803", \
-            "0.008471, 0.008626, 0.009777, 0.014146", \
-            "0.014712, 0.014772, 0.015602, 0.018973", \
-            "0.032263, 0.032172, 0.032388, 0.034602" \
+            "0.005794, 0.006151, 0.007978, 0.013177", \
+            "0.008887, 0.009010, 0.010108, 0.014488", \
+            "0.015192, 0.015270, 0.016083, 0.019374", \
+            "0.032599, 0.032511, 0.032740, 0.034963" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.005025, 0.007083, 0.014692, 0.034490", \
-            "0.005459, 0.007243, 0.013903, 0.033568", \
-            "0.005790, 0.007314, 0.012700, 0.030354", \
-            "0.006218, 0.007489, 0.011854, 0.025471" \
+            "0.005210, 0.007275, 0.014902, 0.034830", \
+            "0.005709, 0.007491, 0.014162, 0.033942", \
+            "0.006122, 0.007652, 0.013049, 0.030811", \
+            "0.006547, 0.007830, 0.012228, 0.025943" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.003874, 0.006768, 0.017464, 0.044163", \
-            "0.005880, 0.007451, 0.017010, 0.044200", \
-            "0.012221, 0.012796, 0.018233, 0.043525", \
-            "0.029805, 0.029902, 0.031672, 0.046288" \
+            "0.004080, 0.006991, 0.017691, 0.044565", \
+            "0.006067, 0.007651, 0.017260, 0.044607", \
+            "0.012338, 0.012946, 0.018465, 0.043903", \
+            "0.029676, 0.029789, 0.031641, 0.046523" \
           );
         }
       }
@@ -260,43 +260,43 @@ library (erdal_slow) {
   }
   cell (erdal_or2_1) {
     area : 482.6304;
-    cell_leakage_power : 2772457510;
+    cell_leakage_power : 2759198551;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
       when : "!A & !B";
-      value : 2770856646;
+      value : 2757695718;
     }
     leakage_power () {
       when : "!A & B";
-      value : 2771961850;
+      value : 2758573685;
     }
     leakage_power () {
       when : "A & !B";
-      value : 2772575518;
+      value : 2759261215;
     }
     leakage_power () {
       when : "A & B";
-      value : 2774436028;
+      value : 2761263588;
     }
-    pin (VCS) { direction : input; capacitance : 0.008520; }
-    pin (VBB) { direction : input; capacitance : 0.008186; }
+    pin (VCS) { direction : input; capacitance : 0.008584; }
+    pin (VBB) { direction : input; capacitance : 0.008223; }
     pin (A) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 0.007625;
+      capacitance : 0.007586;
       internal_power () {
-        rise_power (scalar) { values ("-0.000077"); }
-        fall_power (scalar) { values ("0.000071"); }
+        rise_power (scalar) { values ("0.000761"); }
+        fall_power (scalar) { values ("-0.000768"); }
       }
     }
     pin (B) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 0.007613;
+      capacitance : 0.007572;
       internal_power () {
-        rise_power (scalar) { values ("-0.000075"); }
-        fall_power (scalar) { values ("0.000069"); }
+        rise_power (scalar) { values ("0.000763"); }
+        fall_power (scalar) { values ("-0.000770"); }
       }
     }
     pin (Y) {
@@ -309,34 +309,34 @@ library (erdal_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.004967, 0.007184, 0.013868, 0.030738", \
-            "0.006264, 0.008646, 0.015007, 0.031536", \
-            "0.008026, 0.010921, 0.018367, 0.034178", \
-            "0.011192, 0.014368, 0.023315, 0.042201" \
+            "0.004650, 0.006944, 0.013880, 0.031399", \
+            "0.005394, 0.007883, 0.014518, 0.031699", \
+            "0.005589, 0.008604, 0.016367, 0.032937", \
+            "0.004713, 0.008025, 0.017348, 0.037040" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.007327, 0.010947, 0.023675, 0.057513", \
-            "0.011068, 0.013595, 0.024632, 0.057592", \
-            "0.023434, 0.024733, 0.031600, 0.059863", \
-            "0.055755, 0.056429, 0.060129, 0.077109" \
+            "0.007304, 0.011113, 0.024393, 0.059508", \
+            "0.011119, 0.013782, 0.025348, 0.059590", \
+            "0.023438, 0.024913, 0.032311, 0.061867", \
+            "0.055654, 0.056406, 0.060621, 0.079092" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.004915, 0.007153, 0.013945, 0.030883", \
-            "0.005188, 0.007592, 0.013903, 0.030574", \
-            "0.004426, 0.007367, 0.014909, 0.030774", \
-            "0.001722, 0.004927, 0.014005, 0.033201" \
+            "0.005644, 0.008101, 0.015241, 0.032815", \
+            "0.006504, 0.008961, 0.015633, 0.032971", \
+            "0.007404, 0.010406, 0.018070, 0.034473", \
+            "0.008814, 0.012110, 0.021377, 0.040854" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.007131, 0.010977, 0.023903, 0.057502", \
-            "0.010300, 0.012894, 0.024391, 0.057450", \
-            "0.022448, 0.023812, 0.030759, 0.059444", \
-            "0.054758, 0.055427, 0.059350, 0.076801" \
+            "0.007925, 0.011909, 0.025185, 0.059944", \
+            "0.010599, 0.013576, 0.025547, 0.059931", \
+            "0.022611, 0.023981, 0.031528, 0.061621", \
+            "0.054878, 0.055586, 0.059556, 0.077978" \
           );
         }
       }
@@ -346,34 +346,34 @@ library (erdal_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.004967, 0.007184, 0.013868, 0.030738", \
-            "0.006264, 0.008646, 0.015007, 0.031537", \
-            "0.008026, 0.010921, 0.018368, 0.034178", \
-            "0.011192, 0.014368, 0.023315, 0.042202" \
+            "0.004650, 0.006943, 0.013879, 0.031399", \
+            "0.005394, 0.007882, 0.014518, 0.031699", \
+            "0.005589, 0.008604, 0.016367, 0.032937", \
+            "0.004713, 0.008024, 0.017348, 0.037040" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.007326, 0.010947, 0.023675, 0.057513", \
-            "0.011068, 0.013595, 0.024632, 0.057592", \
-            "0.023434, 0.024733, 0.031600, 0.059863", \
-            "0.055755, 0.056428, 0.060129, 0.077109" \
+            "0.007304, 0.011113, 0.024393, 0.059508", \
+            "0.011119, 0.013782, 0.025348, 0.059590", \
+            "0.023439, 0.024913, 0.032311, 0.061867", \
+            "0.055654, 0.056406, 0.060621, 0.079092" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.004915, 0.007153, 0.013945, 0.030883", \
-            "0.005188, 0.007592, 0.013903, 0.030574", \
-            "0.004426, 0.007368, 0.014909, 0.030774", \
-            "0.001722, 0.004927, 0.014006, 0.033201" \
+            "0.005643, 0.008100, 0.015240, 0.032815", \
+            "0.006504, 0.008961, 0.015632, 0.032971", \
+            "0.007404, 0.010406, 0.018070, 0.034473", \
+            "0.008814, 0.012110, 0.021377, 0.040854" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.007132, 0.010977, 0.023903, 0.057502", \
-            "0.010301, 0.012894, 0.024392, 0.057450", \
-            "0.022448, 0.023813, 0.030759, 0.059444", \
-            "0.054758, 0.055427, 0.059350, 0.076801" \
+            "0.007925, 0.011909, 0.025185, 0.059944", \
+            "0.010600, 0.013576, 0.025547, 0.059931", \
+            "0.022611, 0.023981, 0.031529, 0.061621", \
+            "0.054878, 0.055586, 0.059556, 0.077978" \
           );
         }
       }
@@ -388,34 +388,34 @@ library (erdal_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.004736, 0.006864, 0.013496, 0.030429", \
-            "0.004862, 0.007309, 0.013733, 0.030253", \
-            "0.004260, 0.007129, 0.014663, 0.030816", \
-            "0.001865, 0.005039, 0.013995, 0.033123" \
+            "0.005153, 0.007403, 0.014302, 0.031844", \
+            "0.006014, 0.008486, 0.014999, 0.032146", \
+            "0.007147, 0.010036, 0.017628, 0.034039", \
+            "0.008945, 0.012189, 0.021267, 0.040579" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.008304, 0.012069, 0.025013, 0.059105", \
-            "0.012732, 0.015164, 0.026302, 0.059140", \
-            "0.025308, 0.026829, 0.033839, 0.061975", \
-            "0.057498, 0.058304, 0.062499, 0.080127" \
+            "0.008893, 0.012783, 0.026250, 0.061637", \
+            "0.013176, 0.015797, 0.027424, 0.061667", \
+            "0.026015, 0.027487, 0.034688, 0.064195", \
+            "0.058023, 0.058896, 0.063135, 0.081373" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.004964, 0.006707, 0.013011, 0.029965", \
-            "0.006405, 0.008518, 0.014061, 0.030635", \
-            "0.008180, 0.010956, 0.018013, 0.033019", \
-            "0.011358, 0.014500, 0.023294, 0.041748" \
+            "0.004685, 0.006329, 0.012594, 0.030048", \
+            "0.005572, 0.007722, 0.013236, 0.030207", \
+            "0.005791, 0.008650, 0.015909, 0.031234", \
+            "0.004922, 0.008182, 0.017301, 0.036415" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.005608, 0.009568, 0.023645, 0.058957", \
-            "0.009258, 0.011617, 0.023866, 0.058678", \
-            "0.021718, 0.022955, 0.029714, 0.059924", \
-            "0.053883, 0.054601, 0.058243, 0.075548" \
+            "0.005417, 0.009303, 0.023829, 0.060853", \
+            "0.009411, 0.011438, 0.023992, 0.060375", \
+            "0.021635, 0.023041, 0.029755, 0.061504", \
+            "0.053622, 0.054434, 0.058578, 0.076729" \
           );
         }
       }
@@ -425,34 +425,34 @@ library (erdal_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.004736, 0.006863, 0.013496, 0.030428", \
-            "0.004861, 0.007309, 0.013732, 0.030253", \
-            "0.004260, 0.007129, 0.014663, 0.030816", \
-            "0.001865, 0.005039, 0.013994, 0.033123" \
+            "0.005152, 0.007402, 0.014302, 0.031844", \
+            "0.006013, 0.008485, 0.014998, 0.032146", \
+            "0.007146, 0.010036, 0.017627, 0.034038", \
+            "0.008944, 0.012188, 0.021267, 0.040578" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.008305, 0.012069, 0.025014, 0.059105", \
-            "0.012732, 0.015165, 0.026303, 0.059140", \
-            "0.025309, 0.026829, 0.033839, 0.061975", \
-            "0.057498, 0.058304, 0.062499, 0.080127" \
+            "0.008893, 0.012784, 0.026251, 0.061637", \
+            "0.013176, 0.015798, 0.027424, 0.061667", \
+            "0.026015, 0.027487, 0.034688, 0.064194", \
+            "0.058023, 0.058896, 0.063134, 0.081373" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.004963, 0.006706, 0.013011, 0.029965", \
-            "0.006405, 0.008517, 0.014061, 0.030635", \
-            "0.008180, 0.010956, 0.018013, 0.033019", \
-            "0.011358, 0.014499, 0.023293, 0.041748" \
+            "0.004684, 0.006328, 0.012593, 0.030048", \
+            "0.005572, 0.007721, 0.013236, 0.030206", \
+            "0.005790, 0.008649, 0.015909, 0.031234", \
+            "0.004922, 0.008181, 0.017300, 0.036415" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.005608, 0.009568, 0.023646, 0.058956", \
-            "0.009258, 0.011618, 0.023866, 0.058677", \
-            "0.021718, 0.022955, 0.029714, 0.059924", \
-            "0.053883, 0.054601, 0.058242, 0.075548" \
+            "0.005417, 0.009303, 0.023830, 0.060852", \
+            "0.009412, 0.011438, 0.023993, 0.060374", \
+            "0.021635, 0.023041, 0.029755, 0.061503", \
+            "0.053622, 0.054434, 0.058578, 0.076729" \
           );
         }
       }
@@ -460,36 +460,36 @@ library (erdal_slow) {
   }
   cell (erdal_latch_1) {
     area : 829.7856;
-    cell_leakage_power : 2770803247;
+    cell_leakage_power : 2757517920;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
       when : "CLK & !CLK_N & D & !D_N";
-      value : 2761874523;
+      value : 2748639474;
     }
     leakage_power () {
       when : "!CLK & CLK_N & D & !D_N";
-      value : 2775139077;
+      value : 2761830263;
     }
     leakage_power () {
       when : "!CLK & CLK_N & !D & D_N";
-      value : 2775133109;
+      value : 2761823523;
     }
     leakage_power () {
       when : "CLK & !CLK_N & !D & D_N";
-      value : 2762400587;
+      value : 2749160472;
     }
     latch (IQ, IQN) { enable : "CLK"; data_in : "D"; }
-    pin (VCS) { direction : input; capacitance : 0.014853; }
-    pin (VBB) { direction : input; capacitance : 0.012783; }
+    pin (VCS) { direction : input; capacitance : 0.014864; }
+    pin (VBB) { direction : input; capacitance : 0.012807; }
     pin (D) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 0.009868;
+      capacitance : 0.009952;
       complementary_pin : "D_N";
       internal_power () {
-        rise_power (scalar) { values ("0.000503"); }
-        fall_power (scalar) { values ("-0.000535"); }
+        rise_power (scalar) { values ("-0.000001"); }
+        fall_power (scalar) { values ("-0.000031"); }
       }
       timing () {
         related_pin : "CLK";
@@ -497,13 +497,13 @@ library (erdal_slow) {
         rise_constraint (constraint_template) {
           values ( \
             "0.006740, 0.010312", \
-            "0.014937, 0.019039" \
+            "0.013396, 0.015973" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.006109, 0.004917", \
-            "0.008000, 0.008613" \
+            "0.006740, 0.007229", \
+            "0.008771, 0.009227" \
           );
         }
       }
@@ -512,8 +512,8 @@ library (erdal_slow) {
         timing_type : hold_falling;
         rise_constraint (constraint_template) {
           values ( \
-            "0.000000, 0.002312", \
-            "0.010792, 0.004293" \
+            "0.000630, 0.002312", \
+            "0.010792, 0.004906" \
           );
         }
         fall_constraint (constraint_template) {
@@ -527,20 +527,20 @@ library (erdal_slow) {
     pin (D_N) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 0.009798;
+      capacitance : 0.009826;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
         rise_constraint (constraint_template) {
           values ( \
-            "0.006109, 0.004917", \
-            "0.008000, 0.008613" \
+            "0.006740, 0.007229", \
+            "0.008771, 0.009227" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
             "0.006740, 0.010312", \
-            "0.014937, 0.019039" \
+            "0.013396, 0.015973" \
           );
         }
       }
@@ -555,8 +555,8 @@ library (erdal_slow) {
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.000000, 0.002312", \
-            "0.010792, 0.004293" \
+            "0.000630, 0.002312", \
+            "0.010792, 0.004906" \
           );
         }
       }
@@ -564,18 +564,18 @@ library (erdal_slow) {
     pin (CLK) {
       direction : input;
       input_voltage : level_L;
-      capacitance : 0.009215;
+      capacitance : 0.009196;
       complementary_pin : "CLK_N";
       clock : true;
       internal_power () {
-        rise_power (scalar) { values ("-0.006421"); }
-        fall_power (scalar) { values ("0.004234"); }
+        rise_power (scalar) { values ("-0.006802"); }
+        fall_power (scalar) { values ("0.004568"); }
       }
     }
     pin (CLK_N) {
       direction : input;
       input_voltage : level_L;
-      capacitance : 0.009048;
+      capacitance : 0.009016;
       clock : true;
     }
     pin (Q) {
@@ -588,34 +588,34 @@ library (erdal_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.007690, 0.009634, 0.016203, 0.033152", \
-            "0.008379, 0.010436, 0.016675, 0.033369", \
-            "0.009557, 0.011742, 0.018099, 0.034356", \
-            "0.011125, 0.013851, 0.021234, 0.037661" \
+            "0.007980, 0.009943, 0.016614, 0.033837", \
+            "0.008712, 0.010752, 0.017064, 0.034032", \
+            "0.009905, 0.012091, 0.018509, 0.035007", \
+            "0.011550, 0.014284, 0.021706, 0.038319" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.013533, 0.017689, 0.030950, 0.064979", \
-            "0.014654, 0.018527, 0.031323, 0.064977", \
-            "0.019404, 0.022763, 0.033564, 0.065605", \
-            "0.034728, 0.036862, 0.044915, 0.071482" \
+            "0.014276, 0.018494, 0.031971, 0.066540", \
+            "0.015314, 0.019288, 0.032314, 0.066535", \
+            "0.019995, 0.023428, 0.034464, 0.067113", \
+            "0.035071, 0.037301, 0.045616, 0.072805" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.005835, 0.008195, 0.015545, 0.032771", \
-            "0.007095, 0.008927, 0.015176, 0.032572", \
-            "0.008471, 0.010666, 0.016745, 0.032459", \
-            "0.009167, 0.011897, 0.019287, 0.035443" \
+            "0.005980, 0.008408, 0.015911, 0.033421", \
+            "0.007263, 0.009110, 0.015497, 0.033195", \
+            "0.008753, 0.010954, 0.017082, 0.033060", \
+            "0.009580, 0.012319, 0.019748, 0.036068" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.011327, 0.016229, 0.030750, 0.065170", \
-            "0.009915, 0.015543, 0.029759, 0.064914", \
-            "0.015940, 0.018517, 0.030076, 0.063972", \
-            "0.032685, 0.034543, 0.041717, 0.067754" \
+            "0.011929, 0.016910, 0.031687, 0.066667", \
+            "0.010340, 0.016146, 0.030632, 0.066409", \
+            "0.016182, 0.018811, 0.030818, 0.065366", \
+            "0.032867, 0.034791, 0.042162, 0.068920" \
           );
         }
       }
@@ -625,34 +625,34 @@ library (erdal_slow) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "0.009124, 0.011242, 0.018032, 0.035243", \
-            "0.009242, 0.011456, 0.018070, 0.035135", \
-            "0.008995, 0.011306, 0.018148, 0.035129", \
-            "0.006183, 0.009491, 0.017934, 0.035702" \
+            "0.009765, 0.011882, 0.018777, 0.036274", \
+            "0.009991, 0.012143, 0.018809, 0.036154", \
+            "0.009666, 0.011972, 0.018890, 0.036134", \
+            "0.006854, 0.010155, 0.018637, 0.036645" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.015347, 0.019100, 0.031733, 0.065316", \
-            "0.016494, 0.019863, 0.032035, 0.065341", \
-            "0.019058, 0.022261, 0.033333, 0.065748", \
-            "0.025164, 0.028892, 0.040053, 0.069864" \
+            "0.016308, 0.020063, 0.032810, 0.066899", \
+            "0.017346, 0.020781, 0.033097, 0.066916", \
+            "0.019842, 0.023077, 0.034294, 0.067291", \
+            "0.025488, 0.029297, 0.040758, 0.071235" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.011391, 0.014004, 0.021156, 0.038476", \
-            "0.011158, 0.013304, 0.020624, 0.038140", \
-            "0.011721, 0.014154, 0.020707, 0.037428", \
-            "0.008515, 0.012088, 0.020890, 0.038527" \
+            "0.012000, 0.014643, 0.021910, 0.039509", \
+            "0.011611, 0.013851, 0.021353, 0.039149", \
+            "0.012291, 0.014731, 0.021344, 0.038408", \
+            "0.009321, 0.012878, 0.021678, 0.039455" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.011416, 0.016191, 0.030184, 0.064447", \
-            "0.009701, 0.014846, 0.029371, 0.064375", \
-            "0.010996, 0.014412, 0.027458, 0.062895", \
-            "0.018546, 0.022386, 0.033370, 0.063271" \
+            "0.012046, 0.016922, 0.031185, 0.066057", \
+            "0.010407, 0.015637, 0.030457, 0.066009", \
+            "0.011271, 0.014784, 0.028461, 0.064543", \
+            "0.018854, 0.022767, 0.033975, 0.064711" \
           );
         }
       }
@@ -662,34 +662,34 @@ library (erdal_slow) {
         timing_type : falling_edge;
         cell_rise (delay_template) {
           values ( \
-            "0.009124, 0.011242, 0.018032, 0.035243", \
-            "0.009242, 0.011456, 0.018070, 0.035135", \
-            "0.008995, 0.011306, 0.018148, 0.035129", \
-            "0.006183, 0.009491, 0.017934, 0.035702" \
+            "0.009765, 0.011882, 0.018777, 0.036274", \
+            "0.009991, 0.012143, 0.018809, 0.036154", \
+            "0.009666, 0.011972, 0.018890, 0.036134", \
+            "0.006854, 0.010155, 0.018637, 0.036645" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.015347, 0.019100, 0.031733, 0.065316", \
-            "0.016494, 0.019863, 0.032035, 0.065341", \
-            "0.019058, 0.022261, 0.033333, 0.065748", \
-            "0.025164, 0.028892, 0.040053, 0.069864" \
+            "0.016308, 0.020063, 0.032810, 0.066899", \
+            "0.017346, 0.020781, 0.033097, 0.066916", \
+            "0.019842, 0.023077, 0.034294, 0.067291", \
+            "0.025488, 0.029297, 0.040758, 0.071235" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.011391, 0.014004, 0.021156, 0.038476", \
-            "0.011158, 0.013304, 0.020624, 0.038140", \
-            "0.011721, 0.014154, 0.020707, 0.037428", \
-            "0.008515, 0.012088, 0.020890, 0.038527" \
+            "0.012000, 0.014643, 0.021910, 0.039509", \
+            "0.011611, 0.013851, 0.021353, 0.039149", \
+            "0.012291, 0.014731, 0.021344, 0.038408", \
+            "0.009321, 0.012878, 0.021678, 0.039455" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.011416, 0.016191, 0.030184, 0.064447", \
-            "0.009701, 0.014846, 0.029371, 0.064375", \
-            "0.010996, 0.014412, 0.027458, 0.062895", \
-            "0.018546, 0.022386, 0.033370, 0.063271" \
+            "0.012046, 0.016922, 0.031185, 0.066057", \
+            "0.010407, 0.015637, 0.030457, 0.066009", \
+            "0.011271, 0.014784, 0.028461, 0.064543", \
+            "0.018854, 0.022767, 0.033975, 0.064711" \
           );
         }
       }
@@ -704,34 +704,34 @@ library (erdal_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.007397, 0.009339, 0.015910, 0.032867", \
-            "0.007847, 0.009953, 0.016226, 0.032920", \
-            "0.008612, 0.010810, 0.017187, 0.033481", \
-            "0.009105, 0.011838, 0.019240, 0.035676" \
+            "0.007783, 0.009799, 0.016630, 0.034236", \
+            "0.008292, 0.010441, 0.016924, 0.034268", \
+            "0.009069, 0.011319, 0.017909, 0.034816", \
+            "0.009666, 0.012466, 0.020048, 0.037009" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.013232, 0.017348, 0.030570, 0.064608", \
-            "0.014496, 0.018249, 0.030979, 0.064610", \
-            "0.019241, 0.022538, 0.033293, 0.065272", \
-            "0.034658, 0.036739, 0.044696, 0.071222" \
+            "0.014072, 0.018352, 0.032093, 0.067427", \
+            "0.015236, 0.019201, 0.032476, 0.067423", \
+            "0.019919, 0.023422, 0.034658, 0.068026", \
+            "0.035028, 0.037269, 0.045750, 0.073659" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.005822, 0.008209, 0.015561, 0.032785", \
-            "0.007210, 0.009059, 0.015369, 0.032754", \
-            "0.008980, 0.011198, 0.017306, 0.033091", \
-            "0.010709, 0.013456, 0.020888, 0.037088" \
+            "0.006065, 0.008642, 0.016290, 0.034174", \
+            "0.007469, 0.009372, 0.016054, 0.034112", \
+            "0.009366, 0.011636, 0.017922, 0.034410", \
+            "0.011226, 0.014041, 0.021656, 0.038343" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.011049, 0.015931, 0.030450, 0.064860", \
-            "0.009704, 0.015294, 0.029486, 0.064660", \
-            "0.015778, 0.018300, 0.029890, 0.063738", \
-            "0.032584, 0.034411, 0.041528, 0.067631" \
+            "0.011948, 0.017008, 0.032091, 0.067770", \
+            "0.010516, 0.016282, 0.031040, 0.067610", \
+            "0.016132, 0.018787, 0.031267, 0.066544", \
+            "0.032843, 0.034792, 0.042336, 0.070069" \
           );
         }
       }
@@ -741,34 +741,34 @@ library (erdal_slow) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "0.009266, 0.011415, 0.018240, 0.035500", \
-            "0.009470, 0.011683, 0.018310, 0.035422", \
-            "0.009275, 0.011588, 0.018455, 0.035482", \
-            "0.006518, 0.009833, 0.018301, 0.036141" \
+            "0.009847, 0.012072, 0.019161, 0.037078", \
+            "0.010143, 0.012378, 0.019217, 0.036980", \
+            "0.009924, 0.012282, 0.019364, 0.037013", \
+            "0.007281, 0.010624, 0.019241, 0.037616" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.015287, 0.018965, 0.031486, 0.064984", \
-            "0.016461, 0.019760, 0.031824, 0.065028", \
-            "0.019128, 0.022264, 0.033227, 0.065532", \
-            "0.025241, 0.028993, 0.040234, 0.069995" \
+            "0.016313, 0.020116, 0.033078, 0.067839", \
+            "0.017380, 0.020857, 0.033383, 0.067865", \
+            "0.020008, 0.023251, 0.034630, 0.068292", \
+            "0.025879, 0.029715, 0.041378, 0.072442" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.010658, 0.013255, 0.020395, 0.037676", \
-            "0.010638, 0.012689, 0.019856, 0.037339", \
-            "0.011213, 0.013629, 0.020120, 0.036654", \
-            "0.008063, 0.011618, 0.020376, 0.037915" \
+            "0.011450, 0.014159, 0.021568, 0.039522", \
+            "0.011215, 0.013420, 0.021006, 0.039162", \
+            "0.011907, 0.014384, 0.021094, 0.038442", \
+            "0.008844, 0.012462, 0.021413, 0.039515" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.011207, 0.016064, 0.030199, 0.064569", \
-            "0.009292, 0.014631, 0.029268, 0.064491", \
-            "0.011147, 0.014508, 0.027397, 0.062932", \
-            "0.018668, 0.022449, 0.033295, 0.063050" \
+            "0.012091, 0.017093, 0.031713, 0.067383", \
+            "0.010291, 0.015700, 0.030875, 0.067322", \
+            "0.011462, 0.014987, 0.028859, 0.065762", \
+            "0.018769, 0.022700, 0.034053, 0.065571" \
           );
         }
       }
@@ -778,34 +778,34 @@ library (erdal_slow) {
         timing_type : falling_edge;
         cell_rise (delay_template) {
           values ( \
-            "0.009266, 0.011415, 0.018240, 0.035500", \
-            "0.009470, 0.011683, 0.018310, 0.035422", \
-            "0.009275, 0.011588, 0.018455, 0.035482", \
-            "0.006518, 0.009833, 0.018301, 0.036141" \
+            "0.009847, 0.012072, 0.019161, 0.037078", \
+            "0.010143, 0.012378, 0.019217, 0.036980", \
+            "0.009924, 0.012282, 0.019364, 0.037013", \
+            "0.007281, 0.010624, 0.019241, 0.037616" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.015287, 0.018965, 0.031486, 0.064984", \
-            "0.016461, 0.019760, 0.031824, 0.065028", \
-            "0.019128, 0.022264, 0.033227, 0.065532", \
-            "0.025241, 0.028993, 0.040234, 0.069995" \
+            "0.016313, 0.020116, 0.033078, 0.067839", \
+            "0.017380, 0.020857, 0.033383, 0.067865", \
+            "0.020008, 0.023251, 0.034630, 0.068292", \
+            "0.025879, 0.029715, 0.041378, 0.072442" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.010658, 0.013255, 0.020395, 0.037676", \
-            "0.010638, 0.012689, 0.019856, 0.037339", \
-            "0.011213, 0.013629, 0.020120, 0.036654", \
-            "0.008063, 0.011618, 0.020376, 0.037915" \
+            "0.011450, 0.014159, 0.021568, 0.039522", \
+            "0.011215, 0.013420, 0.021006, 0.039162", \
+            "0.011907, 0.014384, 0.021094, 0.038442", \
+            "0.008844, 0.012462, 0.021413, 0.039515" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.011207, 0.016064, 0.030199, 0.064569", \
-            "0.009292, 0.014631, 0.029268, 0.064491", \
-            "0.011147, 0.014508, 0.027397, 0.062932", \
-            "0.018668, 0.022449, 0.033295, 0.063050" \
+            "0.012091, 0.017093, 0.031713, 0.067383", \
+            "0.010291, 0.015700, 0.030875, 0.067322", \
+            "0.011462, 0.014987, 0.028859, 0.065762", \
+            "0.018769, 0.022700, 0.034053, 0.065571" \
           );
         }
       }

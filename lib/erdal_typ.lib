@@ -63,41 +63,41 @@ library (erdal_typ) {
   cell (erdal_bias_1) {
     area : 482.6304;
     dont_touch : true;
-    cell_leakage_power : 7779935130;
+    cell_leakage_power : 7742183130;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
-    pin (VCS) { direction : output; capacitance : 0.009638; }
-    pin (VBB) { direction : output; capacitance : 0.009410; }
+    pin (VCS) { direction : output; capacitance : 0.010055; }
+    pin (VBB) { direction : output; capacitance : 0.010709; }
   }
   cell (erdal_buf_1) {
     area : 643.5072;
-    cell_leakage_power : 7298929256;
+    cell_leakage_power : 7266209980;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
       when : "A & !A_N";
-      value : 7298839119;
+      value : 7266303726;
     }
     leakage_power () {
       when : "!A & A_N";
-      value : 7299019393;
+      value : 7266116234;
     }
-    pin (VCS) { direction : input; capacitance : 0.011657; }
-    pin (VBB) { direction : input; capacitance : 0.010240; }
+    pin (VCS) { direction : input; capacitance : 0.011720; }
+    pin (VBB) { direction : input; capacitance : 0.010994; }
     pin (A) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 0.009006;
+      capacitance : 0.009362;
       complementary_pin : "A_N";
       internal_power () {
-        rise_power (scalar) { values ("0.000018"); }
-        fall_power (scalar) { values ("0.000171"); }
+        rise_power (scalar) { values ("-0.000306"); }
+        fall_power (scalar) { values ("0.000483"); }
       }
     }
     pin (A_N) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 0.008778;
+      capacitance : 0.009061;
     }
     pin (Y) {
       direction : output;
@@ -109,34 +109,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.003035, 0.003773, 0.005515, 0.008707", \
-            "0.003623, 0.004337, 0.005987, 0.009162", \
-            "0.004300, 0.005069, 0.006985, 0.010468", \
-            "0.005212, 0.005971, 0.008048, 0.012349" \
+            "0.002995, 0.003751, 0.005530, 0.008779", \
+            "0.003625, 0.004333, 0.005994, 0.009208", \
+            "0.004374, 0.005147, 0.007064, 0.010546", \
+            "0.005380, 0.006140, 0.008220, 0.012517" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.004926, 0.005037, 0.006162, 0.009683", \
-            "0.006952, 0.007169, 0.007972, 0.010953", \
-            "0.011633, 0.011603, 0.012163, 0.014614", \
-            "0.025847, 0.025760, 0.025818, 0.027157" \
+            "0.005138, 0.005235, 0.006345, 0.009871", \
+            "0.007542, 0.007679, 0.008333, 0.011203", \
+            "0.012033, 0.012014, 0.012591, 0.014996", \
+            "0.026112, 0.026023, 0.026077, 0.027408" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.003814, 0.005569, 0.012460, 0.030064", \
-            "0.003960, 0.005423, 0.011410, 0.028999", \
-            "0.003805, 0.004951, 0.009437, 0.025393", \
-            "0.003149, 0.004065, 0.007318, 0.018765" \
+            "0.003916, 0.005651, 0.012558, 0.030278", \
+            "0.004128, 0.005588, 0.011564, 0.029258", \
+            "0.004048, 0.005200, 0.009708, 0.025739", \
+            "0.003428, 0.004347, 0.007623, 0.019173" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.003063, 0.005611, 0.015033, 0.037736", \
-            "0.004814, 0.006157, 0.014609, 0.037812", \
-            "0.010063, 0.010426, 0.015193, 0.037278", \
-            "0.024465, 0.024502, 0.025668, 0.038483" \
+            "0.003137, 0.005717, 0.015206, 0.038093", \
+            "0.004944, 0.006280, 0.014764, 0.038168", \
+            "0.010182, 0.010547, 0.015346, 0.037576", \
+            "0.024513, 0.024543, 0.025722, 0.038715" \
           );
         }
       }
@@ -146,34 +146,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.003035, 0.003773, 0.005515, 0.008707", \
-            "0.003623, 0.004337, 0.005987, 0.009162", \
-            "0.004300, 0.005069, 0.006985, 0.010468", \
-            "0.005212, 0.005971, 0.008048, 0.012349" \
+            "0.002995, 0.003751, 0.005530, 0.008779", \
+            "0.003625, 0.004333, 0.005994, 0.009208", \
+            "0.004374, 0.005147, 0.007064, 0.010546", \
+            "0.005380, 0.006140, 0.008220, 0.012517" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.004926, 0.005037, 0.006162, 0.009683", \
-            "0.006952, 0.007169, 0.007972, 0.010953", \
-            "0.011633, 0.011603, 0.012163, 0.014614", \
-            "0.025847, 0.025760, 0.025818, 0.027157" \
+            "0.005138, 0.005235, 0.006345, 0.009871", \
+            "0.007542, 0.007679, 0.008333, 0.011203", \
+            "0.012033, 0.012014, 0.012591, 0.014996", \
+            "0.026112, 0.026023, 0.026077, 0.027408" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.003814, 0.005569, 0.012460, 0.030064", \
-            "0.003960, 0.005423, 0.011410, 0.028999", \
-            "0.003805, 0.004951, 0.009437, 0.025393", \
-            "0.003149, 0.004065, 0.007318, 0.018765" \
+            "0.003916, 0.005651, 0.012558, 0.030278", \
+            "0.004128, 0.005588, 0.011564, 0.029258", \
+            "0.004048, 0.005200, 0.009708, 0.025739", \
+            "0.003428, 0.004347, 0.007623, 0.019173" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.003063, 0.005611, 0.015033, 0.037736", \
-            "0.004814, 0.006157, 0.014609, 0.037812", \
-            "0.010063, 0.010426, 0.015193, 0.037278", \
-            "0.024465, 0.024502, 0.025668, 0.038483" \
+            "0.003137, 0.005717, 0.015206, 0.038093", \
+            "0.004944, 0.006280, 0.014764, 0.038168", \
+            "0.010182, 0.010547, 0.015346, 0.037576", \
+            "0.024513, 0.024543, 0.025722, 0.038715" \
           );
         }
       }
@@ -188,34 +188,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.002972, 0.003715, 0.005460, 0.008651", \
-            "0.003306, 0.004021, 0.005682, 0.008869", \
-            "0.003412, 0.004178, 0.006086, 0.009566", \
-            "0.002936, 0.003693, 0.005767, 0.010061" \
+            "0.003061, 0.003813, 0.005584, 0.008836", \
+            "0.003420, 0.004127, 0.005802, 0.009031", \
+            "0.003581, 0.004349, 0.006252, 0.009735", \
+            "0.003145, 0.003905, 0.005985, 0.010282" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.004874, 0.005002, 0.006150, 0.009682", \
-            "0.006834, 0.007038, 0.007874, 0.010889", \
-            "0.011579, 0.011557, 0.012105, 0.014527", \
-            "0.025841, 0.025754, 0.025804, 0.027122" \
+            "0.005139, 0.005255, 0.006412, 0.009994", \
+            "0.007319, 0.007484, 0.008237, 0.011208", \
+            "0.011973, 0.011958, 0.012540, 0.014929", \
+            "0.026074, 0.025986, 0.026039, 0.027379" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.003941, 0.005695, 0.012603, 0.030263", \
-            "0.004290, 0.005735, 0.011722, 0.029357", \
-            "0.004636, 0.005784, 0.010273, 0.026249", \
-            "0.005233, 0.006151, 0.009417, 0.020927" \
+            "0.004095, 0.005836, 0.012753, 0.030554", \
+            "0.004504, 0.005943, 0.011924, 0.029677", \
+            "0.004924, 0.006077, 0.010580, 0.026652", \
+            "0.005508, 0.006436, 0.009737, 0.021369" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.003071, 0.005621, 0.015069, 0.037856", \
-            "0.004803, 0.006148, 0.014664, 0.037935", \
-            "0.009944, 0.010328, 0.015182, 0.037410", \
-            "0.024253, 0.024290, 0.025487, 0.038484" \
+            "0.003218, 0.005777, 0.015279, 0.038272", \
+            "0.004966, 0.006325, 0.014891, 0.038366", \
+            "0.010037, 0.010455, 0.015400, 0.037824", \
+            "0.024128, 0.024175, 0.025443, 0.038778" \
           );
         }
       }
@@ -225,34 +225,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.002972, 0.003715, 0.005460, 0.008651", \
-            "0.003306, 0.004021, 0.005682, 0.008869", \
-            "0.003412, 0.004178, 0.006086, 0.009566", \
-            "0.002936, 0.003693, 0.005767, 0.010061" \
+            "0.003061, 0.003813, 0.005584, 0.008836", \
+            "0.003420, 0.004127, 0.005802, 0.009031", \
+            "0.003581, 0.004349, 0.006252, 0.009735", \
+            "0.003145, 0.003905, 0.005985, 0.010282" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.004874, 0.005002, 0.006150, 0.009682", \
-            "0.006834, 0.007038, 0.007874, 0.010889", \
-            "0.011579, 0.011557, 0.012105, 0.014527", \
-            "0.025841, 0.025754, 0.025804, 0.027122" \
+            "0.005139, 0.005255, 0.006412, 0.009994", \
+            "0.007319, 0.007484, 0.008237, 0.011208", \
+            "0.011973, 0.011958, 0.012540, 0.014929", \
+            "0.026074, 0.025986, 0.026039, 0.027379" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.003941, 0.005695, 0.012603, 0.030263", \
-            "0.004290, 0.005735, 0.011722, 0.029357", \
-            "0.004636, 0.005784, 0.010273, 0.026249", \
-            "0.005233, 0.006151, 0.009417, 0.020927" \
+            "0.004095, 0.005836, 0.012753, 0.030554", \
+            "0.004504, 0.005943, 0.011924, 0.029677", \
+            "0.004924, 0.006077, 0.010580, 0.026652", \
+            "0.005508, 0.006436, 0.009737, 0.021369" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.003071, 0.005621, 0.015069, 0.037856", \
-            "0.004803, 0.006148, 0.014664, 0.037935", \
-            "0.009944, 0.010328, 0.015182, 0.037410", \
-            "0.024253, 0.024290, 0.025487, 0.038484" \
+            "0.003218, 0.005777, 0.015279, 0.038272", \
+            "0.004966, 0.006325, 0.014891, 0.038366", \
+            "0.010037, 0.010455, 0.015400, 0.037824", \
+            "0.024128, 0.024175, 0.025443, 0.038778" \
           );
         }
       }
@@ -260,43 +260,43 @@ library (erdal_typ) {
   }
   cell (erdal_or2_1) {
     area : 482.6304;
-    cell_leakage_power : 3289590855;
+    cell_leakage_power : 3273329583;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
       when : "!A & !B";
-      value : 3287821822;
+      value : 3271421587;
     }
     leakage_power () {
       when : "!A & B";
-      value : 3289127486;
+      value : 3272792920;
     }
     leakage_power () {
       when : "A & !B";
-      value : 3289982610;
+      value : 3273771505;
     }
     leakage_power () {
       when : "A & B";
-      value : 3291431501;
+      value : 3275332321;
     }
-    pin (VCS) { direction : input; capacitance : 0.008520; }
-    pin (VBB) { direction : input; capacitance : 0.008186; }
+    pin (VCS) { direction : input; capacitance : 0.008584; }
+    pin (VBB) { direction : input; capacitance : 0.008223; }
     pin (A) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 0.006845;
+      capacitance : 0.006758;
       internal_power () {
-        rise_power (scalar) { values ("0.000152"); }
-        fall_power (scalar) { values ("-0.000189"); }
+        rise_power (scalar) { values ("0.001209"); }
+        fall_power (scalar) { values ("-0.001247"); }
       }
     }
     pin (B) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 0.006833;
+      capacitance : 0.006742;
       internal_power () {
-        rise_power (scalar) { values ("0.000154"); }
-        fall_power (scalar) { values ("-0.000192"); }
+        rise_power (scalar) { values ("0.001211"); }
+        fall_power (scalar) { values ("-0.001249"); }
       }
     }
     pin (Y) {
@@ -309,34 +309,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.004050, 0.005969, 0.011976, 0.027360", \
-            "0.005035, 0.007199, 0.012948, 0.027992", \
-            "0.006225, 0.008858, 0.015617, 0.030121", \
-            "0.008155, 0.011054, 0.019185, 0.036318" \
+            "0.003578, 0.005567, 0.011823, 0.027839", \
+            "0.003772, 0.006024, 0.012033, 0.027716", \
+            "0.002846, 0.005578, 0.012593, 0.027795", \
+            "-0.000620, 0.002395, 0.010844, 0.028623" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.006007, 0.009305, 0.021058, 0.052002", \
-            "0.009570, 0.011813, 0.021954, 0.052055", \
-            "0.020369, 0.021704, 0.028207, 0.054112", \
-            "0.048459, 0.049153, 0.052987, 0.069420" \
+            "0.005993, 0.009477, 0.021769, 0.053955", \
+            "0.009601, 0.011969, 0.022636, 0.054006", \
+            "0.020246, 0.021710, 0.028785, 0.055996", \
+            "0.048012, 0.048775, 0.053006, 0.071033" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.004112, 0.006043, 0.012171, 0.027593", \
-            "0.004448, 0.006615, 0.012281, 0.027443", \
-            "0.004139, 0.006786, 0.013552, 0.027949", \
-            "0.002727, 0.005628, 0.013779, 0.030940" \
+            "0.004928, 0.007089, 0.013556, 0.029598", \
+            "0.006106, 0.008326, 0.014333, 0.030151", \
+            "0.008013, 0.010723, 0.017619, 0.032561", \
+            "0.012074, 0.015070, 0.023425, 0.040901" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.005762, 0.009326, 0.021229, 0.052032", \
-            "0.008944, 0.011127, 0.021671, 0.051954", \
-            "0.019675, 0.020960, 0.027348, 0.053689", \
-            "0.047801, 0.048469, 0.052252, 0.068737" \
+            "0.006446, 0.010160, 0.022447, 0.054349", \
+            "0.009058, 0.011710, 0.022753, 0.054325", \
+            "0.019665, 0.020991, 0.028005, 0.055744", \
+            "0.047456, 0.048175, 0.052110, 0.069670" \
           );
         }
       }
@@ -346,34 +346,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.004049, 0.005969, 0.011976, 0.027360", \
-            "0.005035, 0.007199, 0.012948, 0.027992", \
-            "0.006225, 0.008858, 0.015617, 0.030121", \
-            "0.008155, 0.011054, 0.019185, 0.036318" \
+            "0.003577, 0.005566, 0.011823, 0.027838", \
+            "0.003772, 0.006024, 0.012033, 0.027715", \
+            "0.002846, 0.005578, 0.012593, 0.027795", \
+            "-0.000620, 0.002394, 0.010844, 0.028623" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.006007, 0.009305, 0.021058, 0.052002", \
-            "0.009570, 0.011813, 0.021954, 0.052055", \
-            "0.020369, 0.021704, 0.028207, 0.054112", \
-            "0.048458, 0.049153, 0.052986, 0.069420" \
+            "0.005993, 0.009477, 0.021769, 0.053955", \
+            "0.009601, 0.011969, 0.022636, 0.054006", \
+            "0.020246, 0.021710, 0.028785, 0.055996", \
+            "0.048012, 0.048775, 0.053006, 0.071033" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.004112, 0.006043, 0.012171, 0.027593", \
-            "0.004448, 0.006615, 0.012281, 0.027443", \
-            "0.004139, 0.006786, 0.013553, 0.027950", \
-            "0.002727, 0.005628, 0.013779, 0.030940" \
+            "0.004928, 0.007088, 0.013555, 0.029598", \
+            "0.006106, 0.008326, 0.014333, 0.030151", \
+            "0.008013, 0.010723, 0.017619, 0.032561", \
+            "0.012073, 0.015070, 0.023425, 0.040901" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.005762, 0.009327, 0.021229, 0.052033", \
-            "0.008945, 0.011127, 0.021671, 0.051954", \
-            "0.019675, 0.020961, 0.027349, 0.053689", \
-            "0.047801, 0.048470, 0.052252, 0.068737" \
+            "0.006446, 0.010160, 0.022447, 0.054349", \
+            "0.009058, 0.011710, 0.022753, 0.054325", \
+            "0.019665, 0.020991, 0.028005, 0.055745", \
+            "0.047456, 0.048175, 0.052110, 0.069670" \
           );
         }
       }
@@ -388,34 +388,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.003904, 0.005797, 0.011775, 0.027198", \
-            "0.004203, 0.006337, 0.012163, 0.027180", \
-            "0.004155, 0.006700, 0.013367, 0.028019", \
-            "0.002961, 0.005830, 0.013842, 0.030865" \
+            "0.004515, 0.006473, 0.012697, 0.028712", \
+            "0.005766, 0.007910, 0.013793, 0.029418", \
+            "0.008023, 0.010591, 0.017308, 0.032199", \
+            "0.012354, 0.015301, 0.023460, 0.040695" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.007347, 0.010650, 0.022374, 0.053398", \
-            "0.011402, 0.013477, 0.023547, 0.053465", \
-            "0.022033, 0.023502, 0.030179, 0.055859", \
-            "0.049739, 0.050573, 0.054695, 0.071613" \
+            "0.007940, 0.011331, 0.023544, 0.055788", \
+            "0.011764, 0.014030, 0.024600, 0.055805", \
+            "0.022385, 0.023918, 0.030829, 0.057910", \
+            "0.049597, 0.050508, 0.054840, 0.072474" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.004117, 0.005554, 0.011199, 0.026719", \
-            "0.005186, 0.007139, 0.012123, 0.027214", \
-            "0.006439, 0.008976, 0.015434, 0.029096", \
-            "0.008415, 0.011284, 0.019290, 0.036091" \
+            "0.003674, 0.005082, 0.010627, 0.026639", \
+            "0.003988, 0.005972, 0.010987, 0.026356", \
+            "0.003138, 0.005744, 0.012369, 0.026337", \
+            "-0.000282, 0.002692, 0.010970, 0.028300" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.004611, 0.008126, 0.021027, 0.053160", \
-            "0.008366, 0.010091, 0.021238, 0.052764", \
-            "0.019208, 0.020458, 0.026372, 0.053932", \
-            "0.047167, 0.047908, 0.051657, 0.067669" \
+            "0.004480, 0.007833, 0.021156, 0.054988", \
+            "0.008428, 0.010046, 0.021244, 0.054357", \
+            "0.019065, 0.020447, 0.026379, 0.055278", \
+            "0.046663, 0.047484, 0.051629, 0.068358" \
           );
         }
       }
@@ -425,34 +425,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.003904, 0.005796, 0.011774, 0.027197", \
-            "0.004203, 0.006337, 0.012163, 0.027179", \
-            "0.004155, 0.006700, 0.013367, 0.028019", \
-            "0.002960, 0.005829, 0.013842, 0.030865" \
+            "0.004514, 0.006472, 0.012697, 0.028712", \
+            "0.005765, 0.007910, 0.013792, 0.029417", \
+            "0.008023, 0.010590, 0.017307, 0.032198", \
+            "0.012354, 0.015300, 0.023460, 0.040694" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.007347, 0.010650, 0.022374, 0.053398", \
-            "0.011403, 0.013478, 0.023548, 0.053465", \
-            "0.022033, 0.023502, 0.030180, 0.055859", \
-            "0.049739, 0.050573, 0.054695, 0.071613" \
+            "0.007942, 0.011331, 0.023545, 0.055788", \
+            "0.011764, 0.014030, 0.024601, 0.055805", \
+            "0.022385, 0.023918, 0.030829, 0.057909", \
+            "0.049597, 0.050508, 0.054840, 0.072473" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.004117, 0.005554, 0.011198, 0.026718", \
-            "0.005185, 0.007139, 0.012122, 0.027214", \
-            "0.006439, 0.008976, 0.015434, 0.029096", \
-            "0.008414, 0.011283, 0.019290, 0.036091" \
+            "0.003673, 0.005081, 0.010626, 0.026638", \
+            "0.003987, 0.005972, 0.010986, 0.026355", \
+            "0.003138, 0.005744, 0.012368, 0.026336", \
+            "-0.000283, 0.002692, 0.010970, 0.028299" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.004611, 0.008126, 0.021027, 0.053159", \
-            "0.008366, 0.010091, 0.021238, 0.052763", \
-            "0.019208, 0.020458, 0.026372, 0.053932", \
-            "0.047167, 0.047908, 0.051657, 0.067668" \
+            "0.004480, 0.007833, 0.021156, 0.054988", \
+            "0.008428, 0.010047, 0.021244, 0.054356", \
+            "0.019065, 0.020447, 0.026379, 0.055277", \
+            "0.046663, 0.047483, 0.051629, 0.068357" \
           );
         }
       }
@@ -460,36 +460,36 @@ library (erdal_typ) {
   }
   cell (erdal_latch_1) {
     area : 829.7856;
-    cell_leakage_power : 3292839582;
+    cell_leakage_power : 3276614352;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
       when : "CLK & !CLK_N & D & !D_N";
-      value : 3289057840;
+      value : 3272849775;
     }
     leakage_power () {
       when : "!CLK & CLK_N & D & !D_N";
-      value : 3294636986;
+      value : 3278406340;
     }
     leakage_power () {
       when : "!CLK & CLK_N & !D & D_N";
-      value : 3294597437;
+      value : 3278366831;
     }
     leakage_power () {
       when : "CLK & !CLK_N & !D & D_N";
-      value : 3289510806;
+      value : 3273289996;
     }
     latch (IQ, IQN) { enable : "CLK"; data_in : "D"; }
-    pin (VCS) { direction : input; capacitance : 0.014853; }
-    pin (VBB) { direction : input; capacitance : 0.012783; }
+    pin (VCS) { direction : input; capacitance : 0.014864; }
+    pin (VBB) { direction : input; capacitance : 0.012807; }
     pin (D) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 0.008731;
+      capacitance : 0.008801;
       complementary_pin : "D_N";
       internal_power () {
-        rise_power (scalar) { values ("0.000518"); }
-        fall_power (scalar) { values ("-0.000549"); }
+        rise_power (scalar) { values ("-0.000037"); }
+        fall_power (scalar) { values ("0.000007"); }
       }
       timing () {
         related_pin : "CLK";
@@ -497,13 +497,13 @@ library (erdal_typ) {
         rise_constraint (constraint_template) {
           values ( \
             "0.006109, 0.008771", \
-            "0.011083, 0.015359" \
+            "0.010312, 0.012906" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
-            "0.006109, 0.004146", \
-            "0.004917, 0.006160" \
+            "0.006109, 0.006458", \
+            "0.004917, 0.006773" \
           );
         }
       }
@@ -513,13 +513,13 @@ library (erdal_typ) {
         rise_constraint (constraint_template) {
           values ( \
             "0.000000, 0.000771", \
-            "0.009250, 0.002453" \
+            "0.009250, 0.003066" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
             "0.000630, 0.000771", \
-            "0.009250, 0.002453" \
+            "0.009250, 0.003066" \
           );
         }
       }
@@ -527,20 +527,20 @@ library (erdal_typ) {
     pin (D_N) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 0.008636;
+      capacitance : 0.008658;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
         rise_constraint (constraint_template) {
           values ( \
-            "0.006109, 0.004146", \
-            "0.004917, 0.006160" \
+            "0.006109, 0.006458", \
+            "0.004917, 0.006773" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
             "0.006109, 0.008771", \
-            "0.011083, 0.015359" \
+            "0.010312, 0.012906" \
           );
         }
       }
@@ -550,13 +550,13 @@ library (erdal_typ) {
         rise_constraint (constraint_template) {
           values ( \
             "0.000630, 0.000771", \
-            "0.009250, 0.002453" \
+            "0.009250, 0.003066" \
           );
         }
         fall_constraint (constraint_template) {
           values ( \
             "0.000000, 0.000771", \
-            "0.009250, 0.002453" \
+            "0.009250, 0.003066" \
           );
         }
       }
@@ -564,18 +564,18 @@ library (erdal_typ) {
     pin (CLK) {
       direction : input;
       input_voltage : level_L;
-      capacitance : 0.008053;
+      capacitance : 0.008032;
       complementary_pin : "CLK_N";
       clock : true;
       internal_power () {
-        rise_power (scalar) { values ("-0.005067"); }
-        fall_power (scalar) { values ("0.003171"); }
+        rise_power (scalar) { values ("-0.005375"); }
+        fall_power (scalar) { values ("0.003479"); }
       }
     }
     pin (CLK_N) {
       direction : input;
       input_voltage : level_L;
-      capacitance : 0.007906;
+      capacitance : 0.007882;
       clock : true;
     }
     pin (Q) {
@@ -588,34 +588,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.006329, 0.008065, 0.014029, 0.029460", \
-            "0.006848, 0.008721, 0.014516, 0.029727", \
-            "0.007992, 0.009956, 0.015693, 0.030615", \
-            "0.009567, 0.012029, 0.018639, 0.033400" \
+            "0.006567, 0.008314, 0.014372, 0.030055", \
+            "0.007127, 0.009003, 0.014852, 0.030311", \
+            "0.008286, 0.010253, 0.016052, 0.031193", \
+            "0.009931, 0.012399, 0.019043, 0.033983" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.011468, 0.015287, 0.027377, 0.058394", \
-            "0.012315, 0.015882, 0.027668, 0.058401", \
-            "0.015736, 0.018884, 0.029278, 0.058813", \
-            "0.028069, 0.030043, 0.037652, 0.062940" \
+            "0.012146, 0.016008, 0.028288, 0.059799", \
+            "0.012875, 0.016549, 0.028551, 0.059798", \
+            "0.016251, 0.019502, 0.030082, 0.060173", \
+            "0.028363, 0.030428, 0.038293, 0.064146" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.004725, 0.006724, 0.013417, 0.029100", \
-            "0.005820, 0.007532, 0.013063, 0.028923", \
-            "0.006871, 0.008844, 0.014391, 0.028644", \
-            "0.007260, 0.009724, 0.016339, 0.030904" \
+            "0.004808, 0.006875, 0.013717, 0.029661", \
+            "0.005967, 0.007695, 0.013331, 0.029471", \
+            "0.007118, 0.009098, 0.014695, 0.029176", \
+            "0.007623, 0.010094, 0.016743, 0.031470" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.009318, 0.013820, 0.027015, 0.058406", \
-            "0.008197, 0.013053, 0.026147, 0.058079", \
-            "0.013347, 0.015845, 0.025956, 0.057216", \
-            "0.026739, 0.028484, 0.035343, 0.059363" \
+            "0.009827, 0.014404, 0.027845, 0.059753", \
+            "0.008378, 0.013568, 0.026913, 0.059416", \
+            "0.013593, 0.016144, 0.026607, 0.058469", \
+            "0.026912, 0.028724, 0.035779, 0.060421" \
           );
         }
       }
@@ -625,34 +625,34 @@ library (erdal_typ) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "0.007233, 0.009067, 0.015189, 0.030806", \
-            "0.007213, 0.009185, 0.015223, 0.030709", \
-            "0.006793, 0.008912, 0.015104, 0.030566", \
-            "0.004659, 0.007616, 0.015052, 0.030792" \
+            "0.007741, 0.009573, 0.015788, 0.031663", \
+            "0.007787, 0.009747, 0.015828, 0.031565", \
+            "0.007311, 0.009429, 0.015702, 0.031411", \
+            "0.005103, 0.008079, 0.015583, 0.031572" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.012652, 0.016188, 0.027838, 0.058615", \
-            "0.013507, 0.016657, 0.028033, 0.058625", \
-            "0.014994, 0.018134, 0.028893, 0.058840", \
-            "0.020323, 0.023748, 0.034029, 0.061609" \
+            "0.013462, 0.017003, 0.028777, 0.060031", \
+            "0.014193, 0.017425, 0.028960, 0.060033", \
+            "0.015632, 0.018818, 0.029736, 0.060222", \
+            "0.020524, 0.024065, 0.034654, 0.062840" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.008381, 0.010786, 0.017266, 0.033000", \
-            "0.008623, 0.010484, 0.016766, 0.032702", \
-            "0.008906, 0.011103, 0.017064, 0.031979", \
-            "0.006463, 0.009641, 0.017360, 0.032999" \
+            "0.008826, 0.011269, 0.017855, 0.033835", \
+            "0.008973, 0.010859, 0.017336, 0.033529", \
+            "0.009343, 0.011548, 0.017574, 0.032774", \
+            "0.007038, 0.010218, 0.017949, 0.033744" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.009528, 0.013982, 0.026825, 0.057990", \
-            "0.007524, 0.012527, 0.025824, 0.057887", \
-            "0.009389, 0.012663, 0.023953, 0.056388", \
-            "0.015590, 0.019077, 0.029192, 0.056097" \
+            "0.010131, 0.014675, 0.027745, 0.059452", \
+            "0.008092, 0.013233, 0.026798, 0.059390", \
+            "0.009700, 0.013070, 0.024881, 0.057901", \
+            "0.015859, 0.019440, 0.029768, 0.057392" \
           );
         }
       }
@@ -662,34 +662,34 @@ library (erdal_typ) {
         timing_type : falling_edge;
         cell_rise (delay_template) {
           values ( \
-            "0.007233, 0.009067, 0.015189, 0.030806", \
-            "0.007213, 0.009185, 0.015223, 0.030709", \
-            "0.006793, 0.008912, 0.015104, 0.030566", \
-            "0.004659, 0.007616, 0.015052, 0.030792" \
+            "0.007741, 0.009573, 0.015788, 0.031663", \
+            "0.007787, 0.009747, 0.015828, 0.031565", \
+            "0.007311, 0.009429, 0.015702, 0.031411", \
+            "0.005103, 0.008079, 0.015583, 0.031572" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.012652, 0.016188, 0.027838, 0.058615", \
-            "0.013507, 0.016657, 0.028033, 0.058625", \
-            "0.014994, 0.018134, 0.028893, 0.058840", \
-            "0.020323, 0.023748, 0.034029, 0.061609" \
+            "0.013462, 0.017003, 0.028777, 0.060031", \
+            "0.014193, 0.017425, 0.028960, 0.060033", \
+            "0.015632, 0.018818, 0.029736, 0.060222", \
+            "0.020524, 0.024065, 0.034654, 0.062840" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.008381, 0.010786, 0.017266, 0.033000", \
-            "0.008623, 0.010484, 0.016766, 0.032702", \
-            "0.008906, 0.011103, 0.017064, 0.031979", \
-            "0.006463, 0.009641, 0.017360, 0.032999" \
+            "0.008826, 0.011269, 0.017855, 0.033835", \
+            "0.008973, 0.010859, 0.017336, 0.033529", \
+            "0.009343, 0.011548, 0.017574, 0.032774", \
+            "0.007038, 0.010218, 0.017949, 0.033744" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.009528, 0.013982, 0.026825, 0.057990", \
-            "0.007524, 0.012527, 0.025824, 0.057887", \
-            "0.009389, 0.012663, 0.023953, 0.056388", \
-            "0.015590, 0.019077, 0.029192, 0.056097" \
+            "0.010131, 0.014675, 0.027745, 0.059452", \
+            "0.008092, 0.013233, 0.026798, 0.059390", \
+            "0.009700, 0.013070, 0.024881, 0.057901", \
+            "0.015859, 0.019440, 0.029768, 0.057392" \
           );
         }
       }
@@ -704,34 +704,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.006033, 0.007767, 0.013729, 0.029167", \
-            "0.006269, 0.008164, 0.014016, 0.029223", \
-            "0.006896, 0.008871, 0.014619, 0.029578", \
-            "0.007148, 0.009616, 0.016236, 0.030988" \
+            "0.006357, 0.008153, 0.014369, 0.030431", \
+            "0.006641, 0.008603, 0.014647, 0.030480", \
+            "0.007289, 0.009315, 0.015274, 0.030830", \
+            "0.007640, 0.010171, 0.016961, 0.032232" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.011189, 0.014966, 0.027020, 0.058036", \
-            "0.012183, 0.015620, 0.027342, 0.058059", \
-            "0.015553, 0.018644, 0.029017, 0.058488", \
-            "0.027985, 0.029902, 0.037404, 0.062666" \
+            "0.011963, 0.015883, 0.028425, 0.060692", \
+            "0.012830, 0.016480, 0.028730, 0.060700", \
+            "0.016156, 0.019451, 0.030293, 0.061097", \
+            "0.028309, 0.030378, 0.038413, 0.065012" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.004746, 0.006788, 0.013482, 0.029171", \
-            "0.006020, 0.007748, 0.013353, 0.029207", \
-            "0.007570, 0.009570, 0.015147, 0.029490", \
-            "0.009245, 0.011730, 0.018393, 0.033015" \
+            "0.004903, 0.007144, 0.014131, 0.030457", \
+            "0.006253, 0.008037, 0.013974, 0.030475", \
+            "0.007910, 0.009962, 0.015726, 0.030729", \
+            "0.009698, 0.012247, 0.019086, 0.034200" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.009094, 0.013583, 0.026800, 0.058176", \
-            "0.008006, 0.012880, 0.025949, 0.057907", \
-            "0.013215, 0.015666, 0.025871, 0.057068", \
-            "0.026668, 0.028388, 0.035207, 0.059366" \
+            "0.009868, 0.014528, 0.028302, 0.060900", \
+            "0.008385, 0.013762, 0.027366, 0.060665", \
+            "0.013565, 0.016151, 0.027142, 0.059702", \
+            "0.026907, 0.028754, 0.036014, 0.061698" \
           );
         }
       }
@@ -741,34 +741,34 @@ library (erdal_typ) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-            "0.007300, 0.009153, 0.015298, 0.030947", \
-            "0.007349, 0.009320, 0.015363, 0.030877", \
-            "0.006991, 0.009111, 0.015323, 0.030800", \
-            "0.004936, 0.007905, 0.015366, 0.031157" \
+            "0.007775, 0.009696, 0.016095, 0.032373", \
+            "0.007885, 0.009913, 0.016158, 0.032298", \
+            "0.007504, 0.009671, 0.016102, 0.032197", \
+            "0.005460, 0.008481, 0.016118, 0.032467" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.012516, 0.015974, 0.027524, 0.058234", \
-            "0.013372, 0.016448, 0.027717, 0.058240", \
-            "0.014943, 0.017995, 0.028615, 0.058476", \
-            "0.020333, 0.023795, 0.034135, 0.061577" \
+            "0.013397, 0.016986, 0.028979, 0.060925", \
+            "0.014149, 0.017417, 0.029159, 0.060924", \
+            "0.015689, 0.018866, 0.029938, 0.061117", \
+            "0.020817, 0.024394, 0.035184, 0.063912" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.007752, 0.010168, 0.016661, 0.032377", \
-            "0.008185, 0.010023, 0.016151, 0.032074", \
-            "0.008492, 0.010671, 0.016574, 0.031360", \
-            "0.006082, 0.009240, 0.016916, 0.032466" \
+            "0.008360, 0.010891, 0.017643, 0.033999", \
+            "0.008656, 0.010573, 0.017118, 0.033687", \
+            "0.009039, 0.011281, 0.017411, 0.032937", \
+            "0.006619, 0.009861, 0.017754, 0.033887" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.009285, 0.013828, 0.026861, 0.058118", \
-            "0.007197, 0.012397, 0.025838, 0.058028", \
-            "0.009624, 0.012859, 0.024098, 0.056618", \
-            "0.015726, 0.019157, 0.029165, 0.056084" \
+            "0.010119, 0.014808, 0.028287, 0.060786", \
+            "0.007955, 0.013351, 0.027293, 0.060729", \
+            "0.009930, 0.013331, 0.025424, 0.059252", \
+            "0.015769, 0.019381, 0.029910, 0.058447" \
           );
         }
       }
@@ -778,34 +778,34 @@ library (erdal_typ) {
         timing_type : falling_edge;
         cell_rise (delay_template) {
           values ( \
-            "0.007300, 0.009153, 0.015298, 0.030947", \
-            "0.007349, 0.009320, 0.015363, 0.030877", \
-            "0.006991, 0.009111, 0.015323, 0.030800", \
-            "0.004936, 0.007905, 0.015366, 0.031157" \
+            "0.007775, 0.009696, 0.016095, 0.032373", \
+            "0.007885, 0.009913, 0.016158, 0.032298", \
+            "0.007504, 0.009671, 0.016102, 0.032197", \
+            "0.005460, 0.008481, 0.016118, 0.032467" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.012516, 0.015974, 0.027524, 0.058234", \
-            "0.013372, 0.016448, 0.027717, 0.058240", \
-            "0.014943, 0.017995, 0.028615, 0.058476", \
-            "0.020333, 0.023795, 0.034135, 0.061577" \
+            "0.013397, 0.016986, 0.028979, 0.060925", \
+            "0.014149, 0.017417, 0.029159, 0.060924", \
+            "0.015689, 0.018866, 0.029938, 0.061117", \
+            "0.020817, 0.024394, 0.035184, 0.063912" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.007752, 0.010168, 0.016661, 0.032377", \
-            "0.008185, 0.010023, 0.016151, 0.032074", \
-            "0.008492, 0.010671, 0.016574, 0.031360", \
-            "0.006082, 0.009240, 0.016916, 0.032466" \
+            "0.008360, 0.010891, 0.017643, 0.033999", \
+            "0.008656, 0.010573, 0.017118, 0.033687", \
+            "0.009039, 0.011281, 0.017411, 0.032937", \
+            "0.006619, 0.009861, 0.017754, 0.033887" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.009285, 0.013828, 0.026861, 0.058118", \
-            "0.007197, 0.012397, 0.025838, 0.058028", \
-            "0.009624, 0.012859, 0.024098, 0.056618", \
-            "0.015726, 0.019157, 0.029165, 0.056084" \
+            "0.010119, 0.014808, 0.028287, 0.060786", \
+            "0.007955, 0.013351, 0.027293, 0.060729", \
+            "0.009930, 0.013331, 0.025424, 0.059252", \
+            "0.015769, 0.019381, 0.029910, 0.058447" \
           );
         }
       }

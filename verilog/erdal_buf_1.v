@@ -11,9 +11,9 @@ module erdal_buf_1 (A, A_N, Y, Y_N, VCC, VEE, VCS, VBB);
 
   // delays: cell_rise and cell_fall at 0.012 ns input transition and 0.045 pF load
   specify
-    (A => Y) = (0.005987, 0.011410);
-    (A_N => Y) = (0.005987, 0.011410);
-    (A => Y_N) = (0.005682, 0.011722);
-    (A_N => Y_N) = (0.005682, 0.011722);
+    (A => Y) = (0.005994, 0.011564);
+    (A_N => Y) = (0.005994, 0.011564);
+    (A => Y_N) = (0.005802, 0.011924);
+    (A_N => Y_N) = (0.005802, 0.011924);
   endspecify
 endmodule

@@ -21,15 +21,15 @@ module erdal_latch_1 (D, D_N, CLK, CLK_N, Q, Q_N, VCC, VEE, VCS, VBB);
   // delays: cell_rise and cell_fall at 0.012 ns input transition and 0.045 pF load
   // setup and hold: greatest entry of the rise and fall constraint tables
   specify
-    (D => Q) = (0.014516, 0.013063);
-    (posedge CLK => (Q : D)) = (0.015223, 0.016766);
-    (negedge CLK_N => (Q : D)) = (0.015223, 0.016766);
-    (D => Q_N) = (0.014016, 0.013353);
-    (posedge CLK => (Q_N : D)) = (0.015363, 0.016151);
-    (negedge CLK_N => (Q_N : D)) = (0.015363, 0.016151);
-    $setup(D, negedge CLK, 0.015359);
+    (D => Q) = (0.014852, 0.013331);
+    (posedge CLK => (Q : D)) = (0.015828, 0.017336);
+    (negedge CLK_N => (Q : D)) = (0.015828, 0.017336);
+    (D => Q_N) = (0.014647, 0.013974);
+    (posedge CLK => (Q_N : D)) = (0.016158, 0.017118);
+    (negedge CLK_N => (Q_N : D)) = (0.016158, 0.017118);
+    $setup(D, negedge CLK, 0.012906);
     $hold(negedge CLK, D, 0.009250);
-    $setup(D_N, negedge CLK, 0.015359);
+    $setup(D_N, negedge CLK, 0.012906);
     $hold(negedge CLK, D_N, 0.009250);
   endspecify
 endmodule

@@ -10,9 +10,9 @@ module erdal_or2_1 (A, B, Y, Y_N, VCC, VEE, VCS, VBB);
 
   // delays: cell_rise and cell_fall at 0.012 ns input transition and 0.045 pF load
   specify
-    (A => Y) = (0.012948, 0.012281);
-    (B => Y) = (0.012948, 0.012281);
-    (A => Y_N) = (0.012163, 0.012123);
-    (B => Y_N) = (0.012163, 0.012122);
+    (A => Y) = (0.012033, 0.014333);
+    (B => Y) = (0.012033, 0.014333);
+    (A => Y_N) = (0.013793, 0.010987);
+    (B => Y_N) = (0.013792, 0.010986);
   endspecify
 endmodule
