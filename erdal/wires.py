@@ -479,19 +479,21 @@ def check(cell, folder, workers=1, limits_path=LIMITS, tech_path=None, schematic
                                       os.path.join(folder, cell, f"{point[0]}_{point[1]:g}V_{point[2]:g}C"))
                    for point in wanted}
         runs = {point: future.result() for point, future in futures.items()}
-    point, totals = worst_point(runs, circuit)
+        point, totals = worst_point(runs, circuit)
 
-    results = []
-    for state, currents in runs[point].items():
-        listed = []
-        for (name, terminal), (layer, box) in terminals.items():
-            key = f"{name}_{terminal}".lower()
-            if key not in currents:
-                raise WireError(f"the run of {cell} has no current for {name} terminal {terminal}")
-            listed.append((f"{name}_{terminal}".lower(), layer, box, currents[key]))
-        label = re.sub(r"\W+", "_", state).strip("_")
-        sections, cuts = solve(mesh, tech, listed, os.path.join(folder, cell, f"mesh_{label}"), "mesh")
-        results.append((state, sections, cuts))
+        # one mesh run for each state, side by side
+        solves = []
+        for state, currents in runs[point].items():
+            listed = []
+            for (name, terminal), (layer, box) in terminals.items():
+                key = f"{name}_{terminal}".lower()
+                if key not in currents:
+                    raise WireError(f"the run of {cell} has no current for {name} terminal {terminal}")
+                listed.append((key, layer, box, currents[key]))
+            label = re.sub(r"\W+", "_", state).strip("_")
+            solves.append((state, pool.submit(solve, mesh, tech, listed, os.path.join(folder, cell, f"mesh_{label}"),
+                                              "mesh")))
+        results = [(state, *future.result()) for state, future in solves]
     return {"cell": cell, "point": point, "totals": totals, "results": results, "tech": tech}
 
 

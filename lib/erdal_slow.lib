@@ -63,7 +63,7 @@ library (erdal_slow) {
   cell (erdal_bias_1) {
     area : 482.6304;
     dont_touch : true;
-    cell_leakage_power : 6524683356;
+    cell_leakage_power : 6524683358;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     pin (VCS) { direction : output; capacitance : 0.010055; }
@@ -76,11 +76,11 @@ library (erdal_slow) {
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
       when : "A & !A_N";
-      value : 6036407419;
+      value : 6036407412;
     }
     leakage_power () {
       when : "!A & A_N";
-      value : 6036407811;
+      value : 6036407818;
     }
     pin (VCS) { direction : input; capacitance : 0.011720; }
     pin (VBB) { direction : input; capacitance : 0.010994; }
@@ -260,7 +260,7 @@ library (erdal_slow) {
   }
   cell (erdal_or2_1) {
     area : 482.6304;
-    cell_leakage_power : 2759198551;
+    cell_leakage_power : 2759198552;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
@@ -269,7 +269,7 @@ library (erdal_slow) {
     }
     leakage_power () {
       when : "!A & B";
-      value : 2758573685;
+      value : 2758573686;
     }
     leakage_power () {
       when : "A & !B";
@@ -473,7 +473,7 @@ library (erdal_slow) {
     }
     leakage_power () {
       when : "!CLK & CLK_N & !D & D_N";
-      value : 2761823523;
+      value : 2761823522;
     }
     leakage_power () {
       when : "CLK & !CLK_N & !D & D_N";
@@ -750,7 +750,7 @@ library (erdal_slow) {
         rise_transition (delay_template) {
           values ( \
             "0.016313, 0.020116, 0.033078, 0.067839", \
-            "0.017380, 0.020857, 0.033383, 0.067865", \
+            "0.017380, 0.020856, 0.033383, 0.067865", \
             "0.020008, 0.023251, 0.034630, 0.068292", \
             "0.025879, 0.029715, 0.041378, 0.072442" \
           );
@@ -787,7 +787,7 @@ library (erdal_slow) {
         rise_transition (delay_template) {
           values ( \
             "0.016313, 0.020116, 0.033078, 0.067839", \
-            "0.017380, 0.020857, 0.033383, 0.067865", \
+            "0.017380, 0.020856, 0.033383, 0.067865", \
             "0.020008, 0.023251, 0.034630, 0.068292", \
             "0.025879, 0.029715, 0.041378, 0.072442" \
           );

@@ -63,7 +63,7 @@ library (erdal_typ) {
   cell (erdal_bias_1) {
     area : 482.6304;
     dont_touch : true;
-    cell_leakage_power : 7742183130;
+    cell_leakage_power : 7742183135;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     pin (VCS) { direction : output; capacitance : 0.010055; }
@@ -71,16 +71,16 @@ library (erdal_typ) {
   }
   cell (erdal_buf_1) {
     area : 643.5072;
-    cell_leakage_power : 7266209980;
+    cell_leakage_power : 7266209985;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
       when : "A & !A_N";
-      value : 7266303726;
+      value : 7266303737;
     }
     leakage_power () {
       when : "!A & A_N";
-      value : 7266116234;
+      value : 7266116232;
     }
     pin (VCS) { direction : input; capacitance : 0.011720; }
     pin (VBB) { direction : input; capacitance : 0.010994; }
@@ -260,12 +260,12 @@ library (erdal_typ) {
   }
   cell (erdal_or2_1) {
     area : 482.6304;
-    cell_leakage_power : 3273329583;
+    cell_leakage_power : 3273329584;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
       when : "!A & !B";
-      value : 3271421587;
+      value : 3271421589;
     }
     leakage_power () {
       when : "!A & B";
@@ -273,11 +273,11 @@ library (erdal_typ) {
     }
     leakage_power () {
       when : "A & !B";
-      value : 3273771505;
+      value : 3273771504;
     }
     leakage_power () {
       when : "A & B";
-      value : 3275332321;
+      value : 3275332322;
     }
     pin (VCS) { direction : input; capacitance : 0.008584; }
     pin (VBB) { direction : input; capacitance : 0.008223; }
@@ -398,7 +398,7 @@ library (erdal_typ) {
           values ( \
             "0.007940, 0.011331, 0.023544, 0.055788", \
             "0.011764, 0.014030, 0.024600, 0.055805", \
-            "0.022385, 0.023918, 0.030829, 0.057910", \
+            "0.022385, 0.023918, 0.030829, 0.057909", \
             "0.049597, 0.050508, 0.054840, 0.072474" \
           );
         }
@@ -465,7 +465,7 @@ library (erdal_typ) {
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
       when : "CLK & !CLK_N & D & !D_N";
-      value : 3272849775;
+      value : 3272849774;
     }
     leakage_power () {
       when : "!CLK & CLK_N & D & !D_N";
@@ -477,7 +477,7 @@ library (erdal_typ) {
     }
     leakage_power () {
       when : "CLK & !CLK_N & !D & D_N";
-      value : 3273289996;
+      value : 3273289997;
     }
     latch (IQ, IQN) { enable : "CLK"; data_in : "D"; }
     pin (VCS) { direction : input; capacitance : 0.014864; }
