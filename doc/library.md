@@ -106,7 +106,22 @@ The row is Q4, Q3, Q1, Q2, Q5, Q6, Q7, which puts the hold pair beside the data 
 
 ### Current in inner wires
 
-The rails are sized for the tech LEF's DC limits (section Power grid), but the wires inside the cells are not yet. A 1.0 mA tail or load current needs 1 µm of Metal1 (1 mA/µm), 0.5 µm of Metal2 (2 mA/µm) and three Via1 cuts (0.4 mA each). Most inner Metal1 in the four cells is 0.2 to 0.5 µm wide, the straps from the load resistors to VCC are 0.3 µm, and the npn13G2 PCell's own collector and base bars are 0.24 µm high. Nothing checks the current density of inner wires today. The rail-current check of the routed block is the place to extend to them, with the currents of the DC operating point.
+ECL cells draw their tail currents all the time, so every wire on a stage's current path is sized for its DC current against the kit's tech LEF (1 mA per µm of Metal1, 2 mA/µm of Metal2, 0.4 mA per Via1 cut). The largest DC current of any inner wire is 1.19 mA, a tail at typ, 3.465 V and 125 °C, which is also where every cell draws the most from VCC. Straps, risers and collector links are 1.4 µm of Metal1 and channels 0.7 µm of Metal2, each 85 % of its limit. Via1 cuts come in 2 × 2 arrays, or in a column along a resistor head (five on a 2 µm head). The npn13G2 PCell's collector bar is 0.24 µm wide, so each bar carries a Metal1 plate over its whole length and 0.5 µm above it, and the current leaves the bar across its length. erdal_bias_1's bleed current runs on its own Metal2 under the rails instead of along the VCS rail. No cell grew: the areas in the table above are unchanged.
+
+`make wires` runs `python -m erdal.wires` on every cell. It takes each device terminal's current from a transient of the cell's schematic through its static states, fed by erdal_bias_1, at every supply and temperature point of the headroom rows at typ and slow, with a zero-volt source in series with each terminal. At the point of the highest VCC current it draws these currents evenly from the Metal1 under each terminal's pin shape, on a mesh of 0.05 µm squares of the drawn Metal1 and Metal2 with a resistor for each Via1 cut, in which the rails and the signal pins are ideal. ngspice solves the mesh of each state. Every cross-section of every wire (a run of squares across a line between two columns or rows, its current the sum of the magnitudes through it) and every cut is then held to the limit of its layer, with the sheet and cut resistances and the limits read from the kit's sg13g2_tech.lef. A cell over a limit fails `make wires` unless signoff/pending lists it as wires:CELL, and a listed cell that passes fails it too.
+
+signoff's rc extraction is not the check's network. Magic reduces each net to resistors between its terminal nodes, and erdal_buf_1's VEE net there has 35 resistors from 0.32 Ω to 2.04 MΩ among 15 nodes, whose branch currents are no current in any drawn wire and which carry no layer or width. The check therefore meshes the drawn metal itself and reads the widths from it.
+
+| cell | worst wire before | worst wire after | worst Via1 cut after |
+|---|---|---|---|
+| erdal_bias_1 | Metal1, 0.20 µm, 1.184 mA, 592 % | Metal1, 1.40 µm, 1.188 mA, 85 % | 0.242 mA, 60 % |
+| erdal_buf_1 | Metal1, 0.20 µm, 1.184 mA, 592 % | Metal1, 1.40 µm, 1.188 mA, 85 % | 0.242 mA, 60 % |
+| erdal_or2_1 | Metal1, 0.20 µm, 1.185 mA, 592 % | Metal1, 1.40 µm, 1.188 mA, 85 % | 0.242 mA, 60 % |
+| erdal_latch_1 | Metal1, 0.20 µm, 1.188 mA, 594 % | Metal2, 0.70 µm, 1.191 mA, 85 % | 0.298 mA, 75 % |
+
+The "before" column is `python -m erdal.wires` on the layouts of commit 92b3e0e, where the worst Via1 cut of each cell carried about 1.19 mA (297 %). The "after" columns are `make wires` at commit 949b21c. tests/test_wires.py holds erdal_buf_1's strap from R_L1 to VCC to the current given by the drop over R_L1 in the check's own run and the resistance of one rppd of its size at the same corner, temperature and drop, within 1 %, and the strap's width to the generator's STRAP_WIDTH.
+
+Not covered: the rails themselves, which the check takes as ideal and section Power grid sizes; contacts, which the tech LEF gives no limit; and erdal_bias_1 at its rated load, since the check runs it with one buffer on VCS and VBB (its VCS driver path is at 27 % of its limit).
 
 ### erdal_bias_1
 
@@ -290,6 +305,44 @@ The load resistance was 298.6 Ω at typ and 327.7 Ω at slow. The swing share at
 
 erdal_or2_1 misses its toggle row at both corners, and the row stays on signoff/pending with these figures. Its output at the light load is the 300 Ω load node with the next cell's input on it, and the reference side Y, which the input switches only through the common emitter node, is the slower: at 30 GHz and typ, in a run of the or2 bench at commit bd839f1, Y made 227 mV of its 285 mV static swing (79.6 %) and Y_N 243 mV. The buffer's followers and the divider's halved output rate are why erdal_buf_1 and erdal_latch_1 pass the same row.
 
+### With wire resistance
+
+Since commit 949b21c every cell is extracted with wire resistance (`parasitics = "rc"`), and the benches, the characteriser and signoff's checks simulate that netlist. The table above is the capacitance-only run. These are the same figures from the whole `signoff run signoff/erdal.toml -j 6` at commit 949b21c, with the widened wires of section Current in inner wires, beside the capacitance-only figures of the clean-clone `.ci/run` of commit 22e4b7c, which equal the table above to its digits.
+
+| cell | figure | typ, C only | typ, RC | slow, C only | slow, RC |
+|---|---|---|---|---|---|
+| erdal_buf_1 | swing_mv | 290.2 to 290.8 | 291.6 to 291.9 | 279.5 to 280.0 | 280.6 to 280.8 |
+| | tail_ma | 0.998 to 0.999 | 1.002 to 1.004 | 0.885 to 0.886 | 0.888 to 0.889 |
+| | icc_ma | 2.217 to 2.218 | 2.207 to 2.208 | 1.949 | 1.940 |
+| | delay_ps | 10.68 | 10.88 | 13.21 | 13.50 |
+| | toggle_ghz | 73.1 | 68.8 | 51.9 | 49.4 |
+| erdal_or2_1 | swing_mv | 285.9 to 289.4 | 289.3 to 290.8 | 255.8 to 265.1 | 258.0 to 263.4 |
+| | tail_ma | 0.974 to 0.995 | 0.994 to 1.046 | 0.831 to 0.872 | 0.833 to 0.916 |
+| | icc_ma | 1.000 to 1.004 | 0.995 to 1.000 | 0.894 to 0.900 | 0.890 to 0.896 |
+| | delay_ps | 11.91 | 13.59 | 13.88 | 14.85 |
+| | toggle_ghz | 29.4 | 28.1 | 21.3 | 20.6 |
+| erdal_latch_1 | swing_mv | 295.4 to 296.1 | 298.9 to 306.4 | 282.1 to 284.0 | 285.3 to 293.2 |
+| | tail_ma | 0.996 | 1.023 to 1.047 | 0.878 to 0.879 | 0.899 to 0.919 |
+| | icc_ma | 1.003 to 1.004 | 0.998 to 0.999 | 0.899 | 0.895 |
+| | d_to_q_ps | 13.92 | 14.55 | 16.26 | 16.88 |
+| | clk_to_q_ps | 15.05 | 16.06 | 19.32 | 19.72 |
+| | toggle_ghz | 58.1 | 56.3 | 43.1 | 41.3 |
+
+Delays grew by 2 to 14 % and toggle rates fell by 3 to 6 %, from the wire resistance and the wider metal together. erdal_or2_1's delay grew most (11.91 to 13.59 ps at typ), and its toggle row stays unmet. The tail figures of erdal_or2_1 and erdal_latch_1, which the bench takes from the drop between VCC and the load net over the load resistance, now read up to 5 % high: the drop holds the extracted wire between the load resistor's head and the port (13.2 Ω at erdal_or2_1's Y_N), and erdal_latch_1's tail of 1.047 mA exceeds its own supply current of 0.999 mA. tests/test_cell_bench.py lists the or2 cross-checks that catch this as expected failures. A drop taken across the resistor's own nodes, tried on the same extraction, read 5 % low in another state of erdal_or2_1, for a cause not found, so the bench keeps the drop to the net.
+
+The headroom bench's swings moved as well (section Headroom bench gives the capacitance-only run). In the same run the least swing of erdal_or2_1 at 3.465 V and 125 °C is 204.4 mV at typ and 213.6 mV at slow, in one state, where the capacitance-only run gave 264.5 mV at typ. Its other states there went up, to 360 to 365 mV. We have not found the cause yet, and the or2_swing_pvt row on signoff/pending holds these figures with those of erdal_buf_1 and erdal_latch_1.
+
+The Liberty's specify-point delays (12 ps, 45 fF) moved as follows, rise and fall of the output, from the committed Liberty of commit 22e4b7c (capacitance only) to that of commit 949b21c:
+
+| cell | arc | typ, C only | typ, RC | slow, C only | slow, RC |
+|---|---|---|---|---|---|
+| erdal_buf_1 | A to Y | 5.99, 11.41 | 5.99, 11.56 | 7.79, 13.65 | 7.81, 13.84 |
+| erdal_buf_1 | A to Y_N | 5.68, 11.72 | 5.80, 11.92 | 7.57, 13.90 | 7.73, 14.16 |
+| erdal_or2_1 | A to Y | 12.95, 12.28 | 12.03, 14.33 | 15.01, 13.90 | 14.52, 15.63 |
+| erdal_or2_1 | A to Y_N | 12.16, 12.12 | 13.79, 10.99 | 13.73, 14.06 | 15.00, 13.24 |
+| erdal_latch_1 | D to Q | 14.52, 13.06 | 14.85, 13.33 | 16.68, 15.18 | 17.06, 15.50 |
+| erdal_latch_1 | CLK to Q | 15.22, 16.77 | 15.83, 17.34 | 18.07, 20.62 | 18.81, 21.35 |
+
 ### Cross-checks
 
 tests/test_cell_bench.py compares each kind of figure once with a hand calculation or a second simulation, on the extracted cells at typ:
@@ -469,6 +522,8 @@ OpenSTA also counts VCS and VBB as switching nets. To read Erdal's power, set ev
 | `make unit` | 37 s | 38 s |
 | `make signoff`, the whole `signoff run` | 93 s | 208 s |
 | whole `.ci/run` | 202 s | 436 s |
+
+With wire resistance and the inner-wire check (clean-clone `.ci/run` of commit 949b21c on 8 cores), `make all` took 54 s, `make unit` 59 s, `make wires` 45 s and `make signoff` 93 s, and the whole run 259 s, against 153 s for commit 22e4b7c. Of the 106 s more, `make wires` is 45 s and the unit tests 33 s, among them 7 s for tests/test_wires.py. We have not timed this commit on two cores.
 
 signoff runs its checks side by side, and these are the wall times it gave for the slower checks (8 cores, then 2 cores): arcs 29 s and 120 s, spec 47 s and 129 s, faults 44 s and 78 s, logic 20 s and 55 s, abutment 14 s and 63 s, drc 9 s and 28 s. The unit tests grew from 14 s at commit 48d2ad2 to 37 s, mostly from the tests that simulate extracted cells a second time (the levels at the thresholds, the tail currents, the setup and the clock energy).
 
