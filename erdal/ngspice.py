@@ -11,13 +11,14 @@ OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9"
 # The benches switch gmin and source stepping off, so that a rescued start can't pass unseen.
 NO_RESCUE = "gminsteps=0 srcsteps=0"
 
-# SUPPLY RAMPS (s)
-# The benches and the characteriser's start runs begin at 0 V with uic and ramp VCC, their inputs
-# hung from it, so that no junction is forward biased on the way up.
+# WAVEFORM FILES
 # wrdata with one time column and a header; its default 9 digits print two steps of a run that
 # struggles (fs apart, near 7 ns) as one time, which the readers refuse
 WRDATA = ("set wr_singlescale", "set wr_vecnames", "set numdgt=15")
 
+# SUPPLY RAMPS (s)
+# The benches and the characteriser's start runs begin at 0 V with uic and ramp VCC, their inputs
+# hung from it, so that no junction is forward biased on the way up.
 RAMP = 1e-9
 POWER_UP = 1e-6  # the bias bench's slow power-up, for its start-up row
 
