@@ -199,8 +199,11 @@ def deck(mesh, tech, terminals, title):
             listed = ", ".join(f"{name} {current * 1e3:.4f} mA" for name, current in currents)
             raise WireError(f"the currents of one net do not add up ({total * 1e3:.4f} mA: {listed}); "
                             "a terminal shape lies on the wrong metal")
-    for number, piece in enumerate(sorted(set(mesh.components.values()) - railed)):
-        layer, square = next(key for key, value in mesh.components.items() if value == piece)
+    first = {}
+    for key, piece in mesh.components.items():
+        first.setdefault(piece, key)
+    for number, piece in enumerate(sorted(set(first) - railed)):
+        layer, square = first[piece]
         lines.append(f"rf{number} {mesh.node(layer, square)} 0 {FLOAT:g}")
     lines += [".control", "op", "set filetype=ascii", "write mesh.raw", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", drawn
@@ -329,16 +332,11 @@ def sensed_netlist(path, cell):
 
 def points(limits, cell):
     """(corner, VCC, temperature) of every point of the cell's headroom rows."""
-    names = [table["name"] for table in limits.get("corner", [])]
-    found = []
-    for name in names:
-        for figure in ("headroom.*_vce_max_v",):
-            row = config.spec_row(limits, cell, figure)
-            at = row.get("at", {})
-            if not at.get("vdd") or not at.get("temp"):
-                raise WireError(f"the headroom row of {cell} names no vdd and temp points")
-            found += [(name, float(vdd), float(temp)) for vdd in at["vdd"] for temp in at["temp"]]
-    return found
+    at = config.spec_row(limits, cell, "headroom.*_vce_max_v").get("at", {})
+    if not at.get("vdd") or not at.get("temp"):
+        raise WireError(f"the headroom row of {cell} names no vdd and temp points")
+    return [(table["name"], float(vdd), float(temp)) for table in limits.get("corner", [])
+            for vdd in at["vdd"] for temp in at["temp"]]
 
 
 def _header(corner, vdd, temp):
@@ -354,7 +352,7 @@ def currents_run(cell, limits, point, folder):
     bench = headroom.plan([cell] if cell != BIAS else [cell, headroom.CLOCK_BUFFER[0]])
     body = headroom.deck(bench).replace(headroom.RAW, "wires.raw")
     netlists = [sensed_netlist(SCHEMATICS / f"{cell}.spice", cell)]
-    netlists += [Path(SCHEMATICS / f"{other}.spice").read_text()
+    netlists += [(SCHEMATICS / f"{other}.spice").read_text()
                  for other in sorted({instance["cell"] for instance in bench["instances"]} - {cell})]
     text = "\n".join([f"* Erdal wire currents: {cell} at {name}, {vdd:g} V, {temp:g} C", _header(corner, vdd, temp),
                       *netlists, body])
@@ -362,10 +360,10 @@ def currents_run(cell, limits, point, folder):
     waves = headroom.Waves(ngspice.read_raw(os.path.join(folder, "wires.raw")), os.path.join(folder, "wires.raw"))
     instance = "x" + headroom._short(cell)
     found = {}
-    for step, sampled, time, state in [(step, name_, headroom.sample_time(step) * 1e-9, state)
-                                        for step, name_, state in bench["samples"]]:
+    for step, sampled, state in bench["samples"]:
         if sampled != instance:
             continue
+        time = headroom.sample_time(step) * 1e-9
         prefix = f"i(v.{instance}.{SENSE}_"
         currents = {vector[len(prefix):-1]: values[waves.index(time)] for vector, values in waves.vectors.items()
                     if vector.startswith(prefix)}
