@@ -1,4 +1,4 @@
-CELLS := erdal_bias_1 erdal_buf_1 erdal_or2_1 erdal_latch_1
+CELLS := erdal_bias_1 erdal_buf_1 erdal_or2_1 erdal_latch_1 erdal_dbuf_1
 PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/erdal.toml

@@ -21,6 +21,20 @@ CELLS = {
             ("A=0", {"A": 0}, {"Y": 0}),
         ),
     },
+    "erdal_dbuf_1": {
+        "ports": ("A", "Y", "Y_N", "VCC", "VEE", "VCS", "VBB"),
+        "pins": {
+            "A": ("INPUT", "U"),  # against VBB inside the cell
+            "Y": ("OUTPUT", "L"),
+            "Y_N": ("OUTPUT", "L"),
+        },
+        "functions": {"Y": "A", "Y_N": "!A"},
+        "load_nets": ("NODE_C", "Y_U"),  # NODE_C also carries Q_S's current through the cascode Q_C
+        "states": (
+            ("A=1", {"A": 1}, {"Y": 1}),
+            ("A=0", {"A": 0}, {"Y": 0}),
+        ),
+    },
     "erdal_or2_1": {
         "ports": ("A", "B", "Y", "Y_N", "VCC", "VEE", "VCS", "VBB"),
         "pins": {
