@@ -1,7 +1,7 @@
 import re
 import tomllib
 
-MODELS = (("hbt", "cornerHBT.lib"), ("res", "cornerRES.lib"), ("cap", "cornerCAP.lib"))
+MODELS = (("hbt", "cornerHBT.lib"), ("res", "cornerRES.lib"), ("cap", "cornerCAP.lib"), ("mos", "cornerMOShv.lib"))
 
 
 class ConfigError(RuntimeError):
@@ -44,10 +44,13 @@ def corner(limits, name):
     table = found[0]
     where = f"corner {name}"
     settings = {"name": name, "vdd": number(table, "vdd", where), "temp": number(table, "temp", where)}
-    for model, _library in MODELS:
-        section = table.get(model, "typ")
+    # The thick-oxide MOS capacitors follow the corner's process, as in signoff's header.
+    sections = {model: table.get(model, "typ") for model, _library in MODELS if model != "mos"}
+    sections["mos"] = table.get("process", "tt")
+    for model, section in sections.items():
+        key = "process" if model == "mos" else model
         if not isinstance(section, str) or not re.fullmatch(r"\w+", section):
-            raise ConfigError(f"{where}: {model} = {section!r} is not a model section")
+            raise ConfigError(f"{where}: {key} = {section!r} is not a model section")
         settings[model] = f"{model}_{section}"
     return settings
 

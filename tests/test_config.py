@@ -7,8 +7,8 @@ from erdal import config
 
 LIMITS = ROOT / "signoff" / "erdal.limits.toml"
 SHORT = CASES / "limits_short.toml"
-TYP = {"name": "typ", "vdd": 3.3, "temp": 27.0, "hbt": "hbt_typ", "res": "res_typ", "cap": "cap_typ"}
-SLOW = {"name": "slow", "vdd": 3.135, "temp": 125.0, "hbt": "hbt_wcs", "res": "res_wcs", "cap": "cap_wcs"}
+TYP = {"name": "typ", "vdd": 3.3, "temp": 27.0, "hbt": "hbt_typ", "res": "res_typ", "cap": "cap_typ", "mos": "mos_tt"}
+SLOW = {"name": "slow", "vdd": 3.135, "temp": 125.0, "hbt": "hbt_wcs", "res": "res_wcs", "cap": "cap_wcs", "mos": "mos_ss"}
 
 
 @pytest.fixture(scope="module")
@@ -24,13 +24,14 @@ def test_corners_come_from_the_limits(limits):
 
 def test_a_corner_naming_one_model_keeps_the_others_typ():
     corner = config.corner(config.load_limits(SHORT), "fast")
-    assert (corner["hbt"], corner["res"], corner["cap"]) == ("hbt_bcs", "res_typ", "cap_typ")
+    assert (corner["hbt"], corner["res"], corner["cap"], corner["mos"]) == ("hbt_bcs", "res_typ", "cap_typ", "mos_tt")
 
 
 @pytest.mark.parametrize("name, message", [
     ("fast", "0 corners named fast"),
     ("hot", "corner hot has no temp"),
     ("worded", "corner worded: vdd = '3.3' is not a number"),
+    ("spaced", "corner spaced: process = 't t' is not a model section"),
 ])
 def test_a_missing_or_garbled_corner_fails(name, message):
     limits = config.load_limits(SHORT) if name != "fast" else config.load_limits(LIMITS)

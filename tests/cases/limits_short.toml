@@ -16,6 +16,12 @@ vdd = "3.3"
 temp = 27
 
 [[corner]]
+name = "spaced"
+process = "t t"
+vdd = 3.3
+temp = 27
+
+[[corner]]
 name = "fast"
 vdd = 3.465
 temp = -40
