@@ -73,6 +73,11 @@ def test_or2_pins_on_their_tracks(drawn_gds):
     assert {net: track(box) for net, box in pins.items()} == {"Y": 13, "Y_N": 14, "A": 27, "B": 28}
 
 
+def test_dbuf_pins_on_their_tracks(drawn_gds):
+    pins = labelled_pins(drawn_gds("erdal_dbuf_1"), "Metal2")
+    assert {net: track(box) for net, box in pins.items()} == {"A": 39, "Y": 69, "Y_N": 70}
+
+
 def test_latch_pins_on_their_tracks(drawn_gds):
     pins = labelled_pins(drawn_gds("erdal_latch_1"), "Metal2")
     assert {net: track(box) for net, box in pins.items()} == {
@@ -80,7 +85,7 @@ def test_latch_pins_on_their_tracks(drawn_gds):
 
 
 @pytest.mark.parametrize("cell, sites", [
-    ("erdal_bias_1", 57), ("erdal_buf_1", 76), ("erdal_or2_1", 57), ("erdal_latch_1", 98)])
+    ("erdal_bias_1", 57), ("erdal_buf_1", 76), ("erdal_or2_1", 57), ("erdal_latch_1", 98), ("erdal_dbuf_1", 98)])
 def test_width_whole_sites(drawn_gds, cell, sites):
     layout = db.Layout()
     layout.read(str(drawn_gds(cell)))
@@ -272,3 +277,229 @@ def test_the_pcell_import_keeps_off_the_shared_temporary_folder(tmp_path):
                             env=environment, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
     assert sorted(path.name for path in tmp_path.iterdir()) == ["bondpad_code_pre.py"]
+
+
+# DARLINGTON BUFFER
+from erdal.layout import erdal_dbuf_1  # noqa: E402
+
+DBUF_NETLIST = ROOT / "cells" / "erdal_dbuf_1.spice"
+M2_SPACE = 0.21  # kit rule M2.b
+DBUF_EDGES = {"A": "bottom", "Y": "bottom", "Y_N": "bottom"}  # the edge each pin is reached from
+
+
+def read_top(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout, layout.top_cell()
+
+
+def texts_on(layout, top, layer):
+    """net -> point in dbu of each text on a layer named in kit.LAYERS."""
+    found = {}
+    for shape in top.shapes(layout.layer(*kit.LAYERS[layer])).each():
+        if shape.is_text():
+            found[shape.text.string] = db.Point(shape.text.trans.disp.x, shape.text.trans.disp.y)
+    return found
+
+
+def test_dbuf_inner_nets_labelled_on_their_metal_and_no_pin(drawn_gds):
+    layout, top = read_top(drawn_gds("erdal_dbuf_1"))
+    wanted = {"NODE_A": "Metal2", "NODE_B": "Metal1", "NODE_C": "Metal1"}
+    for net, layer in wanted.items():
+        point = texts_on(layout, top, layer).get(net)
+        assert point is not None, f"no {net} text on {layer}"
+        metal = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS[layer]))).merged()
+        assert any(polygon.inside(point) for polygon in metal.each()), f"{net} is off its {layer}"
+        pins = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS[f"{layer}.pin"])))
+        assert not any(polygon.inside(point) for polygon in pins.each()), f"{net} sits on a pin shape"
+    for layer in ("Metal1.text", "Metal2.text"):
+        assert not set(texts_on(layout, top, layer)) & set(wanted), f"an inner net is labelled on {layer}"
+
+
+def column_intruders(layout, top, edges, extra=None):
+    """Pins whose column, widened by the Metal2 space on each side, holds other Metal2 between
+    the pin and the cell edge it is reached from."""
+    metal = db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["Metal2"])))
+    if extra is not None:
+        metal.insert(extra)
+    space = round(M2_SPACE / layout.dbu)
+    height = round(tile.HEIGHT / layout.dbu)
+    pins = labelled_pins_of(layout, top)
+    intruders = []
+    for net, edge in edges.items():
+        box = pins[net]
+        # one dbu inside on every side, so that metal exactly one space away is not counted
+        y0, y1 = (0, box.bottom - 1) if edge == "bottom" else (box.top + 1, height)
+        column = db.Region(db.Box(box.left - space + 1, y0, box.right + space - 1, y1))
+        if not (metal & column).is_empty():
+            intruders.append(net)
+    return intruders
+
+
+def labelled_pins_of(layout, top):
+    shapes = list(db.Region(top.begin_shapes_rec(layout.layer(*kit.LAYERS["Metal2.pin"]))).merged().each())
+    pins = {}
+    for net, point in texts_on(layout, top, "Metal2.text").items():
+        pins[net] = [shape.bbox() for shape in shapes if shape.inside(point)][0]
+    return pins
+
+
+def test_dbuf_pin_columns_are_clear_to_their_edge(drawn_gds):
+    layout, top = read_top(drawn_gds("erdal_dbuf_1"))
+    assert set(DBUF_EDGES) == set(CELLS["erdal_dbuf_1"]["pins"])
+    assert column_intruders(layout, top, DBUF_EDGES) == []
+
+
+@pytest.mark.parametrize("gap, caught", [(0.20, True), (0.22, False)])
+def test_a_wire_beside_a_pin_column_is_caught_within_the_metal2_space(drawn_gds, gap, caught):
+    layout, top = read_top(drawn_gds("erdal_dbuf_1"))
+    pin = labelled_pins_of(layout, top)["A"]
+    left = pin.right + round(gap / layout.dbu)
+    wire = db.Box(left, 1000, left + 260, 2000)  # a Metal2 stub under pin A
+    assert column_intruders(layout, top, {"A": "bottom"}, wire) == (["A"] if caught else [])
+
+
+@pytest.mark.parametrize("edge, caught", [("bottom", True), ("top", False)])
+def test_a_wire_counts_only_between_the_pin_and_its_edge(drawn_gds, edge, caught):
+    # Y's column is clear both ways, so only the stub under it counts
+    layout, top = read_top(drawn_gds("erdal_dbuf_1"))
+    pin = labelled_pins_of(layout, top)["Y"]
+    assert column_intruders(layout, top, {"Y": edge}) == []
+    wire = db.Box(pin.left, 1000, pin.right, 2000)
+    assert column_intruders(layout, top, {"Y": edge}, wire) == (["Y"] if caught else [])
+
+
+@pytest.fixture(scope="module")
+def dbuf(pcells):
+    return erdal_dbuf_1.build(netlist.read(DBUF_NETLIST, "erdal_dbuf_1"))
+
+
+def via_cuts(cell, box):
+    """Via1 cuts wholly on a box in um."""
+    cuts = db.Region(cell.top.begin_shapes_rec(cell.layer("Via1")))
+    target = db.Region(db.Box(round(box.x0 * 1000), round(box.y0 * 1000), round(box.x1 * 1000), round(box.y1 * 1000)))
+    return sum(1 for cut in cuts.each() if (db.Region(cut) - target).is_empty())
+
+
+@pytest.mark.parametrize("resistor, head, net", [
+    ("R_S2", "L", "VEE"), ("R_F2", "R", "VEE"), ("R_D", "R", "VEE"), ("R_L1", "R", "VCC"), ("R_L2", "R", "VCC")])
+def test_dbuf_heads_strapped_to_their_rail_for_a_stage_current(dbuf, resistor, head, net):
+    box = dbuf.devices[resistor].pin(head)
+    rail_y, _width = tile.rail(net)
+    half = 1.19 / tile.METAL1_MA_PER_UM / 2
+    strap = draw.Box(box.cx - half, min(box.y0, rail_y), box.cx + half, max(box.y1, rail_y))
+    region = metal1(dbuf)
+    # a strap may stand off the head's centre, as long as it covers the head
+    assert any(covered(region, draw.Box(strap.x0 + shift, strap.y0, strap.x1 + shift, strap.y1))
+               for shift in (-0.55, -0.3, 0.0, 0.3, 0.55)), f"{resistor} {head} has no strap to {net}"
+
+
+@pytest.mark.parametrize("resistor, head", [
+    ("R_S1", "R"), ("R_L2", "L"), ("R_F1", "L"), ("R_F1", "R"), ("R_F2", "L"), ("R_D", "L")])
+def test_dbuf_heads_reached_on_metal2_hold_enough_cuts(dbuf, resistor, head):
+    # 1.19 mA at 0.4 mA a cut needs three cuts
+    box = dbuf.devices[resistor].pin(head)
+    assert via_cuts(dbuf, draw.Box(box.x0 - 0.5, box.y0, box.x1 + 0.5, box.y1)) >= 3
+
+
+def test_dbuf_r_s1_meets_r_s2_on_one_plate(dbuf):
+    upper, lower = dbuf.devices["R_S1"].pin("L"), dbuf.devices["R_S2"].pin("R")
+    assert covered(metal1(dbuf), draw.Box(lower.x0, min(lower.y0, upper.y0), upper.x1, max(lower.y1, upper.y1)))
+
+
+def test_dbuf_load_riser_covers_node_c(dbuf):
+    head = dbuf.devices["R_L1"].pin("L")
+    collector = dbuf.devices["Q1"].pin("C")
+    half = draw.WIDE_METAL1 / 2
+    assert covered(metal1(dbuf), draw.Box(head.cx - half, collector.y0, head.cx + half, head.y1))
+
+
+@pytest.mark.parametrize("transistor", ["Q2", "Q_S", "Q_D", "Q4", "Q5"])
+def test_dbuf_collector_currents_leave_through_a_via_array(dbuf, transistor):
+    # Q2 takes its load on Metal2, Q_S feeds its cascode and Q_D takes Y_N's current from Q5,
+    # and Q4 and Q5 go up to VCC, each through 2 x 2 cuts on Metal1 joined to the collector plate
+    bar = dbuf.devices[transistor].pin("C")
+    reach = draw.Box(bar.x0 - 4.0, bar.y0, bar.x1 + 4.0, bar.y1 + 1.5)
+    region = metal1(dbuf)
+    cuts = db.Region(dbuf.top.begin_shapes_rec(dbuf.layer("Via1")))
+    plate = region.interacting(db.Region(db.Box(round(bar.x0 * 1000), round(bar.y0 * 1000),
+                                                round(bar.x1 * 1000), round(bar.y1 * 1000))))
+    target = db.Box(round(reach.x0 * 1000), round(reach.y0 * 1000), round(reach.x1 * 1000), round(reach.y1 * 1000))
+    on_plate = [cut for cut in cuts.each() if cut.bbox().inside(target) and not (plate & db.Region(cut)).is_empty()]
+    assert len(on_plate) >= draw.WIDE_CUTS ** 2, f"{transistor}: {len(on_plate)} cuts on its collector's plate"
+
+
+# MOS CAPACITORS
+@pytest.fixture
+def probe(pcells):
+    return Cell("probe", 40, netlist.read(DBUF_NETLIST, "erdal_dbuf_1"))
+
+
+@pytest.mark.parametrize("name, fingers", [("C_B", 4), ("C_D", 8)])
+def test_mos_capacitor_straps_every_finger_and_strip(probe, name, fingers):
+    before = probe.top.shapes(probe.layer("Via1")).size()
+    capacitor = probe.mos_capacitor(name, 5.0, erdal_dbuf_1.CAP_Y, "R", erdal_dbuf_1.CAP_BAR_Y)
+    strips = capacitor.pins["SD"]
+    strap = capacitor.pin("G")
+    assert len(strips) == fingers + 1
+    variant, _trans = capacitor.placed
+    gates = [shape.bbox() for shape in variant.shapes(probe.layer("GatPoly")).each()]
+    assert len(gates) == fingers
+    contacts = probe.top.shapes(probe.layer("Cont")).size()
+    assert contacts == 2 * fingers
+    assert strap.x1 - strap.x0 == pytest.approx(fingers * 1.38 - 0.38, abs=0.01)
+    assert probe.top.shapes(probe.layer("Via1")).size() - before == fingers + 2  # one a strip, one on VEE
+    for _layer, strip in strips:
+        assert metal2_at(probe, strip.cx, erdal_dbuf_1.CAP_BAR_Y)
+    vee, _width = tile.rail("VEE")
+    assert metal2_at(probe, strips[-1][1].cx, vee + 0.3)
+
+
+@pytest.mark.parametrize("offset, refused", [(0.14, True), (0.15, False)])
+def test_mos_capacitor_bar_must_land_on_the_strips(probe, offset, refused):
+    # a cut's Metal1 pad reaches 0.145 um from the bar's centre
+    y = erdal_dbuf_1.CAP_Y
+    if refused:
+        with pytest.raises(LayoutError, match="misses its strips"):
+            probe.mos_capacitor("C_B", 5.0, y, "L", y + offset)
+    else:
+        probe.mos_capacitor("C_B", 5.0, y, "L", y + offset)
+
+
+def test_mos_capacitor_refuses_an_unknown_side(probe):
+    with pytest.raises(LayoutError, match="not L or R"):
+        probe.mos_capacitor("C_B", 5.0, erdal_dbuf_1.CAP_Y, "X", erdal_dbuf_1.CAP_BAR_Y)
+
+
+@pytest.mark.parametrize("case, error, message", [
+    ("erdal_dbuf_1_no_ng.spice", netlist.NetlistError, "C_B (sg13_hv_nmos) has no parameter ng"),
+    ("erdal_dbuf_1_garbled_ng.spice", netlist.NetlistError, "'8x' is not a number"),
+    ("erdal_dbuf_1_half_finger.spice", LayoutError, "C_B has ng=2.5"),
+])
+def test_dbuf_refuses_a_bad_capacitor_size(pcells, case, error, message):
+    with pytest.raises(error, match=message.replace("(", r"\(").replace(")", r"\)")):
+        erdal_dbuf_1.build(netlist.read(CASES / case, "erdal_dbuf_1"))
+
+
+# NET LABELS
+def test_a_net_label_off_its_metal_is_refused(pcells, tmp_path):
+    cell = Cell("probe", 20)
+    cell.rect("Metal1", 1.0, 1.0, 2.0, 2.0)
+    cell.net_label("NODE_X", "Metal1", 2.1, 1.5)
+    with pytest.raises(LayoutError, match="lies on no Metal1"):
+        cell.write(str(tmp_path / "probe.gds"))
+
+
+def test_a_net_label_on_its_metal_is_written_as_text_alone(pcells, tmp_path):
+    cell = Cell("probe", 20)
+    cell.rect("Metal2", 1.0, 1.0, 2.0, 2.0)
+    cell.net_label("NODE_X", "Metal2", 1.99, 1.5)
+    cell.write(str(tmp_path / "probe.gds"))
+    layout, top = read_top(tmp_path / "probe.gds")
+    assert texts_on(layout, top, "Metal2") == {"NODE_X": db.Point(1990, 1500)}
+    assert top.shapes(layout.layer(*kit.LAYERS["Metal2.pin"])).is_empty()
+
+
+def test_a_net_label_above_metal2_is_refused(pcells):
+    with pytest.raises(LayoutError, match="on Metal3"):
+        Cell("probe", 20).net_label("NODE_X", "Metal3", 1.0, 1.0)

@@ -30,6 +30,13 @@ STRAP_WIDTH = WIDE_METAL1  # Metal1 from a resistor head to a supply rail
 PLATE_RISE = 0.5  # Metal1 over a collector bar, above its top edge
 PIN_HALF_LENGTH = 0.4  # an input pin's Metal2 beyond its via, up and down
 
+# GATE STRAP OF A MOS CAPACITOR, BELOW ITS ACTIV (kit rules Gat.d, Cnt.a, Cnt.b, Cnt.c, M1.c1 with margin)
+CONTACT_SIZE = 0.16
+CONTACT_SPACE = 0.18
+GATE_BAR = (-0.62, -0.10)  # GatPoly joining the fingers, y from the bottom of the Activ
+GATE_CONTACT_Y = -0.36  # contact centres on the bar
+GATE_STRAP = (-0.49, -0.23)  # Metal1 over the contacts, 0.23 um clear of the source and drain strips
+
 
 def _dbu(value):
     """um to database units, on the drawing grid."""
@@ -85,6 +92,7 @@ class Cell:
         self.library = kit.pcell_library()
         self.devices = {}
         self.ports = []
+        self.labels = []
         self.netlist = netlist
 
     # SHAPES
@@ -144,6 +152,13 @@ class Cell:
             raise LayoutError(f"{self.name}: port {net} on {layer}")
         self.ports.append((net, layer, box))
 
+    def net_label(self, net, layer, x, y):
+        """Text naming an inner net on the drawn metal, with no pin shape, so that the net keeps
+        its name in extraction without becoming a port."""
+        if layer not in ("Metal1", "Metal2"):
+            raise LayoutError(f"{self.name}: net label {net} on {layer}")
+        self.labels.append((net, layer, x, y))
+
     # DEVICES
 
     def device(self, name, pcell, params, x, y, rotation=0):
@@ -158,6 +173,7 @@ class Cell:
         bbox = variant.bbox().transformed(trans)
         pins = _terminals(self.layout, variant, pcell, trans)
         device = Device(name, Box(bbox.left * DBU, bbox.bottom * DBU, bbox.right * DBU, bbox.top * DBU), pins)
+        device.placed = (variant, trans)
         self.devices[name] = device
         return device
 
@@ -192,6 +208,66 @@ class Cell:
         if abs(device.pin(head).cx - x) > 0.002:
             raise LayoutError(f"{self.name}: {name} head {head} lands at {device.pin(head).cx:.3f}, not {x}")
         return device
+
+    def mos_capacitor(self, name, x, y, vee_side, bar_y):
+        """sg13_hv_nmos of the netlist's w, l and ng wired as a capacitor, its Activ's lower left corner at x, y.
+
+        The fingers are joined by a GatPoly bar below the Activ and strapped on Metal1 (terminal G).
+        Every source and drain strip takes a Via1 at bar_y onto a Metal2 bar, which goes down to the
+        VEE rail over the first or last strip (vee_side L or R). The bulk is the substrate, tied to VEE
+        by the cell's ties."""
+        width, length = self._size(name, "w"), self._size(name, "l")
+        fingers = self._size(name, "ng")
+        if fingers != int(fingers) or fingers < 1:
+            raise LayoutError(f"{self.name}: {name} has ng={fingers:g}")
+        params = {"w": f"{width}u", "l": f"{length}u", "ng": int(fingers)}
+        device = self.device(name, "nmosHV", params, x, y)
+        strips, gates = self._mos_shapes(device)
+        if len(gates) != int(fingers) or len(strips) != int(fingers) + 1:
+            raise LayoutError(f"{self.name}: {name} has {len(gates)} gates and {len(strips)} strips, "
+                              f"not {int(fingers)} and {int(fingers) + 1}")
+        activ_y0 = min(strip.y0 for strip in strips)
+        activ_y1 = max(strip.y1 for strip in strips)
+        if abs(activ_y0 - y) > 0.002:
+            raise LayoutError(f"{self.name}: {name} strips start at y {activ_y0:.3f}, not {y}")
+
+        # GATE STRAP
+        left, right = gates[0].x0, gates[-1].x1
+        self.rect("GatPoly", left, y + GATE_BAR[0], right, y + GATE_BAR[1])
+        contact_y = y + GATE_CONTACT_Y
+        half = CONTACT_SIZE / 2
+        for gate in gates:
+            for offset in (-(CONTACT_SIZE + CONTACT_SPACE) / 2, (CONTACT_SIZE + CONTACT_SPACE) / 2):
+                cx = gate.cx + offset
+                self.rect("Cont", cx - half, contact_y - half, cx + half, contact_y + half)
+        strap = self.rect("Metal1", left, y + GATE_STRAP[0], right, y + GATE_STRAP[1])
+
+        # SOURCE AND DRAIN TO VEE
+        if not activ_y0 + VIA1_SIZE / 2 + VIA1_M1_ENCLOSURE <= bar_y <= activ_y1 - VIA1_SIZE / 2 - VIA1_M1_ENCLOSURE:
+            raise LayoutError(f"{self.name}: the Metal2 bar of {name} at y {bar_y} misses its strips")
+        if vee_side not in ("L", "R"):
+            raise LayoutError(f"{self.name}: side {vee_side} of {name} is not L or R")
+        vee_x = strips[0].cx if vee_side == "L" else strips[-1].cx
+        for strip in strips:
+            self.via1(strip.cx, bar_y)
+        self.wire("Metal2", [(strips[0].cx, bar_y), (strips[-1].cx, bar_y)])
+        # The cut lands on the inner half of VEE, so that its Metal2 pad keeps the Metal2 space to
+        # the pad of the mirrored row across the rail.
+        vee, width = tile.rail("VEE")
+        landing = vee + width / 4
+        self.wire("Metal2", [(vee_x, bar_y), (vee_x, landing)])
+        self.via1(vee_x, landing)
+        device.pins = {"G": [("Metal1", strap)], "SD": [("Metal1", strip) for strip in strips]}
+        return device
+
+    def _mos_shapes(self, device):
+        """Source and drain strips (Metal1) and gate fingers (GatPoly) of a placed MOS PCell, left to right."""
+        variant, trans = device.placed
+        found = {}
+        for layer in ("Metal1", "GatPoly"):
+            boxes = [_box(shape.bbox().transformed(trans)) for shape in variant.shapes(self.layer(layer)).each()]
+            found[layer] = sorted(boxes, key=lambda box: box.cx)
+        return found["Metal1"], found["GatPoly"]
 
     # TILE
 
@@ -354,6 +430,12 @@ class Cell:
             self.rect(f"{layer}.pin", box.x0, box.y0, box.x1, box.y1)
             text = db.Text(net, db.Trans(_dbu(box.cx), _dbu(box.cy)))
             self.top.shapes(self.layer(f"{layer}.text")).insert(text)
+        for net, layer, x, y in self.labels:
+            point = db.Point(_dbu(x), _dbu(y))
+            metal = db.Region(self.top.shapes(self.layer(layer))).merged()
+            if not any(polygon.inside(point) for polygon in metal.each()):
+                raise LayoutError(f"{self.name}: net label {net} at {x}, {y} lies on no {layer}")
+            self.top.shapes(self.layer(layer)).insert(db.Text(net, db.Trans(point)))
         options = db.SaveLayoutOptions()
         options.format = "GDS2"
         self.layout.write(path, options)
