@@ -1,16 +1,6 @@
 from erdal import tile
 from erdal.layout.draw import WIDE_CUTS, WIDE_METAL1, WIDE_METAL2, Cell
 
-# Every npn13G2 is Nx=1. Its emitter is fixed at 0.07 x 0.9 um, and the largest current in the
-# cell (about 1 mA in Q1 and Q2, 0.5 mA peaks in Q_S, 0.6 mA in the followers) lies below the
-# current of peak fT at Nx=1 (370 GHz at 1 mA, 410 GHz at 2 mA), so a larger Nx would add
-# capacitance without speed.
-#   Q1, Q2    switch pair, about 1 mA between them
-#   Q_S       burst transistor, near cut-in at rest and 0.5 mA peaks
-#   Q_C       cascode of Q_S, the same current
-#   Q4, Q5    output followers, 0.6 mA
-#   Q_D       active pull-down of Y_N, below 0.6 mA
-
 SITES = 98
 ROW = ("Q_S", "Q_C", "Q1", "Q2", "Q4", "Q_D", "Q5")
 PIN_TRACKS = {"A": 39, "Y": 69, "Y_N": 70}
@@ -32,9 +22,9 @@ NODE_C_WIDTH = 0.3
 CAP_Y = 11.58
 CAP_BAR_Y = 16.18  # Metal2 joining the source and drain strips
 NODE_A_X = 20.6  # R_S1's head under the pair, right of pin A
-NODE_B_X = 13.54  # R_S1 and R_S2 meet here
+NODE_B_X = 13.04  # R_S2's head on node B, 0.7 um left of R_S1's
 QD_E_X = 14.5  # Q_D's emitter rises to C_D's gate strap here
-NODE_B_RISE_X = 35.3  # and R_S1's lower end to C_B's
+NODE_B_RISE_X = 35.3  # node B rises to C_B's gate strap here
 BUS_WIDTH = 0.9  # emitter bus of the pair on Metal2
 Y_X = 32.66  # R_F1's and R_F2's heads on Y and VEE; their other heads clear Q2's emitter Metal2 by 0.275 um
 
@@ -50,7 +40,7 @@ def build(netlist):
 
     # RESISTORS
     r_s1 = cell.resistor("R_S1", tile.LOWER_ROW_Y, "R", NODE_A_X)
-    r_s2 = cell.resistor("R_S2", tile.LOWER_ROW_Y, "R", NODE_B_X - 0.5)
+    r_s2 = cell.resistor("R_S2", tile.LOWER_ROW_Y, "R", NODE_B_X)
     r_f2 = cell.resistor("R_F2", tile.LOWER_ROW_Y, "R", Y_X)
     r_d = cell.resistor("R_D", tile.LOWER_ROW_Y, "L", q_d.bbox.cx)
     r_f1 = cell.resistor("R_F1", tile.MIDDLE_ROW_Y, "R", Y_X)
