@@ -27,7 +27,9 @@ PITCH = 0.05  # um, the side of a mesh square
 
 # The device terminals that reach the drawn metal, by the kit's subcircuit and its terminal order.
 # Substrate terminals carry no current worth a wire.
-TERMINALS = {"npn13g2": ("C", "B", "E", None), "rppd": ("1", "2", None), "ptap1": (None, None)}
+# A MOS capacitor's terminals carry no DC current, so none is sensed or drawn.
+TERMINALS = {"npn13g2": ("C", "B", "E", None), "rppd": ("1", "2", None), "ptap1": (None, None),
+             "sg13_hv_nmos": (None, None, None, None)}
 HEADS = ("L", "R")  # the generator's names for a resistor's two heads
 
 # A net's terminal currents must add up to zero within this share of its largest one; more means

@@ -222,6 +222,14 @@ def test_every_terminal_is_sensed():
     assert "XQ3 TAIL__XQ3_C VCS__XQ3_B TAIL_EMITTER__XQ3_E VEE npn13G2 Nx=1" in text.splitlines()
 
 
+def test_the_mos_capacitors_carry_no_sensed_current():
+    text = wires.sensed_netlist(ROOT / "cells" / "erdal_dbuf_1.spice", "erdal_dbuf_1")
+    sources = re.findall(r"^vs_(\S+) ", text, re.MULTILINE)
+    # seven transistors with C, B and E, and seven resistors with two heads
+    assert len(sources) == 7 * 3 + 7 * 2
+    assert "XC_B VEE NODE_B VEE VEE sg13_hv_nmos w=20u l=1u ng=4 m=1" in text.splitlines()
+
+
 # PENDING ROWS
 
 def test_pending_rows_name_the_cells_that_may_fail(tmp_path):
