@@ -63,7 +63,7 @@ library (erdal_slow) {
   cell (erdal_bias_1) {
     area : 482.6304;
     dont_touch : true;
-    cell_leakage_power : 6524683358;
+    cell_leakage_power : 6524747998;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     pin (VCS) { direction : output; capacitance : 0.010055; }
@@ -806,6 +806,115 @@ library (erdal_slow) {
             "0.010291, 0.015700, 0.030875, 0.067322", \
             "0.011462, 0.014987, 0.028859, 0.065762", \
             "0.018769, 0.022700, 0.034053, 0.065571" \
+          );
+        }
+      }
+    }
+  }
+  cell (erdal_dbuf_1) {
+    area : 829.7856;
+    cell_leakage_power : 6212930951;
+    pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
+    pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
+    leakage_power () {
+      when : "A";
+      value : 6519522513;
+    }
+    leakage_power () {
+      when : "!A";
+      value : 5906339390;
+    }
+    pin (VCS) { direction : input; capacitance : 0.014718; }
+    pin (VBB) { direction : input; capacitance : 0.017791; }
+    pin (A) {
+      direction : input;
+      input_voltage : level_U;
+      capacitance : 0.007161;
+      internal_power () {
+        rise_power (scalar) { values ("0.113431"); }
+        fall_power (scalar) { values ("-0.106912"); }
+      }
+    }
+    pin (Y) {
+      direction : output;
+      output_voltage : level_L;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "0.006020, 0.007091, 0.009557, 0.014050", \
+            "0.006527, 0.007563, 0.010103, 0.014748", \
+            "0.006436, 0.007486, 0.010291, 0.015875", \
+            "0.005040, 0.006117, 0.009181, 0.015917" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.006739, 0.007033, 0.008783, 0.014096", \
+            "0.010588, 0.010633, 0.011636, 0.015977", \
+            "0.022868, 0.022819, 0.023137, 0.025648", \
+            "0.054775, 0.054720, 0.054831, 0.056267" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.009538, 0.011150, 0.016448, 0.031651", \
+            "0.009319, 0.010794, 0.015703, 0.030376", \
+            "0.010281, 0.011557, 0.015866, 0.028238", \
+            "0.012544, 0.013710, 0.017434, 0.027964" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.010077, 0.010822, 0.017272, 0.038889", \
+            "0.011438, 0.012071, 0.017693, 0.038825", \
+            "0.023123, 0.023199, 0.025169, 0.040344", \
+            "0.054609, 0.054647, 0.055215, 0.060560" \
+          );
+        }
+      }
+    }
+    pin (Y_N) {
+      direction : output;
+      output_voltage : level_L;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "0.003439, 0.004570, 0.006977, 0.011177", \
+            "0.000946, 0.002266, 0.005240, 0.010162", \
+            "-0.004937, -0.003421, 0.000482, 0.007361", \
+            "-0.012211, -0.010763, -0.006843, 0.001498" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.005281, 0.005978, 0.007831, 0.011970", \
+            "0.008734, 0.009398, 0.011100, 0.014579", \
+            "0.021383, 0.021840, 0.023120, 0.026035", \
+            "0.061405, 0.061539, 0.061834, 0.063176" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.004245, 0.005223, 0.007932, 0.015331", \
+            "0.004198, 0.005382, 0.008614, 0.016007", \
+            "0.002496, 0.003665, 0.007366, 0.016560", \
+            "-0.001269, -0.000194, 0.003242, 0.012883" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.003377, 0.003897, 0.006596, 0.017101", \
+            "0.006774, 0.007032, 0.008789, 0.017402", \
+            "0.016370, 0.016296, 0.017193, 0.023404", \
+            "0.044697, 0.044559, 0.044435, 0.047187" \
           );
         }
       }

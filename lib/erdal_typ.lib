@@ -63,7 +63,7 @@ library (erdal_typ) {
   cell (erdal_bias_1) {
     area : 482.6304;
     dont_touch : true;
-    cell_leakage_power : 7742183135;
+    cell_leakage_power : 7742178593;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     pin (VCS) { direction : output; capacitance : 0.010055; }
@@ -806,6 +806,115 @@ library (erdal_typ) {
             "0.007955, 0.013351, 0.027293, 0.060729", \
             "0.009930, 0.013331, 0.025424, 0.059252", \
             "0.015769, 0.019381, 0.029910, 0.058447" \
+          );
+        }
+      }
+    }
+  }
+  cell (erdal_dbuf_1) {
+    area : 829.7856;
+    cell_leakage_power : 7420141833;
+    pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
+    pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
+    leakage_power () {
+      when : "A";
+      value : 7808411109;
+    }
+    leakage_power () {
+      when : "!A";
+      value : 7031872558;
+    }
+    pin (VCS) { direction : input; capacitance : 0.014718; }
+    pin (VBB) { direction : input; capacitance : 0.017791; }
+    pin (A) {
+      direction : input;
+      input_voltage : level_U;
+      capacitance : 0.006439;
+      internal_power () {
+        rise_power (scalar) { values ("0.132422"); }
+        fall_power (scalar) { values ("-0.121938"); }
+      }
+    }
+    pin (Y) {
+      direction : output;
+      output_voltage : level_L;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "0.004411, 0.005173, 0.006966, 0.010270", \
+            "0.004425, 0.005175, 0.007046, 0.010505", \
+            "0.003315, 0.004069, 0.006097, 0.010213", \
+            "-0.000235, 0.000539, 0.002737, 0.007598" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.005322, 0.005483, 0.006615, 0.010192", \
+            "0.008979, 0.008951, 0.009472, 0.012189", \
+            "0.019752, 0.019689, 0.019824, 0.021315", \
+            "0.047673, 0.047622, 0.047640, 0.048459" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.007307, 0.008648, 0.013669, 0.029037", \
+            "0.007775, 0.008917, 0.013232, 0.027873", \
+            "0.009856, 0.010781, 0.014101, 0.025447", \
+            "0.014416, 0.015258, 0.017981, 0.026184" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.007136, 0.007898, 0.014531, 0.035583", \
+            "0.009393, 0.009800, 0.014949, 0.035482", \
+            "0.020375, 0.020402, 0.021838, 0.036088", \
+            "0.048050, 0.048068, 0.048436, 0.052661" \
+          );
+        }
+      }
+    }
+    pin (Y_N) {
+      direction : output;
+      output_voltage : level_L;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+            "0.002258, 0.003203, 0.005247, 0.008688", \
+            "0.000362, 0.001525, 0.004170, 0.008401", \
+            "-0.001458, -0.000277, 0.002646, 0.007942", \
+            "-0.001581, -0.000485, 0.002432, 0.008232" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.005245, 0.005790, 0.007217, 0.010460", \
+            "0.010301, 0.010793, 0.011831, 0.014081", \
+            "0.025688, 0.026002, 0.026416, 0.027229", \
+            "0.063910, 0.064064, 0.064139, 0.063615" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.003283, 0.004154, 0.006650, 0.013704", \
+            "0.003075, 0.004027, 0.006979, 0.014230", \
+            "0.001287, 0.002143, 0.005085, 0.013861", \
+            "-0.003178, -0.002392, 0.000152, 0.007868" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.003115, 0.003503, 0.006017, 0.016298", \
+            "0.006408, 0.006557, 0.008304, 0.016653", \
+            "0.015556, 0.015449, 0.016023, 0.022687", \
+            "0.041386, 0.041277, 0.041141, 0.043253" \
           );
         }
       }
