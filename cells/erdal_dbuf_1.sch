@@ -22,7 +22,7 @@ m=1
 }
 C {sg13g2_pr/rppd.sym} 240 -400 0 0 {name=R_L2
 w=2e-6
-l=2.04e-6
+l=2.3e-6
 model=rppd
 body=VEE
 spiceprefix=X
@@ -41,7 +41,7 @@ Nx=1
 }
 C {sg13g2_pr/rppd.sym} 120 -110 0 0 {name=R_S1
 w=2e-6
-l=6.0e-6
+l=5.4e-6
 model=rppd
 body=VEE
 spiceprefix=X
@@ -176,3 +176,4 @@ C {lab_pin.sym} 900 -60 0 0 {name=l48 sig_type=std_logic lab=QD_E}
 C {lab_pin.sym} 940 -30 0 0 {name=l49 sig_type=std_logic lab=VEE}
 C {lab_pin.sym} 940 -60 0 0 {name=l50 sig_type=std_logic lab=VEE}
 T {Nodes A, B and C are labelled in the layout's top cell} -360 120 0 0 0.3 0.3 {}
+T {R_L2 is longer than R_L1: node C also carries Q_S's current} -360 160 0 0 0.3 0.3 {}

@@ -124,9 +124,9 @@ MACRO erdal_dbuf_1
       RECT 17.675 10.150 41.750 10.450 ;
       RECT 18.815 5.885 19.105 6.175 ;
       RECT 18.875 14.300 20.275 16.800 ;
-      RECT 20.450 1.350 20.750 3.310 ;
-      RECT 20.455 4.405 20.745 4.450 ;
-      RECT 20.455 4.650 20.745 4.695 ;
+      RECT 19.850 1.350 20.150 3.310 ;
+      RECT 19.855 4.405 20.145 4.450 ;
+      RECT 19.855 4.650 20.145 4.695 ;
       RECT 21.655 5.885 21.945 6.175 ;
       RECT 21.945 5.910 24.425 6.150 ;
       RECT 22.525 8.180 26.980 8.420 ;
@@ -139,9 +139,9 @@ MACRO erdal_dbuf_1
       RECT 24.650 11.610 24.850 12.310 ;
       RECT 24.850 1.350 25.150 2.310 ;
       RECT 24.850 11.480 25.150 12.440 ;
-      RECT 24.900 14.300 26.300 16.800 ;
       RECT 25.150 1.480 25.350 2.180 ;
       RECT 25.150 11.610 25.350 12.310 ;
+      RECT 25.160 14.300 26.560 16.800 ;
       RECT 26.980 5.910 27.220 8.420 ;
       RECT 27.220 5.910 31.125 6.150 ;
       RECT 29.225 8.180 31.075 8.920 ;
@@ -227,7 +227,7 @@ MACRO erdal_dbuf_1
       RECT 15.825 6.385 17.675 6.710 ;
       RECT 15.825 6.710 22.525 7.610 ;
       RECT 15.825 7.610 17.675 7.940 ;
-      RECT 20.250 1.350 20.950 6.710 ;
+      RECT 19.650 1.350 20.350 6.710 ;
       RECT 21.655 4.895 21.945 5.185 ;
       RECT 21.655 5.885 21.945 6.175 ;
       RECT 21.670 5.185 21.930 5.885 ;

@@ -21,7 +21,7 @@ NODE_C_WIDTH = 0.3
 # which leaves the strips' top 0.22 um under VCC.
 CAP_Y = 11.58
 CAP_BAR_Y = 16.18  # Metal2 joining the source and drain strips
-NODE_A_X = 20.6  # R_S1's head under the pair, right of pin A
+NODE_A_X = 20.0  # R_S1's head under the pair, right of pin A
 NODE_B_X = 13.04  # R_S2's head on node B, 0.7 um left of R_S1's
 QD_E_X = 14.5  # Q_D's emitter rises to C_D's gate strap here
 NODE_B_RISE_X = 35.3  # node B rises to C_B's gate strap here
