@@ -38,6 +38,9 @@ FAILURES = (
 # or, where that fails, in the true one, so its operating point stands. A caller that asks for
 # GMIN_STEPPING gets the lines of one completed stepping excused, exactly in one of these orders, with
 # the NaN only inside the stepping. A stepping that does not complete still voids the run.
+# A dynamic stepping that fails may print singular-matrix warnings on its way (erdal_dbuf_1 at slow, on
+# an inner substrate node of npn13G2); the true stepping starts again from the full gmin, so these are
+# excused only where the dynamic stepping then fails and the true one completes.
 GMIN_STEPPING = "gmin stepping"
 COMPLETED_STEPPINGS = (
     ("Note: Starting dynamic gmin stepping",
@@ -48,6 +51,9 @@ COMPLETED_STEPPINGS = (
      "Note: True gmin stepping completed"),
 )
 STEPPING_NAN = "The temperature limiting function received NaN."
+DYNAMIC_START = COMPLETED_STEPPINGS[0][0]
+DYNAMIC_FAILED = COMPLETED_STEPPINGS[1][1]
+SINGULAR = "Warning: singular matrix:"
 EXCUSES = (GMIN_STEPPING,)
 
 
@@ -71,14 +77,21 @@ def check(output, where, excused=()):
     if not output.strip():
         raise NgspiceError(f"ngspice failed in {where}: it printed nothing")
     stepping = ()  # lines of the stepping under way
+    singular = None  # a singular-matrix warning of the dynamic stepping under way
     for line in output.splitlines():
         text = line.strip()
         if GMIN_STEPPING in excused:
             seen = (*stepping, text)
             if any(sequence[:len(seen)] == seen for sequence in COMPLETED_STEPPINGS):
+                if singular and seen[-1] != DYNAMIC_FAILED:
+                    raise NgspiceError(f"ngspice failed in {where}: the run did not converge ('{singular}')")
+                singular = None
                 stepping = () if seen in COMPLETED_STEPPINGS else seen
                 continue
             if stepping and text == STEPPING_NAN:
+                continue
+            if stepping == (DYNAMIC_START,) and text.startswith(SINGULAR):
+                singular = text
                 continue
         meaning = failure(text)
         if meaning:

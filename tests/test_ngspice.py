@@ -9,6 +9,9 @@ from erdal.characterize import spice
 
 CLEAN = (CASES / "bias_ramp_typ.out").read_text()
 STEPPING = (CASES / "char_stepping_slow.out").read_text()  # four steppings, a NaN inside the first
+# trimmed from an erdal_dbuf_1 run at slow: four steppings whose dynamic form fails after a singular matrix
+SINGULAR_STEPPING = (CASES / "char_stepping_singular_slow.out").read_text()
+SINGULAR = "Warning: singular matrix:  check nodes q.xbias.xq3.qnpn13g2#collCI and xdut.xq1.s1\n"
 COMPLETED = "Note: True gmin stepping completed\n"
 NAN = "The temperature limiting function received NaN.\n"
 
@@ -162,6 +165,37 @@ def test_a_stepping_out_of_order_fails(tmp_path, monkeypatch):
 def test_another_failure_inside_the_stepping_fails(tmp_path, monkeypatch, line, meaning):
     text = after_the_first(STEPPING, COMPLETED, f"{line}\n{COMPLETED}")
     with pytest.raises(spice.SpiceError, match=meaning):
+        characteriser(text, tmp_path, monkeypatch)
+
+
+def test_a_singular_matrix_in_a_dynamic_stepping_that_fails_passes_the_characteriser(tmp_path, monkeypatch):
+    assert characteriser(SINGULAR_STEPPING, tmp_path, monkeypatch) == SINGULAR_STEPPING
+    with pytest.raises(runner.BenchError, match="needed a rescue to find its start"):
+        bench(SINGULAR_STEPPING, tmp_path, monkeypatch)
+
+
+def test_a_singular_matrix_in_a_dynamic_stepping_that_completes_fails(tmp_path, monkeypatch):
+    text = CLEAN + "Note: Starting dynamic gmin stepping\n" + SINGULAR + "Note: Dynamic gmin stepping completed\n"
+    with pytest.raises(spice.SpiceError, match="did not converge"):
+        characteriser(text, tmp_path, monkeypatch)
+
+
+@pytest.mark.parametrize("where", ["before", "after", "true"])
+def test_a_singular_matrix_outside_the_dynamic_stepping_fails(tmp_path, monkeypatch, where):
+    text = STEPPING.replace(NAN, "")
+    if where == "before":
+        text = SINGULAR + text
+    elif where == "after":
+        text = text + SINGULAR
+    else:
+        text = after_the_first(text, "Note: Starting true gmin stepping\n", "Note: Starting true gmin stepping\n" + SINGULAR)
+    with pytest.raises(spice.SpiceError, match="did not converge"):
+        characteriser(text, tmp_path, monkeypatch)
+
+
+def test_a_singular_matrix_in_a_dynamic_stepping_that_never_ends_fails(tmp_path, monkeypatch):
+    text = CLEAN + "Note: Starting dynamic gmin stepping\n" + SINGULAR
+    with pytest.raises(spice.SpiceError, match="needed a rescue"):
         characteriser(text, tmp_path, monkeypatch)
 
 
