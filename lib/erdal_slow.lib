@@ -63,7 +63,7 @@ library (erdal_slow) {
   cell (erdal_bias_1) {
     area : 482.6304;
     dont_touch : true;
-    cell_leakage_power : 6524747998;
+    cell_leakage_power : 6524820647;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     pin (VCS) { direction : output; capacitance : 0.010055; }
@@ -813,26 +813,26 @@ library (erdal_slow) {
   }
   cell (erdal_dbuf_1) {
     area : 829.7856;
-    cell_leakage_power : 6212930951;
+    cell_leakage_power : 6220765070;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
       when : "A";
-      value : 6519522513;
+      value : 6536853934;
     }
     leakage_power () {
       when : "!A";
-      value : 5906339390;
+      value : 5904676205;
     }
-    pin (VCS) { direction : input; capacitance : 0.014718; }
-    pin (VBB) { direction : input; capacitance : 0.017791; }
+    pin (VCS) { direction : input; capacitance : 0.014722; }
+    pin (VBB) { direction : input; capacitance : 0.017761; }
     pin (A) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 0.007161;
+      capacitance : 0.007346;
       internal_power () {
-        rise_power (scalar) { values ("0.113431"); }
-        fall_power (scalar) { values ("-0.106912"); }
+        rise_power (scalar) { values ("0.110709"); }
+        fall_power (scalar) { values ("-0.103545"); }
       }
     }
     pin (Y) {
@@ -845,34 +845,34 @@ library (erdal_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.006020, 0.007091, 0.009557, 0.014050", \
-            "0.006527, 0.007563, 0.010103, 0.014748", \
-            "0.006436, 0.007486, 0.010291, 0.015875", \
-            "0.005040, 0.006117, 0.009181, 0.015917" \
+            "0.006324, 0.007400, 0.009883, 0.014387", \
+            "0.006896, 0.007934, 0.010466, 0.015091", \
+            "0.006903, 0.007954, 0.010744, 0.016264", \
+            "0.005691, 0.006772, 0.009824, 0.016472" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.006739, 0.007033, 0.008783, 0.014096", \
-            "0.010588, 0.010633, 0.011636, 0.015977", \
-            "0.022868, 0.022819, 0.023137, 0.025648", \
-            "0.054775, 0.054720, 0.054831, 0.056267" \
+            "0.007086, 0.007352, 0.009048, 0.014155", \
+            "0.010876, 0.010903, 0.011845, 0.016000", \
+            "0.023280, 0.023204, 0.023437, 0.025722", \
+            "0.055698, 0.055627, 0.055680, 0.056913" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.009538, 0.011150, 0.016448, 0.031651", \
-            "0.009319, 0.010794, 0.015703, 0.030376", \
-            "0.010281, 0.011557, 0.015866, 0.028238", \
-            "0.012544, 0.013710, 0.017434, 0.027964" \
+            "0.009578, 0.011322, 0.017398, 0.035417", \
+            "0.009524, 0.011088, 0.016635, 0.034038", \
+            "0.010677, 0.011990, 0.016600, 0.030978", \
+            "0.013125, 0.014310, 0.018149, 0.029497" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.010077, 0.010822, 0.017272, 0.038889", \
-            "0.011438, 0.012071, 0.017693, 0.038825", \
-            "0.023123, 0.023199, 0.025169, 0.040344", \
-            "0.054609, 0.054647, 0.055215, 0.060560" \
+            "0.010371, 0.011238, 0.018867, 0.044033", \
+            "0.011966, 0.012653, 0.019283, 0.043972", \
+            "0.023907, 0.023989, 0.026328, 0.044905", \
+            "0.056118, 0.056160, 0.056776, 0.063064" \
           );
         }
       }
@@ -887,34 +887,34 @@ library (erdal_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.003439, 0.004570, 0.006977, 0.011177", \
-            "0.000946, 0.002266, 0.005240, 0.010162", \
-            "-0.004937, -0.003421, 0.000482, 0.007361", \
-            "-0.012211, -0.010763, -0.006843, 0.001498" \
+            "0.003547, 0.004697, 0.007159, 0.011500", \
+            "0.001337, 0.002705, 0.005783, 0.010842", \
+            "-0.003323, -0.001800, 0.002121, 0.009025", \
+            "-0.008528, -0.007071, -0.003155, 0.004970" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.005281, 0.005978, 0.007831, 0.011970", \
-            "0.008734, 0.009398, 0.011100, 0.014579", \
-            "0.021383, 0.021840, 0.023120, 0.026035", \
-            "0.061405, 0.061539, 0.061834, 0.063176" \
+            "0.005499, 0.006241, 0.008240, 0.012752", \
+            "0.009453, 0.010143, 0.011847, 0.015519", \
+            "0.023254, 0.023689, 0.024811, 0.027477", \
+            "0.063282, 0.063419, 0.063595, 0.064585" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.004245, 0.005223, 0.007932, 0.015331", \
-            "0.004198, 0.005382, 0.008614, 0.016007", \
-            "0.002496, 0.003665, 0.007366, 0.016560", \
-            "-0.001269, -0.000194, 0.003242, 0.012883" \
+            "0.004309, 0.005310, 0.008148, 0.016046", \
+            "0.004376, 0.005577, 0.008891, 0.016665", \
+            "0.003002, 0.004163, 0.007902, 0.017378", \
+            "-0.000240, 0.000830, 0.004264, 0.014042" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.003377, 0.003897, 0.006596, 0.017101", \
-            "0.006774, 0.007032, 0.008789, 0.017402", \
-            "0.016370, 0.016296, 0.017193, 0.023404", \
-            "0.044697, 0.044559, 0.044435, 0.047187" \
+            "0.003517, 0.004072, 0.006984, 0.018390", \
+            "0.007117, 0.007359, 0.009158, 0.018570", \
+            "0.017211, 0.017108, 0.017935, 0.024330", \
+            "0.046322, 0.046178, 0.046021, 0.048736" \
           );
         }
       }

@@ -63,7 +63,7 @@ library (erdal_typ) {
   cell (erdal_bias_1) {
     area : 482.6304;
     dont_touch : true;
-    cell_leakage_power : 7742178593;
+    cell_leakage_power : 7742216896;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     pin (VCS) { direction : output; capacitance : 0.010055; }
@@ -813,26 +813,26 @@ library (erdal_typ) {
   }
   cell (erdal_dbuf_1) {
     area : 829.7856;
-    cell_leakage_power : 7420141833;
+    cell_leakage_power : 7455414376;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
       when : "A";
-      value : 7808411109;
+      value : 7847758961;
     }
     leakage_power () {
       when : "!A";
-      value : 7031872558;
+      value : 7063069790;
     }
-    pin (VCS) { direction : input; capacitance : 0.014718; }
-    pin (VBB) { direction : input; capacitance : 0.017791; }
+    pin (VCS) { direction : input; capacitance : 0.014722; }
+    pin (VBB) { direction : input; capacitance : 0.017761; }
     pin (A) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 0.006439;
+      capacitance : 0.006585;
       internal_power () {
-        rise_power (scalar) { values ("0.132422"); }
-        fall_power (scalar) { values ("-0.121938"); }
+        rise_power (scalar) { values ("0.126499"); }
+        fall_power (scalar) { values ("-0.116164"); }
       }
     }
     pin (Y) {
@@ -845,34 +845,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.004411, 0.005173, 0.006966, 0.010270", \
-            "0.004425, 0.005175, 0.007046, 0.010505", \
-            "0.003315, 0.004069, 0.006097, 0.010213", \
-            "-0.000235, 0.000539, 0.002737, 0.007598" \
+            "0.004654, 0.005422, 0.007235, 0.010575", \
+            "0.004760, 0.005511, 0.007383, 0.010845", \
+            "0.003765, 0.004521, 0.006536, 0.010616", \
+            "0.000367, 0.001142, 0.003331, 0.008130" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.005322, 0.005483, 0.006615, 0.010192", \
-            "0.008979, 0.008951, 0.009472, 0.012189", \
-            "0.019752, 0.019689, 0.019824, 0.021315", \
-            "0.047673, 0.047622, 0.047640, 0.048459" \
+            "0.005616, 0.005753, 0.006856, 0.010322", \
+            "0.009292, 0.009252, 0.009733, 0.012317", \
+            "0.020222, 0.020144, 0.020220, 0.021549", \
+            "0.048641, 0.048578, 0.048558, 0.049251" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.007307, 0.008648, 0.013669, 0.029037", \
-            "0.007775, 0.008917, 0.013232, 0.027873", \
-            "0.009856, 0.010781, 0.014101, 0.025447", \
-            "0.014416, 0.015258, 0.017981, 0.026184" \
+            "0.007376, 0.008845, 0.014802, 0.032959", \
+            "0.007988, 0.009199, 0.014214, 0.031643", \
+            "0.010158, 0.011110, 0.014693, 0.028273", \
+            "0.014829, 0.015683, 0.018489, 0.027430" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.007136, 0.007898, 0.014531, 0.035583", \
-            "0.009393, 0.009800, 0.014949, 0.035482", \
-            "0.020375, 0.020402, 0.021838, 0.036088", \
-            "0.048050, 0.048068, 0.048436, 0.052661" \
+            "0.007357, 0.008261, 0.016265, 0.040671", \
+            "0.009743, 0.010220, 0.016531, 0.040580", \
+            "0.020891, 0.020926, 0.022678, 0.040699", \
+            "0.049293, 0.049312, 0.049713, 0.054880" \
           );
         }
       }
@@ -887,34 +887,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.002258, 0.003203, 0.005247, 0.008688", \
-            "0.000362, 0.001525, 0.004170, 0.008401", \
-            "-0.001458, -0.000277, 0.002646, 0.007942", \
-            "-0.001581, -0.000485, 0.002432, 0.008232" \
+            "0.002355, 0.003317, 0.005385, 0.008878", \
+            "0.000877, 0.002072, 0.004753, 0.008987", \
+            "0.000310, 0.001512, 0.004346, 0.009417", \
+            "0.001080, 0.002164, 0.005052, 0.010799" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.005245, 0.005790, 0.007217, 0.010460", \
-            "0.010301, 0.010793, 0.011831, 0.014081", \
-            "0.025688, 0.026002, 0.026416, 0.027229", \
-            "0.063910, 0.064064, 0.064139, 0.063615" \
+            "0.005440, 0.006001, 0.007467, 0.010844", \
+            "0.011015, 0.011480, 0.012409, 0.014606", \
+            "0.026540, 0.026806, 0.027057, 0.027625", \
+            "0.062424, 0.062516, 0.062682, 0.062389" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.003283, 0.004154, 0.006650, 0.013704", \
-            "0.003075, 0.004027, 0.006979, 0.014230", \
-            "0.001287, 0.002143, 0.005085, 0.013861", \
-            "-0.003178, -0.002392, 0.000152, 0.007868" \
+            "0.003320, 0.004206, 0.006796, 0.014272", \
+            "0.003199, 0.004158, 0.007170, 0.014720", \
+            "0.001741, 0.002584, 0.005531, 0.014476", \
+            "-0.002134, -0.001353, 0.001177, 0.008925" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.003115, 0.003503, 0.006017, 0.016298", \
-            "0.006408, 0.006557, 0.008304, 0.016653", \
-            "0.015556, 0.015449, 0.016023, 0.022687", \
-            "0.041386, 0.041277, 0.041141, 0.043253" \
+            "0.003225, 0.003635, 0.006338, 0.017290", \
+            "0.006790, 0.006917, 0.008636, 0.017549", \
+            "0.016693, 0.016555, 0.016995, 0.023504", \
+            "0.043522, 0.043410, 0.043240, 0.045162" \
           );
         }
       }
