@@ -1,0 +1,402 @@
+import dataclasses
+import os
+
+import pytest
+
+from conftest import CASES, ROOT
+from erdal import config, kit
+from erdal.benches import darlington, runner
+from erdal.characterize import spice
+
+EXTRACTED = ROOT / "build" / "extracted"
+LIMITS = ROOT / "signoff" / "erdal.limits.toml"
+SCHEMATIC = ROOT / "cells" / "erdal_dbuf_1.spice"
+
+
+def dut_netlist():
+    """The extracted Darlington buffer once it has a layout generator, its schematic netlist until then."""
+    if (ROOT / "erdal" / "layout" / "erdal_dbuf_1.py").exists():
+        return EXTRACTED / "erdal_dbuf_1.spice"
+    return SCHEMATIC
+
+
+# ARITHMETIC
+def test_the_gain_is_taken_on_the_conventional_figure():
+    assert darlington.gain_pct(80.0, 40.0) == pytest.approx(50.0)
+    assert darlington.gain_pct(40.0, 80.0) == pytest.approx(-100.0)
+
+
+@pytest.mark.parametrize("conventional, darl", [(0.0, 40.0), (-80.0, 40.0), (80.0, 0.0), (float("nan"), 40.0),
+                                                 (80.0, float("inf"))])
+def test_a_gain_of_a_missing_or_garbled_figure_fails(conventional, darl):
+    with pytest.raises(darlington.StudyError):
+        darlington.gain_pct(conventional, darl)
+
+
+def test_the_slope_runs_from_the_lighter_load_in_either_order():
+    forward = darlington.slope({0.1e-12: 30e-12, 0.5e-12: 120e-12})
+    backward = darlington.slope({0.5e-12: 120e-12, 0.1e-12: 30e-12})
+    assert forward == backward == pytest.approx(225.0)  # s/F, which reads as ps/pF
+    assert darlington.slope({0.1e-12: 120e-12, 0.5e-12: 30e-12}) == pytest.approx(-225.0)
+
+
+@pytest.mark.parametrize("delays", [{0.1e-12: 30e-12}, {0.1e-12: 30e-12, 0.5e-12: float("nan")}, {},
+                                    {0.1e-12: 30e-12, 0.2e-12: 40e-12, 0.5e-12: 120e-12}])
+def test_a_slope_of_missing_or_garbled_delays_fails(delays):
+    with pytest.raises(darlington.StudyError):
+        darlington.slope(delays)
+
+
+@pytest.mark.parametrize("drops", [(0.29, 0.01), (0.01, 0.29)])
+def test_the_switch_current_holds_both_sides_in_either_order(drops):
+    assert darlington.switch_current(list(drops), 300.0) == pytest.approx(1e-3)
+
+
+@pytest.mark.parametrize("drops, resistance", [([0.3], 300.0), ([0.3, float("nan")], 300.0), ([0.3, -0.01], 300.0),
+                                               ([0.3, 0.0], 0.0), ([0.3, 0.0], float("inf"))])
+def test_garbled_drops_or_resistance_fail(drops, resistance):
+    with pytest.raises(darlington.StudyError):
+        darlington.switch_current(drops, resistance)
+
+
+def tail_ratio_row():
+    rows = [row for row in config.load_limits(LIMITS)["spec"] if row["name"] == "study_tail_ratio"]
+    assert len(rows) == 1
+    return rows[0]
+
+
+@pytest.mark.parametrize("side", ["min", "max"])
+def test_a_ratio_just_past_each_limit_is_printed_past_it(side):
+    """The figure line must carry a ratio just outside the row, not one rounded onto its limit."""
+    limit = tail_ratio_row()[side]
+    past = limit * (0.999 if side == "min" else 1.001)
+    value = darlington.ratio(past * 1.0e-3, 1.0e-3)
+    (line,) = runner.figure_lines([("tail_ratio", value)])
+    printed = float(line.split("=")[1])
+    assert (printed < limit) if side == "min" else (printed > limit)
+
+
+@pytest.mark.parametrize("numerator, denominator", [(1e-3, 0.0), (1e-3, -1e-3), (float("nan"), 1e-3)])
+def test_a_garbled_ratio_fails(numerator, denominator):
+    with pytest.raises(darlington.StudyError):
+        darlington.ratio(numerator, denominator)
+
+
+def test_means_of_nothing_or_nan_fail():
+    assert darlington.mean([1.0, 3.0]) == 2.0
+    for values in ([], [1.0, float("nan")]):
+        with pytest.raises(darlington.StudyError):
+            darlington.mean(values)
+
+
+# EDGES ON MADE-UP WAVEFORMS
+LEVELS = (3.0, 3.3)
+TIMES = (100e-12, 400e-12, 700e-12)
+
+
+def ramp(time, start, stop, middle, length):
+    """A straight ramp from start to stop centred on middle."""
+    if time <= middle - length / 2:
+        return start
+    if time >= middle + length / 2:
+        return stop
+    return start + (stop - start) * (time - middle + length / 2) / length
+
+
+def made_up(delays):
+    """Waveforms of A and of each output with the given delays, {prefix: {edge: s}}."""
+    rise, fall, stop = TIMES
+    time = [step * 1e-12 for step in range(int(stop * 1e12) + 1)]
+    data = {"time": time, "v(a)": [ramp(moment, *LEVELS, rise, 20e-12) if moment < (rise + fall) / 2
+                                   else ramp(moment, *reversed(LEVELS), fall, 20e-12) for moment in time]}
+    for prefix, edges in delays.items():
+        for output in ("Y", "Y_N"):
+            low, high = 2.15, 2.45
+            first, second = (low, high) if output == "Y" else (high, low)
+            after_rise = edges[f"{output.lower()}_{'rise' if output == 'Y' else 'fall'}"]
+            after_fall = edges[f"{output.lower()}_{'fall' if output == 'Y' else 'rise'}"]
+            data[f"v({prefix}_{output.lower()})"] = [
+                ramp(moment, first, second, rise + after_rise, 10e-12) if moment < (rise + fall) / 2
+                else ramp(moment, second, first, fall + after_fall, 10e-12) for moment in time]
+    return data
+
+
+@pytest.mark.parametrize("faster", ["fall", "rise"])
+def test_each_edge_keeps_its_own_delay_in_either_order(faster):
+    slow, fast = 70e-12, 15e-12
+    delays = {}
+    for index, prefix in enumerate(darlington.GATES):
+        extra = index * 3e-12  # the two gates differ too
+        delays[prefix] = {"y_rise": 16e-12 + extra, "y_fall": 72e-12 + extra,
+                          "y_n_fall": (fast if faster == "fall" else slow) + extra,
+                          "y_n_rise": (slow if faster == "fall" else fast) + extra}
+    found = darlington.edges(made_up(delays), LEVELS, TIMES)
+    for prefix, edges in delays.items():
+        assert found[prefix].keys() == edges.keys()
+        for edge, delay in edges.items():
+            assert found[prefix][edge] == pytest.approx(delay, abs=0.2e-12), (prefix, edge)
+
+
+def test_an_output_that_does_not_move_fails():
+    delays = {prefix: {"y_rise": 16e-12, "y_fall": 72e-12, "y_n_fall": 40e-12, "y_n_rise": 14e-12}
+              for prefix in darlington.GATES}
+    data = made_up(delays)
+    data["v(darl_y_n)"] = [2.3] * len(data["time"])
+    with pytest.raises(darlington.StudyError, match="darl A rise to Y_N"):
+        darlington.edges(data, LEVELS, TIMES)
+
+
+def test_an_output_before_its_input_fails():
+    delays = {prefix: {"y_rise": 16e-12, "y_fall": 72e-12, "y_n_fall": 40e-12, "y_n_rise": 14e-12}
+              for prefix in darlington.GATES}
+    delays["conv"]["y_rise"] = -5e-12
+    with pytest.raises(darlington.StudyError, match="before A"):
+        darlington.edges(made_up(delays), LEVELS, TIMES)
+
+
+# HEADER
+def test_the_temperature_replaces_the_one_temp_line(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* typ\n.temp 27\n.param vdd=3.3\n")
+    written = darlington.temperature_header(header, -40.0, tmp_path / "run")
+    assert open(written).read() == "* typ\n.temp -40\n.param vdd=3.3\n"
+    assert os.path.basename(written) == "header_m40c.spice"
+
+
+@pytest.mark.parametrize("text", ["* typ\n.param vdd=3.3\n", "* typ\n.temp 27\n.TEMP 125\n"])
+def test_a_header_without_one_temp_line_fails(tmp_path, text):
+    header = tmp_path / "header.spice"
+    header.write_text(text)
+    with pytest.raises(darlington.StudyError, match=".temp lines, not one"):
+        darlington.temperature_header(header, 125.0, tmp_path)
+
+
+def test_a_missing_header_fails(tmp_path):
+    with pytest.raises(darlington.StudyError, match="nowhere.spice"):
+        darlington.temperature_header(tmp_path / "nowhere.spice", 125.0, tmp_path)
+
+
+# BENCH SET-UP
+def environment(tmp_path, netlist=None):
+    header = tmp_path / "header.spice"
+    header.write_text("* typ\n.temp 27\n.param vdd=3.3\n")
+    return {"SIGNOFF_CORNER": "typ", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "3.3", "SIGNOFF_DIR": str(tmp_path),
+            "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist or SCHEMATIC)}
+
+
+def run_of(tmp_path, netlist=None):
+    return runner.from_environment(environment(tmp_path, netlist))
+
+
+def test_a_netlist_missing_a_port_fails(tmp_path):
+    with pytest.raises(darlington.StudyError, match="has ports A Y Y_N VCC VEE VCS, not"):
+        darlington.Study(run_of(tmp_path, CASES / "dbuf_ports_no_vbb.spice"))
+
+
+def test_a_netlist_without_c_b_fails(tmp_path):
+    with pytest.raises(darlington.StudyError, match="0 sg13_hv_nmos with its gate on NODE_B"):
+        darlington.Study(run_of(tmp_path, CASES / "dbuf_no_cb.spice"))
+
+
+def test_two_resistors_in_the_place_of_r_s1_fail(tmp_path):
+    with pytest.raises(darlington.StudyError, match="2 rppd from NODE_A to NODE_B"):
+        darlington.Study(run_of(tmp_path, CASES / "dbuf_two_rs1.spice"))
+
+
+def test_a_missing_helper_netlist_fails(tmp_path):
+    with pytest.raises(darlington.StudyError, match="no such file"):
+        darlington.Study(run_of(tmp_path), extracted=tmp_path / "nowhere")
+
+
+def test_the_replicas_are_the_drawn_parts():
+    parts = darlington.replica_parts(SCHEMATIC)
+    assert parts["R_S1"] == "rppd w=2e-6 l=6.0e-6 m=1 b=0"
+    assert parts["R_S2"] == "rppd w=2e-6 l=11.6e-6 m=1 b=0"
+    assert parts["R_D"] == "rppd w=1e-6 l=8.9e-6 m=1 b=0"
+    assert parts["C_B"].startswith("sg13_hv_nmos w=20u")
+    assert parts["Q_D"] == "npn13G2 Nx=1"
+    assert len(darlington.sink_parts(EXTRACTED / "erdal_buf_1.spice")) == 2
+
+
+def test_a_missing_or_garbled_waveform_fails(tmp_path, monkeypatch):
+    study = darlington.Study(run_of(tmp_path))
+    monkeypatch.setattr(study, "simulate", lambda *args: "")
+    with pytest.raises(darlington.StudyError, match="No such file"):
+        study.waves("", [], [], "missing", ["v(a)"])
+    (tmp_path / "garbled.data").write_text("time v(a)\n0 3.3\n1e-12 three\n")
+    with pytest.raises(darlington.StudyError, match="not a number"):
+        study.waves("", [], [], "garbled", ["v(a)"])
+
+
+def test_a_missing_or_garbled_result_line_fails():
+    with pytest.raises(runner.BenchError, match="printed no peak"):
+        runner.results("RESULT rest 1e-6\n", ["peak", "rest"])
+    with pytest.raises(runner.BenchError, match="unreadable result line"):
+        runner.results("RESULT peak 5e-4 A\nRESULT rest 1e-6\n", ["peak", "rest"])
+
+
+def test_static_figures_need_a_live_replica():
+    values = {"conv_replica": 1e-3, "darl_replica": -1e-3}
+    with pytest.raises(darlington.StudyError, match="replica load carries"):
+        darlington.static_figures(values)
+
+
+def test_a_failed_ngspice_run_fails_the_bench_and_prints_nothing(tmp_path, monkeypatch, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text("* typ\n.lib /nonexistent/cornerHBT.lib hbt_typ\n.temp 27\n.param vdd=3.3\n")
+    for name, value in dict(environment(tmp_path), SIGNOFF_HEADER=str(header)).items():
+        monkeypatch.setenv(name, value)
+    assert darlington.main([]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "darlington bench:" in captured.err
+
+
+# CROSS-CHECKS AT TYP
+# Each kind of study figure against a hand calculation or a second simulation.
+def typ_run(folder, netlist):
+    paths = [EXTRACTED / f"{name}.spice" for name in ("erdal_bias_1", "erdal_buf_1", "erdal_latch_1")] + [netlist]
+    missing = [str(path) for path in paths if not path.exists()]
+    assert not missing, f"build the extracted netlists first (make all): {missing}"
+    limits = config.load_limits(LIMITS)
+    corner = config.corner(limits, "typ")
+    process = next(table["process"] for table in limits["corner"] if table["name"] == "typ")
+    models = os.path.join(kit.kit_root(), "libs.tech", "ngspice", "models")
+    header = folder / "header.spice"
+    header.write_text("\n".join(["* typ", *spice._models(corner),
+                                 *(f".lib {os.path.join(models, name)} mos_{process}"
+                                   for name in ("cornerMOSlv.lib", "cornerMOShv.lib")),
+                                 f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}", ""]))
+    run_folder = folder / "run"
+    run_folder.mkdir()
+    return runner.Run(corner="typ", temp=corner["temp"], vdd=corner["vdd"], folder=str(run_folder),
+                      header=str(header), netlist=str(netlist))
+
+
+@pytest.fixture(scope="module")
+def study(tmp_path_factory):
+    return darlington.Study(typ_run(tmp_path_factory.mktemp("study"), dut_netlist()))
+
+
+@pytest.fixture(scope="module")
+def static(study):
+    return darlington.static_run(study)
+
+
+@pytest.fixture(scope="module")
+def delays(study):
+    return {load: darlington.delay_run(study, load) for load in darlington.SLOPE_LOADS}
+
+
+@pytest.fixture(scope="module")
+def slopes(delays):
+    return {prefix: {edge: darlington.slope({load: delays[load][prefix][edge] for load in delays})
+                     for edge in delays[darlington.SLOPE_LOADS[0]][prefix]} for prefix in darlington.GATES}
+
+
+# A factor of 2 is 100 % off, and the rise slope of either gate is under a fifth of its fall slope.
+HAND_TOLERANCE = 0.15
+
+
+def test_conventional_fall_slope_against_its_sink(static, slopes):
+    """While Y_N falls, Q5 is cut off and R_F3 + R_F4 alone discharge C_L through half the swing."""
+    swing = static["conv"]["swings"]["Y_N"]
+    estimate = swing / 2 / darlington.mean(static["sink"])
+    assert slopes["conv"]["y_n_fall"] == pytest.approx(estimate, rel=HAND_TOLERANCE)
+    assert slopes["conv"]["y_n_rise"] != pytest.approx(estimate, rel=HAND_TOLERANCE)
+
+
+def test_darlington_fall_slope_under_the_standing_qd_bound(static, slopes):
+    """Q_D's standing current alone would give this slope, and its burst can only make the fall faster."""
+    swing = static["darl"]["swings"]["Y_N"]
+    bound = swing / 2 / darlington.mean(static["qd"])
+    assert 0 < slopes["darl"]["y_n_fall"] < bound * (1 + HAND_TOLERANCE / 3)
+
+
+def measured_by_ngspice(study, static, load, folder):
+    """50 % delays of Y_N of both gates from ngspice's own meas, in a second run at one load."""
+    rise, fall, stop = darlington.SETTLE, darlington.SETTLE + darlington.EDGE_GAP, \
+        darlington.SETTLE + 2 * darlington.EDGE_GAP
+    drive = spice.Drive("A", 0).to(rise, 1, darlington.SLEW).to(fall, 0, darlington.SLEW)
+    input_middle = sum(study.input) / 2
+    control = [f"tran 2p {stop:g} 0 {darlington.FAST_STEP:g} uic"]
+    names = []
+    for prefix in darlington.GATES:
+        levels = [static[prefix]["levels"][index]["Y_N"] for index in (0, 1)]
+        middle = sum(levels) / 2
+        for edge, sense, start in (("fall", "rise", rise - darlington.LEAD), ("rise", "fall", fall - darlington.LEAD)):
+            name = f"{prefix}_{edge}"
+            control.append(f"meas tran {name} trig v(a) val={input_middle:.6f} td={start:g} {sense}=1 "
+                           f"targ v({prefix}_y_n) val={middle:.6f} td={start:g} {edge}=1")
+            names.append(name)
+    second = dataclasses.replace(study.run, folder=str(folder))
+    os.makedirs(folder, exist_ok=True)
+    text = runner.deck("Darlington study: second run of Y_N", second, study.body(darlington.GATES, load, drive),
+                       control + runner.report(names))
+    return runner.results(runner.simulate(text, str(folder), "second"), names)
+
+
+def test_y_n_delays_and_slopes_against_ngspice_meas(study, static, delays, slopes, tmp_path):
+    second = {load: measured_by_ngspice(study, static, load, tmp_path / f"load_{index}")
+              for index, load in enumerate(darlington.SLOPE_LOADS)}
+    for prefix in darlington.GATES:
+        for edge in ("fall", "rise"):
+            for load in darlington.SLOPE_LOADS:
+                assert delays[load][prefix][f"y_n_{edge}"] == pytest.approx(second[load][f"{prefix}_{edge}"],
+                                                                            rel=0.05, abs=0.5e-12), (prefix, edge, load)
+            other = darlington.slope({load: second[load][f"{prefix}_{edge}"] for load in darlington.SLOPE_LOADS})
+            assert slopes[prefix][f"y_n_{edge}"] == pytest.approx(other, rel=0.1), (prefix, edge)
+        assert slopes[prefix]["y_n_rise"] < slopes[prefix]["y_n_fall"] / 2
+
+
+def test_darlington_switch_current_against_r_s1_and_q_s(static):
+    """The switch current through both loads is R_S1's current and Q_S's, less base currents."""
+    for index, switch in enumerate(static["darl"]["tails"]):
+        assert switch == pytest.approx(static["rs1"][index] + static["qs"][index], rel=0.02), index
+
+
+def test_conventional_supply_current_against_its_parts(static):
+    """The conventional gate's supply is its switch current and the two follower sinks. Y's sink in one
+    state is Y_N's in the other, because both followers are drawn alike."""
+    for index, supply in enumerate(static["conv"]["supplies"]):
+        parts = static["conv"]["tails"][index] + static["sink"][index] + static["sink"][1 - index]
+        assert supply == pytest.approx(parts, rel=0.02), index
+
+
+def probed(folder):
+    """The schematic netlist with 0 V sources in the emitters of Q_S and Q_D."""
+    lines = []
+    for line in SCHEMATIC.read_text().splitlines():
+        words = line.split()
+        if words and words[0] in ("XQ_S", "XQ_D"):
+            probe = f"{words[0][1:]}_PROBE"
+            lines += [" ".join([*words[:3], probe, *words[4:]]), f"V{probe} {probe} {words[3]} 0"]
+        else:
+            lines.append(line)
+    path = folder / "erdal_dbuf_1_probed.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_replica_currents_against_the_devices(tmp_path):
+    """Q_S's burst and Q_D's standing current from the replicas against the devices' own emitter currents."""
+    study = darlington.Study(typ_run(tmp_path, SCHEMATIC))
+    rise = darlington.SETTLE
+    stop = rise + darlington.BURST_WINDOW
+    start = rise - darlington.LEAD
+    drive = spice.Drive("A", 0).to(rise, 1, darlington.SLEW)
+    body = study.body(darlington.GATES, darlington.LOAD, drive, [*study._static_replicas(), *study._burst_replica()])
+    control = [f"tran {darlington.BURST_STEP / 5:g} {stop:g} 0 {darlington.BURST_STEP:g} uic",
+               f"let replica = {darlington.QS_CURRENT}", "let device = i(v.xdarl.vq_s_probe)",
+               f"meas tran replica_peak max replica from={start:g} to={stop:g}",
+               f"meas tran device_peak max device from={start:g} to={stop:g}",
+               f"meas tran replica_rest find replica at={start:g}", f"meas tran device_rest find device at={start:g}",
+               f"meas tran qd_replica find i(vqd) at={start:g}",
+               f"meas tran qd_device find i(v.xdarl.vq_d_probe) at={start:g}"]
+    names = ["replica_peak", "device_peak", "replica_rest", "device_rest", "qd_replica", "qd_device"]
+    second = dataclasses.replace(study.run, netlist=str(probed(tmp_path)))
+    text = runner.deck("Darlington study: replicas against the devices", second, body, control + runner.report(names))
+    found = runner.results(runner.simulate(text, study.run.folder, "probed"), names)
+    assert found["replica_peak"] == pytest.approx(found["device_peak"], rel=0.05)
+    assert found["replica_rest"] == pytest.approx(found["device_rest"], rel=0.1, abs=2e-6)
+    assert found["qd_replica"] == pytest.approx(found["qd_device"], rel=0.03)
