@@ -344,7 +344,8 @@ def test_y_n_delays_and_slopes_against_ngspice_meas(study, static, delays, slope
             for load in darlington.SLOPE_LOADS:
                 assert delays[load][prefix][f"y_n_{edge}"] == pytest.approx(second[load][f"{prefix}_{edge}"],
                                                                             rel=0.05, abs=0.5e-12), (prefix, edge, load)
-            other = darlington.slope({load: second[load][f"{prefix}_{edge}"] for load in darlington.SLOPE_LOADS})
+            lighter, heavier = darlington.SLOPE_LOADS
+            other = (second[heavier][f"{prefix}_{edge}"] - second[lighter][f"{prefix}_{edge}"]) / (heavier - lighter)
             assert slopes[prefix][f"y_n_{edge}"] == pytest.approx(other, rel=0.1), (prefix, edge)
         assert slopes[prefix]["y_n_rise"] < slopes[prefix]["y_n_fall"] / 2
 
