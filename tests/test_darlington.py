@@ -261,12 +261,12 @@ def typ_run(folder, netlist):
     limits = config.load_limits(LIMITS)
     corner = config.corner(limits, "typ")
     process = next(table["process"] for table in limits["corner"] if table["name"] == "typ")
-    models = os.path.join(kit.kit_root(), "libs.tech", "ngspice", "models")
+    models = spice._models(corner)
+    if not any("cornerMOShv.lib" in line for line in models):  # C_B and C_D are thick-oxide MOS
+        folder_of_models = os.path.join(kit.kit_root(), "libs.tech", "ngspice", "models")
+        models.append(f".lib {os.path.join(folder_of_models, 'cornerMOShv.lib')} mos_{process}")
     header = folder / "header.spice"
-    header.write_text("\n".join(["* typ", *spice._models(corner),
-                                 *(f".lib {os.path.join(models, name)} mos_{process}"
-                                   for name in ("cornerMOSlv.lib", "cornerMOShv.lib")),
-                                 f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}", ""]))
+    header.write_text("\n".join(["* typ", *models, f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}", ""]))
     run_folder = folder / "run"
     run_folder.mkdir()
     return runner.Run(corner="typ", temp=corner["temp"], vdd=corner["vdd"], folder=str(run_folder),
