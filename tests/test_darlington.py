@@ -194,13 +194,23 @@ def test_a_netlist_missing_a_port_fails(tmp_path):
 
 
 def test_a_netlist_without_c_b_fails(tmp_path):
-    with pytest.raises(darlington.StudyError, match="0 sg13_hv_nmos with its gate on NODE_B"):
+    with pytest.raises(darlington.StudyError, match="0 sg13_hv_nmos with the gate on NODE_B"):
         darlington.Study(run_of(tmp_path, CASES / "dbuf_no_cb.spice"))
 
 
 def test_two_resistors_in_the_place_of_r_s1_fail(tmp_path):
     with pytest.raises(darlington.StudyError, match="2 rppd from NODE_A to NODE_B"):
         darlington.Study(run_of(tmp_path, CASES / "dbuf_two_rs1.spice"))
+
+
+def test_c_b_split_into_fingers_is_copied_finger_by_finger():
+    parts = darlington.replica_parts(CASES / "dbuf_cb_fingers.spice")
+    assert parts["C_B"] == ["sg13_hv_nmos w=5u l=1u"] * 4
+
+
+def test_a_finger_on_node_b_that_is_not_a_capacitor_to_vee_fails():
+    with pytest.raises(darlington.StudyError, match="4 sg13_hv_nmos with the gate on NODE_B and the rest on VEE"):
+        darlington.replica_parts(CASES / "dbuf_cb_finger_off_vee.spice")
 
 
 def test_a_missing_helper_netlist_fails(tmp_path):
@@ -213,7 +223,7 @@ def test_the_replicas_are_the_drawn_parts():
     assert parts["R_S1"] == "rppd w=2e-6 l=6.0e-6 m=1 b=0"
     assert parts["R_S2"] == "rppd w=2e-6 l=11.6e-6 m=1 b=0"
     assert parts["R_D"] == "rppd w=1e-6 l=8.9e-6 m=1 b=0"
-    assert parts["C_B"].startswith("sg13_hv_nmos w=20u")
+    assert parts["C_B"] == ["sg13_hv_nmos w=20u l=1u ng=4 m=1"]
     assert parts["Q_D"] == "npn13G2 Nx=1"
     assert len(darlington.sink_parts(EXTRACTED / "erdal_buf_1.spice")) == 2
 

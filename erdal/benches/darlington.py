@@ -85,23 +85,28 @@ def _device(element):
 
 
 def replica_parts(path, cell_name=DARLINGTON):
-    """R_S1, R_S2, C_B, Q_D and R_D of the Darlington buffer, found by their nets, as 'model params'."""
+    """R_S1, R_S2, Q_D and R_D of the Darlington buffer, found by their nets, as 'model params', and C_B as
+    a list of them."""
     circuit = _read(path, cell_name)
     parts = {
         "R_S1": _one(_between(circuit, "rppd", "NODE_A", "NODE_B"), "rppd from NODE_A to NODE_B", path),
         "R_S2": _one(_between(circuit, "rppd", "NODE_B", "VEE"), "rppd from NODE_B to VEE", path),
     }
-    node_b = circuit.net_nodes("NODE_B")
-    parts["C_B"] = _one([element for element in circuit.instances("sg13_hv_nmos")
-                         if len(element.nets) == 4 and element.nets[1].lower() in node_b],
-                        "sg13_hv_nmos with its gate on NODE_B", path)
+    node_b, vee = circuit.net_nodes("NODE_B"), circuit.net_nodes("VEE")
+    fingers = [element for element in circuit.instances("sg13_hv_nmos")
+               if len(element.nets) == 4 and element.nets[1].lower() in node_b]
+    if not fingers or any(net.lower() not in vee for element in fingers for net in (element.nets[0], *element.nets[2:])):
+        raise StudyError(f"{path}: {len(fingers)} sg13_hv_nmos with the gate on NODE_B and the rest on VEE, "
+                         "not one or more")
     node_a, output = circuit.net_nodes("NODE_A"), circuit.net_nodes("Y_N")
     parts["Q_D"] = _one([element for element in circuit.instances("npn13g2")
                          if len(element.nets) == 4 and element.nets[1].lower() in node_a
                          and element.nets[0].lower() in output], "npn13G2 from Y_N with its base on NODE_A", path)
     parts["R_D"] = _one(_between(circuit, "rppd", parts["Q_D"].nets[2], "VEE"), "rppd from Q_D's emitter to VEE",
                         path)
-    return {name: _device(element) for name, element in parts.items()}
+    found = {name: _device(element) for name, element in parts.items()}
+    found["C_B"] = [_device(element) for element in fingers]  # an extraction splits it into its fingers
+    return found
 
 
 def sink_parts(path, cell_name=CONVENTIONAL, output="Y_N"):
@@ -270,7 +275,7 @@ class Study:
                 "eqs_b2 qs_rs2_top 0 xdarl.node_b 0 1", "vqs_rs2 qs_rs2_top qs_rs2_b 0",
                 f"xqs_rs2 qs_rs2_b 0 0 {self.replica['R_S2']}",
                 "eqs_b3 qs_cb_top 0 xdarl.node_b 0 1", "vqs_cb qs_cb_top qs_cb_g 0",
-                f"xqs_cb 0 qs_cb_g 0 0 {self.replica['C_B']}"]
+                *(f"xqs_cb{index} 0 qs_cb_g 0 0 {finger}" for index, finger in enumerate(self.replica["C_B"]))]
 
     def _static_replicas(self):
         """Load resistors of both gates at REPLICA_DROP, Q_D with R_D at the levels of NODE_A and Y_N, and the
