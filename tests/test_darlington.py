@@ -47,16 +47,26 @@ def test_a_slope_of_missing_or_garbled_delays_fails(delays):
         darlington.slope(delays)
 
 
-@pytest.mark.parametrize("drops", [(0.29, 0.01), (0.01, 0.29)])
-def test_the_switch_current_holds_both_sides_in_either_order(drops):
-    assert darlington.switch_current(list(drops), 300.0) == pytest.approx(1e-3)
+@pytest.mark.parametrize("drops, resistances", [((0.29, 0.01), (290.0, 10.0)), ((0.01, 0.29), (10.0, 290.0))])
+def test_each_side_of_the_switch_current_takes_its_own_resistance_in_either_order(drops, resistances):
+    assert darlington.switch_current(list(drops), list(resistances)) == pytest.approx(2e-3)
 
 
-@pytest.mark.parametrize("drops, resistance", [([0.3], 300.0), ([0.3, float("nan")], 300.0), ([0.3, -0.01], 300.0),
-                                               ([0.3, 0.0], 0.0), ([0.3, 0.0], float("inf"))])
-def test_garbled_drops_or_resistance_fail(drops, resistance):
+@pytest.mark.parametrize("drops, resistances", [([0.3], [300.0, 300.0]), ([0.3, float("nan")], [300.0, 300.0]),
+                                                ([0.3, -0.01], [300.0, 300.0]), ([0.3, 0.0], [300.0, 0.0]),
+                                                ([0.3, 0.0], [float("inf"), 300.0]), ([0.3, 0.0], [300.0])])
+def test_garbled_drops_or_resistances_fail(drops, resistances):
     with pytest.raises(darlington.StudyError):
-        darlington.switch_current(drops, resistance)
+        darlington.switch_current(drops, resistances)
+
+
+def test_load_sizes_are_compared_on_w_and_l_alone():
+    assert darlington.drawn_size(["l=2.04u", "w=2u", "b=0", "postsim=1"]) == darlington.drawn_size(
+        ["w=2e-6", "l=2.04e-6", "m=1", "b=0"])
+    assert darlington.drawn_size(["l=2.04u", "w=2u"]) != darlington.drawn_size(["l=2.04u", "w=1u"])
+    for params in (["l=2.04u"], ["l=2.04u", "w=two"]):
+        with pytest.raises(darlington.StudyError, match="give no w and l"):
+            darlington.drawn_size(params)
 
 
 def tail_ratio_row():
@@ -228,6 +238,17 @@ def test_the_replicas_are_the_drawn_parts():
     assert len(darlington.sink_parts(EXTRACTED / "erdal_buf_1.spice")) == 2
 
 
+def test_a_load_drop_is_taken_across_the_resistor_in_either_orientation():
+    path = CASES / "extracted_load_rc.spice"
+    assert darlington.load_resistor(path, "erdal_buf_1", "Y_U") == (["l=2.04u", "w=2u", "b=0"], "VCC__label4xt3", "y_u")
+    assert darlington.load_resistor(path, "erdal_buf_1", "Y_N_U")[1:] == ("VCC__label4xt2", "y_n_u__a_1_2t0")
+
+
+def test_a_load_net_without_its_resistor_fails():
+    with pytest.raises(darlington.StudyError, match="0 rppd from VCC to Y"):
+        darlington.load_resistor(CASES / "extracted_load_rc.spice", "erdal_buf_1", "Y")
+
+
 def test_a_missing_or_garbled_waveform_fails(tmp_path, monkeypatch):
     study = darlington.Study(run_of(tmp_path))
     monkeypatch.setattr(study, "simulate", lambda *args: "")
@@ -246,8 +267,8 @@ def test_a_missing_or_garbled_result_line_fails():
 
 
 def test_static_figures_need_a_live_replica():
-    values = {"conv_replica": 1e-3, "darl_replica": -1e-3}
-    with pytest.raises(darlington.StudyError, match="replica load carries"):
+    values = {"conv_replica0": -1e-3, "conv_replica1": 1e-3}
+    with pytest.raises(darlington.StudyError, match="replica load 1 carries"):
         darlington.static_figures(values)
 
 

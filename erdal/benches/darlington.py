@@ -109,6 +109,16 @@ def replica_parts(path, cell_name=DARLINGTON):
     return found
 
 
+def load_resistor(path, cell_name, net):
+    """The one rppd from VCC to a load net, as (its parameters, its VCC-side node, its load-side node)."""
+    circuit = _read(path, cell_name)
+    supply = circuit.net_nodes("VCC")
+    element = _one(_between(circuit, "rppd", "VCC", net), f"rppd from VCC to {net} in {cell_name}", path)
+    first, second = element.nets[:2]
+    return [f"{key}={value}" for key, value in element.params.items()], \
+        *((first, second) if first.lower() in supply else (second, first))
+
+
 def sink_parts(path, cell_name=CONVENTIONAL, output="Y_N"):
     """The two rppd of a plain resistor sink from an output to VEE, in order, as 'model params'."""
     circuit = _read(path, cell_name)
@@ -145,14 +155,24 @@ def _temperature_name(temp):
 
 
 # ARITHMETIC
-def switch_current(drops, resistance):
-    """Switch current in one state from the drops over both load resistors. Both are summed because a
-    single-ended input against VBB leaves a few % of the current on the off side."""
-    if not (math.isfinite(resistance) and resistance > 0):
-        raise StudyError(f"load resistance {resistance!r} ohm")
+def switch_current(drops, resistances):
+    """Switch current in one state from the drops over both load resistors, each over its own resistance.
+    Both sides are summed because a single-ended input against VBB leaves a few % of the current on the
+    off side."""
+    if len(resistances) != 2 or not all(math.isfinite(value) and value > 0 for value in resistances):
+        raise StudyError(f"load resistances {resistances!r} ohm")
     if len(drops) != 2 or not all(math.isfinite(drop) and drop >= 0 for drop in drops):
         raise StudyError(f"drops {drops!r} are not two numbers of at least zero")
-    return sum(drops) / resistance
+    return sum(drop / resistance for drop, resistance in zip(drops, resistances))
+
+
+def drawn_size(params):
+    """(w, l) in m of an rppd from its 'key=value' parameters."""
+    found = dict(param.split("=", 1) for param in params)
+    try:
+        return tuple(netlist.value(found[key]) for key in ("w", "l"))
+    except (KeyError, netlist.NetlistError):
+        raise StudyError(f"rppd parameters {' '.join(params)} give no w and l") from None
 
 
 def gain_pct(conventional, darlington):
@@ -212,18 +232,32 @@ class Study:
         low, high = levels[LATCH]["D"]
         self.held = (high, low)
 
-        self.loads = {}
+        # Each load's drop is taken across its own two nodes and each gets a replica of its own. An
+        # extraction marks an rppd postsim=1 where it supplies the heads' wiring itself, which lowers the
+        # model's head resistance, and the wiring is then outside the resistor.
+        self.loads, self.drops = {}, {}
         for prefix, gate in GATES.items():
-            try:
-                first, second = (cell.load_resistor(self.paths[gate], gate, net)
-                                 for net in cells.CELLS[gate]["load_nets"])
-            except runner.BenchError as error:
-                raise StudyError(str(error)) from None
-            if first != second:
+            found = [load_resistor(self.paths[gate], gate, net) for net in cells.CELLS[gate]["load_nets"]]
+            if drawn_size(found[0][0]) != drawn_size(found[1][0]):
                 raise StudyError(f"{gate}: the two load resistors differ in size")
-            self.loads[prefix] = " ".join(["rppd", *first])
+            self.loads[prefix] = [" ".join(["rppd", *params]) for params, _top, _bottom in found]
+            self.drops[prefix] = [f"v({self.node(prefix, top)})-v({self.node(prefix, bottom)})"
+                                  for _params, top, bottom in found]
         self.replica = replica_parts(self.paths[DARLINGTON])
         self.sink = sink_parts(self.paths[CONVENTIONAL])
+
+    @staticmethod
+    def nets(prefix):
+        """Top-level nets of a gate's ports."""
+        return {"A": "a", "A_N": "vbb", "Y": f"{prefix}_y", "Y_N": f"{prefix}_y_n", "VCC": f"vcc_{prefix}",
+                "VEE": "0", "VCS": "vcs", "VBB": "vbb"}
+
+    def node(self, prefix, name):
+        """Top-level name of a node of a gate: a port by its net, an inner node by its path."""
+        ports = {port.lower(): port for port in self.ports[GATES[prefix]]}
+        if name.lower() in ports:
+            return self.nets(prefix)[ports[name.lower()]]
+        return f"x{prefix}.{name.lower()}"
 
     @staticmethod
     def _ports(path, name):
@@ -247,10 +281,8 @@ class Study:
         return f"{name} {' '.join(words)} {cell_name}"
 
     def _gate(self, prefix, load):
-        gate = GATES[prefix]
-        nets = {"A": "a", "A_N": "vbb", "Y": f"{prefix}_y", "Y_N": f"{prefix}_y_n"}
         lines = [f"vvcc_{prefix} vcc_{prefix} 0 {self._supply()}",
-                 self._instance(f"x{prefix}", gate, nets, f"vcc_{prefix}")]
+                 self._instance(f"x{prefix}", GATES[prefix], self.nets(prefix), f"vcc_{prefix}")]
         for index in range(1, FAN_OUT + 1):
             latch = {"D": "high", "D_N": "low", "CLK": f"{prefix}_y", "CLK_N": f"{prefix}_y_n",
                      "Q": f"{prefix}_load{index}_q", "Q_N": f"{prefix}_load{index}_q_n"}
@@ -282,9 +314,11 @@ class Study:
         conventional Y_N sink at the level of Y_N."""
         lines = []
         for prefix in GATES:
-            lines += [f"x{prefix}_replica {prefix}_replica_top {prefix}_replica_bottom 0 {self.loads[prefix]}",
-                      f"v{prefix}_replica_top {prefix}_replica_top 0 {self._supply()}",
-                      f"v{prefix}_replica_bottom {prefix}_replica_bottom 0 {self._supply(REPLICA_DROP)}"]
+            for side, load in enumerate(self.loads[prefix]):
+                replica = f"{prefix}_replica{side}"
+                lines += [f"x{replica} {replica}_top {replica}_bottom 0 {load}",
+                          f"v{replica}_top {replica}_top 0 {self._supply()}",
+                          f"v{replica}_bottom {replica}_bottom 0 {self._supply(REPLICA_DROP)}"]
         lines += ["eqd_c qd_c 0 darl_y_n 0 1", "eqd_b qd_b 0 xdarl.node_a 0 1",
                   f"xqd qd_c qd_b qd_e 0 {self.replica['Q_D']}", f"xqd_rd qd_e qd_end 0 {self.replica['R_D']}",
                   "vqd qd_end 0 0"]
@@ -330,12 +364,12 @@ def static_run(study):
     body = study.body(GATES, LOAD, drive, [*study._static_replicas(), *study._burst_replica()])
 
     quantities = {"sink": "i(vsink)", "qd": "i(vqd)", "rs1": "i(vqs_rs1)", "qs": QS_CURRENT}
-    for prefix, gate in GATES.items():
+    for prefix in GATES:
         quantities[f"{prefix}_icc"] = f"-i(vvcc_{prefix})"
         for output in OUTPUTS:
             quantities[f"{prefix}_{output.lower()}"] = f"v({prefix}_{output.lower()})"
-        for side, net in enumerate(cells.CELLS[gate]["load_nets"]):
-            quantities[f"{prefix}_drop{side}"] = f"v(vcc_{prefix})-v(x{prefix}.{net.lower()})"
+        for side, drop in enumerate(study.drops[prefix]):
+            quantities[f"{prefix}_drop{side}"] = drop
     control = [f"tran {STATIC_STEP / 10:.4g} {ends[-1]:.6g} 0 {STATIC_STEP:.4g} uic"]
     names = []
     for name, expression in quantities.items():
@@ -344,8 +378,9 @@ def static_run(study):
             control.append(f"meas tran s{index}_{name} find {name}_wave at={end:.6g}")
             names.append(f"s{index}_{name}")
     for prefix in GATES:
-        control.append(f"meas tran {prefix}_replica find i(v{prefix}_replica_top) at={ends[-1]:.6g}")
-        names.append(f"{prefix}_replica")
+        for side in (0, 1):
+            control.append(f"meas tran {prefix}_replica{side} find i(v{prefix}_replica{side}_top) at={ends[-1]:.6g}")
+            names.append(f"{prefix}_replica{side}")
     output = study.simulate("Darlington study: static states", body, control + runner.report(names), "static")
     return static_figures(runner.results(output, names))
 
@@ -355,21 +390,23 @@ def static_figures(values):
     the conventional Y_N sink, and Q_D, R_S1 and Q_S of the Darlington gate."""
     result = {}
     for prefix, gate in GATES.items():
-        current = -values[f"{prefix}_replica"]
-        if not current > 0:
-            raise StudyError(f"{prefix}: the replica load carries {current:.4g} A at {REPLICA_DROP} V")
-        resistance = REPLICA_DROP / current
+        resistances = []
+        for side in (0, 1):
+            current = -values[f"{prefix}_replica{side}"]
+            if not current > 0:
+                raise StudyError(f"{prefix}: replica load {side} carries {current:.4g} A at {REPLICA_DROP} V")
+            resistances.append(REPLICA_DROP / current)
         levels, expected = {}, {}
         for index, value in enumerate(STATES):
             levels[index] = {output: values[f"s{index}_{prefix}_{output.lower()}"] for output in OUTPUTS}
             expected[index] = {"Y": value, "Y_N": 1 - value}
         try:
             swings = measure.swings(levels, expected)
-            tails = [switch_current([values[f"s{index}_{prefix}_drop{side}"] for side in (0, 1)], resistance)
+            tails = [switch_current([values[f"s{index}_{prefix}_drop{side}"] for side in (0, 1)], resistances)
                      for index in range(len(STATES))]
         except measure.MeasureError as error:
             raise StudyError(f"{gate}: {error}") from None
-        result[prefix] = {"resistance": resistance, "levels": levels, "swings": {key: least for key, (least, _most)
+        result[prefix] = {"resistances": resistances, "levels": levels, "swings": {key: least for key, (least, _most)
                                                                                  in swings.items()},
                           "tails": tails, "supplies": [values[f"s{index}_{prefix}_icc"] for index in range(len(STATES))]}
     for name in ("sink", "qd", "rs1", "qs"):
@@ -439,7 +476,7 @@ def figures(study):
     lines = []
     for prefix in GATES:
         gate = static[prefix]
-        lines.append((f"{prefix}_load_ohm", gate["resistance"]))
+        lines += [(f"{prefix}_load{side}_ohm", resistance) for side, resistance in enumerate(gate["resistances"])]
         for value, tail, supply in zip(STATES, gate["tails"], gate["supplies"]):
             lines += [(f"{prefix}_tail_a{value}_ma", tail * 1e3), (f"{prefix}_icc_a{value}_ma", supply * 1e3)]
         lines += [(f"{prefix}_tail_ma", mean(gate["tails"]) * 1e3), (f"{prefix}_icc_ma", mean(gate["supplies"]) * 1e3)]
