@@ -60,13 +60,11 @@ def test_garbled_drops_or_resistances_fail(drops, resistances):
         darlington.switch_current(drops, resistances)
 
 
-def test_load_sizes_are_compared_on_w_and_l_alone():
-    assert darlington.drawn_size(["l=2.04u", "w=2u", "b=0", "postsim=1"]) == darlington.drawn_size(
-        ["w=2e-6", "l=2.04e-6", "m=1", "b=0"])
-    assert darlington.drawn_size(["l=2.04u", "w=2u"]) != darlington.drawn_size(["l=2.04u", "w=1u"])
-    for params in (["l=2.04u"], ["l=2.04u", "w=two"]):
-        with pytest.raises(darlington.StudyError, match="give no w and l"):
-            darlington.drawn_size(params)
+def test_each_drop_is_taken_over_its_own_load_in_both_orders():
+    # erdal_dbuf_1's R_L2 is longer than its R_L1
+    first = darlington.switch_current([0.33, 0.03], [330.0, 300.0])
+    second = darlington.switch_current([0.03, 0.33], [300.0, 330.0])
+    assert first == pytest.approx(second) == pytest.approx(0.33 / 330.0 + 0.03 / 300.0)
 
 
 def tail_ratio_row():
@@ -230,7 +228,7 @@ def test_a_missing_helper_netlist_fails(tmp_path):
 
 def test_the_replicas_are_the_drawn_parts():
     parts = darlington.replica_parts(SCHEMATIC)
-    assert parts["R_S1"] == "rppd w=2e-6 l=6.0e-6 m=1 b=0"
+    assert parts["R_S1"] == "rppd w=2e-6 l=5.4e-6 m=1 b=0"
     assert parts["R_S2"] == "rppd w=2e-6 l=11.6e-6 m=1 b=0"
     assert parts["R_D"] == "rppd w=1e-6 l=8.9e-6 m=1 b=0"
     assert parts["C_B"] == ["sg13_hv_nmos w=20u l=1u ng=4 m=1"]

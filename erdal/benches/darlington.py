@@ -166,15 +166,6 @@ def switch_current(drops, resistances):
     return sum(drop / resistance for drop, resistance in zip(drops, resistances))
 
 
-def drawn_size(params):
-    """(w, l) in m of an rppd from its 'key=value' parameters."""
-    found = dict(param.split("=", 1) for param in params)
-    try:
-        return tuple(netlist.value(found[key]) for key in ("w", "l"))
-    except (KeyError, netlist.NetlistError):
-        raise StudyError(f"rppd parameters {' '.join(params)} give no w and l") from None
-
-
 def gain_pct(conventional, darlington):
     """What the Darlington gate saves against the conventional one, in % of the conventional figure."""
     if not (math.isfinite(conventional) and math.isfinite(darlington)):
@@ -234,12 +225,11 @@ class Study:
 
         # Each load's drop is taken across its own two nodes and each gets a replica of its own. An
         # extraction marks an rppd postsim=1 where it supplies the heads' wiring itself, which lowers the
-        # model's head resistance, and the wiring is then outside the resistor.
+        # model's head resistance, and the wiring is then outside the resistor. erdal_dbuf_1's loads
+        # also differ in drawn size.
         self.loads, self.drops = {}, {}
         for prefix, gate in GATES.items():
             found = [load_resistor(self.paths[gate], gate, net) for net in cells.CELLS[gate]["load_nets"]]
-            if drawn_size(found[0][0]) != drawn_size(found[1][0]):
-                raise StudyError(f"{gate}: the two load resistors differ in size")
             self.loads[prefix] = [" ".join(["rppd", *params]) for params, _top, _bottom in found]
             self.drops[prefix] = [f"v({self.node(prefix, top)})-v({self.node(prefix, bottom)})"
                                   for _params, top, bottom in found]
