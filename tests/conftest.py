@@ -83,3 +83,19 @@ def buf_operating_point(tmp_path, value):
         assert match, f"ngspice printed no {name}"
         found[name] = float(match.group(1))
     return found["v(y)"], found["-i(vcc)"]
+
+
+# A cell that has no layout generator yet is simulated from its schematic netlist, and one that has a
+# generator only from its extraction.
+def simulated(cell):
+    """The netlist that the tests simulate for a cell, and whether it is the schematic."""
+    if cell not in DRAWN:
+        return ROOT / "cells" / f"{cell}.spice", True
+    return EXTRACTED / f"{cell}.spice", False
+
+
+def header_lines(corner_name):
+    """Model, temperature and supply lines of a corner of the limits, as signoff's header gives them to a
+    bench."""
+    corner = setup.corner(LIMITS, corner_name)
+    return [f"* {corner_name}", *spice._models(corner), f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]

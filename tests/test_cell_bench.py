@@ -1,14 +1,16 @@
 import math
 import re
+from dataclasses import replace
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from conftest import ROOT
-from erdal import cells, netlist, ngspice
+from conftest import CASES, ROOT, header_lines
+from erdal import cells, kit, netlist, ngspice
 from erdal import liberty as reader
 from erdal.benches import cell, measure, runner
-from erdal.characterize import setup, spice
+from erdal.characterize import setup, spice, waveform
 
 EXTRACTED = ROOT / "build" / "extracted"
 LIMITS = ROOT / "signoff" / "erdal.limits.toml"
@@ -490,3 +492,307 @@ def test_gate_output_period_against_the_input(tmp_path):
     result = cell.gate_toggle(bench, "A", {}, rate, "toggle_20ghz")
     assert result["passed"]
     assert result["period"] == pytest.approx(1 / rate, rel=0.01)
+
+
+# Q_S CURRENT
+DBUF = ROOT / "cells" / "erdal_dbuf_1.spice"
+
+
+@pytest.mark.parametrize("first, second", [(0.3e-3, 0.5e-3), (0.5e-3, 0.3e-3)])
+def test_the_peak_is_the_greater_of_two_in_both_orders(first, second):
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert measure.peak(time, [0.0, first, 0.1e-3, second, 0.0], 0.0, 4.0) == (0.5e-3, 1.0 if first > second else 3.0)
+
+
+@pytest.mark.parametrize("stop, expected", [(2.999, 0.1e-3 + 0.999 * 0.4e-3), (3.0, 0.5e-3), (3.001, 0.5e-3)])
+def test_the_peak_counts_only_inside_its_window(stop, expected):
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    value, _moment = measure.peak(time, [0.0, 0.2e-3, 0.1e-3, 0.5e-3, 0.0], 0.0, stop)
+    assert value == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(-0.001, 4.0), (0.0, 4.001), (2.0, 2.0), (3.0, 2.0)])
+def test_a_peak_window_past_the_waveform_or_turned_round_fails(start, stop):
+    with pytest.raises(measure.MeasureError, match="lies outside the waveform"):
+        measure.peak([0.0, 1.0, 2.0, 3.0, 4.0], [0.0] * 5, start, stop)
+
+
+@pytest.mark.parametrize("time, values, message", [
+    ([0.0, 1.0], [0.0], "2 times and 1 values"),
+    ([0.0], [0.0], "1 times and 1 values"),
+    ([0.0, 1.0, 2.0], [0.0, math.nan, 0.0], "not finite"),
+])
+def test_a_garbled_waveform_has_no_peak(time, values, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.peak(time, values, 0.0, 1.0)
+
+
+def test_the_currents_that_leave_node_b_add_up():
+    assert measure.summed([[-0.9e-3, -1.0e-3], [1.0e-3, 1.1e-3], [0.0, 0.4e-3]]) == pytest.approx([0.1e-3, 0.5e-3])
+
+
+@pytest.mark.parametrize("columns", [[], [[]], [[1.0, 2.0], [1.0]], [[1.0, math.inf], [1.0, 2.0]]])
+def test_missing_or_garbled_currents_do_not_add_up(columns):
+    with pytest.raises(measure.MeasureError):
+        measure.summed(columns)
+
+
+def source_data(rising, falling, rise=5e-9, fall=5.3e-9):
+    """Q_S's current as the run gives it: a standing 33 uA with A low, a bump of the given height 11 ps
+    after each edge, and 90 uA with A high."""
+    time = [0.0, rise - 60e-12, rise, rise + 11e-12, rise + 40e-12, fall, fall + 11e-12, fall + 40e-12, fall + 300e-12]
+    current = [33e-6, 33e-6, 33e-6, rising, 90e-6, 90e-6, falling, 33e-6, 33e-6]
+    return {"data": {"time": time}, "current": current, "rise": rise, "fall": fall}
+
+
+@pytest.mark.parametrize("rising, falling", [(0.54e-3, 0.2e-3), (0.2e-3, 0.54e-3)])
+def test_the_figure_is_the_peak_while_a_rises_in_both_orders(rising, falling):
+    found = cell.source_figures(source_data(rising, falling))
+    assert found["peak"] == pytest.approx(rising)
+    assert found["standing"] == pytest.approx(33e-6)
+
+
+@pytest.mark.parametrize("offset, expected", [(-1e-12, 0.4e-3), (1e-12, 0.3e-3)])
+def test_a_bump_just_before_the_window_ends_counts_and_one_just_after_does_not(offset, expected):
+    found = source_data(0.3e-3, 0.1e-3)
+    stop = found["fall"] - cell.LEAD
+    time, current = found["data"]["time"], found["current"]
+    index = next(index for index, moment in enumerate(time) if moment > stop)
+    bump = [(stop - 2e-12, 90e-6), (stop + offset, 0.4e-3), (stop + 2e-12, 90e-6)]
+    if offset < 0:
+        bump.insert(2, (stop, 90e-6))
+    else:
+        bump.insert(1, (stop, 90e-6))
+    time[index:index] = [moment for moment, _value in bump]
+    current[index:index] = [value for _moment, value in bump]
+    assert cell.source_figures(found)["peak"] == pytest.approx(expected)
+
+
+def test_a_run_too_short_for_its_edges_fails():
+    found = source_data(0.54e-3, 0.2e-3)
+    found["rise"] = 40e-12
+    with pytest.raises(cell.CellBenchError, match="lies outside the waveform"):
+        cell.source_figures(found)
+
+
+def test_the_source_parts_of_the_schematic():
+    parts, nodes = cell.source_parts(DBUF, "erdal_dbuf_1")
+    assert {name: element.name for name, element in parts.items()} == {"R_S1": "XR_S1", "R_S2": "XR_S2", "C_B": "XC_B"}
+    assert parts["C_B"].params == {"w": "20u", "l": "1u", "ng": "4", "m": "1"}
+    assert nodes["NODE_B"] == {"node_b"}
+
+
+def test_the_source_parts_through_wire_resistors():
+    parts, nodes = cell.source_parts(CASES / "erdal_dbuf_1_rc.spice", "erdal_dbuf_1")
+    assert {name: element.name for name, element in parts.items()} == {"R_S1": "X3", "R_S2": "X4", "C_B": "X9"}
+    assert nodes["NODE_B"] == {"node_b", "node_b__a_2_7t0", "node_b__a_2_9t0"}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("erdal_dbuf_1_no_cb.spice",
+     "0 sg13_hv_nmos with its gate on NODE_B and the rest on VEE in erdal_dbuf_1, not one (C_B)"),
+    ("erdal_dbuf_1_two_rs1.spice", "2 rppd from NODE_A to NODE_B in erdal_dbuf_1, not one (R_S1)"),
+    ("erdal_dbuf_1_unlabelled_b.spice", "erdal_dbuf_1 has no net NODE_B, which the bench probes"),
+    ("erdal_buf_1_garbled_width.spice", "no subcircuit erdal_dbuf_1"),
+])
+def test_a_netlist_without_one_of_each_part_fails(name, message):
+    with pytest.raises(cell.CellBenchError, match=re.escape(message)):
+        cell.source_parts(CASES / name, "erdal_dbuf_1")
+
+
+def test_a_garbled_part_line_fails(tmp_path):
+    text = DBUF.read_text()
+    assert text.count("XR_S1 NODE_A NODE_B VEE rppd w=2e-6") == 1
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(text.replace("XR_S1 NODE_A NODE_B VEE rppd w=2e-6", "XR_S1 NODE_A NODE_B VEE rppd w="))
+    with pytest.raises(cell.CellBenchError, match="cannot read 'XR_S1"):
+        cell.source_parts(garbled, "erdal_dbuf_1")
+
+
+def replica_bench(path):
+    return SimpleNamespace(cell="erdal_dbuf_1", node=lambda net: f"xdut.{net.lower()}",
+                           source=cell.source_parts(path, "erdal_dbuf_1"))
+
+
+@pytest.mark.parametrize("path", [DBUF, CASES / "erdal_dbuf_1_rc.spice"])
+def test_replicas_sit_at_copies_of_the_labelled_nodes(path):
+    lines, vectors = cell.source_replicas(replica_bench(path))
+    assert lines[:2] == ["eqs_node_a qs_node_a 0 xdut.node_a 0 1", "eqs_node_b qs_node_b 0 xdut.node_b 0 1"]
+    replicas = {line.split()[0]: line.split()[1:] for line in lines[2:]}
+    assert replicas["xqs_r_s1"][:3] == ["qs_node_a", "qs_r_s1", "0"]
+    assert sorted(replicas["xqs_r_s2"][:2]) == ["0", "qs_r_s2"] and replicas["xqs_r_s2"][2] == "0"
+    assert replicas["xqs_c_b"][:5] == ["0", "qs_c_b", "0", "0", "sg13_hv_nmos"]
+    assert replicas["xqs_c_b"][5:] == ["w=20u", "l=1u", "ng=4", "m=1"]
+    for name in ("r_s1", "r_s2", "c_b"):
+        assert replicas[f"vqs_{name}"] == ["qs_node_b", f"qs_{name}", "0"]
+    assert vectors == ["i(vqs_r_s1)", "i(vqs_r_s2)", "i(vqs_c_b)"]
+
+
+def test_a_replica_terminal_off_the_labelled_nets_fails():
+    bench = replica_bench(DBUF)
+    parts, nodes = bench.source
+    bench.source = ({**parts, "C_B": parts["C_B"].__class__("XC_B", ("QS_C", "NODE_B", "VEE", "VEE"),
+                                                            model="sg13_hv_nmos")}, nodes)
+    with pytest.raises(cell.CellBenchError, match="C_B \\(XC_B\\) has a terminal on QS_C"):
+        cell.source_replicas(bench)
+
+
+def test_a_cell_without_a_source_has_no_source_run(tmp_path):
+    bench = cell.Bench("erdal_or2_1", run_of(tmp_path))
+    assert bench.source is None
+    with pytest.raises(cell.CellBenchError, match="erdal_or2_1 has no Darlington source"):
+        cell.source_run(bench)
+
+
+# Q_S CURRENT AGAINST THE DEVICE AND THE NODE VOLTAGES
+# One run of the schematic at typ, standard load, with a 0 V source in series with Q_S's emitter. The
+# second calculation takes R_S1 and R_S2 from the kit's rppd sheet resistance at typ, its width offset
+# and its head resistance (rsh_rppd in cornerRES.lib, weff and rzspec in resistors_mod.lib), and C_B
+# from one ac point at 1 GHz of a lone sg13_hv_nmos of C_B's size at node B's standing voltage. A lone
+# rppd of R_S1's size read 810.4 ohm at 0.75 V against 812.7 ohm from these values.
+# C_B is taken as a capacitance in series with a resistance, both from that ac point (93.7 fF and
+# 37.9 ohm), because its admittance falls to 72 fF at 25 GHz. A bare 93.7 fF over-reads the burst by
+# a third, where the series pair comes within 3 % of the device current.
+MODELS = Path(kit.kit_root()) / "libs.tech" / "ngspice" / "models"
+ACROSS_DEVICE = 0.03  # bench against the device current
+ACROSS_HAND = 0.10  # second calculation against the device current
+PEAK_TIMES = 3e-12  # s, the three peaks
+AC_POINT = 1e9  # Hz
+
+
+def kit_number(name, start, end, pattern):
+    """The one number that a pattern finds in a kit model file between two lines."""
+    text = (MODELS / name).read_text()
+    assert text.count(start) == 1 and text.count(end) == 1, f"{name}: no one section {start.strip()}"
+    found = re.findall(pattern, text[text.index(start):text.index(end)])
+    assert len(found) == 1, f"{name}: {pattern} gives {found} in {start.strip()}"
+    return float(found[0])
+
+
+def hand_resistance(element):
+    """An rppd's resistance at typ from its drawn size: sheet over the effective width, and two heads."""
+    sheet = kit_number("cornerRES.lib", ".LIB res_typ\n", ".ENDL res_typ\n", r"\.param rsh_rppd\s*=\s*([\d.]+)")
+    offset = kit_number("resistors_mod.lib", ".subckt rppd ", ".ends rppd", r"\+weff=w\+([\d.e-]+)")
+    head = kit_number("resistors_mod.lib", ".subckt rppd ", ".ends rppd", r"\+rzspec=([\d.e-]+)")
+    width, length = (netlist.value(element.params[key]) for key in ("w", "l"))
+    assert element.params.get("b", "0") == "0" and element.params.get("m", "1") == "1"
+    return sheet * length / (width + offset) + 2 * head / width
+
+
+def capacitor(folder, element, volts):
+    """C_B as a capacitance in series with a resistance, from one ac point of a lone device of its size
+    with its gate at the given voltage."""
+    params = " ".join(f"{key}={value}" for key, value in element.params.items())
+    deck = "\n".join(["* C_B alone", *header_lines("typ"), f"vgate gate 0 dc {volts:.4f} ac 1",
+                      f"xcapacitor 0 gate 0 0 {element.model} {params}", ".control",
+                      f"ac lin 1 {AC_POINT:g} {AC_POINT:g}", "let conductance = -real(i(vgate))",
+                      "let susceptance = -imag(i(vgate))", *runner.report(["conductance", "susceptance"]),
+                      "quit", ".endc", ".end", ""])
+    found = runner.results(runner.simulate(deck, str(folder), "capacitor"), ["conductance", "susceptance"])
+    impedance = 1 / complex(found["conductance"], found["susceptance"])
+    return -1 / (2 * math.pi * AC_POINT * impedance.imag), impedance.real
+
+
+def series_current(time, volts, farad, ohm):
+    """Current into a capacitance behind a resistance, driven by a waveform that is linear between
+    points, from rest at its first value; each step is solved exactly."""
+    constant = farad * ohm
+    inside, current = volts[0], [0.0]
+    for index in range(1, len(time)):
+        step = time[index] - time[index - 1]
+        slope = (volts[index] - volts[index - 1]) / step
+        inside = (volts[index] - constant * slope
+                  + (inside - volts[index - 1] + constant * slope) * math.exp(-step / constant))
+        current.append((volts[index] - inside) / ohm)
+    return current
+
+
+def emitter_probed(folder):
+    """A copy of the schematic netlist with a 0 V source from Q_S's emitter to node B."""
+    text = DBUF.read_text()
+    old = "XQ_S QS_C NODE_A NODE_B VEE npn13G2 Nx=1\n"
+    assert text.count(old) == 1
+    copy = folder / "erdal_dbuf_1_probed.spice"
+    copy.write_text(text.replace(old, "XQ_S QS_C NODE_A QS_E VEE npn13G2 Nx=1\nVQS_E QS_E NODE_B 0\n"))
+    return copy
+
+
+def derivative(time, values):
+    """Central differences on the run's own time points."""
+    slopes = [(values[1] - values[0]) / (time[1] - time[0])]
+    slopes += [(values[index + 1] - values[index - 1]) / (time[index + 1] - time[index - 1])
+               for index in range(1, len(time) - 1)]
+    return slopes + [(values[-1] - values[-2]) / (time[-1] - time[-2])]
+
+
+@pytest.fixture(scope="module")
+def source_cross_check(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("source")
+    header = folder / "header.spice"
+    header.write_text("\n".join(header_lines("typ")) + "\n")
+    corner = setup.corner(LIMITS, "typ")
+    run = runner.Run(corner="typ", temp=corner["temp"], vdd=corner["vdd"], folder=str(folder / "run"),
+                     header=str(header), netlist=str(DBUF))
+    bench = cell.Bench("erdal_dbuf_1", run)
+
+    # the sizes are read from the netlist as drawn; the run simulates the probed copy
+    probed = emitter_probed(folder)
+    bench.run = replace(run, netlist=str(probed))
+    bench.netlists[0] = probed
+    device, node_a, node_b = "i(v.xdut.vqs_e)", "v(xdut.node_a)", "v(xdut.node_b)"
+    found = cell.source_run(bench, probes=[device, node_a, node_b])
+    data = found["data"]
+    time = data["time"]
+
+    parts, _nodes = bench.source
+    first, second = (hand_resistance(parts[name]) for name in ("R_S1", "R_S2"))
+    standing = waveform.at(time, data[node_b], found["rise"] - cell.LEAD)
+    farad, ohm = capacitor(folder / "capacitor", parts["C_B"], standing)
+    through_c_b = series_current(time, data[node_b], farad, ohm)
+    hand = [b / second + c_b - (a - b) / first for a, b, c_b in zip(data[node_a], data[node_b], through_c_b)]
+    slopes = derivative(time, data[node_b])
+    bare = [b / second + farad * slope - (a - b) / first for a, b, slope in zip(data[node_a], data[node_b], slopes)]
+
+    rising = (found["rise"] - cell.LEAD, found["fall"] - cell.LEAD)
+    falling = (found["fall"] - cell.LEAD, found["stop"])
+    return {"bench": measure.peak(time, found["current"], *rising),
+            "device": measure.peak(time, data[device], *rising),
+            "device_falling": measure.peak(time, data[device], *falling),
+            "hand": measure.peak(time, hand, *rising), "bare": measure.peak(time, bare, *rising),
+            "figures": cell.source_figures(found), "resistors": (first, second), "capacitor": (farad, ohm)}
+
+
+def test_qs_peak_against_the_device_current(source_cross_check):
+    found = source_cross_check
+    assert found["figures"]["peak"] == found["bench"][0]
+    assert found["bench"][0] == pytest.approx(found["device"][0], rel=ACROSS_DEVICE)
+    assert found["bench"][1] == pytest.approx(found["device"][1], abs=PEAK_TIMES)
+
+
+def test_qs_peak_against_the_node_voltages(source_cross_check):
+    found = source_cross_check
+    assert found["hand"][0] == pytest.approx(found["device"][0], rel=ACROSS_HAND)
+    assert found["hand"][1] == pytest.approx(found["device"][1], abs=PEAK_TIMES)
+
+
+def test_the_peak_while_a_falls_does_not_pass_for_the_rise(source_cross_check):
+    found = source_cross_check
+    assert found["device_falling"][0] < (1 - ACROSS_DEVICE) * found["bench"][0] / 2
+    assert abs(found["device_falling"][1] - found["bench"][1]) > 100e-12
+
+
+@pytest.mark.xfail(strict=True, reason="C_B taken as a bare 93.7 fF, C_B * dV(NODE_B)/dt, reads the burst "
+                   "0.70 mA against 0.54 mA from the device, because C_B has 37.9 ohm in series at the burst's "
+                   "speed (its admittance falls to 72 fF at 25 GHz); the series pair of the test above stands in")
+def test_qs_peak_against_a_bare_capacitance(source_cross_check):
+    found = source_cross_check
+    assert found["bare"][0] == pytest.approx(found["device"][0], rel=ACROSS_HAND)
+
+
+def test_the_hand_values_are_those_of_the_drawn_sizes(source_cross_check):
+    """R_S1 and R_S2 near 0.81 and 1.54 kohm, C_B near 94 fF behind about 38 ohm; a netlist read with
+    the wrong part in either place would be a factor of 2 off."""
+    first, second = source_cross_check["resistors"]
+    farad, ohm = source_cross_check["capacitor"]
+    assert 700 < first < 950 and 1300 < second < 1800
+    assert 70e-15 < farad < 120e-15 and 10 < ohm < 100

@@ -3,12 +3,13 @@ import shutil
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, header_lines, simulated
 from erdal import cells, config, kit, ngspice
 from erdal.benches import headroom
 
 LIMITS = ROOT / "signoff" / "erdal.limits.toml"
 SCHEMATIC_BUF = ROOT / "cells" / "erdal_buf_1.spice"
+SCHEMATIC_DBUF = ROOT / "cells" / "erdal_dbuf_1.spice"
 CASE = {"headroom.raw": CASES / "headroom_buf_raw.txt", "run.log": CASES / "headroom_buf_run.txt",
         "cells.spice": CASES / "extracted_buf.spice"}
 
@@ -86,7 +87,8 @@ def source(deck, net):
 
 
 # STATES
-@pytest.mark.parametrize("cell, count", [("erdal_buf_1", 2), ("erdal_or2_1", 4), ("erdal_latch_1", 6)])
+@pytest.mark.parametrize("cell, count", [("erdal_buf_1", 2), ("erdal_dbuf_1", 2), ("erdal_or2_1", 4),
+                                         ("erdal_latch_1", 6)])
 def test_logic_cells_have_their_states(cell, count):
     assert len(headroom.states(cell)) == count
 
@@ -153,6 +155,15 @@ def test_latch_clock_comes_from_a_buffer_that_is_not_judged(deck):
     assert not [line for line in lines if "xlatch_clk_buffer" in line and line.startswith("echo")]
 
 
+def test_darlington_takes_a_alone_against_vbb(deck):
+    lines = deck.splitlines()
+    assert "xdbuf dbuf_a dbuf_y dbuf_y_n vcc 0 vcs vbb erdal_dbuf_1" in lines
+    assert source(deck, "dbuf_a") == [0, 0, -0.3]
+    assert not [line for line in lines if line.startswith("vdbuf_") and not line.startswith("vdbuf_a ")]
+    assert re.findall(r"^echo STEP (\d) xdbuf (\S+) (.+)$", deck, re.MULTILINE) == [("1", "49n", "A=1"),
+                                                                                     ("2", "99n", "A=0")]
+
+
 def test_latch_steps_through_its_states_in_order(deck):
     # levels at each breakpoint: a changed input adds two points
     assert source(deck, "latch_d") == [0, 0, -0.3, -0.3, 0]
@@ -164,7 +175,7 @@ def test_latch_steps_through_its_states_in_order(deck):
 
 def test_every_cell_is_sampled_at_the_end_of_each_of_its_states(deck):
     steps = re.findall(r"^echo STEP (\d) (\S+) (\S+) ", deck, re.MULTILINE)
-    assert len(steps) == 6 + 2 + 4 + 6
+    assert len(steps) == 6 + 2 + 2 + 4 + 6
     assert [step for step in steps if step[1] == "xbias"][-1] == ("6", "xbias", "299n")
     assert [step for step in steps if step[1] == "xbuf"] == [("1", "xbuf", "49n"), ("2", "xbuf", "99n")]
 
@@ -276,6 +287,14 @@ def test_a_missing_subcircuit_fails():
 
 def test_the_schematic_has_five_npn13g2():
     assert headroom.schematic_transistors(SCHEMATIC_BUF, "erdal_buf_1") == {"Q1", "Q2", "Q3", "Q4", "Q5"}
+
+
+def test_the_darlington_schematic_is_read_with_q_s_and_q_c():
+    found = headroom.transistors(SCHEMATIC_DBUF, "erdal_dbuf_1")
+    assert {name: nodes for name, *nodes in found} == {
+        "XQ1": ["NODE_C", "A", "NODE_A"], "XQ2": ["Y_U", "VBB", "NODE_A"], "XQ_S": ["QS_C", "NODE_A", "NODE_B"],
+        "XQ_C": ["NODE_C", "VBB", "QS_C"], "XQ4": ["VCC", "Y_U", "Y"], "XQ5": ["VCC", "NODE_C", "Y_N"],
+        "XQ_D": ["Y_N", "NODE_A", "QD_E"]}
 
 
 @pytest.mark.parametrize("name, message", [
@@ -477,6 +496,37 @@ def test_currents_about_the_threshold_whatever_the_order(order):
     assert [row[2] for row in near] == ["Q3"]
 
 
+# Q_S carries a few uA standing in the cold and about 0.2 mA in the heat, so it and its cascode Q_C
+# cross the conduction threshold from one point to the next and from one state to the other.
+def darlington(*entries):
+    return rows(*entries, cell="erdal_dbuf_1")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_q_s_counts_for_the_highest_vce_in_every_state_whatever_the_order(order):
+    entries = [("A=1", "Q_S", 0.91, 1.9e-4), ("A=0", "Q_S", 0.97, 3e-6)]
+    worst = headroom.judge(darlington(*(entries[::-1] if order else entries)))
+    assert worst[("erdal_dbuf_1", "Q_S")] == {"max": (0.97, "A=0"), "min": (0.91, "A=1")}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_q_c_counts_for_the_lowest_vce_only_where_it_conducts_whatever_the_order(order):
+    entries = [("A=1", "Q_C", 0.25, 9.99e-6), ("A=0", "Q_C", 0.35, 1e-5)]
+    worst = headroom.judge(darlington(*(entries[::-1] if order else entries)))
+    assert worst[("erdal_dbuf_1", "Q_C")] == {"max": (0.35, "A=0"), "min": (0.35, "A=0")}
+
+
+@pytest.mark.parametrize("current, low", [(9.99e-6, 0.55), (1e-5, 0.29)])
+def test_q_s_sets_the_cell_lowest_only_from_the_threshold(current, low):
+    entries = [("A=1", "Q1", 0.55, 1e-3), ("A=1", "Q_S", 0.29, current), ("A=0", "Q_S", 1.61, 2e-6)]
+    assert headroom.cell_figures(headroom.judge(darlington(*entries))) == {"erdal_dbuf_1": (1.61, low)}
+
+
+def test_q_s_off_in_both_states_is_listed_as_off():
+    worst = headroom.judge(darlington(("A=1", "Q_S", 0.9, 8e-6), ("A=0", "Q_S", 0.95, 3e-6)))
+    assert worst[("erdal_dbuf_1", "Q_S")] == {"max": (0.95, "A=0"), "min": None}
+
+
 # OUTPUT SIDE
 def output(expected, difference):
     return ("erdal_latch_1", "hold Q=1 D=0", "Q", "Q_N", expected, difference)
@@ -570,8 +620,8 @@ def test_cross_check_fails_with_two_swings_with_a_low():
 
 
 # FIGURE NAMES
-@pytest.mark.parametrize("cell, short", [("erdal_bias_1", "bias"), ("erdal_buf_1", "buf"), ("erdal_or2_1", "or2"),
-                                         ("erdal_latch_1", "latch")])
+@pytest.mark.parametrize("cell, short", [("erdal_bias_1", "bias"), ("erdal_buf_1", "buf"), ("erdal_dbuf_1", "dbuf"),
+                                         ("erdal_or2_1", "or2"), ("erdal_latch_1", "latch")])
 def test_figure_names_come_from_the_headroom_rows(limits, cell, short):
     assert headroom.figure_names(limits, cell) == [f"{short}_vce_max_v", f"{short}_vce_min_v"]
 
@@ -582,42 +632,80 @@ def test_a_cell_without_headroom_rows_fails():
 
 
 # NGSPICE
-def test_deck_passes_at_typ_on_the_extracted_netlists(tmp_path, limits, deck):
+@pytest.fixture(scope="module")
+def typ_run(tmp_path_factory, deck):
     """The generated deck run as signoff runs it: models, temperature and supply ahead of it, and the
-    extracted cells in cells.spice beside it."""
-    extracted = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in cells.CELLS]
-    missing = [str(path) for path in extracted if not path.exists()]
+    cells in cells.spice beside it, each extracted once its layout exists and from its schematic till then."""
+    netlists = [simulated(cell)[0] for cell in cells.CELLS]
+    missing = [str(path) for path in netlists if not path.exists()]
     assert not missing, f"build the extracted netlists first (make all): {missing}"
-    folder = tmp_path / "typ"
-    folder.mkdir()
-    shutil.copyfile(extracted[0], folder / "cells.spice")
-    with open(folder / "cells.spice", "a") as handle:
-        for path in extracted[1:]:
-            handle.write(path.read_text())
-    corner = config.corner(limits, "typ")
-    models = kit.kit_root() + "/libs.tech/ngspice/models"
-    header = ["* headroom bench at typ", *(f".lib {models}/{library} {corner[model]}" for model, library in config.MODELS),
-              f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}", ".include cells.spice"]
+    folder = tmp_path_factory.mktemp("typ")
+    (folder / "cells.spice").write_text("".join(path.read_text() for path in netlists))
+    header = [*header_lines("typ"), ".include cells.spice"]
     code, _output = ngspice.run("\n".join(header) + "\n" + deck, str(folder), "run", 300)
     assert code == 0
-    lines = headroom.post(folder, LIMITS, heading="typ")
-    assert set(figures(lines)) == {f"{short}_vce_{bound}_v" for short in ("bias", "buf", "or2", "latch")
+    return folder, headroom.post(folder, LIMITS, heading="typ")
+
+
+def test_deck_passes_at_typ(typ_run, limits):
+    folder, lines = typ_run
+    assert set(figures(lines)) == {f"{short}_vce_{bound}_v" for short in ("bias", "buf", "dbuf", "or2", "latch")
                                    for bound in ("max", "min")}
-    for cell in ("erdal_buf_1", "erdal_or2_1", "erdal_latch_1"):
+    for cell in ("erdal_buf_1", "erdal_dbuf_1", "erdal_or2_1", "erdal_latch_1"):
         name = headroom.swing_name(limits, cell)
         assert len([line for line in lines if line.startswith(f"{name} = ")]) == len(headroom.states(cell))
     assert "| erdal_latch_1 | Q7 |" in (folder / "headroom.md").read_text()
 
-    # Hand check of the swing with A low: the tail times R_L2, read as the drop from VCC to Q4's base
-    # y_u, less the Vbe by which the high follower exceeds the low one at its larger current and the
-    # small drop on the other load. The two came to 6 to 11 mV in the twelve runs; 20 mV still
-    # catches a factor of 2 or a swapped sense.
+
+def test_swing_of_the_buffer_against_its_load_drop(typ_run, limits):
+    """Hand check of the swing with A low: the tail times R_L2, read as the drop from VCC to Q4's base
+    y_u, less the Vbe by which the high follower exceeds the low one at its larger current and the
+    small drop on the other load. The two came to 6 to 11 mV in the twelve runs; 20 mV still catches a
+    factor of 2 or a swapped sense."""
+    folder, lines = typ_run
     vectors = headroom.read_raw(folder / "headroom.raw")
     index = next(index for index, time in enumerate(vectors["time"])
                  if abs(time - headroom.sample_time(1) * 1e-9) < 1e-12)
     drop = (vectors["v(vcc)"][index] - vectors["v(xbuf.y_u)"][index]) * 1000
     buffer = [value for name, value in printed(lines) if name == headroom.swing_name(limits, "erdal_buf_1")]
     assert 0 < drop - buffer[1] < 20
+
+
+def darlington_rows(folder):
+    """Rows of erdal_dbuf_1's transistors in each of its states, measured from the run's raw file."""
+    instances, samples, _expected = headroom.read_log(folder / "run.log")
+    devices = {"erdal_dbuf_1": headroom.transistors(folder / "cells.spice", "erdal_dbuf_1")}
+    waves = headroom.Waves(headroom.read_raw(folder / "headroom.raw"))
+    samples = [sample for sample in samples if sample[1] == "xdbuf"]
+    return headroom.measure(waves, {"xdbuf": instances["xdbuf"]}, samples, devices), samples, waves
+
+
+def test_q_s_and_q_c_count_in_the_printed_figures(typ_run):
+    """Both states of both devices lie within the printed extremes: every Vce under the highest, and
+    every Vce at the conduction threshold or above it over the lowest."""
+    folder, lines = typ_run
+    found, _samples, _waves = darlington_rows(folder)
+    high, low = figures(lines)["dbuf_vce_max_v"], figures(lines)["dbuf_vce_min_v"]
+    for device in ("Q_S", "Q_C"):
+        rows = [row for row in found if row[2] == device]
+        assert sorted(row[1] for row in rows) == ["A=0", "A=1"], device
+        for _cell, state, _device, vce, _vbe, current in rows:
+            assert vce <= high, (device, state)
+            if current >= headroom.ON_CURRENT:
+                assert vce >= low, (device, state)
+
+
+def test_q_s_and_q_c_share_the_drop_from_node_c_to_node_b(typ_run):
+    """Q_S and Q_C are in series from node C to node B, both labelled nets, so their Vce add up to
+    V(NODE_C) - V(NODE_B) in each state, up to the wire between a label and a terminal once the cell is
+    extracted (20 mV). The rows come from the netlist's terminals, so a wrong terminal or sense shows."""
+    folder, _lines = typ_run
+    found, samples, waves = darlington_rows(folder)
+    for _step, _name, time, state in samples:
+        vce = {device: value for _cell, row_state, device, value, _vbe, _current in found if row_state == state}
+        drop = waves.voltage("xdbuf.node_c", time) - waves.voltage("xdbuf.node_b", time)
+        assert vce["Q_S"] + vce["Q_C"] == pytest.approx(drop, abs=0.02), state
+        assert 0.5 < vce["Q_S"] < 1.2 and 0.5 < vce["Q_C"] < 1.2, state
 
 
 # RUN POINT

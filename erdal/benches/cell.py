@@ -14,7 +14,7 @@ CONFIG = ROOT / "signoff" / "erdal.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 LOADS = ROOT / "benches" / "loads.sp"
 DIVIDER = ROOT / "benches" / "divide_by_2.sp"
-BENCHES = {"erdal_buf_1": "buf", "erdal_or2_1": "or2", "erdal_latch_1": "latch"}
+BENCHES = {"erdal_buf_1": "buf", "erdal_dbuf_1": "dbuf", "erdal_or2_1": "or2", "erdal_latch_1": "latch"}
 LOAD_CELLS = {"U": "erdal_or2_1", "L": "erdal_latch_1"}  # the input that loads an output of each level
 HELD = "erdal_or2_1"  # its A levels hold the loads' unused inputs
 
@@ -46,6 +46,17 @@ HOLD = 1e-9
 WARM = 8  # periods before the window
 COUNTED = 8  # periods in the window
 SINE_POINTS = 32  # PWL points per period
+
+
+# DARLINGTON SOURCE
+# Under a layout fault signoff lets a bench probe only the nets labelled in the top cell, and Q_S's
+# emitter is not one of them, so its current is not read from the device. Kirchhoff at node B gives
+# it as the current that leaves node B through R_S1, R_S2 and C_B. Each of these is a replica of the
+# drawn device in the same run, its terminals held at copies of the labelled node voltages and its
+# bulk at VEE as in the cell, so that no resistance or capacitance value is assumed. The wiring
+# capacitance of node B in an extraction has no replica, so the figure reads low by its share.
+SOURCE_CELLS = ("erdal_dbuf_1",)
+SOURCE_NETS = ("NODE_A", "NODE_B")
 
 
 class CellBenchError(runner.BenchError):
@@ -84,6 +95,69 @@ def load_resistor(path, cell, net):
     if len(found) != 1:
         raise CellBenchError(f"{path}: {len(found)} rppd from VCC to {net} in {cell}, not one")
     return found[0]
+
+
+def source_parts(path, cell):
+    """R_S1, R_S2 and C_B of the Darlington source, each the one element of the cell that joins its nets:
+    an rppd from node A to node B, an rppd from node B to VEE, and an sg13_hv_nmos with its gate on node B
+    and its drain, source and bulk on VEE. With wire resistance, each net may be any node of it.
+
+    Returns the elements by name and the nodes of node A, node B and VEE."""
+    try:
+        circuit = netlist.read(path, cell, netlist.EXTRACTED)
+    except netlist.NetlistError as error:
+        raise CellBenchError(str(error)) from None
+    named = {net.lower() for element in circuit.elements for net in element.nets}
+    missing = [net for net in SOURCE_NETS if net.lower() not in named]
+    if missing:
+        raise CellBenchError(f"{path}: {cell} has no net {' '.join(missing)}, which the bench probes")
+    node_a, node_b, vee = (circuit.net_nodes(net) for net in (*SOURCE_NETS, "VEE"))
+
+    def joins(element, first, second):
+        one, other = (net.lower() for net in element.nets[:2])
+        return (one in first and other in second) or (one in second and other in first)
+
+    resistors = [element for element in circuit.instances("rppd") if len(element.nets) == 3]
+    capacitors = [element for element in circuit.instances("sg13_hv_nmos") if len(element.nets) == 4]
+    found = {
+        "R_S1": [element for element in resistors if joins(element, node_a, node_b)],
+        "R_S2": [element for element in resistors if joins(element, node_b, vee)],
+        "C_B": [element for element in capacitors if element.nets[1].lower() in node_b
+                and all(net.lower() in vee for net in (element.nets[0], *element.nets[2:]))],
+    }
+    described = {"R_S1": "rppd from NODE_A to NODE_B", "R_S2": "rppd from NODE_B to VEE",
+                 "C_B": "sg13_hv_nmos with its gate on NODE_B and the rest on VEE"}
+    for name, elements in found.items():
+        if len(elements) != 1:
+            raise CellBenchError(f"{path}: {len(elements)} {described[name]} in {cell}, not one ({name})")
+    nodes = dict(zip((*SOURCE_NETS, "VEE"), (node_a, node_b, vee)))
+    return {name: elements[0] for name, elements in found.items()}, nodes
+
+
+def source_replicas(bench):
+    """Lines of the replicas of R_S1, R_S2 and C_B, and the vectors of the currents that leave node B
+    through each of them."""
+    copies = {"node_a": "qs_node_a", "node_b": "qs_node_b"}
+    lines = [f"e{copy} {copy} 0 {bench.node(net)} 0 1" for net, copy in zip(SOURCE_NETS, copies.values())]
+    vectors = []
+    parts, nodes = bench.source
+    for name, element in parts.items():
+        probe = f"qs_{name.lower()}"
+        terminals = []
+        for net in element.nets:
+            if net.lower() in nodes["NODE_B"]:
+                terminals.append(probe)
+            elif net.lower() in nodes["NODE_A"]:
+                terminals.append(copies["node_a"])
+            elif net.lower() in nodes["VEE"]:
+                terminals.append("0")
+            else:
+                raise CellBenchError(f"{bench.cell}: {name} ({element.name}) has a terminal on {net}")
+        params = " ".join(f"{key}={value}" for key, value in element.params.items())
+        lines += [f"vqs_{name.lower()} {copies['node_b']} {probe} 0",
+                  f"xqs_{name.lower()} {' '.join(terminals)} {element.model} {params}"]
+        vectors.append(f"i(vqs_{name.lower()})")
+    return lines, vectors
 
 
 # DECKS
@@ -157,6 +231,8 @@ class Bench:
         self.replica = load_resistor(run.netlist, cell, self.load_nets[0])
         if load_resistor(run.netlist, cell, self.load_nets[1]) != self.replica:
             raise CellBenchError(f"{cell}: the two load resistors differ in size")
+
+        self.source = source_parts(run.netlist, cell) if cell in SOURCE_CELLS else None
 
     @staticmethod
     def rail_nets(port, vcc):
@@ -342,6 +418,37 @@ def gate_edges(bench):
     return {"delay": edges}
 
 
+# Q_S CURRENT WHILE A RISES
+def source_run(bench, probes=()):
+    """Q_S's emitter current at the standard load, with A rising and then falling, summed at node B from
+    the replicas; probes are further vectors to write. Returns the current, the data and the edges."""
+    if not bench.source:
+        raise CellBenchError(f"{bench.cell} has no Darlington source")
+    rise, fall, stop = SETTLE, SETTLE + EDGE_GAP, SETTLE + 2 * EDGE_GAP
+    deck = Deck(bench, f"{bench.cell} Q_S current at the standard load")
+    bench.dut(deck)
+    bench.loads(deck, "standard")
+    lines, currents = source_replicas(bench)
+    deck.add(*lines)
+    bench.drive(deck, {"A": spice.Drive("A", 0).to(rise, 1, SLEW).to(fall, 0, SLEW)})
+    vectors = [*currents, *probes]
+    data, _output = bench.waves(deck.text(transient(stop, FAST_STEP, "source", vectors)), "source", vectors)
+    current = measure.summed([data[vector] for vector in currents])
+    return {"current": current, "data": data, "rise": rise, "fall": fall, "stop": stop}
+
+
+def source_figures(found):
+    """Peak of Q_S's current from just before A rises to just before it falls, and the current standing
+    with A low just before the rise, in A."""
+    time, current = found["data"]["time"], found["current"]
+    start = found["rise"] - LEAD
+    try:
+        standing = waveform.at(time, current, start)
+    except waveform.WaveformError as error:
+        raise CellBenchError(f"source: {error}") from None
+    return {"peak": measure.peak(time, current, start, found["fall"] - LEAD)[0], "standing": standing}
+
+
 def latch_edges(bench):
     """D to Q while transparent, and CLK to Q for a D set while the latch holds."""
     enable, data_pin = bench.entry["latch"]["enable"], bench.entry["latch"]["data_in"]
@@ -490,6 +597,10 @@ def figures(bench):
     found = toggle(bench)
     lines += [("toggle_ghz", found["rate"] / 1e9), ("toggle_swing_pct", found["share"] * 100),
               ("toggle_period_ps", found["period"] * 1e12)]
+
+    if bench.source:
+        source = source_figures(source_run(bench))
+        lines += [("qs_peak_ma", source["peak"] * 1e3), ("qs_standing_ma", source["standing"] * 1e3)]
     return lines
 
 

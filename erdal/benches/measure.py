@@ -76,6 +76,31 @@ def tail_current(drops, resistance):
     return max(drops) / resistance
 
 
+# CURRENTS
+def summed(columns):
+    """Sum of several waveforms on one time base, point by point."""
+    columns = [list(column) for column in columns]
+    if not columns or any(len(column) != len(columns[0]) for column in columns) or not columns[0]:
+        raise MeasureError(f"waveforms of {[len(column) for column in columns]} points do not add up")
+    if not all(math.isfinite(value) for column in columns for value in column):
+        raise MeasureError("a waveform to be summed holds a value that is not finite")
+    return [sum(values) for values in zip(*columns)]
+
+
+def peak(time, values, start, stop):
+    """Greatest value in [start, stop] and its time, linear between points."""
+    if len(time) != len(values) or len(time) < 2:
+        raise MeasureError(f"{len(time)} times and {len(values)} values")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the waveform")
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError("the waveform holds a value that is not finite")
+    found = [(waveform.at(time, values, start), start), (waveform.at(time, values, stop), stop)]
+    found += [(value, moment) for moment, value in zip(time, values) if start < moment < stop]
+    value, moment = max(found, key=lambda item: item[0])
+    return value, moment
+
+
 # EDGES
 def worst_edges(edges):
     """The slower rising and slower falling edge, and the slower of the two.
