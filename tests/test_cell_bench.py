@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from conftest import CASES, ROOT, header_lines
+from conftest import CASES, DRAWN, ROOT, header_lines
 from erdal import cells, kit, netlist, ngspice
 from erdal import liberty as reader
 from erdal.benches import cell, measure, runner
@@ -527,16 +527,6 @@ def test_a_garbled_waveform_has_no_peak(time, values, message):
         measure.peak(time, values, 0.0, 1.0)
 
 
-def test_the_currents_that_leave_node_b_add_up():
-    assert measure.summed([[-0.9e-3, -1.0e-3], [1.0e-3, 1.1e-3], [0.0, 0.4e-3]]) == pytest.approx([0.1e-3, 0.5e-3])
-
-
-@pytest.mark.parametrize("columns", [[], [[]], [[1.0, 2.0], [1.0]], [[1.0, math.inf], [1.0, 2.0]]])
-def test_missing_or_garbled_currents_do_not_add_up(columns):
-    with pytest.raises(measure.MeasureError):
-        measure.summed(columns)
-
-
 def source_data(rising, falling, rise=5e-9, fall=5.3e-9):
     """Q_S's current as the run gives it: a standing 33 uA with A low, a bump of the given height 11 ps
     after each edge, and 90 uA with A high."""
@@ -575,24 +565,36 @@ def test_a_run_too_short_for_its_edges_fails():
         cell.source_figures(found)
 
 
+def names(parts):
+    return {part: [element[0].name if isinstance(element, tuple) else element.name for element in elements]
+            for part, elements in parts.items()}
+
+
 def test_the_source_parts_of_the_schematic():
     parts, nodes = cell.source_parts(DBUF, "erdal_dbuf_1")
-    assert {name: element.name for name, element in parts.items()} == {"R_S1": "XR_S1", "R_S2": "XR_S2", "C_B": "XC_B"}
-    assert parts["C_B"].params == {"w": "20u", "l": "1u", "ng": "4", "m": "1"}
+    assert names(parts) == {"R_S1": ["XR_S1"], "R_S2": ["XR_S2"], "C_B": ["XC_B"], "wires": [], "ground": [],
+                            "wiring": [], "left_out": []}
+    assert parts["C_B"][0].params == {"w": "20u", "l": "1u", "ng": "4", "m": "1"}
     assert nodes["NODE_B"] == {"node_b"}
 
 
 def test_the_source_parts_through_wire_resistors():
     parts, nodes = cell.source_parts(CASES / "erdal_dbuf_1_rc.spice", "erdal_dbuf_1")
-    assert {name: element.name for name, element in parts.items()} == {"R_S1": "X3", "R_S2": "X4", "C_B": "X9"}
-    assert nodes["NODE_B"] == {"node_b", "node_b__a_2_7t0", "node_b__a_2_9t0"}
+    assert names(parts) == {"R_S1": ["X3"], "R_S2": ["X4"], "C_B": ["X9", "X10"],
+                            "wires": ["Rw3", "Rw4", "Rw5", "Rw6", "Rw7"],
+                            "ground": [f"Rw{index}" for index in range(20, 29)],
+                            "wiring": ["Cw0", "Cw1", "Cw2"], "left_out": ["Cw3"]}
+    assert [net for _capacitor, net in parts["wiring"]] == ["VEE", "NODE_A", "VCC"]
+    assert nodes["NODE_B"] == {"node_b", "node_b__label0xn1", "node_b__label0xt0", "node_b__label0xt1",
+                               "node_b__label0xt2", "node_b__label0xt3"}
 
 
 @pytest.mark.parametrize("name, message", [
-    ("erdal_dbuf_1_no_cb.spice",
-     "0 sg13_hv_nmos with its gate on NODE_B and the rest on VEE in erdal_dbuf_1, not one (C_B)"),
+    ("erdal_dbuf_1_no_cb.spice", "no sg13_hv_nmos with its gate on NODE_B and the rest on VEE in erdal_dbuf_1 (C_B)"),
     ("erdal_dbuf_1_two_rs1.spice", "2 rppd from NODE_A to NODE_B in erdal_dbuf_1, not one (R_S1)"),
     ("erdal_dbuf_1_unlabelled_b.spice", "erdal_dbuf_1 has no net NODE_B, which the bench probes"),
+    ("erdal_dbuf_1_rc_emitter_away.spice", "Q_S (XQ_S) has its emitter on node_b__label0xn1, away from the label"),
+    ("erdal_dbuf_1_rc_extra_part.spice", "X13 of erdal_dbuf_1 touches NODE_B and is none of Q_S, R_S1, R_S2, C_B"),
     ("erdal_buf_1_garbled_width.spice", "no subcircuit erdal_dbuf_1"),
 ])
 def test_a_netlist_without_one_of_each_part_fails(name, message):
@@ -600,39 +602,85 @@ def test_a_netlist_without_one_of_each_part_fails(name, message):
         cell.source_parts(CASES / name, "erdal_dbuf_1")
 
 
-def test_a_garbled_part_line_fails(tmp_path):
+@pytest.mark.parametrize("old, new, message", [
+    ("XR_S1 NODE_A NODE_B VEE rppd w=2e-6", "XR_S1 NODE_A NODE_B VEE rppd w=", "cannot read 'XR_S1"),
+    ("XQ_S QS_C NODE_A NODE_B VEE npn13G2 Nx=1\n", "", "0 npn13G2 with the emitter on NODE_B in erdal_dbuf_1"),
+    ("XQ_S QS_C NODE_A NODE_B VEE npn13G2 Nx=1\n",
+     "XQ_S QS_C NODE_A NODE_B VEE npn13G2 Nx=1\nXQ_T QS_C NODE_A NODE_B VEE npn13G2 Nx=1\n",
+     "2 npn13G2 with the emitter on NODE_B in erdal_dbuf_1"),
+    ("XR_S2 NODE_B VEE VEE rppd", "XR_S2 NODE_B VEE rppd", "XR_S2 of erdal_dbuf_1 touches NODE_B"),
+])
+def test_a_garbled_or_missing_part_line_fails(tmp_path, old, new, message):
     text = DBUF.read_text()
-    assert text.count("XR_S1 NODE_A NODE_B VEE rppd w=2e-6") == 1
+    assert text.count(old) == 1
     garbled = tmp_path / "garbled.spice"
-    garbled.write_text(text.replace("XR_S1 NODE_A NODE_B VEE rppd w=2e-6", "XR_S1 NODE_A NODE_B VEE rppd w="))
-    with pytest.raises(cell.CellBenchError, match="cannot read 'XR_S1"):
+    garbled.write_text(text.replace(old, new))
+    with pytest.raises(cell.CellBenchError, match=re.escape(message)):
         cell.source_parts(garbled, "erdal_dbuf_1")
 
 
 def replica_bench(path):
-    return SimpleNamespace(cell="erdal_dbuf_1", node=lambda net: f"xdut.{net.lower()}",
-                           source=cell.source_parts(path, "erdal_dbuf_1"))
+    """The parts of a netlist, with the top-level nodes that the cell bench gives its ports and inner nets."""
+    ports = cells.CELLS["erdal_dbuf_1"]["ports"]
+
+    def node(net):
+        return cell.Bench.rail_nets(net, "vcc") if net in ports else f"xdut.{net.lower()}"
+
+    return SimpleNamespace(cell="erdal_dbuf_1", node=node, source=cell.source_parts(path, "erdal_dbuf_1"))
 
 
-@pytest.mark.parametrize("path", [DBUF, CASES / "erdal_dbuf_1_rc.spice"])
-def test_replicas_sit_at_copies_of_the_labelled_nodes(path):
-    lines, vectors = cell.source_replicas(replica_bench(path))
-    assert lines[:2] == ["eqs_node_a qs_node_a 0 xdut.node_a 0 1", "eqs_node_b qs_node_b 0 xdut.node_b 0 1"]
-    replicas = {line.split()[0]: line.split()[1:] for line in lines[2:]}
-    assert replicas["xqs_r_s1"][:3] == ["qs_node_a", "qs_r_s1", "0"]
-    assert sorted(replicas["xqs_r_s2"][:2]) == ["0", "qs_r_s2"] and replicas["xqs_r_s2"][2] == "0"
-    assert replicas["xqs_c_b"][:5] == ["0", "qs_c_b", "0", "0", "sg13_hv_nmos"]
-    assert replicas["xqs_c_b"][5:] == ["w=20u", "l=1u", "ng=4", "m=1"]
-    for name in ("r_s1", "r_s2", "c_b"):
-        assert replicas[f"vqs_{name}"] == ["qs_node_b", f"qs_{name}", "0"]
+def replicas(path):
+    lines, total, vectors = cell.source_replicas(replica_bench(path))
+    assert total == "i(vqs_node_b)"
+    return {line.split()[0]: line.split()[1:] for line in lines}, vectors
+
+
+def test_replicas_of_the_schematic_sit_at_copies_of_the_labelled_nodes():
+    found, vectors = replicas(DBUF)
+    assert found == {
+        "eqs_node_a": ["qs_node_a", "0", "xdut.node_a", "0", "1"],
+        "eqs_node_b": ["qs_drive", "0", "xdut.node_b", "0", "1"],
+        "vqs_node_b": ["qs_drive", "qs_node_b", "0"],
+        "vqs_r_s1": ["qs_node_b", "qs_r_s1", "0"],
+        "xqs_r_s1": ["qs_node_a", "qs_r_s1", "0", "rppd", "w=2e-6", "l=6.0e-6", "m=1", "b=0"],
+        "vqs_r_s2": ["qs_node_b", "qs_r_s2", "0"],
+        "xqs_r_s2": ["qs_r_s2", "0", "0", "rppd", "w=2e-6", "l=11.6e-6", "m=1", "b=0"],
+        "vqs_c_b": ["qs_node_b", "qs_c_b", "0"],
+        "xqs_c_b": ["0", "qs_c_b", "0", "0", "sg13_hv_nmos", "w=20u", "l=1u", "ng=4", "m=1"]}
     assert vectors == ["i(vqs_r_s1)", "i(vqs_r_s2)", "i(vqs_c_b)"]
+
+
+def test_replicas_of_an_extraction_hang_from_copies_of_the_wires():
+    found, vectors = replicas(CASES / "erdal_dbuf_1_rc.spice")
+    pieces = ["node_b__label0xn1", "node_b__label0xt0", "node_b__label0xt1", "node_b__label0xt2", "node_b__label0xt3"]
+    piece = {name: f"qs_node_b_{index}" for index, name in enumerate(pieces)}
+    ground = ["vee__label4xt12", "vee__label4xt13", "vee__label4xt15", "vee__label4xt3", "vee__label4xt4",
+              "vee__label4xt5", "vee__label4xt6", "vee__label4xt7", "vee__label4xt8"]
+    piece.update({name: f"qs_vee_{index}" for index, name in enumerate(ground)})
+    assert found["rqs_wire4"] == ["qs_node_b", piece["node_b__label0xn1"], "2.2505"]
+    assert found["rqs_wire2"] == [piece["node_b__label0xn1"], piece["node_b__label0xt3"], "91.5592"]
+    assert found["rqs_wire5"] == ["0", piece["vee__label4xt3"], "1.2"]
+    assert found["rqs_wire10"] == [piece["vee__label4xt7"], piece["vee__label4xt8"], "0.4"]
+    assert found["vqs_r_s1"] == [piece["node_b__label0xt0"], "qs_r_s1", "0"]
+    assert found["xqs_r_s1"][:3] == ["qs_r_s1", "qs_node_a", piece["vee__label4xt3"]]
+    assert found["vqs_c_b_1"] == [piece["node_b__label0xt3"], "qs_c_b_1", "0"]
+    assert found["xqs_c_b_1"][:4] == [piece["vee__label4xt8"], "qs_c_b_1", piece["vee__label4xt7"],
+                                      piece["vee__label4xt6"]]
+    assert found["xqs_c_b_1"][4:] == ["sg13_hv_nmos", "ad=1.7p", "pd=10.68u", "as=0", "ps=0", "w=5u", "l=1u",
+                                      "pre_layout=0"]
+    assert found["cqs_wiring0"] == [piece["node_b__label0xn1"], "0", "2.1e-15"]
+    assert found["cqs_wiring1"] == ["qs_node_a", "qs_node_b", "4e-16"]
+    assert found["cqs_wiring2"] == ["qs_copy_vcc", piece["node_b__label0xt2"], "7e-17"]
+    assert found["eqs_copy_vcc"] == ["qs_copy_vcc", "0", "vcc", "0", "1"]
+    assert sorted(name for name in found if name.startswith("cqs")) == ["cqs_wiring0", "cqs_wiring1", "cqs_wiring2"]
+    assert vectors == ["i(vqs_r_s1)", "i(vqs_r_s2)", "i(vqs_c_b_0)", "i(vqs_c_b_1)"]
 
 
 def test_a_replica_terminal_off_the_labelled_nets_fails():
     bench = replica_bench(DBUF)
     parts, nodes = bench.source
-    bench.source = ({**parts, "C_B": parts["C_B"].__class__("XC_B", ("QS_C", "NODE_B", "VEE", "VEE"),
-                                                            model="sg13_hv_nmos")}, nodes)
+    finger = parts["C_B"][0].__class__("XC_B", ("QS_C", "NODE_B", "VEE", "VEE"), model="sg13_hv_nmos")
+    bench.source = ({**parts, "C_B": [finger]}, nodes)
     with pytest.raises(cell.CellBenchError, match="C_B \\(XC_B\\) has a terminal on QS_C"):
         cell.source_replicas(bench)
 
@@ -684,7 +732,8 @@ def capacitor(folder, element, volts):
     with its gate at the given voltage."""
     params = " ".join(f"{key}={value}" for key, value in element.params.items())
     deck = "\n".join(["* C_B alone", *header_lines("typ"), f"vgate gate 0 dc {volts:.4f} ac 1",
-                      f"xcapacitor 0 gate 0 0 {element.model} {params}", ".control",
+                      f"xcapacitor 0 gate 0 0 {element.model} {params}",
+                      f".options {ngspice.OPTIONS} {ngspice.NO_RESCUE}", ".control",
                       f"ac lin 1 {AC_POINT:g} {AC_POINT:g}", "let conductance = -real(i(vgate))",
                       "let susceptance = -imag(i(vgate))", *runner.report(["conductance", "susceptance"]),
                       "quit", ".endc", ".end", ""])
@@ -745,9 +794,10 @@ def source_cross_check(tmp_path_factory):
     time = data["time"]
 
     parts, _nodes = bench.source
-    first, second = (hand_resistance(parts[name]) for name in ("R_S1", "R_S2"))
+    first, second = (hand_resistance(element) for name in ("R_S1", "R_S2") for element in parts[name])
     standing = waveform.at(time, data[node_b], found["rise"] - cell.LEAD)
-    farad, ohm = capacitor(folder / "capacitor", parts["C_B"], standing)
+    assert len(parts["C_B"]) == 1, "the schematic draws C_B as one device"
+    farad, ohm = capacitor(folder / "capacitor", parts["C_B"][0], standing)
     through_c_b = series_current(time, data[node_b], farad, ohm)
     hand = [b / second + c_b - (a - b) / first for a, b, c_b in zip(data[node_a], data[node_b], through_c_b)]
     slopes = derivative(time, data[node_b])
@@ -755,7 +805,9 @@ def source_cross_check(tmp_path_factory):
 
     rising = (found["rise"] - cell.LEAD, found["fall"] - cell.LEAD)
     falling = (found["fall"] - cell.LEAD, found["stop"])
-    return {"bench": measure.peak(time, found["current"], *rising),
+    parts_sum = [sum(values) for values in zip(*(data[vector] for vector in data if vector.startswith("i(vqs_")
+                                                and vector != "i(vqs_node_b)"))]
+    return {"bench": measure.peak(time, found["current"], *rising), "parts": measure.peak(time, parts_sum, *rising),
             "device": measure.peak(time, data[device], *rising),
             "device_falling": measure.peak(time, data[device], *falling),
             "hand": measure.peak(time, hand, *rising), "bare": measure.peak(time, bare, *rising),
@@ -767,6 +819,12 @@ def test_qs_peak_against_the_device_current(source_cross_check):
     assert found["figures"]["peak"] == found["bench"][0]
     assert found["bench"][0] == pytest.approx(found["device"][0], rel=ACROSS_DEVICE)
     assert found["bench"][1] == pytest.approx(found["device"][1], abs=PEAK_TIMES)
+
+
+def test_the_current_into_the_replicas_is_that_through_the_parts(source_cross_check):
+    """The schematic has no wires on node B, so R_S1, R_S2 and C_B take all the current of node B's copy."""
+    found = source_cross_check
+    assert found["parts"][0] == pytest.approx(found["bench"][0], rel=1e-6)
 
 
 def test_qs_peak_against_the_node_voltages(source_cross_check):
@@ -796,3 +854,37 @@ def test_the_hand_values_are_those_of_the_drawn_sizes(source_cross_check):
     farad, ohm = source_cross_check["capacitor"]
     assert 700 < first < 950 and 1300 < second < 1800
     assert 70e-15 < farad < 120e-15 and 10 < ohm < 100
+
+
+# Q_S CURRENT ON THE EXTRACTION
+# The same comparison with the device current on the extracted cell, whose node B has wires to C_B's
+# fingers and wiring capacitance to nets that carry no label. A trial extraction of the layout at
+# 41e3590, not yet merged, gave 0.470 mA from the bench against 0.477 mA through the emitter at typ.
+ACROSS_EXTRACTED = 0.04
+
+
+@pytest.mark.xfail("erdal_dbuf_1" not in DRAWN, strict=True, raises=AssertionError,
+                   reason="erdal_dbuf_1 has no layout generator in this branch, so there is no extraction to run on")
+def test_qs_peak_on_the_extraction_against_the_device_current(tmp_path):
+    assert "erdal_dbuf_1" in DRAWN, "erdal_dbuf_1 is not drawn"
+    run = typ_run(tmp_path, "erdal_dbuf_1")
+    bench = cell.Bench("erdal_dbuf_1", run)
+    circuit = netlist.read(run.netlist, "erdal_dbuf_1", netlist.EXTRACTED)
+    emitters = [element for element in circuit.instances("npn13g2") if element.nets[2].lower() == "node_b"]
+    assert len(emitters) == 1, f"npn13G2 with the emitter on NODE_B: {[element.name for element in emitters]}"
+    text = Path(run.netlist).read_text()
+    old = emitters[0].line
+    assert text.count(old + "\n") == 1
+    words = old.split()
+    words[3] = "qs_emitter"
+    probed = tmp_path / "erdal_dbuf_1_probed.spice"
+    probed.write_text(text.replace(old + "\n", " ".join(words) + "\nvqs_emitter qs_emitter node_b 0\n"))
+    bench.run = replace(run, netlist=str(probed))
+    bench.netlists[0] = probed
+
+    found = cell.source_run(bench, probes=["i(v.xdut.vqs_emitter)"])
+    time = found["data"]["time"]
+    rising = (found["rise"] - cell.LEAD, found["fall"] - cell.LEAD)
+    figure = cell.source_figures(found)["peak"]
+    device = measure.peak(time, found["data"]["i(v.xdut.vqs_emitter)"], *rising)[0]
+    assert figure == pytest.approx(device, rel=ACROSS_EXTRACTED)

@@ -53,10 +53,18 @@ SINE_POINTS = 32  # PWL points per period
 # emitter is not one of them, so its current is not read from the device. Kirchhoff at node B gives
 # it as the current that leaves node B through R_S1, R_S2 and C_B. Each of these is a replica of the
 # drawn device in the same run, its terminals held at copies of the labelled node voltages and its
-# bulk at VEE as in the cell, so that no resistance or capacitance value is assumed. The wiring
-# capacitance of node B in an extraction has no replica, so the figure reads low by its share.
+# bulk at VEE as in the cell, so that no resistance or capacitance value is assumed.
+# An extraction splits C_B into fingers and puts tens of ohms of wire between node B's label and
+# their gates, and again between their sources and the VEE port, about as much as C_B's own series
+# resistance, and it gives node B some 15 fF of wiring capacitance. The replicas therefore hang from
+# copies of the wire resistors of node B, driven at its label, and of VEE, driven at the port, with
+# copies of node B's wiring capacitors to VEE, to the ports and to the labelled nets. A wiring
+# capacitor to an unlabelled net has no replica, the VEE copy carries the replicas' currents alone,
+# and R_S1's head on node A sits at the label's voltage rather than behind its wire, so the figure
+# is off by their share.
 SOURCE_CELLS = ("erdal_dbuf_1",)
 SOURCE_NETS = ("NODE_A", "NODE_B")
+LABELLED = ("NODE_A", "NODE_B", "NODE_C")
 
 
 class CellBenchError(runner.BenchError):
@@ -98,11 +106,15 @@ def load_resistor(path, cell, net):
 
 
 def source_parts(path, cell):
-    """R_S1, R_S2 and C_B of the Darlington source, each the one element of the cell that joins its nets:
-    an rppd from node A to node B, an rppd from node B to VEE, and an sg13_hv_nmos with its gate on node B
-    and its drain, source and bulk on VEE. With wire resistance, each net may be any node of it.
+    """What carries node B's current besides Q_S, read by the nets each element joins: R_S1 (the one rppd
+    from node A to node B), R_S2 (the one rppd from node B to VEE), C_B (every sg13_hv_nmos with its gate
+    on node B and the rest on VEE, one or several fingers), the wire resistors of node B and its wiring
+    capacitors. With wire resistance, each net may be any node of it. Q_S's emitter must sit on node B's
+    label, where the replicas are driven, and no other element may touch node B.
 
-    Returns the elements by name and the nodes of node A, node B and VEE."""
+    Returns the elements by part (R_S1, R_S2, C_B, wires, ground for the wire resistors of VEE, wiring as
+    (capacitor, far net) and left_out, the wiring capacitors to unlabelled nets) and the nodes of every
+    net that a part reaches."""
     try:
         circuit = netlist.read(path, cell, netlist.EXTRACTED)
     except netlist.NetlistError as error:
@@ -112,52 +124,111 @@ def source_parts(path, cell):
     if missing:
         raise CellBenchError(f"{path}: {cell} has no net {' '.join(missing)}, which the bench probes")
     node_a, node_b, vee = (circuit.net_nodes(net) for net in (*SOURCE_NETS, "VEE"))
+    reached = {net: circuit.net_nodes(net) for net in dict.fromkeys((*LABELLED, *circuit.ports))}
+
+    def on(net, nodes):
+        return net.lower() in nodes
 
     def joins(element, first, second):
-        one, other = (net.lower() for net in element.nets[:2])
-        return (one in first and other in second) or (one in second and other in first)
+        one, other = element.nets[:2]
+        return (on(one, first) and on(other, second)) or (on(one, second) and on(other, first))
 
-    resistors = [element for element in circuit.instances("rppd") if len(element.nets) == 3]
-    capacitors = [element for element in circuit.instances("sg13_hv_nmos") if len(element.nets) == 4]
-    found = {
-        "R_S1": [element for element in resistors if joins(element, node_a, node_b)],
-        "R_S2": [element for element in resistors if joins(element, node_b, vee)],
-        "C_B": [element for element in capacitors if element.nets[1].lower() in node_b
-                and all(net.lower() in vee for net in (element.nets[0], *element.nets[2:]))],
-    }
-    described = {"R_S1": "rppd from NODE_A to NODE_B", "R_S2": "rppd from NODE_B to VEE",
-                 "C_B": "sg13_hv_nmos with its gate on NODE_B and the rest on VEE"}
-    for name, elements in found.items():
-        if len(elements) != 1:
-            raise CellBenchError(f"{path}: {len(elements)} {described[name]} in {cell}, not one ({name})")
-    nodes = dict(zip((*SOURCE_NETS, "VEE"), (node_a, node_b, vee)))
-    return {name: elements[0] for name, elements in found.items()}, nodes
+    parts = {"R_S1": [], "R_S2": [], "C_B": [], "wires": [], "wiring": [], "left_out": []}
+    parts["ground"] = [element for element in circuit.elements if element.kind == "R"
+                       and element.value < netlist.TIE_DOWN and all(on(net, vee) for net in element.nets)]
+    emitters = []
+    for element in circuit.elements:
+        if not any(on(net, node_b) for net in element.nets):
+            continue
+        model = (element.model or "").lower()
+        if element.kind == "R" and element.value >= netlist.TIE_DOWN:
+            continue
+        if element.kind == "C":
+            far = [net for net in element.nets if not on(net, node_b)] or [SOURCE_NETS[1]]
+            found = ["VEE"] if far[0] == "0" else [net for net, nodes in reached.items() if on(far[0], nodes)]
+            if found:
+                parts["wiring"].append((element, found[0]))
+            else:
+                parts["left_out"].append(element)
+        elif element.kind == "R" and all(on(net, node_b) for net in element.nets):
+            parts["wires"].append(element)
+        elif model == "npn13g2" and len(element.nets) == 4 and [on(net, node_b) for net in element.nets] == \
+                [False, False, True, False]:
+            emitters.append(element)
+        elif model == "rppd" and len(element.nets) == 3 and on(element.nets[2], vee) and joins(element, node_a, node_b):
+            parts["R_S1"].append(element)
+        elif model == "rppd" and len(element.nets) == 3 and on(element.nets[2], vee) and joins(element, node_b, vee):
+            parts["R_S2"].append(element)
+        elif (model == "sg13_hv_nmos" and len(element.nets) == 4 and on(element.nets[1], node_b)
+              and all(on(net, vee) for net in (element.nets[0], *element.nets[2:]))):
+            parts["C_B"].append(element)
+        else:
+            raise CellBenchError(f"{path}: {element.name} of {cell} touches NODE_B and is none of Q_S, R_S1, R_S2, "
+                                 f"C_B and its wires: '{element.line}'")
+
+    described = {"R_S1": "rppd from NODE_A to NODE_B", "R_S2": "rppd from NODE_B to VEE"}
+    for name, what in described.items():
+        if len(parts[name]) != 1:
+            raise CellBenchError(f"{path}: {len(parts[name])} {what} in {cell}, not one ({name})")
+    if not parts["C_B"]:
+        raise CellBenchError(f"{path}: no sg13_hv_nmos with its gate on NODE_B and the rest on VEE in {cell} (C_B)")
+    if len(emitters) != 1:
+        raise CellBenchError(f"{path}: {len(emitters)} npn13G2 with the emitter on NODE_B in {cell}, not one (Q_S)")
+    if emitters[0].nets[2].lower() != SOURCE_NETS[1].lower():
+        raise CellBenchError(f"{path}: Q_S ({emitters[0].name}) has its emitter on {emitters[0].nets[2]}, away from "
+                             f"the label of NODE_B, where the replicas are driven")
+    return parts, reached
 
 
 def source_replicas(bench):
-    """Lines of the replicas of R_S1, R_S2 and C_B, and the vectors of the currents that leave node B
-    through each of them."""
-    copies = {"node_a": "qs_node_a", "node_b": "qs_node_b"}
-    lines = [f"e{copy} {copy} 0 {bench.node(net)} 0 1" for net, copy in zip(SOURCE_NETS, copies.values())]
-    vectors = []
+    """Lines of the replicas of node B's and VEE's wires, R_S1, R_S2, C_B and node B's wiring capacitors,
+    node B's copy driven at its label; the vector of the current into them, which is Q_S's emitter
+    current, and those of the currents through R_S1, R_S2 and each finger of C_B."""
     parts, nodes = bench.source
-    for name, element in parts.items():
-        probe = f"qs_{name.lower()}"
-        terminals = []
-        for net in element.nets:
-            if net.lower() in nodes["NODE_B"]:
-                terminals.append(probe)
-            elif net.lower() in nodes["NODE_A"]:
-                terminals.append(copies["node_a"])
-            elif net.lower() in nodes["VEE"]:
-                terminals.append("0")
-            else:
-                raise CellBenchError(f"{bench.cell}: {name} ({element.name}) has a terminal on {net}")
-        params = " ".join(f"{key}={value}" for key, value in element.params.items())
-        lines += [f"vqs_{name.lower()} {copies['node_b']} {probe} 0",
-                  f"xqs_{name.lower()} {' '.join(terminals)} {element.model} {params}"]
-        vectors.append(f"i(vqs_{name.lower()})")
-    return lines, vectors
+    label, port = SOURCE_NETS[1].lower(), "vee"
+    names = {label: "qs_node_b", port: "0", "0": "0"}
+    names.update({node: f"qs_node_b_{index}" for index, node in enumerate(sorted(nodes["NODE_B"] - {label}))})
+    names.update({node: f"qs_vee_{index}" for index, node in enumerate(sorted(nodes["VEE"] - {port}))})
+    copies = {"NODE_A": "qs_node_a"}
+    for _capacitor, net in parts["wiring"]:
+        if net not in (*copies, SOURCE_NETS[1], "VEE"):
+            copies[net] = f"qs_copy_{net.lower()}"
+
+    def replica(net):
+        if net.lower() in names:
+            return names[net.lower()]
+        found = [copy for copied, copy in copies.items() if net.lower() in nodes[copied]]
+        if not found:
+            raise CellBenchError(f"{bench.cell}: no copy of the node {net}")
+        return found[0]
+
+    lines = [f"e{copy} {copy} 0 {bench.node(net)} 0 1" for net, copy in copies.items()]
+    lines += [f"eqs_node_b qs_drive 0 {bench.node(SOURCE_NETS[1])} 0 1", "vqs_node_b qs_drive qs_node_b 0"]
+    for index, wire in enumerate(parts["wires"] + parts["ground"]):
+        lines.append(f"rqs_wire{index} {' '.join(replica(net) for net in wire.nets)} {wire.value:.6g}")
+    for index, (capacitor, _net) in enumerate(parts["wiring"]):
+        lines.append(f"cqs_wiring{index} {' '.join(replica(net) for net in capacitor.nets)} {capacitor.value:.6g}")
+
+    vectors = []
+    for part in ("R_S1", "R_S2", "C_B"):
+        for index, element in enumerate(parts[part]):
+            name = f"qs_{part.lower()}" + (f"_{index}" if len(parts[part]) > 1 else "")
+            terminals = []
+            for net in element.nets:
+                if net.lower() in nodes["NODE_B"]:
+                    lines.append(f"v{name} {names[net.lower()]} {name} 0")
+                    terminals.append(name)
+                elif net.lower() in nodes["NODE_A"] or net.lower() in nodes["VEE"]:
+                    terminals.append(replica(net))
+                else:
+                    raise CellBenchError(f"{bench.cell}: {part} ({element.name}) has a terminal on {net}")
+            if terminals.count(name) != 1:
+                raise CellBenchError(f"{bench.cell}: {part} ({element.name}) has {terminals.count(name)} terminals "
+                                     f"on NODE_B, not one")
+            params = " ".join(f"{key}={value}" for key, value in element.params.items())
+            lines.append(f"x{name} {' '.join(terminals)} {element.model} {params}")
+            vectors.append(f"i(v{name})")
+    return lines, "i(vqs_node_b)", vectors
 
 
 # DECKS
@@ -420,21 +491,20 @@ def gate_edges(bench):
 
 # Q_S CURRENT WHILE A RISES
 def source_run(bench, probes=()):
-    """Q_S's emitter current at the standard load, with A rising and then falling, summed at node B from
-    the replicas; probes are further vectors to write. Returns the current, the data and the edges."""
+    """Q_S's emitter current at the standard load, with A rising and then falling, from the replicas at
+    node B; probes are further vectors to write. Returns the current, the data and the edges."""
     if not bench.source:
         raise CellBenchError(f"{bench.cell} has no Darlington source")
     rise, fall, stop = SETTLE, SETTLE + EDGE_GAP, SETTLE + 2 * EDGE_GAP
     deck = Deck(bench, f"{bench.cell} Q_S current at the standard load")
     bench.dut(deck)
     bench.loads(deck, "standard")
-    lines, currents = source_replicas(bench)
+    lines, total, currents = source_replicas(bench)
     deck.add(*lines)
     bench.drive(deck, {"A": spice.Drive("A", 0).to(rise, 1, SLEW).to(fall, 0, SLEW)})
-    vectors = [*currents, *probes]
+    vectors = [total, *currents, *probes]
     data, _output = bench.waves(deck.text(transient(stop, FAST_STEP, "source", vectors)), "source", vectors)
-    current = measure.summed([data[vector] for vector in currents])
-    return {"current": current, "data": data, "rise": rise, "fall": fall, "stop": stop}
+    return {"current": data[total], "data": data, "rise": rise, "fall": fall, "stop": stop}
 
 
 def source_figures(found):

@@ -77,16 +77,6 @@ def tail_current(drops, resistance):
 
 
 # CURRENTS
-def summed(columns):
-    """Sum of several waveforms on one time base, point by point."""
-    columns = [list(column) for column in columns]
-    if not columns or any(len(column) != len(columns[0]) for column in columns) or not columns[0]:
-        raise MeasureError(f"waveforms of {[len(column) for column in columns]} points do not add up")
-    if not all(math.isfinite(value) for column in columns for value in column):
-        raise MeasureError("a waveform to be summed holds a value that is not finite")
-    return [sum(values) for values in zip(*columns)]
-
-
 def peak(time, values, start, stop):
     """Greatest value in [start, stop] and its time, linear between points."""
     if len(time) != len(values) or len(time) < 2:
