@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from conftest import CASES, DRAWN, ROOT, header_lines
+from conftest import CASES, ROOT, header_lines
 from erdal import cells, kit, netlist, ngspice
 from erdal import liberty as reader
 from erdal.benches import cell, measure, runner
@@ -155,7 +155,15 @@ def test_the_tail_is_the_larger_drop_in_both_orders(drops):
     assert measure.tail_current(drops, 300.0) == pytest.approx(1e-3)
 
 
-@pytest.mark.parametrize("drops, resistance", [((0.3, 0.01), 0.0), ((0.3,), 300.0), ((0.3, math.nan), 300.0)])
+@pytest.mark.parametrize("resistances", [(300.0, 270.0), (270.0, 300.0)])
+def test_the_tail_is_the_larger_current_over_unequal_loads_in_both_orders(resistances):
+    # 0.285 V over 270 ohm is 1.056 mA, 0.3 V over 300 ohm 1.0 mA
+    drops = [0.3 if resistance == 300.0 else 0.285 for resistance in resistances]
+    assert measure.tail_current(drops, resistances) == pytest.approx(0.285 / 270.0)
+
+
+@pytest.mark.parametrize("drops, resistance", [((0.3, 0.01), 0.0), ((0.3,), 300.0), ((0.3, math.nan), 300.0),
+                                               ((0.3, 0.01), (300.0,)), ((0.3, 0.01), (300.0, -1.0))])
 def test_a_garbled_drop_or_resistance_fails(drops, resistance):
     with pytest.raises(measure.MeasureError):
         measure.tail_current(drops, resistance)
@@ -276,8 +284,20 @@ def test_static_figures_need_every_measure(tmp_path):
     text = "\n".join(f"RESULT s{index}_icc 0.001" for index in range(4))
     with pytest.raises(runner.BenchError, match="ngspice printed no s0_out_y"):
         runner.results(text, ["s0_out_y", *(f"s{index}_icc" for index in range(4))])
-    with pytest.raises(cell.CellBenchError, match="replica load carries"):
-        cell.static_figures(bench, {"replica": 1e-3})
+    with pytest.raises(cell.CellBenchError, match="the replica load carries"):
+        cell.static_figures(bench, {"replica": 1e-3, "replica_1": -1e-3})
+    with pytest.raises(cell.CellBenchError, match="the second replica load carries"):
+        cell.static_figures(bench, {"replica": -1e-3, "replica_1": 0.0})
+
+
+def test_loads_that_differ_only_in_the_extraction_flag_get_a_replica_each(tmp_path):
+    bench = cell.Bench("erdal_buf_1", run_of(tmp_path, CASES / "extracted_loads_postsim.spice"))
+    assert bench.replicas == [["l=2.04u", "w=2u", "b=0", "postsim=1"], ["l=2.04u", "w=2u", "b=0"]]
+
+
+def test_loads_of_two_sizes_fail(tmp_path):
+    with pytest.raises(cell.CellBenchError, match="the two load resistors differ in size"):
+        cell.Bench("erdal_buf_1", run_of(tmp_path, CASES / "extracted_loads_wider.spice"))
 
 
 # CROSS-CHECKS AT TYP
@@ -858,15 +878,12 @@ def test_the_hand_values_are_those_of_the_drawn_sizes(source_cross_check):
 
 # Q_S CURRENT ON THE EXTRACTION
 # The same comparison with the device current on the extracted cell, whose node B has wires to C_B's
-# fingers and wiring capacitance to nets that carry no label. A trial extraction of the layout at
-# 41e3590, not yet merged, gave 0.470 mA from the bench against 0.477 mA through the emitter at typ.
+# fingers and wiring capacitance to nets that carry no label. The bench read 0.470 mA against 0.477 mA
+# through the emitter at typ, on the layout of 41e3590.
 ACROSS_EXTRACTED = 0.04
 
 
-@pytest.mark.xfail("erdal_dbuf_1" not in DRAWN, strict=True, raises=AssertionError,
-                   reason="erdal_dbuf_1 has no layout generator in this branch, so there is no extraction to run on")
 def test_qs_peak_on_the_extraction_against_the_device_current(tmp_path):
-    assert "erdal_dbuf_1" in DRAWN, "erdal_dbuf_1 is not drawn"
     run = typ_run(tmp_path, "erdal_dbuf_1")
     bench = cell.Bench("erdal_dbuf_1", run)
     circuit = netlist.read(run.netlist, "erdal_dbuf_1", netlist.EXTRACTED)

@@ -299,8 +299,11 @@ class Bench:
         self.load_nets = self.entry.get("load_nets")
         if not self.load_nets or len(self.load_nets) != 2:
             raise CellBenchError(f"{cell}: erdal/cells.py names no pair of load nets")
-        self.replica = load_resistor(run.netlist, cell, self.load_nets[0])
-        if load_resistor(run.netlist, cell, self.load_nets[1]) != self.replica:
+        # An extraction may flag one load's heads as extracted (postsim=1) and not the other's, which
+        # takes part of the head resistance out of that model, so each side gets a replica of its own.
+        self.replicas = [load_resistor(run.netlist, cell, net) for net in self.load_nets]
+        sizes = [[word for word in replica if word.split("=")[0].lower() != "postsim"] for replica in self.replicas]
+        if sizes[0] != sizes[1]:
             raise CellBenchError(f"{cell}: the two load resistors differ in size")
 
         self.source = source_parts(run.netlist, cell) if cell in SOURCE_CELLS else None
@@ -404,9 +407,11 @@ def static_run(bench):
     deck = Deck(bench, f"{bench.cell} static states at the standard load")
     bench.dut(deck)
     bench.loads(deck, "standard")
-    deck.add(f"xreplica replica_top replica_bottom 0 rppd {' '.join(bench.replica)}",
-             f"vreplica_top replica_top 0 {ngspice.pwl([(0, 0), (ngspice.RAMP, vdd)])}",
-             f"vreplica_bottom replica_bottom 0 {ngspice.pwl([(0, 0), (ngspice.RAMP, vdd - REPLICA_DROP)])}")
+    for side, replica in enumerate(bench.replicas):
+        deck.add(f"xreplica{side} replica{side}_top replica{side}_bottom 0 rppd {' '.join(replica)}",
+                 f"vreplica{side}_top replica{side}_top 0 {ngspice.pwl([(0, 0), (ngspice.RAMP, vdd)])}",
+                 f"vreplica{side}_bottom replica{side}_bottom 0 "
+                 f"{ngspice.pwl([(0, 0), (ngspice.RAMP, vdd - REPLICA_DROP)])}")
     ends = [STATIC_FIRST + index * STATIC_HOLD for index in range(len(states))]
     bench.drive(deck, held(states, ends))
 
@@ -420,13 +425,17 @@ def static_run(bench):
         for index, end in enumerate(ends):
             control.append(f"meas tran s{index}_{name} find {name}_wave at={end:.6g}")
             names.append(f"s{index}_{name}")
-    control.append(f"meas tran replica find i(vreplica_top) at={ends[-1]:.6g}")
-    names.append("replica")
+    control += [f"meas tran replica find i(vreplica0_top) at={ends[-1]:.6g}",
+                f"meas tran replica_1 find i(vreplica1_top) at={ends[-1]:.6g}"]
+    names += ["replica", "replica_1"]
     values = runner.results(bench.simulate(deck.text(control + runner.report(names)), "static"), names)
     return static_figures(bench, values)
 
 
 def static_figures(bench, values):
+    second = -values["replica_1"]
+    if second <= 0:
+        raise CellBenchError(f"the second replica load carries {second:.4g} A at {REPLICA_DROP} V")
     current = -values["replica"]
     if current <= 0:
         raise CellBenchError(f"the replica load carries {current:.4g} A at {REPLICA_DROP} V")
@@ -438,10 +447,11 @@ def static_figures(bench, values):
         for pin, other in bench.outputs:
             expected[name][pin] = outputs[pin]
             expected[name][other] = 1 - outputs[pin]
-        tails.append(measure.tail_current([values[f"s{index}_drop_{side}"] for side in (0, 1)], resistance))
+        tails.append(measure.tail_current([values[f"s{index}_drop_{side}"] for side in (0, 1)],
+                                          (resistance, REPLICA_DROP / second)))
         supplies.append(values[f"s{index}_icc"])
     return {"levels": levels, "swings": measure.swings(levels, expected), "tails": tails, "supplies": supplies,
-            "resistance": resistance}
+            "resistance": resistance, "resistances": (resistance, REPLICA_DROP / second)}
 
 
 # DELAYS AT THE STANDARD LOAD
@@ -652,7 +662,7 @@ def toggle(bench):
 def figures(bench):
     """(name, value) pairs in the units of the specification."""
     static = static_run(bench)
-    lines = [("load_ohm", static["resistance"])]
+    lines = [("load_ohm", resistance) for resistance in static["resistances"]]
     for least, most in static["swings"].values():
         lines += [("swing_mv", least * 1e3), ("swing_mv", most * 1e3)]
     lines += [("tail_ma", tail * 1e3) for tail in static["tails"]]

@@ -66,14 +66,16 @@ def swings(levels, expected):
     return result
 
 
-def tail_current(drops, resistance):
-    """Tail current from the drops over both load resistors of the switch, in one state: the larger
-    drop is the side that carries the tail."""
-    if resistance <= 0 or not math.isfinite(resistance):
-        raise MeasureError(f"load resistance {resistance!r} ohm")
+def tail_current(drops, resistances):
+    """Tail current from the drops over both load resistors of the switch in one state, each over its own
+    resistance (or one resistance for both): the side with the larger current carries the tail."""
+    if not isinstance(resistances, (list, tuple)):
+        resistances = (resistances, resistances)
+    if len(resistances) != 2 or not all(math.isfinite(value) and value > 0 for value in resistances):
+        raise MeasureError(f"load resistances {resistances!r} ohm")
     if len(drops) != 2 or not all(math.isfinite(drop) for drop in drops):
         raise MeasureError(f"drops {drops!r} are not two numbers")
-    return max(drops) / resistance
+    return max(drop / resistance for drop, resistance in zip(drops, resistances))
 
 
 # CURRENTS
