@@ -290,14 +290,12 @@ def test_static_figures_need_every_measure(tmp_path):
         cell.static_figures(bench, {"replica": -1e-3, "replica_1": 0.0})
 
 
-def test_loads_that_differ_only_in_the_extraction_flag_get_a_replica_each(tmp_path):
-    bench = cell.Bench("erdal_buf_1", run_of(tmp_path, CASES / "extracted_loads_postsim.spice"))
-    assert bench.replicas == [["l=2.04u", "w=2u", "b=0", "postsim=1"], ["l=2.04u", "w=2u", "b=0"]]
-
-
-def test_loads_of_two_sizes_fail(tmp_path):
-    with pytest.raises(cell.CellBenchError, match="the two load resistors differ in size"):
-        cell.Bench("erdal_buf_1", run_of(tmp_path, CASES / "extracted_loads_wider.spice"))
+@pytest.mark.parametrize("name, replicas", [
+    ("extracted_loads_postsim.spice", [["l=2.04u", "w=2u", "b=0", "postsim=1"], ["l=2.04u", "w=2u", "b=0"]]),
+    ("extracted_loads_wider.spice", [["l=2.04u", "w=2u", "b=0"], ["l=2.04u", "w=2.5u", "b=0"]]),
+])
+def test_each_load_gets_a_replica_of_its_own(tmp_path, name, replicas):
+    assert cell.Bench("erdal_buf_1", run_of(tmp_path, CASES / name)).replicas == replicas
 
 
 # CROSS-CHECKS AT TYP
@@ -662,7 +660,7 @@ def test_replicas_of_the_schematic_sit_at_copies_of_the_labelled_nodes():
         "eqs_node_b": ["qs_drive", "0", "xdut.node_b", "0", "1"],
         "vqs_node_b": ["qs_drive", "qs_node_b", "0"],
         "vqs_r_s1": ["qs_node_b", "qs_r_s1", "0"],
-        "xqs_r_s1": ["qs_node_a", "qs_r_s1", "0", "rppd", "w=2e-6", "l=6.0e-6", "m=1", "b=0"],
+        "xqs_r_s1": ["qs_node_a", "qs_r_s1", "0", "rppd", "w=2e-6", "l=5.4e-6", "m=1", "b=0"],
         "vqs_r_s2": ["qs_node_b", "qs_r_s2", "0"],
         "xqs_r_s2": ["qs_r_s2", "0", "0", "rppd", "w=2e-6", "l=11.6e-6", "m=1", "b=0"],
         "vqs_c_b": ["qs_node_b", "qs_c_b", "0"],
@@ -717,10 +715,10 @@ def test_a_cell_without_a_source_has_no_source_run(tmp_path):
 # second calculation takes R_S1 and R_S2 from the kit's rppd sheet resistance at typ, its width offset
 # and its head resistance (rsh_rppd in cornerRES.lib, weff and rzspec in resistors_mod.lib), and C_B
 # from one ac point at 1 GHz of a lone sg13_hv_nmos of C_B's size at node B's standing voltage. A lone
-# rppd of R_S1's size read 810.4 ohm at 0.75 V against 812.7 ohm from these values.
-# C_B is taken as a capacitance in series with a resistance, both from that ac point (93.7 fF and
-# 37.9 ohm), because its admittance falls to 72 fF at 25 GHz. A bare 93.7 fF over-reads the burst by
-# a third, where the series pair comes within 3 % of the device current.
+# rppd of 2 by 6 um read 810.4 ohm at 0.75 V against 812.7 ohm from these values.
+# C_B is taken as a capacitance in series with a resistance, both from that ac point (93.8 fF and
+# 37.9 ohm), because its admittance falls to 72 fF at 25 GHz. With R_S1 at 5.4 um a bare 93.8 fF
+# over-reads the burst by half, where the series pair comes within 3.4 % of the device current.
 MODELS = Path(kit.kit_root()) / "libs.tech" / "ngspice" / "models"
 ACROSS_DEVICE = 0.03  # bench against the device current
 ACROSS_HAND = 0.10  # second calculation against the device current
@@ -859,8 +857,8 @@ def test_the_peak_while_a_falls_does_not_pass_for_the_rise(source_cross_check):
     assert abs(found["device_falling"][1] - found["bench"][1]) > 100e-12
 
 
-@pytest.mark.xfail(strict=True, reason="C_B taken as a bare 93.7 fF, C_B * dV(NODE_B)/dt, reads the burst "
-                   "0.70 mA against 0.54 mA from the device, because C_B has 37.9 ohm in series at the burst's "
+@pytest.mark.xfail(strict=True, reason="C_B taken as a bare 93.8 fF, C_B * dV(NODE_B)/dt, reads the burst "
+                   "0.47 mA against 0.32 mA from the device, because C_B has 37.9 ohm in series at the burst's "
                    "speed (its admittance falls to 72 fF at 25 GHz); the series pair of the test above stands in")
 def test_qs_peak_against_a_bare_capacitance(source_cross_check):
     found = source_cross_check
@@ -868,7 +866,7 @@ def test_qs_peak_against_a_bare_capacitance(source_cross_check):
 
 
 def test_the_hand_values_are_those_of_the_drawn_sizes(source_cross_check):
-    """R_S1 and R_S2 near 0.81 and 1.54 kohm, C_B near 94 fF behind about 38 ohm; a netlist read with
+    """R_S1 and R_S2 near 0.73 and 1.54 kohm, C_B near 94 fF behind about 38 ohm; a netlist read with
     the wrong part in either place would be a factor of 2 off."""
     first, second = source_cross_check["resistors"]
     farad, ohm = source_cross_check["capacitor"]

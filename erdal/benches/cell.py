@@ -299,12 +299,9 @@ class Bench:
         self.load_nets = self.entry.get("load_nets")
         if not self.load_nets or len(self.load_nets) != 2:
             raise CellBenchError(f"{cell}: erdal/cells.py names no pair of load nets")
-        # An extraction may flag one load's heads as extracted (postsim=1) and not the other's, which
-        # takes part of the head resistance out of that model, so each side gets a replica of its own.
+        # erdal_dbuf_1 draws R_L2 longer than R_L1, and an extraction may flag one load's heads as
+        # extracted (postsim=1) and not the other's, so each side gets a replica of its own.
         self.replicas = [load_resistor(run.netlist, cell, net) for net in self.load_nets]
-        sizes = [[word for word in replica if word.split("=")[0].lower() != "postsim"] for replica in self.replicas]
-        if sizes[0] != sizes[1]:
-            raise CellBenchError(f"{cell}: the two load resistors differ in size")
 
         self.source = source_parts(run.netlist, cell) if cell in SOURCE_CELLS else None
 
