@@ -876,8 +876,8 @@ def test_the_hand_values_are_those_of_the_drawn_sizes(source_cross_check):
 
 # Q_S CURRENT ON THE EXTRACTION
 # The same comparison with the device current on the extracted cell, whose node B has wires to C_B's
-# fingers and wiring capacitance to nets that carry no label. The bench read 0.470 mA against 0.477 mA
-# through the emitter at typ, on the layout of 41e3590.
+# fingers and wiring capacitance to nets that carry no label. At commit b0cc167 the bench read 0.271 mA
+# against 0.277 mA through the emitter at typ, and 0.340 against 0.346 mA at slow.
 ACROSS_EXTRACTED = 0.04
 
 

@@ -41,12 +41,13 @@ RAW_OPTIONS = "savecurrents interp"
 # by only 150 mV against VBB, so its off side carries 0.5 to 75 uA, at a Vce over 0.75 V. Every
 # threshold from 1 to 300 uA gave the same figures for these cells.
 #
-# Q_S of erdal_dbuf_1 rests near cut-in, so it and its cascode Q_C carry from 0.1 uA (-40 C, 3.135 V,
-# A low) to 336 uA (125 C, 3.465 V, A high) in the twelve schematic runs of commit 462863d. They are
-# judged like every other transistor, in every state for the highest Vce and where they reach 10 uA
-# for the lowest. At -40 C and 3.135 V both stay under 10 uA in both states, at a Vce of 0.61 to
-# 0.93 V, and the table lists them as off. A 1 uA threshold would take the cell's lowest Vce at typ,
-# -40 C and 3.135 V from 0.646 to 0.609 V (Q_C with A high at 1.4 uA); 3 to 300 uA give the same figures.
+# Q_S of erdal_dbuf_1 rests near cut-in, so it and its cascode Q_C carry from under 0.1 uA (-40 C,
+# 3.135 V) to 260 uA (125 C, 3.465 V, A high) in the twelve schematic runs of commit b0cc167, and
+# 6 to 9 uA with A high at 27 C and 3.135 V. They are judged like every other transistor, in every
+# state for the highest Vce and where they reach 10 uA for the lowest. Under 10 uA their Vce is 0.55
+# to 0.94 V. A threshold of 3 uA or less lets Q_C with A high set the cell's lowest Vce at 27 C and
+# 3.135 V (0.566 against 0.601 V at slow, 0.567 against 0.586 V at typ); from 10 to 300 uA the
+# figures are the same. The cell's lowest over the twelve points is Q1's 0.431 V at 125 C and 3.465 V.
 ON_CURRENT = 10e-6
 
 # FOLLOWER HAND CHECK
