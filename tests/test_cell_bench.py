@@ -590,8 +590,8 @@ def names(parts):
 
 def test_the_source_parts_of_the_schematic():
     parts, nodes = cell.source_parts(DBUF, "erdal_dbuf_1")
-    assert names(parts) == {"R_S1": ["XR_S1"], "R_S2": ["XR_S2"], "C_B": ["XC_B"], "wires": [], "ground": [],
-                            "wiring": [], "left_out": []}
+    assert names(parts) == {"R_S1": ["XR_S1"], "R_S2": ["XR_S2"], "C_B": ["XC_B"], "wires": [], "wires_a": [],
+                            "ground": [], "wiring": [], "left_out": []}
     assert parts["C_B"][0].params == {"w": "20u", "l": "1u", "ng": "4", "m": "1"}
     assert nodes["NODE_B"] == {"node_b"}
 
@@ -599,7 +599,7 @@ def test_the_source_parts_of_the_schematic():
 def test_the_source_parts_through_wire_resistors():
     parts, nodes = cell.source_parts(CASES / "erdal_dbuf_1_rc.spice", "erdal_dbuf_1")
     assert names(parts) == {"R_S1": ["X3"], "R_S2": ["X4"], "C_B": ["X9", "X10"],
-                            "wires": ["Rw3", "Rw4", "Rw5", "Rw6", "Rw7"],
+                            "wires": ["Rw3", "Rw4", "Rw5", "Rw6", "Rw7"], "wires_a": ["Rw13"],
                             "ground": [f"Rw{index}" for index in range(20, 29)],
                             "wiring": ["Cw0", "Cw1", "Cw2"], "left_out": ["Cw3"]}
     assert [net for _capacitor, net in parts["wiring"]] == ["VEE", "NODE_A", "VCC"]
@@ -677,10 +677,11 @@ def test_replicas_of_an_extraction_hang_from_copies_of_the_wires():
     piece.update({name: f"qs_vee_{index}" for index, name in enumerate(ground)})
     assert found["rqs_wire4"] == ["qs_node_b", piece["node_b__label0xn1"], "2.2505"]
     assert found["rqs_wire2"] == [piece["node_b__label0xn1"], piece["node_b__label0xt3"], "91.5592"]
-    assert found["rqs_wire5"] == ["0", piece["vee__label4xt3"], "1.2"]
-    assert found["rqs_wire10"] == [piece["vee__label4xt7"], piece["vee__label4xt8"], "0.4"]
+    assert found["rqs_wire5"] == ["qs_node_a", "qs_node_a_0", "4.90002"]
+    assert found["rqs_wire6"] == ["0", piece["vee__label4xt3"], "1.2"]
+    assert found["rqs_wire11"] == [piece["vee__label4xt7"], piece["vee__label4xt8"], "0.4"]
     assert found["vqs_r_s1"] == [piece["node_b__label0xt0"], "qs_r_s1", "0"]
-    assert found["xqs_r_s1"][:3] == ["qs_r_s1", "qs_node_a", piece["vee__label4xt3"]]
+    assert found["xqs_r_s1"][:3] == ["qs_r_s1", "qs_node_a_0", piece["vee__label4xt3"]]
     assert found["vqs_c_b_1"] == [piece["node_b__label0xt3"], "qs_c_b_1", "0"]
     assert found["xqs_c_b_1"][:4] == [piece["vee__label4xt8"], "qs_c_b_1", piece["vee__label4xt7"],
                                       piece["vee__label4xt6"]]
@@ -876,8 +877,9 @@ def test_the_hand_values_are_those_of_the_drawn_sizes(source_cross_check):
 
 # Q_S CURRENT ON THE EXTRACTION
 # The same comparison with the device current on the extracted cell, whose node B has wires to C_B's
-# fingers and wiring capacitance to nets that carry no label. At commit b0cc167 the bench read 0.271 mA
-# against 0.277 mA through the emitter at typ, and 0.340 against 0.346 mA at slow.
+# fingers and wiring capacitance to nets that carry no label. On the layout of e7f9d60 the bench reads
+# 0.279 mA against 0.277 mA through the emitter at typ, and 0.345 against 0.346 mA at slow. At b0cc167,
+# with R_S1's head held at node A's label voltage, it read 0.271 and 0.340 mA.
 ACROSS_EXTRACTED = 0.04
 
 

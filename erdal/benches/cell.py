@@ -57,11 +57,12 @@ SINE_POINTS = 32  # PWL points per period
 # An extraction splits C_B into fingers and puts tens of ohms of wire between node B's label and
 # their gates, and again between their sources and the VEE port, about as much as C_B's own series
 # resistance, and it gives node B some 15 fF of wiring capacitance. The replicas therefore hang from
-# copies of the wire resistors of node B, driven at its label, and of VEE, driven at the port, with
-# copies of node B's wiring capacitors to VEE, to the ports and to the labelled nets. A wiring
-# capacitor to an unlabelled net has no replica, the VEE copy carries the replicas' currents alone,
-# and R_S1's head on node A sits at the label's voltage rather than behind its wire, so the figure
-# is off by their share.
+# copies of the wire resistors of node A and node B, each driven at its label, and of VEE, driven at
+# the port, with copies of node B's wiring capacitors to VEE, to the ports and to the labelled nets.
+# The wire from node A's label to R_S1's head carries the whole tail, and its 5 mV put the standing
+# figure 6 uA low when R_S1 sat at the label's voltage. A wiring capacitor to an unlabelled net has
+# no replica, and the copies of node A's wires and of VEE carry the replicas' currents alone, so the
+# figure is off by their share.
 SOURCE_CELLS = ("erdal_dbuf_1",)
 SOURCE_NETS = ("NODE_A", "NODE_B")
 LABELLED = ("NODE_A", "NODE_B", "NODE_C")
@@ -112,9 +113,9 @@ def source_parts(path, cell):
     capacitors. With wire resistance, each net may be any node of it. Q_S's emitter must sit on node B's
     label, where the replicas are driven, and no other element may touch node B.
 
-    Returns the elements by part (R_S1, R_S2, C_B, wires, ground for the wire resistors of VEE, wiring as
-    (capacitor, far net) and left_out, the wiring capacitors to unlabelled nets) and the nodes of every
-    net that a part reaches."""
+    Returns the elements by part (R_S1, R_S2, C_B, wires, wires_a and ground for the wire resistors of
+    node B, node A and VEE, wiring as (capacitor, far net) and left_out, the wiring capacitors to
+    unlabelled nets) and the nodes of every net that a part reaches."""
     try:
         circuit = netlist.read(path, cell, netlist.EXTRACTED)
     except netlist.NetlistError as error:
@@ -134,8 +135,9 @@ def source_parts(path, cell):
         return (on(one, first) and on(other, second)) or (on(one, second) and on(other, first))
 
     parts = {"R_S1": [], "R_S2": [], "C_B": [], "wires": [], "wiring": [], "left_out": []}
-    parts["ground"] = [element for element in circuit.elements if element.kind == "R"
-                       and element.value < netlist.TIE_DOWN and all(on(net, vee) for net in element.nets)]
+    wires = [element for element in circuit.elements if element.kind == "R" and element.value < netlist.TIE_DOWN]
+    parts["ground"] = [wire for wire in wires if all(on(net, vee) for net in wire.nets)]
+    parts["wires_a"] = [wire for wire in wires if all(on(net, node_a) for net in wire.nets)]
     emitters = []
     for element in circuit.elements:
         if not any(on(net, node_b) for net in element.nets):
@@ -181,14 +183,16 @@ def source_parts(path, cell):
 
 
 def source_replicas(bench):
-    """Lines of the replicas of node B's and VEE's wires, R_S1, R_S2, C_B and node B's wiring capacitors,
-    node B's copy driven at its label; the vector of the current into them, which is Q_S's emitter
-    current, and those of the currents through R_S1, R_S2 and each finger of C_B."""
+    """Lines of the replicas of the wires of node A, node B and VEE, R_S1, R_S2, C_B and node B's wiring
+    capacitors, node B's copy driven at its label; the vector of the current into them, which is Q_S's
+    emitter current, and those of the currents through R_S1, R_S2 and each finger of C_B."""
     parts, nodes = bench.source
     label, port = SOURCE_NETS[1].lower(), "vee"
     names = {label: "qs_node_b", port: "0", "0": "0"}
     names.update({node: f"qs_node_b_{index}" for index, node in enumerate(sorted(nodes["NODE_B"] - {label}))})
     names.update({node: f"qs_vee_{index}" for index, node in enumerate(sorted(nodes["VEE"] - {port}))})
+    names[SOURCE_NETS[0].lower()] = "qs_node_a"
+    names.update({node: f"qs_node_a_{index}" for index, node in enumerate(sorted(nodes["NODE_A"] - set(names)))})
     copies = {"NODE_A": "qs_node_a"}
     for _capacitor, net in parts["wiring"]:
         if net not in (*copies, SOURCE_NETS[1], "VEE"):
@@ -204,7 +208,7 @@ def source_replicas(bench):
 
     lines = [f"e{copy} {copy} 0 {bench.node(net)} 0 1" for net, copy in copies.items()]
     lines += [f"eqs_node_b qs_drive 0 {bench.node(SOURCE_NETS[1])} 0 1", "vqs_node_b qs_drive qs_node_b 0"]
-    for index, wire in enumerate(parts["wires"] + parts["ground"]):
+    for index, wire in enumerate(parts["wires"] + parts["wires_a"] + parts["ground"]):
         lines.append(f"rqs_wire{index} {' '.join(replica(net) for net in wire.nets)} {wire.value:.6g}")
     for index, (capacitor, _net) in enumerate(parts["wiring"]):
         lines.append(f"cqs_wiring{index} {' '.join(replica(net) for net in capacitor.nets)} {capacitor.value:.6g}")
