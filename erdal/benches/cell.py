@@ -14,7 +14,7 @@ CONFIG = ROOT / "signoff" / "erdal.toml"
 EXTRACTED = ROOT / "build" / "extracted"
 LOADS = ROOT / "benches" / "loads.sp"
 DIVIDER = ROOT / "benches" / "divide_by_2.sp"
-BENCHES = {"erdal_buf_1": "buf", "erdal_or2_1": "or2", "erdal_latch_1": "latch"}
+BENCHES = {"erdal_buf_1": "buf", "erdal_dbuf_1": "dbuf", "erdal_or2_1": "or2", "erdal_latch_1": "latch"}
 LOAD_CELLS = {"U": "erdal_or2_1", "L": "erdal_latch_1"}  # the input that loads an output of each level
 HELD = "erdal_or2_1"  # its A levels hold the loads' unused inputs
 
@@ -46,6 +46,26 @@ HOLD = 1e-9
 WARM = 8  # periods before the window
 COUNTED = 8  # periods in the window
 SINE_POINTS = 32  # PWL points per period
+
+
+# DARLINGTON SOURCE
+# Under a layout fault signoff lets a bench probe only the nets labelled in the top cell, and Q_S's
+# emitter is not one of them, so its current is not read from the device. Kirchhoff at node B gives
+# it as the current that leaves node B through R_S1, R_S2 and C_B. Each of these is a replica of the
+# drawn device in the same run, its terminals held at copies of the labelled node voltages and its
+# bulk at VEE as in the cell, so that no resistance or capacitance value is assumed.
+# An extraction splits C_B into fingers and puts tens of ohms of wire between node B's label and
+# their gates, and again between their sources and the VEE port, about as much as C_B's own series
+# resistance, and it gives node B some 15 fF of wiring capacitance. The replicas therefore hang from
+# copies of the wire resistors of node A and node B, each driven at its label, and of VEE, driven at
+# the port, with copies of node B's wiring capacitors to VEE, to the ports and to the labelled nets.
+# The wire from node A's label to R_S1's head carries the whole tail, and its 5 mV put the standing
+# figure 6 uA low when R_S1 sat at the label's voltage. A wiring capacitor to an unlabelled net has
+# no replica, and the copies of node A's wires and of VEE carry the replicas' currents alone, so the
+# figure is off by their share.
+SOURCE_CELLS = ("erdal_dbuf_1",)
+SOURCE_NETS = ("NODE_A", "NODE_B")
+LABELLED = ("NODE_A", "NODE_B", "NODE_C")
 
 
 class CellBenchError(runner.BenchError):
@@ -84,6 +104,135 @@ def load_resistor(path, cell, net):
     if len(found) != 1:
         raise CellBenchError(f"{path}: {len(found)} rppd from VCC to {net} in {cell}, not one")
     return found[0]
+
+
+def source_parts(path, cell):
+    """What carries node B's current besides Q_S, read by the nets each element joins: R_S1 (the one rppd
+    from node A to node B), R_S2 (the one rppd from node B to VEE), C_B (every sg13_hv_nmos with its gate
+    on node B and the rest on VEE, one or several fingers), the wire resistors of node B and its wiring
+    capacitors. With wire resistance, each net may be any node of it. Q_S's emitter must sit on node B's
+    label, where the replicas are driven, and no other element may touch node B.
+
+    Returns the elements by part (R_S1, R_S2, C_B, wires, wires_a and ground for the wire resistors of
+    node B, node A and VEE, wiring as (capacitor, far net) and left_out, the wiring capacitors to
+    unlabelled nets) and the nodes of every net that a part reaches."""
+    try:
+        circuit = netlist.read(path, cell, netlist.EXTRACTED)
+    except netlist.NetlistError as error:
+        raise CellBenchError(str(error)) from None
+    named = {net.lower() for element in circuit.elements for net in element.nets}
+    missing = [net for net in SOURCE_NETS if net.lower() not in named]
+    if missing:
+        raise CellBenchError(f"{path}: {cell} has no net {' '.join(missing)}, which the bench probes")
+    node_a, node_b, vee = (circuit.net_nodes(net) for net in (*SOURCE_NETS, "VEE"))
+    reached = {net: circuit.net_nodes(net) for net in dict.fromkeys((*LABELLED, *circuit.ports))}
+
+    def on(net, nodes):
+        return net.lower() in nodes
+
+    def joins(element, first, second):
+        one, other = element.nets[:2]
+        return (on(one, first) and on(other, second)) or (on(one, second) and on(other, first))
+
+    parts = {"R_S1": [], "R_S2": [], "C_B": [], "wires": [], "wiring": [], "left_out": []}
+    wires = [element for element in circuit.elements if element.kind == "R" and element.value < netlist.TIE_DOWN]
+    parts["ground"] = [wire for wire in wires if all(on(net, vee) for net in wire.nets)]
+    parts["wires_a"] = [wire for wire in wires if all(on(net, node_a) for net in wire.nets)]
+    emitters = []
+    for element in circuit.elements:
+        if not any(on(net, node_b) for net in element.nets):
+            continue
+        model = (element.model or "").lower()
+        if element.kind == "R" and element.value >= netlist.TIE_DOWN:
+            continue
+        if element.kind == "C":
+            far = [net for net in element.nets if not on(net, node_b)] or [SOURCE_NETS[1]]
+            found = ["VEE"] if far[0] == "0" else [net for net, nodes in reached.items() if on(far[0], nodes)]
+            if found:
+                parts["wiring"].append((element, found[0]))
+            else:
+                parts["left_out"].append(element)
+        elif element.kind == "R" and all(on(net, node_b) for net in element.nets):
+            parts["wires"].append(element)
+        elif model == "npn13g2" and len(element.nets) == 4 and [on(net, node_b) for net in element.nets] == \
+                [False, False, True, False]:
+            emitters.append(element)
+        elif model == "rppd" and len(element.nets) == 3 and on(element.nets[2], vee) and joins(element, node_a, node_b):
+            parts["R_S1"].append(element)
+        elif model == "rppd" and len(element.nets) == 3 and on(element.nets[2], vee) and joins(element, node_b, vee):
+            parts["R_S2"].append(element)
+        elif (model == "sg13_hv_nmos" and len(element.nets) == 4 and on(element.nets[1], node_b)
+              and all(on(net, vee) for net in (element.nets[0], *element.nets[2:]))):
+            parts["C_B"].append(element)
+        else:
+            raise CellBenchError(f"{path}: {element.name} of {cell} touches NODE_B and is none of Q_S, R_S1, R_S2, "
+                                 f"C_B and its wires: '{element.line}'")
+
+    described = {"R_S1": "rppd from NODE_A to NODE_B", "R_S2": "rppd from NODE_B to VEE"}
+    for name, what in described.items():
+        if len(parts[name]) != 1:
+            raise CellBenchError(f"{path}: {len(parts[name])} {what} in {cell}, not one ({name})")
+    if not parts["C_B"]:
+        raise CellBenchError(f"{path}: no sg13_hv_nmos with its gate on NODE_B and the rest on VEE in {cell} (C_B)")
+    if len(emitters) != 1:
+        raise CellBenchError(f"{path}: {len(emitters)} npn13G2 with the emitter on NODE_B in {cell}, not one (Q_S)")
+    if emitters[0].nets[2].lower() != SOURCE_NETS[1].lower():
+        raise CellBenchError(f"{path}: Q_S ({emitters[0].name}) has its emitter on {emitters[0].nets[2]}, away from "
+                             f"the label of NODE_B, where the replicas are driven")
+    return parts, reached
+
+
+def source_replicas(bench):
+    """Lines of the replicas of the wires of node A, node B and VEE, R_S1, R_S2, C_B and node B's wiring
+    capacitors, node B's copy driven at its label; the vector of the current into them, which is Q_S's
+    emitter current, and those of the currents through R_S1, R_S2 and each finger of C_B."""
+    parts, nodes = bench.source
+    label, port = SOURCE_NETS[1].lower(), "vee"
+    names = {label: "qs_node_b", port: "0", "0": "0"}
+    names.update({node: f"qs_node_b_{index}" for index, node in enumerate(sorted(nodes["NODE_B"] - {label}))})
+    names.update({node: f"qs_vee_{index}" for index, node in enumerate(sorted(nodes["VEE"] - {port}))})
+    names[SOURCE_NETS[0].lower()] = "qs_node_a"
+    names.update({node: f"qs_node_a_{index}" for index, node in enumerate(sorted(nodes["NODE_A"] - set(names)))})
+    copies = {"NODE_A": "qs_node_a"}
+    for _capacitor, net in parts["wiring"]:
+        if net not in (*copies, SOURCE_NETS[1], "VEE"):
+            copies[net] = f"qs_copy_{net.lower()}"
+
+    def replica(net):
+        if net.lower() in names:
+            return names[net.lower()]
+        found = [copy for copied, copy in copies.items() if net.lower() in nodes[copied]]
+        if not found:
+            raise CellBenchError(f"{bench.cell}: no copy of the node {net}")
+        return found[0]
+
+    lines = [f"e{copy} {copy} 0 {bench.node(net)} 0 1" for net, copy in copies.items()]
+    lines += [f"eqs_node_b qs_drive 0 {bench.node(SOURCE_NETS[1])} 0 1", "vqs_node_b qs_drive qs_node_b 0"]
+    for index, wire in enumerate(parts["wires"] + parts["wires_a"] + parts["ground"]):
+        lines.append(f"rqs_wire{index} {' '.join(replica(net) for net in wire.nets)} {wire.value:.6g}")
+    for index, (capacitor, _net) in enumerate(parts["wiring"]):
+        lines.append(f"cqs_wiring{index} {' '.join(replica(net) for net in capacitor.nets)} {capacitor.value:.6g}")
+
+    vectors = []
+    for part in ("R_S1", "R_S2", "C_B"):
+        for index, element in enumerate(parts[part]):
+            name = f"qs_{part.lower()}" + (f"_{index}" if len(parts[part]) > 1 else "")
+            terminals = []
+            for net in element.nets:
+                if net.lower() in nodes["NODE_B"]:
+                    lines.append(f"v{name} {names[net.lower()]} {name} 0")
+                    terminals.append(name)
+                elif net.lower() in nodes["NODE_A"] or net.lower() in nodes["VEE"]:
+                    terminals.append(replica(net))
+                else:
+                    raise CellBenchError(f"{bench.cell}: {part} ({element.name}) has a terminal on {net}")
+            if terminals.count(name) != 1:
+                raise CellBenchError(f"{bench.cell}: {part} ({element.name}) has {terminals.count(name)} terminals "
+                                     f"on NODE_B, not one")
+            params = " ".join(f"{key}={value}" for key, value in element.params.items())
+            lines.append(f"x{name} {' '.join(terminals)} {element.model} {params}")
+            vectors.append(f"i(v{name})")
+    return lines, "i(vqs_node_b)", vectors
 
 
 # DECKS
@@ -154,9 +303,11 @@ class Bench:
         self.load_nets = self.entry.get("load_nets")
         if not self.load_nets or len(self.load_nets) != 2:
             raise CellBenchError(f"{cell}: erdal/cells.py names no pair of load nets")
-        self.replica = load_resistor(run.netlist, cell, self.load_nets[0])
-        if load_resistor(run.netlist, cell, self.load_nets[1]) != self.replica:
-            raise CellBenchError(f"{cell}: the two load resistors differ in size")
+        # erdal_dbuf_1 draws R_L2 longer than R_L1, and an extraction may flag one load's heads as
+        # extracted (postsim=1) and not the other's, so each side gets a replica of its own.
+        self.replicas = [load_resistor(run.netlist, cell, net) for net in self.load_nets]
+
+        self.source = source_parts(run.netlist, cell) if cell in SOURCE_CELLS else None
 
     @staticmethod
     def rail_nets(port, vcc):
@@ -257,9 +408,11 @@ def static_run(bench):
     deck = Deck(bench, f"{bench.cell} static states at the standard load")
     bench.dut(deck)
     bench.loads(deck, "standard")
-    deck.add(f"xreplica replica_top replica_bottom 0 rppd {' '.join(bench.replica)}",
-             f"vreplica_top replica_top 0 {ngspice.pwl([(0, 0), (ngspice.RAMP, vdd)])}",
-             f"vreplica_bottom replica_bottom 0 {ngspice.pwl([(0, 0), (ngspice.RAMP, vdd - REPLICA_DROP)])}")
+    for side, replica in enumerate(bench.replicas):
+        deck.add(f"xreplica{side} replica{side}_top replica{side}_bottom 0 rppd {' '.join(replica)}",
+                 f"vreplica{side}_top replica{side}_top 0 {ngspice.pwl([(0, 0), (ngspice.RAMP, vdd)])}",
+                 f"vreplica{side}_bottom replica{side}_bottom 0 "
+                 f"{ngspice.pwl([(0, 0), (ngspice.RAMP, vdd - REPLICA_DROP)])}")
     ends = [STATIC_FIRST + index * STATIC_HOLD for index in range(len(states))]
     bench.drive(deck, held(states, ends))
 
@@ -273,13 +426,17 @@ def static_run(bench):
         for index, end in enumerate(ends):
             control.append(f"meas tran s{index}_{name} find {name}_wave at={end:.6g}")
             names.append(f"s{index}_{name}")
-    control.append(f"meas tran replica find i(vreplica_top) at={ends[-1]:.6g}")
-    names.append("replica")
+    control += [f"meas tran replica find i(vreplica0_top) at={ends[-1]:.6g}",
+                f"meas tran replica_1 find i(vreplica1_top) at={ends[-1]:.6g}"]
+    names += ["replica", "replica_1"]
     values = runner.results(bench.simulate(deck.text(control + runner.report(names)), "static"), names)
     return static_figures(bench, values)
 
 
 def static_figures(bench, values):
+    second = -values["replica_1"]
+    if second <= 0:
+        raise CellBenchError(f"the second replica load carries {second:.4g} A at {REPLICA_DROP} V")
     current = -values["replica"]
     if current <= 0:
         raise CellBenchError(f"the replica load carries {current:.4g} A at {REPLICA_DROP} V")
@@ -291,10 +448,11 @@ def static_figures(bench, values):
         for pin, other in bench.outputs:
             expected[name][pin] = outputs[pin]
             expected[name][other] = 1 - outputs[pin]
-        tails.append(measure.tail_current([values[f"s{index}_drop_{side}"] for side in (0, 1)], resistance))
+        tails.append(measure.tail_current([values[f"s{index}_drop_{side}"] for side in (0, 1)],
+                                          (resistance, REPLICA_DROP / second)))
         supplies.append(values[f"s{index}_icc"])
     return {"levels": levels, "swings": measure.swings(levels, expected), "tails": tails, "supplies": supplies,
-            "resistance": resistance}
+            "resistance": resistance, "resistances": (resistance, REPLICA_DROP / second)}
 
 
 # DELAYS AT THE STANDARD LOAD
@@ -340,6 +498,36 @@ def gate_edges(bench):
             edges.append(_edge(bench, data, pin, True, output, after == 1, (rise - LEAD, fall - LEAD)))
             edges.append(_edge(bench, data, pin, False, output, after == 0, (fall - LEAD, stop)))
     return {"delay": edges}
+
+
+# Q_S CURRENT WHILE A RISES
+def source_run(bench, probes=()):
+    """Q_S's emitter current at the standard load, with A rising and then falling, from the replicas at
+    node B; probes are further vectors to write. Returns the current, the data and the edges."""
+    if not bench.source:
+        raise CellBenchError(f"{bench.cell} has no Darlington source")
+    rise, fall, stop = SETTLE, SETTLE + EDGE_GAP, SETTLE + 2 * EDGE_GAP
+    deck = Deck(bench, f"{bench.cell} Q_S current at the standard load")
+    bench.dut(deck)
+    bench.loads(deck, "standard")
+    lines, total, currents = source_replicas(bench)
+    deck.add(*lines)
+    bench.drive(deck, {"A": spice.Drive("A", 0).to(rise, 1, SLEW).to(fall, 0, SLEW)})
+    vectors = [total, *currents, *probes]
+    data, _output = bench.waves(deck.text(transient(stop, FAST_STEP, "source", vectors)), "source", vectors)
+    return {"current": data[total], "data": data, "rise": rise, "fall": fall, "stop": stop}
+
+
+def source_figures(found):
+    """Peak of Q_S's current from just before A rises to just before it falls, and the current standing
+    with A low just before the rise, in A."""
+    time, current = found["data"]["time"], found["current"]
+    start = found["rise"] - LEAD
+    try:
+        standing = waveform.at(time, current, start)
+    except waveform.WaveformError as error:
+        raise CellBenchError(f"source: {error}") from None
+    return {"peak": measure.peak(time, current, start, found["fall"] - LEAD)[0], "standing": standing}
 
 
 def latch_edges(bench):
@@ -475,7 +663,7 @@ def toggle(bench):
 def figures(bench):
     """(name, value) pairs in the units of the specification."""
     static = static_run(bench)
-    lines = [("load_ohm", static["resistance"])]
+    lines = [("load_ohm", resistance) for resistance in static["resistances"]]
     for least, most in static["swings"].values():
         lines += [("swing_mv", least * 1e3), ("swing_mv", most * 1e3)]
     lines += [("tail_ma", tail * 1e3) for tail in static["tails"]]
@@ -490,6 +678,10 @@ def figures(bench):
     found = toggle(bench)
     lines += [("toggle_ghz", found["rate"] / 1e9), ("toggle_swing_pct", found["share"] * 100),
               ("toggle_period_ps", found["period"] * 1e12)]
+
+    if bench.source:
+        source = source_figures(source_run(bench))
+        lines += [("qs_peak_ma", source["peak"] * 1e3), ("qs_standing_ma", source["standing"] * 1e3)]
     return lines
 
 

@@ -39,7 +39,15 @@ RAW_OPTIONS = "savecurrents interp"
 # library notes (section Headroom bench) a transistor switched off by a full swing or by its clock
 # carried 0.9 uA at most, and one carrying its stage's current 317 uA or more. erdal_or2_1 steers
 # by only 150 mV against VBB, so its off side carries 0.5 to 75 uA, at a Vce over 0.75 V. Every
-# threshold from 1 to 300 uA gave the same figures.
+# threshold from 1 to 300 uA gave the same figures for these cells.
+#
+# Q_S of erdal_dbuf_1 rests near cut-in, so it and its cascode Q_C carry from under 0.1 uA (-40 C,
+# 3.135 V) to 260 uA (125 C, 3.465 V, A high) in the twelve schematic runs of commit b0cc167, and
+# 6 to 9 uA with A high at 27 C and 3.135 V. They are judged like every other transistor, in every
+# state for the highest Vce and where they reach 10 uA for the lowest. Under 10 uA their Vce is 0.55
+# to 0.94 V. A threshold of 3 uA or less lets Q_C with A high set the cell's lowest Vce at 27 C and
+# 3.135 V (0.566 against 0.601 V at slow, 0.567 against 0.586 V at typ); from 10 to 300 uA the
+# figures are the same. The cell's lowest over the twelve points is Q1's 0.431 V at 125 C and 3.465 V.
 ON_CURRENT = 10e-6
 
 # FOLLOWER HAND CHECK
