@@ -151,19 +151,20 @@ def test_an_output_that_never_goes_low_fails():
 
 
 @pytest.mark.parametrize("drops", [(0.3, 0.01), (0.01, 0.3)])
-def test_the_tail_is_the_larger_drop_in_both_orders(drops):
-    assert measure.tail_current(drops, 300.0) == pytest.approx(1e-3)
+def test_the_tail_is_the_sum_of_both_loads_in_both_orders(drops):
+    assert measure.tail_current(drops, 300.0) == pytest.approx(0.31 / 300.0)
 
 
 @pytest.mark.parametrize("resistances", [(300.0, 270.0), (270.0, 300.0)])
-def test_the_tail_is_the_larger_current_over_unequal_loads_in_both_orders(resistances):
-    # 0.285 V over 270 ohm is 1.056 mA, 0.3 V over 300 ohm 1.0 mA
-    drops = [0.3 if resistance == 300.0 else 0.285 for resistance in resistances]
-    assert measure.tail_current(drops, resistances) == pytest.approx(0.285 / 270.0)
+def test_each_load_takes_its_own_resistance_in_both_orders(resistances):
+    # 0.285 V over 270 ohm is 1.056 mA, and 0.015 V over 300 ohm 0.05 mA
+    drops = [0.015 if resistance == 300.0 else 0.285 for resistance in resistances]
+    assert measure.tail_current(drops, resistances) == pytest.approx(0.285 / 270.0 + 0.015 / 300.0)
 
 
 @pytest.mark.parametrize("drops, resistance", [((0.3, 0.01), 0.0), ((0.3,), 300.0), ((0.3, math.nan), 300.0),
-                                               ((0.3, 0.01), (300.0,)), ((0.3, 0.01), (300.0, -1.0))])
+                                               ((0.3, 0.01), (300.0,)), ((0.3, 0.01), (300.0, -1.0)),
+                                               ((0.3, -0.001), 300.0)])
 def test_a_garbled_drop_or_resistance_fails(drops, resistance):
     with pytest.raises(measure.MeasureError):
         measure.tail_current(drops, resistance)

@@ -156,14 +156,11 @@ def _temperature_name(temp):
 
 # ARITHMETIC
 def switch_current(drops, resistances):
-    """Switch current in one state from the drops over both load resistors, each over its own resistance.
-    Both sides are summed because a single-ended input against VBB leaves a few % of the current on the
-    off side."""
-    if len(resistances) != 2 or not all(math.isfinite(value) and value > 0 for value in resistances):
-        raise StudyError(f"load resistances {resistances!r} ohm")
-    if len(drops) != 2 or not all(math.isfinite(drop) and drop >= 0 for drop in drops):
-        raise StudyError(f"drops {drops!r} are not two numbers of at least zero")
-    return sum(drop / resistance for drop, resistance in zip(drops, resistances))
+    """Switch current in one state, as the cell bench takes its tail (erdal.benches.measure.tail_current)."""
+    try:
+        return measure.tail_current(drops, resistances)
+    except measure.MeasureError as error:
+        raise StudyError(str(error)) from None
 
 
 def gain_pct(conventional, darlington):

@@ -67,15 +67,16 @@ def swings(levels, expected):
 
 
 def tail_current(drops, resistances):
-    """Tail current from the drops over both load resistors of the switch in one state, each over its own
-    resistance (or one resistance for both): the side with the larger current carries the tail."""
+    """Tail current in one state: the drops over both load resistors of the switch, each over its own
+    resistance (or one resistance for both), summed. A single-ended input against VBB leaves a few % of
+    the tail on the off side, and all of the tail flows through the two loads."""
     if not isinstance(resistances, (list, tuple)):
         resistances = (resistances, resistances)
     if len(resistances) != 2 or not all(math.isfinite(value) and value > 0 for value in resistances):
         raise MeasureError(f"load resistances {resistances!r} ohm")
-    if len(drops) != 2 or not all(math.isfinite(drop) for drop in drops):
-        raise MeasureError(f"drops {drops!r} are not two numbers")
-    return max(drop / resistance for drop, resistance in zip(drops, resistances))
+    if len(drops) != 2 or not all(math.isfinite(drop) and drop >= 0 for drop in drops):
+        raise MeasureError(f"drops {drops!r} are not two numbers of at least zero")
+    return sum(drop / resistance for drop, resistance in zip(drops, resistances))
 
 
 # CURRENTS

@@ -285,8 +285,8 @@ The loads are subcircuits in benches/loads.sp.
 | figure | measured |
 |---|---|
 | swing_mv | In one transient at the standard load, the inputs step through the cell's static states from erdal/cells.py, 30 ns for the first and 20 ns for each next, and every output is sampled at the end of each step. For each output the bench prints its lowest high level less its highest low level, and its highest high less its lowest low. |
-| tail_ma | In each state, the larger drop over the two load resistors of the main switch, over the load resistance at the run's corner. R_E does not enter. |
-| load_ohm | That resistance, from a replica rppd of the load's drawn size with 0.3 V across it in the same run. |
+| tail_ma | In each state, the drop over each of the two load resistors of the main switch over that load's resistance at the run's corner, summed. All of the tail flows through the two loads, and a single-ended input against VBB leaves a few % of it on the off side. R_E does not enter. |
+| load_ohm | Each load's resistance, from a replica rppd of its drawn size with 0.3 V across it in the same run. |
 | icc_ma | The cell's own supply current in each state. |
 | delay_ps (gates), d_to_q_ps and clk_to_q_ps (latch) | At the standard load, from the input's 50 % point to the output's 50 % point, with 12 ps input edges (20 to 80 %). It is the slowest over every input, output and edge. |
 | the same with _rise_ps and _fall_ps | The slowest rising and the slowest falling output edge. |
