@@ -164,7 +164,7 @@ MACRO erdal_dbuf_1
       RECT 35.390 16.325 35.550 16.580 ;
       RECT 35.445 11.090 39.420 11.350 ;
       RECT 35.875 5.910 38.255 6.150 ;
-      RECT 35.925 8.420 41.050 8.920 ;
+      RECT 35.925 8.420 41.050 9.580 ;
       RECT 36.500 1.480 36.700 2.180 ;
       RECT 36.500 6.385 37.200 7.940 ;
       RECT 36.700 1.350 37.000 2.310 ;
@@ -173,7 +173,6 @@ MACRO erdal_dbuf_1
       RECT 36.770 11.580 36.930 16.035 ;
       RECT 36.770 16.325 36.930 16.580 ;
       RECT 37.000 1.480 37.200 2.180 ;
-      RECT 37.675 8.920 41.050 9.580 ;
       RECT 38.085 16.035 38.375 16.325 ;
       RECT 38.150 11.580 38.310 16.035 ;
       RECT 38.150 16.325 38.310 16.580 ;

@@ -137,9 +137,10 @@ def build(netlist):
     cell.via1(QD_E_X, strap.cy)
 
     # Y_N: Q5 EMITTER TO Q_D COLLECTOR, AND ITS PIN
+    # The link covers the whole plate, so that Q_D's current leaves the bar across its length.
     plate = cell.collector_plate(q_d)
     x = q5.bbox.x0 + 0.5
-    cell.rect("Metal1", plate.x1 - 0.1, plate.y0, x + 0.35, plate.y0 + WIDE_METAL1)
+    cell.rect("Metal1", plate.x0, plate.y0, x + 0.35, plate.y0 + WIDE_METAL1)
     y = plate.y0 + 0.7
     cell.via1(x, y, WIDE_CUTS, WIDE_CUTS)
     emitter = q5.pin("E", "Metal2")
