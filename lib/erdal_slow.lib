@@ -63,7 +63,7 @@ library (erdal_slow) {
   cell (erdal_bias_1) {
     area : 482.6304;
     dont_touch : true;
-    cell_leakage_power : 6524820647;
+    cell_leakage_power : 6524820641;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     pin (VCS) { direction : output; capacitance : 0.010055; }
@@ -813,7 +813,7 @@ library (erdal_slow) {
   }
   cell (erdal_dbuf_1) {
     area : 829.7856;
-    cell_leakage_power : 6220765070;
+    cell_leakage_power : 6220765059;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
@@ -822,7 +822,7 @@ library (erdal_slow) {
     }
     leakage_power () {
       when : "!A";
-      value : 5904676205;
+      value : 5904676185;
     }
     pin (VCS) { direction : input; capacitance : 0.014722; }
     pin (VBB) { direction : input; capacitance : 0.017761; }
@@ -831,8 +831,8 @@ library (erdal_slow) {
       input_voltage : level_U;
       capacitance : 0.007346;
       internal_power () {
-        rise_power (scalar) { values ("0.110709"); }
-        fall_power (scalar) { values ("-0.103545"); }
+        rise_power (scalar) { values ("0.110685"); }
+        fall_power (scalar) { values ("-0.103515"); }
       }
     }
     pin (Y) {
@@ -846,33 +846,33 @@ library (erdal_slow) {
         cell_rise (delay_template) {
           values ( \
             "0.006324, 0.007400, 0.009883, 0.014387", \
-            "0.006896, 0.007934, 0.010466, 0.015091", \
-            "0.006903, 0.007954, 0.010744, 0.016264", \
-            "0.005691, 0.006772, 0.009824, 0.016472" \
+            "0.006896, 0.007934, 0.010466, 0.015092", \
+            "0.006903, 0.007955, 0.010744, 0.016264", \
+            "0.005692, 0.006773, 0.009825, 0.016473" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.007086, 0.007352, 0.009048, 0.014155", \
-            "0.010876, 0.010903, 0.011845, 0.016000", \
+            "0.007087, 0.007352, 0.009048, 0.014155", \
+            "0.010877, 0.010903, 0.011845, 0.016001", \
             "0.023280, 0.023204, 0.023437, 0.025722", \
             "0.055698, 0.055627, 0.055680, 0.056913" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.009578, 0.011322, 0.017398, 0.035417", \
-            "0.009524, 0.011088, 0.016635, 0.034038", \
-            "0.010677, 0.011990, 0.016600, 0.030978", \
-            "0.013125, 0.014310, 0.018149, 0.029497" \
+            "0.009579, 0.011322, 0.017399, 0.035418", \
+            "0.009525, 0.011089, 0.016636, 0.034039", \
+            "0.010678, 0.011991, 0.016601, 0.030979", \
+            "0.013127, 0.014311, 0.018150, 0.029498" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.010371, 0.011238, 0.018867, 0.044033", \
-            "0.011966, 0.012653, 0.019283, 0.043972", \
-            "0.023907, 0.023989, 0.026328, 0.044905", \
-            "0.056118, 0.056160, 0.056776, 0.063064" \
+            "0.010374, 0.011240, 0.018869, 0.044035", \
+            "0.011968, 0.012656, 0.019285, 0.043974", \
+            "0.023909, 0.023991, 0.026329, 0.044907", \
+            "0.056120, 0.056162, 0.056778, 0.063066" \
           );
         }
       }
@@ -887,34 +887,34 @@ library (erdal_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.003547, 0.004697, 0.007159, 0.011500", \
-            "0.001337, 0.002705, 0.005783, 0.010842", \
-            "-0.003323, -0.001800, 0.002121, 0.009025", \
-            "-0.008528, -0.007071, -0.003155, 0.004970" \
+            "0.003555, 0.004703, 0.007163, 0.011504", \
+            "0.001344, 0.002711, 0.005787, 0.010846", \
+            "-0.003322, -0.001799, 0.002123, 0.009027", \
+            "-0.008526, -0.007069, -0.003155, 0.004970" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.005499, 0.006241, 0.008240, 0.012752", \
-            "0.009453, 0.010143, 0.011847, 0.015519", \
-            "0.023254, 0.023689, 0.024811, 0.027477", \
-            "0.063282, 0.063419, 0.063595, 0.064585" \
+            "0.005501, 0.006243, 0.008242, 0.012754", \
+            "0.009452, 0.010142, 0.011846, 0.015519", \
+            "0.023253, 0.023685, 0.024807, 0.027473", \
+            "0.063285, 0.063420, 0.063593, 0.064582" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.004309, 0.005310, 0.008148, 0.016046", \
-            "0.004376, 0.005577, 0.008891, 0.016665", \
-            "0.003002, 0.004163, 0.007902, 0.017378", \
-            "-0.000240, 0.000830, 0.004264, 0.014042" \
+            "0.004315, 0.005314, 0.008151, 0.016046", \
+            "0.004381, 0.005583, 0.008896, 0.016667", \
+            "0.003004, 0.004166, 0.007908, 0.017383", \
+            "-0.000242, 0.000829, 0.004264, 0.014046" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.003517, 0.004072, 0.006984, 0.018390", \
-            "0.007117, 0.007359, 0.009158, 0.018570", \
-            "0.017211, 0.017108, 0.017935, 0.024330", \
-            "0.046322, 0.046178, 0.046021, 0.048736" \
+            "0.003519, 0.004077, 0.006991, 0.018402", \
+            "0.007115, 0.007360, 0.009163, 0.018580", \
+            "0.017205, 0.017104, 0.017936, 0.024335", \
+            "0.046316, 0.046172, 0.046015, 0.048735" \
           );
         }
       }

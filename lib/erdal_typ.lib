@@ -63,7 +63,7 @@ library (erdal_typ) {
   cell (erdal_bias_1) {
     area : 482.6304;
     dont_touch : true;
-    cell_leakage_power : 7742216896;
+    cell_leakage_power : 7742216895;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     pin (VCS) { direction : output; capacitance : 0.010055; }
@@ -813,7 +813,7 @@ library (erdal_typ) {
   }
   cell (erdal_dbuf_1) {
     area : 829.7856;
-    cell_leakage_power : 7455414376;
+    cell_leakage_power : 7455414360;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
@@ -822,7 +822,7 @@ library (erdal_typ) {
     }
     leakage_power () {
       when : "!A";
-      value : 7063069790;
+      value : 7063069758;
     }
     pin (VCS) { direction : input; capacitance : 0.014722; }
     pin (VBB) { direction : input; capacitance : 0.017761; }
@@ -831,8 +831,8 @@ library (erdal_typ) {
       input_voltage : level_U;
       capacitance : 0.006585;
       internal_power () {
-        rise_power (scalar) { values ("0.126499"); }
-        fall_power (scalar) { values ("-0.116164"); }
+        rise_power (scalar) { values ("0.126472"); }
+        fall_power (scalar) { values ("-0.116134"); }
       }
     }
     pin (Y) {
@@ -845,34 +845,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.004654, 0.005422, 0.007235, 0.010575", \
+            "0.004654, 0.005422, 0.007235, 0.010576", \
             "0.004760, 0.005511, 0.007383, 0.010845", \
-            "0.003765, 0.004521, 0.006536, 0.010616", \
-            "0.000367, 0.001142, 0.003331, 0.008130" \
+            "0.003766, 0.004521, 0.006536, 0.010617", \
+            "0.000368, 0.001143, 0.003331, 0.008130" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.005616, 0.005753, 0.006856, 0.010322", \
-            "0.009292, 0.009252, 0.009733, 0.012317", \
+            "0.005617, 0.005753, 0.006857, 0.010323", \
+            "0.009293, 0.009252, 0.009733, 0.012317", \
             "0.020222, 0.020144, 0.020220, 0.021549", \
             "0.048641, 0.048578, 0.048558, 0.049251" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.007376, 0.008845, 0.014802, 0.032959", \
-            "0.007988, 0.009199, 0.014214, 0.031643", \
-            "0.010158, 0.011110, 0.014693, 0.028273", \
-            "0.014829, 0.015683, 0.018489, 0.027430" \
+            "0.007376, 0.008846, 0.014803, 0.032959", \
+            "0.007989, 0.009200, 0.014215, 0.031644", \
+            "0.010159, 0.011111, 0.014694, 0.028273", \
+            "0.014830, 0.015684, 0.018491, 0.027432" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.007357, 0.008261, 0.016265, 0.040671", \
-            "0.009743, 0.010220, 0.016531, 0.040580", \
-            "0.020891, 0.020926, 0.022678, 0.040699", \
-            "0.049293, 0.049312, 0.049713, 0.054880" \
+            "0.007359, 0.008261, 0.016267, 0.040672", \
+            "0.009744, 0.010221, 0.016532, 0.040581", \
+            "0.020893, 0.020927, 0.022679, 0.040700", \
+            "0.049296, 0.049314, 0.049715, 0.054882" \
           );
         }
       }
@@ -887,34 +887,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.002355, 0.003317, 0.005385, 0.008878", \
-            "0.000877, 0.002072, 0.004753, 0.008987", \
-            "0.000310, 0.001512, 0.004346, 0.009417", \
-            "0.001080, 0.002164, 0.005052, 0.010799" \
+            "0.002360, 0.003321, 0.005389, 0.008882", \
+            "0.000880, 0.002075, 0.004755, 0.008989", \
+            "0.000312, 0.001513, 0.004346, 0.009417", \
+            "0.001081, 0.002165, 0.005052, 0.010799" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.005440, 0.006001, 0.007467, 0.010844", \
-            "0.011015, 0.011480, 0.012409, 0.014606", \
-            "0.026540, 0.026806, 0.027057, 0.027625", \
-            "0.062424, 0.062516, 0.062682, 0.062389" \
+            "0.005439, 0.005999, 0.007467, 0.010845", \
+            "0.011013, 0.011476, 0.012405, 0.014604", \
+            "0.026543, 0.026807, 0.027056, 0.027622", \
+            "0.062427, 0.062520, 0.062686, 0.062389" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.003320, 0.004206, 0.006796, 0.014272", \
-            "0.003199, 0.004158, 0.007170, 0.014720", \
-            "0.001741, 0.002584, 0.005531, 0.014476", \
-            "-0.002134, -0.001353, 0.001177, 0.008925" \
+            "0.003325, 0.004210, 0.006798, 0.014272", \
+            "0.003202, 0.004162, 0.007175, 0.014721", \
+            "0.001741, 0.002585, 0.005535, 0.014481", \
+            "-0.002136, -0.001355, 0.001176, 0.008929" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.003225, 0.003635, 0.006338, 0.017290", \
-            "0.006790, 0.006917, 0.008636, 0.017549", \
-            "0.016693, 0.016555, 0.016995, 0.023504", \
-            "0.043522, 0.043410, 0.043240, 0.045162" \
+            "0.003226, 0.003639, 0.006344, 0.017303", \
+            "0.006787, 0.006917, 0.008641, 0.017559", \
+            "0.016689, 0.016551, 0.016995, 0.023510", \
+            "0.043518, 0.043405, 0.043235, 0.045160" \
           );
         }
       }
