@@ -304,7 +304,7 @@ def texts_on(layout, top, layer):
 
 def test_dbuf_inner_nets_labelled_on_their_metal_and_no_pin(drawn_gds):
     layout, top = read_top(drawn_gds("erdal_dbuf_1"))
-    wanted = {"NODE_A": "Metal2", "NODE_B": "Metal1", "NODE_C": "Metal1"}
+    wanted = {"NODE_A": "Metal2", "NODE_B": "Metal1", "NODE_C": "Metal1", "Y_U": "Metal2"}
     for net, layer in wanted.items():
         point = texts_on(layout, top, layer).get(net)
         assert point is not None, f"no {net} text on {layer}"

@@ -88,7 +88,9 @@ def build(netlist):
     plate = cell.collector_plate(q2)
     cell.head_vias(head, WIDE_CUTS)
     cell.via1(head.cx, plate.cy, WIDE_CUTS, WIDE_CUTS)
-    cell.rect("Metal2", head.cx - WIDE_METAL2 / 2, plate.cy, head.cx + WIDE_METAL2 / 2, head.y1)
+    riser = cell.rect("Metal2", head.cx - WIDE_METAL2 / 2, plate.cy, head.cx + WIDE_METAL2 / 2, head.y1)
+    # the dbuf bench finds R_L2 by this net, also under a layout fault
+    cell.net_label("Y_U", "Metal2", riser.cx, riser.cy)
     collector, base = q2.pin("C"), q4.pin("B")
     turn = (q2.bbox.x1 + q4.bbox.x0) / 2 + 0.3
     cell.wire("Metal1", [(collector.x1 - 0.1, collector.cy), (turn, collector.cy), (turn, base.cy),

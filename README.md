@@ -6,10 +6,11 @@ Erdal is a library of SiGe ECL/CML row cells for IHP SG13G2. The cells run from 
 |---|---|---|
 | erdal_bias_1 | drives the VCS and VBB rails | VCC VEE VCS VBB |
 | erdal_buf_1 | ECL buffer, Y = A | A A_N (U level in), Y Y_N (L level out) |
+| erdal_dbuf_1 | Darlington ECL buffer, Y = A, with a dynamic current source and an active pull-down on Y_N | A (U level in, against VBB), Y Y_N (L level out) |
 | erdal_or2_1 | OR/NOR gate, Y = A \| B, Y_N = !(A \| B) | A B (U level in, each against VBB), Y Y_N (U level out) |
 | erdal_latch_1 | D-latch, transparent while CLK is high | D D_N (U level in), CLK CLK_N (L level in), Q Q_N (U level out) |
 
-The tile, rails and levels are described in [doc/library.md](doc/library.md), and the review of the design in [doc/design_review.rst](doc/design_review.rst).
+The tile, rails and levels are described in [doc/library.md](doc/library.md), the comparison of erdal_dbuf_1 with the conventional gate in [doc/darlington.md](doc/darlington.md), and the review of the design in [doc/design_review.rst](doc/design_review.rst).
 
 ## Commands
 
@@ -21,7 +22,7 @@ Run every test and the sign-off:
 
     make test
 
-`make test` builds the library from source, runs the unit tests, runs the inner-wire current check (`make wires`, library notes, section Current in inner wires), runs `signoff run signoff/erdal.toml` whole and prints `signoff/pending`. The sign-off runs our benches on signoff's extraction of the cells: the bias cell's rating and start-up, each logic cell's swing, currents, delay and toggle rate, and the headroom rule and the swing in each static state over supply and temperature (library notes, sections Bias bench, Cell benches and Headroom bench), and it plants the faults of signoff/erdal.toml in copies of the project. It fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. After a change to a schematic, a layout generator, the characteriser or a bench generator, `make update` copies the rebuilt netlists, LEF, Liberty, Verilog and bench decks over the committed ones. Characterisation spreads its ngspice runs over every core. In the clean-clone `.ci/run` of commit 74bdb2f on 8 cores, `make all` took 62 s, the unit tests 37 s and the sign-off 93 s (library notes, section CI times).
+`make test` builds the library from source, runs the unit tests, runs the inner-wire current check (`make wires`, library notes, section Current in inner wires), runs `signoff run signoff/erdal.toml` whole and prints `signoff/pending`. The sign-off runs our benches on signoff's extraction of the cells: the bias cell's rating and start-up, each logic cell's swing, currents, delay and toggle rate, erdal_dbuf_1's Q_S current and its comparison with the conventional gate, and the headroom rule and the swing in each static state over supply and temperature (library notes, sections Bias bench, Cell benches and Headroom bench, and the Darlington study notes), and it plants the faults of signoff/erdal.toml in copies of the project. It fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. After a change to a schematic, a layout generator, the characteriser or a bench generator, `make update` copies the rebuilt netlists, LEF, Liberty, Verilog and bench decks over the committed ones. Characterisation spreads its ngspice runs over every core. In the clean-clone `.ci/run` of commit 74bdb2f on 8 cores, `make all` took 62 s, the unit tests 37 s and the sign-off 93 s (library notes, section CI times).
 
 ## Sign-off
 
