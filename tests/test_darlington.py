@@ -1,11 +1,13 @@
 import dataclasses
 import os
+import re
+from pathlib import Path
 
 import pytest
 
 from conftest import CASES, ROOT
-from erdal import config, kit
-from erdal.benches import darlington, runner
+from erdal import config, kit, netlist
+from erdal.benches import cell, darlington, runner
 from erdal.characterize import spice
 
 EXTRACTED = ROOT / "build" / "extracted"
@@ -201,24 +203,85 @@ def test_a_netlist_missing_a_port_fails(tmp_path):
         darlington.Study(run_of(tmp_path, CASES / "dbuf_ports_no_vbb.spice"))
 
 
-def test_a_netlist_without_c_b_fails(tmp_path):
-    with pytest.raises(darlington.StudyError, match="0 sg13_hv_nmos with the gate on NODE_B"):
-        darlington.Study(run_of(tmp_path, CASES / "dbuf_no_cb.spice"))
+# Every netlist that the cell bench's source_parts refuses, with its message.
+REFUSED = [
+    ("dbuf_no_cb.spice", "no sg13_hv_nmos with its gate on NODE_B and the rest on VEE in erdal_dbuf_1 (C_B)"),
+    ("dbuf_two_rs1.spice", "2 rppd from NODE_A to NODE_B in erdal_dbuf_1, not one (R_S1)"),
+    ("dbuf_cb_finger_off_vee.spice", "XC_B3 of erdal_dbuf_1 touches NODE_B and is none of Q_S, R_S1, R_S2, C_B"),
+    ("dbuf_qs_emitter_off_b.spice", "0 npn13G2 with the emitter on NODE_B in erdal_dbuf_1, not one (Q_S)"),
+]
 
 
-def test_two_resistors_in_the_place_of_r_s1_fail(tmp_path):
-    with pytest.raises(darlington.StudyError, match="2 rppd from NODE_A to NODE_B"):
-        darlington.Study(run_of(tmp_path, CASES / "dbuf_two_rs1.spice"))
+@pytest.mark.parametrize("name, message", REFUSED)
+def test_a_netlist_that_the_cell_bench_refuses_fails_the_study(tmp_path, name, message):
+    with pytest.raises(cell.CellBenchError, match=re.escape(message)):
+        cell.source_parts(CASES / name, "erdal_dbuf_1")
+    with pytest.raises(darlington.StudyError, match=re.escape(message)):
+        darlington.Study(run_of(tmp_path, CASES / name))
 
 
-def test_c_b_split_into_fingers_is_copied_finger_by_finger():
-    parts = darlington.replica_parts(CASES / "dbuf_cb_fingers.spice")
-    assert parts["C_B"] == ["sg13_hv_nmos w=5u l=1u"] * 4
+def test_a_refused_netlist_fails_the_bench_and_prints_nothing(tmp_path, monkeypatch, capsys):
+    for name, value in environment(tmp_path, CASES / "dbuf_qs_emitter_off_b.spice").items():
+        monkeypatch.setenv(name, value)
+    assert darlington.main([]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "darlington bench:" in captured.err and "(Q_S)" in captured.err
 
 
-def test_a_finger_on_node_b_that_is_not_a_capacitor_to_vee_fails():
-    with pytest.raises(darlington.StudyError, match="4 sg13_hv_nmos with the gate on NODE_B and the rest on VEE"):
-        darlington.replica_parts(CASES / "dbuf_cb_finger_off_vee.spice")
+def replicas_of(study):
+    lines, total, resistor = study.source_replicas()
+    return {line.split()[0]: line.split()[1:] for line in lines}, total, resistor
+
+
+def test_the_replicas_at_node_b_are_driven_from_the_darlington_gate(tmp_path):
+    found, total, resistor = replicas_of(darlington.Study(run_of(tmp_path)))
+    assert total == "i(vqs_node_b)"
+    assert resistor == "-i(vqs_r_s1)"
+    assert found["eqs_node_a"] == ["qs_node_a", "0", "xdarl.node_a", "0", "1"]
+    assert found["eqs_node_b"] == ["qs_drive", "0", "xdarl.node_b", "0", "1"]
+    assert found["xqs_r_s1"] == ["qs_node_a", "qs_r_s1", "0", "rppd", "w=2e-6", "l=5.4e-6", "m=1", "b=0"]
+    assert found["xqs_r_s2"] == ["qs_r_s2", "0", "0", "rppd", "w=2e-6", "l=11.6e-6", "m=1", "b=0"]
+    assert found["xqs_c_b"] == ["0", "qs_c_b", "0", "0", "sg13_hv_nmos", "w=20u", "l=1u", "ng=4", "m=1"]
+
+
+def test_c_b_split_into_fingers_is_copied_finger_by_finger(tmp_path):
+    found, _total, _resistor = replicas_of(darlington.Study(run_of(tmp_path, CASES / "dbuf_cb_fingers.spice")))
+    fingers = {name: words for name, words in found.items() if name.startswith("xqs_c_b")}
+    assert sorted(fingers) == [f"xqs_c_b_{index}" for index in range(4)]
+    assert all(words[4:] == ["sg13_hv_nmos", "w=5u", "l=1u"] for words in fingers.values())
+
+
+def test_the_wiring_of_an_extraction_is_copied_from_the_gate_ports(tmp_path):
+    """A wiring capacitor from node B to a port hangs from a copy of that port of the Darlington gate."""
+    study = darlington.Study(run_of(tmp_path, EXTRACTED / "erdal_dbuf_1.spice"))
+    found, _total, _resistor = replicas_of(study)
+    copies = {name[len("eqs_copy_"):]: words[2] for name, words in found.items() if name.startswith("eqs_copy_")}
+    ports = {port.lower(): net for port, net in darlington.Study.nets("darl").items()}
+    assert copies["vcc"] == "vcc_darl" and copies["y_n"] == "darl_y_n"
+    for net, driver in copies.items():
+        assert driver == ports.get(net, f"xdarl.{net}"), net
+    assert any(name.startswith("rqs_wire") for name in found)
+    assert not any("xdut" in word for words in found.values() for word in words)
+
+
+@pytest.mark.parametrize("currents, count", [(["i(vqs_r_s2)", "i(vqs_c_b)"], 0),
+                                             (["i(vqs_r_s1)", "i(vqs_r_s1)", "i(vqs_c_b)"], 2)])
+def test_a_replica_set_without_one_r_s1_fails(tmp_path, monkeypatch, currents, count):
+    study = darlington.Study(run_of(tmp_path))
+    monkeypatch.setattr(cell, "source_replicas", lambda gate: (["vqs_node_b qs_drive qs_node_b 0"], "i(vqs_node_b)",
+                                                               currents))
+    with pytest.raises(darlington.StudyError, match=f"have {count} i\\(vqs_r_s1\\), not one"):
+        study.source_replicas()
+
+
+def test_a_replica_error_of_the_cell_bench_fails_the_study(tmp_path):
+    study = darlington.Study(run_of(tmp_path))
+    parts, nodes = study.source
+    finger = parts["C_B"][0].__class__("XC_B", ("QS_C", "NODE_B", "VEE", "VEE"), model="sg13_hv_nmos")
+    study.source = ({**parts, "C_B": [finger]}, nodes)
+    with pytest.raises(darlington.StudyError, match="C_B \\(XC_B\\) has a terminal on QS_C"):
+        study.source_replicas()
 
 
 def test_a_missing_helper_netlist_fails(tmp_path):
@@ -228,11 +291,7 @@ def test_a_missing_helper_netlist_fails(tmp_path):
 
 def test_the_replicas_are_the_drawn_parts():
     parts = darlington.replica_parts(SCHEMATIC)
-    assert parts["R_S1"] == "rppd w=2e-6 l=5.4e-6 m=1 b=0"
-    assert parts["R_S2"] == "rppd w=2e-6 l=11.6e-6 m=1 b=0"
-    assert parts["R_D"] == "rppd w=1e-6 l=8.9e-6 m=1 b=0"
-    assert parts["C_B"] == ["sg13_hv_nmos w=20u l=1u ng=4 m=1"]
-    assert parts["Q_D"] == "npn13G2 Nx=1"
+    assert parts == {"Q_D": "npn13G2 Nx=1", "R_D": "rppd w=1e-6 l=8.9e-6 m=1 b=0"}
     assert len(darlington.sink_parts(EXTRACTED / "erdal_buf_1.spice")) == 2
 
 
@@ -393,40 +452,91 @@ def test_conventional_supply_current_against_its_parts(static):
         assert supply == pytest.approx(parts, rel=0.02), index
 
 
-def probed(folder):
-    """The schematic netlist with 0 V sources in the emitters of Q_S and Q_D."""
-    lines = []
-    for line in SCHEMATIC.read_text().splitlines():
+# Q_S AGAINST THE DEVICE
+# The study's own burst run on a copy of the netlist with a 0 V source in series with the emitters of
+# Q_S and Q_D, the parts read from the netlist as drawn. The figure is set against the device's
+# emitter current in the same run, on the schematic and on the extraction. A second run with A rising
+# and then falling gives the device's peak while A falls and Q_D's standing current.
+ACROSS_DEVICE = 0.02
+REST_ACROSS = 1e-6  # A, the resting figure against the device
+QD_ACROSS = 0.03
+
+
+def probed(source, folder):
+    """A copy of a netlist of erdal_dbuf_1 with vqs_probe and vqd_probe in series with the emitters of Q_S
+    and Q_D, each found by its nets."""
+    circuit = netlist.read(source, darlington.DARLINGTON, netlist.EXTRACTED)
+    node_a, output = circuit.net_nodes("NODE_A"), circuit.net_nodes("Y_N")
+    found = {"qs": [element for element in circuit.instances("npn13g2") if element.nets[2].lower() == "node_b"],
+             "qd": [element for element in circuit.instances("npn13g2")
+                    if element.nets[0].lower() in output and element.nets[1].lower() in node_a]}
+    text = Path(source).read_text()
+    for name, elements in found.items():
+        assert len(elements) == 1, f"{source}: {name} is {[element.name for element in elements]}"
+        line = elements[0].line
+        assert text.count(line + "\n") == 1, line
         words = line.split()
-        if words and words[0] in ("XQ_S", "XQ_D"):
-            probe = f"{words[0][1:]}_PROBE"
-            lines += [" ".join([*words[:3], probe, *words[4:]]), f"V{probe} {probe} {words[3]} 0"]
-        else:
-            lines.append(line)
+        emitter, words[3] = words[3], f"{name}_emitter"
+        text = text.replace(line + "\n", f"{' '.join(words)}\nv{name}_probe {name}_emitter {emitter} 0\n")
     path = folder / "erdal_dbuf_1_probed.spice"
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text(text)
     return path
 
 
-def test_replica_currents_against_the_devices(tmp_path):
-    """Q_S's burst and Q_D's standing current from the replicas against the devices' own emitter currents."""
-    study = darlington.Study(typ_run(tmp_path, SCHEMATIC))
-    rise = darlington.SETTLE
-    stop = rise + darlington.BURST_WINDOW
+def both_edges(study, folder):
+    """Q_S's emitter current at its peak while A rises and while it falls, and Q_D's standing current
+    from its replica and from the device, all with A low."""
+    rise, fall = darlington.SETTLE, darlington.SETTLE + darlington.EDGE_GAP
+    stop = fall + darlington.BURST_WINDOW
+    drive = spice.Drive("A", 0).to(rise, 1, darlington.SLEW).to(fall, 0, darlington.SLEW)
+    source, total, _resistor = study.source_replicas()
+    body = study.body(darlington.GATES, darlington.LOAD, drive, [*study._static_replicas(), *source])
     start = rise - darlington.LEAD
-    drive = spice.Drive("A", 0).to(rise, 1, darlington.SLEW)
-    body = study.body(darlington.GATES, darlington.LOAD, drive, [*study._static_replicas(), *study._burst_replica()])
     control = [f"tran {darlington.BURST_STEP / 5:g} {stop:g} 0 {darlington.BURST_STEP:g} uic",
-               f"let replica = {darlington.QS_CURRENT}", "let device = i(v.xdarl.vq_s_probe)",
-               f"meas tran replica_peak max replica from={start:g} to={stop:g}",
-               f"meas tran device_peak max device from={start:g} to={stop:g}",
-               f"meas tran replica_rest find replica at={start:g}", f"meas tran device_rest find device at={start:g}",
+               f"let replica = {total}", "let device = i(v.xdarl.vqs_probe)",
+               f"meas tran device_rising max device from={start:g} to={fall - darlington.LEAD:g}",
+               f"meas tran device_falling max device from={fall - darlington.LEAD:g} to={stop:g}",
+               f"meas tran replica_falling max replica from={fall - darlington.LEAD:g} to={stop:g}",
                f"meas tran qd_replica find i(vqd) at={start:g}",
-               f"meas tran qd_device find i(v.xdarl.vq_d_probe) at={start:g}"]
-    names = ["replica_peak", "device_peak", "replica_rest", "device_rest", "qd_replica", "qd_device"]
-    second = dataclasses.replace(study.run, netlist=str(probed(tmp_path)))
-    text = runner.deck("Darlington study: replicas against the devices", second, body, control + runner.report(names))
-    found = runner.results(runner.simulate(text, study.run.folder, "probed"), names)
-    assert found["replica_peak"] == pytest.approx(found["device_peak"], rel=0.05)
-    assert found["replica_rest"] == pytest.approx(found["device_rest"], rel=0.1, abs=2e-6)
-    assert found["qd_replica"] == pytest.approx(found["qd_device"], rel=0.03)
+               f"meas tran qd_device find i(v.xdarl.vqd_probe) at={start:g}"]
+    names = ["device_rising", "device_falling", "replica_falling", "qd_replica", "qd_device"]
+    os.makedirs(folder, exist_ok=True)
+    run = dataclasses.replace(study.run, folder=str(folder))
+    text = runner.deck("Darlington study: Q_S with A rising and falling", run, body, control + runner.report(names))
+    return runner.results(runner.simulate(text, str(folder), "both_edges"), names)
+
+
+@pytest.fixture(scope="module", params=["schematic", "extraction"])
+def against_device(request, tmp_path_factory):
+    source = SCHEMATIC if request.param == "schematic" else EXTRACTED / "erdal_dbuf_1.spice"
+    folder = tmp_path_factory.mktemp(request.param)
+    study = darlington.Study(typ_run(folder, source))
+    study.run = dataclasses.replace(study.run, netlist=str(probed(source, folder)))
+    (peak, rest), (device_peak, device_rest) = darlington.burst_run(study, study.run.temp,
+                                                                    probes=["i(v.xdarl.vqs_probe)"])
+    return {"peak": peak, "rest": rest, "device_peak": device_peak, "device_rest": device_rest,
+            **both_edges(study, folder / "edges")}
+
+
+def test_qs_peak_against_the_device(against_device):
+    found = against_device
+    assert found["peak"] == pytest.approx(found["device_peak"], rel=ACROSS_DEVICE)
+    assert found["device_rising"] == pytest.approx(found["device_peak"], rel=ACROSS_DEVICE)
+
+
+def test_qs_rest_against_the_device(against_device):
+    found = against_device
+    assert found["rest"] == pytest.approx(found["device_rest"], abs=REST_ACROSS)
+
+
+def test_the_peak_while_a_falls_does_not_pass_for_the_rise(against_device):
+    """A figure taken while A falls, or half the burst, falls outside the comparison above."""
+    found = against_device
+    assert found["device_falling"] < (1 - ACROSS_DEVICE) * found["peak"] / 2
+    assert found["replica_falling"] < (1 - ACROSS_DEVICE) * found["peak"] / 2
+    assert found["peak"] - found["rest"] > 10 * REST_ACROSS
+
+
+def test_qd_replica_against_the_device(against_device):
+    found = against_device
+    assert found["qd_replica"] == pytest.approx(found["qd_device"], rel=QD_ACROSS)

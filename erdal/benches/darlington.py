@@ -5,6 +5,7 @@ import os
 import re
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 from erdal import cells, kit, netlist, ngspice
 from erdal.benches import cell, measure, runner
@@ -48,7 +49,9 @@ TEMPERATURES = (-40.0, 27.0, 125.0)
 
 STATES = (0, 1)  # logic value of A
 
-QS_CURRENT = "i(vqs_rs2)+i(vqs_cb)-i(vqs_rs1)"  # Q_S's emitter current from its replicas
+# Q_S's emitter current and R_S1's come from the cell bench's replicas at node B. The vector of
+# R_S1 reads the current from node B's copy into R_S1, so its sign is turned.
+RS1_VECTOR = "i(vqs_r_s1)"
 
 
 class StudyError(runner.BenchError):
@@ -85,28 +88,23 @@ def _device(element):
 
 
 def replica_parts(path, cell_name=DARLINGTON):
-    """R_S1, R_S2, Q_D and R_D of the Darlington buffer, found by their nets, as 'model params', and C_B as
-    a list of them."""
+    """Q_D and R_D of the Darlington buffer, found by their nets, as 'model params'."""
     circuit = _read(path, cell_name)
-    parts = {
-        "R_S1": _one(_between(circuit, "rppd", "NODE_A", "NODE_B"), "rppd from NODE_A to NODE_B", path),
-        "R_S2": _one(_between(circuit, "rppd", "NODE_B", "VEE"), "rppd from NODE_B to VEE", path),
-    }
-    node_b, vee = circuit.net_nodes("NODE_B"), circuit.net_nodes("VEE")
-    fingers = [element for element in circuit.instances("sg13_hv_nmos")
-               if len(element.nets) == 4 and element.nets[1].lower() in node_b]
-    if not fingers or any(net.lower() not in vee for element in fingers for net in (element.nets[0], *element.nets[2:])):
-        raise StudyError(f"{path}: {len(fingers)} sg13_hv_nmos with the gate on NODE_B and the rest on VEE, "
-                         "not one or more")
     node_a, output = circuit.net_nodes("NODE_A"), circuit.net_nodes("Y_N")
-    parts["Q_D"] = _one([element for element in circuit.instances("npn13g2")
-                         if len(element.nets) == 4 and element.nets[1].lower() in node_a
-                         and element.nets[0].lower() in output], "npn13G2 from Y_N with its base on NODE_A", path)
+    parts = {"Q_D": _one([element for element in circuit.instances("npn13g2")
+                          if len(element.nets) == 4 and element.nets[1].lower() in node_a
+                          and element.nets[0].lower() in output], "npn13G2 from Y_N with its base on NODE_A", path)}
     parts["R_D"] = _one(_between(circuit, "rppd", parts["Q_D"].nets[2], "VEE"), "rppd from Q_D's emitter to VEE",
                         path)
-    found = {name: _device(element) for name, element in parts.items()}
-    found["C_B"] = [_device(element) for element in fingers]  # an extraction splits it into its fingers
-    return found
+    return {name: _device(element) for name, element in parts.items()}
+
+
+def source_parts(path, cell_name=DARLINGTON):
+    """R_S1, R_S2, C_B and the wires around node B, as the cell bench reads them."""
+    try:
+        return cell.source_parts(path, cell_name)
+    except runner.BenchError as error:
+        raise StudyError(str(error)) from None
 
 
 def load_resistor(path, cell_name, net):
@@ -230,6 +228,7 @@ class Study:
             self.loads[prefix] = [" ".join(["rppd", *params]) for params, _top, _bottom in found]
             self.drops[prefix] = [f"v({self.node(prefix, top)})-v({self.node(prefix, bottom)})"
                                   for _params, top, bottom in found]
+        self.source = source_parts(self.paths[DARLINGTON])
         self.replica = replica_parts(self.paths[DARLINGTON])
         self.sink = sink_parts(self.paths[CONVENTIONAL])
 
@@ -286,15 +285,18 @@ class Study:
         points = [(time, volts - vdd) for time, volts in drive.points(*self.input)]
         return f"va a vcc_load {ngspice.pwl(points)}"
 
-    def _burst_replica(self):
-        """R_S1, R_S2 and C_B copied beside the cell and driven from NODE_A and NODE_B, so that Q_S's emitter
-        current is read from labelled nets alone: I(R_S2) + I(C_B) - I(R_S1)."""
-        return ["eqs_a qs_a 0 xdarl.node_a 0 1", f"xqs_rs1 qs_a qs_rs1_b 0 {self.replica['R_S1']}",
-                "vqs_rs1 qs_rs1_b qs_rs1_end 0", "eqs_b1 qs_rs1_end 0 xdarl.node_b 0 1",
-                "eqs_b2 qs_rs2_top 0 xdarl.node_b 0 1", "vqs_rs2 qs_rs2_top qs_rs2_b 0",
-                f"xqs_rs2 qs_rs2_b 0 0 {self.replica['R_S2']}",
-                "eqs_b3 qs_cb_top 0 xdarl.node_b 0 1", "vqs_cb qs_cb_top qs_cb_g 0",
-                *(f"xqs_cb{index} 0 qs_cb_g 0 0 {finger}" for index, finger in enumerate(self.replica["C_B"]))]
+    def source_replicas(self):
+        """The cell bench's replicas at node B of the Darlington gate, as (lines, Q_S's current, R_S1's
+        current)."""
+        gate = SimpleNamespace(cell=DARLINGTON, source=self.source, node=lambda net: self.node("darl", net))
+        try:
+            lines, total, currents = cell.source_replicas(gate)
+        except runner.BenchError as error:
+            raise StudyError(str(error)) from None
+        if currents.count(RS1_VECTOR) != 1:
+            raise StudyError(f"the replicas at node B have {currents.count(RS1_VECTOR)} {RS1_VECTOR}, not one "
+                             f"({' '.join(currents)})")
+        return lines, total, f"-{RS1_VECTOR}"
 
     def _static_replicas(self):
         """Load resistors of both gates at REPLICA_DROP, Q_D with R_D at the levels of NODE_A and Y_N, and the
@@ -348,9 +350,10 @@ def static_run(study):
     drive = spice.Drive("A", STATES[0])
     for index, value in enumerate(STATES[1:], start=1):
         drive.to(ends[index - 1] + cell.STATIC_EDGE, value, cell.STATIC_EDGE * spice.SLEW_SHARE / 2)
-    body = study.body(GATES, LOAD, drive, [*study._static_replicas(), *study._burst_replica()])
+    source, total, resistor = study.source_replicas()
+    body = study.body(GATES, LOAD, drive, [*study._static_replicas(), *source])
 
-    quantities = {"sink": "i(vsink)", "qd": "i(vqd)", "rs1": "i(vqs_rs1)", "qs": QS_CURRENT}
+    quantities = {"sink": "i(vsink)", "qd": "i(vqd)", "rs1": resistor, "qs": total}
     for prefix in GATES:
         quantities[f"{prefix}_icc"] = f"-i(vvcc_{prefix})"
         for output in OUTPUTS:
@@ -437,23 +440,29 @@ def edges(data, levels, times):
 
 
 # Q_S BURST
-def burst_run(study, temp):
-    """Peak and resting emitter current of Q_S while A rises, at one temperature."""
+def burst_run(study, temp, probes=()):
+    """Peak and resting emitter current of Q_S while A rises, at one temperature, as a list of (peak, rest)
+    pairs, Q_S's first and then one for each probe vector."""
     rise = SETTLE
     stop = rise + BURST_WINDOW
     drive = spice.Drive("A", 0).to(rise, 1, SLEW)
     run = dataclasses.replace(study.run, header=temperature_header(study.run.header, temp, study.run.folder))
-    body = study.body(["darl"], LOAD, drive, study._burst_replica())
+    source, total, _resistor = study.source_replicas()
+    body = study.body(["darl"], LOAD, drive, source)
     start = rise - LEAD
-    control = [f"tran {BURST_STEP / 5:.4g} {stop:.6g} 0 {BURST_STEP:.4g} uic",
-               f"let qs_wave = {QS_CURRENT}",
-               f"meas tran peak max qs_wave from={start:.6g} to={stop:.6g}",
-               f"meas tran rest find qs_wave at={start:.6g}"]
+    control = [f"tran {BURST_STEP / 5:.4g} {stop:.6g} 0 {BURST_STEP:.4g} uic"]
+    waves = ["qs", *(f"probe{index}" for index in range(len(probes)))]
+    names = []
+    for wave, vector in zip(waves, (total, *probes)):
+        control += [f"let {wave}_wave = {vector}",
+                    f"meas tran {wave}_peak max {wave}_wave from={start:.6g} to={stop:.6g}",
+                    f"meas tran {wave}_rest find {wave}_wave at={start:.6g}"]
+        names += [f"{wave}_peak", f"{wave}_rest"]
     name = f"burst_{_temperature_name(temp)}"
-    output = study.simulate(f"Darlington study: Q_S burst at {temp:g} C", body,
-                            control + runner.report(["peak", "rest"]), name, run)
-    values = runner.results(output, ["peak", "rest"])
-    return values["peak"], values["rest"]
+    output = study.simulate(f"Darlington study: Q_S burst at {temp:g} C", body, control + runner.report(names),
+                            name, run)
+    values = runner.results(output, names)
+    return [(values[f"{wave}_peak"], values[f"{wave}_rest"]) for wave in waves]
 
 
 # FIGURES
@@ -492,7 +501,7 @@ def figures(study):
                                              mean(slopes["darl"][edge] for edge in gain_edges))))
 
     for temp in TEMPERATURES:
-        peak, rest = burst_run(study, temp)
+        peak, rest = burst_run(study, temp)[0]
         lines += [(f"qs_peak_{_temperature_name(temp)}_ma", peak * 1e3),
                   (f"qs_rest_{_temperature_name(temp)}_ua", rest * 1e6)]
     return lines
