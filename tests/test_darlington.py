@@ -457,6 +457,9 @@ def test_conventional_supply_current_against_its_parts(static):
 # Q_S and Q_D, the parts read from the netlist as drawn. The figure is set against the device's
 # emitter current in the same run, on the schematic and on the extraction. A second run with A rising
 # and then falling gives the device's peak while A falls and Q_D's standing current.
+# In the runs of 1204f3b at typ and 27 C the figure on the extraction was 0.2832 mA against 0.2819 mA
+# through the emitter, at rest 8.89 against 8.76 uA, and the device peaked at 0.038 mA while A fell.
+# The study's replicas of 1feef85, without the wires, read 0.422 mA and 2.70 uA on the same extraction.
 ACROSS_DEVICE = 0.02
 REST_ACROSS = 1e-6  # A, the resting figure against the device
 QD_ACROSS = 0.03
