@@ -63,7 +63,7 @@ library (erdal_slow) {
   cell (erdal_bias_1) {
     area : 482.6304;
     dont_touch : true;
-    cell_leakage_power : 6524820641;
+    cell_leakage_power : 6524820642;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     pin (VCS) { direction : output; capacitance : 0.010055; }
@@ -813,16 +813,16 @@ library (erdal_slow) {
   }
   cell (erdal_dbuf_1) {
     area : 829.7856;
-    cell_leakage_power : 6220765059;
+    cell_leakage_power : 6220857044;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
       when : "A";
-      value : 6536853934;
+      value : 6536859190;
     }
     leakage_power () {
       when : "!A";
-      value : 5904676185;
+      value : 5904854899;
     }
     pin (VCS) { direction : input; capacitance : 0.014722; }
     pin (VBB) { direction : input; capacitance : 0.017761; }
@@ -831,8 +831,8 @@ library (erdal_slow) {
       input_voltage : level_U;
       capacitance : 0.007346;
       internal_power () {
-        rise_power (scalar) { values ("0.110685"); }
-        fall_power (scalar) { values ("-0.103515"); }
+        rise_power (scalar) { values ("0.110358"); }
+        fall_power (scalar) { values ("-0.103190"); }
       }
     }
     pin (Y) {
@@ -845,34 +845,34 @@ library (erdal_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.006324, 0.007400, 0.009883, 0.014387", \
-            "0.006896, 0.007934, 0.010466, 0.015092", \
-            "0.006903, 0.007955, 0.010744, 0.016264", \
-            "0.005692, 0.006773, 0.009825, 0.016473" \
+            "0.006215, 0.007292, 0.009765, 0.014245", \
+            "0.006773, 0.007811, 0.010342, 0.014953", \
+            "0.006761, 0.007811, 0.010599, 0.016117", \
+            "0.005543, 0.006623, 0.009675, 0.016322" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.007087, 0.007352, 0.009048, 0.014155", \
-            "0.010877, 0.010903, 0.011845, 0.016001", \
-            "0.023280, 0.023204, 0.023437, 0.025722", \
-            "0.055698, 0.055627, 0.055680, 0.056913" \
+            "0.006942, 0.007216, 0.008904, 0.013996", \
+            "0.010792, 0.010809, 0.011734, 0.015865", \
+            "0.023235, 0.023158, 0.023385, 0.025657", \
+            "0.055679, 0.055608, 0.055660, 0.056891" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.009579, 0.011322, 0.017399, 0.035418", \
-            "0.009525, 0.011089, 0.016636, 0.034039", \
-            "0.010678, 0.011991, 0.016601, 0.030979", \
-            "0.013127, 0.014311, 0.018150, 0.029498" \
+            "0.009448, 0.011198, 0.017283, 0.035318", \
+            "0.009398, 0.010963, 0.016510, 0.033926", \
+            "0.010534, 0.011846, 0.016457, 0.030834", \
+            "0.012976, 0.014160, 0.017998, 0.029343" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.010374, 0.011240, 0.018869, 0.044035", \
-            "0.011968, 0.012656, 0.019285, 0.043974", \
-            "0.023909, 0.023991, 0.026329, 0.044907", \
-            "0.056120, 0.056162, 0.056778, 0.063066" \
+            "0.010184, 0.011077, 0.018784, 0.044002", \
+            "0.011828, 0.012529, 0.019196, 0.043939", \
+            "0.023855, 0.023936, 0.026262, 0.044860", \
+            "0.056095, 0.056138, 0.056752, 0.063034" \
           );
         }
       }
@@ -888,33 +888,33 @@ library (erdal_slow) {
         cell_rise (delay_template) {
           values ( \
             "0.003555, 0.004703, 0.007163, 0.011504", \
-            "0.001344, 0.002711, 0.005787, 0.010846", \
+            "0.001344, 0.002711, 0.005787, 0.010847", \
             "-0.003322, -0.001799, 0.002123, 0.009027", \
-            "-0.008526, -0.007069, -0.003155, 0.004970" \
+            "-0.008528, -0.007071, -0.003157, 0.004968" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.005501, 0.006243, 0.008242, 0.012754", \
+            "0.005500, 0.006243, 0.008242, 0.012754", \
             "0.009452, 0.010142, 0.011846, 0.015519", \
-            "0.023253, 0.023685, 0.024807, 0.027473", \
-            "0.063285, 0.063420, 0.063593, 0.064582" \
+            "0.023251, 0.023685, 0.024806, 0.027473", \
+            "0.063282, 0.063417, 0.063590, 0.064580" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.004315, 0.005314, 0.008151, 0.016046", \
-            "0.004381, 0.005583, 0.008896, 0.016667", \
-            "0.003004, 0.004166, 0.007908, 0.017383", \
-            "-0.000242, 0.000829, 0.004264, 0.014046" \
+            "0.004314, 0.005314, 0.008149, 0.016042", \
+            "0.004381, 0.005583, 0.008894, 0.016664", \
+            "0.003004, 0.004166, 0.007907, 0.017381", \
+            "-0.000243, 0.000828, 0.004263, 0.014045" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.003519, 0.004077, 0.006991, 0.018402", \
-            "0.007115, 0.007360, 0.009163, 0.018580", \
+            "0.003519, 0.004077, 0.006989, 0.018401", \
+            "0.007116, 0.007361, 0.009162, 0.018579", \
             "0.017205, 0.017104, 0.017936, 0.024335", \
-            "0.046316, 0.046172, 0.046015, 0.048735" \
+            "0.046315, 0.046171, 0.046015, 0.048735" \
           );
         }
       }

@@ -813,16 +813,16 @@ library (erdal_typ) {
   }
   cell (erdal_dbuf_1) {
     area : 829.7856;
-    cell_leakage_power : 7455414360;
+    cell_leakage_power : 7455714028;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
       when : "A";
-      value : 7847758961;
+      value : 7847762631;
     }
     leakage_power () {
       when : "!A";
-      value : 7063069758;
+      value : 7063665424;
     }
     pin (VCS) { direction : input; capacitance : 0.014722; }
     pin (VBB) { direction : input; capacitance : 0.017761; }
@@ -831,8 +831,8 @@ library (erdal_typ) {
       input_voltage : level_U;
       capacitance : 0.006585;
       internal_power () {
-        rise_power (scalar) { values ("0.126472"); }
-        fall_power (scalar) { values ("-0.116134"); }
+        rise_power (scalar) { values ("0.126057"); }
+        fall_power (scalar) { values ("-0.115712"); }
       }
     }
     pin (Y) {
@@ -845,34 +845,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.004654, 0.005422, 0.007235, 0.010576", \
-            "0.004760, 0.005511, 0.007383, 0.010845", \
-            "0.003766, 0.004521, 0.006536, 0.010617", \
-            "0.000368, 0.001143, 0.003331, 0.008130" \
+            "0.004558, 0.005325, 0.007130, 0.010449", \
+            "0.004644, 0.005396, 0.007267, 0.010721", \
+            "0.003633, 0.004387, 0.006401, 0.010480", \
+            "0.000229, 0.001005, 0.003193, 0.007991" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.005617, 0.005753, 0.006857, 0.010323", \
-            "0.009293, 0.009252, 0.009733, 0.012317", \
-            "0.020222, 0.020144, 0.020220, 0.021549", \
-            "0.048641, 0.048578, 0.048558, 0.049251" \
+            "0.005490, 0.005634, 0.006730, 0.010182", \
+            "0.009214, 0.009170, 0.009637, 0.012206", \
+            "0.020179, 0.020099, 0.020172, 0.021492", \
+            "0.048621, 0.048559, 0.048539, 0.049231" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.007376, 0.008846, 0.014803, 0.032959", \
-            "0.007989, 0.009200, 0.014215, 0.031644", \
-            "0.010159, 0.011111, 0.014694, 0.028273", \
-            "0.014830, 0.015684, 0.018491, 0.027432" \
+            "0.007266, 0.008738, 0.014706, 0.032849", \
+            "0.007869, 0.009083, 0.014100, 0.031516", \
+            "0.010022, 0.010974, 0.014555, 0.028115", \
+            "0.014687, 0.015541, 0.018345, 0.027274" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.007359, 0.008261, 0.016267, 0.040672", \
-            "0.009744, 0.010221, 0.016532, 0.040581", \
-            "0.020893, 0.020927, 0.022679, 0.040700", \
-            "0.049296, 0.049314, 0.049715, 0.054882" \
+            "0.007178, 0.008122, 0.016208, 0.040596", \
+            "0.009627, 0.010110, 0.016465, 0.040504", \
+            "0.020840, 0.020871, 0.022619, 0.040617", \
+            "0.049271, 0.049291, 0.049690, 0.054838" \
           );
         }
       }
@@ -887,34 +887,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.002360, 0.003321, 0.005389, 0.008882", \
-            "0.000880, 0.002075, 0.004755, 0.008989", \
-            "0.000312, 0.001513, 0.004346, 0.009417", \
-            "0.001081, 0.002165, 0.005052, 0.010799" \
+            "0.002360, 0.003322, 0.005388, 0.008883", \
+            "0.000880, 0.002075, 0.004755, 0.008990", \
+            "0.000311, 0.001512, 0.004345, 0.009417", \
+            "0.001077, 0.002161, 0.005048, 0.010795" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.005439, 0.005999, 0.007467, 0.010845", \
-            "0.011013, 0.011476, 0.012405, 0.014604", \
-            "0.026543, 0.026807, 0.027056, 0.027622", \
-            "0.062427, 0.062520, 0.062686, 0.062389" \
+            "0.005440, 0.006002, 0.007466, 0.010846", \
+            "0.011015, 0.011478, 0.012407, 0.014605", \
+            "0.026541, 0.026805, 0.027054, 0.027621", \
+            "0.062423, 0.062516, 0.062682, 0.062385" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.003325, 0.004210, 0.006798, 0.014272", \
-            "0.003202, 0.004162, 0.007175, 0.014721", \
-            "0.001741, 0.002585, 0.005535, 0.014481", \
-            "-0.002136, -0.001355, 0.001176, 0.008929" \
+            "0.003325, 0.004210, 0.006796, 0.014268", \
+            "0.003204, 0.004163, 0.007173, 0.014717", \
+            "0.001742, 0.002586, 0.005536, 0.014480", \
+            "-0.002136, -0.001355, 0.001176, 0.008928" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.003226, 0.003639, 0.006344, 0.017303", \
-            "0.006787, 0.006917, 0.008641, 0.017559", \
-            "0.016689, 0.016551, 0.016995, 0.023510", \
-            "0.043518, 0.043405, 0.043235, 0.045160" \
+            "0.003227, 0.003639, 0.006342, 0.017302", \
+            "0.006789, 0.006918, 0.008640, 0.017559", \
+            "0.016687, 0.016549, 0.016994, 0.023510", \
+            "0.043516, 0.043403, 0.043233, 0.045159" \
           );
         }
       }
