@@ -113,9 +113,9 @@ The row is Q4, Q3, Q1, Q2, Q5, Q6, Q7, which puts the hold pair beside the data 
 | Y | output, A | L | 69 |
 | Y_N | output, !A | L | 70 |
 
-The Darlington buffer follows the Darlington ECL paper (section II) with the changes of the design review (R1 to R5). Q1 (A) and Q2 (VBB) meet at node A, and R_S1 (812 Ω) and R_S2 (1538 Ω) in series tie node A to VEE, so the switch's current is set by the resistors and not by a tail transistor. Q_S has its base on node A and its emitter on node B, between R_S1 and R_S2, and its collector reaches node C (Q1's collector) through the cascode Q_C, whose base is on VBB. R_S1 holds Q_S near cut-in while the gate rests. When A rises past VBB, node A follows by about 150 mV, and C_B (95 fF at 1.5 V) holds node B still long enough for Q_S to pull node C down with a burst of current. The Y_N follower Q5 on node C has the pull-down Q_D, whose base is also on node A and whose emitter goes to VEE through R_D (2.37 kΩ) with C_D (190 fF) across it. The Y follower Q4 has the plain sink R_F1 + R_F2 of erdal_buf_1. VCS only passes through the cell.
+The Darlington buffer follows the Darlington ECL paper (section II) with the changes of the design review (R1 to R5). Q1 (A) and Q2 (VBB) meet at node A, and R_S1 (735 Ω) and R_S2 (1538 Ω) in series tie node A to VEE, so the switch's current is set by the resistors and not by a tail transistor. Q_S has its base on node A and its emitter on node B, between R_S1 and R_S2, and its collector reaches node C (Q1's collector) through the cascode Q_C, whose base is on VBB. R_S1 holds Q_S near cut-in while the gate rests. When A rises past VBB, node A follows by about 150 mV, and C_B (95 fF at 1.5 V) holds node B still long enough for Q_S to pull node C down with a burst of current. The Y_N follower Q5 on node C has the pull-down Q_D, whose base is also on node A and whose emitter goes to VEE through R_D (2.37 kΩ) with C_D (190 fF) across it. The Y follower Q4 has the plain sink R_F1 + R_F2 of erdal_buf_1. R_L1 (node C) is the 300 Ω load of erdal_buf_1, and R_L2 (Y_U) is 2.3 µm long (333 Ω), because node C also carries Q_S's current. VCS only passes through the cell.
 
-R_S1 and R_S2 were sized at schematic level on the mean of both input states (design review, R9), in scratch ngspice decks on the xschem netlists with erdal_bias_1 feeding both gates and three erdal_latch_1 clock pairs and 0.3 pF on each output. The decks are not kept. R_S1 sets V_RS1 to about 0.75 V, where Q_S stands at 41 µA with A low at typ and its burst reached 0.46 mA at typ and at slow. At −40 °C the burst falls to 0.17 mA and at 125 °C it rises to 0.74 mA, with a standing current of 0.18 mA, because Q_S's bias does not follow Vbe. In the same runs the switch current, taken from both load drops, was 1.02 mA at typ against 0.99 mA for erdal_buf_1, and 0.99 against 0.97 mA at slow. C_B and C_D are sg13_hv_nmos devices with their gate on the node and their source, drain and bulk on VEE (w = 20 µm and 40 µm, l = 1 µm, 5 µm fingers), because the kit's cmim lies above the layers a cell may use (design review, R5). In the same scratch runs they gave 4.7 fF/µm² at 1.5 V, and a C_D of half this size saved only 6 % of Y_N's delay slope against load, where this one saved 22 %.
+The resistors were sized at schematic level on the mean of both input states (design review, R9), in scratch ngspice decks on the xschem netlists with erdal_bias_1 feeding both gates and three erdal_latch_1 clock pairs and 0.3 pF on each output. The decks are not kept. A first sizing put V_RS1 near 0.75 V, with R_S1 6.0 µm long and equal loads: Q_S stood at 41 µA with A low at typ and its burst reached 0.46 mA, but with A low at slow the resistor tail was only 0.78 mA and Y swung 229 mV, under the tail and swing rows, and the extracted cell's Y low missed the L level's vil in signoff's logic check at slow (2.120 V against at most 2.095 V). R_S1 was shortened to 5.4 µm, which raises the resistor tail by 5 % at typ and 7 % at slow and leaves Q_S at 9 µA with A low at typ, and R_L2 was lengthened to 2.3 µm. The study's tail_ratio (at most 1.05) bounds the current from above: the final sizing gives 1.043 at typ on the extraction (Darlington study notes). C_B and C_D are sg13_hv_nmos devices with their gate on the node and their source, drain and bulk on VEE (w = 20 µm and 40 µm, l = 1 µm, 5 µm fingers), because the kit's cmim lies above the layers a cell may use (design review, R5). In the same scratch runs they gave 4.7 fF/µm² at 1.5 V, and a C_D of half this size saved only 6 % of Y_N's delay slope against load, where this one saved 22 %.
 
 Every transistor is an npn13G2 with Nx = 1. The emitter is fixed at 0.07 × 0.9 µm and scales only by Nx, and no current in the cell reaches the current of peak fT at Nx = 1 (370 GHz at 1 mA, 410 GHz at 2 mA), so a larger Nx would add capacitance without speed.
 
@@ -127,7 +127,7 @@ Every transistor is an npn13G2 with Nx = 1. The emitter is fixed at 0.07 × 0.9 
 | Q4, Q5 | output followers | about 0.6 mA |
 | Q_D | Y_N's active pull-down | about 0.6 mA |
 
-The row is Q_S, Q_C, Q1, Q2, Q4, Q_D, Q5, seven rings in 46.9 µm, which 98 sites hold. C_D lies above Q_S and Q_C and C_B above Q_D, between the transistors and VCC, so the capacitors add no width. The PCell draws no gate contact, so the generator adds a poly bar, contacts and a Metal1 gate strap under each capacitor, and each source and drain strip goes to VEE on Metal2. Node A, node B and node C are labelled as text on their metal in the top cell, with no pin shape, so that a bench can probe them under a layout fault. Node C runs about 25 µm on 0.3 µm Metal1 to Q5's base, and node B and Q_D's emitter each about 22 µm to their capacitors. All three pins are reached from the bottom edge.
+The row is Q_S, Q_C, Q1, Q2, Q4, Q_D, Q5, seven rings in 46.9 µm, which 98 sites hold. C_D lies above Q_S and Q_C and C_B above Q_D, between the transistors and VCC, so the capacitors add no width. The PCell draws no gate contact, so the generator adds a poly bar, contacts and a Metal1 gate strap under each capacitor, and each source and drain strip goes to VEE on Metal2. Node A, node B, node C and Y_U are labelled as text on their metal in the top cell, with no pin shape, so that the dbuf bench can probe them under a layout fault. Node C runs about 25 µm on 0.3 µm Metal1 to Q5's base, and node B and Q_D's emitter each about 22 µm to their capacitors. All three pins are reached from the bottom edge. The link from Q_D's collector to Q5's emitter covers the whole collector plate, where a first link from the plate's end carried 0.74 mA along 0.7 µm of plate (106 % of the Metal1 limit in `make wires`).
 
 ### Current in inner wires
 
@@ -232,6 +232,10 @@ The swing rows miss at 3.135 V and −40 °C for every logic cell at both corner
 
 One run took 2.1 s of signoff's time on one core at commit 7935134: ngspice 0.2 to 0.3 s, the post 0.5 to 0.6 s. The 12 runs took 25 s with `signoff sim signoff/erdal.toml headroom -j 1` and 12 s with `-j 3` at that commit, and 9.8 s with `-j 3` at commit e43b47d.
 
+erdal_dbuf_1 joined the deck in step 5. In the whole `signoff run signoff/erdal.toml -j 8` at commit 8d27c12 its lowest Vce of a conducting transistor is 0.427 V (Q1 with A high, typ, 3.465 V, 125 °C) and its highest Vce 1.250 V (slow, 3.465 V, −40 °C), so dbuf_vce_min and dbuf_vce_max are met at all 12 points, Q_S and Q_C included. Q_S and Q_C count toward the highest Vce in every state and toward the lowest wherever they carry 10 µA or more. Their standing current runs from under 0.1 µA (−40 °C, 3.135 V) to about 260 µA (125 °C, 3.465 V, A high) in the bench's schematic runs at commit b0cc167, so they straddle the threshold; a threshold of 3 µA or less would move dbuf_vce_min at 27 °C and 3.135 V (0.601 to 0.566 V at slow), and every threshold from 10 to 300 µA gives the same figures.
+
+dbuf_swing_pvt misses at 125 °C. At typ and 3.465 V, V(Y) − V(Y_N) is +373.6 mV with A high and −188.6 mV with A low (+365.5 and −200.8 mV at slow), and at typ and 3.135 V it is 248.1 mV. In that run VBB sits 206 mV under VCC at typ, 3.465 V and 125 °C, where the plan puts it at 150 mV, because the replica in erdal_bias_1 carries the tail that follows VCC − 2 Vbe. A U low at VCC − 0.3 V is then only 94 mV under VBB, so a single-ended input no longer switches its pair off. This is also the cause of erdal_or2_1's low figure of section With wire resistance: with both inputs low, its two off transistors pull Y_N 81 mV under VCC in the same run, and V(Y_N) − V(Y) is 204.1 mV. In erdal_dbuf_1, Q_S's standing current of about 0.1 mA with A low adds its drop on node C.
+
 ## Bias bench
 
 erdal_bias_1 has no logic, so its five bias rows stand in for signoff's logic and arcs checks. signoff runs the bench `bias` of signoff/erdal.toml as a command (`python3 -m erdal.benches.bias`) once at each corner and once more at −40 °C for each corner, the temperature of the start-up row. Each run simulates the netlist that `signoff extract` writes, under the models, temperature and supply of that run, and prints its figures as `name = number` lines.
@@ -292,6 +296,7 @@ The loads are subcircuits in benches/loads.sp.
 | the same with _rise_ps and _fall_ps | The slowest rising and the slowest falling output edge. |
 | toggle_ghz | The highest rate that passes at the light load, below. |
 | toggle_swing_pct, toggle_period_ps | The smallest output swing, as a share of the static swing, and the output period at that rate. |
+| qs_peak_ma, qs_standing_ma (erdal_dbuf_1) | The peak of Q_S's emitter current from just before A rises at the standard load to just before it falls, and the current standing just before the rise (section erdal_dbuf_1 bench). |
 
 The gate's delays take every input with side values that let it through (erdal_or2_1: A with B low, B with A low). The latch's D to Q is taken while CLK is high, and CLK to Q from CLK rising after D was set while the latch held.
 
@@ -355,7 +360,7 @@ Since commit 949b21c every cell is extracted with wire resistance (`parasitics =
 
 Delays grew by 2 to 14 % and toggle rates fell by 3 to 6 %, from the wire resistance and the wider metal together. erdal_or2_1's delay grew most (11.91 to 13.59 ps at typ), and its toggle row stays unmet. The tail figures of erdal_or2_1 and erdal_latch_1, which the bench takes from the drop between VCC and the load net over the load resistance, now read up to 5 % high: the drop holds the extracted wire between the load resistor's head and the port (13.2 Ω at erdal_or2_1's Y_N), and erdal_latch_1's tail of 1.047 mA exceeds its own supply current of 0.999 mA. tests/test_cell_bench.py lists the or2 cross-checks that catch this as expected failures. A drop taken across the resistor's own nodes, tried on the same extraction, read 5 % low in another state of erdal_or2_1, for a cause not found, so the bench keeps the drop to the net.
 
-The headroom bench's swings moved as well (section Headroom bench gives the capacitance-only run). In the same run the least swing of erdal_or2_1 at 3.465 V and 125 °C is 204.4 mV at typ and 213.6 mV at slow, in one state, where the capacitance-only run gave 264.5 mV at typ. Its other states there went up, to 360 to 365 mV. We have not found the cause yet, and the or2_swing_pvt row on signoff/pending holds these figures with those of erdal_buf_1 and erdal_latch_1.
+The headroom bench's swings moved as well (section Headroom bench gives the capacitance-only run). In the same run the least swing of erdal_or2_1 at 3.465 V and 125 °C is 204.4 mV at typ and 213.6 mV at slow, in one state, where the capacitance-only run gave 264.5 mV at typ. Its other states there went up, to 360 to 365 mV. The cause, found in step 5, is VBB, which sits 206 mV under VCC at that point, so that the inputs' U low is only 94 mV under it (section Headroom bench). The or2_swing_pvt row on signoff/pending holds these figures with those of erdal_buf_1 and erdal_latch_1.
 
 The Liberty's specify-point delays (12 ps, 45 fF) moved as follows, rise and fall of the output, from the committed Liberty of commit 22e4b7c (capacitance only) to that of commit 949b21c:
 
@@ -367,6 +372,28 @@ The Liberty's specify-point delays (12 ps, 45 fF) moved as follows, rise and fal
 | erdal_or2_1 | A to Y_N | 12.16, 12.12 | 13.79, 10.99 | 13.73, 14.06 | 15.00, 13.24 |
 | erdal_latch_1 | D to Q | 14.52, 13.06 | 14.85, 13.33 | 16.68, 15.18 | 17.06, 15.50 |
 | erdal_latch_1 | CLK to Q | 15.22, 16.77 | 15.83, 17.34 | 18.07, 20.62 | 18.81, 21.35 |
+
+### erdal_dbuf_1 bench
+
+The bench `dbuf` runs the cell bench on erdal_dbuf_1, with A driven against VBB and the L output's standard and light loads. Its Q_S figure may use only the nets labelled in the cell, because under a layout fault signoff lets a bench probe nothing else, so it is not a device probe. By Kirchhoff at node B, Q_S's emitter current is I(R_S2) + I(C_B) − I(R_S1). The bench reads R_S1 (the one rppd from NODE_A to NODE_B), R_S2 (from NODE_B to VEE), every finger of C_B (gate on NODE_B, the rest on VEE), and the wire resistors and wiring capacitors of node B, node A and VEE from the netlist under test, copies them beside the cell, and drives the copies at the labels NODE_A and NODE_B with voltage-controlled sources. The current into node B's copy is Q_S's emitter current. No resistance or capacitance value is assumed. The bench fails when a part is missing or doubled, when another element touches node B, or when Q_S's emitter is not on node B's label. Y_U is labelled as well, because the bench finds R_L2 by that net.
+
+In the whole `signoff run signoff/erdal.toml -j 8` at commit 8d27c12:
+
+| figure | typ | slow | row |
+|---|---|---|---|
+| swing_mv | 309.7 to 314.3 | 269.6 to 279.6 | 250 to 350, met |
+| tail_ma | 1.013 to 1.100 | 0.890 to 0.970 | 0.8 to 1.2, met |
+| icc_ma | 2.148 to 2.384 | 1.898 to 2.101 | at most 3.0, met |
+| delay_ps (rise, fall) | 13.65 (7.19, 13.65) | 16.80 (11.20, 16.80) | at most 25, met |
+| toggle_ghz | 36.9 | 26.3 | at least 30, missed at slow |
+| qs_peak_ma | 0.279 | 0.345 | at least 0.2, met |
+| qs_standing_ma | 0.0089 | 0.048 | |
+
+The load resistances were 294.1 Ω (R_L1) and 327.7 Ω (R_L2) at typ, and 323.6 and 361.3 Ω at slow; the extraction marks R_L1 postsim=1, which lowers its modelled head resistance, so each load has a replica of its own. The toggle rate misses at slow, and dbuf_toggle stays on signoff/pending. Y, the plain follower on the longer R_L2, is the output that falls short: in the bench's run at commit 10bd96c it made 74.8 % of its static swing at 30 GHz at slow, where Y_N, helped by Q_S and Q_D, made more than its static swing. A alone against VBB steers the pair more softly than the differential input of erdal_buf_1, which reaches 49.4 GHz at slow.
+
+tests/test_cell_bench.py holds the Q_S figure to Q_S's own emitter current, read through a 0 V source in series with the emitter in a copy of the netlist, in one run: the same to 1e-13 A on the schematic (0.3167 mA at typ) and within 4 % on the extraction (0.279 against 0.277 mA at typ, 0.345 against 0.346 mA at slow). A second estimate from the node voltages alone, (V(NODE_A) − V(NODE_B)) / R_S1 with R_S1 from the kit's rppd sheet and head resistance, and C_B as 93.8 fF in series with 37.9 Ω from one ac point, gives 0.306 mA (−3.4 %). While A falls the current peaks at 0.037 mA, so the falling edge cannot pass for the rising one. A bare C_B · dV(NODE_B)/dt, without the series resistance, reads 0.47 mA, 49 % high; that test stays as a listed miss with this reason.
+
+Since commit 1feef85 every cell bench takes the tail as the sum of the currents through both loads, each over its own replica (section Figures). The tables above, from earlier runs, took the larger of the two. In the run of commit 8d27c12 the tails are 1.003 to 1.005 mA (typ) and 0.891 to 0.893 mA (slow) for erdal_buf_1, 1.051 to 1.052 and 0.935 to 0.936 mA for erdal_or2_1, and 1.027 to 1.053 and 0.913 to 0.936 mA for erdal_latch_1, all inside their rows. erdal_or2_1's were 0.833 to 0.916 mA at slow in the run of commit 949b21c, and the difference is its off side's share. The sum also holds the base currents of the load's inputs and, with wire resistance, the wire between each load and its port.
 
 ### Cross-checks
 
