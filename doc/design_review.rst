@@ -3,7 +3,7 @@ Design review
 
 The design is the plan (Erdal architecture) at step 2 (section Order of work), with erdal_bias_1, erdal_buf_1, erdal_or2_1 and erdal_latch_1 drawn. erdal_bias_1 drives the VCS and VBB rails for every cell, erdal_buf_1 is the ECL buffer on which the other gates are modelled, and erdal_or2_1 and erdal_latch_1 are also the cells of the standard loads. The review found fourteen cases, R1 to R14 below, in which the plan as written would fail. Each is fixed in the design and names the check that must show the fix. The tail-source budgets, the U and L levels through the divide-by-4, the Darlington pins and functions, the clock-swap fault and the flow's pin and bias names were found sound. A second reading adds four rules for later steps (S1 to S4).
 
-The cases were worked with small ngspice decks at schematic level on the kit's models, without extraction. The figures quoted for erdal_bias_1 and erdal_buf_1 come from the sizing runs of step 1, with ngspice on the xschem netlists and erdal_bias_1 driving erdal_buf_1. None of these decks is kept. Figures from extracted netlists come from the benches and the characteriser of steps 3 and 4 (library notes, sections Headroom bench, Bias bench, Cell benches and Characterisation). The routed block, the Darlington study and the other cells follow in later steps, and a spec row, cell or fault whose run does not exist yet is listed on signoff/pending until the step named for it.
+The cases were worked with small ngspice decks at schematic level on the kit's models, without extraction. The figures quoted for erdal_bias_1 and erdal_buf_1 come from the sizing runs of step 1, with ngspice on the xschem netlists and erdal_bias_1 driving erdal_buf_1. None of these decks is kept. Figures from extracted netlists come from the benches and the characteriser of steps 3 and 4 (library notes, sections Headroom bench, Bias bench, Cell benches and Characterisation). Step 5 drew erdal_dbuf_1 and ran the Darlington study, and rows R1 to R5 and R9 name their runs (library notes, sections erdal_dbuf_1, erdal_dbuf_1 bench and Headroom bench, and the Darlington study notes). The routed block and the other cells follow in later steps, and a spec row, cell or fault whose run does not exist yet is listed on signoff/pending until the step named for it.
 
 Findings
 --------
@@ -21,27 +21,27 @@ Findings
      - high
      - Q_S in erdal_dbuf_1 is overstressed while A is low. Node C then sits at VCC and node A one Vbe under VBB, so Q_S carries (VCC − VBB) + Vbe + V_RS1. The reviewers got 1.68 V at 3.3 V and 27 °C, and 1.78 V at 3.465 V and −40 °C. Our first headroom budget had dropped the 0.15 V from VCC to VBB.
      - A cascode Q_C is inserted between node C and the collector of Q_S, with its base tied to VBB, and it takes roughly half of the voltage. The reviewers' trial kept Q_S and Q_C at 0.80 to 0.96 V over four corner points.
-     - dbuf_vce_max and dbuf_vce_min, from the headroom bench at 12 points. Not built yet. Step 5 (erdal_dbuf_1 and the study) draws the cell and adds it to the headroom bench of step 4.
+     - dbuf_vce_max and dbuf_vce_min, from the headroom bench at 12 points. In the whole ``signoff run signoff/erdal.toml -j 8`` at commit 8d27c12 both are met at all 12 points, Q_S and Q_C included: at most 1.250 V (slow, 3.465 V, −40 °C) and at least 0.427 V (Q1, typ, 3.465 V, 125 °C) (library notes, section Headroom bench).
    * - R2
      - high
      - Q_S barely switches, because node B tracks node A within some 2 ps. Its current peaked at only 3 to 8 µA (typ) and 27 to 37 µA (slow), where the locked floor is 0.2 mA.
      - Node B gets a capacitor C_B of roughly 100 fF to VEE, V_RS1 is set near 0.75 V, and the R1 cascode stays. In the trial the peak became 0.47 mA (typ), 0.53 mA (slow) and 0.39 mA (3.465 V, −40 °C).
-     - dbuf_qs_peak at typ and slow. Not built yet, step 5.
+     - dbuf_qs_peak at typ and slow, from the dbuf bench on the labelled nets (library notes, section erdal_dbuf_1 bench). In the same run it reads 0.279 mA at typ and 0.345 mA at slow. The final sizing sets V_RS1 lower than the trial's 0.75 V, so that the tail and the swing hold at slow, and the burst is smaller in the cold: the study gives 0.063 mA at typ and −40 °C, and 0.041 and 0.073 mA at slow and 3.135 V at −40 and 27 °C, which no row judges (Darlington study notes).
    * - R3
      - high
      - Cutting the base of Q_S leaves it open-based at about 1.65 V, where it breaks down. The cut device drew 46 µA at typ, where the intact one drew 2.7 µA, so the fault increased the current it should have removed.
      - Behind the cascode a cut Q_S sees only 1.2 to 1.3 V, and the trial found no current from it. The fault gets two entries, one that lvs must catch and one that spec:dbuf_qs_peak must catch. Under a layout fault signoff allows a bench to probe only nets labelled in the top level of the cell, so the peak is computed from node A, node B and node C.
-     - [[fault]] qs_base_cut_lvs and qs_base_cut_spec. Not built yet, step 5 (together with the Q_S fault).
+     - [[fault]] qs_base_cut_lvs and qs_base_cut_spec (patch tests/faults/qs_base_cut.patch). In the same run signoff's faults check caught both: lvs found Q_S's base on a net of its own, and dbuf_qs_peak fell to 0.014 mA at typ and 0.0099 mA at slow. erdal_dbuf_1 labels node A, node B, node C and Y_U, so that the bench still runs under the cut.
    * - R4
      - medium
      - With R_D alone the current of Q_D moves by just ΔV_A / R_D, some 10 %. Into 0.3 pF the Y_N fall went from 97.6 ps to 87.2 ps, while Y on its plain follower gained nothing, and the slower edge was only 4.6 % faster. The study's planned middle circuit (Q_S added to the conventional gate) cannot be built, since the transistor tail would confine the Q_S current to the same 1 mA.
      - A speed-up capacitor C_D is placed across R_D. The study now compares only two circuits and gives rise and fall for each output separately. Its headline gain is measured on Y_N.
-     - The stretch rows darlington.delay_gain_pct and drive_gain_pct of the study bench, and the per-edge figures published with the study. Not built yet, step 5.
+     - The stretch rows darlington.delay_gain_pct and drive_gain_pct of the study bench, and the per-edge figures published with the study. In the same run delay_gain_pct is 36.3 % at typ and 37.7 % at slow, and drive_gain_pct 22.1 % and 25.1 %, both over their 20 %. C_D is 190 fF. Y, on its plain follower, is 7 % to 12 % slower than the conventional gate's (Darlington study notes).
    * - R5
      - medium
      - No capacitor of the kit fits the tile. cmim is made between Metal5 and TopMetal1, well above Metal1 and Metal2, and an ideal capacitor would not pass LVS.
      - C_B and C_D are built from sg13_hv_nmos devices connected as thick-oxide MOS capacitors, wired on Metal1 and Metal2.
-     - drc and lvs of erdal_dbuf_1 in signoff. Not built yet, step 5.
+     - drc and lvs of erdal_dbuf_1 in signoff, which pass in the same run. netgen merges the extracted fingers of each capacitor into one device, and the extracted netlist keeps the twelve fingers.
    * - R6
      - high
      - A 300 Ω output driving the standard load (three like inputs plus 20 fF) has a time constant of about 11 ps. At 30 GHz it makes 63 % of the swing at typ and 56 % at slow, and no toggle row could pass. L outputs on 0.3 mA followers made 51 % and needed 18 ps to fall, before extraction.
@@ -61,7 +61,7 @@ Findings
      - low
      - The resistor tail of the Darlington buffer depends on its input. At typ it is 1.000 mA for A low and 1.063 mA for A high, so a gate sized on either state fails study_tail_ratio (0.95 to 1.05) in the other.
      - Both the ratio and the centring of R_S1 + R_S2 use the average of the two states. The two gates' tails at slow are compared before layout starts.
-     - study_tail_ratio. Not built yet, step 5.
+     - study_tail_ratio, from the study bench, with each gate's switch current the sum of both load currents. In the same run it is 1.043 at typ and 1.035 at slow. The first sizing, centred on the mean, left the A-low tail at 0.78 mA at slow, under dbuf_tail, and the final one leaves 0.7 % of the ratio's range at typ (library notes, section erdal_dbuf_1).
    * - R10
      - medium
      - The fault can escape in three ways. If "a tail resistor" of erdal_buf_1 is read as R_split, halving it brings the tail only to 0.98 mA. A bench computing the tail as V(R_E) over the drawn R_E still shows 1.06 mA with R_E halved. And an R_E at the 0.5 µm minimum width has no legal half.
