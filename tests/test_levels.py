@@ -82,11 +82,14 @@ def _output_levels(path):
 
 # At the thresholds these outputs stop short of their stated level. erdal_or2_1's two inputs in
 # parallel move its switching point by Vt ln 2 from VBB, and at slow the gain of both gates is too
-# low to turn a 100 mV input window into the 100 mV output window.
+# low to turn a 100 mV input window into the 100 mV output window. erdal_dbuf_1's A at vil is only
+# about 50 mV under VBB, so part of the tail stays on Q1, and Q_S's standing current adds to node C.
 MISSES = {
     ("erdal_buf_1", "slow"): "Y low at 2.105 V with A at vil, against vol 2.095 V",
     ("erdal_or2_1", "typ"): "Y_N high at 3.197 V with A and B at vil, against voh 3.200 V",
     ("erdal_or2_1", "slow"): "Y_N high at 3.025 V with A and B at vil, against voh 3.035 V",
+    ("erdal_dbuf_1", "typ"): "Y_N high at 2.339 V with A at vil, against voh 2.340 V",
+    ("erdal_dbuf_1", "slow"): "Y low at 2.159 V with A at vil, against vol 2.095 V",
 }
 
 

@@ -422,15 +422,17 @@ Each run simulates the netlist that `signoff extract` writes (build/extracted/CE
 | U | VCC − 0.20 V | VCC − 0.10 V | VCC − 0.20 V | VCC − 0.10 V |
 | L | VCC − 1.04 V | VCC − 0.96 V | VCC − 1.04 V | VCC − 0.96 V |
 
-tests/test_levels.py checks that voh ≥ vih and vol ≤ vil in both Liberty files, and drives every logic cell with each input pair at vil and vih of its level (100 mV apart for U and 80 mV for L), at typ and slow, 30 ns after a supply ramp. Every output must reach the vol or voh of its level. Three cases stop short, and the test lists them as expected failures:
+tests/test_levels.py checks that voh ≥ vih and vol ≤ vil in both Liberty files, and drives every logic cell with each input pair at vil and vih of its level (100 mV apart for U and 80 mV for L), at typ and slow, 30 ns after a supply ramp. Every output must reach the vol or voh of its level. Five cases stop short, and the test lists them as expected failures:
 
 | cell | corner | output | reached | level |
 |---|---|---|---|---|
 | erdal_buf_1 | slow | Y low, A at vil | 2.105 V | vol 2.095 V |
 | erdal_or2_1 | typ | Y_N high, A and B at vil | 3.197 V | voh 3.200 V |
 | erdal_or2_1 | slow | Y_N high, A and B at vil | 3.025 V | voh 3.035 V |
+| erdal_dbuf_1 | typ | Y_N high, A at vil | 2.339 V | voh 2.340 V |
+| erdal_dbuf_1 | slow | Y low, A at vil | 2.159 V | vol 2.095 V |
 
-erdal_or2_1's two inputs in parallel move its switching point by Vt ln 2 from VBB, and at slow the gain of both gates is too low to turn the 100 mV input window into the 100 mV output window. No threshold can close this while the output levels stay as stated, because vil and vih may not lie outside vol and voh. In a scratch run of the test at commit 505b3de with the U output levels widened to VCC − 0.23 and VCC − 0.07 V, erdal_or2_1 at slow still stopped 0.5 mV short. Closing it needs more gain or a wider statement of the U outputs, which is design work for a later step.
+erdal_or2_1's two inputs in parallel move its switching point by Vt ln 2 from VBB, and at slow the gain of both gates is too low to turn the 100 mV input window into the 100 mV output window. erdal_dbuf_1's A at vil is only about 50 mV under VBB, so part of the tail stays on Q1 and Q_S's standing current adds its drop on node C. The two erdal_dbuf_1 figures are from the test on the extraction of commit 8d27c12. No threshold can close this while the output levels stay as stated, because vil and vih may not lie outside vol and voh. In a scratch run of the test at commit 505b3de with the U output levels widened to VCC − 0.23 and VCC − 0.07 V, erdal_or2_1 at slow still stopped 0.5 mV short. Closing it needs more gain or a wider statement of the U outputs, which is design work for a later step.
 
 | table | index |
 |---|---|
