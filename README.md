@@ -22,7 +22,7 @@ Run every test and the sign-off:
 
     make test
 
-`make test` builds the library from source, runs the unit tests, runs the inner-wire current check (`make wires`, library notes, section Current in inner wires), runs `signoff run signoff/erdal.toml` whole and prints `signoff/pending`. The sign-off runs our benches on signoff's extraction of the cells: the bias cell's rating and start-up, each logic cell's swing, currents, delay and toggle rate, erdal_dbuf_1's Q_S current and its comparison with the conventional gate, and the headroom rule and the swing in each static state over supply and temperature (library notes, sections Bias bench, Cell benches and Headroom bench, and the Darlington study notes), and it plants the faults of signoff/erdal.toml in copies of the project. It fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. After a change to a schematic, a layout generator, the characteriser or a bench generator, `make update` copies the rebuilt netlists, LEF, Liberty, Verilog and bench decks over the committed ones. Characterisation spreads its ngspice runs over every core. In the clean-clone `.ci/run` of commit 74bdb2f on 8 cores, `make all` took 62 s, the unit tests 37 s and the sign-off 93 s (library notes, section CI times).
+`make test` builds the library from source, runs the unit tests, runs the inner-wire current check (`make wires`, library notes, section Current in inner wires), runs `signoff run signoff/erdal.toml` whole and prints `signoff/pending`. The sign-off runs our benches on signoff's extraction of the cells: the bias cell's rating and start-up, each logic cell's swing, currents, delay and toggle rate, erdal_dbuf_1's Q_S current and its comparison with the conventional gate, and the headroom rule and the swing in each static state over supply and temperature (library notes, sections Bias bench, Cell benches and Headroom bench, and the Darlington study notes), and it plants the faults of signoff/erdal.toml in copies of the project. It fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. After a change to a schematic, a layout generator, the characteriser or a bench generator, `make update` copies the rebuilt netlists, LEF, Liberty, Verilog and bench decks over the committed ones. Characterisation spreads its ngspice runs over every core. In the clean-clone `.ci/run` of commit e72f4f0 on 8 cores, `make all` took 166 s, the unit tests 295 s, the inner-wire check 145 s and the sign-off 349 s, 971 s in all (library notes, section CI times).
 
 ## Sign-off
 
