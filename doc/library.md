@@ -581,6 +581,8 @@ With wire resistance and the inner-wire check (clean-clone `.ci/run` of commit 9
 
 Step 5 added erdal_dbuf_1 and its benches. The clean-clone `.ci/run` of commit e72f4f0 on 8 cores, with nothing else running, took 971 s: install 16 s, `make all` 166 s, `make unit` 295 s (1015 passed, 10 expected failures), `make wires` 145 s and `make signoff` 349 s. In that sign-off, spec took 178 s, faults 168 s, arcs 124 s and logic 104 s. The characteriser's runs for the five cells took 55 s at typ and 76 s at slow on 8 workers in the `make all` of the same code in the working tree, with erdal_latch_1's constraint searches (242 and 386 s of ngspice time) the longest and erdal_dbuf_1 46 and 59 s. The new tests of the Darlington study and the dbuf bench simulate extracted cells again, and tests/test_darlington.py alone took 118 s in a run of it at commit 1204f3b. `signoff sim signoff/erdal.toml buf dbuf darlington -j 1`, held to two other cores with taskset while the 2-core run below used cores 0 and 1, took 355 s for the three benches at both corners.
 
+The same commit held to two cores with `taskset -c 0,1` (clean clone, empty HOME) took 1407 s, inside the plan's 60 minutes: install 17 s, `make all` 441 s, `make unit` 237 s, `make wires` 154 s and `make signoff` 558 s, in which spec took 333 s, arcs 246 s, faults 224 s and logic 130 s. The bench run above shared the machine, on other cores, for the first 6 minutes.
+
 signoff runs its checks side by side, and these are the wall times it gave for the slower checks (8 cores, then 2 cores): arcs 29 s and 120 s, spec 47 s and 129 s, faults 44 s and 78 s, logic 20 s and 55 s, abutment 14 s and 63 s, drc 9 s and 28 s. The unit tests grew from 14 s at commit 48d2ad2 to 37 s, mostly from the tests that simulate extracted cells a second time (the levels at the thresholds, the tail currents, the setup and the clock energy).
 
 The benches alone, each run with `signoff sim signoff/erdal.toml BENCH -j 1` at commit 6934c16, all five at once beside the 2-core run above, at both corners and every point of their rows:
