@@ -15,13 +15,6 @@ LIMITS = ROOT / "signoff" / "erdal.limits.toml"
 SCHEMATIC = ROOT / "cells" / "erdal_dbuf_1.spice"
 
 
-def dut_netlist():
-    """The extracted Darlington buffer once it has a layout generator, its schematic netlist until then."""
-    if (ROOT / "erdal" / "layout" / "erdal_dbuf_1.py").exists():
-        return EXTRACTED / "erdal_dbuf_1.spice"
-    return SCHEMATIC
-
-
 # ARITHMETIC
 def test_the_gain_is_taken_on_the_conventional_figure():
     assert darlington.gain_pct(80.0, 40.0) == pytest.approx(50.0)
@@ -363,7 +356,7 @@ def typ_run(folder, netlist):
 
 @pytest.fixture(scope="module")
 def study(tmp_path_factory):
-    return darlington.Study(typ_run(tmp_path_factory.mktemp("study"), dut_netlist()))
+    return darlington.Study(typ_run(tmp_path_factory.mktemp("study"), EXTRACTED / "erdal_dbuf_1.spice"))
 
 
 @pytest.fixture(scope="module")
