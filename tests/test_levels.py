@@ -80,16 +80,19 @@ def _output_levels(path):
     return found
 
 
-# At the thresholds these outputs stop short of their stated level. erdal_or2_1's two inputs in
-# parallel move its switching point by Vt ln 2 from VBB, and at slow the gain of both gates is too
-# low to turn a 100 mV input window into the 100 mV output window. erdal_dbuf_1's A at vil is only
-# about 50 mV under VBB, so part of the tail stays on Q1, and Q_S's standing current adds to node C.
+# At the thresholds these outputs stop short of their stated level. VBB sits further under VCC than
+# half the swing, so a U input at vil is only a few tens of mV under it and keeps part of the tail.
+# erdal_or2_1 with both inputs there gives no logic value at typ. erdal_dbuf_1's off side also holds
+# Q_S's standing current on node C. erdal_buf_1's input is differential, and at slow its gain is too
+# low to turn the 100 mV input window into the output window.
 MISSES = {
-    ("erdal_buf_1", "slow"): "Y low at 2.105 V with A at vil, against vol 2.095 V",
-    ("erdal_or2_1", "typ"): "Y_N high at 3.197 V with A and B at vil, against voh 3.200 V",
-    ("erdal_or2_1", "slow"): "Y_N high at 3.025 V with A and B at vil, against voh 3.035 V",
-    ("erdal_dbuf_1", "typ"): "Y_N high at 2.339 V with A at vil, against voh 2.340 V",
-    ("erdal_dbuf_1", "slow"): "Y low at 2.159 V with A at vil, against vol 2.095 V",
+    ("erdal_buf_1", "slow"): "Y at 2.1045 V with A at vil and Y_N at 2.1048 V with A at vih, against vol 2.095 V",
+    ("erdal_or2_1", "typ"): "A and B at vil: Y_N at 3.1455 V against voh 3.200 V and Y at 3.1468 V against "
+                            "vol 3.100 V, so Y ends 1.3 mV over Y_N and the gate gives no logic value",
+    ("erdal_or2_1", "slow"): "A and B at vil: Y_N at 2.9885 V against voh 3.035 V and Y at 2.9825 V against "
+                             "vol 2.935 V, 6.0 mV under Y_N",
+    ("erdal_dbuf_1", "typ"): "Y_N at 2.3394 V with A at vil, against voh 2.340 V",
+    ("erdal_dbuf_1", "slow"): "Y at 2.1587 V with A at vil and Y_N at 2.1173 V with A at vih, against vol 2.095 V",
 }
 
 
@@ -99,11 +102,26 @@ def _thresholds_case(cell, corner):
     return pytest.param(cell, corner, marks=marks, id=f"{cell}-{corner}")
 
 
+def level_misses(cell, state, nodes, expected, levels):
+    """Every output of one state that stops short of the vol or voh of its level, with its voltage."""
+    misses = []
+    for pin, value in expected.items():
+        vol, voh = levels[("OUTPUT", cells.CELLS[cell]["pins"][pin][1])]
+        other = cells.complement(cell, pin)
+        high, low = (pin, other) if value else (other, pin)
+        for name, wanted, short in ((high, voh, nodes[high.lower()] < voh), (low, vol, nodes[low.lower()] > vol)):
+            if short:
+                side = "voh" if name == high else "vol"
+                misses.append(f"{cell} {state}: {name} at {nodes[name.lower()]:.4f} V against {side} {wanted:.4f} V")
+    return misses
+
+
 @pytest.mark.parametrize("cell, corner_name", [_thresholds_case(cell, corner) for cell in LOGIC
                                                for corner in ("typ", "slow")])
 def test_inputs_at_their_thresholds_give_outputs_at_their_levels(tmp_path, cell, corner_name):
     """Every input pair sits at the Liberty's vil and vih of its level, a third of the drive's swing
-    for U and a quarter for L, and every output must still reach the stated levels of its own."""
+    for U and a quarter for L, and every output must still reach the stated levels of its own. Every
+    state runs, and the test names every output that misses."""
     corner = setup.corner(LIMITS, corner_name)
     configuration = setup.read_toml(CONFIG)
     levels = liberty.signal_levels({name: setup.levels(configuration, name) for name in LOGIC}, corner["vdd"])
@@ -113,6 +131,7 @@ def test_inputs_at_their_thresholds_give_outputs_at_their_levels(tmp_path, cell,
     netlists = extracted(cell)
 
     states = {tuple(sorted(values.items())): expected for _name, values, expected in cells.CELLS[cell]["states"]}
+    misses = []
     for start in measure.start_states(cell):
         if spice.STORED in start:
             # a closed latch holds the value it stored while open
@@ -122,11 +141,39 @@ def test_inputs_at_their_thresholds_give_outputs_at_their_levels(tmp_path, cell,
             expected = states[tuple(sorted(start.items()))]
         folder = tmp_path / measure.state_name(start)
         path = spice.start(cell, corner, netlists, start, driven, str(folder))
-        nodes = _output_levels(Path(path))
-        for pin, value in expected.items():
-            letter = cells.CELLS[cell]["pins"][pin][1]
-            vol, voh = levels[("OUTPUT", letter)]
-            other = cells.complement(cell, pin)
-            high, low = (pin, other) if value else (other, pin)
-            assert nodes[high.lower()] >= voh, f"{cell} {start}: {high} at {nodes[high.lower()]:.3f} V"
-            assert nodes[low.lower()] <= vol, f"{cell} {start}: {low} at {nodes[low.lower()]:.3f} V"
+        misses += level_misses(cell, measure.state_name(start), _output_levels(Path(path)), expected, levels)
+    assert not misses, "\n".join(misses)
+
+
+# JUDGING ONE STATE
+U_LEVELS = {("OUTPUT", "U"): (3.1, 3.2)}
+
+
+@pytest.mark.parametrize("y, y_n, missed", [
+    (3.2, 3.1, []),
+    (3.1999, 3.1, ["Y at 3.1999 V against voh 3.2000 V"]),
+    (3.2, 3.1001, ["Y_N at 3.1001 V against vol 3.1000 V"]),
+    (3.15, 3.149, ["Y at 3.1500 V against voh 3.2000 V", "Y_N at 3.1490 V against vol 3.1000 V"]),
+])
+def test_every_output_just_past_its_level_is_named(y, y_n, missed):
+    misses = level_misses("erdal_or2_1", "A1_B0", {"y": y, "y_n": y_n}, {"Y": 1}, U_LEVELS)
+    assert misses == [f"erdal_or2_1 A1_B0: {miss}" for miss in missed]
+
+
+def test_a_low_output_is_judged_on_its_complement_side():
+    assert level_misses("erdal_or2_1", "A0_B0", {"y": 3.1, "y_n": 3.2}, {"Y": 0}, U_LEVELS) == []
+    assert level_misses("erdal_or2_1", "A0_B0", {"y": 3.2, "y_n": 3.1}, {"Y": 0}, U_LEVELS) == [
+        "erdal_or2_1 A0_B0: Y_N at 3.1000 V against voh 3.2000 V",
+        "erdal_or2_1 A0_B0: Y at 3.2000 V against vol 3.1000 V"]
+
+
+def test_an_output_missing_from_the_start_run_fails():
+    with pytest.raises(KeyError, match="y_n"):
+        level_misses("erdal_or2_1", "A1_B0", {"y": 3.2}, {"Y": 1}, U_LEVELS)
+
+
+def test_a_garbled_node_set_line_fails(tmp_path):
+    path = tmp_path / "start.nodeset"
+    path.write_text(".nodeset v(y)=3.2\n.nodeset v(y_n)=\n")
+    with pytest.raises(AssertionError, match="cannot read"):
+        _output_levels(path)
