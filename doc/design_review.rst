@@ -71,7 +71,7 @@ Findings
      - medium
      - Abutment is the only connection of VCS and VBB between cells. Any gap in a placed row splits the rails, and the cells beyond it have no tail current.
      - The fillers erdal_fill_1, _2, _4 and _8 carry VCC, VEE, VCS and VBB, and the block treats VCS and VBB as a single net each. erdal_bias_1 and erdal_buf_1 run both rails across their full width on Metal1. Each erdal_bias_1 is rated for a number of VBB reference bases and VCS tail bases (library notes, section erdal_bias_1). At slow and at the rated load, schematic simulation showed a 10.6 mV shift of VBB and a 1.42 % shift of the tail, inside the 15 mV and 5 % limits. The block places one bias cell per group of cells within that rating.
-     - The rating: the rows bias_vbb_load and bias_tail_load of the bias bench, met in the whole ``signoff run signoff/erdal.toml -j 8`` at commit 9c8e5be with a VBB shift of 8.46 mV and a tail change of 1.42 % at slow (library notes, section Bias bench). The split rails: signoff's routed check of erdal_demo, whose LVS fails on a split net. In the whole ``signoff run signoff/erdal.toml`` of ``make signoff`` at commit 61936a5 it passed, with 69 devices matched over three rows, VCS and VBB joined along each row by the cells and the fillers erdal_fill_1, _2, _4 and _8, and from row to row by a Metal2 strap each through a column of fillers (library notes, sections Fillers and The routed block).
+     - The rating: the rows bias_vbb_load and bias_tail_load of the bias bench, met with the rated load lumped at the bias cell's pins, in the whole ``signoff run signoff/erdal.toml`` of ``make signoff`` at commit 6dcf9cc with a VBB shift of 9.954 mV and a tail change of 1.42 % at slow (library notes, sections erdal_bias_1 and Bias bench). The split rails: signoff's routed check of erdal_demo, whose LVS fails on a split net. In the whole ``signoff run signoff/erdal.toml`` of ``make signoff`` at commit 61936a5 it passed, with 69 devices matched over three rows, VCS and VBB joined along each row by the cells and the fillers erdal_fill_1, _2, _4 and _8, and from row to row by a Metal2 strap each through a column of fillers (library notes, sections Fillers and The routed block).
    * - R12
      - medium
      - Sizing the rails for drop alone overloads them. The tech LEF limits Metal1 to 1 mA/µm DC. For a 10 mV drop, a 2 µm rail between two rows of 4 mA cells can be strapped 140 µm apart, but then the rail carries 4.2 mA into each strap, about twice the 2 mA it may carry.
@@ -251,3 +251,7 @@ A reading of the code since aa24702, a bench written apart from the project's on
      - The library notes restated Liberty figures that no longer held, said that zero activity made the leakage column the total, and gave a reason for abc's failure that no longer held.
      - The setup and hold table and the specify delays point at the Liberty and the models. The power paragraph says that a clock on a port keeps its switching, and the abc paragraph says what Yosys 0.69 prints today.
      - tests/test_tools.py::test_a_clock_on_a_port_keeps_its_switching_at_zero_activity, against 0.5 · C · V² · 2 f of the latch's clock pins (1.733 mW).
+   * - W1
+     - The notes gave bias and level figures of the capacitance-only extraction, a latch hold bound that ignored running clocks, and no placement for the bias rating.
+     - Restated on the rc extraction, with conditions.
+     - tests/test_levels.py names every miss.

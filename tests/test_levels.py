@@ -80,11 +80,10 @@ def _output_levels(path):
     return found
 
 
-# At the thresholds these outputs stop short of their stated level. VBB sits further under VCC than
-# half the swing, so a U input at vil is only a few tens of mV under it and keeps part of the tail.
-# erdal_or2_1 with both inputs there gives no logic value at typ. erdal_dbuf_1's off side also holds
-# Q_S's standing current on node C. erdal_buf_1's input is differential, and at slow its gain is too
-# low to turn the 100 mV input window into the output window.
+# At the thresholds these outputs stop short of their stated level. VBB sits 165 to 175 mV under VCC,
+# so a U input at vil is only 25 to 35 mV under it and keeps part of the tail. erdal_or2_1 with both
+# inputs there gives no logic value at typ, and erdal_dbuf_1 also has Q_S's standing current on node C.
+# erdal_buf_1's input is differential, and its misses at slow have not been traced to a cause.
 MISSES = {
     ("erdal_buf_1", "slow"): "Y at 2.1045 V with A at vil and Y_N at 2.1048 V with A at vih, against vol 2.095 V",
     ("erdal_or2_1", "typ"): "A and B at vil: Y_N at 3.1455 V against voh 3.200 V and Y at 3.1468 V against "

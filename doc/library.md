@@ -168,6 +168,8 @@ Not covered: the rails themselves, which the check takes as ideal and section Po
 
 R_REF and R_C1 from VCC feed the reference transistor Q1, whose base is VCS and whose emitter resistor R_E1 equals the cells' R_E. The follower Q2 drives VCS from the node between R_REF and R_C1, with R_C2 in its collector to keep its Vce under 1.6 V and R_BLEED as its standing load. The reference current follows VCC − 2 Vbe, one Vbe more than the plan states, because the follower adds its own. R_REF from VCC also starts the cell: with no current flowing, Q2's base is pulled up through R_REF and Q2 turns on. In the sizing runs a VCC ramp at −40 °C brought the tail to its DC value (design review, R7), and the bias bench now shows the same on the extracted cell (section Bias bench). VBB comes from a replica stage: R_HALF (half a load) over Q3, whose base is on VCC, R_SPLIT and the tail Q4 on VCS. The cell is rated for 16 VBB reference bases and 40 VCS tail bases (design review, R11).
 
+The rating was checked only with the rated load lumped at the cell's pins (section Bias bench). In a block the bases sit along the 0.24 µm Metal1 VCS and VBB rails, 0.56 Ω per µm at 0.135 Ω/□, and their base currents drop VCS and VBB along the way, so the rating holds only with the bases near the bias cell. The rated load abutted in one row (16 erdal_or2_1, 23 erdal_latch_1 and one erdal_buf_1) is 1556 µm long, 875 Ω of rail from end to end. Such a row with the bias cell at one end fails the tail rows at slow in a run made outside the project's benches, which the project has not repeated. No run of the project gives the rail length or the placement at which the rating holds, and `make levels` counts bases wherever they sit.
+
 ### erdal_bias_bg, the compensated bias in the schematic
 
 erdal_bias_bg is the bias circuit that is to replace erdal_bias_1 once it is drawn. It sets every tail from a PTAT current plus a Vbe current, both in rppd, so the voltage across R_E no longer follows VCC − 2 Vbe. It exists as a schematic (cells/erdal_bias_bg.sch), its netlist and its bench (`python -m erdal.benches.bias_bg`), and it is in no list of the library yet.
@@ -315,7 +317,7 @@ dbuf_swing_pvt misses at 125 °C. At typ and 3.465 V, V(Y) − V(Y_N) is +373.6 
 
 ## Bias bench
 
-erdal_bias_1 has no logic, so its five bias rows stand in for signoff's logic and arcs checks. signoff runs the bench `bias` of signoff/erdal.toml as a command (`python3 -m erdal.benches.bias`) once at each corner and once more at −40 °C for each corner, the temperature of the start-up row. Each run simulates the netlist that `signoff extract` writes, under the models, temperature and supply of that run, and prints its figures as `name = number` lines.
+erdal_bias_1 has no logic, so its five bias rows stand in for signoff's logic and arcs checks. signoff runs the bench `bias` of signoff/erdal.toml as a command (`python3 -m erdal.benches.bias`) once at each corner and once more at −40 °C for each corner, the temperature of the start-up row. Each run simulates the netlist that `signoff extract` writes, with wire resistance, under the models, temperature and supply of that run, and prints its figures as `name = number` lines.
 
 A run simulates one circuit with two copies of erdal_bias_1, and each copy has a supply source of its own, so that the cell's own current can be read:
 
@@ -332,17 +334,17 @@ At the temperature of the start-up row the bench also solves the operating point
 
 | figure | meaning | row | typ | slow | typ, −40 °C | slow, −40 °C |
 |---|---|---|---|---|---|---|
-| vbb_drop_mv | VCC − VBB, unloaded (mV) | bias_vbb_drop | 149.75 | 142.38 | 142.08 | 123.09 |
-| vbb_load_mv | VBB shift at the rated load (mV) | bias_vbb_load | 3.15 | 8.46 | 1.60 | 2.30 |
+| vbb_drop_mv | VCC − VBB, unloaded (mV) | bias_vbb_drop | 174.486 | 164.659 | 165.154 | 141.726 |
+| vbb_load_mv | VBB shift at the rated load (mV) | bias_vbb_load | 3.735 | 9.954 | 1.893 | 2.690 |
 | tail_load_pct | tail change at the rated load (%) | bias_tail_load | 0.41 | 1.42 | 0.19 | 0.33 |
 | startup_ratio | tail after the ramp over its DC value | bias_startup | | | 1.000 | 1.000 |
-| icc_ma | supply current of the cell, unloaded (mA) | bias_icc | 2.358 | 2.091 | 2.243 | 1.834 |
-| tail_ma | probe tail current, unloaded (mA) | none | 0.9998 | 0.8893 | 0.9408 | 0.7584 |
-| tail_rated_ma | probe tail current at the rated load (mA) | none | 0.9958 | 0.8767 | 0.9391 | 0.7559 |
+| icc_ma | supply current of the cell, unloaded (mA) | bias_icc | 2.346 | 2.081 | 2.232 | 1.826 |
+| tail_ma | probe tail current, unloaded (mA) | none | 1.0018 | 0.8910 | 0.9426 | 0.7597 |
+| tail_rated_ma | probe tail current at the rated load (mA) | none | 0.9977 | 0.8783 | 0.9408 | 0.7572 |
 
-The figures were printed by the bias bench in the whole `signoff run signoff/erdal.toml -j 8` at commit 9c8e5be, and they are the same, to the digits given, as those of `signoff sim signoff/erdal.toml bias` at commit 6407525. The rows judge the typ and slow columns, and bias_startup the two −40 °C columns. Note that at slow and −40 °C, a point that no tail row judges, the tail falls to 0.76 mA. One run of the bench took 2.0 to 2.1 s on one core at commit 6407525, and 2.7 to 2.9 s with the start-up operating point.
+The figures were printed by the bias bench in the whole `signoff run signoff/erdal.toml` of `make signoff` at commit 6dcf9cc. The rows judge the typ and slow columns, and bias_startup the two −40 °C columns. Note that at slow and −40 °C, a point that no tail row judges, the tail falls to 0.76 mA. VBB sits 174.486 mV under VCC at typ, 5.5 mV inside bias_vbb_drop (120 to 180 mV), and most of what it has over R_HALF's own drop is the extracted Metal1 between R_HALF and the VBB pin (section erdal_bias_bg). One run of the bench took 2.0 to 2.1 s on one core at commit 6407525, and 2.7 to 2.9 s with the start-up operating point.
 
-tests/test_bias_bench.py compares the typical figures with hand calculations and a second solve: tail_ma with the hand tail (0.99983 against 1.00075 mA), icc_ma with twice the hand tail plus VCS over R_BLEED (2.3576 against 2.3392 mA), vbb_drop_mv with the drawn R_HALF times the tail, and vbb_load_mv and tail_load_pct with a solve that replaces the rated load by current sinks copying the base currents of one reference stage and one tail stage (3.146 against 3.162 mV, 0.4057 against 0.4074 %). These figures are from the test's runs at commit 6140705. A case file with 2 nA tails in the ramp and in an operating point from 0 V must fail, and so must tails just under half the hand tail.
+tests/test_bias_bench.py runs the bench at typ on the schematic netlist of erdal_bias_1 and compares its figures with hand calculations and a second solve: tail_ma with the hand tail (0.99983 against 1.00075 mA), icc_ma with twice the hand tail plus VCS over R_BLEED (2.3576 against 2.3392 mA), vbb_drop_mv with the drawn R_HALF times the tail, and vbb_load_mv and tail_load_pct with a solve that replaces the rated load by current sinks copying the base currents of one reference stage and one tail stage (3.146 against 3.162 mV, 0.4057 against 0.4074 %). These figures are from the test's runs at commit 6140705. A case file with 2 nA tails in the ramp and in an operating point from 0 V must fail, and so must tails just under half the hand tail.
 
 ## Cell benches
 
@@ -508,17 +510,21 @@ Each run simulates the netlist that `signoff extract` writes (build/extracted/CE
 | U | VCC − 0.20 V | VCC − 0.10 V | VCC − 0.20 V | VCC − 0.10 V |
 | L | VCC − 1.04 V | VCC − 0.96 V | VCC − 1.04 V | VCC − 0.96 V |
 
-tests/test_levels.py checks that voh ≥ vih and vol ≤ vil in both Liberty files, and drives every logic cell with each input pair at vil and vih of its level (100 mV apart for U and 80 mV for L), at typ and slow, 30 ns after a supply ramp. Every output must reach the vol or voh of its level. Five cases stop short, and the test lists them as expected failures:
+tests/test_levels.py checks that voh ≥ vih and vol ≤ vil in both Liberty files, and drives every logic cell with each input pair at vil and vih of its level (100 mV apart for U and 80 mV for L), at typ and slow, beside an extracted erdal_bias_1 and with no load on its outputs, 30 ns after a supply ramp. Every output of every state must reach the vol or voh of its level, and the test names each output that misses. Five cases stop short, and the test lists them as expected failures. The figures are from a run of the test with `--runxfail` at commit 6dcf9cc.
 
-| cell | corner | output | reached | level |
-|---|---|---|---|---|
-| erdal_buf_1 | slow | Y low, A at vil | 2.105 V | vol 2.095 V |
-| erdal_or2_1 | typ | Y_N high, A and B at vil | 3.197 V | voh 3.200 V |
-| erdal_or2_1 | slow | Y_N high, A and B at vil | 3.025 V | voh 3.035 V |
-| erdal_dbuf_1 | typ | Y_N high, A at vil | 2.339 V | voh 2.340 V |
-| erdal_dbuf_1 | slow | Y low, A at vil | 2.159 V | vol 2.095 V |
+| cell | corner | inputs | output | reached | level |
+|---|---|---|---|---|---|
+| erdal_buf_1 | slow | A at vil, A_N at vih | Y low | 2.1045 V | vol 2.095 V |
+| erdal_buf_1 | slow | A at vih, A_N at vil | Y_N low | 2.1048 V | vol 2.095 V |
+| erdal_or2_1 | typ | A and B at vil | Y_N high | 3.1455 V | voh 3.200 V |
+| erdal_or2_1 | typ | A and B at vil | Y low | 3.1468 V | vol 3.100 V |
+| erdal_or2_1 | slow | A and B at vil | Y_N high | 2.9885 V | voh 3.035 V |
+| erdal_or2_1 | slow | A and B at vil | Y low | 2.9825 V | vol 2.935 V |
+| erdal_dbuf_1 | typ | A at vil | Y_N high | 2.3394 V | voh 2.340 V |
+| erdal_dbuf_1 | slow | A at vil | Y low | 2.1587 V | vol 2.095 V |
+| erdal_dbuf_1 | slow | A at vih | Y_N low | 2.1173 V | vol 2.095 V |
 
-erdal_or2_1's two inputs in parallel move its switching point by Vt ln 2 from VBB, and at slow the gain of both gates is too low to turn the 100 mV input window into the 100 mV output window. erdal_dbuf_1's A at vil is only about 50 mV under VBB, so part of the tail stays on Q1 and Q_S's standing current adds its drop on node C. The two erdal_dbuf_1 figures are from the test on the extraction of commit 8d27c12. No threshold can close this while the output levels stay as stated, because vil and vih may not lie outside vol and voh. In a scratch run of the test at commit 505b3de with the U output levels widened to VCC − 0.23 and VCC − 0.07 V, erdal_or2_1 at slow still stopped 0.5 mV short. Closing it needs more gain or a wider statement of the U outputs, which is design work for a later step.
+With both inputs at vil, erdal_or2_1 gives no logic value at typ: Y ends 1.3 mV over Y_N, where it must be at least 100 mV under it. At slow Y ends only 6.0 mV under Y_N. The cause is VBB, which the bias bench of the whole sign-off at commit 6dcf9cc puts 174.486 mV under VCC at typ and 164.659 mV at slow (section Bias bench). A U input at vil, 200 mV under VCC, is then only 25.5 mV (typ) and 35.3 mV (slow) under VBB, and each input there keeps part of the tail. erdal_dbuf_1's A is also against VBB, and Q_S's standing current adds its drop on node C. erdal_buf_1's input is differential and not against VBB, and its misses at slow have not been traced to a cause. No threshold can close these cases while the output levels stay as stated, because vil and vih may not lie outside vol and voh. Closing them is design work for a later step.
 
 | table | index |
 |---|---|
@@ -563,7 +569,7 @@ The delay depends on how long the latch has been closed, not on how long D has b
 | 39.9 ns | 18.87 | 18.96 | 18.46 |
 | operating point, as in the Liberty | 18.90 | 19.00 | 18.46 |
 
-Moving D 39.8 ns ahead instead of 300 ps changed no figure by more than 0.01 ps. The operating point is the limit of a long hold and gives the slowest delay, which is what a setup path through the latch needs. Before commit bff6676 the arcs came from a run that opened the latch 245 ps and 600 ps after it closed, and these two falls read 17.34 and 17.12 ps, where a bench written apart from the project's, with D set long before the edge, read 18.29 and 18.30 ps. A latch that opens within about a nanosecond of closing can be up to 1.6 ps faster than the table at this point, and 3.7 ps faster at 75 ps and 5 fF, and a hold check downstream of it must allow for that. The change moved only the CLK and CLK_N arc tables of erdal_latch_1, by 1 to 72 % in delay (most at a 75 ps clock edge and light load) and −8 to +10 % in transition, and the specify delays of its model: CLK to Q 16.53 and 18.90 ps, CLK to Q_N 16.78 and 19.00 ps (rise, fall) at typ.
+Moving D 39.8 ns ahead instead of 300 ps changed no figure by more than 0.01 ps. The operating point is the limit of a long hold and gives the slowest delay, which is what a setup path through the latch needs. Before commit bff6676 the arcs came from a run that opened the latch 600 ps after it closed for the CLK to Q fall and 245 ps after it closed for the CLK to Q_N fall. These read 17.34 and 17.12 ps, where a bench written apart from the project's, with D set long before the edge, read 18.29 and 18.30 ps. Against the table, the CLK to Q fall after 600 ps of closure was 1.56 ps faster at this point and 3.70 ps faster at 75 ps and 5 fF, and the CLK to Q_N fall after 245 ps of closure 1.88 and 4.01 ps faster (the committed typical Liberty before and after commit bff6676). The arc gets faster as the closure gets shorter over every run above. In a running clock the latch closes only half a period before each opening, 50 ps at 10 GHz, and no run of the project gives the arc there, so a hold check downstream of a clocked latch must allow for more than these figures. The change moved only the CLK and CLK_N arc tables of erdal_latch_1, by 1 to 72 % in delay (most at a 75 ps clock edge and light load) and −8 to +10 % in transition, and the specify delays of its model: CLK to Q 16.53 and 18.90 ps, CLK to Q_N 16.78 and 19.00 ps (rise, fall) at typ.
 
 tests/test_characterize.py compares the four clock arcs at 12 ps and 45 fF, typ, with two copies of the extracted latch that close at 5 ns, move D at 5.1 ns and open 40 ns later. Each must agree within 5 %, which catches a swapped rise and fall, since the two lie 12 to 13 % apart. The test gave 18.872, 18.968, 16.514 and 16.771 ps (Q fall, Q_N fall, Q rise, Q_N rise) against 18.898, 18.996, 16.527 and 16.783 ps in the Liberty of commit bff6676.
 
@@ -684,7 +690,7 @@ The planted fault pin_off_track moves erdal_buf_1's A a quarter of a track, and 
 
 ### Levels
 
-`make levels` (`python -m erdal.block_levels`) reads each block netlist in structural Verilog and prints every net with its driver, level and loads. Every net must have exactly one driver, an Erdal output or a block input port. Every load must be of the driver's level, and an input port takes the level of what it feeds, so a port that feeds both levels fails. No pin of a kit standard cell may share a net with an Erdal pin. Each output may drive at most three inputs (`cells.FAN_OUT`, the standard load of `benches/loads.sp`), and a block output port counts as one of them. Rail pins are not connected in a block, and open inputs fail. VBB and VCS bases are counted from each cell's schematic netlist and must stay within 16 and 40 for each erdal_bias_1 of the block. The bias cell's own bases are not counted, because the unloaded copy of its bench holds them too. A netlist that the reader does not follow fails: a statement it cannot read, a positional connection, an unknown cell or pin, or an undeclared net.
+`make levels` (`python -m erdal.block_levels`) reads each block netlist in structural Verilog and prints every net with its driver, level and loads. Every net must have exactly one driver, an Erdal output or a block input port. Every load must be of the driver's level, and an input port takes the level of what it feeds, so a port that feeds both levels fails. No pin of a kit standard cell may share a net with an Erdal pin. Each output may drive at most three inputs (`cells.FAN_OUT`, the standard load of `benches/loads.sp`), and a block output port counts as one of them. Rail pins are not connected in a block, and open inputs fail. VBB and VCS bases are counted from each cell's schematic netlist and must stay within 16 and 40 for each erdal_bias_1 of the block, wherever they sit along the rails (section erdal_bias_1). The bias cell's own bases are not counted, because the unloaded copy of its bench holds them too. A netlist that the reader does not follow fails: a statement it cannot read, a positional connection, an unknown cell or pin, or an undeclared net.
 
 In erdal_demo the output q is at its rating of three (slave's Q drives phases.B, clock_driver.A and the port), and the block uses 3 VBB and 4 VCS bases of its one bias cell (`make levels` at commit 9973b8c). The planted fault demo_level_mix feeds the clock buffer's L output into the OR's U input A, and the check must fail it.
 
