@@ -26,7 +26,7 @@ LIBS := $(CORNERS:%=build/lib/erdal_%.lib)
 MODELS := $(CELLS:%=build/verilog/%.v) $(FILLERS:%=build/verilog/%.v)
 BLOCKS := blocks/erdal_demo/erdal_demo.v
 
-.PHONY: all venv netlists layout lef extract liberty verilog benches block timing update signoff test unit wires pins levels rails checks check-tools clean
+.PHONY: all venv netlists layout lef extract liberty verilog benches block timing update signoff test unit wires pins wide-space levels rails checks check-tools clean
 .DELETE_ON_ERROR:
 
 all: netlists layout lef extract liberty verilog benches block
@@ -150,6 +150,10 @@ wires: | check-tools $(VENV)
 pins: $(LAYOUTS) $(DRAWN:%=build/lef/%.lef) | check-tools $(VENV)
 	$(PYTHON) -m erdal.pin_access $(DRAWN) --lef build/lef --gds build/gds
 
+# Metal1 beside wide Metal1 (kit rule M1.e) in every cell, abutted pair and the routed block, with no shielding
+wide-space: $(LAYOUTS) $(DEMO)/erdal_demo.gds | check-tools $(VENV)
+	$(PYTHON) -m erdal.wide_space $(DRAWN) --gds build/gds --block $(DEMO)/erdal_demo.gds
+
 # Drivers, signal levels, fan-out and bias loads of every block netlist
 levels: | $(VENV)
 	$(PYTHON) -m erdal.block_levels $(BLOCKS)
@@ -159,7 +163,7 @@ rails: $(DEMO)/erdal_demo.def $(LEFS) | check-tools $(VENV)
 	$(PYTHON) -m erdal.rails $(DEMO)/erdal_demo.def --lef build/lef --folder build/rails
 
 # The own checks, one after another
-checks: wires pins levels rails timing
+checks: wires pins wide-space levels rails timing
 
 # The stages run one after another, each timed, so that CI can report where its time goes.
 STAGES := all unit checks signoff

@@ -86,7 +86,7 @@ MACRO erdal_bias_1
       RECT 23.200 11.480 23.500 13.440 ;
       RECT 23.660 6.385 24.360 7.940 ;
       RECT 23.740 8.920 25.140 16.260 ;
-      RECT 25.340 14.300 26.740 16.800 ;
+      RECT 25.360 14.300 26.760 16.800 ;
       RECT 26.140 6.150 26.380 14.300 ;
     LAYER Metal2 ;
       RECT 0.290 1.230 0.990 4.550 ;

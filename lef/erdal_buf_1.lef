@@ -109,7 +109,7 @@ MACRO erdal_buf_1
       RECT 18.805 8.180 23.870 8.420 ;
       RECT 18.805 8.420 20.655 8.920 ;
       RECT 18.955 3.600 31.480 4.600 ;
-      RECT 19.005 8.920 20.405 16.260 ;
+      RECT 18.980 8.920 20.380 16.260 ;
       RECT 19.380 6.385 20.080 7.940 ;
       RECT 20.080 6.460 20.430 7.860 ;
       RECT 20.600 9.500 22.000 13.440 ;

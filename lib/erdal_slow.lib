@@ -63,15 +63,15 @@ library (erdal_slow) {
   cell (erdal_bias_1) {
     area : 482.6304;
     dont_touch : true;
-    cell_leakage_power : 6524820642;
+    cell_leakage_power : 6524820632;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     pin (VCS) { direction : output; capacitance : 0.010055; }
-    pin (VBB) { direction : output; capacitance : 0.010709; }
+    pin (VBB) { direction : output; capacitance : 0.010664; }
   }
   cell (erdal_buf_1) {
     area : 643.5072;
-    cell_leakage_power : 6036407615;
+    cell_leakage_power : 6036407575;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
@@ -80,24 +80,24 @@ library (erdal_slow) {
     }
     leakage_power () {
       when : "!A & A_N";
-      value : 6036407818;
+      value : 6036407739;
     }
     pin (VCS) { direction : input; capacitance : 0.011720; }
     pin (VBB) { direction : input; capacitance : 0.010994; }
     pin (A) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 0.010511;
+      capacitance : 0.010512;
       complementary_pin : "A_N";
       internal_power () {
-        rise_power (scalar) { values ("-0.000239"); }
-        fall_power (scalar) { values ("0.000406"); }
+        rise_power (scalar) { values ("-0.000240"); }
+        fall_power (scalar) { values ("0.000411"); }
       }
     }
     pin (A_N) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 0.010232;
+      capacitance : 0.010231;
     }
     pin (Y) {
       direction : output;
@@ -111,33 +111,33 @@ library (erdal_slow) {
         cell_rise (delay_template) {
           values ( \
             "0.004058, 0.005102, 0.007445, 0.011712", \
-            "0.004528, 0.005492, 0.007810, 0.012151", \
-            "0.005336, 0.006391, 0.008939, 0.013610", \
-            "0.006305, 0.007364, 0.010242, 0.016052" \
+            "0.004529, 0.005492, 0.007811, 0.012152", \
+            "0.005333, 0.006389, 0.008937, 0.013608", \
+            "0.006294, 0.007354, 0.010231, 0.016042" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.005699, 0.006051, 0.007853, 0.012991", \
-            "0.009066, 0.009132, 0.010149, 0.014434", \
-            "0.015306, 0.015387, 0.016218, 0.019472", \
-            "0.032672, 0.032580, 0.032806, 0.035037" \
+            "0.005697, 0.006051, 0.007853, 0.012991", \
+            "0.009061, 0.009128, 0.010146, 0.014433", \
+            "0.015291, 0.015372, 0.016205, 0.019462", \
+            "0.032658, 0.032566, 0.032791, 0.035023" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.005038, 0.007084, 0.014706, 0.034562", \
-            "0.005390, 0.007190, 0.013841, 0.033563", \
-            "0.005400, 0.006933, 0.012355, 0.030055", \
-            "0.004865, 0.006139, 0.010518, 0.024206" \
+            "0.005033, 0.007079, 0.014701, 0.034558", \
+            "0.005384, 0.007184, 0.013833, 0.033558", \
+            "0.005390, 0.006923, 0.012344, 0.030046", \
+            "0.004849, 0.006122, 0.010502, 0.024191" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.003963, 0.006913, 0.017692, 0.044422", \
-            "0.006016, 0.007595, 0.017177, 0.044447", \
-            "0.012454, 0.013014, 0.018429, 0.043686", \
-            "0.030050, 0.030141, 0.031890, 0.046494" \
+            "0.003951, 0.006903, 0.017683, 0.044422", \
+            "0.006007, 0.007586, 0.017168, 0.044447", \
+            "0.012437, 0.012998, 0.018416, 0.043686", \
+            "0.030029, 0.030120, 0.031870, 0.046483" \
           );
         }
       }
@@ -148,33 +148,33 @@ library (erdal_slow) {
         cell_rise (delay_template) {
           values ( \
             "0.004058, 0.005102, 0.007445, 0.011712", \
-            "0.004528, 0.005492, 0.007810, 0.012151", \
-            "0.005336, 0.006391, 0.008939, 0.013610", \
-            "0.006305, 0.007364, 0.010242, 0.016052" \
+            "0.004529, 0.005492, 0.007811, 0.012152", \
+            "0.005333, 0.006389, 0.008937, 0.013608", \
+            "0.006294, 0.007354, 0.010231, 0.016042" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.005699, 0.006051, 0.007853, 0.012991", \
-            "0.009066, 0.009132, 0.010149, 0.014434", \
-            "0.015306, 0.015387, 0.016218, 0.019472", \
-            "0.032672, 0.032580, 0.032806, 0.035037" \
+            "0.005697, 0.006051, 0.007853, 0.012991", \
+            "0.009061, 0.009128, 0.010146, 0.014433", \
+            "0.015291, 0.015372, 0.016205, 0.019462", \
+            "0.032658, 0.032566, 0.032791, 0.035023" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.005038, 0.007084, 0.014706, 0.034562", \
-            "0.005390, 0.007190, 0.013841, 0.033563", \
-            "0.005400, 0.006933, 0.012355, 0.030055", \
-            "0.004865, 0.006139, 0.010518, 0.024206" \
+            "0.005033, 0.007079, 0.014701, 0.034558", \
+            "0.005384, 0.007184, 0.013833, 0.033558", \
+            "0.005390, 0.006923, 0.012344, 0.030046", \
+            "0.004849, 0.006122, 0.010502, 0.024191" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.003963, 0.006913, 0.017692, 0.044422", \
-            "0.006016, 0.007595, 0.017177, 0.044447", \
-            "0.012454, 0.013014, 0.018429, 0.043686", \
-            "0.030050, 0.030141, 0.031890, 0.046494" \
+            "0.003951, 0.006903, 0.017683, 0.044422", \
+            "0.006007, 0.007586, 0.017168, 0.044447", \
+            "0.012437, 0.012998, 0.018416, 0.043686", \
+            "0.030029, 0.030120, 0.031870, 0.046483" \
           );
         }
       }
@@ -190,34 +190,34 @@ library (erdal_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.004183, 0.005207, 0.007540, 0.011813", \
-            "0.004451, 0.005414, 0.007730, 0.012071", \
-            "0.004742, 0.005788, 0.008325, 0.013002", \
-            "0.004501, 0.005559, 0.008434, 0.014242" \
+            "0.004158, 0.005183, 0.007512, 0.011781", \
+            "0.004427, 0.005389, 0.007703, 0.012040", \
+            "0.004719, 0.005765, 0.008301, 0.012975", \
+            "0.004480, 0.005538, 0.008413, 0.014220" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.005794, 0.006151, 0.007978, 0.013177", \
-            "0.008887, 0.009010, 0.010108, 0.014488", \
-            "0.015192, 0.015270, 0.016083, 0.019374", \
-            "0.032599, 0.032511, 0.032740, 0.034963" \
+            "0.005768, 0.006122, 0.007950, 0.013144", \
+            "0.008875, 0.008996, 0.010091, 0.014467", \
+            "0.015180, 0.015259, 0.016072, 0.019359", \
+            "0.032591, 0.032502, 0.032731, 0.034955" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.005210, 0.007275, 0.014902, 0.034830", \
-            "0.005709, 0.007491, 0.014162, 0.033942", \
-            "0.006122, 0.007652, 0.013049, 0.030811", \
-            "0.006547, 0.007830, 0.012228, 0.025943" \
+            "0.005201, 0.007267, 0.014902, 0.034833", \
+            "0.005696, 0.007480, 0.014160, 0.033947", \
+            "0.006105, 0.007635, 0.013038, 0.030814", \
+            "0.006528, 0.007811, 0.012210, 0.025932" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.004080, 0.006991, 0.017691, 0.044565", \
-            "0.006067, 0.007651, 0.017260, 0.044607", \
-            "0.012338, 0.012946, 0.018465, 0.043903", \
-            "0.029676, 0.029789, 0.031641, 0.046523" \
+            "0.004065, 0.006984, 0.017699, 0.044567", \
+            "0.006052, 0.007640, 0.017265, 0.044611", \
+            "0.012325, 0.012933, 0.018459, 0.043910", \
+            "0.029675, 0.029788, 0.031638, 0.046522" \
           );
         }
       }
@@ -227,34 +227,34 @@ library (erdal_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.004183, 0.005207, 0.007540, 0.011813", \
-            "0.004451, 0.005414, 0.007730, 0.012071", \
-            "0.004742, 0.005788, 0.008325, 0.013002", \
-            "0.004501, 0.005559, 0.008434, 0.014242" \
+            "0.004158, 0.005183, 0.007512, 0.011781", \
+            "0.004427, 0.005389, 0.007703, 0.012040", \
+            "0.004719, 0.005765, 0.008301, 0.012975", \
+            "0.004480, 0.005538, 0.008413, 0.014220" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.005794, 0.006151, 0.007978, 0.013177", \
-            "0.008887, 0.009010, 0.010108, 0.014488", \
-            "0.015192, 0.015270, 0.016083, 0.019374", \
-            "0.032599, 0.032511, 0.032740, 0.034963" \
+            "0.005768, 0.006122, 0.007950, 0.013144", \
+            "0.008875, 0.008996, 0.010091, 0.014467", \
+            "0.015180, 0.015259, 0.016072, 0.019359", \
+            "0.032591, 0.032502, 0.032731, 0.034955" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.005210, 0.007275, 0.014902, 0.034830", \
-            "0.005709, 0.007491, 0.014162, 0.033942", \
-            "0.006122, 0.007652, 0.013049, 0.030811", \
-            "0.006547, 0.007830, 0.012228, 0.025943" \
+            "0.005201, 0.007267, 0.014902, 0.034833", \
+            "0.005696, 0.007480, 0.014160, 0.033947", \
+            "0.006105, 0.007635, 0.013038, 0.030814", \
+            "0.006528, 0.007811, 0.012210, 0.025932" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.004080, 0.006991, 0.017691, 0.044565", \
-            "0.006067, 0.007651, 0.017260, 0.044607", \
-            "0.012338, 0.012946, 0.018465, 0.043903", \
-            "0.029676, 0.029789, 0.031641, 0.046523" \
+            "0.004065, 0.006984, 0.017699, 0.044567", \
+            "0.006052, 0.007640, 0.017265, 0.044611", \
+            "0.012325, 0.012933, 0.018459, 0.043910", \
+            "0.029675, 0.029788, 0.031638, 0.046522" \
           );
         }
       }
@@ -262,24 +262,24 @@ library (erdal_slow) {
   }
   cell (erdal_or2_1) {
     area : 482.6304;
-    cell_leakage_power : 2759198552;
+    cell_leakage_power : 2759198530;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
       when : "!A & !B";
-      value : 2757695718;
+      value : 2757695702;
     }
     leakage_power () {
       when : "!A & B";
-      value : 2758573686;
+      value : 2758573657;
     }
     leakage_power () {
       when : "A & !B";
-      value : 2759261215;
+      value : 2759261190;
     }
     leakage_power () {
       when : "A & B";
-      value : 2761263588;
+      value : 2761263570;
     }
     pin (VCS) { direction : input; capacitance : 0.008584; }
     pin (VBB) { direction : input; capacitance : 0.008223; }
@@ -288,8 +288,8 @@ library (erdal_slow) {
       input_voltage : level_U;
       capacitance : 0.007586;
       internal_power () {
-        rise_power (scalar) { values ("0.000708"); }
-        fall_power (scalar) { values ("-0.000764"); }
+        rise_power (scalar) { values ("0.000709"); }
+        fall_power (scalar) { values ("-0.000765"); }
       }
     }
     pin (B) {
@@ -298,7 +298,7 @@ library (erdal_slow) {
       capacitance : 0.007572;
       internal_power () {
         rise_power (scalar) { values ("0.000710"); }
-        fall_power (scalar) { values ("-0.000766"); }
+        fall_power (scalar) { values ("-0.000767"); }
       }
     }
     pin (Y) {
@@ -312,10 +312,47 @@ library (erdal_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
+            "0.004651, 0.006944, 0.013880, 0.031400", \
+            "0.005395, 0.007883, 0.014519, 0.031699", \
+            "0.005589, 0.008604, 0.016367, 0.032937", \
+            "0.004713, 0.008024, 0.017348, 0.037040" \
+          );
+        }
+        rise_transition (delay_template) {
+          values ( \
+            "0.007305, 0.011113, 0.024393, 0.059508", \
+            "0.011119, 0.013782, 0.025348, 0.059590", \
+            "0.023438, 0.024913, 0.032311, 0.061867", \
+            "0.055654, 0.056406, 0.060621, 0.079092" \
+          );
+        }
+        cell_fall (delay_template) {
+          values ( \
+            "0.005644, 0.008101, 0.015240, 0.032815", \
+            "0.006504, 0.008962, 0.015633, 0.032971", \
+            "0.007404, 0.010406, 0.018070, 0.034473", \
+            "0.008814, 0.012110, 0.021377, 0.040854" \
+          );
+        }
+        fall_transition (delay_template) {
+          values ( \
+            "0.007924, 0.011908, 0.025184, 0.059944", \
+            "0.010599, 0.013575, 0.025547, 0.059930", \
+            "0.022610, 0.023981, 0.031528, 0.061621", \
+            "0.054878, 0.055586, 0.059556, 0.077978" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
             "0.004650, 0.006944, 0.013880, 0.031399", \
             "0.005394, 0.007883, 0.014518, 0.031699", \
             "0.005589, 0.008604, 0.016367, 0.032937", \
-            "0.004713, 0.008025, 0.017348, 0.037040" \
+            "0.004713, 0.008024, 0.017348, 0.037039" \
           );
         }
         rise_transition (delay_template) {
@@ -328,44 +365,7 @@ library (erdal_slow) {
         }
         cell_fall (delay_template) {
           values ( \
-            "0.005644, 0.008101, 0.015241, 0.032815", \
-            "0.006504, 0.008961, 0.015633, 0.032971", \
-            "0.007404, 0.010406, 0.018070, 0.034473", \
-            "0.008814, 0.012110, 0.021377, 0.040854" \
-          );
-        }
-        fall_transition (delay_template) {
-          values ( \
-            "0.007925, 0.011909, 0.025185, 0.059944", \
-            "0.010599, 0.013576, 0.025547, 0.059931", \
-            "0.022611, 0.023981, 0.031528, 0.061621", \
-            "0.054878, 0.055586, 0.059556, 0.077978" \
-          );
-        }
-      }
-      timing () {
-        related_pin : "B";
-        timing_sense : positive_unate;
-        timing_type : combinational;
-        cell_rise (delay_template) {
-          values ( \
-            "0.004650, 0.006943, 0.013879, 0.031399", \
-            "0.005394, 0.007882, 0.014518, 0.031699", \
-            "0.005589, 0.008604, 0.016367, 0.032937", \
-            "0.004713, 0.008024, 0.017348, 0.037040" \
-          );
-        }
-        rise_transition (delay_template) {
-          values ( \
-            "0.007304, 0.011113, 0.024393, 0.059508", \
-            "0.011119, 0.013782, 0.025348, 0.059590", \
-            "0.023439, 0.024913, 0.032311, 0.061867", \
-            "0.055654, 0.056406, 0.060621, 0.079092" \
-          );
-        }
-        cell_fall (delay_template) {
-          values ( \
-            "0.005643, 0.008100, 0.015240, 0.032815", \
+            "0.005644, 0.008101, 0.015240, 0.032815", \
             "0.006504, 0.008961, 0.015632, 0.032971", \
             "0.007404, 0.010406, 0.018070, 0.034473", \
             "0.008814, 0.012110, 0.021377, 0.040854" \
@@ -373,9 +373,9 @@ library (erdal_slow) {
         }
         fall_transition (delay_template) {
           values ( \
-            "0.007925, 0.011909, 0.025185, 0.059944", \
-            "0.010600, 0.013576, 0.025547, 0.059931", \
-            "0.022611, 0.023981, 0.031529, 0.061621", \
+            "0.007924, 0.011909, 0.025185, 0.059944", \
+            "0.010599, 0.013575, 0.025547, 0.059931", \
+            "0.022610, 0.023981, 0.031528, 0.061621", \
             "0.054878, 0.055586, 0.059556, 0.077978" \
           );
         }
@@ -393,23 +393,23 @@ library (erdal_slow) {
         cell_rise (delay_template) {
           values ( \
             "0.005153, 0.007403, 0.014302, 0.031844", \
-            "0.006014, 0.008486, 0.014999, 0.032146", \
+            "0.006014, 0.008487, 0.014999, 0.032146", \
             "0.007147, 0.010036, 0.017628, 0.034039", \
-            "0.008945, 0.012189, 0.021267, 0.040579" \
+            "0.008945, 0.012190, 0.021268, 0.040579" \
           );
         }
         rise_transition (delay_template) {
           values ( \
             "0.008893, 0.012783, 0.026250, 0.061637", \
-            "0.013176, 0.015797, 0.027424, 0.061667", \
+            "0.013176, 0.015797, 0.027423, 0.061667", \
             "0.026015, 0.027487, 0.034688, 0.064195", \
-            "0.058023, 0.058896, 0.063135, 0.081373" \
+            "0.058023, 0.058896, 0.063134, 0.081373" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.004685, 0.006329, 0.012594, 0.030048", \
-            "0.005572, 0.007722, 0.013236, 0.030207", \
+            "0.004686, 0.006329, 0.012594, 0.030048", \
+            "0.005572, 0.007722, 0.013237, 0.030207", \
             "0.005791, 0.008650, 0.015909, 0.031234", \
             "0.004922, 0.008182, 0.017301, 0.036415" \
           );
@@ -430,30 +430,30 @@ library (erdal_slow) {
         cell_rise (delay_template) {
           values ( \
             "0.005152, 0.007402, 0.014302, 0.031844", \
-            "0.006013, 0.008485, 0.014998, 0.032146", \
-            "0.007146, 0.010036, 0.017627, 0.034038", \
-            "0.008944, 0.012188, 0.021267, 0.040578" \
+            "0.006013, 0.008486, 0.014998, 0.032146", \
+            "0.007146, 0.010036, 0.017628, 0.034038", \
+            "0.008945, 0.012189, 0.021267, 0.040579" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.008893, 0.012784, 0.026251, 0.061637", \
-            "0.013176, 0.015798, 0.027424, 0.061667", \
+            "0.008894, 0.012784, 0.026251, 0.061637", \
+            "0.013176, 0.015798, 0.027424, 0.061666", \
             "0.026015, 0.027487, 0.034688, 0.064194", \
             "0.058023, 0.058896, 0.063134, 0.081373" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.004684, 0.006328, 0.012593, 0.030048", \
+            "0.004685, 0.006328, 0.012594, 0.030048", \
             "0.005572, 0.007721, 0.013236, 0.030206", \
-            "0.005790, 0.008649, 0.015909, 0.031234", \
-            "0.004922, 0.008181, 0.017300, 0.036415" \
+            "0.005790, 0.008649, 0.015909, 0.031233", \
+            "0.004921, 0.008181, 0.017300, 0.036414" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.005417, 0.009303, 0.023830, 0.060852", \
+            "0.005418, 0.009303, 0.023830, 0.060852", \
             "0.009412, 0.011438, 0.023993, 0.060374", \
             "0.021635, 0.023041, 0.029755, 0.061503", \
             "0.053622, 0.054434, 0.058578, 0.076729" \
@@ -477,11 +477,11 @@ library (erdal_slow) {
     }
     leakage_power () {
       when : "!CLK & CLK_N & !D & D_N";
-      value : 2761823522;
+      value : 2761823523;
     }
     leakage_power () {
       when : "CLK & !CLK_N & !D & D_N";
-      value : 2749160472;
+      value : 2749160473;
     }
     latch (IQ, IQN) { enable : "CLK"; data_in : "D"; }
     pin (VCS) { direction : input; capacitance : 0.014864; }
@@ -639,7 +639,7 @@ library (erdal_slow) {
       min_pulse_width_low : 0.012121;
       internal_power () {
         rise_power (scalar) { values ("-0.006350"); }
-        fall_power (scalar) { values ("0.005559"); }
+        fall_power (scalar) { values ("0.005558"); }
       }
     }
     pin (CLK_N) {
@@ -887,16 +887,16 @@ library (erdal_slow) {
   }
   cell (erdal_dbuf_1) {
     area : 829.7856;
-    cell_leakage_power : 6220857044;
+    cell_leakage_power : 6220855922;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
       when : "A";
-      value : 6536859190;
+      value : 6536859209;
     }
     leakage_power () {
       when : "!A";
-      value : 5904854899;
+      value : 5904852636;
     }
     pin (VCS) { direction : input; capacitance : 0.014722; }
     pin (VBB) { direction : input; capacitance : 0.017761; }
@@ -905,7 +905,7 @@ library (erdal_slow) {
       input_voltage : level_U;
       capacitance : 0.007346;
       internal_power () {
-        rise_power (scalar) { values ("0.110393"); }
+        rise_power (scalar) { values ("0.110394"); }
         fall_power (scalar) { values ("-0.103666"); }
       }
     }
@@ -920,34 +920,34 @@ library (erdal_slow) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.006215, 0.007292, 0.009765, 0.014245", \
+            "0.006216, 0.007292, 0.009765, 0.014245", \
             "0.006773, 0.007811, 0.010342, 0.014953", \
             "0.006761, 0.007811, 0.010599, 0.016117", \
-            "0.005543, 0.006623, 0.009675, 0.016322" \
+            "0.005543, 0.006623, 0.009674, 0.016322" \
           );
         }
         rise_transition (delay_template) {
           values ( \
             "0.006942, 0.007216, 0.008904, 0.013996", \
-            "0.010792, 0.010809, 0.011734, 0.015865", \
+            "0.010791, 0.010809, 0.011734, 0.015865", \
             "0.023235, 0.023158, 0.023385, 0.025657", \
-            "0.055679, 0.055608, 0.055660, 0.056891" \
+            "0.055679, 0.055607, 0.055660, 0.056891" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.009448, 0.011198, 0.017283, 0.035318", \
-            "0.009398, 0.010963, 0.016510, 0.033926", \
+            "0.009448, 0.011198, 0.017283, 0.035319", \
+            "0.009398, 0.010963, 0.016511, 0.033927", \
             "0.010534, 0.011846, 0.016457, 0.030834", \
-            "0.012976, 0.014160, 0.017998, 0.029343" \
+            "0.012976, 0.014160, 0.017999, 0.029343" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.010184, 0.011077, 0.018784, 0.044002", \
-            "0.011828, 0.012529, 0.019196, 0.043939", \
+            "0.010183, 0.011076, 0.018783, 0.044002", \
+            "0.011827, 0.012528, 0.019196, 0.043939", \
             "0.023855, 0.023936, 0.026262, 0.044860", \
-            "0.056095, 0.056138, 0.056752, 0.063034" \
+            "0.056095, 0.056137, 0.056752, 0.063033" \
           );
         }
       }
@@ -966,15 +966,15 @@ library (erdal_slow) {
             "0.003555, 0.004703, 0.007163, 0.011504", \
             "0.001344, 0.002711, 0.005787, 0.010847", \
             "-0.003322, -0.001799, 0.002123, 0.009027", \
-            "-0.008528, -0.007071, -0.003157, 0.004968" \
+            "-0.008528, -0.007071, -0.003156, 0.004968" \
           );
         }
         rise_transition (delay_template) {
           values ( \
             "0.005500, 0.006243, 0.008242, 0.012754", \
-            "0.009452, 0.010142, 0.011846, 0.015519", \
-            "0.023251, 0.023685, 0.024806, 0.027473", \
-            "0.063282, 0.063417, 0.063590, 0.064580" \
+            "0.009452, 0.010142, 0.011847, 0.015519", \
+            "0.023252, 0.023685, 0.024806, 0.027473", \
+            "0.063282, 0.063417, 0.063591, 0.064580" \
           );
         }
         cell_fall (delay_template) {

@@ -63,15 +63,15 @@ library (erdal_typ) {
   cell (erdal_bias_1) {
     area : 482.6304;
     dont_touch : true;
-    cell_leakage_power : 7742216895;
+    cell_leakage_power : 7742216892;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     pin (VCS) { direction : output; capacitance : 0.010055; }
-    pin (VBB) { direction : output; capacitance : 0.010709; }
+    pin (VBB) { direction : output; capacitance : 0.010664; }
   }
   cell (erdal_buf_1) {
     area : 643.5072;
-    cell_leakage_power : 7266209985;
+    cell_leakage_power : 7266209939;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
@@ -80,24 +80,24 @@ library (erdal_typ) {
     }
     leakage_power () {
       when : "!A & A_N";
-      value : 7266116232;
+      value : 7266116140;
     }
     pin (VCS) { direction : input; capacitance : 0.011720; }
     pin (VBB) { direction : input; capacitance : 0.010994; }
     pin (A) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 0.009362;
+      capacitance : 0.009361;
       complementary_pin : "A_N";
       internal_power () {
-        rise_power (scalar) { values ("-0.000301"); }
-        fall_power (scalar) { values ("0.000483"); }
+        rise_power (scalar) { values ("-0.000302"); }
+        fall_power (scalar) { values ("0.000486"); }
       }
     }
     pin (A_N) {
       direction : input;
       input_voltage : level_U;
-      capacitance : 0.009061;
+      capacitance : 0.009060;
     }
     pin (Y) {
       direction : output;
@@ -110,34 +110,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.002995, 0.003751, 0.005530, 0.008779", \
-            "0.003625, 0.004333, 0.005994, 0.009208", \
-            "0.004374, 0.005147, 0.007064, 0.010546", \
-            "0.005380, 0.006140, 0.008220, 0.012517" \
+            "0.002996, 0.003751, 0.005531, 0.008779", \
+            "0.003626, 0.004334, 0.005995, 0.009209", \
+            "0.004372, 0.005145, 0.007062, 0.010544", \
+            "0.005370, 0.006130, 0.008209, 0.012507" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.005138, 0.005235, 0.006345, 0.009871", \
-            "0.007542, 0.007679, 0.008333, 0.011203", \
-            "0.012033, 0.012014, 0.012591, 0.014996", \
-            "0.026112, 0.026023, 0.026077, 0.027408" \
+            "0.005137, 0.005234, 0.006345, 0.009871", \
+            "0.007535, 0.007673, 0.008329, 0.011201", \
+            "0.012020, 0.012000, 0.012577, 0.014986", \
+            "0.026102, 0.026012, 0.026066, 0.027397" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.003916, 0.005651, 0.012558, 0.030278", \
-            "0.004128, 0.005588, 0.011564, 0.029258", \
-            "0.004048, 0.005200, 0.009708, 0.025739", \
-            "0.003428, 0.004347, 0.007623, 0.019173" \
+            "0.003913, 0.005649, 0.012553, 0.030276", \
+            "0.004123, 0.005582, 0.011558, 0.029255", \
+            "0.004039, 0.005191, 0.009699, 0.025733", \
+            "0.003414, 0.004333, 0.007609, 0.019161" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.003137, 0.005717, 0.015206, 0.038093", \
-            "0.004944, 0.006280, 0.014764, 0.038168", \
-            "0.010182, 0.010547, 0.015346, 0.037576", \
-            "0.024513, 0.024543, 0.025722, 0.038715" \
+            "0.003134, 0.005710, 0.015202, 0.038094", \
+            "0.004935, 0.006273, 0.014760, 0.038170", \
+            "0.010166, 0.010533, 0.015337, 0.037578", \
+            "0.024493, 0.024523, 0.025704, 0.038708" \
           );
         }
       }
@@ -147,34 +147,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.002995, 0.003751, 0.005530, 0.008779", \
-            "0.003625, 0.004333, 0.005994, 0.009208", \
-            "0.004374, 0.005147, 0.007064, 0.010546", \
-            "0.005380, 0.006140, 0.008220, 0.012517" \
+            "0.002996, 0.003751, 0.005531, 0.008779", \
+            "0.003626, 0.004334, 0.005995, 0.009209", \
+            "0.004372, 0.005145, 0.007062, 0.010544", \
+            "0.005370, 0.006130, 0.008209, 0.012507" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.005138, 0.005235, 0.006345, 0.009871", \
-            "0.007542, 0.007679, 0.008333, 0.011203", \
-            "0.012033, 0.012014, 0.012591, 0.014996", \
-            "0.026112, 0.026023, 0.026077, 0.027408" \
+            "0.005137, 0.005234, 0.006345, 0.009871", \
+            "0.007535, 0.007673, 0.008329, 0.011201", \
+            "0.012020, 0.012000, 0.012577, 0.014986", \
+            "0.026102, 0.026012, 0.026066, 0.027397" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.003916, 0.005651, 0.012558, 0.030278", \
-            "0.004128, 0.005588, 0.011564, 0.029258", \
-            "0.004048, 0.005200, 0.009708, 0.025739", \
-            "0.003428, 0.004347, 0.007623, 0.019173" \
+            "0.003913, 0.005649, 0.012553, 0.030276", \
+            "0.004123, 0.005582, 0.011558, 0.029255", \
+            "0.004039, 0.005191, 0.009699, 0.025733", \
+            "0.003414, 0.004333, 0.007609, 0.019161" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.003137, 0.005717, 0.015206, 0.038093", \
-            "0.004944, 0.006280, 0.014764, 0.038168", \
-            "0.010182, 0.010547, 0.015346, 0.037576", \
-            "0.024513, 0.024543, 0.025722, 0.038715" \
+            "0.003134, 0.005710, 0.015202, 0.038094", \
+            "0.004935, 0.006273, 0.014760, 0.038170", \
+            "0.010166, 0.010533, 0.015337, 0.037578", \
+            "0.024493, 0.024523, 0.025704, 0.038708" \
           );
         }
       }
@@ -190,34 +190,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.003061, 0.003813, 0.005584, 0.008836", \
-            "0.003420, 0.004127, 0.005802, 0.009031", \
-            "0.003581, 0.004349, 0.006252, 0.009735", \
-            "0.003145, 0.003905, 0.005985, 0.010282" \
+            "0.003039, 0.003790, 0.005561, 0.008808", \
+            "0.003400, 0.004107, 0.005779, 0.009004", \
+            "0.003561, 0.004328, 0.006231, 0.009713", \
+            "0.003126, 0.003886, 0.005966, 0.010263" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.005139, 0.005255, 0.006412, 0.009994", \
-            "0.007319, 0.007484, 0.008237, 0.011208", \
-            "0.011973, 0.011958, 0.012540, 0.014929", \
-            "0.026074, 0.025986, 0.026039, 0.027379" \
+            "0.005117, 0.005234, 0.006392, 0.009966", \
+            "0.007311, 0.007473, 0.008220, 0.011186", \
+            "0.011960, 0.011943, 0.012525, 0.014913", \
+            "0.026065, 0.025978, 0.026031, 0.027369" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.004095, 0.005836, 0.012753, 0.030554", \
-            "0.004504, 0.005943, 0.011924, 0.029677", \
-            "0.004924, 0.006077, 0.010580, 0.026652", \
-            "0.005508, 0.006436, 0.009737, 0.021369" \
+            "0.004087, 0.005831, 0.012757, 0.030559", \
+            "0.004492, 0.005934, 0.011927, 0.029687", \
+            "0.004908, 0.006061, 0.010571, 0.026659", \
+            "0.005490, 0.006418, 0.009720, 0.021359" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.003218, 0.005777, 0.015279, 0.038272", \
-            "0.004966, 0.006325, 0.014891, 0.038366", \
-            "0.010037, 0.010455, 0.015400, 0.037824", \
-            "0.024128, 0.024175, 0.025443, 0.038778" \
+            "0.003205, 0.005776, 0.015286, 0.038272", \
+            "0.004952, 0.006316, 0.014896, 0.038367", \
+            "0.010027, 0.010444, 0.015396, 0.037828", \
+            "0.024129, 0.024177, 0.025443, 0.038778" \
           );
         }
       }
@@ -227,34 +227,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.003061, 0.003813, 0.005584, 0.008836", \
-            "0.003420, 0.004127, 0.005802, 0.009031", \
-            "0.003581, 0.004349, 0.006252, 0.009735", \
-            "0.003145, 0.003905, 0.005985, 0.010282" \
+            "0.003039, 0.003790, 0.005561, 0.008808", \
+            "0.003400, 0.004107, 0.005779, 0.009004", \
+            "0.003561, 0.004328, 0.006231, 0.009713", \
+            "0.003126, 0.003886, 0.005966, 0.010263" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.005139, 0.005255, 0.006412, 0.009994", \
-            "0.007319, 0.007484, 0.008237, 0.011208", \
-            "0.011973, 0.011958, 0.012540, 0.014929", \
-            "0.026074, 0.025986, 0.026039, 0.027379" \
+            "0.005117, 0.005234, 0.006392, 0.009966", \
+            "0.007311, 0.007473, 0.008220, 0.011186", \
+            "0.011960, 0.011943, 0.012525, 0.014913", \
+            "0.026065, 0.025978, 0.026031, 0.027369" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.004095, 0.005836, 0.012753, 0.030554", \
-            "0.004504, 0.005943, 0.011924, 0.029677", \
-            "0.004924, 0.006077, 0.010580, 0.026652", \
-            "0.005508, 0.006436, 0.009737, 0.021369" \
+            "0.004087, 0.005831, 0.012757, 0.030559", \
+            "0.004492, 0.005934, 0.011927, 0.029687", \
+            "0.004908, 0.006061, 0.010571, 0.026659", \
+            "0.005490, 0.006418, 0.009720, 0.021359" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.003218, 0.005777, 0.015279, 0.038272", \
-            "0.004966, 0.006325, 0.014891, 0.038366", \
-            "0.010037, 0.010455, 0.015400, 0.037824", \
-            "0.024128, 0.024175, 0.025443, 0.038778" \
+            "0.003205, 0.005776, 0.015286, 0.038272", \
+            "0.004952, 0.006316, 0.014896, 0.038367", \
+            "0.010027, 0.010444, 0.015396, 0.037828", \
+            "0.024129, 0.024177, 0.025443, 0.038778" \
           );
         }
       }
@@ -262,24 +262,24 @@ library (erdal_typ) {
   }
   cell (erdal_or2_1) {
     area : 482.6304;
-    cell_leakage_power : 3273329584;
+    cell_leakage_power : 3273329558;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
       when : "!A & !B";
-      value : 3271421589;
+      value : 3271421555;
     }
     leakage_power () {
       when : "!A & B";
-      value : 3272792920;
+      value : 3272792893;
     }
     leakage_power () {
       when : "A & !B";
-      value : 3273771504;
+      value : 3273771481;
     }
     leakage_power () {
       when : "A & B";
-      value : 3275332322;
+      value : 3275332303;
     }
     pin (VCS) { direction : input; capacitance : 0.008584; }
     pin (VBB) { direction : input; capacitance : 0.008223; }
@@ -313,33 +313,33 @@ library (erdal_typ) {
         cell_rise (delay_template) {
           values ( \
             "0.003578, 0.005567, 0.011823, 0.027839", \
-            "0.003772, 0.006024, 0.012033, 0.027716", \
+            "0.003773, 0.006024, 0.012034, 0.027716", \
             "0.002846, 0.005578, 0.012593, 0.027795", \
-            "-0.000620, 0.002395, 0.010844, 0.028623" \
+            "-0.000620, 0.002394, 0.010844, 0.028623" \
           );
         }
         rise_transition (delay_template) {
           values ( \
             "0.005993, 0.009477, 0.021769, 0.053955", \
             "0.009601, 0.011969, 0.022636, 0.054006", \
-            "0.020246, 0.021710, 0.028785, 0.055996", \
-            "0.048012, 0.048775, 0.053006, 0.071033" \
+            "0.020246, 0.021709, 0.028785, 0.055996", \
+            "0.048012, 0.048774, 0.053006, 0.071033" \
           );
         }
         cell_fall (delay_template) {
           values ( \
             "0.004928, 0.007089, 0.013556, 0.029598", \
             "0.006106, 0.008326, 0.014333, 0.030151", \
-            "0.008013, 0.010723, 0.017619, 0.032561", \
-            "0.012074, 0.015070, 0.023425, 0.040901" \
+            "0.008013, 0.010724, 0.017619, 0.032562", \
+            "0.012074, 0.015071, 0.023425, 0.040901" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.006446, 0.010160, 0.022447, 0.054349", \
+            "0.006445, 0.010160, 0.022447, 0.054349", \
             "0.009058, 0.011710, 0.022753, 0.054325", \
             "0.019665, 0.020991, 0.028005, 0.055744", \
-            "0.047456, 0.048175, 0.052110, 0.069670" \
+            "0.047456, 0.048175, 0.052110, 0.069669" \
           );
         }
       }
@@ -349,10 +349,10 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.003577, 0.005566, 0.011823, 0.027838", \
+            "0.003578, 0.005566, 0.011823, 0.027838", \
             "0.003772, 0.006024, 0.012033, 0.027715", \
             "0.002846, 0.005578, 0.012593, 0.027795", \
-            "-0.000620, 0.002394, 0.010844, 0.028623" \
+            "-0.000621, 0.002394, 0.010844, 0.028622" \
           );
         }
         rise_transition (delay_template) {
@@ -360,20 +360,20 @@ library (erdal_typ) {
             "0.005993, 0.009477, 0.021769, 0.053955", \
             "0.009601, 0.011969, 0.022636, 0.054006", \
             "0.020246, 0.021710, 0.028785, 0.055996", \
-            "0.048012, 0.048775, 0.053006, 0.071033" \
+            "0.048012, 0.048774, 0.053006, 0.071033" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.004928, 0.007088, 0.013555, 0.029598", \
+            "0.004927, 0.007089, 0.013555, 0.029598", \
             "0.006106, 0.008326, 0.014333, 0.030151", \
-            "0.008013, 0.010723, 0.017619, 0.032561", \
-            "0.012073, 0.015070, 0.023425, 0.040901" \
+            "0.008013, 0.010723, 0.017619, 0.032562", \
+            "0.012074, 0.015070, 0.023425, 0.040901" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.006446, 0.010160, 0.022447, 0.054349", \
+            "0.006443, 0.010160, 0.022447, 0.054349", \
             "0.009058, 0.011710, 0.022753, 0.054325", \
             "0.019665, 0.020991, 0.028005, 0.055745", \
             "0.047456, 0.048175, 0.052110, 0.069670" \
@@ -392,17 +392,17 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.004515, 0.006473, 0.012697, 0.028712", \
-            "0.005766, 0.007910, 0.013793, 0.029418", \
-            "0.008023, 0.010591, 0.017308, 0.032199", \
-            "0.012354, 0.015301, 0.023460, 0.040695" \
+            "0.004515, 0.006474, 0.012697, 0.028713", \
+            "0.005766, 0.007911, 0.013793, 0.029418", \
+            "0.008024, 0.010591, 0.017308, 0.032199", \
+            "0.012355, 0.015301, 0.023461, 0.040695" \
           );
         }
         rise_transition (delay_template) {
           values ( \
             "0.007940, 0.011331, 0.023544, 0.055788", \
             "0.011764, 0.014030, 0.024600, 0.055805", \
-            "0.022385, 0.023918, 0.030829, 0.057909", \
+            "0.022385, 0.023918, 0.030828, 0.057909", \
             "0.049597, 0.050508, 0.054840, 0.072474" \
           );
         }
@@ -416,10 +416,10 @@ library (erdal_typ) {
         }
         fall_transition (delay_template) {
           values ( \
-            "0.004480, 0.007833, 0.021156, 0.054988", \
+            "0.004481, 0.007833, 0.021156, 0.054988", \
             "0.008428, 0.010046, 0.021244, 0.054357", \
             "0.019065, 0.020447, 0.026379, 0.055278", \
-            "0.046663, 0.047484, 0.051629, 0.068358" \
+            "0.046663, 0.047483, 0.051629, 0.068358" \
           );
         }
       }
@@ -429,34 +429,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.004514, 0.006472, 0.012697, 0.028712", \
-            "0.005765, 0.007910, 0.013792, 0.029417", \
-            "0.008023, 0.010590, 0.017307, 0.032198", \
-            "0.012354, 0.015300, 0.023460, 0.040694" \
+            "0.004514, 0.006473, 0.012697, 0.028712", \
+            "0.005766, 0.007910, 0.013792, 0.029417", \
+            "0.008023, 0.010591, 0.017307, 0.032199", \
+            "0.012354, 0.015301, 0.023460, 0.040694" \
           );
         }
         rise_transition (delay_template) {
           values ( \
-            "0.007942, 0.011331, 0.023545, 0.055788", \
-            "0.011764, 0.014030, 0.024601, 0.055805", \
-            "0.022385, 0.023918, 0.030829, 0.057909", \
+            "0.007937, 0.011331, 0.023544, 0.055788", \
+            "0.011764, 0.014030, 0.024601, 0.055804", \
+            "0.022385, 0.023918, 0.030828, 0.057909", \
             "0.049597, 0.050508, 0.054840, 0.072473" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.003673, 0.005081, 0.010626, 0.026638", \
-            "0.003987, 0.005972, 0.010986, 0.026355", \
+            "0.003674, 0.005082, 0.010626, 0.026638", \
+            "0.003988, 0.005972, 0.010987, 0.026355", \
             "0.003138, 0.005744, 0.012368, 0.026336", \
-            "-0.000283, 0.002692, 0.010970, 0.028299" \
+            "-0.000283, 0.002692, 0.010969, 0.028299" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.004480, 0.007833, 0.021156, 0.054988", \
+            "0.004481, 0.007833, 0.021157, 0.054988", \
             "0.008428, 0.010047, 0.021244, 0.054356", \
             "0.019065, 0.020447, 0.026379, 0.055277", \
-            "0.046663, 0.047483, 0.051629, 0.068357" \
+            "0.046663, 0.047483, 0.051628, 0.068357" \
           );
         }
       }
@@ -699,7 +699,7 @@ library (erdal_typ) {
         cell_rise (delay_template) {
           values ( \
             "0.007877, 0.009843, 0.016121, 0.032008", \
-            "0.008507, 0.010487, 0.016527, 0.032252", \
+            "0.008507, 0.010487, 0.016526, 0.032252", \
             "0.009208, 0.011194, 0.017333, 0.032956", \
             "0.008763, 0.011677, 0.019115, 0.035088" \
           );
@@ -736,7 +736,7 @@ library (erdal_typ) {
         cell_rise (delay_template) {
           values ( \
             "0.007877, 0.009843, 0.016121, 0.032008", \
-            "0.008507, 0.010487, 0.016527, 0.032252", \
+            "0.008507, 0.010487, 0.016526, 0.032252", \
             "0.009208, 0.011194, 0.017333, 0.032956", \
             "0.008763, 0.011677, 0.019115, 0.035088" \
           );
@@ -887,16 +887,16 @@ library (erdal_typ) {
   }
   cell (erdal_dbuf_1) {
     area : 829.7856;
-    cell_leakage_power : 7455714028;
+    cell_leakage_power : 7455712610;
     pg_pin (VCC) { voltage_name : VCC; pg_type : primary_power; }
     pg_pin (VEE) { voltage_name : VEE; pg_type : primary_ground; }
     leakage_power () {
       when : "A";
-      value : 7847762631;
+      value : 7847762653;
     }
     leakage_power () {
       when : "!A";
-      value : 7063665424;
+      value : 7063662566;
     }
     pin (VCS) { direction : input; capacitance : 0.014722; }
     pin (VBB) { direction : input; capacitance : 0.017761; }
@@ -905,8 +905,8 @@ library (erdal_typ) {
       input_voltage : level_U;
       capacitance : 0.006585;
       internal_power () {
-        rise_power (scalar) { values ("0.126108"); }
-        fall_power (scalar) { values ("-0.116817"); }
+        rise_power (scalar) { values ("0.126109"); }
+        fall_power (scalar) { values ("-0.116818"); }
       }
     }
     pin (Y) {
@@ -920,34 +920,34 @@ library (erdal_typ) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-            "0.004558, 0.005325, 0.007130, 0.010449", \
-            "0.004644, 0.005396, 0.007267, 0.010721", \
+            "0.004559, 0.005325, 0.007130, 0.010449", \
+            "0.004645, 0.005396, 0.007267, 0.010721", \
             "0.003633, 0.004387, 0.006401, 0.010480", \
-            "0.000229, 0.001005, 0.003193, 0.007991" \
+            "0.000229, 0.001004, 0.003192, 0.007991" \
           );
         }
         rise_transition (delay_template) {
           values ( \
             "0.005490, 0.005634, 0.006730, 0.010182", \
             "0.009214, 0.009170, 0.009637, 0.012206", \
-            "0.020179, 0.020099, 0.020172, 0.021492", \
+            "0.020178, 0.020099, 0.020172, 0.021492", \
             "0.048621, 0.048559, 0.048539, 0.049231" \
           );
         }
         cell_fall (delay_template) {
           values ( \
-            "0.007266, 0.008738, 0.014706, 0.032849", \
-            "0.007869, 0.009083, 0.014100, 0.031516", \
+            "0.007266, 0.008738, 0.014707, 0.032849", \
+            "0.007870, 0.009083, 0.014101, 0.031516", \
             "0.010022, 0.010974, 0.014555, 0.028115", \
-            "0.014687, 0.015541, 0.018345, 0.027274" \
+            "0.014687, 0.015541, 0.018345, 0.027275" \
           );
         }
         fall_transition (delay_template) {
           values ( \
-            "0.007178, 0.008122, 0.016208, 0.040596", \
+            "0.007177, 0.008121, 0.016207, 0.040596", \
             "0.009627, 0.010110, 0.016465, 0.040504", \
-            "0.020840, 0.020871, 0.022619, 0.040617", \
-            "0.049271, 0.049291, 0.049690, 0.054838" \
+            "0.020839, 0.020871, 0.022619, 0.040617", \
+            "0.049271, 0.049291, 0.049689, 0.054838" \
           );
         }
       }
@@ -964,16 +964,16 @@ library (erdal_typ) {
         cell_rise (delay_template) {
           values ( \
             "0.002360, 0.003322, 0.005388, 0.008883", \
-            "0.000880, 0.002075, 0.004755, 0.008990", \
-            "0.000311, 0.001512, 0.004345, 0.009417", \
-            "0.001077, 0.002161, 0.005048, 0.010795" \
+            "0.000880, 0.002075, 0.004756, 0.008990", \
+            "0.000312, 0.001513, 0.004346, 0.009417", \
+            "0.001077, 0.002161, 0.005049, 0.010796" \
           );
         }
         rise_transition (delay_template) {
           values ( \
             "0.005440, 0.006002, 0.007466, 0.010846", \
             "0.011015, 0.011478, 0.012407, 0.014605", \
-            "0.026541, 0.026805, 0.027054, 0.027621", \
+            "0.026541, 0.026805, 0.027055, 0.027621", \
             "0.062423, 0.062516, 0.062682, 0.062385" \
           );
         }
@@ -990,7 +990,7 @@ library (erdal_typ) {
             "0.003227, 0.003639, 0.006342, 0.017302", \
             "0.006789, 0.006918, 0.008640, 0.017559", \
             "0.016687, 0.016549, 0.016994, 0.023510", \
-            "0.043516, 0.043403, 0.043233, 0.045159" \
+            "0.043515, 0.043403, 0.043233, 0.045159" \
           );
         }
       }

@@ -11,9 +11,9 @@ module erdal_buf_1 (A, A_N, Y, Y_N, VCC, VEE, VCS, VBB);
 
   // delays: cell_rise and cell_fall at 0.012 ns input transition and 0.045 pF load
   specify
-    (A => Y) = (0.005994, 0.011564);
-    (A_N => Y) = (0.005994, 0.011564);
-    (A => Y_N) = (0.005802, 0.011924);
-    (A_N => Y_N) = (0.005802, 0.011924);
+    (A => Y) = (0.005995, 0.011558);
+    (A_N => Y) = (0.005995, 0.011558);
+    (A => Y_N) = (0.005779, 0.011927);
+    (A_N => Y_N) = (0.005779, 0.011927);
   endspecify
 endmodule

@@ -10,7 +10,7 @@ module erdal_dbuf_1 (A, Y, Y_N, VCC, VEE, VCS, VBB);
 
   // delays: cell_rise and cell_fall at 0.012 ns input transition and 0.045 pF load
   specify
-    (A => Y) = (0.007267, 0.014100);
-    (A => Y_N) = (0.004755, 0.007173);
+    (A => Y) = (0.007267, 0.014101);
+    (A => Y_N) = (0.004756, 0.007173);
   endspecify
 endmodule

@@ -24,8 +24,8 @@ module erdal_latch_1 (D, D_N, CLK, CLK_N, Q, Q_N, VCC, VEE, VCS, VBB);
   // setup and hold: greatest entry of the rise and fall constraint tables
   specify
     (D => Q) = (0.014852, 0.013331);
-    (posedge CLK => (Q : D)) = (0.016527, 0.018898);
-    (negedge CLK_N => (Q : D)) = (0.016527, 0.018898);
+    (posedge CLK => (Q : D)) = (0.016526, 0.018898);
+    (negedge CLK_N => (Q : D)) = (0.016526, 0.018898);
     (D => Q_N) = (0.014647, 0.013974);
     (posedge CLK => (Q_N : D)) = (0.016783, 0.018996);
     (negedge CLK_N => (Q_N : D)) = (0.016783, 0.018996);

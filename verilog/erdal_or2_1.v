@@ -10,9 +10,9 @@ module erdal_or2_1 (A, B, Y, Y_N, VCC, VEE, VCS, VBB);
 
   // delays: cell_rise and cell_fall at 0.012 ns input transition and 0.045 pF load
   specify
-    (A => Y) = (0.012033, 0.014333);
+    (A => Y) = (0.012034, 0.014333);
     (B => Y) = (0.012033, 0.014333);
     (A => Y_N) = (0.013793, 0.010987);
-    (B => Y_N) = (0.013792, 0.010986);
+    (B => Y_N) = (0.013792, 0.010987);
   endspecify
 endmodule

@@ -27,6 +27,7 @@ WIDE_METAL1 = 1.4  # 85 % of the Metal1 limit
 WIDE_METAL2 = 0.7  # 85 % of the Metal2 limit
 WIDE_CUTS = 2  # Via1 array of 2 x 2 cuts, 74 % of four cuts' limit
 STRAP_WIDTH = WIDE_METAL1  # Metal1 from a resistor head to a supply rail
+WIDE_SPACE = 0.22  # Metal1 beside a wire over 0.3 um wide, for a run over 1 um (kit rule M1.e)
 PLATE_RISE = 0.5  # Metal1 over a collector bar, above its top edge
 PIN_HALF_LENGTH = 0.4  # an input pin's Metal2 beyond its via, up and down
 

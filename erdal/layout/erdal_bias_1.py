@@ -1,5 +1,5 @@
 from erdal import tile
-from erdal.layout.draw import STRAP_WIDTH, WIDE_CUTS, WIDE_METAL1, WIDE_METAL2, Cell
+from erdal.layout.draw import STRAP_WIDTH, WIDE_CUTS, WIDE_METAL1, WIDE_METAL2, WIDE_SPACE, Cell
 
 SITES = 57
 COLLECTOR_Y = 9.66  # Q2 collector to R_C2 on Metal2
@@ -29,7 +29,7 @@ def build(netlist):
     drive_x = r_c1.pin("L").cx
     r_ref = cell.resistor("R_REF", tile.UPPER_ROW_Y, "L", drive_x)
     r_c2 = cell.resistor("R_C2", tile.UPPER_ROW_Y, "L", r_ref.bbox.x1 + 0.33 + 0.33)
-    r_half = cell.resistor("R_HALF", tile.UPPER_ROW_Y, "L", q3.pin("C").x0 + 0.955)
+    r_half = cell.resistor("R_HALF", tile.UPPER_ROW_Y, "L", q3.pin("C").x0 + 0.975)
 
     # SUPPLY CONNECTIONS
     # Straps stand off the centre of a head where a neighbouring head or riser is near.
@@ -85,11 +85,11 @@ def build(netlist):
     cell.wire("Metal1", [(base.x1 - 0.1, base.cy), (x, base.cy), (x, top)], base.y1 - base.y0)
 
     # VBB: REPLICA COLLECTOR, HALF LOAD AND THE RAIL
-    # R_HALF's riser keeps the Metal1 space to R_SPLIT's head on one side and R_HALF's strap on the other.
+    # R_HALF's riser stands the wide-line space left of R_HALF's strap, and 0.24 um right of R_SPLIT's head.
     collector = q3.pin("C")
     cell.collector_plate(q3)
     head = r_half.pin("L")
-    cell.riser(head, collector.cy, head.x0 - 0.15 + WIDE_METAL1 / 2)
+    cell.riser(head, collector.cy, r_half.pin("R").x0 - WIDE_SPACE - WIDE_METAL1 / 2)
     x = (q4.bbox.x1 + q3.pin("C").x0) / 2 + 0.6
     cell.wire("Metal1", [(collector.x0 + 0.1, collector.cy), (x, collector.cy)], collector.y1 - collector.y0)
     cell.via1(x, collector.cy)

@@ -1,5 +1,5 @@
 from erdal import tile
-from erdal.layout.draw import WIDE_CUTS, WIDE_METAL1, WIDE_METAL2, Cell
+from erdal.layout.draw import WIDE_CUTS, WIDE_METAL1, WIDE_METAL2, WIDE_SPACE, Cell
 
 SITES = 76
 PIN_TRACKS = {"A_N": 29, "A": 30, "Y": 31, "Y_N": 32}
@@ -44,11 +44,12 @@ def build(netlist):
     cell.collector_to_vcc(q5, q5.pin("C").x1 - WIDE_METAL2 / 2)
 
     # TAIL SOURCE
+    # The riser from R_SPLIT stands right of its head, and R_L1's riser the wide-line space left of it.
     cell.base_on_rail(q3, "VCS")
     cell.emitter_to(q3, r_e.pin("R"))
-    # The riser from R_SPLIT stands right of its head, clear of R_L1's riser.
     split = r_split.pin("R")
     x = split.x0 + WIDE_METAL1 / 2
+    load_x = {"L": None, "R": x - WIDE_METAL1 - WIDE_SPACE}
     plate = cell.collector_plate(q3)
     cell.riser(split, TAIL_Y, x)
     cell.wire("Metal1", [(x, TAIL_Y), (plate.cx, TAIL_Y)], WIDE_METAL1)
@@ -64,7 +65,7 @@ def build(netlist):
         collector = pair.pin("C")
         base = follower.pin("B")
         cell.collector_plate(pair)
-        cell.riser(load.pin(side), collector.cy)
+        cell.riser(load.pin(side), collector.cy, load_x[side])
         if side == "L":
             turn = (follower.bbox.x1 + pair.pin("C").x0) / 2 + 0.3
             end = base.x1 - 0.1
