@@ -30,8 +30,12 @@ def read_rule(path=None):
         rules = json.loads(path.read_text())["drc_rules"]
     except FileNotFoundError:
         raise WideSpaceError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise WideSpaceError(f"{path}: not read ({error})") from None
     except (json.JSONDecodeError, KeyError, TypeError) as error:
         raise WideSpaceError(f"{path}: no drc_rules table is read ({error})") from None
+    if not isinstance(rules, dict):
+        raise WideSpaceError(f"{path}: drc_rules is not a table")
     rule = {}
     for name, key in KEYS.items():
         if key not in rules:

@@ -43,12 +43,18 @@ def test_a_missing_rule_file_fails(tmp_path):
         wide_space.read_rule(tmp_path / "rules.json")
 
 
+def test_a_rule_file_that_cannot_be_read_fails(tmp_path):
+    with pytest.raises(wide_space.WideSpaceError, match="not read"):
+        wide_space.read_rule(tmp_path)
+
+
 @pytest.mark.parametrize("text, says", [
     ('{"drc_rules": {"M1_e": 0.22, "M1_e_w": 0.3}}', "no rule value M1_e_cr"),
     ('{"drc_rules": {"M1_e": "0.22", "M1_e_w": 0.3, "M1_e_cr": 1.0}}', "M1_e = '0.22' is not a positive number"),
     ('{"drc_rules": {"M1_e": 0.22, "M1_e_w": 0, "M1_e_cr": 1.0}}', "M1_e_w = 0 is not a positive number"),
     ('{"rules": {}}', "no drc_rules table"),
     ('{"drc_rules": {"M1_e": 0.22,', "no drc_rules table"),
+    ('{"drc_rules": ["M1_e", "M1_e_w", "M1_e_cr"]}', "drc_rules is not a table"),
 ])
 def test_a_garbled_rule_file_fails(tmp_path, text, says):
     path = tmp_path / "rules.json"
@@ -170,6 +176,7 @@ def test_a_fault_in_a_block_fails(pcells, tmp_path):
     ("no top", "no cell gate"),
     ("no metal", "has no Metal1"),
     ("no boundary", "has no prBoundary"),
+    ("garbled", "not read"),
 ])
 def test_a_layout_that_cannot_be_judged_fails(pcells, tmp_path, case, says):
     if case == "no top":
@@ -178,6 +185,8 @@ def test_a_layout_that_cannot_be_judged_fails(pcells, tmp_path, case, says):
         cell = Cell("gate", 10)
         cell.boundary()
         cell.write(str(tmp_path / "gate.gds"))
+    elif case == "garbled":
+        (tmp_path / "gate.gds").write_bytes(b"not a stream file")
     elif case == "no boundary":
         cell = Cell("gate", 10)
         cell.rails()
