@@ -255,3 +255,7 @@ A reading of the code since aa24702, a bench written apart from the project's on
      - The notes gave bias and level figures of the capacitance-only extraction, a latch hold bound that ignored running clocks, and no placement for the bias rating.
      - Restated on the rc extraction, with conditions.
      - tests/test_levels.py names every miss.
+   * - W2
+     - Two Metal1 risers stood under the 0.22 µm of rule M1.e from other Metal1 over more than 1 µm: R_L1's in erdal_buf_1 0.195 µm from the tail riser, and R_HALF's in erdal_bias_1 0.2 µm from its VCC strap. The kit's deck runs M1.e with shielding and reports no pair of two wide lines, so signoff's drc, abutment and routed checks passed both cells and erdal_demo.
+     - R_L1's riser stands 0.22 µm left of the tail riser, and R_HALF with its strap moved 0.02 µm right. The Liberty and models moved by the new extraction only.
+     - ``make wide-space`` runs M1.e without shielding on every cell, abutted pair and erdal_demo, and fails on 2514ebe in both cells and at both of their places in erdal_demo; tests/test_wide_space.py and the planted fault wide_space_riser (library notes, section Wide-line space).

@@ -23,11 +23,13 @@ Run every test and the sign-off:
 
     make test
 
-`make test` builds the library and the routed block from source, runs the unit tests (`make unit`), runs the own checks (`make checks`: the inner-wire current `make wires`, the pin access `make pins`, the signal levels of the block netlists `make levels`, the rail current of the routed block `make rails` and its timing in OpenSTA `make timing`; library notes, sections Current in inner wires, The routed block and Own checks of cells and blocks), runs `signoff run signoff/erdal.toml` whole and prints `signoff/pending`. The sign-off runs our benches on signoff's extraction of the cells: the bias cell's rating and start-up, each logic cell's swing, currents, delay and toggle rate, erdal_dbuf_1's Q_S current and its comparison with the conventional gate, and the headroom rule and the swing in each static state over supply and temperature (library notes, sections Bias bench, Cell benches and Headroom bench, and the Darlington study notes), and it plants the faults of signoff/erdal.toml in copies of the project. It fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. After a change to a schematic, a layout generator, the characteriser or a bench generator, `make update` copies the rebuilt netlists, LEF, Liberty, Verilog and bench decks over the committed ones. Characterisation spreads its ngspice runs over every core. The unit tests and the inner-wire check spread over the cores of their affinity mask as well. The clean-clone `.ci/run` of commit a2e6b7c held to two cores passed in 1571 s, on a machine shared with other builds (library notes, section CI times).
+`make test` builds the library and the routed block from source, runs the unit tests (`make unit`), runs the own checks (`make checks`: the inner-wire current `make wires`, the pin access `make pins`, the wide-line space of Metal1 `make wide-space`, the signal levels of the block netlists `make levels`, the rail current of the routed block `make rails` and its timing in OpenSTA `make timing`; library notes, sections Current in inner wires, The routed block and Own checks of cells and blocks), runs `signoff run signoff/erdal.toml` whole and prints `signoff/pending`. The sign-off runs our benches on signoff's extraction of the cells: the bias cell's rating and start-up, each logic cell's swing, currents, delay and toggle rate, erdal_dbuf_1's Q_S current and its comparison with the conventional gate, and the headroom rule and the swing in each static state over supply and temperature (library notes, sections Bias bench, Cell benches and Headroom bench, and the Darlington study notes), and it plants the faults of signoff/erdal.toml in copies of the project. It fails when signoff's last line is SIGNOFF FAIL or SIGNOFF ERROR. After a change to a schematic, a layout generator, the characteriser or a bench generator, `make update` copies the rebuilt netlists, LEF, Liberty, Verilog and bench decks over the committed ones. Characterisation spreads its ngspice runs over every core. The unit tests and the inner-wire check spread over the cores of their affinity mask as well. The clean-clone `.ci/run` of commit a2e6b7c held to two cores passed in 1571 s, on a machine shared with other builds (library notes, section CI times).
 
 ## Sign-off
 
 `signoff` is the project's sign-off tool, and the project needs it on PATH. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of figures, cells and checks not met or not built yet. No release is cut while that list holds a row. Stretch rows of the specification gate nothing, and signoff prints them as not measured until their bench exists.
+
+signoff's drc, abutment and routed checks run the kit's KLayout deck, whose rule M1.e (0.22 µm beside Metal1 wider than 0.3 µm over a run of more than 1 µm) is a shielded separation. It reports no pair of two wide lines, as in erdal_buf_1 and erdal_bias_1 at commit 2514ebe, so `make wide-space` runs the same rule without shielding on every cell, abutted pair and the routed block (library notes, section Wide-line space).
 
 The specification is locked: `signoff/erdal.limits.toml` and `signoff/pending` come from the shared lock, and `signoff lock` compares them.
 

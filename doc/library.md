@@ -221,7 +221,7 @@ Every run of the benches and the characteriser uses one set of simulator options
 - "timestep too small", "singular matrix", "aborted" or "failed"
 - an error, or "could not"
 
-The characteriser asks for one named exception. A gmin stepping that runs "Starting dynamic gmin stepping", "Dynamic gmin stepping failed", "Starting true gmin stepping" and "True gmin stepping completed" in that order is accepted, and the temperature-limit NaN is allowed only inside it. The stepping ends at the nominal gmin, so its operating point stands. A stepping that stops early, a NaN outside a stepping or any other line of the list still voids the run. Since erdal_dbuf_1 came in, some of its starts at slow print a singular-matrix warning on an inner substrate node of npn13G2 inside the dynamic stepping, which then fails while the true stepping completes. The true stepping starts again from the full gmin, so that warning is excused there and nowhere else: inside a dynamic stepping that completes, inside the true stepping or outside a stepping it still voids the run (tests/test_ngspice.py, on a trimmed log of such a run). The benches never ask for the exception. In the characteriser run of commit 07b9189, 199 of the 207 runs at slow went through 259 such steppings and no run was void, and the Liberty was the same to the byte as before. Moving the headroom and bias benches to these options moved no figure by more than 0.015 % (`signoff sim signoff/erdal.toml headroom bias -j 3`, commit a957c1d against 07b9189).
+The characteriser asks for one named exception. A gmin stepping that runs "Starting dynamic gmin stepping", "Dynamic gmin stepping failed", "Starting true gmin stepping" and "True gmin stepping completed" in that order is accepted, and the temperature-limit NaN is allowed only inside it. The stepping ends at the nominal gmin, so its operating point stands. A stepping that stops early, a NaN outside a stepping or any other line of the list still voids the run. Since erdal_dbuf_1 came in, some of its starts at slow print a singular-matrix warning on an inner substrate node of npn13G2 inside the dynamic stepping, which then fails while the true stepping completes. The true stepping starts again from the full gmin, so that warning is excused there and nowhere else: inside a dynamic stepping that completes, inside the true stepping or outside a stepping it still voids the run (tests/test_ngspice.py, on a trimmed log of such a run). The start at slow still depends on gmin stepping, and a small change of the extracted erdal_bias_1 can bring the warning into a dynamic stepping that completes, which voids the run. R_HALF's riser moved 0.02 µm left, in a trial layout that was not committed, did so for erdal_dbuf_1's starts. The benches never ask for the exception. In the characteriser run of commit 07b9189, 199 of the 207 runs at slow went through 259 such steppings and no run was void, and the Liberty was the same to the byte as before. Moving the headroom and bias benches to these options moved no figure by more than 0.015 % (`signoff sim signoff/erdal.toml headroom bias -j 3`, commit a957c1d against 07b9189).
 
 ## Headroom bench
 
@@ -688,6 +688,14 @@ The setup slack of zero is the master latch borrowing time from its open phase (
 
 The planted fault pin_off_track moves erdal_buf_1's A a quarter of a track, and the check prints `erdal_buf_1 A: FAIL, x 14.760 um is off the pin tracks`. The table is from `make pins` at commit 9973b8c.
 
+### Wide-line space
+
+`make wide-space` (`python -m erdal.wide_space`) checks the kit's rule M1.e. Metal1 must stand 0.22 µm from any part of Metal1 wider than 0.3 µm wherever the two run side by side for more than 1 µm. The three values are read from the kit's rule file, the one that the kit's run_drc.py reads, and a missing or garbled value fails the check. The separation runs on merged Metal1 without shielding. The kit's deck runs it with shielding, and then reports no pair of two wide lines, which is why signoff's drc, abutment and routed checks pass such a pair.
+
+The check takes each row cell alone, every ordered pair of row cells side by side in both flips (R0 and MY) with the row mirrored above and below onto the shared rails, and the routed block erdal_demo. A pair fails only on a place that neither cell has alone, so that a fault inside a cell is printed once. A missing layout, top cell, Metal1 or prBoundary fails the check. Each place is the centre of the facing edges.
+
+In erdal_buf_1, R_L1's riser stands exactly 0.22 µm left of the riser from R_SPLIT to the tail. In erdal_bias_1, R_HALF's riser stands 0.24 µm right of R_SPLIT's head and 0.22 µm left of R_HALF's VCC strap. The planted fault wide_space_riser centres R_L1's riser on its head again, 0.195 µm from the tail riser over 3.94 µm, and the check prints `erdal_buf_1: FAIL, 1 of 'Min. space beside a line wider than 0.3 um, over a run of more than 1 um, is 0.22 um' at (20.503, 11.470)`. `make wide-space` at commit ef65309 passed every cell, all 324 junctions of the nine row cells and erdal_demo in 4.4 s on one core.
+
 ### Levels
 
 `make levels` (`python -m erdal.block_levels`) reads each block netlist in structural Verilog and prints every net with its driver, level and loads. Every net must have exactly one driver, an Erdal output or a block input port. Every load must be of the driver's level, and an input port takes the level of what it feeds, so a port that feeds both levels fails. No pin of a kit standard cell may share a net with an Erdal pin. Each output may drive at most three inputs (`cells.FAN_OUT`, the standard load of `benches/loads.sp`), and a block output port counts as one of them. Rail pins are not connected in a block, and open inputs fail. VBB and VCS bases are counted from each cell's schematic netlist and must stay within 16 and 40 for each erdal_bias_1 of the block, wherever they sit along the rails (section erdal_bias_1). The bias cell's own bases are not counted, because the unloaded copy of its bench holds them too. A netlist that the reader does not follow fails: a statement it cannot read, a positional connection, an unknown cell or pin, or an undeclared net.
@@ -780,6 +788,8 @@ The repairs of the review of step 5 spread the unit tests over every core (pytes
 | whole `.ci/run` | 1818 s | 1571 s |
 
 The after run has more tests (the tail, clock-arc and wire cases) and more characterisation runs (the clock arcs open a latch of their own), and still saves 247 s. Both miss the 20 minutes that the review of step 5 expected for the five cells on two cores. In the sign-off, spec took 472 s, arcs 438 s and faults 275 s in the after run, and the characteriser 208 s at typ and 283 s at slow. These runs shared the machine, so their times are on the high side.
+
+The repair of rule M1.e added `make wide-space` to `make checks` and the fault wide_space_riser to signoff's faults check. The clean-clone `.ci/run` of commit ef65309, held to cores 0 and 1 with an empty home folder and with nothing else running on those cores, passed in 2011 s: install 22 s, `make all` 612 s, `make unit` 711 s (1472 passed, 9 expected failures), `make checks` 72 s and `make signoff` 594 s, in which faults took 248 s. The clean-clone run of commit 2514ebe, held to two cores in the same way three days earlier, took 1072 s with `make all` 270 s and `make unit` 322 s. The new check and its tests account for seconds of the 939 s between the two, and the rest was not traced.
 
 signoff runs its checks side by side, and these are the wall times it gave for the slower checks (8 cores, then 2 cores): arcs 29 s and 120 s, spec 47 s and 129 s, faults 44 s and 78 s, logic 20 s and 55 s, abutment 14 s and 63 s, drc 9 s and 28 s. The unit tests grew from 14 s at commit 48d2ad2 to 37 s, mostly from the tests that simulate extracted cells a second time (the levels at the thresholds, the tail currents, the setup and the clock energy).
 
