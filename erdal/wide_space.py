@@ -81,7 +81,7 @@ def _dbu(value):
 
 
 def read_layout(path, top):
-    """Top cell of a GDS and its layout; a missing file, top cell or Metal1 fails."""
+    """Layout, top cell and Metal1 of a GDS; a missing file, top cell or Metal1 fails."""
     path = Path(path)
     if not path.is_file():
         raise WideSpaceError(f"{path}: no such file")
@@ -95,9 +95,10 @@ def read_layout(path, top):
     cell = layout.cell(top)
     if cell is None:
         raise WideSpaceError(f"{path}: no cell {top}")
-    if metal_of(layout, cell).is_empty():
+    metal = metal_of(layout, cell)
+    if metal.is_empty():
         raise WideSpaceError(f"{path}: {top} has no {LAYER}")
-    return layout, cell
+    return layout, cell, metal
 
 
 def metal_of(layout, cell):
@@ -175,8 +176,7 @@ def main(argv=None):
         cells = {}
         for name in args.cells:
             path = Path(args.gds) / f"{name}.gds"
-            layout, cell = read_layout(path, name)
-            metal = metal_of(layout, cell)
+            layout, cell, metal = read_layout(path, name)
             width, height = frame(layout, cell, path)
             cells[name] = (metal, width, height)
             places = violations(metal, rule)
@@ -194,8 +194,8 @@ def main(argv=None):
 
         for block in args.block:
             top = Path(block).stem
-            layout, cell = read_layout(block, top)
-            places = violations(metal_of(layout, cell), rule)
+            _layout, _cell, metal = read_layout(block, top)
+            places = violations(metal, rule)
             failed |= bool(places)
             print(f"{top}: {where(rule, places) if places else 'PASS'}")
     except (WideSpaceError, kit.KitError) as error:

@@ -115,9 +115,9 @@ def loaded(folder, names):
     cells = {}
     for name in names:
         path = folder / f"{name}.gds"
-        layout, cell = wide_space.read_layout(path, name)
+        layout, cell, metal = wide_space.read_layout(path, name)
         width, height = wide_space.frame(layout, cell, path)
-        cells[name] = (wide_space.metal_of(layout, cell), width, height)
+        cells[name] = (metal, width, height)
     return cells
 
 
